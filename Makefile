@@ -1,0 +1,33 @@
+# copwcl: make runs the closed loop at the typical corner; make test runs the project's own tests
+
+PYTHON ?= python3
+CORNER ?= typ_1p20V_27C
+CONFIG = signoff/copwcl.toml
+
+.PHONY: all loop test tables signoff slice loop-full supply-sweep clean
+
+all: loop
+
+loop:
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+tables:
+	$(PYTHON) scripts/tables.py --out build/tables
+
+signoff:
+	signoff run $(CONFIG)
+
+slice:
+	signoff sim benches/long.toml slice --corner $(CORNER)
+
+loop-full:
+	signoff sim benches/long.toml full --corner $(CORNER)
+
+supply-sweep:
+	$(PYTHON) scripts/supply_sweep.py --corner slow_1p14V_125C --out build/supply_sweep
+
+clean:
+	rm -rf build

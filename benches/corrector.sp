@@ -1,0 +1,87 @@
+corrector: pulsewidth control loop with clock buffer and sampling-switch load
+.param tper=2n
+.param tedge=40p
+.option method=trap
+
+* SUPPLIES
+* vddr from the regulator, enabled from the start; the total is read at vddc, and pw_core and clkbuf
+* each take vddr through a 1 Ohm bench sense resistor (not a kit part) so their currents read apart
+vsup vdd 0 {vdd}
+vcreg_en creg_en 0 {vdd}
+xreg creg_en vddr vdd vss creg
+rcore vddr vddr_core 1
+rbuf vddr vddr_buf 1
+
+* INPUT
+* 500 MHz with duty {duty_in} %, 40 ps edges, 50 Ohm source, then a kit inverter pair
+vclk src 0 pulse(0 {0.9*vdd} 4n {tedge} {tedge} {tper*duty_in/100-tedge} {tper})
+rsrc src src_r 50
+xdrv1 in_b src_r vddr vss sg13g2_inv_2
+xdrv2 in in_b vddr vss sg13g2_inv_4
+xc_in in vss cparasitic c=20f
+
+* ENABLE
+ven en 0 pwl(0 0 20n 0 20.05n {0.9*vdd})
+
+* CORRECTOR
+xcore in clk_adc clkb en vc out vddr_core vss pw_core
+xstart en vc vddr vss pw_start
+xbuf out clk_adc vddr_buf vss clkbuf
+* clk_adc's complement for the pump, taken inside the loop at the buffer output
+xclkb clkb clk_adc vddr vss sg13g2_inv_1
+
+* LOAD
+* sampling-switch chain: 16 switches of 10 um, sources and drains at the input common mode
+vcm cm 0 0.5
+xsw1 cm clk_adc cm vss sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
+xsw2 cm clk_adc cm vss sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
+xsw3 cm clk_adc cm vss sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
+xsw4 cm clk_adc cm vss sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
+xsw5 cm clk_adc cm vss sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
+xsw6 cm clk_adc cm vss sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
+xsw7 cm clk_adc cm vss sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
+xsw8 cm clk_adc cm vss sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
+xsw9 cm clk_adc cm vss sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
+xsw10 cm clk_adc cm vss sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
+xsw11 cm clk_adc cm vss sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
+xsw12 cm clk_adc cm vss sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
+xsw13 cm clk_adc cm vss sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
+xsw14 cm clk_adc cm vss sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
+xsw15 cm clk_adc cm vss sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
+xsw16 cm clk_adc cm vss sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
+xc_load clk_adc vss cparasitic c=150f
+vgnd vss 0 0
+
+.control
+tran 5p 450n 0 20p
+* supply currents over the last 40 ns, in uA
+let drop_core = v(vddr)-v(vddr_core)
+let drop_buf = v(vddr)-v(vddr_buf)
+meas tran i_core avg drop_core from=410n to=450n
+meas tran i_buf avg drop_buf from=410n to=450n
+let i_core_ua = i_core*1e6
+let i_clkbuf_ua = i_buf*1e6
+meas tran i_sup avg i(vsup) from=410n to=450n
+let i_vddc_ua = -i_sup*1e6
+meas tran vddr_end avg v(vddr) from=410n to=450n
+echo "i_vddc_ua = $&i_vddc_ua"
+echo "vddr_v = $&vddr_end"
+echo "i_core_ua = $&i_core_ua"
+echo "i_clkbuf_ua = $&i_clkbuf_ua"
+meas tran vc_end avg v(vc) from=410n to=450n
+echo "vc_end_v = $&vc_end"
+* 10-90 % edges of clk_adc, last cycle
+let lo = 0.1*vddr_end
+let hi = 0.9*vddr_end
+meas tran t10r when v(clk_adc)=$&lo rise=last
+meas tran t90r when v(clk_adc)=$&hi rise=last
+meas tran t90f when v(clk_adc)=$&hi fall=last
+meas tran t10f when v(clk_adc)=$&lo fall=last
+let rise_ps = (t90r-t10r)*1e12
+let fall_ps = (t10f-t90f)*1e12
+echo "clk_rise_ps = $&rise_ps"
+echo "clk_fall_ps = $&fall_ps"
+set wr_singlescale
+wrdata corrector_wave.txt v(in) v(clk_adc) v(en) v(vddr) v(vddr_buf)
+.endc
+.end

@@ -1,0 +1,124 @@
+pump: refbuf, pfd, cp and lf in lock at 125 MHz; pump current match over the window
+
+.param fref=125meg tref={1/fref} tdiv=0
+
+* SUPPLIES
+* the chain under test has its own source, so its current reads alone; vddh feeds the held copies
+vdda vdda 0 dc {vdd}
+vddh vddh 0 dc {vdd}
+vddr vddr 0 dc {vdd}
+vddo vddo 0 dc {vdd}
+ven en 0 dc {vdd}
+vpreset preset 0 pwl(0 {vdd} 60n {vdd} 60.1n 0)
+
+* REFERENCE
+* 125 MHz through 50 Ohm with 100 ps edges
+vref ref_src 0 pulse(0 {vdd} 2n 100p 100p {tref/2-100p} {tref})
+rref ref_src ref_in 50
+xrefbuf ref_in ref vdda 0 refbuf
+
+* DIVIDER OUTPUT
+* a kit buffer stands for div4's output stage; tdiv sets the phase
+vdiv div_src 0 pulse(0 {vdd} {2n+tdiv} 50p 50p {tref/2-50p} {tref})
+rdiv div_src div_in 50
+xdivbuf div div_in vddr 0 sg13g2_buf_1
+
+* CHAIN UNDER TEST
+xpfd ref div en up upb dn dnb wide vdda 0 pfd
+xcp up upb dn dnb ib_cp vctrl vdda 0 cp
+xlf vctrl preset vmid vdda 0 lf
+xbias en ib_cp ib_cml ib_vco vmid vdda 0 bias
+
+* BIAS LOADS
+* diode-connected stand-ins for the divider's NMOS and the oscillator's PMOS
+xcml ib_cml ib_cml 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xvco ib_vco ib_vco vddo vddo sg13_lv_pmos w=8u l=0.5u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
+
+* PUMP HELD AT VCTRL
+* two more copies of cp and bias, one sourcing and one sinking into a swept source
+xbup en ib_up ib_cml_up ib_vco_up vmid_up vddh 0 bias
+xcpup vddh 0 0 vddh ib_up out_up vddh 0 cp
+vmup out_up held 0
+xbdn en ib_dn ib_cml_dn ib_vco_dn vmid_dn vddh 0 bias
+xcpdn 0 vddh vddh 0 ib_dn out_dn vddh 0 cp
+vmdn out_dn held 0
+vheld held 0 dc 0.575
+xcmlup ib_cml_up ib_cml_up 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xvcoup ib_vco_up ib_vco_up vddo vddo sg13_lv_pmos w=8u l=0.5u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
+xcmldn ib_cml_dn ib_cml_dn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xvcodn ib_vco_dn ib_vco_dn vddo vddo sg13_lv_pmos w=8u l=0.5u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
+
+* FILTER START
+.ic v(vctrl)=0.575 v(xlf.nz)=0.575
+
+.option method=trap
+.control
+set num_threads=1
+
+* PUMP CURRENTS OVER THE WINDOW
+dc vheld 0.30 0.85 0.005
+let iup = i(vmup)
+let idn = -i(vmdn)
+let mismatch = 200 * abs(iup - idn) / (iup + idn)
+let match_pct = vecmax(mismatch)
+meas dc iup_mid find i(vmup) at=0.575
+meas dc idn_mid find i(vmdn) at=0.575
+let icp_up_ua = iup_mid * 1e6
+let icp_dn_ua = -idn_mid * 1e6
+echo "icp_up_ua = $&icp_up_ua"
+echo "icp_dn_ua = $&icp_dn_ua"
+echo "match_pct = $&match_pct"
+set icp_amps = "$&icp_up_ua"
+
+* PHASE OF ZERO NET CHARGE
+* A first run reads the net charge per cycle from the drift of vctrl; the divider's phase is
+* then moved by that charge over Icp, as the loop would settle it.
+tran 10p 150n 0 20p
+meas tran vstart avg v(vctrl) from=98n to=106n
+meas tran vstop avg v(vctrl) from=138n to=146n
+meas tran zstart avg v(xlf.nz) from=98n to=106n
+meas tran zstop avg v(xlf.nz) from=138n to=146n
+let charge = (4.5e-12 * (vstop - vstart) + 63e-12 * (zstop - zstart)) / 5
+let shift = -charge / ($icp_amps * 1e-6)
+let shift_ps = shift * 1e12
+echo "phase_trim_ps = $&shift_ps"
+alterparam tdiv = $&shift
+reset
+
+* LOCK
+tran 10p 360n 0 20p
+let vhalf = mean(v(vdda)) / 2
+meas tran vmid_v avg v(vmid) from=162n to=354n
+echo "vmid_v = $&vmid_v"
+meas tran vctrl_v avg v(vctrl) from=162n to=354n
+echo "vctrl_v = $&vctrl_v"
+meas tran vfirst avg v(vctrl) from=162n to=170n
+meas tran vlast avg v(vctrl) from=346n to=354n
+let drift_mv = (vlast - vfirst) * 1e3
+echo "drift_mv = $&drift_mv"
+meas tran up_ps trig v(up) val=$&vhalf rise=30 targ v(up) val=$&vhalf fall=30
+meas tran dn_ps trig v(dn) val=$&vhalf rise=30 targ v(dn) val=$&vhalf fall=30
+let reset_ps = 1e12 * (up_ps + dn_ps - abs(up_ps - dn_ps)) / 2
+echo "reset_ps = $&reset_ps"
+* reset delay: from the later flip-flop's output to the reset asserted
+meas tran delay_u trig v(xpfd.qu) val=$&vhalf td=300n rise=1 targ v(xpfd.rstb) val=$&vhalf td=300n fall=1
+meas tran delay_d trig v(xpfd.qd) val=$&vhalf td=300n rise=1 targ v(xpfd.rstb) val=$&vhalf td=300n fall=1
+let reset_delay_ps = 1e12 * (delay_u + delay_d - abs(delay_u - delay_d)) / 2
+echo "reset_delay_ps = $&reset_delay_ps"
+let v10 = 0.2 * vhalf
+let v90 = 1.8 * vhalf
+meas tran ref_rise trig v(ref) val=$&v10 rise=30 targ v(ref) val=$&v90 rise=30
+meas tran ref_fall trig v(ref) val=$&v90 fall=30 targ v(ref) val=$&v10 fall=30
+let refbuf_edge_ps = 1e12 * (ref_rise + ref_fall + abs(ref_rise - ref_fall)) / 2
+echo "refbuf_edge_ps = $&refbuf_edge_ps"
+meas tran idd avg i(vdda) from=162n to=354n
+let supply_ua = -idd * 1e6
+echo "supply_ua = $&supply_ua"
+meas tran wide_high max v(wide) from=162n to=354n
+let wide_lock = wide_high gt vhalf
+echo "wide_in_lock = $&wide_lock"
+set wr_singlescale
+set wr_vecnames
+wrdata pump_vctrl.txt v(vctrl)
+.endc
+.end

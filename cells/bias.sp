@@ -1,0 +1,82 @@
+* bias
+.subckt bias en ib_cp ib_cml ib_vco vmid vdda vss
+* ENABLE
+xinv enb en vdda vss sg13g2_inv_1
+
+* SELF-BIASED CORE
+* Beta multiplier in weak inversion: 15 uA = n VT ln(8) / R1
+xmp1 pc pc vdda vdda sg13_lv_pmos w=32u l=4u ng=4 as=9.28p ad=9.28p ps=66.3u pd=66.3u $ L 4u, 0.45 V Vsg: room for the cascode below at 1.14 V
+xmp2 nc pc vdda vdda sg13_lv_pmos w=32u l=4u ng=4 as=9.28p ad=9.28p ps=66.3u pd=66.3u
+xmn1 nc nc vss vss sg13_lv_nmos w=16u l=2u ng=2 as=4.64p ad=4.64p ps=33.2u pd=33.2u
+xmn2 pcn nc ns vss sg13_lv_nmos w=128u l=2u ng=16 as=37.1p ad=37.1p ps=265u pd=265u $ 8x the diode
+xmn2c pc vtop pcn vss sg13_lv_nmos w=8u l=1u ng=1 as=2.32p ad=2.32p ps=16.6u pd=16.6u $ DIBL of mn2 moved the current 4 % per 0.1 V of supply
+xr1 ns vss vss rppd w=1u l=24u b=0 $ 6.3 kOhm
+
+* START-UP
+xms1 pc st vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xms2 st enb vdda vdda sg13_lv_pmos w=0.3u l=8u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u $ weak pull-up, about 0.3 uA
+xms3 st nc vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ holds st low once the core runs
+xms4 pc en vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ en low: core off
+xms5 nc enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xms6 st enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+
+* REFERENCE VOLTAGE
+* PTAT drop on R2 plus two diodes' CTAT Vgs: 0.64 to 0.65 V from -40 to 125 C at typical,
+* divided to 0.575 V
+xmp3 vtop pc vdda vdda sg13_lv_pmos w=32u l=4u ng=4 as=9.28p ad=9.28p ps=66.3u pd=66.3u $ 15 uA
+xr2 vtop vd1 vss rppd w=1u l=75u b=0 $ 19.5 kOhm, 3.1 R1: sets the temperature coefficient
+xmn3a vd1 vd1 vd2 vss sg13_lv_nmos w=20u l=1u ng=1 as=5.8p ad=5.8p ps=40.6u pd=40.6u $ weak inversion at 15 uA
+xmn3b vd2 vd2 vss vss sg13_lv_nmos w=20u l=1u ng=1 as=5.8p ad=5.8p ps=40.6u pd=40.6u
+xrd1 vtop vref vss rhigh w=0.5u l=4u b=0 $ 0.9 of vtop
+xrd2 vref vss vss rhigh w=0.5u l=34.3u b=0
+xcr vref vss cap_cmim w=10u l=10u $ 0.15 pF against switching noise
+
+* CURRENT REFERENCE
+* Icp = vref / Ri with Ri of the filter's rppd, so Icp times the filter resistor holds over corners
+xma ia_l vi ia_t vss sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xmb ia_o vref ia_t vss sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xmla ia_l ia_l vdda vdda sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xmlb ia_o ia_l vdda vdda sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xmta ia_t nc vss vss sg13_lv_nmos w=5u l=2u ng=1 as=1.45p ad=1.45p ps=10.6u pd=10.6u $ 5 uA tail: slow first stage, second pole at vi
+xcc ia_o vdda cap_cmim w=40u l=40u $ 2.4 pF dominant pole
+xmpi vi ia_o vdda vdda sg13_lv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ 25 uA
+xri vi vss vss rppd w=1u l=86u b=0 $ 22 kOhm, the filter resistor's type
+
+* OUTPUT CURRENTS
+xmpm ib_cml ia_o vdda vdda sg13_lv_pmos w=16u l=1u ng=4 as=4.64p ad=4.64p ps=34.3u pd=34.3u $ sources 100 uA
+xmpn nb ia_o vdda vdda sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ 12.5 uA
+xmnb nb nb vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xmnp ib_cp nb vss vss sg13_lv_nmos w=2.1u l=1u ng=1 as=0.609p ad=0.609p ps=4.78u pd=4.78u $ sinks 15 uA from the pump
+xmnv ib_vco nb vss vss sg13_lv_nmos w=14u l=1u ng=7 as=4.06p ad=4.06p ps=32.1u pd=32.1u $ sinks 100 uA from the oscillator
+
+* VMID BUFFER
+* Unity-gain follower: 1/gm of the input pair is its output resistance, about 0.6 kOhm at 160 uA
+xmc vm_l vref vm_t vss sg13_lv_nmos w=192u l=0.5u ng=16 as=55.7p ad=55.7p ps=393u pd=393u $ 0.42 uA/um: weak inversion for the most gm per uA
+xmd vmid vmid vm_t vss sg13_lv_nmos w=192u l=0.5u ng=16 as=55.7p ad=55.7p ps=393u pd=393u
+xmlc vm_l vm_l vdda vdda sg13_lv_pmos w=48u l=2u ng=8 as=13.9p ad=13.9p ps=101u pd=101u
+xmld vmid vm_l vdda vdda sg13_lv_pmos w=48u l=2u ng=8 as=13.9p ad=13.9p ps=101u pd=101u $ L 2u: offset moved 75 mV/V with supply at L 0.5u
+xmtb vm_t nb vss vss sg13_lv_nmos w=22.4u l=1u ng=8 as=6.5p ad=6.5p ps=49.4u pd=49.4u $ 160 uA tail
+
+* WIRE LOADS
+xc1 pc vss cparasitic c=2f
+xc2 nc vss cparasitic c=2f
+xc3 ns vss cparasitic c=1f
+xc4 st vss cparasitic c=1f
+xc5 vref vss cparasitic c=3f
+xc7 ia_l vss cparasitic c=1f
+xc8 ia_o vss cparasitic c=3f
+xc9 ia_t vss cparasitic c=1f
+xc10 vi vss cparasitic c=2f
+xc11 nb vss cparasitic c=3f
+xc12 vm_l vss cparasitic c=1f
+xc13 vm_t vss cparasitic c=1f
+xc14 vmid vss cparasitic c=10f $ 50 um to the filter
+xc15 ib_cp vss cparasitic c=4f
+xc16 ib_cml vss cparasitic c=20f $ 100 um to the divider
+xc17 ib_vco vss cparasitic c=20f $ 100 um to the oscillator
+xc18 enb vss cparasitic c=1f
+xc19 vtop vss cparasitic c=2f
+xc20 vd1 vss cparasitic c=1f
+xc21 vd2 vss cparasitic c=1f
+xc22 pcn vss cparasitic c=2f
+.ends

@@ -1,0 +1,18 @@
+* pw_start: startup circuit, the paper's section II.A
+.subckt pw_start en vc vddr vss
+* ENABLE
+xmn_enb enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xmp_enb enb en vddr vddr sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* PRESET
+* vc held at 0.55 vddr while disabled: within 0.2 V of the lock at every corner (0.45 to 0.75 V),
+* so the integrator slews little after enable; both switches open the divider when enabled
+xmp_pre top en vddr vddr sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ small drop against 18 kOhm
+xr_top top vc vss rhigh w=0.5u l=6.3u b=0 $ 18 kOhm
+xr_bot vc bot vss rhigh w=0.5u l=7.7u b=0 $ 22 kOhm: 27 uA while disabled, 80 ns on the 8 pF filter
+xmn_pre bot enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* WIRE LOAD
+xc_en en vss cparasitic c=1f
+xc_enb enb vss cparasitic c=1f
+xc_top top vss cparasitic c=1f
+xc_bot bot vss cparasitic c=1f
+.ends

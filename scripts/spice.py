@@ -1,0 +1,72 @@
+"""Running ngspice decks for the command benches."""
+
+import os
+import shutil
+import subprocess
+
+from measure import MeasureError, read_wrdata
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def signoff_env():
+    """The corner and file names that signoff hands a command bench."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
+             "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError("not started by signoff: " + " ".join(missing))
+    env = {name: os.environ[name] for name in names}
+    env["SIGNOFF_PROCESS"] = os.environ.get("SIGNOFF_PROCESS", "")
+    return env
+
+
+def prepare(folder):
+    """Put the kit's start-up file beside the decks, as the kit's own set-up asks."""
+    os.makedirs(folder, exist_ok=True)
+    kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+    target = os.path.join(folder, ".spiceinit")
+    shutil.copyfile(kit, target)
+    with open(target, "a") as handle:
+        handle.write("\nset num_threads=1\n")
+
+
+def run(folder, name, text, timeout_s=None):
+    """Write and run one deck in folder; return the path of its log."""
+    prepare(folder)
+    deck = os.path.join(folder, name + ".sp")
+    log = os.path.join(folder, name + ".log")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    with open(log, "w") as handle:
+        try:
+            result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, env=env,
+                                    stdout=handle, stderr=subprocess.STDOUT, timeout=timeout_s)
+        except subprocess.TimeoutExpired as error:
+            raise SimulationError(f"{name}: ngspice did not finish") from error
+    with open(log) as handle:
+        lines = handle.read().splitlines()
+    bad = [line for line in lines
+           if line.startswith("Error") or "simulation(s) aborted" in line
+           or "Transient solution failed" in line or "doAnalyses: TRAN:  Timestep too small" in line
+           or "could not find a valid modelname" in line]
+    if result.returncode != 0 or bad:
+        raise SimulationError(f"{name}: ngspice failed (exit {result.returncode}): "
+                              + "; ".join(bad[:3]) + f"; see {log}")
+    return log
+
+
+def waves(folder, name):
+    try:
+        return read_wrdata(os.path.join(folder, name))
+    except MeasureError as error:
+        raise SimulationError(str(error)) from error
+
+
+def header(env):
+    """The .include lines for the corner's models and the cells."""
+    return (f".include {env['SIGNOFF_HEADER']}\n"
+            f".include {env['SIGNOFF_NETLIST']}\n")
