@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNER ?= typ_1p20V_27C
 CONFIG = signoff/copwcl.toml
 
-.PHONY: all loop test tables signoff slice loop-full supply-sweep clean
+.PHONY: all loop test tables signoff slice loop-full plots supply-sweep clean
 
 all: loop
 
@@ -25,6 +25,9 @@ slice:
 
 loop-full:
 	signoff sim benches/long.toml full --corner $(CORNER)
+
+plots:
+	$(PYTHON) scripts/plots.py --runs build/signoff --out plots
 
 supply-sweep:
 	$(PYTHON) scripts/supply_sweep.py --corner slow_1p14V_125C --out build/supply_sweep

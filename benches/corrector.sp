@@ -27,7 +27,7 @@ ven en 0 pwl(0 0 20n 0 20.05n {0.9*vdd})
 xcore in clk_adc clkb en vc out vddr_core vss pw_core
 xstart en vc vddr vss pw_start
 xbuf out clk_adc vddr_buf vss clkbuf
-* clk_adc's complement for the pump, taken inside the loop at the buffer output
+* clk_adc's complement for the pump, taken inside the loop at the buffer output as at the level above
 xclkb clkb clk_adc vddr vss sg13g2_inv_1
 
 * LOAD
@@ -70,6 +70,10 @@ echo "i_core_ua = $&i_core_ua"
 echo "i_clkbuf_ua = $&i_clkbuf_ua"
 meas tran vc_end avg v(vc) from=410n to=450n
 echo "vc_end_v = $&vc_end"
+* pump idle node against vc, in mV
+meas tran idle_end avg v(xcore.xpump.idle) from=410n to=450n
+let idle_offset_mv = 1000*(idle_end-vc_end)
+echo "idle_offset_mv = $&idle_offset_mv"
 * 10-90 % edges of clk_adc, last cycle
 let lo = 0.1*vddr_end
 let hi = 0.9*vddr_end

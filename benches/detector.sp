@@ -1,12 +1,12 @@
-detector: wide flag at 1 ns lead, 1 ns lag and alignment; vctrl held while disabled with 8 % frequency error
+detector: wide flag at 1 ns lead, 1 ns lag and alignment; first pulse after en; vctrl held while disabled with 8 % frequency error
 
-.param fref=125meg tref={1/fref} fdiv=125meg tdiv=-1n enable=1 tpreset=1n
+.param fref=125meg tref={1/fref} fdiv=125meg tdiv=-1n enable=1 tpreset=1n ten=0.5n
 
 * SUPPLIES
 vdda vdda 0 dc {vdd}
 vddr vddr 0 dc {vdd}
 vddo vddo 0 dc {vdd}
-ven en 0 dc {enable*vdd}
+ven en 0 pwl(0 0 {ten} 0 {ten+100p} {enable*vdd})
 vpreset preset 0 pwl(0 {vdd} {tpreset} {vdd} {tpreset+100p} 0)
 
 * REFERENCE
@@ -63,9 +63,32 @@ meas tran wide_c max v(wide) from=10n to=82n
 let wide_aligned = wide_c gt vhalf
 echo "wide_aligned = $&wide_aligned"
 
+* FIRST PULSE AFTER EN
+* en rises midway between a falling and a rising ref edge, div 300 ps behind ref: the first
+* comparison must be an up pulse 300 ps wider than its dn pulse
+alterparam tdiv = 300p
+alterparam ten = 24n
+reset
+tran 10p 45n 0 20p
+let vhalf = mean(v(vdda)) / 2
+meas tran up_on when v(up)=$&vhalf rise=1 td=24n
+meas tran dn_on when v(dn)=$&vhalf rise=1 td=24n
+meas tran up_off when v(up)=$&vhalf fall=1 td=24n
+meas tran dn_off when v(dn)=$&vhalf fall=1 td=24n
+let first_pulse_up = up_on lt dn_on
+echo "first_pulse_up = $&first_pulse_up"
+let first_pulse_ps = ((up_off - up_on) - (dn_off - dn_on)) * 1e12
+echo "first_pulse_ps = $&first_pulse_ps"
+meas tran up_before max v(up) from=1n to=24n
+meas tran dn_before max v(dn) from=1n to=24n
+let pulses_before_en = (up_before gt vhalf) + (dn_before gt vhalf)
+echo "pulses_before_en = $&pulses_before_en"
+
 * DISABLED, 135 MHZ AGAINST 125 MHZ
 * preset holds the filter for 150 ns, then vctrl must stay at vmid for 1 us on its own
 alterparam enable = 0
+alterparam ten = 0.5n
+alterparam tdiv = 0
 alterparam fdiv = 135meg
 alterparam tpreset = 150n
 reset

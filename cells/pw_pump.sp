@@ -1,53 +1,87 @@
-* pw_pump: duty integrator, clk_adc averaged by kit RC against half of vddr, OTA into the filter cap
+* pw_pump: combined charge pump, replica-biased source, idle node buffered to vc, filter cap
 .subckt pw_pump clk clkb en vc vddr vss
-* clkb is not used: comparing clk with its inverse would add the inverter's own duty error
 * ENABLE
 xmn_enb enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xmp_enb enb en vddr vddr sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-* BIAS
+* CLOCK PHASES
+* each phase re-inverted from the other pin and pulled into line by a weak cross-coupled pair:
+* the kit inverter that makes clkb lags clk, and a skew between the gates of the two sides
+* leaves both gates on, or both off, for different times
+xmn_ckb ckb clk vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ drives 28 um of gates, about 50 fF
+xmp_ckb ckb clk vddr vddr sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xmn_ck ck clkb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xmp_ck ck clkb vddr vddr sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xmn_al1 ck ckb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ a quarter of the drivers: aligns, never latches
+xmp_al1 ck ckb vddr vddr sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xmn_al2 ckb ck vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
+xmp_al2 ckb ck vddr vddr sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+* SELF-BIASED MIRROR
 xmp_ren rtop enb vddr vddr sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ opens the reference while disabled
-xr_ref rtop vbn vss rhigh w=0.5u l=20u b=0 $ about 56 kOhm: 10 uA into the diode
-xmn_ref vbn vbn vss vss sg13_lv_nmos w=16u l=2u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u $ 0.6 uA/um, weak inversion: the tail keeps saturation at 0.19 V
-xmn_off vbn enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ en low stops the integrator
-* AVERAGE AND REFERENCE
-* equal 5 ns time constants, so vddr's ripple reaches both inputs alike
-xr_avg clk na vss rhigh w=0.5u l=17.5u b=0 $ 50 kOhm: 110 mV pp ripple at 500 MHz, pole at 32 MHz, well above the loop's
-xc_avg na vss cap_cmim w=8.2u l=8.2u $ 100 fF
-xr_top vddr nr vss rhigh w=0.5u l=35u b=0 $ 100 kOhm each: half of vddr, 50 kOhm seen from nr
-xr_bot nr vss vss rhigh w=0.5u l=35u b=0
-xc_ref nr vss cap_cmim w=8.2u l=8.2u
-* OTA
-* symmetric OTA, both outputs at 2x: 20 uA full scale into the filter cap; a DC sweep puts the
-* balance within 2 mV of vddr/2 (0.2 % duty) for vc 0.4 to 0.75 V at all three corners
-xmn_tail tail vbn vss vss sg13_lv_nmos w=16u l=2u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u $ 10 uA, 1:1 to the diode
-xmn_inp dp nr tail vss sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ 1.25 uA/um: gm/Id 15 to 18 at tt, VGS about 0.32 V leaves the tail 0.19 to 0.23 V
-xmn_inn dn na tail vss sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xmp_dp dp dp vddr vddr sg13_lv_pmos w=16u l=1u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u $ 0.31 uA/um: gm/Id 14 to 20 over the corners, the output holds saturation at vc 0.75 V, vddr 1.03 V
-xmp_dn dn dn vddr vddr sg13_lv_pmos w=16u l=1u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u
-xmp_up vc dp vddr vddr sg13_lv_pmos w=32u l=1u ng=8 as=5.8p ad=4.64p ps=42.9u pd=34.32u $ 2x: sources while the average is below the reference
-xmp_fold nd dn vddr vddr sg13_lv_pmos w=16u l=1u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u $ 1:1; its drain at two VGS sits within 0.2 V of the diode's
-* stacked cascode mirror: both bottom drains at one VGS (0.26 to 0.28 V), so the sink matches
-* its diode at any vc above about 0.4 V
-xmn_md nm nm vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u $ long: high output resistance under the cascode
-xmn_mdc nd nd nm vss sg13_lv_nmos w=8u l=1u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
-xmn_dn ns nm vss vss sg13_lv_nmos w=16u l=2u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u $ 2x: sinks while the average is above the reference
-xmn_dnc vc nd ns vss sg13_lv_nmos w=16u l=1u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u
+xr_ref rtop vbn vss rhigh w=0.5u l=23u b=0 $ about 68 kOhm: 11.6 uA at typical
+xmn_ref vbn vbn vss vss sg13_lv_nmos w=10u l=1u ng=4 as=2.175p ad=1.45p ps=16.74u pd=11.16u $ 2.5 um fingers throughout the mirror
+xmn_off vbn enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ en low stops every current
+* SOURCE BIAS
+* the diode takes 5 uA fixed plus the amplifier's share of 10 uA: the loop trims the source by
+* +-50 %, enough for the PMOS-to-NMOS spread of the corners
+xmp_dio vbp vbp vddr vddr sg13_lv_pmos w=8u l=0.5u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ 1:4 to the source, 10 uA at balance
+xmn_fix vbp vbn vss vss sg13_lv_nmos w=5u l=1u ng=2 as=1.45p ad=0.725p ps=11.16u pd=5.58u $ half of the diode's current
+xmp_off vbp en vddr vddr sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ source off while disabled
+* REPLICA AMPLIFIER
+* rep above vc takes current from the diode's side and lowers the source
+xmn_tail tail vbn vss vss sg13_lv_nmos w=10u l=1u ng=4 as=2.175p ad=1.45p ps=16.74u pd=11.16u $ 10 uA
+xmn_ina vbp vc tail vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u $ 0.5 uA/um, weak inversion: lowest VGS for vc down to 0.4 V
+xmn_inb vddr rep tail vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u
+* REPLICA
+* source and sink through always-on gates into rep: with rep held at vc their drains sit where
+* the pump's do, so the loop sets the source equal to the sink at any vc
+xmp_rup rup vbp vddr vddr sg13_lv_pmos w=32u l=0.5u ng=4 as=6.96p ad=4.64p ps=49.74u pd=33.16u $ equal to the pump's devices
+xmp_rus rup vss rep vddr sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
+xmn_rus rup vddr rep vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xmn_rds rdn vddr rep vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xmp_rds rdn vss rep vddr sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
+xmn_rdn rdn vbn vss vss sg13_lv_nmos w=40u l=1u ng=16 as=6.525p ad=5.8p ps=50.22u pd=44.64u
+xc_rep rep vss cap_cmim w=37u l=37u $ 2 pF: dominant pole, 22 MHz crossing against the diode's 100 MHz
+* PUMP
+xmp_up up vbp vddr vddr sg13_lv_pmos w=32u l=0.5u ng=4 as=6.96p ad=4.64p ps=49.74u pd=33.16u $ 40 uA, 1.25 uA/um: 0.2 V headroom at vc 0.8 V
+xmn_dn dn vbn vss vss sg13_lv_nmos w=40u l=1u ng=16 as=6.525p ad=5.8p ps=50.22u pd=44.64u $ 40 uA, 4:1 to the reference
+* transmission gates: the NMOS alone starves at vc 0.75 V on vddr 1.04 V, the PMOS alone at 0.4 V
+xmp_uv up ck vc vddr sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ source into vc while clk is low
+xmn_uv up ckb vc vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xmp_ui up ckb idle vddr sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
+xmn_ui up ck idle vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xmn_dv dn ck vc vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ sink from vc while clk is high
+xmp_dv dn ckb vc vddr sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
+xmn_di dn ckb idle vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xmp_di dn ck idle vddr sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
+* IDLE FOLLOWER
+* unity-gain amplifier: idle within a few mV of vc, so the switched nodes carry no charge
+* between vc and idle
+xmn_btail btail vbn vss vss sg13_lv_nmos w=20u l=1u ng=8 as=3.625p ad=2.9p ps=27.9u pd=22.32u $ 20 uA: twice the idle node's net current while acquiring
+xmn_bp bd vc btail vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u $ as the replica pair
+xmn_bn idle idle btail vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u
+xmp_bd bd bd vddr vddr sg13_lv_pmos w=4u l=0.5u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xmp_bo idle bd vddr vddr sg13_lv_pmos w=4u l=0.5u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xc_idle idle vss cap_cmim w=37u l=37u $ 2 pF: takes the steered 40 uA at 500 MHz, 20 mV pp
+xmn_pre idle enb vc vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ idle follows the preset while disabled
+xmp_pre idle en vc vddr sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 * FILTER
-* 8 pF as in the paper: at 4 pF the fast corner rang for 300 ns
-xc_filter1 vc vss cap_cmim w=36u l=36u $ 1.95 pF each; 20 uA slews 2.5 V/us
+xc_filter1 vc vss cap_cmim w=36u l=36u $ 1.95 pF each, 5.8 pF: 7 mV pp ripple from 40 uA
 xc_filter2 vc vss cap_cmim w=36u l=36u
 xc_filter3 vc vss cap_cmim w=36u l=36u
-xc_filter4 vc vss cap_cmim w=36u l=36u
 * WIRE LOAD
-xc_enb enb vss cparasitic c=1f
+xc_enb enb vss cparasitic c=2f
+xc_ck ck vss cparasitic c=4f
+xc_ckb ckb vss cparasitic c=4f
 xc_rtop rtop vss cparasitic c=2f
-xc_vbn vbn vss cparasitic c=2f
-xc_na na vss cparasitic c=2f
-xc_nr nr vss cparasitic c=2f
+xc_vbn vbn vss cparasitic c=6f
+xc_vbp vbp vss cparasitic c=4f
 xc_tail tail vss cparasitic c=1f
-xc_dp dp vss cparasitic c=2f
-xc_dn dn vss cparasitic c=2f
-xc_nd nd vss cparasitic c=2f
-xc_nm nm vss cparasitic c=1f
-xc_ns ns vss cparasitic c=1f
+xc_btail btail vss cparasitic c=1f
+xc_bd bd vss cparasitic c=1f
+xc_up up vss cparasitic c=3f
+xc_dn dn vss cparasitic c=3f
+xc_rup rup vss cparasitic c=2f
+xc_rdn rdn vss cparasitic c=2f
+xc_rep_w rep vss cparasitic c=2f
+xc_idle_w idle vss cparasitic c=4f
 .ends

@@ -79,7 +79,8 @@ def placement(ref_node, div_node, threshold, measure_at, release, period, lead, 
         "resume"])
 
 
-def ip_deck(env, title, code, stop, release, lead, period, pw_enable=None, vctrl_start=None):
+def ip_deck(env, title, code, stop, release, lead, period, pw_enable=None, vctrl_start=None,
+            waves="ip_waves.txt"):
     """The whole transistor IP with the sampling-switch load and the controller's levels.
 
     release: the preset opens and the detector's enable rises (with vctrl_start, the
@@ -114,8 +115,10 @@ def ip_deck(env, title, code, stop, release, lead, period, pw_enable=None, vctrl
         lines.append(f"xsw{k} cm clk_adc cm 0 sg13_lv_nmos w=10u l=0.13u ng=1 "
                      "as=2.9p ad=2.9p ps=20.58u pd=20.58u")
     lines += ["xw_load clk_adc 0 cparasitic c=150f", "",
-              "* START", "* an unequal tank starts the oscillator, since the devices are silent",
-              ".ic v(xip.xpll.outp)=0.75 v(xip.xpll.outn)=0.45",
+              "* START",
+              "* a 50 ps current kick into one side of the tank starts the oscillator, since the devices",
+              "* are silent; an initial condition across the tank would fight the coil's DC short",
+              "ikick 0 xip.xpll.outp pwl(0 0 20p 0 30p 1m 80p 1m 90p 0)",
               "* the dividers' feedback loops have no easy operating point: start them at zero",
               ".ic v(xip.tap)=0 v(xip.xpll.clk1g)=0 v(div)=0 v(q1)=0 v(q0)=0"]
     if vctrl_start is not None:
@@ -124,7 +127,7 @@ def ip_deck(env, title, code, stop, release, lead, period, pw_enable=None, vctrl
     vectors = " ".join(LOOP_VECTORS)
     control = placement("v(xip.xpll.ref)", "v(div)", 0.5 * vdd, release - 4e-9, release, period, lead, vdd, stop)
     lines += [f".save {vectors}", "", ".control", "set num_threads=1", control,
-              "set wr_singlescale", "set wr_vecnames", f"wrdata waves.txt {vectors}",
+              "set wr_singlescale", "set wr_vecnames", f"wrdata {waves} {vectors}",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -170,7 +173,7 @@ def settle_deck(env, fit, stop, release, lead):
     control = placement("v(ref)", "v(div)", 0.5 * vdd, release - 4e-9, release, period, lead, vdd, stop)
     control = control.replace("tran 5p", "tran 20p").replace(" 0 5p", " 0 50p")
     lines += [f".save {vectors}", ".control", "set num_threads=1", control,
-              "set wr_singlescale", "set wr_vecnames", f"wrdata waves.txt {vectors}",
+              "set wr_singlescale", "set wr_vecnames", f"wrdata settle_waves.txt {vectors}",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -199,13 +202,15 @@ def frequency_deck(env, code, vctrl):
         "xcml outp outn c2p c2n ib_cml vddc 0 cml_div2",
         "xc2c c2p c2n clk2g vddr 0 cml2cmos",
         "xtspc1 clk2g clk1g clk1gb vddr 0 tspc_div2",
-        ".ic v(outp)=0.75 v(outn)=0.45",
+        "* a 50 ps current kick into one side of the tank starts the oscillator",
+        "ikick 0 outp pwl(0 0 20p 0 30p 1m 80p 1m 90p 0)",
         ".option method=trap",
         ".save v(outp) v(outn)",
-        ".control", "set num_threads=1", "tran 5p 10n 0 5p",
+        "* the tank's bias nodes settle for tens of ns after the start, so read late",
+        ".control", "set num_threads=1", "tran 5p 20n 0 5p",
         "let vd = v(outp) - v(outn)",
-        "meas tran ta when vd=0 rise=15", "meas tran tb when vd=0 rise=35",
-        "let freq = 20/(tb - ta)", 'echo "freq = $&freq"', ".endc", ".end", ""])
+        "meas tran ta when vd=0 rise=50", "meas tran tb when vd=0 rise=78",
+        "let freq = 28/(tb - ta)", 'echo "freq = $&freq"', ".endc", ".end", ""])
 
 
 def oscillator_frequency(env, folder, code, vctrl):
@@ -284,7 +289,7 @@ def settle_run(env, folder, fit, stop):
     release = 40e-9
     log = spice.run(folder, "settle", settle_deck(env, fit, stop, release, START_ERROR))
     placed(log)
-    data = spice.waves(folder, "waves.txt")
+    data = spice.waves(folder, "settle_waves.txt")
     vdd = float(env["SIGNOFF_VDD"])
     ref = edges(data, "v(ref)", 0.5 * vdd)
     div = edges(data, "v(div)", 0.5 * vdd)
@@ -299,10 +304,11 @@ def ten_cycle_run(env, folder, fit, vlock):
     release = 30e-9
     stop = release + (TEN_CYCLES + 2) * TREF
     deck = ip_deck(env, "ten reference cycles started in lock", fit["code"], stop, release,
-                   SMALL_ERROR, RATIO / FTARGET * 1.0, pw_enable=5e-9, vctrl_start=vlock)
+                   SMALL_ERROR, RATIO / FTARGET, pw_enable=5e-9, vctrl_start=vlock,
+                   waves="ten_waves.txt")
     log = spice.run(folder, "ten", deck)
     placed(log)
-    data = spice.waves(folder, "waves.txt")
+    data = spice.waves(folder, "ten_waves.txt")
     vdd = float(env["SIGNOFF_VDD"])
     ref = edges(data, "v(xip.xpll.ref)", 0.5 * vdd)
     div = edges(data, "v(div)", 0.5 * vdd)
@@ -324,12 +330,13 @@ def full_run(env, folder, fit, stop):
     """The whole transistor IP from the preset with a 300 ps phase error (a make target)."""
     release = 40e-9
     deck = ip_deck(env, "closed loop from the preset with a 300 ps phase error", fit["code"], stop,
-                   release, START_ERROR, RATIO / fit["f0"], pw_enable=PW_ENABLE)
+                   release, START_ERROR, RATIO / fit["f0"], pw_enable=PW_ENABLE,
+                   waves="full_waves.txt")
     log = spice.run(folder, "full", deck)
     if stop < release + 4 * TREF:
         return {}, np.zeros(0)
     placed(log)
-    data = spice.waves(folder, "waves.txt")
+    data = spice.waves(folder, "full_waves.txt")
     vdd = float(env["SIGNOFF_VDD"])
     ref = edges(data, "v(xip.xpll.ref)", 0.5 * vdd)
     div = edges(data, "v(div)", 0.5 * vdd)
@@ -354,6 +361,8 @@ def main():
     parser.add_argument("--full", action="store_true",
                         help="the whole transistor IP from the preset (hours; a make target)")
     parser.add_argument("--stop-ns", type=float, default=FULL_STOP * 1e9)
+    parser.add_argument("--part", choices=["both", "settle", "ten"], default="both",
+                        help="while designing: one of the two runs only")
     args = parser.parse_args()
 
     env = spice.signoff_env()
@@ -382,6 +391,13 @@ def main():
         return
 
     # settling: behavioural oscillator and dividers, the rest transistors
+    if args.part != "ten":
+        settle_part(env, folder, fit)
+    if args.part != "settle":
+        ten_part(env, folder, fit, vlock)
+
+
+def settle_part(env, folder, fit):
     mark = time.time()
     settle, errors = settle_run(env, folder, fit, FULL_STOP)
     np.savetxt(os.path.join(folder, "settle_phase_errors_ps.txt"), errors * 1e12, fmt="%.3f")
@@ -390,7 +406,9 @@ def main():
     print(f"settle_correction_sign = {settle['correction_sign']}")
     print(f"settle_minutes = {(time.time() - mark) / 60:.2f}")
 
-    # ten reference cycles of the whole transistor IP
+
+def ten_part(env, folder, fit, vlock):
+    """Ten reference cycles of the whole transistor IP."""
     mark = time.time()
     ten, errors = ten_cycle_run(env, folder, fit, vlock)
     np.savetxt(os.path.join(folder, "ten_phase_errors_ps.txt"), errors * 1e12, fmt="%.3f")

@@ -29,3 +29,64 @@ def spur_from_file(path, name, fref_hz, kvco_hz_per_v, start, cycles):
         raise MeasureError(f"{path}: no time or {name}")
     ripple = ripple_amplitude(data["time"], data[name], fref_hz, start, cycles)
     return ripple, spur_dbc(ripple, kvco_hz_per_v, fref_hz)
+
+
+def largest_gain(voltages, freqs):
+    """Largest slope (Hz/V) between neighbouring points of f(vctrl), voltages rising."""
+    v = np.asarray(voltages, dtype=float)
+    f = np.asarray(freqs, dtype=float)
+    if len(v) < 2 or len(v) != len(f):
+        raise MeasureError("need two or more voltage and frequency points, paired")
+    if not np.all(np.isfinite(v)) or not np.all(np.isfinite(f)):
+        raise MeasureError("voltage or frequency not a number")
+    steps = np.diff(v)
+    if np.any(steps <= 0):
+        raise MeasureError("control voltages must rise")
+    slopes = np.diff(f) / steps
+    if np.any(slopes <= 0):
+        raise MeasureError("frequency does not rise with the control voltage")
+    return float(np.max(slopes))
+
+
+def zero_charge_alignment(first, second):
+    """Alignment at the detector's inputs where the net pump charge per cycle is zero.
+
+    first and second are (alignment, charge) pairs of two runs at different divider phases; the
+    charge is taken as linear in the alignment between and around them.
+    """
+    (a1, q1), (a2, q2) = first, second
+    values = np.array([a1, q1, a2, q2], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("alignment or charge not a number")
+    if a1 == a2 or q1 == q2:
+        raise MeasureError("the two runs must differ in alignment and in charge")
+    slope = (q2 - q1) / (a2 - a1)
+    if slope <= 0:
+        raise MeasureError("net charge does not rise as the divider falls behind")
+    return float(a1 - q1 / slope)
+
+
+def figures_from_log(path):
+    """name = value lines that a deck echoed, as floats; a figure printed twice is an error."""
+    figures = {}
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error}") from error
+    for line in lines:
+        parts = line.split(" = ")
+        if len(parts) != 2 or not parts[0].isidentifier():
+            continue
+        name, text = parts[0], parts[1].strip()
+        if len(text.split()) != 1:
+            # a .meas result line: value followed by its trig, targ or window
+            continue
+        try:
+            value = float(text)
+        except ValueError as error:
+            raise MeasureError(f"{path}: {name} is not a number: {text!r}") from error
+        if name in figures:
+            raise MeasureError(f"{path}: {name} printed twice")
+        figures[name] = value
+    return figures

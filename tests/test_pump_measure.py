@@ -95,3 +95,98 @@ def test_garbled_file_fails(tmp_path):
     path.write_text("time v(vctrl)\n0 0.5\n1e-9 abc\n2e-9 0.5\n")
     with pytest.raises(MeasureError):
         pump_measure.spur_from_file(str(path), "v(vctrl)", FREF, 450e6, 100e-9, 24)
+
+
+# LARGEST OSCILLATOR GAIN
+
+VOLTS = [0.30, 0.4375, 0.575, 0.7125, 0.85]
+
+
+def test_largest_gain_known_answer():
+    freqs = [3.9e9, 3.95e9, 4.0e9, 4.0412e9, 4.07e9]
+    # 50 MHz over 137.5 mV is the steepest step: 363.6 MHz/V
+    assert pump_measure.largest_gain(VOLTS, freqs) == pytest.approx(363.64e6, rel=1e-3)
+
+
+def test_largest_gain_either_end():
+    low_steep = [3.8e9, 3.9e9, 3.95e9, 3.99e9, 4.02e9]
+    high_steep = [3.8e9, 3.83e9, 3.87e9, 3.92e9, 4.02e9]
+    assert pump_measure.largest_gain(VOLTS, low_steep) == pytest.approx(0.1e9 / 0.1375)
+    assert pump_measure.largest_gain(VOLTS, high_steep) == pytest.approx(0.1e9 / 0.1375)
+
+
+def test_largest_gain_uneven_steps():
+    # 30 MHz over 50 mV beats 40 MHz over 100 mV
+    assert pump_measure.largest_gain([0.3, 0.4, 0.45], [4.0e9, 4.04e9, 4.07e9]) == pytest.approx(600e6)
+
+
+def test_largest_gain_falling_frequency_fails():
+    with pytest.raises(MeasureError):
+        pump_measure.largest_gain(VOLTS, [4.0e9, 3.9e9, 3.8e9, 3.7e9, 3.6e9])
+
+
+def test_largest_gain_unsorted_or_short_fails():
+    with pytest.raises(MeasureError):
+        pump_measure.largest_gain([0.5, 0.4], [4.0e9, 4.1e9])
+    with pytest.raises(MeasureError):
+        pump_measure.largest_gain([0.5], [4.0e9])
+    with pytest.raises(MeasureError):
+        pump_measure.largest_gain(VOLTS, [4.0e9] * 4)
+    with pytest.raises(MeasureError):
+        pump_measure.largest_gain(VOLTS, [3.9e9, float("nan"), 4.0e9, 4.05e9, 4.1e9])
+
+
+# ALIGNMENT AT ZERO NET CHARGE
+
+def test_zero_charge_known_answer():
+    # 150 uA: 0.15 fC per ps; zero charge at +12 ps
+    first = (-36.0, 0.15 * (-36.0 - 12.0))
+    second = (40.0, 0.15 * (40.0 - 12.0))
+    assert pump_measure.zero_charge_alignment(first, second) == pytest.approx(12.0)
+    assert pump_measure.zero_charge_alignment(second, first) == pytest.approx(12.0)
+
+
+def test_zero_charge_sign():
+    # up wins at alignment, so the divider must lead: negative offset
+    assert pump_measure.zero_charge_alignment((0.0, 1.5), (20.0, 4.5)) == pytest.approx(-10.0)
+
+
+def test_zero_charge_wrong_slope_fails():
+    with pytest.raises(MeasureError):
+        pump_measure.zero_charge_alignment((0.0, 1.5), (20.0, -1.5))
+
+
+def test_zero_charge_same_point_fails():
+    with pytest.raises(MeasureError):
+        pump_measure.zero_charge_alignment((5.0, 1.0), (5.0, 2.0))
+    with pytest.raises(MeasureError):
+        pump_measure.zero_charge_alignment((5.0, float("nan")), (6.0, 2.0))
+
+
+# DECK FIGURES
+
+def test_figures_from_log(tmp_path):
+    path = tmp_path / "pump.log"
+    path.write_text("Note: x\nicp_up_ua = 150.2\nvstart              =  5.7e-01 from=  9.8e-08\n"
+                    "match_pct = 1.37\nswitch_edge_ps_meas =  4.1e-11 targ=  2.4e-07 trig=  2.4e-07\n")
+    figures = pump_measure.figures_from_log(str(path))
+    assert figures == {"icp_up_ua": 150.2, "match_pct": 1.37}
+
+
+def test_figures_garbled_fails(tmp_path):
+    path = tmp_path / "pump.log"
+    path.write_text("match_pct = nan-ish\n")
+    with pytest.raises(MeasureError):
+        pump_measure.figures_from_log(str(path))
+
+
+def test_figures_twice_fails(tmp_path):
+    path = tmp_path / "pump.log"
+    path.write_text("match_pct = 1\nmatch_pct = 2\n")
+    with pytest.raises(MeasureError):
+        pump_measure.figures_from_log(str(path))
+
+
+def test_figures_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        pump_measure.figures_from_log(str(tmp_path / "none.log"))
