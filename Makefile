@@ -4,14 +4,17 @@ PYTHON ?= python3
 CORNER ?= typ_1p20V_27C
 CONFIG = signoff/copwcl.toml
 
-.PHONY: all loop test tables signoff slice loop-full plots supply-sweep clean
+.PHONY: all setup loop test tables signoff slice loop-full plots supply-sweep clean
 
-all: loop
+all: setup loop
+
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 tables:
@@ -27,6 +30,7 @@ loop-full:
 	signoff sim benches/long.toml full --corner $(CORNER)
 
 plots:
+	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
 	$(PYTHON) scripts/plots.py --runs build/signoff --out plots
 
 supply-sweep:

@@ -11,8 +11,9 @@ vsupply vddc 0 dc {vdd}
 * creg enabled long before, as in lock: the operating point is the settled regulator with its start
 * pulse over; from an edge at 0 vddr is still rising through 60 ns at the slow corner
 ven en 0 dc {vdd}
-* a start for the operating point: at the fast corner gmin stepping fails without it
-.nodeset v(vddr)={0.9 * vdd}
+* a start for the operating point, which fails at the fast corner without it and at the slow corner
+* from 0.9 or 0.95 vdd; the 60 ns before enable settle what the operating point leaves
+.nodeset v(vddr)={0.92 * vdd}
 * rst_n and pw_en from the logic on vddr
 vrst rst_n 0 pwl(0 0 5n 0 5.1n {0.9 * vdd})
 vpw_en pw_en 0 pwl(0 0 {ten} 0 {ten + 100p} {0.9 * vdd})

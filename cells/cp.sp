@@ -18,23 +18,34 @@ xmnr ng_x ng vss vss sg13_lv_nmos w=20.25u l=2u ng=2 as=5.87p ad=5.87p ps=41.7u 
 xmps sp_x pg vdda vdda sg13_lv_pmos w=400u l=2u ng=40 as=116p ad=116p ps=823u pd=823u $ 150 uA at 0.38 uA/um: weak inversion, saturated at 0.14 V
 xmpc sp ibias sp_x vdda sg13_lv_pmos w=400u l=1u ng=40 as=116p ad=116p ps=823u pd=823u
 xmpo out upb sp vdda sg13_lv_pmos w=32u l=0.13u ng=8 as=9.28p ad=9.28p ps=68.6u pd=68.6u $ about 10 mV drop at 150 uA
-xmpx dump_up up sp vdda sg13_lv_pmos w=32u l=0.13u ng=8 as=9.28p ad=9.28p ps=68.6u pd=68.6u
-xmpk dump_up dump_up vss vss sg13_lv_nmos w=5u l=0.5u ng=1 as=1.45p ad=1.45p ps=10.6u pd=10.6u $ idle node near vmid: 0.57 V at 150 uA
+xmpx dump up sp vdda sg13_lv_pmos w=32u l=0.13u ng=8 as=9.28p ad=9.28p ps=68.6u pd=68.6u
 
 * DOWN SINK AND SWITCHES
 xmns sn_x ng vss vss sg13_lv_nmos w=200u l=2u ng=20 as=58p ad=58p ps=412u pd=412u $ 150 uA at 0.75 uA/um: weak inversion
 xmnc sn ng_t sn_x vss sg13_lv_nmos w=200u l=2u ng=20 as=58p ad=58p ps=412u pd=412u
 xmno out dn sn vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.64p ad=4.64p ps=34.3u pd=34.3u
-xmnx dump_dn dnb sn vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.64p ad=4.64p ps=34.3u pd=34.3u
-xmnk dump_dn dump_dn vdda vdda sg13_lv_pmos w=32u l=0.5u ng=4 as=9.28p ad=9.28p ps=66.3u pd=66.3u $ idle node near vmid at 150 uA
+xmnx dump dnb sn vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.64p ad=4.64p ps=34.3u pd=34.3u
+
+* DUMP NODE FOLLOWER
+* Idle source and sink currents meet at one dump node held at vctrl, so sp and sn sit at the same
+* voltage switched or idle: each pump node carries 0.1-0.3 pF, and the 15 mV step that a diode
+* load left at sn moved the zero-charge phase by about 23 ps. The follower supplies only the up/dn mismatch in lock; the
+* capacitor carries the one-sided current of a wide phase error.
+xmft ft pg vdda vdda sg13_lv_pmos w=104u l=2u ng=13 as=30.2p ad=30.2p ps=213u pd=213u $ 40 uA tail, 0.38 uA/um as the source array
+xmfa fl out ft vdda sg13_lv_pmos w=40u l=0.5u ng=4 as=11.6p ad=11.6p ps=82.3u pd=82.3u $ weak inversion: 1/gm about 1.7 kOhm at 20 uA
+xmfb dump dump ft vdda sg13_lv_pmos w=40u l=0.5u ng=4 as=11.6p ad=11.6p ps=82.3u pd=82.3u
+xmfl fl fl vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xmfm dump fl vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xcd dump vss cap_cmim w=36.5u l=36.5u $ 2 pF: 150 uA for 4 ns moves it 0.3 V
 
 * WIRE LOADS
 xc1 sp vss cparasitic c=4f
 xc2 sn vss cparasitic c=4f
 xc3 sp_x vss cparasitic c=4f
 xc4 sn_x vss cparasitic c=4f
-xc5 dump_up vss cparasitic c=1f
-xc6 dump_dn vss cparasitic c=1f
+xc5 dump vss cparasitic c=4f $ 20 um between the two dump switches
+xc6 ft vss cparasitic c=2f
+xc15 fl vss cparasitic c=1f
 xc7 pg vss cparasitic c=6f $ 30 um along the source array
 xc8 ng vss cparasitic c=6f
 xc9 ng_t vss cparasitic c=6f

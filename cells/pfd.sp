@@ -14,27 +14,28 @@ xffd qd qd_n div vdda rstb vdda vss sg13g2_dfrbp_1
 * RESET PATH
 * A detector of kit flip-flops needs a delay in its reset, or it has a dead zone. The delay is
 * mostly a rhigh-cmim RC: rhigh falls with temperature, so the slow corner (125 C) gains less than
-* gate delays do. A strong OR-AND-invert gate (reset = qu and qd, or en_ref low) drives it, and one
-* inverter after it keeps the edge at the flip-flops sharp.
+* gate delays do. A strong OR-AND-invert gate (reset = qu and qd, or en_ref low) drives it from the
+* flip-flops' Q_N, and one inverter after it keeps the edge at the flip-flops sharp; a slow reset
+* edge lengthened their reset by 0.16 ns.
 xrpa rst_p qu_n vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2 as=1.16p ad=0.58p ps=5.16u pd=2.58u $ series pair, 1.2 kOhm: the RC sets the delay, not the gate
 xrpb rst_h qd_n rst_p vdda sg13_lv_pmos w=4u l=0.13u ng=2 as=0.58p ad=1.16p ps=2.58u pd=5.16u
 xrpe rst_h en_ref vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xrne rst_h en_ref rst_n vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xrna rst_n qu_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xrnb rst_n qd_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xrr rst_h rst_c vss rhigh w=1u l=4.8u b=0 $ 6.5 kOhm of sheet, 12 kOhm with its heads
-xrc rst_c vss cap_cmim w=3u l=3u $ 13.5 fF, 20 fF with the inverter: 0.69 RC about 170 ps
+xrr rst_h rst_c vss rhigh w=1u l=4.8u b=0 $ 6.5 kOhm of sheet at 1360 Ohm/sq
+xrc rst_c vss cap_cmim w=3u l=3u $ 13.5 fF: 210 ps typical, 162 ps fast from the later flip-flop
 xri rstb rst_c vdda vss sg13g2_inv_2
 
 * UP PHASE SPLITTER
 * A transmission gate, always on, matched to an inverter gives both phases with equal delay.
 xsun qu_b qu vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ fanout 3 from the flip-flop
 xsup qu_b qu vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xtun qu_t vdda qu vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ widths of the inverter: equal delay within a few ps
-xtup qu_t vss qu vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xtun qu_t vdda qu vss sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0.377p ad=0.377p ps=3.18u pd=3.18u $ 1.3x the inverter: equal delay, 9 ps late at equal widths
+xtup qu_t vss qu vdda sg13_lv_pmos w=2.6u l=0.13u ng=1 as=0.754p ad=0.754p ps=5.78u pd=5.78u
 
 * UP DRIVERS
-* Each drives one 32 um PMOS gate of the pump, about 50 fF with its route: fanout 4 a stage
+* Each drives one 32 um PMOS gate of the pump: 10-90 % edges about 50 ps typical, 75 ps slow
 xu1n up_i qu_t vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u
 xu1p up_i qu_t vdda vdda sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.696p ad=0.696p ps=5.38u pd=5.38u
 xu2n up up_i vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.45p ad=0.725p ps=6.16u pd=3.08u
@@ -47,11 +48,11 @@ xv2p upb upb_i vdda vdda sg13_lv_pmos w=10u l=0.13u ng=4 as=2.175p ad=1.45p ps=9
 * DOWN PHASE SPLITTER
 xsdn qd_b qd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xsdp qd_b qd vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xtdn qd_t vdda qd vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xtdp qd_t vss qd vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xtdn qd_t vdda qd vss sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0.377p ad=0.377p ps=3.18u pd=3.18u
+xtdp qd_t vss qd vdda sg13_lv_pmos w=2.6u l=0.13u ng=1 as=0.754p ad=0.754p ps=5.78u pd=5.78u
 
 * DOWN DRIVERS
-* Each drives one 16 um NMOS gate, about half the up load: half the up drivers, equal delay
+* Each drives one 16 um NMOS gate, about half the up load: half the up drivers, equal edges
 xd1n dn_i qd_t vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u
 xd1p dn_i qd_t vdda vdda sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.464p ad=0.464p ps=3.78u pd=3.78u
 xd2n dn dn_i vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=0.87p ad=0.435p ps=7.16u pd=3.58u
@@ -62,9 +63,9 @@ xe2n dnb dnb_i vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=0.87p ad=0.435p ps=7.16
 xe2p dnb dnb_i vdda vdda sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=0.87p ps=13.16u pd=6.58u
 
 * WIDE FLAG DELAYS
-* up is sampled about 0.9 ns after each ref edge and dn after each div edge, later than the lock
-* pulse at every corner. One RC-loaded inverter: 10.4 kOhm rppd into 84 fF, 0.69 RC = 0.6 ns, and
-* three inverters with slow inputs.
+* up is sampled about 0.95 ns after each ref edge and dn after each div edge, later than the lock
+* pulse (0.36-0.62 ns) at every corner. An inverter into 10.4 kOhm rppd and 84 fF, then two
+* inverters for both clock phases.
 xwr1n ref_r ref vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xwr1p ref_r ref vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xwrr ref_r ref_c vss rppd w=1u l=40u b=0

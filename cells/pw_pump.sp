@@ -7,7 +7,7 @@ xmp_enb enb en vddr vddr sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.5
 * each phase re-inverted from the other pin and pulled into line by a weak cross-coupled pair:
 * the kit inverter that makes clkb lags clk, and a skew between the gates of the two sides
 * leaves both gates on, or both off, for different times
-xmn_ckb ckb clk vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ drives 28 um of gates, about 50 fF
+xmn_ckb ckb clk vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ drives 14 um of gates, about 25 fF
 xmp_ckb ckb clk vddr vddr sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 xmn_ck ck clkb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xmp_ck ck clkb vddr vddr sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
@@ -35,32 +35,33 @@ xmn_inb vddr rep tail vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.9p ad=1.45p ps=21.
 * source and sink through always-on gates into rep: with rep held at vc their drains sit where
 * the pump's do, so the loop sets the source equal to the sink at any vc
 xmp_rup rup vbp vddr vddr sg13_lv_pmos w=32u l=0.5u ng=4 as=6.96p ad=4.64p ps=49.74u pd=33.16u $ equal to the pump's devices
-xmp_rus rup vss rep vddr sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-xmn_rus rup vddr rep vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xmn_rds rdn vddr rep vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xmp_rds rdn vss rep vddr sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
+xmp_rus rup vss rep vddr sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xmn_rus rup vddr rep vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xmn_rds rdn vddr rep vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xmp_rds rdn vss rep vddr sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 xmn_rdn rdn vbn vss vss sg13_lv_nmos w=40u l=1u ng=16 as=6.525p ad=5.8p ps=50.22u pd=44.64u
 xc_rep rep vss cap_cmim w=37u l=37u $ 2 pF: dominant pole, 22 MHz crossing against the diode's 100 MHz
 * PUMP
 xmp_up up vbp vddr vddr sg13_lv_pmos w=32u l=0.5u ng=4 as=6.96p ad=4.64p ps=49.74u pd=33.16u $ 40 uA, 1.25 uA/um: 0.2 V headroom at vc 0.8 V
 xmn_dn dn vbn vss vss sg13_lv_nmos w=40u l=1u ng=16 as=6.525p ad=5.8p ps=50.22u pd=44.64u $ 40 uA, 4:1 to the reference
-* transmission gates: the NMOS alone starves at vc 0.75 V on vddr 1.04 V, the PMOS alone at 0.4 V
-xmp_uv up ck vc vddr sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ source into vc while clk is low
-xmn_uv up ckb vc vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xmp_ui up ckb idle vddr sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-xmn_ui up ck idle vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xmn_dv dn ck vc vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ sink from vc while clk is high
-xmp_dv dn ckb vc vddr sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-xmn_di dn ckb idle vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xmp_di dn ck idle vddr sg13_lv_pmos w=8u l=0.13u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
+* transmission gates: the NMOS alone starves at vc 0.75 V on vddr 1.04 V, the PMOS alone at 0.4 V;
+* small, since their channel charge and junctions offset the lock: 0.1 V drop at 40 uA
+xmp_uv up ck vc vddr sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ source into vc while clk is low
+xmn_uv up ckb vc vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xmp_ui up ckb idle vddr sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xmn_ui up ck idle vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xmn_dv dn ck vc vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ sink from vc while clk is high
+xmp_dv dn ckb vc vddr sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xmn_di dn ckb idle vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xmp_di dn ck idle vddr sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 * IDLE FOLLOWER
 * unity-gain amplifier: idle within a few mV of vc, so the switched nodes carry no charge
 * between vc and idle
 xmn_btail btail vbn vss vss sg13_lv_nmos w=20u l=1u ng=8 as=3.625p ad=2.9p ps=27.9u pd=22.32u $ 20 uA: twice the idle node's net current while acquiring
-xmn_bp bd vc btail vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u $ as the replica pair
-xmn_bn idle idle btail vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u
-xmp_bd bd bd vddr vddr sg13_lv_pmos w=4u l=0.5u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xmp_bo idle bd vddr vddr sg13_lv_pmos w=4u l=0.5u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xmn_bp bd vc btail vss sg13_lv_nmos w=20u l=1u ng=2 as=5.8p ad=2.9p ps=41.16u pd=20.58u $ 0.5 uA/um, weak inversion; 1 um: at 0.5 um the drain-voltage difference of the two sides gave +12 mV at vc 0.44 V and -23 mV at 0.75 V
+xmn_bn idle idle btail vss sg13_lv_nmos w=20u l=1u ng=2 as=5.8p ad=2.9p ps=41.16u pd=20.58u
+xmp_bd bd bd vddr vddr sg13_lv_pmos w=16u l=1u ng=2 as=4.64p ad=2.32p ps=33.16u pd=16.58u $ 0.6 uA/um, weak inversion: the pair's drain keeps 0.1 V at vc 0.75 V on vddr 1.04 V
+xmp_bo idle bd vddr vddr sg13_lv_pmos w=16u l=1u ng=2 as=4.64p ad=2.32p ps=33.16u pd=16.58u
 xc_idle idle vss cap_cmim w=37u l=37u $ 2 pF: takes the steered 40 uA at 500 MHz, 20 mV pp
 xmn_pre idle enb vc vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ idle follows the preset while disabled
 xmp_pre idle en vc vddr sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u

@@ -4,11 +4,12 @@
 xmn_enb enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xmp_enb enb en vddr vddr sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 * PRESET
-* vc held at 0.6 vddr while disabled: 0.1 to 0.25 V from the lock at every corner (0.45 to 0.75 V),
-* so the integrator slews for well under 100 ns after enable; both switches open the divider when enabled
-xmp_pre top en vddr vddr sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ small drop against 16 kOhm
-xr_top top vc vss rhigh w=0.5u l=5.7u b=0 $ 16 kOhm
-xr_bot vc bot vss rhigh w=0.5u l=8.6u b=0 $ 24 kOhm: 27 uA while disabled, 60 ns on the filter
+* vc held at 0.75 vddr while disabled, above the lock at every corner (0.44 to 0.76 V), so the
+* first cycle has the largest duty and the pump only walks vc down; both switches open the
+* divider when enabled
+xmp_pre top en vddr vddr sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ small drop against 10 kOhm
+xr_top top vc vss rhigh w=0.5u l=3.5u b=0 $ 10.6 kOhm
+xr_bot vc bot vss rhigh w=0.5u l=10.5u b=0 $ 31 kOhm: 26 uA while disabled, 46 ns on the filter
 xmn_pre bot enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 * WIRE LOAD
 xc_en en vss cparasitic c=1f

@@ -1,0 +1,95 @@
+# copwcl
+
+copwcl is the sampling-clock IP of a 500 MS/s pipelined ADC on IHP SG13G2. An integer-N
+charge-pump PLL locks a 4.0 GHz LC oscillator to a 125 MHz reference (N = 32), and a single-edge
+pulsewidth control loop gives the converter a 50 % clock at 500 MHz. The ADC samples on the falling
+edge of that clock, which a falling-edge differentiator fires a fixed delay after the divider's
+rising edge, so the sampling edge carries the PLL's jitter once. The corrector moves only the rising
+edge. The IP runs from 1.2 V +- 5 % over -40 to 125 C, untrimmed.
+
+Every analog block is a hand-written SPICE subcircuit on the kit's devices (cells/), sized from
+gm/ID and delay tables swept by `make tables`.
+
+## Block diagram
+
+```
+ref_in 125 MHz                                      coil (pi model, Q 10, off-cell)
+  |                                                    |
+refbuf -> pfd -up/dn-> cp -> lf --vctrl--> vco 4.0 GHz, 16 bands (vdda)
+           ^  en, wide                         | differential
+           | div 125 MHz                   cml_div2 (vddc) -> cml2cmos -> tspc_div2 2 GHz
+         div4 <------- tspc_div2 1 GHz <-----------------------------------+
+         q1 q0 (to the controller)  |
+                                    +-> 500 MHz tap -> pw_core + pw_start -> clkbuf -> clk_adc
+                                                          ^ clk_adc and its complement fed back
+creg: vddc -> vddr (cml2cmos, both tspc_div2, div4, pw_*, clkbuf)   bias: pump, CML, vco, vmid
+```
+
+## Results
+
+Schematic figures from `signoff sim signoff/copwcl.toml BENCH --corner NAME` on the committed
+cells. The bench named in each row made the figure. Corners: typical (tt, 1.20 V, 27 C), slow (ss,
+1.14 V, 125 C, wcs passives), fast (ff, 1.26 V, -40 C, bcs passives).
+
+RESULTS_TABLE
+
+Rows that are not met, and the parts not built yet (the C++ loop model, the ripple bench, the
+controller's SystemVerilog and its flow, the pw_core layout, the C bring-up code, the datasheet and
+the four faults), stand in `signoff/pending` with their figures and reasons. CI prints that list.
+
+## Set-up and run
+
+```
+make          # installs the Python packages it needs, then runs the closed loop at the typical corner
+make test     # the project's own tests (measurements, table and sweep scripts)
+```
+
+`make` needs `signoff`, ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the
+rest, runs `make test`, then `signoff run` on every configuration in signoff/, and prints
+`signoff/pending`.
+
+## Sign-off
+
+`signoff` is the project's sign-off command and a tool the project needs; it is installed on the
+project's machines, not in this repository. Only a run whose last line is `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+`signoff/copwcl.toml` includes the locked rows (`signoff/copwcl.limits.toml`), lists the leaf cells
+and defines the benches.
+
+| bench | what it runs |
+|---|---|
+| oscillator | vco, coil and cml_div2 loaded by cml2cmos, every band at vctrl 0.30 and 0.85 V |
+| pump | the oscillator's largest gain at the lock band, then refbuf, pfd, cp, lf and bias in lock: spur |
+| detector | the pfd's wide flag on a leading and a lagging divider, and vctrl held while disabled |
+| corrector | creg, pw_core, pw_start, clkbuf and the sampling-switch load at input duty 25, 50, 75 % |
+| divider | cml2cmos, both tspc_div2 and div4 on creg's rail: division, speed, delays |
+| regulator | creg: ripple rejection at 20 MHz, dropout, start-up, load-step droop |
+| enable | the divider chain and the corrector on one creg rail while the corrector is enabled |
+| loop | the closed loop at one corner: settling from the preset, then ten cycles on transistors |
+
+## The closed-loop run
+
+The whole transistor IP (about 1,100 PSP devices) simulates at about 5 s of CPU a nanosecond, so
+the 2 us locking run takes close to three hours a corner (a 50 ns slice was timed with
+`make slice`). CI therefore uses the two-run form at every corner. The settling run keeps the
+transistor reference buffer, detector, pump, filter, bias and regulator, and replaces the oscillator
+and dividers by behavioural views fitted at that corner (model/spice/): it starts from the preset
+band and vctrl with a 300 ps phase error and gives lock_error_ps over its last 64 reference cycles.
+The second run is the whole transistor IP started near lock with a small phase error for ten
+reference cycles: it gives count_error, correction_sign and power_mw. The band and the oscillator
+fit come from transistor runs of the oscillator made by the same bench at the same corner. The whole
+transistor run stays a make target (`make loop-full`).
+
+## Repository
+
+| folder | contents |
+|---|---|
+| cells/ | one leaf block a file |
+| top/ | the levels above the leaves and the coil's pi model, included by the benches |
+| benches/ | ngspice decks of the benches, and the configuration of the long runs |
+| scripts/ | the loop bench, measurements, the device tables, the supply sweep, plots |
+| model/spice/ | behavioural oscillator and divider views fitted by the loop bench |
+| signoff/ | the sign-off configuration, the locked rows and the pending list |
+| tests/ | tests of the project's own measurements and scripts |
+| docs/ | design failures and the design review table |
+| plots/ | PNG plots made by `make plots` (scripts/plots.py) |
