@@ -70,10 +70,13 @@ echo "i_core_ua = $&i_core_ua"
 echo "i_clkbuf_ua = $&i_clkbuf_ua"
 meas tran vc_end avg v(vc) from=410n to=450n
 echo "vc_end_v = $&vc_end"
-* pump idle node against vc, in mV
+* pump idle and replica nodes against vc, in mV
 meas tran idle_end avg v(xcore.xpump.idle) from=410n to=450n
 let idle_offset_mv = 1000*(idle_end-vc_end)
 echo "idle_offset_mv = $&idle_offset_mv"
+meas tran rep_end avg v(xcore.xpump.rep) from=410n to=450n
+let rep_offset_mv = 1000*(rep_end-vc_end)
+echo "rep_offset_mv = $&rep_offset_mv"
 * 10-90 % edges of clk_adc, last cycle
 let lo = 0.1*vddr_end
 let hi = 0.9*vddr_end

@@ -63,13 +63,14 @@ xe2n dnb dnb_i vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=0.87p ad=0.435p ps=7.16
 xe2p dnb dnb_i vdda vdda sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=0.87p ps=13.16u pd=6.58u
 
 * WIDE FLAG DELAYS
-* up is sampled about 0.95 ns after each ref edge and dn after each div edge, later than the lock
-* pulse (0.36-0.62 ns) at every corner. An inverter into 10.4 kOhm rppd and 84 fF, then two
-* inverters for both clock phases.
+* up is sampled about 1.2 ns after each ref edge (1.45 ns slow) and dn after each div edge, well
+* after the lock pulse (0.49 ns typical, 0.65 ns slow) has ended: at 0.95 ns the slow corner
+* flagged wide in lock. An inverter into 10.4 kOhm rppd and 120 fF, then two inverters for both
+* clock phases.
 xwr1n ref_r ref vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xwr1p ref_r ref vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xwrr ref_r ref_c vss rppd w=1u l=40u b=0
-xwrc ref_c vss cap_cmim w=7.5u l=7.5u
+xwrc ref_c vss cap_cmim w=9u l=9u
 xwr2n ref_d ref_c vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xwr2p ref_d ref_c vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xwr3n ref_db ref_d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
@@ -77,7 +78,7 @@ xwr3p ref_db ref_d vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps
 xwd1n div_r div vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xwd1p div_r div vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xwdr div_r div_c vss rppd w=1u l=40u b=0
-xwdc div_c vss cap_cmim w=7.5u l=7.5u
+xwdc div_c vss cap_cmim w=9u l=9u
 xwd2n div_d div_c vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xwd2p div_d div_c vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xwd3n div_db div_d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u

@@ -9,7 +9,7 @@ xmp_enb enb en vddr vddr sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.5
 * divider when enabled
 xmp_pre top en vddr vddr sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ small drop against 10 kOhm
 xr_top top vc vss rhigh w=0.5u l=3.5u b=0 $ 10.6 kOhm
-xr_bot vc bot vss rhigh w=0.5u l=10.5u b=0 $ 31 kOhm: 26 uA while disabled, 46 ns on the filter
+xr_bot vc bot vss rhigh w=0.5u l=10.5u b=0 $ 31 kOhm: 26 uA while disabled, 31 ns on the filter
 xmn_pre bot enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 * WIRE LOAD
 xc_en en vss cparasitic c=1f

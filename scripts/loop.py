@@ -209,8 +209,9 @@ def frequency_deck(env, code, vctrl):
         "* the tank's bias nodes settle for tens of ns after the start, so read late",
         ".control", "set num_threads=1", "tran 5p 20n 0 5p",
         "let vd = v(outp) - v(outn)",
-        "meas tran ta when vd=0 rise=50", "meas tran tb when vd=0 rise=78",
-        "let freq = 28/(tb - ta)", 'echo "freq = $&freq"', ".endc", ".end", ""])
+        "* cycles 40 to 64 lie between 11.4 and 18.3 ns from 3.5 GHz up",
+        "meas tran ta when vd=0 rise=40", "meas tran tb when vd=0 rise=64",
+        "let freq = 24/(tb - ta)", 'echo "freq = $&freq"', ".endc", ".end", ""])
 
 
 def oscillator_frequency(env, folder, code, vctrl):

@@ -69,5 +69,12 @@ kept under "Open rows" with every attempt, as the sign-off rules ask.
 - A settling run whose fitted oscillator was 10 MHz off at the lock voltage counted 31 cycles in one
   reference window while the phase drifted. The count now runs between the divider's edges at the
   detector, and the lock voltage gets one more oscillator point before the ten-cycle run.
+- The ten-cycle run started 14 MHz below the target although the fit said 1.6 MHz. The oscillator's
+  frequency falls by about 36 MHz over the first 150 ns after a start (typical, band 7): the
+  AC-coupled varactor gates and the bias ladder settle with a time constant of roughly 60 ns, since
+  the varactors rectify part of the swing (gp1 rises by 70 mV, vbias1 by 25 mV). The fit now reads
+  the frequency from 12.5 to 19.5 ns, which halves the error; the ten-cycle run still starts a few
+  MHz off and its phase error grows before the pump catches it. The band search counts from 0.33 us,
+  by which time the drift is below 1 MHz. Faster varactor biasing would cost tank Q and is not done.
 
 ## Open rows
