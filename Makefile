@@ -31,7 +31,7 @@ loop-full:
 
 plots:
 	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
-	$(PYTHON) scripts/plots.py --runs build/signoff --out plots
+	$(PYTHON) scripts/plots.py --out plots
 
 supply-sweep:
 	$(PYTHON) scripts/supply_sweep.py --corner slow_1p14V_125C --out build/supply_sweep

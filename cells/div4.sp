@@ -7,8 +7,11 @@ xff0 q0 q0b clk q1b rst_n vddr vss sg13g2_dfrbp_1
 xff1 q1 q1b clk q0 rst_n vddr vss sg13g2_dfrbp_1
 
 * OUTPUT
-* out is q1 through one inverter from q1b, so the pfd's clock pin does not load q1
-xinv_out out q1b vddr vss sg13g2_inv_2
+* out is q1 through one inverter from q1b, so the pfd's clock pin does not load q1. It is an inv_4
+* because the pfd's flip-flops need equally sharp clocks: a kit buf_1 in its place gave 130 ps edges
+* (20-80 %) at the pfd against the reference's 20 ps, dn came 45 ps later than up, and the loop
+* settled 60-80 ps off. The inv_4 gives 44 ps edges and a 7 ps skew.
+xinv_out out q1b vddr vss sg13g2_inv_4
 
 * WIRE LOADS
 xw_q0b q0b vss cparasitic c=1f

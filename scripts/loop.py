@@ -164,8 +164,9 @@ def settle_deck(env, fit, stop, release, lead):
         f"xosc vctrl excess 0 osc_phase fnom={FTARGET:.6e} f0={fit['f0']:.6e} v0={fit['v0']:.6f} "
         f"k1={fit['k1']:.6e} k2={fit['k2']:.6e}",
         f"xdivb excess divraw vddr 0 div_phase fnom={FTARGET:.6e} n={RATIO} offset=0.3",
-        "* div4's output stage drives the detector",
-        "xdbuf div divraw vddr 0 sg13g2_buf_1",
+        "* div4's output stage drives the detector: its flip-flop's Q_N into an inv_4",
+        "xdbuf divb divraw vddr 0 sg13g2_inv_1",
+        "xdout div divb vddr 0 sg13g2_inv_4",
         "xw_div div 0 cparasitic c=20f", "",
         ".ic v(excess)=0",
         ".option method=trap", ""]
@@ -263,6 +264,14 @@ def edges(data, node, level):
     return measure.crossings(data["time"], data[node], level, "rise")
 
 
+def ip_edges(data, vdd):
+    """Reference and divider edges at the detector, and the oscillator's rising zero crossings."""
+    ref = edges(data, "v(xip.xpll.ref)", 0.5 * vdd)
+    div = edges(data, "v(div)", 0.5 * vdd)
+    osc = measure.crossings(data["time"], data["v(xip.xpll.outp)"] - data["v(xip.xpll.outn)"], 0.0, "rise")
+    return ref, div, osc
+
+
 def start_figures(data, ref, div, release, filter_node, gain):
     """Starting error, and the sign of the pump's net charge over the first four cycles."""
     t = data["time"]
@@ -311,9 +320,7 @@ def ten_cycle_run(env, folder, fit, vlock):
     placed(log)
     data = spice.waves(folder, "ten_waves.txt")
     vdd = float(env["SIGNOFF_VDD"])
-    ref = edges(data, "v(xip.xpll.ref)", 0.5 * vdd)
-    div = edges(data, "v(div)", 0.5 * vdd)
-    osc = measure.crossings(data["time"], data["v(xip.xpll.outp)"] - data["v(xip.xpll.outn)"], 0.0, "rise")
+    ref, div, osc = ip_edges(data, vdd)
     figures, errors = start_figures(data, ref, div, release, "v(xip.xpll.xlf.nz)", fit["k1"])
     active = ref[ref > release]
     # the divider's edges at the detector bound each counted cycle: in lock they are the
@@ -339,9 +346,7 @@ def full_run(env, folder, fit, stop):
     placed(log)
     data = spice.waves(folder, "full_waves.txt")
     vdd = float(env["SIGNOFF_VDD"])
-    ref = edges(data, "v(xip.xpll.ref)", 0.5 * vdd)
-    div = edges(data, "v(div)", 0.5 * vdd)
-    osc = measure.crossings(data["time"], data["v(xip.xpll.outp)"] - data["v(xip.xpll.outn)"], 0.0, "rise")
+    ref, div, osc = ip_edges(data, vdd)
     figures, errors = start_figures(data, ref, div, release, "v(xip.xpll.xlf.nz)", fit["k1"])
     active = ref[ref > release]
     if stop - release > (WINDOW + 8) * TREF:

@@ -59,7 +59,7 @@ def lock(waves, out, vdd):
     top.plot(ref * 1e6, errors * 1e12, ".", ms=3)
     top.axhspan(-20, 20, color="0.9", zorder=0)
     top.set_ylabel("phase error at detector (ps)")
-    top.set_title("Settling from the preset, 300 ps start error (bench loop, typical;\n"
+    top.set_title("Settling from the preset, 300 ps start error (bench loop, typical, schematic;\n"
                   "transistor detector, pump, filter and bias; fitted behavioural oscillator)",
                   fontsize=9)
     bottom.plot(t * 1e6, data["v(vctrl)"], lw=0.6, label="vctrl")
@@ -73,21 +73,20 @@ def lock(waves, out, vdd):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--runs", default="build/signoff")
+    parser.add_argument("--oscillator", default="build/signoff/copwcl.sim.oscillator/spec/oscillator",
+                        help="folder holding one run folder a corner of bench oscillator")
+    parser.add_argument("--settle", default="build/signoff/copwcl.sim.loop/spec/loop/typ_1p20V_27C/settle_waves.txt",
+                        help="waveforms of the loop bench's settling run at the typical corner")
     parser.add_argument("--out", default="plots")
     args = parser.parse_args()
     os.makedirs(args.out, exist_ok=True)
     corners = {"typ": "typ_1p20V_27C", "slow": "slow_1p14V_125C", "fast": "fast_1p26V_m40C"}
-    logs = {}
-    for short, corner in corners.items():
-        log = os.path.join(args.runs, "copwcl.sim.oscillator", "spec", "oscillator", corner, "run.log")
-        if os.path.exists(log):
-            logs[short] = log
+    logs = {short: os.path.join(args.oscillator, corner, "run.log") for short, corner in corners.items()
+            if os.path.exists(os.path.join(args.oscillator, corner, "run.log"))}
     if "typ" not in logs:
-        raise SystemExit("no oscillator run at the typical corner: run signoff sim first")
+        raise SystemExit("no oscillator run at the typical corner: run the bench first")
     tuning(logs, os.path.join(args.out, "tuning.png"))
-    waves = os.path.join(args.runs, "copwcl.sim.loop", "spec", "loop", corners["typ"], "settle_waves.txt")
-    lock(waves, os.path.join(args.out, "lock.png"), 1.2)
+    lock(args.settle, os.path.join(args.out, "lock.png"), 1.2)
 
 
 if __name__ == "__main__":

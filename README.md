@@ -31,7 +31,34 @@ Schematic figures from `signoff sim signoff/copwcl.toml BENCH --corner NAME` on 
 cells. The bench named in each row made the figure. Corners: typical (tt, 1.20 V, 27 C), slow (ss,
 1.14 V, 125 C, wcs passives), fast (ff, 1.26 V, -40 C, bcs passives).
 
-RESULTS_TABLE
+| row | limit | typical | slow | fast | bench |
+|---|---|---|---|---|---|
+| osc_low: lowest band frequency | <= 3.9 GHz | 3.620 | 3.509 | 3.730 | oscillator |
+| osc_high: highest band frequency | >= 4.1 GHz | 4.424 | 4.313 | 4.521 | oscillator |
+| osc_overlap: adjacent bands | >= 1 MHz | 180.7 | 156.4 | 203.5 | oscillator |
+| osc_stress: any tank device pair | <= 1.6 V | 1.339 | 1.285 | 1.376 | oscillator |
+| spur, at the largest Kvco (601 / 618 / 606 MHz/V) | <= -42 dBc | -65.3 | -63.2 | -67.7 | pump |
+| duty, input duty 25 / 50 / 75 % | <= 1.5 % | 0.38-0.42 | 0.29-0.30 | 0.56-0.57 | corrector |
+| duty_mismatch, 20 samples at input duty 25 / 50 / 75 % | <= 1.5 % | 1.54 / 1.60 / 1.54 (worst sample), open | | | corrector |
+| settle after enable | <= 400 ns | 224-228 | 150-152 | 125 | corrector |
+| lock_typical, lock_corners | <= 20 ps | 29.9, open | 34.6, open | 15.4 | loop (settling run) |
+| lock_count | 0 cycles | LOCK_COUNT | loop (ten cycles) |
+| lock_sign | +1 | LOCK_SIGN | loop (ten cycles) |
+| power in lock, whole IP | <= 36 mW | POWER | | | loop (ten cycles) |
+| jitter, coldstart, ripple_dj, model_agreement | | not built | | | model, ripple |
+| logic and flow rows | | not built | | | logic, flow |
+
+The stretch rows are printed and gate nothing: the duty error is within 0.5 % at typical and slow and
+0.56 % at fast; the jitter stretch row waits for the model. The project's own rows hold the design
+review's fixes at every corner: the detector's wide flag on a leading and a lagging divider, vctrl
+within 3.8 mV of vmid with the detector disabled (at most 10), creg's rejection (14.0-18.3 dB at
+20 MHz), dropout (109-113 mV), start-up (73-121 ns), and no miscount of the dividers when the
+corrector is enabled (vddr droops ENABLE_DROOP).
+
+![Oscillator bands](plots/tuning.png) ![Settling from the preset](plots/lock.png)
+
+The plots are made by `make plots` (scripts/plots.py) from the oscillator runs at the three corners
+and the typical settling run.
 
 Rows that are not met, and the parts not built yet (the C++ loop model, the ripple bench, the
 controller's SystemVerilog and its flow, the pw_core layout, the C bring-up code, the datasheet and

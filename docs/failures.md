@@ -12,6 +12,32 @@ kept under "Open rows" with every attempt, as the sign-off rules ask.
   itself. fT in build/tables/ uses cgg + cgsol + cgdol and is checked against the model's own `fug`
   within 2 % on every run.
 
+## Detector, pump and bias
+
+- The pump's mirrors missed by 6-15 % at the window ends with 0.29 V of headroom at 1.14 V in
+  moderate inversion. Weak-inversion wide-swing cascodes (400 um / 200 um sources) brought the match
+  to 1.4 / 2.3 / 1.4 % (typical / slow / fast) over vctrl 0.30-0.85 V.
+- The PMOS reference cascode was wired with drain and gate swapped (236 uA at fast); corrected.
+- The reference moved 0.65 mV/K and 0.2 V/V: a moderate-inversion core and DIBL in the multiplier.
+  Weak-inversion devices, a cascode on the multiplier device and a two-diode stack fixed the drift.
+  vmid still spans 0.521-0.621 V over the corners (see the open items).
+- Detector release on a rising reference edge: the reset opened about 250 ps after that edge, and a
+  divider edge 300 ps behind it was captured as a dn pulse a whole cycle long (a 1.1 pC kick of the
+  wrong sign). `en` is now re-timed on the reference's falling edge; the first pulse is then up and
+  273 ps wide for a 300 ps late divider (detector bench, typical).
+- The kit flip-flops' lock pulse (0.58 ns) outlasted a 0.5 ns sample of up, so `wide` was high in
+  lock. The samples are now taken 1.2 ns after the edge (1.45 ns slow, 0.98 ns fast).
+- A reset path of gates only spread 2x over the corners (147 / 205 / 296 ps). The delay is now mostly
+  a rhigh-cmim RC, whose resistance falls with temperature: 211 / 253 / 162 ps.
+- The pump's diode dump loads left the sink node 15-23 mV off its switched voltage, and charge shared
+  at every switch moved the zero-charge phase by about 27 ps. Both dump switches now share one node
+  held at vctrl by a follower.
+- The loop settled 80 ps off at the typical corner (settling run, lock_error_ps 85.8) although the pump
+  bench, which held vctrl near vmid, put the zero-charge phase within 9 ps. The divider's clock edge
+  at the detector was 130 ps (20-80 %) against the reference's 20 ps, and the kit flip-flop's delay
+  grows with a slow clock edge: dn came 45 ps later than up. div4's output stage is now an inv_4
+  (44 ps edges, 7 ps skew), and the settling run drives the detector through the same stage.
+
 ## Oscillator and CML divider
 
 - An asymmetric start of +-0.15 V across the tank pushed 80 mA through the coil at the operating
@@ -57,6 +83,26 @@ kept under "Open rows" with every attempt, as the sign-off rules ask.
 - At the slow corner the low time stayed 1116 ps even at vc = vddr, so the duty could not reach 50 %.
   A shorter delay-chain pulse, a stronger keeper, a smaller C1, heavier source degeneration (7.5 kOhm)
   and a wider amplifier input fixed the range.
+- The first pump settled at 47.2 % duty at slow and 55.0 % at fast: its follower's idle node sat
+  0.1-0.15 V off vc while it took the steered current, and up and down differed by 8 % at fast. An
+  RC average of clk_adc against vddr/2 driving an OTA passed every corner, but it is not the combined
+  pump with a follower and a self-biased mirror that the specification asks for, so it was dropped.
+- A replica node shared with the idle node left the idle node 18 mV under vc (1.54 % duty error): the
+  pump now has a unity-gain idle follower and a separate replica node, whose amplifier trims the
+  source current to the sink's.
+- clkb from the kit inverter lags clk_adc, and the pump locked at 46.7 % with it in a pump-only bench.
+  Both phases are re-inverted inside the pump and aligned by a weak cross-coupled pair.
+- The follower's PMOS loads ran out of headroom at the slow corner (-36 mV, 0.71 %): wider
+  weak-inversion loads reached -23 mV. The transmission gates' channel charge gave 1.23 % at fast:
+  halved gates reached 0.78 %, and a 64 um source 0.53 %.
+
+## Corrector enable
+
+- With creg enabled 60 ns before the corrector, vddr was still ramping (0.87 V at the slow corner) and
+  the chain miscounted. The enable bench starts from a settled regulator, which is the state when the
+  PLL is locked and the corrector is enabled.
+- The enable bench found no operating point at the fast corner; a `.nodeset` of vddr at 0.92 vdd
+  converges at every corner.
 
 ## Closed loop
 
@@ -78,3 +124,44 @@ kept under "Open rows" with every attempt, as the sign-off rules ask.
   by which time the drift is below 1 MHz. Faster varactor biasing would cost tank Q and is not done.
 
 ## Open rows
+
+### lock_typical and lock_corners (largest phase error over the last 64 cycles, at most 20 ps)
+
+Each attempt is a settling run of the loop bench (transistor detector, pump, filter, bias and
+regulator around the fitted behavioural oscillator and dividers), 2 us from the preset with a phase
+error of about 300 ps.
+
+1. First-cut detector and pump: 22.3 ps at typical (copwcl.sim.loop). The loop locked with a static
+   offset of about -25 ps and a +-5 ps wobble.
+2. Detector with matched drivers, a reset RC and a dump follower in the pump: 85.8 ps at typical
+   (lead.sim.settle). The pump bench put the zero-charge phase within 9 ps, but in the loop the
+   divider's slow edge (130 ps) made dn start 45 ps after up; the offset grew to -80 ps.
+3. div4's output stage made an inv_4 (44 ps edges, 7 ps skew): 29.9 ps at typical, 34.6 ps at slow,
+   15.4 ps at fast (lead.sim.settle, lead2.sim.settle, lead3.sim.settle). The loop now settles fully
+   (the C1 node is flat over the last 0.5 us) with a static offset of -26 ps at typical and -32 ps at
+   slow. About 7 ps of it is the remaining up/dn turn-on skew and about 2.5 ps the up/dn current
+   mismatch over the lock pulse; the rest is charge shared by the pump's switch nodes, whose dump
+   node sits about 8 mV under vctrl.
+
+After three attempts the rows stay pending with these figures. The next step is the pump's dump
+follower offset and a detector whose up and dn paths see equal loads, checked by the settling run
+rather than by the pump bench, whose held vctrl hid the offset.
+
+### duty_mismatch (at most 1.5 %)
+
+In the sign-off run the worst of twenty samples at typical reads 1.54 / 1.60 / 1.54 % at input duty
+25 / 50 / 75 %; at duty 50 % the other nineteen stay within 1.13 %. Likely causes are random mismatch in the pump's source, sink
+and replica mirrors and the follower's offset; larger mirror devices and a higher-gain follower are
+the next step. One attempt so far.
+
+### Budgets missed (no row of their own)
+
+- vmid spans 0.521-0.621 V over the corners against about 15 mV that the drift budget allows: a
+  MOS-only reference tracks the threshold voltage.
+- The filter preset's time constant is 65 ns at slow against 50 ns.
+- Kvco varies -39 % to +31 % over the window at typical against +-30 %, and runs 379-527 MHz/V
+  rather than about 330 MHz/V; the filter values were checked against the measured extremes (54-61
+  degrees of phase margin).
+- creg takes 1.0-1.3 mA of its own against 0.5 mW.
+- The corrector's duty error at fast is 0.56 % against the 0.5 % stretch aim (three attempts, best
+  0.53 %).
