@@ -17,19 +17,28 @@ ref_in 125 MHz                                      coil (pi model, Q 10, off-ce
   |                                                    |
 refbuf -> pfd -up/dn-> cp -> lf --vctrl--> vco 4.0 GHz, 16 bands (vdda)
            ^  en, wide                         | differential
-           | div 125 MHz                   cml_div2 (vddc) -> cml2cmos -> tspc_div2 2 GHz
-         div4 <------- tspc_div2 1 GHz <-----------------------------------+
+           | div 125 MHz                   cml_div2 (vddc) -> cml2cmos -> tspc_div2 (2 GHz in)
+         div4 <------- tspc_div2 (1 GHz in) <------------------------------+
          q1 q0 (to the controller)  |
                                     +-> 500 MHz tap -> pw_core + pw_start -> clkbuf -> clk_adc
                                                           ^ clk_adc and its complement fed back
 creg: vddc -> vddr (cml2cmos, both tspc_div2, div4, pw_*, clkbuf)   bias: pump, CML, vco, vmid
 ```
 
+The cells keep the plan's ports, with one addition: vco carries the coil's centre tap (`ct`),
+since the top-biased core's PMOS source feeds the off-cell coil. The detector releases its reset on
+the reference's falling edge, creg shorts its reference filter for about 250 ns after `en`, and the
+corrector's pump sets its own current and trims its source to its sink through a replica.
+
 ## Results
 
-Schematic figures from `signoff sim signoff/copwcl.toml BENCH --corner NAME` on the committed
-cells. The bench named in each row made the figure. Corners: typical (tt, 1.20 V, 27 C), slow (ss,
-1.14 V, 125 C, wcs passives), fast (ff, 1.26 V, -40 C, bcs passives).
+All figures are schematic (no layout is extracted yet). They come from one whole sign-off run,
+`bash .ci/run` on a clean clone (62 minutes on 8 cores), except the settling rows, which come from the
+loop bench's settling run alone (`scripts/loop.py --part settle` under `signoff sim`, one corner at a
+time) on the committed cells, made after div4's output stage was strengthened (the sign-off run had
+read 85.8 / 90.3 / 33.8 ps before that change). The bench named in each row made
+the figure. Corners: typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 125 C, wcs passives), fast (ff,
+1.26 V, -40 C, bcs passives).
 
 | row | limit | typical | slow | fast | bench |
 |---|---|---|---|---|---|
@@ -42,9 +51,9 @@ cells. The bench named in each row made the figure. Corners: typical (tt, 1.20 V
 | duty_mismatch, 20 samples at input duty 25 / 50 / 75 % | <= 1.5 % | 1.54 / 1.60 / 1.54 (worst sample), open | | | corrector |
 | settle after enable | <= 400 ns | 224-228 | 150-152 | 125 | corrector |
 | lock_typical, lock_corners | <= 20 ps | 29.9, open | 34.6, open | 15.4 | loop (settling run) |
-| lock_count | 0 cycles | LOCK_COUNT | loop (ten cycles) |
-| lock_sign | +1 | LOCK_SIGN | loop (ten cycles) |
-| power in lock, whole IP | <= 36 mW | POWER | | | loop (ten cycles) |
+| lock_count | 0 cycles | 0 | 0 | 0 | loop (ten cycles) |
+| lock_sign | +1 | +1 | +1 | +1 | loop (ten cycles) |
+| power in lock, whole IP | <= 36 mW | 9.17 | 7.81 | 10.52 | loop (ten cycles) |
 | jitter, coldstart, ripple_dj, model_agreement | | not built | | | model, ripple |
 | logic and flow rows | | not built | | | logic, flow |
 
@@ -53,7 +62,7 @@ The stretch rows are printed and gate nothing: the duty error is within 0.5 % at
 review's fixes at every corner: the detector's wide flag on a leading and a lagging divider, vctrl
 within 3.8 mV of vmid with the detector disabled (at most 10), creg's rejection (14.0-18.3 dB at
 20 MHz), dropout (109-113 mV), start-up (73-121 ns), and no miscount of the dividers when the
-corrector is enabled (vddr droops ENABLE_DROOP).
+corrector is enabled (vddr droops 16.2 mV at slow, 12.7 typical, 11.7 fast, against 30 mV).
 
 ![Oscillator bands](plots/tuning.png) ![Settling from the preset](plots/lock.png)
 
@@ -96,7 +105,7 @@ and defines the benches.
 
 ## The closed-loop run
 
-The whole transistor IP (about 1,100 PSP devices) simulates at about 5 s of CPU a nanosecond, so
+The whole transistor IP (about a thousand PSP devices) simulates at about 5 s of CPU a nanosecond, so
 the 2 us locking run takes close to three hours a corner (a 50 ns slice was timed with
 `make slice`). CI therefore uses the two-run form at every corner. The settling run keeps the
 transistor reference buffer, detector, pump, filter, bias and regulator, and replaces the oscillator

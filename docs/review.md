@@ -19,4 +19,4 @@ of `signoff/copwcl.toml` (or the configuration named) at the corner given.
 | R10 | the stated swing was unreachable and unsafe; no phase-noise margin | medium | swing set by I Rp and the stress limit; budget -110 dBc/Hz | oscillator bench prints amplitude_v: 0.317 V peak at typical (0.302 slow, 0.322 fast). The phase-noise estimate waits for the model |
 | C1 | `wide` saw only a late divider edge: with the oscillator stuck 5 MHz high, lock was declared while the loop slipped | high | the pfd samples up after each reference edge and dn after each divider edge, and `wide` is either sample | detector bench: wide_lead and wide_lag are 1 and wide_aligned is 0 at every corner (rows wide_lead, wide_lag, wide_aligned). The logic-bench cases with the oscillator stuck slightly high and low wait for the controller |
 | C2 | the band search started before creg's slow reference had brought vddr up | high | creg shorts its reference filter with a start pulse of about 250 ns made inside the cell | regulator bench: vddr within 2 % 97 / 121 / 73 ns after `en` (row startup, at most 300 ns). The sequencer's wait for a valid vddr and the model's start-up time wait for the controller and the model |
-| C3 | enabling the corrector drooped vddr under the feedback dividers | high | creg sized for the step: droop at most 30 mV, which costs the TSPC stages about 5 % of speed against a margin of over 40 % (they divide 2.8 GHz at every corner where 2.0 GHz is needed) | regulator bench droop_mv (row droop, at most 30 mV): 19.9 / 25.1 / 16.7 mV for a 0-2 mA step; enable bench (slow corner): no miscount at any corner (row enable_count), vddr droops 16.7 mV at slow when the corrector starts (row enable_droop, at most 30 mV); the dividers' slower edges then move div by up to 39 ps, a phase step the loop removes |
+| C3 | enabling the corrector drooped vddr under the feedback dividers | high | creg sized for the step: droop at most 30 mV, which costs the TSPC stages about 5 % of speed against a margin of over 40 % (they divide 2.8 GHz at every corner where 2.0 GHz is needed) | regulator bench droop_mv (row droop, at most 30 mV): 19.9 / 25.1 / 16.7 mV for a 0-2 mA step; enable bench (slow corner): no miscount at any corner (row enable_count), vddr droops 16.2 mV at slow when the corrector starts (row enable_droop, at most 30 mV); the dividers' slower edges then move div by up to 39 ps, a phase step the loop removes |
