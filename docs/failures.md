@@ -131,13 +131,13 @@ Each attempt is a settling run of the loop bench (transistor detector, pump, fil
 regulator around the fitted behavioural oscillator and dividers), 2 us from the preset with a phase
 error of about 300 ps.
 
-1. First-cut detector and pump: 22.3 ps at typical (copwcl.sim.loop). The loop locked with a static
+1. First-cut detector and pump: 22.3 ps at typical (bench loop). The loop locked with a static
    offset of about -25 ps and a +-5 ps wobble.
 2. Detector with matched drivers, a reset RC and a dump follower in the pump: 85.8 ps at typical
-   (lead.sim.settle). The pump bench put the zero-charge phase within 9 ps, but in the loop the
+   (settling run alone). The pump bench put the zero-charge phase within 9 ps, but in the loop the
    divider's slow edge (130 ps) made dn start 45 ps after up; the offset grew to -80 ps.
 3. div4's output stage made an inv_4 (44 ps edges, 7 ps skew): 29.9 ps at typical, 34.6 ps at slow,
-   15.4 ps at fast (lead.sim.settle, lead2.sim.settle, lead3.sim.settle). The loop now settles fully
+   15.4 ps at fast (settling runs alone, `scripts/loop.py --part settle`). The loop now settles fully
    (the C1 node is flat over the last 0.5 us) with a static offset of -26 ps at typical and -32 ps at
    slow. About 7 ps of it is the remaining up/dn turn-on skew and about 2.5 ps the up/dn current
    mismatch over the lock pulse; the rest is charge shared by the pump's switch nodes, whose dump

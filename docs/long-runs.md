@@ -8,12 +8,12 @@ runs with the kit's models.
 
 The whole IP (every analog block as transistors, the sampling-switch load, the controller's levels
 as sources) was simulated for 50 ns at the typical corner, at a 5 ps maximum step, with one ngspice
-thread: 4.2 minutes, after a 4.7 minute oscillator fit (run long.sim.slice). That is about 5 s of CPU
+thread: 4.2 minutes, after a 4.7 minute oscillator fit (`make slice`). That is about 5 s of CPU
 a nanosecond, so a 2 us locking run takes close to three hours a corner. The loop bench therefore
 uses the specification's two-run form at every corner, the typical one included.
 
 The ten-cycle transistor run of the loop bench (126 ns) took 10.2 minutes at typical
-(run lead.sim.ten, the same deck the bench uses).
+(`scripts/loop.py --part ten` under `signoff sim`, the same deck the bench uses).
 
 ## Whole transistor loop (`make loop-full`)
 
@@ -24,7 +24,7 @@ Not run yet. It is the 2 us run from the preset with a 300 ps phase error, the c
 
 A DC sweep of vddc from 1.116 to 1.164 V at the slow corner (ss, 125 C), with creg making vddr
 into a 1 kOhm path load; the stages run on a forced vddr for their own sensitivity
-(run supply_sweep.sim.sweep). creg follows vddc fully at DC (0.98 mV/mV), since its reference is
+(`make supply-sweep`). creg follows vddc fully at DC (0.98 mV/mV), since its reference is
 vddc low-passed.
 
 | stage | delay (ps) | ps/mV on vddr | ps/mV on vddc through creg |
