@@ -5,12 +5,12 @@ corrector: pulsewidth control loop with clock buffer and sampling-switch load
 
 * SUPPLIES
 * vddr from the regulator, enabled from the start; the total is read at vddc, and pw_core and clkbuf
-* each take vddr through a 1 Ohm bench sense resistor (not a kit part) so their currents read apart
+* each take vddr through a zero-volt ammeter so their currents read apart
 vsup vdd 0 {vdd}
 vcreg_en creg_en 0 {vdd}
 xreg creg_en vddr vdd vss creg
-rcore vddr vddr_core 1
-rbuf vddr vddr_buf 1
+vcore vddr vddr_core 0
+vbuf vddr vddr_buf 0
 
 * INPUT
 * 500 MHz with duty {duty_in} %, 40 ps edges, 50 Ohm source, then a kit inverter pair
@@ -24,11 +24,9 @@ xc_in in vss cparasitic c=20f
 ven en 0 pwl(0 0 20n 0 20.05n {0.9*vdd})
 
 * CORRECTOR
-xcore in clk_adc clkb en vc out vddr_core vss pw_core
+xcore in clk_adc en vc out vddr_core vss pw_core
 xstart en vc vddr vss pw_start
 xbuf out clk_adc vddr_buf vss clkbuf
-* clk_adc's complement for the pump, taken inside the loop at the buffer output as at the level above
-xclkb clkb clk_adc vddr vss sg13g2_inv_1
 
 * LOAD
 * sampling-switch chain: 16 switches of 10 um, sources and drains at the input common mode
@@ -55,10 +53,8 @@ vgnd vss 0 0
 .control
 tran 5p 450n 0 20p
 * supply currents over the last 40 ns, in uA
-let drop_core = v(vddr)-v(vddr_core)
-let drop_buf = v(vddr)-v(vddr_buf)
-meas tran i_core avg drop_core from=410n to=450n
-meas tran i_buf avg drop_buf from=410n to=450n
+meas tran i_core avg i(vcore) from=410n to=450n
+meas tran i_buf avg i(vbuf) from=410n to=450n
 let i_core_ua = i_core*1e6
 let i_clkbuf_ua = i_buf*1e6
 meas tran i_sup avg i(vsup) from=410n to=450n

@@ -45,7 +45,7 @@ xw_q1 q1 0 cparasitic c=20f
 xw_q0 q0 0 cparasitic c=20f
 
 * CORRECTOR
-* pw_core, pw_start, clkbuf and the clkb inverter as the level above connects them
+* pw_core, pw_start and clkbuf as the level above connects them
 xpwcl tap pw_en clk_adc vc vddr 0 pwcl
 
 * SAMPLING-SWITCH LOAD

@@ -1,10 +1,10 @@
 * pw_core: single-edge pulsewidth control loop
-.subckt pw_core in clk clkb en vc out vddr vss
+.subckt pw_core in clk en vc out vddr vss
 xfall in pulse vddr vss pw_fall
 xdelay out vc dly vddr vss pw_delay
 xrise dly up2 vddr vss pw_rise
 xctrl pulse up2 en out vddr vss pw_ctrl
-xpump clk clkb en vc vddr vss pw_pump
+xpump clk en vc vddr vss pw_pump
 * WIRE LOAD
 xc_pulse pulse vss cparasitic c=4f
 xc_up2 up2 vss cparasitic c=4f

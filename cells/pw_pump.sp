@@ -1,16 +1,19 @@
 * pw_pump: combined charge pump, replica-biased source, idle node buffered to vc, filter cap
-.subckt pw_pump clk clkb en vc vddr vss
+.subckt pw_pump clk en vc vddr vss
 * ENABLE
 xmn_enb enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xmp_enb enb en vddr vddr sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 * CLOCK PHASES
-* each phase re-inverted from the other pin and pulled into line by a weak cross-coupled pair:
-* the kit inverter that makes clkb lags clk, and a skew between the gates of the two sides
-* leaves both gates on, or both off, for different times
+* both phases are made here from clk_adc: a complement from a kit inverter at the level above
+* trailed by 50-85 ps, which left one gate of each side on longer and moved the lock by up to
+* 0.7 % of duty at the slow corner; ck trails ckb by one small inverter (about 20 ps), and a weak
+* cross-coupled pair pulls the phases into line
 xmn_ckb ckb clk vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ drives 14 um of gates, about 25 fF
 xmp_ckb ckb clk vddr vddr sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xmn_ck ck clkb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xmp_ck ck clkb vddr vddr sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xmn_ckd ckd clk vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ drives only the ck inverter, so its delay is the skew
+xmp_ckd ckd clk vddr vddr sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xmn_ck ck ckd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xmp_ck ck ckd vddr vddr sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 xmn_al1 ck ckb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ a quarter of the drivers: aligns, never latches
 xmp_al1 ck ckb vddr vddr sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xmn_al2 ckb ck vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
@@ -23,7 +26,7 @@ xmn_off vbn enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=
 * SOURCE BIAS
 * the diode takes 5 uA fixed plus the amplifier's share of 10 uA: the loop trims the source by
 * +-50 %, enough for the PMOS-to-NMOS spread of the corners
-xmp_dio vbp vbp vddr vddr sg13_lv_pmos w=16u l=0.5u ng=2 as=4.64p ad=2.32p ps=33.16u pd=16.58u $ 1:4 to the source, 10 uA at balance
+xmp_dio vbp vbp vddr vddr sg13_lv_pmos w=32u l=1u ng=4 as=6.96p ad=4.64p ps=49.74u pd=33.16u $ 1:4 to the source at its length, 10 uA at balance
 xmn_fix vbp vbn vss vss sg13_lv_nmos w=5u l=1u ng=2 as=1.45p ad=0.725p ps=11.16u pd=5.58u $ half of the diode's current
 xmp_off vbp en vddr vddr sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ source off while disabled
 * REPLICA AMPLIFIER
@@ -34,16 +37,18 @@ xmn_inb vddr rep tail vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.9p ad=1.45p ps=21.
 * REPLICA
 * source and sink through always-on gates into rep: with rep held at vc their drains sit where
 * the pump's do, so the loop sets the source equal to the sink at any vc
-xmp_rup rup vbp vddr vddr sg13_lv_pmos w=64u l=0.5u ng=8 as=11.6p ad=9.28p ps=82.9u pd=66.32u $ equal to the pump's devices
+xmp_rup rup vbp vddr vddr sg13_lv_pmos w=128u l=1u ng=16 as=20.88p ad=18.56p ps=149.2u pd=132.6u $ equal to the pump's devices
 xmp_rus rup vss rep vddr sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 xmn_rus rup vddr rep vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xmn_rds rdn vddr rep vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xmp_rds rdn vss rep vddr sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xmn_rdn rdn vbn vss vss sg13_lv_nmos w=40u l=1u ng=16 as=6.525p ad=5.8p ps=50.22u pd=44.64u
-xc_rep rep vss cap_cmim w=37u l=37u $ 2 pF: dominant pole, crossing about 20 MHz against the diode's 50 MHz
+xmn_rdn rdn vbn vss vss sg13_lv_nmos w=55u l=2u ng=22 as=8.7p ad=7.975p ps=66.96u pd=61.38u
+xc_rep rep vss cap_cmim w=52u l=52u $ 4 pF: dominant pole, crossing about 10 MHz against the diode's 15 MHz
+xmn_rpre rep enb vc vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ rep starts at vc, so the replica loop starts near balance
+xmp_rpre rep en vc vddr sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 * PUMP
-xmp_up up vbp vddr vddr sg13_lv_pmos w=64u l=0.5u ng=8 as=11.6p ad=9.28p ps=82.9u pd=66.32u $ 40 uA, 0.6 uA/um: at 32 um the slow corner left it 0.2 V, short of saturation, and the replica ran out of trim
-xmn_dn dn vbn vss vss sg13_lv_nmos w=40u l=1u ng=16 as=6.525p ad=5.8p ps=50.22u pd=44.64u $ 40 uA, 4:1 to the reference
+xmp_up up vbp vddr vddr sg13_lv_pmos w=128u l=1u ng=16 as=20.88p ad=18.56p ps=149.2u pd=132.6u $ 40 uA: the W/L of 64/0.5 um keeps the slow corner's headroom; four times its gate area halves the mismatch to the replica
+xmn_dn dn vbn vss vss sg13_lv_nmos w=55u l=2u ng=22 as=8.7p ad=7.975p ps=66.96u pd=61.38u $ 40 uA from the 10/1 um reference: at 2 um the width is 55 um, not 80, as the longer device carries more per square; 110 um2 against the replica sink
 * transmission gates: the NMOS alone starves at vc 0.75 V on vddr 1.04 V, the PMOS alone at 0.4 V;
 * small, since their channel charge and junctions offset the lock: halving them took the fast
 * corner from 1.23 to 0.78 % duty error; 0.08 to 0.17 V drop at the slow corner
@@ -58,11 +63,11 @@ xmp_di dn ck idle vddr sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u
 * IDLE FOLLOWER
 * unity-gain amplifier: the switched nodes carry charge between vc and idle in proportion to
 * their difference, about 0.5 % duty for 10 mV
-xmn_btail btail vbn vss vss sg13_lv_nmos w=20u l=1u ng=8 as=3.625p ad=2.9p ps=27.9u pd=22.32u $ 20 uA: above the idle node's net current while acquiring, 11 uA at 64 % duty
-xmn_bp bd vc btail vss sg13_lv_nmos w=20u l=1u ng=2 as=5.8p ad=2.9p ps=41.16u pd=20.58u $ 0.5 uA/um, weak inversion: lowest VGS for vc down to 0.44 V
-xmn_bn idle idle btail vss sg13_lv_nmos w=20u l=1u ng=2 as=5.8p ad=2.9p ps=41.16u pd=20.58u
-xmp_bd bd bd vddr vddr sg13_lv_pmos w=16u l=1u ng=2 as=4.64p ad=2.32p ps=33.16u pd=16.58u $ 0.6 uA/um, weak inversion: the pair's drain keeps 0.1 V at vc 0.75 V on vddr 1.04 V
-xmp_bo idle bd vddr vddr sg13_lv_pmos w=16u l=1u ng=2 as=4.64p ad=2.32p ps=33.16u pd=16.58u
+xmn_btail btail vbn vss vss sg13_lv_nmos w=40u l=1u ng=16 as=6.525p ad=5.8p ps=50.22u pd=44.64u $ 40 uA: twice the current halves how far the idle node moves for an up/down difference
+xmn_bp bd vc btail vss sg13_lv_nmos w=40u l=1u ng=4 as=8.7p ad=5.8p ps=61.74u pd=41.16u $ 0.5 uA/um, weak inversion: lowest VGS for vc down to 0.44 V
+xmn_bn idle idle btail vss sg13_lv_nmos w=40u l=1u ng=4 as=8.7p ad=5.8p ps=61.74u pd=41.16u
+xmp_bd bd bd vddr vddr sg13_lv_pmos w=32u l=1u ng=4 as=6.96p ad=4.64p ps=49.74u pd=33.16u $ 0.6 uA/um, weak inversion: the pair's drain keeps 0.1 V at vc 0.75 V on vddr 1.04 V
+xmp_bo idle bd vddr vddr sg13_lv_pmos w=32u l=1u ng=4 as=6.96p ad=4.64p ps=49.74u pd=33.16u
 xc_idle idle vss cap_cmim w=37u l=37u $ 2 pF: takes the steered 40 uA at 500 MHz, 20 mV pp
 xmn_pre idle enb vc vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ idle follows the preset while disabled
 xmp_pre idle en vc vddr sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
@@ -75,6 +80,7 @@ xc_filter2 vc vss cap_cmim w=36u l=36u
 xc_enb enb vss cparasitic c=2f
 xc_ck ck vss cparasitic c=4f
 xc_ckb ckb vss cparasitic c=4f
+xc_ckd ckd vss cparasitic c=2f
 xc_rtop rtop vss cparasitic c=2f
 xc_vbn vbn vss cparasitic c=6f
 xc_vbp vbp vss cparasitic c=4f

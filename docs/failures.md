@@ -147,12 +147,33 @@ After three attempts the rows stay pending with these figures. The next step is 
 follower offset and a detector whose up and dn paths see equal loads, checked by the settling run
 rather than by the pump bench, whose held vctrl hid the offset.
 
-### duty_mismatch (at most 1.5 %)
+### duty_mismatch (at most 1.5 %, met on the second attempt)
 
-In the sign-off run the worst of twenty samples at typical reads 1.54 / 1.60 / 1.54 % at input duty
-25 / 50 / 75 %; at duty 50 % the other nineteen stay within 1.13 %. Likely causes are random mismatch in the pump's source, sink
-and replica mirrors and the follower's offset; larger mirror devices and a higher-gain follower are
-the next step. One attempt so far.
+Each attempt is the corrector bench with 20 fixed-seed mismatch samples at the typical corner
+(`signoff sim signoff/copwcl.toml corrector --samples 20`, schematic).
+
+1. The first combined pump (64/0.5 um sources, 40/1 um sinks, a 20 uA idle follower): worst of 20
+   samples 1.54 / 1.60 / 1.54 % at input duty 25 / 50 / 75 % (sign-off run). The other nineteen
+   samples stayed within 1.13 % at duty 50.
+2. The worst sample (seed 6, 51.60 %) was traced to the pump's matched pairs by re-running with its
+   drawn values on one group of devices at a time. The source pair alone moved the duty by +0.46 %
+   and the sink pair by +0.53 %. The follower and the rest of the pump added less than 0.1 %. The
+   kit also draws a 2 nm length error a device whatever its area, which is 0.4 % of current at
+   L = 0.5 um.
+   - Sources, replica source and diode went to 128/1 and 32/1 um (the same W/L), the sinks to
+     55/2 um (2.75 times the area; at 2 um the width is 55, not 80, because the longer device
+     carries more current per square than the 10/1 um reference).
+   - The larger bias gates slowed the replica loop's start, so rep is now preset to vc while
+     disabled and its capacitor is 4 pF to keep the loop damped.
+   - The smaller static offset uncovered a switching offset. ck was made from the kit inverter's
+     clkb and trailed ckb by 50-85 ps. Both phases now come from clk_adc inside the pump, about
+     20 ps apart, and the clkb inverter and port are gone.
+   - The idle follower runs at twice the current.
+
+   Result: worst of 20 samples 1.22 / 1.32 / 1.25 % (sigma 0.37-0.40 %). The row is met. The
+   typical offset rose to 0.60 %, which takes most of the margin, and the worst sample (seed 3)
+   is now a 1.27 mV threshold difference in the sink pair. A whole-mirror length of 2 um was tried
+   and dropped, since it stretched settling to 293 / 326 / 217 ns.
 
 ### Budgets missed (no row of their own)
 
@@ -163,5 +184,6 @@ the next step. One attempt so far.
   rather than about 330 MHz/V; the filter values were checked against the measured extremes (54-61
   degrees of phase margin).
 - creg takes 1.0-1.3 mA of its own against 0.5 mW.
-- The corrector's duty error at fast is 0.56 % against the 0.5 % stretch aim (three attempts, best
-  0.53 %).
+- The corrector's duty error is 0.60 % at typical and 0.50 % at slow (input duty 25 %) against the
+  0.5 % stretch aim, since the second mismatch attempt. Fast went from 0.56 to 0.13 %. The
+  replica node sits about 8 mV under vc at typical, which is the likely cause.
