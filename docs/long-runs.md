@@ -17,8 +17,28 @@ The ten-cycle transistor run of the loop bench (126 ns) took 10.2 minutes at typ
 
 ## Whole transistor loop (`make loop-full`)
 
-Not run yet. It is the 2 us run from the preset with a 300 ps phase error, the corrector enabled at
-1 us, at the typical corner; by the slice it needs about three hours on one core.
+The whole transistor IP ran once at the typical corner from the preset band and vctrl, the
+corrector enabled at 1 us, for 2 us (`make loop-full`, on the cells of commit 03b19cd, which has
+the first corrector pump). It took 86.5 minutes on one core after a 1.9 minute oscillator fit, so
+at 30 minutes a corner the sign-off keeps the two-run form.
+
+| figure | value |
+|---|---|
+| lock band, fitted Kvco | 7, 560 MHz/V |
+| start error at the detector | 360.1 ps |
+| correction sign | +1 |
+| lock_error_ps, last 64 reference cycles | 18.17 ps |
+| count_error over the same cycles | 0 |
+| power in lock, 1.2 V | 9.11 mW |
+| clk_adc duty over the last 20 cycles | 50.34 % |
+
+The 18.17 ps is not a settled figure. The phase error was still moving by 0.06 ps a cycle at the
+end (-10.7 ps 70 cycles before, -18.2 ps at 2 us), on the time constant of the filter's zero
+(R C1 is about 410 ns). Extrapolated on that time constant it ends near -22 ps, the static offset
+that keeps lock_typical pending. The corrector's start moved the phase by about 30 ps at 1 us,
+which the loop took out in about 100 ns. vctrl settled at 0.622 V where the fit put the lock at
+0.561 V: the oscillator runs about 34 MHz slower once its varactor gates and bias ladder have
+settled, as the ten-cycle run's drift showed. plots/lock_full.png shows the run.
 
 ## Supply sweep of the sampling path (`make supply-sweep`)
 
