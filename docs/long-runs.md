@@ -35,8 +35,8 @@ at 30 minutes a corner the sign-off keeps the two-run form.
 The 18.17 ps is not a settled figure. The phase error was still moving by 0.06 ps a cycle at the
 end (-10.7 ps 70 cycles before, -18.2 ps at 2 us), on the time constant of the filter's zero
 (R C1 is about 410 ns). Extrapolated on that time constant it ends near -22 ps, the static offset
-that keeps lock_typical pending. The corrector's start moved the phase by about 30 ps at 1 us,
-which the loop took out in about 100 ns. vctrl settled at 0.622 V where the fit put the lock at
+that keeps lock_typical pending. The corrector's start moved the phase by about 19 ps at 1 us
+(vddr droops and the dividers slow), which the loop took out within about 20 reference cycles. vctrl settled at 0.622 V where the fit put the lock at
 0.561 V: the oscillator runs about 34 MHz slower once its varactor gates and bias ladder have
 settled, as the ten-cycle run's drift showed. plots/lock_full.png shows the run.
 
