@@ -103,7 +103,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--oscillator", default="build/signoff/copwcl.sim.oscillator/spec/oscillator",
                         help="folder holding one run folder a corner of bench oscillator")
-    parser.add_argument("--settle", default="build/signoff/copwcl.sim.loop/spec/loop/typ_1p20V_27C/settle_waves.txt",
+    parser.add_argument("--settle", default="build/signoff/copwcl.sim.loop/spec/loop/typ_1p20V_27C/settle_20ps_waves.txt",
                         help="waveforms of the loop bench's settling run at the typical corner")
     parser.add_argument("--full", default="build/signoff/long.sim.full/spec/full/typ_1p20V_27C/full_waves.txt",
                         help="waveforms of make loop-full at the typical corner (drawn when present)")

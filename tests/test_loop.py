@@ -1,10 +1,12 @@
 import os
 import sys
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import loop  # noqa: E402
+import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 ENV = {"SIGNOFF_HEADER": "/nowhere/header.spice", "SIGNOFF_NETLIST": "/nowhere/cells.spice",
@@ -40,24 +42,289 @@ def test_band_sources():
     assert "vb1 b1 0 0" in text and "vb0 b0 0 1.2" in text
 
 
-def test_placement_reads_both_edges_and_moves_the_reference():
-    text = loop.placement("v(ref)", "v(div)", 0.6, 36e-9, 40e-9, 8e-9, 300e-12, 1.2, 2e-6)
+def test_placement_reads_the_divider_period_and_targets_the_first_compared_edge():
+    text = loop.placement("v(ref)", "v(div)", 0.6, 36e-9, 40e-9, 300e-12, 1.2, 2e-6)
     assert "meas tran tref when v(ref)=0.6000 rise=LAST" in text
     assert "meas tran tdiv when v(div)=0.6000 rise=LAST" in text
+    # two divider edges after 36 - 17.6 ns give the period
+    assert "meas tran tdiva when v(div)=0.6000 rise=1 td=1.840000e-08" in text
+    assert "meas tran tdivb when v(div)=0.6000 rise=2 td=1.840000e-08" in text
+    assert "let period = tdivb - tdiva" in text
+    # the divider edge lies 300 ps behind a reference edge whose falling edge is 1 ns past release
+    assert "while tnext < 4.530000e-08" in text
     assert "let want = tnext - 3.000000e-10" in text
+    # the source starts a cycle early, so that the detector sees a falling edge after release
+    assert "let tfirst = want - lag - 8.000000e-09" in text
     assert "alter @vref[pulse]" in text and text.rstrip().endswith("resume")
 
 
+def write_log(tmp_path, text):
+    path = tmp_path / "run.log"
+    path.write_text(text)
+    return str(path)
+
+
+def test_placement_figures(tmp_path):
+    log = write_log(tmp_path, "x\nplaced_ref_s = 4.1e-08\ndiv_period_s = 7.95e-09\n")
+    assert loop.placement_figures(log, 36e-9) == (pytest.approx(41e-9), pytest.approx(7.95e-9))
+
+
+@pytest.mark.parametrize("text", [
+    "placed_ref_s = 4.1e-08\n",                                  # no period
+    "div_period_s = 7.95e-09\n",                                 # never placed
+    "placed_ref_s = 4.1e-08\ndiv_period_s = nonsense\n",        # garbled
+    "placed_ref_s = 4.1e-08\ndiv_period_s = 3.97e-09\n",        # half the period
+    "placed_ref_s = 3.5e-08\ndiv_period_s = 7.95e-09\n",        # before the reading
+])
+def test_placement_figures_fail(tmp_path, text):
+    with pytest.raises(Exception):
+        loop.placement_figures(write_log(tmp_path, text), 36e-9)
+
+
+# EDGES AND COUNTS
+
+def test_compared_edges_start_after_the_first_falling_edge():
+    rises = 2e-9 + 8e-9 * np.arange(10)
+    falls = rises + 4e-9
+    assert loop.compared_edges(rises, falls, 13e-9)[0] == pytest.approx(18e-9)
+    assert loop.compared_edges(rises, falls, 5.5e-9)[0] == pytest.approx(10e-9)
+    with pytest.raises(MeasureError):
+        loop.compared_edges(rises, falls, 90e-9)
+
+
+def test_compared_edges_after_a_silent_source():
+    # a settling run's edges (ns) with the source silent from 36 ns to its new delay: the
+    # edge at 47.585 has no falling edge before it after release at 40 ns
+    rises = np.array([26.109, 34.109, 47.585, 55.585, 63.585]) * 1e-9
+    falls = np.array([30.11, 36.044, 51.586, 59.586, 67.586]) * 1e-9
+    assert loop.compared_edges(rises, falls, 40e-9)[0] == pytest.approx(55.585e-9)
+
+
+def test_window_frequency():
+    edges = 1e-9 + np.arange(100) / 4e9
+    assert loop.window_frequency(edges, 40, 64) == pytest.approx(4e9)
+    assert loop.window_frequency(edges[::2], 1, 20) == pytest.approx(2e9)
+    with pytest.raises(MeasureError):
+        loop.window_frequency(edges[:50], 40, 64)
+
+
+def edges_at(freq, stop, start=0.1e-9):
+    return start + np.arange(int((stop - start) * freq)) / freq
+
+
+def test_cycle_counts_in_lock():
+    osc = edges_at(4e9, 100e-9)
+    ref = 4.01e-9 + 8e-9 * np.arange(10)
+    div = ref + 30e-12
+    assert loop.cycle_counts(osc, ref, div) == (0, 0, 0)
+
+
+def test_cycle_counts_take_the_worse_in_either_order():
+    # oscillator 1 % fast: divider edges still bound 32 cycles, reference edges do not
+    osc = edges_at(4.04e9, 100e-9)
+    div = osc[16::32]
+    ref = 4.01e-9 + 8e-9 * np.arange(10)
+    assert loop.cycle_counts(osc, ref, div) == (0, 1, 1)
+    # a lost divider edge: reference edges count right, divider edges do not
+    osc = edges_at(4e9, 100e-9)
+    ref = 4.01e-9 + 8e-9 * np.arange(10)
+    div = np.delete(ref + 30e-12, 4)
+    assert loop.cycle_counts(osc, ref, div) == (32, 0, 32)
+
+
+def test_cycle_counts_hold_a_phase_move_in_lock():
+    # typical ten-cycle run: an oscillator edge 18 ps behind the first reference edge, and the
+    # phase moving 29 ps over ten cycles, so a gate on the reference edge would count 33 once
+    ref = 40e-9 + 8e-9 * np.arange(11)
+    osc = 40e-9 + 18e-12 - 2.9e-12 * np.floor(np.arange(-100, 400) / 32) + np.arange(-100, 400) / 4e9
+    osc = np.sort(osc)
+    div = ref + 26e-12
+    assert measure.count_error(osc, ref, loop.RATIO) == 1
+    assert loop.cycle_counts(osc, ref, div) == (0, 0, 0)
+    # slipping 0.1 cycle a reference cycle: 1 cycle gained by the tenth
+    osc = edges_at(4.05e9, 130e-9)
+    assert loop.cycle_counts(osc, ref, ref + 26e-12)[1] == 1
+
+
+def test_cycle_counts_need_oscillator_edges_round_the_first_reference_edge():
+    with pytest.raises(MeasureError):
+        loop.cycle_counts(edges_at(4e9, 100e-9, start=41e-9), 40e-9 + 8e-9 * np.arange(5),
+                          40e-9 + 8e-9 * np.arange(5))
+
+
+def drift_fit():
+    return {"v0": 0.575, "f0": 4.0e9, "k1": 5e8, "k2": 0.0}
+
+
+def chirp(f_start, slope, stop):
+    """Edges of an oscillator whose frequency is f_start + slope * t."""
+    t = np.linspace(0, stop, 400001)
+    phase = f_start * t + 0.5 * slope * t ** 2
+    return np.interp(np.arange(1, int(phase[-1])), phase, t)
+
+
+def test_oscillator_drift_of_the_oscillator_itself():
+    # 4.0 GHz falling 1 MHz each 10 ns, vctrl fixed at v0: -7.2 MHz from the first cycle to the tenth
+    osc = chirp(4.0e9, -1e14, 90e-9)
+    t = np.array([0, 90e-9])
+    bounds = 4e-9 + 8e-9 * np.arange(11)
+    offsets = loop.oscillator_drift(t, np.full(2, 0.575), osc, bounds, drift_fit())
+    assert offsets[-1] - offsets[0] == pytest.approx(-7.2e6, rel=0.02)
+
+
+def test_oscillator_drift_leaves_out_what_vctrl_explains():
+    # vctrl rises 20 mV over 80 ns and the oscillator follows the fit: no drift
+    osc = chirp(4.0e9, 5e8 * 0.02 / 80e-9, 90e-9)
+    t = np.linspace(0, 90e-9, 901)
+    vctrl = 0.575 + 0.02 * t / 80e-9
+    bounds = 4e-9 + 8e-9 * np.arange(11)
+    offsets = loop.oscillator_drift(t, vctrl, osc, bounds, drift_fit())
+    assert abs(offsets[-1] - offsets[0]) < 0.05e6
+    # read with the opposite sign of gain it would show twice the change
+    flipped = dict(drift_fit(), k1=-5e8)
+    offsets = loop.oscillator_drift(t, vctrl, osc, bounds, flipped)
+    assert offsets[-1] - offsets[0] == pytest.approx(2 * 5e8 * 0.018, rel=0.05)
+
+
+def test_oscillator_drift_needs_edges():
+    with pytest.raises(MeasureError):
+        loop.oscillator_drift(np.array([0, 1e-8]), np.zeros(2), np.array([1e-9, 2e-9]),
+                              np.array([0, 5e-9]), drift_fit())
+
+
+# SETTLED LEVELS
+
+def level_waves(prefix=""):
+    t = np.linspace(0, 20e-9, 4001)
+    swing = 0.3 * np.sin(2 * np.pi * 4e9 * t)
+    data = {"time": t, f"v({prefix}outp)": 0.44 + swing, f"v({prefix}outn)": 0.44 - swing}
+    for k, name in enumerate(loop.VCO_SLOW_NODES):
+        data[f"v({prefix}xvco.{name})"] = 0.6 + 0.01 * k + 0.2 * swing
+    return data
+
+
+def test_time_mean():
+    t = np.linspace(0, 10e-9, 10001)
+    v = 0.5 + np.sin(2 * np.pi * 1e9 * t)
+    assert loop.time_mean(t, v, 2e-9, 7e-9) == pytest.approx(0.5, abs=1e-4)
+    with pytest.raises(MeasureError):
+        loop.time_mean(t, v, 2e-9, 12e-9)
+
+
+def test_read_levels():
+    levels = loop.read_levels(level_waves(), 10e-9, 20e-9)
+    assert levels["tank"] == pytest.approx(0.44, abs=1e-4)
+    assert levels["vbias1"] == pytest.approx(0.60, abs=1e-4)
+    assert levels["pgate"] == pytest.approx(0.69, abs=1e-4)
+
+
+def test_read_levels_missing_node():
+    data = level_waves()
+    del data["v(xvco.gn2)"]
+    with pytest.raises(MeasureError):
+        loop.read_levels(data, 10e-9, 20e-9)
+
+
+def test_level_lines_under_each_prefix():
+    levels = loop.read_levels(level_waves(), 10e-9, 20e-9)
+    text = "\n".join(loop.level_lines(levels))
+    assert ".ic v(outp)=0.440000 v(outn)=0.440000 v(ct)=0.440000" in text
+    assert "v(xvco.gp1)=0.630000" in text
+    text = "\n".join(loop.level_lines(levels, "xip.xpll."))
+    assert "v(xip.xpll.outn)=0.440000" in text and "v(xip.xpll.xvco.vbias3)=0.620000" in text
+
+
 def test_ip_deck_starts_from_lock_when_asked():
-    text = loop.ip_deck(ENV, "t", 7, 100e-9, 30e-9, 30e-12, 8e-9, vctrl_start=0.56)
+    levels = loop.read_levels(level_waves(), 10e-9, 20e-9)
+    text = loop.ip_deck(ENV, "t", 7, 100e-9, 30e-9, 30e-12, vctrl_start=0.56, levels=levels)
     assert ".ic v(vctrl)=0.560000 v(xip.xpll.xlf.nz)=0.560000" in text
+    assert "v(xip.xpll.xvco.gn3)=0.680000" in text
     assert "vpreset lf_preset 0 0" in text
     assert "ikick 0 xip.xpll.outp" in text
-    preset = loop.ip_deck(ENV, "t", 7, 100e-9, 30e-9, 30e-12, 8e-9)
+    preset = loop.ip_deck(ENV, "t", 7, 100e-9, 30e-9, 30e-12)
     assert ".ic v(vctrl)" not in preset and "vpreset lf_preset 0 pwl(" in preset
+    assert "xvco.gn3" not in preset
 
 
-def test_settle_deck_uses_the_fit():
+def test_frequency_deck_starts_from_levels_and_saves_them_when_long():
+    levels = loop.read_levels(level_waves(), 10e-9, 20e-9)
+    short = loop.frequency_deck(ENV, 7, 0.575, levels)
+    assert "v(xvco.pgate)=0.690000" in short and "tran 5p 2.000000e-08 0 5p" in short
+    assert ".save v(outp) v(outn)\n" in short
+    long = loop.frequency_deck(ENV, 7, 0.575, stop=300e-9)
+    assert ".ic" not in long and "v(xvco.vbias2)" in long.split(".save")[1]
+
+
+def test_settle_deck_uses_the_fit_and_the_step():
     text = loop.settle_deck(ENV, fit(4.01e9, 5.6e8, -2e8), 2e-6, 40e-9, 300e-12)
     assert "f0=4.010000e+09" in text and "k1=5.600000e+08" in text
     assert "sg13g2_inv_4" in text
+    assert f"0 {loop.SETTLE_STEP_PS * 1e-12:.3e}\n" in text
+    half = loop.settle_deck(ENV, fit(4.01e9, 5.6e8), 2e-6, 40e-9, 300e-12, 5e-12)
+    assert "tran 5.000e-12 2.000000e-06 0 5.000e-12" in half
+
+
+def test_fitted_frequency_meets_the_lock_voltage():
+    quadratic = fit(4.0e9 + 1e6, 5e8, -1e9)
+    assert loop.fitted_frequency(quadratic, loop.lock_voltage(quadratic)) == pytest.approx(4e9)
+    assert loop.fitted_frequency(fit(4.01e9, 5e8), 0.675) == pytest.approx(4.06e9)
+
+
+# FIT
+
+def test_fit_searches_the_band_on_settled_frequencies(monkeypatch):
+    # read early, band 7 runs at 4.009 GHz and looks best; settled, it runs at 3.971 GHz and
+    # band 6, at 4.011 GHz, is the closer one
+    def early(code, vctrl):
+        return 4.289e9 - 40e6 * code + 5e8 * (vctrl - 0.575)
+
+    def run(env, folder, code, vctrl, levels=None, stop=loop.SHORT_STOP):
+        if stop > loop.SHORT_STOP:
+            assert (levels is None) == (code == 8)
+            return {"freq": early(code, vctrl) - 38e6, "early": early(code, vctrl),
+                    "levels": {"band": code}}
+        assert levels is not None
+        return {"freq": early(code, vctrl) - 34e6}
+
+    monkeypatch.setattr(loop, "oscillator_run", run)
+    result = loop.fit_oscillator(ENV, "/nowhere", 0.575)
+    assert result["code"] == 6
+    assert result["levels"] == {"band": 6}
+    assert result["k1"] == pytest.approx(5e8)
+    assert result["f0"] == pytest.approx(4.015e9)
+    assert result["start_drift"] == pytest.approx(-38e6)
+    assert result["residual"] == pytest.approx(-4e6)
+
+
+def test_oscillator_frequency_starts_from_the_fit_levels(monkeypatch):
+    seen = []
+
+    def run(env, folder, code, vctrl, levels=None, stop=loop.SHORT_STOP):
+        seen.append(levels)
+        return {"freq": 4e9}
+
+    monkeypatch.setattr(loop, "oscillator_run", run)
+    monkeypatch.setitem(loop.SETTLED, ("/run", 6), {"band": 6})
+    loop.oscillator_frequency(ENV, "/run", 6, 0.4375)
+    loop.oscillator_frequency(ENV, "/run", 7, 0.4375)
+    assert seen == [{"band": 6}, None]
+
+
+# SETTLING
+
+def test_tail_drift_reads_the_window_ends():
+    errors = np.concatenate([np.full(10, 50e-12), np.linspace(-30e-12, -20e-12, 65)])
+    assert loop.tail_drift(errors, 64) == pytest.approx(10e-12)
+    # reversed, the window takes in the unsettled start
+    assert loop.tail_drift(errors[::-1], 64) == pytest.approx(71.5625e-12)
+
+
+def test_tail_drift_keeps_the_sign():
+    falling = np.linspace(0.0, -16e-12, 65)
+    assert loop.tail_drift(falling, 64) == pytest.approx(-16e-12)
+    assert loop.tail_drift(falling, 32) == pytest.approx(-8e-12)
+
+
+def test_tail_drift_needs_the_window():
+    with pytest.raises(MeasureError):
+        loop.tail_drift(np.zeros(64), 64)
