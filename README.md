@@ -21,24 +21,23 @@ refbuf -> pfd -up/dn-> cp -> lf --vctrl--> vco 4.0 GHz, 16 bands (vdda)
          div4 <------- tspc_div2 (1 GHz in) <------------------------------+
          q1 q0 (to the controller)  |
                                     +-> 500 MHz tap -> pw_core + pw_start -> clkbuf -> clk_adc
-                                                          ^ clk_adc and its complement fed back
+                                                          ^ clk_adc fed back to the pump
 creg: vddc -> vddr (cml2cmos, both tspc_div2, div4, pw_*, clkbuf)   bias: pump, CML, vco, vmid
 ```
 
-The cells keep the plan's ports, with one addition: vco carries the coil's centre tap (`ct`),
-since the top-biased core's PMOS source feeds the off-cell coil. The detector releases its reset on
+The cells keep the plan's ports with two changes. vco carries the coil's centre tap (`ct`), since
+the top-biased core's PMOS source feeds the off-cell coil. pw_pump and pw_core take clk_adc alone,
+with no `clkb`: the pump makes both clock phases from it, because a complement from a kit inverter
+lagged by 50-85 ps and offset the duty. The detector releases its reset on
 the reference's falling edge, creg shorts its reference filter for about 250 ns after `en`, and the
 corrector's pump sets its own current and trims its source to its sink through a replica.
 
 ## Results
 
-All figures are schematic (no layout is extracted yet). They come from one whole sign-off run,
-`bash .ci/run` on a clean clone (62 minutes on 8 cores), except the settling rows, which come from the
-loop bench's settling run alone (`scripts/loop.py --part settle` under `signoff sim`, one corner at a
-time) on the committed cells, made after div4's output stage was strengthened (the sign-off run had
-read 85.8 / 90.3 / 33.8 ps before that change). The bench named in each row made
-the figure. Corners: typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 125 C, wcs passives), fast (ff,
-1.26 V, -40 C, bcs passives).
+All figures are schematic (no layout is extracted yet). Unless a row says otherwise they come from
+one whole sign-off run, `bash .ci/run` on a clean clone of commit a70f409 with an empty HOME
+(27 minutes on 8 cores). The bench named in each row made the figure. Corners: typical (tt,
+1.20 V, 27 C), slow (ss, 1.14 V, 125 C, wcs passives), fast (ff, 1.26 V, -40 C, bcs passives).
 
 | row | limit | typical | slow | fast | bench |
 |---|---|---|---|---|---|
@@ -46,28 +45,35 @@ the figure. Corners: typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 125 C, wcs pa
 | osc_high: highest band frequency | >= 4.1 GHz | 4.424 | 4.313 | 4.521 | oscillator |
 | osc_overlap: adjacent bands | >= 1 MHz | 180.7 | 156.4 | 203.5 | oscillator |
 | osc_stress: any tank device pair | <= 1.6 V | 1.339 | 1.285 | 1.376 | oscillator |
-| spur, at the largest Kvco (601 / 618 / 606 MHz/V) | <= -42 dBc | -65.3 | -63.2 | -67.7 | pump |
-| duty, input duty 25 / 50 / 75 % | <= 1.5 % | 0.38-0.42 | 0.29-0.30 | 0.56-0.57 | corrector |
-| duty_mismatch, 20 samples at input duty 25 / 50 / 75 % | <= 1.5 % | 1.54 / 1.60 / 1.54 (worst sample), open | | | corrector |
-| settle after enable | <= 400 ns | 224-228 | 150-152 | 125 | corrector |
-| lock_typical, lock_corners | <= 20 ps | 29.9, open | 34.6, open | 15.4 | loop (settling run) |
+| spur, at the largest Kvco (598 / 577 / 606 MHz/V) | <= -42 dBc | -65.3 | -63.8 | -67.7 | pump |
+| duty, input duty 25 / 50 / 75 % | <= 1.5 % | 0.51-0.60 | 0.49-0.50 | 0.07-0.13 | corrector |
+| duty_mismatch, worst of 20 samples at input duty 25 / 50 / 75 % | <= 1.5 % | 1.22 / 1.32 / 1.25 | | | corrector |
+| settle after enable | <= 400 ns | 171-173 | 106 | 137 | corrector |
+| lock_typical, lock_corners | <= 20 ps | 21.46, open | 15.51 | 14.31 | loop (settling run, 3 us) |
 | lock_count | 0 cycles | 0 | 0 | 0 | loop (ten cycles) |
 | lock_sign | +1 | +1 | +1 | +1 | loop (ten cycles) |
-| power in lock, whole IP | <= 36 mW | 9.17 | 7.81 | 10.52 | loop (ten cycles) |
-| jitter, coldstart, ripple_dj, model_agreement | | not built | | | model, ripple |
+| power in lock, whole IP | <= 36 mW | 9.15 | 7.78 | 10.52 | loop (ten cycles) |
+| whole transistor loop from the preset, 2 us | | 18.17 ps, still drifting; 0 cycles; +1; 9.11 mW | | | `make loop-full` (docs/long-runs.md) |
+| jitter, coldstart, loop_bandwidth, phase_margin, ripple_dj, model_agreement | | not built | | | model, ripple |
 | logic and flow rows | | not built | | | logic, flow |
 
-The stretch rows are printed and gate nothing: the duty error is within 0.5 % at typical and slow and
-0.56 % at fast; the jitter stretch row waits for the model. The project's own rows hold the design
-review's fixes at every corner: the detector's wide flag on a leading and a lagging divider, vctrl
-within 3.8 mV of vmid with the detector disabled (at most 10), creg's rejection (14.0-18.3 dB at
-20 MHz), dropout (109-113 mV), start-up (73-121 ns), and no miscount of the dividers when the
-corrector is enabled (vddr droops 16.2 mV at slow, 12.7 typical, 11.7 fast, against 30 mV).
+The typical corner settles with a static phase offset of about -21 ps, so lock_typical and
+lock_corners stay open after three recorded attempts (docs/failures.md). The stretch rows are
+printed and gate nothing: the duty error is 0.60 % at typical and 0.50 % at slow against 0.5 %,
+and the jitter stretch row waits for the model. The project's own rows hold the design review's
+fixes at every corner: the detector's wide flag on a leading and a lagging divider, vctrl within
+3.8 mV of vmid with the detector disabled (at most 10), creg's rejection (14.0-18.3 dB at 20 MHz),
+dropout (109-113 mV), start-up (73-121 ns) and load-step droop (16.7-25.1 mV), and no miscount of
+the dividers when the corrector is enabled (vddr droops 15.1 mV at slow, 11.7 typical, 11.0 fast,
+against 30 mV).
 
 ![Oscillator bands](plots/tuning.png) ![Settling from the preset](plots/lock.png)
+![Whole transistor loop](plots/lock_full.png)
 
-The plots are made by `make plots` (scripts/plots.py) from the oscillator runs at the three corners
-and the typical settling run.
+The plots are made by `make plots` (scripts/plots.py) from the oscillator runs at the three corners,
+the typical settling run and, when its waveforms are there, the whole transistor run of
+`make loop-full`. The ones committed were drawn from the sign-off run above and the
+`make loop-full` run of docs/long-runs.md.
 
 Rows that are not met, and the parts not built yet (the C++ loop model, the ripple bench, the
 controller's SystemVerilog and its flow, the pw_core layout, the C bring-up code, the datasheet and
@@ -105,16 +111,19 @@ and defines the benches.
 
 ## The closed-loop run
 
-The whole transistor IP (about a thousand PSP devices) simulates at about 5 s of CPU a nanosecond, so
-the 2 us locking run takes close to three hours a corner (a 50 ns slice was timed with
-`make slice`). CI therefore uses the two-run form at every corner. The settling run keeps the
-transistor reference buffer, detector, pump, filter, bias and regulator, and replaces the oscillator
-and dividers by behavioural views fitted at that corner (model/spice/): it starts from the preset
-band and vctrl with a 300 ps phase error and gives lock_error_ps over its last 64 reference cycles.
-The second run is the whole transistor IP started near lock with a small phase error for ten
-reference cycles: it gives count_error, correction_sign and power_mw. The band and the oscillator
-fit come from transistor runs of the oscillator made by the same bench at the same corner. The whole
-transistor run stays a make target (`make loop-full`).
+The whole transistor IP (about a thousand PSP devices) took 86.5 minutes on one core for the 2 us
+locking run at typical (`make loop-full`, docs/long-runs.md), so CI uses the two-run form at every
+corner. The settling run keeps the transistor reference buffer, detector, pump, filter, bias and
+regulator, and replaces the oscillator and dividers by behavioural views fitted at that corner
+(model/spice/). It starts from the preset band and vctrl with a 300 ps phase error at the first
+compared reference edge, runs 3 us, and gives lock_error_ps over its last 64 reference cycles and
+lock_drift_ps, the phase error's move across them. The second run is the whole transistor IP
+started in lock with a 30 ps phase error for ten reference cycles. It gives count_error (cycles
+counted between divider edges and between reference-timed gates, the worse of the two),
+correction_sign and power_mw. The band and the oscillator fit come from transistor runs of the
+oscillator made by the same bench at the same corner. The oscillator's varactor gates and bias
+ladder settle for about 150 ns after a start, so a 300 ns run reads their settled levels first and
+every later oscillator run starts from them.
 
 ## Repository
 

@@ -123,6 +123,30 @@ kept under "Open rows" with every attempt, as the sign-off rules ask.
   MHz off and its phase error grows before the pump catches it. The band search counts from 0.33 us,
   by which time the drift is below 1 MHz. Faster varactor biasing would cost tank Q and is not done.
 
+- The settling run's start came out 167 ps at slow and 446 ps at fast for 300. The placement
+  assumed a divider period of 32 / f0, but the preset holds vctrl at the bias's vmid (0.521 V at
+  fast), so the oscillator ran about 27 MHz off the fitted f0. The detector's enable is also
+  retimed on the reference's falling edge, so the edge the bench aimed at was never compared.
+  The bench now reads the divider's own period from two edges and aims at the first compared
+  edge (299.7-300.1 ps at every corner).
+- The behavioural divider's edge is no breakpoint for ngspice, so at fast the locked phase moved
+  2.2 ps between a 20 ps and a 10 ps largest step. With trtol=1 the same pair moves 0.24-0.63 ps
+  at every corner.
+- The oscillator fit read its frequency from 12.5 to 19.5 ns, before the varactor gates and bias
+  ladder settle, so it carried 25-37 MHz of start-up drift and the ten-cycle run's phase error
+  ran from 44 to 334 ps. A 300 ns run now reads the settled levels of those nodes and of the
+  tank, and every other oscillator run, the ten-cycle run among them, starts there by `.ic`
+  (about 4 MHz left). The lock band moved from 7 to 6 at typical and from 9 to 8 at fast.
+- Counted between the reference edges themselves, the ten-cycle run read one 33 at typical and
+  fast. An oscillator edge sat 18 ps (typical) and 30 ps (fast) behind the first reference edge,
+  and the phase moved 29 and 34 ps past it in lock. Every gate is now moved by one delay that
+  puts the first gate midway between two oscillator edges. A slip of half an oscillator cycle
+  (125 ps) still miscounts.
+- The settling run was still moving by 14 ps (slow) and 3.6 ps (typical) across its last 64
+  cycles at 2 us. The preset leaves the oscillator off frequency by the bias's vmid error, and the
+  phase first swings to -460 ps (slow) before the tail follows the filter's zero. The run is now
+  3 us long and prints lock_drift_ps, the move across the window.
+
 ## Open rows
 
 ### lock_typical and lock_corners (largest phase error over the last 64 cycles, at most 20 ps)
@@ -142,6 +166,13 @@ error of about 300 ps.
    slow. About 7 ps of it is the remaining up/dn turn-on skew and about 2.5 ps the up/dn current
    mismatch over the lock pulse; the rest is charge shared by the pump's switch nodes, whose dump
    node sits about 8 mV under vctrl.
+
+The loop bench was then repaired without a circuit change: the start is placed at the first
+compared reference edge, the oscillator fit starts from settled levels, and the settling run lasts
+3 us and prints its drift. On the third attempt's circuit it reads 21.46 ps at typical (static
+offset about -21 ps, settled to 0.19 ps across the window), 15.51 ps at slow and 14.31 ps at
+fast (sign-off run of commit a70f409). The slow corner's 34.6 ps had been the unfinished tail of
+a frequency step, since the preset holds vctrl at the bias's vmid and not at the lock voltage.
 
 After three attempts the rows stay pending with these figures. The next step is the pump's dump
 follower offset and a detector whose up and dn paths see equal loads, checked by the settling run

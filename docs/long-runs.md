@@ -9,11 +9,27 @@ runs with the kit's models.
 The whole IP (every analog block as transistors, the sampling-switch load, the controller's levels
 as sources) was simulated for 50 ns at the typical corner, at a 5 ps maximum step, with one ngspice
 thread: 4.2 minutes, after a 4.7 minute oscillator fit (`make slice`). That is about 5 s of CPU
-a nanosecond, so a 2 us locking run takes close to three hours a corner. The loop bench therefore
-uses the specification's two-run form at every corner, the typical one included.
+a nanosecond, and put a 2 us locking run near three hours a corner. The whole run below took
+86.5 minutes on a less loaded machine, still over the 30 minutes a corner that the sign-off
+allows, so the loop bench uses the specification's two-run form at every corner, the typical one
+included.
 
-The ten-cycle transistor run of the loop bench (126 ns) took 10.2 minutes at typical
-(`scripts/loop.py --part ten` under `signoff sim`, the same deck the bench uses).
+## Bench minutes in the sign-off run
+
+From the run folders of the whole sign-off run (`bash .ci/run` on a clean clone of commit
+a70f409, 27 minutes on 8 cores), read as the span of each run folder's file times. The loop rows
+come first in the locked table, so its three runs start at once.
+
+| bench | runs | minutes a run | parts |
+|---|---|---|---|
+| loop | 3 | 19.7-21.8 | fit 5.1-5.7, settling (3 us) 10.4-11.2, ten cycles 4.2-4.9 |
+| pump | 3 | 8.7-9.3 | oscillator fit, gain at the lock band, detector and pump in lock |
+| enable | 3 | 2.7-3.3 | |
+| detector | 3 | 2.8-2.9 | |
+| divider | 3 | 2.2-2.5 | |
+| oscillator | 3 | 1.5-1.6 | |
+| corrector | 69 | 1.1-1.3 | 9 corner runs, 60 mismatch samples |
+| regulator | 3 | 0.1 | |
 
 ## Whole transistor loop (`make loop-full`)
 
