@@ -1,12 +1,18 @@
-# copwcl: make runs the closed loop at the typical corner; make test runs the project's own tests
 
 PYTHON ?= python3
 CORNER ?= typ_1p20V_27C
 CONFIG = signoff/copwcl.toml
 
-.PHONY: all setup loop test tables signoff slice loop-full plots supply-sweep clean
+.DEFAULT_GOAL := all
+include model/model.mk
 
-all: setup loop
+.PHONY: all main setup loop test tables signoff slice loop-full ramp crossings plots supply-sweep clean
+
+all: main
+
+# the loop bench at typical, its stages shown as they run
+main: setup model
+	$(PYTHON) scripts/main_job.py
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest
@@ -14,7 +20,7 @@ setup:
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-test: setup
+test: setup model
 	$(PYTHON) -m pytest -q tests
 
 tables:
@@ -29,12 +35,45 @@ slice:
 loop-full:
 	signoff sim benches/long.toml full --corner $(CORNER)
 
+# the band calibrated at -40 C must hold lock from -40 to 125 C and back
+RAMP_RUN = build/ramp/spec/fit
+ramp: model
+	signoff sim benches/long.toml fit --corner $(CORNER) --at temp=-40,27,125 -j 3 --out build/ramp
+	build/model/copwcl_model ramp --params-cold $(RAMP_RUN)/$(CORNER)_temp_-40.0/params.txt \
+	  --params $(RAMP_RUN)/$(CORNER)_temp_27.0/params.txt --params-hot $(RAMP_RUN)/$(CORNER)_temp_125.0/params.txt
+
+# phase noise by source from the model bench's typical run of a sign-off (build/signoff/copwcl)
+MODEL_RUN ?= build/signoff/copwcl/spec/model/typ_1p20V_27C
 plots:
 	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
 	$(PYTHON) scripts/plots.py --out plots
+	$(PYTHON) scripts/plot_noise.py --noise $(MODEL_RUN)/noise.txt --params $(MODEL_RUN)/model.params \
+	  --band $$(sed -n 's/^lock_band = //p' $(MODEL_RUN)/command.log) \
+	  --vctrl $$(sed -n 's/^vctrl_lock_v = //p' $(MODEL_RUN)/command.log) \
+	  --run "model bench, $(MODEL_RUN)" --out plots/phase_noise.png
 
 supply-sweep:
 	$(PYTHON) scripts/supply_sweep.py --corner slow_1p14V_125C --out build/supply_sweep
 
 clean:
 	rm -rf build
+
+# each block's shortest bench at the crossings of process, passives, supply and temperature
+CROSSINGS = slow_1p14V_m40C fast_1p14V_125C slowmos_fastrc_1p14V_125C fastmos_slowrc_1p26V_m40C
+CROSSING_BENCHES = pump enable detector divider oscillator corrector regulator
+CROSSINGS_OUT = build/crossings
+CROSSING_RUNS = $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),$(corner)/$(bench)))
+
+# Every run goes on past a missed row or a failed simulation, and the table is checked at the end
+crossings: $(CROSSING_RUNS:%=$(CROSSINGS_OUT)/%/spec/table.md)
+	{ echo '| Corner | Bench | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |'; \
+	  echo '|---|---|---|---|---|---|---|---|---|---|'; \
+	  for run in $(CROSSING_RUNS); do \
+	    tail -n +3 $(CROSSINGS_OUT)/$$run/spec/table.md | sed "s#^|#| $${run%/*} | $${run#*/} |#"; \
+	  done; } > $(CROSSINGS_OUT)/table.md
+	! grep -E 'missed|not measured' $(CROSSINGS_OUT)/table.md
+
+# The corrector runs at duty_in 50 only, with no mismatch samples
+$(CROSSINGS_OUT)/%/spec/table.md: benches/crossings.toml signoff/copwcl.toml $(wildcard cells/*.sp benches/*.sp scripts/*.py top/*.sp)
+	-signoff sim benches/crossings.toml $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) -j 1 --samples 0 \
+		$(if $(filter corrector,$(notdir $*)),--at duty_in=50) --out $(CROSSINGS_OUT)/$*

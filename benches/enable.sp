@@ -14,6 +14,8 @@ ven en 0 dc {vdd}
 * a start for the operating point, which fails at the fast corner without it and at the slow corner
 * from 0.9 or 0.95 vdd; the 60 ns before enable settle what the operating point leaves
 .nodeset v(vddr)={0.92 * vdd}
+* the dividers' state as well: at -40 C the operating point fails without it
+.ic v(tap)=0 v(clk1g)=0 v(div)=0 v(q1)=0 v(q0)=0
 * rst_n and pw_en from the logic on vddr
 vrst rst_n 0 pwl(0 0 5n 0 5.1n {0.9 * vdd})
 vpw_en pw_en 0 pwl(0 0 {ten} 0 {ten + 100p} {0.9 * vdd})

@@ -80,7 +80,7 @@ meas tran vstart avg v(vctrl) from=98n to=106n
 meas tran vstop avg v(vctrl) from=138n to=146n
 meas tran zstart avg v(xlf.nz) from=98n to=106n
 meas tran zstop avg v(xlf.nz) from=138n to=146n
-let charge = (4.5e-12 * (vstop - vstart) + 63e-12 * (zstop - zstart)) / 5
+let charge = (7.5e-12 * (vstop - vstart) + 105e-12 * (zstop - zstart)) / 5
 let charge_first_fc = charge * 1e15
 echo "charge_first_fc = $&charge_first_fc"
 meas tran ref_first when v(ref)=$&vhalf rise=12
@@ -106,7 +106,7 @@ let drift_mv = (vlast - vfirst) * 1e3
 echo "drift_mv = $&drift_mv"
 meas tran zfirst avg v(xlf.nz) from=162n to=170n
 meas tran zlast avg v(xlf.nz) from=346n to=354n
-let charge_lock = (4.5e-12 * (vlast - vfirst) + 63e-12 * (zlast - zfirst)) / 23
+let charge_lock = (7.5e-12 * (vlast - vfirst) + 105e-12 * (zlast - zfirst)) / 23
 let charge_lock_fc = charge_lock * 1e15
 echo "charge_lock_fc = $&charge_lock_fc"
 meas tran ref_lock when v(ref)=$&vhalf rise=30

@@ -2,8 +2,10 @@
 """Closed-loop bench of copwcl at one corner, as signoff's command bench `loop`."""
 
 import argparse
-import math
+import contextlib
 import os
+import re
+import subprocess
 import sys
 import time
 
@@ -24,7 +26,6 @@ FULL_STOP = 2000e-9
 SETTLE_STOP = 3000e-9
 WINDOW = 64
 TEN_CYCLES = 10
-SMALL_ERROR = 30e-12
 VMID = 0.575
 REF_START = 2e-9
 ENABLE_MARGIN = 1e-9
@@ -39,6 +40,13 @@ ROOT = os.getcwd()
 STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.ref",
                         "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
 TOP = ["top/coil.sp", "top/pll.sp", "top/pwcl.sp", "top/copwcl.sp"]
+SCRIPTS = os.path.dirname(os.path.abspath(__file__))
+BENCHES = os.path.join(os.path.dirname(SCRIPTS), "benches")
+MODEL = os.path.join(ROOT, "build", "model", "copwcl_model")
+MODEL_KEYS = ("pump_vctrl_v", "pump_up_a", "pump_dn_a", "pump_leak_a", "pfd_lock_pulse_s", "pfd_ref_delay_s",
+              "pfd_div_delay_s", "filter_r_ohm", "filter_c1_f", "filter_c2_f", "vmid_v", "div_delay_s")
+COLDSTART_FIGURES = ("coldstart_us", "lock_band", "vctrl_lock_v", "bandwidth_mhz", "phase_margin_deg",
+                     "bandwidth_low_mhz", "phase_margin_low_deg", "bandwidth_high_mhz", "phase_margin_high_deg")
 
 
 # DECKS
@@ -53,6 +61,42 @@ def includes(env):
 def band_sources(code, vdd):
     bits = [(code >> k) & 1 for k in (3, 2, 1, 0)]
     return "".join(f"vb{3 - k} b{3 - k} 0 {bit * vdd}\n" for k, bit in enumerate(bits))
+
+
+def band_bits(code, vdd):
+    return {f"b{k}": f"{((code >> k) & 1) * vdd}" for k in range(4)}
+
+
+def fill(name, values):
+    """The deck benches/NAME.sp with each {placeholder} replaced by its value.
+
+    A placeholder with no value, or a value with no placeholder, is an error: either one means
+    the template and this script have drifted apart.
+    """
+    path = os.path.join(BENCHES, name + ".sp")
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise spice.SimulationError(f"cannot read {path}: {error}") from error
+    used = set()
+    missing = set()
+
+    def replace(match):
+        key = match.group(1)
+        if key not in values:
+            missing.add(key)
+            return match.group(0)
+        used.add(key)
+        return str(values[key])
+
+    text = re.sub(r"\{([a-z][a-z0-9_]*)\}", replace, text)
+    if missing:
+        raise spice.SimulationError(f"{path}: no value for {', '.join(sorted(missing))}")
+    unused = set(values) - used
+    if unused:
+        raise spice.SimulationError(f"{path}: no placeholder for {', '.join(sorted(unused))}")
+    return text
 
 
 def placement(ref_node, div_node, threshold, measure_at, release, lead, vdd, stop, step=5e-12,
@@ -95,6 +139,10 @@ def placement(ref_node, div_node, threshold, measure_at, release, lead, vdd, sto
         "resume"])
 
 
+def ramp(at, vdd):
+    return f"pwl(0 0 {at:.6e} 0 {at + 100e-12:.6e} {vdd})"
+
+
 def ip_deck(env, title, code, stop, release, lead, pw_enable=None, vctrl_start=None, levels=None,
             waves="ip_waves.txt"):
     """The whole transistor IP with the sampling-switch load and the controller's levels.
@@ -104,104 +152,41 @@ def ip_deck(env, title, code, stop, release, lead, pw_enable=None, vctrl_start=N
     slow nodes start at those settled values).
     """
     vdd = float(env["SIGNOFF_VDD"])
-    lines = [f"copwcl {title}", includes(env), f".param vdd={vdd}",
-             "", "* SUPPLIES", "vdda vdda 0 {vdd}", "vddc vddc 0 {vdd}",
-             "", "* REFERENCE", "* 125 MHz through 50 Ohm with 100 ps edges; its phase is set before release",
-             f"vref refsrc 0 pulse(0 {{vdd}} {REF_START:.6e} 100p 100p 3.9n 8n)",
-             "rref refsrc ref_in 50", "xw_ref ref_in 0 cparasitic c=20f",
-             "", "* CONTROLLER LEVELS", band_sources(code, vdd).rstrip(),
-             "vbias_en bias_en 0 {vdd}", "vvco_en vco_en 0 {vdd}", "vcreg_en creg_en 0 {vdd}",
-             "vrst div_rst_n 0 pwl(0 0 2n 0 2.1n {vdd})",
-             f"vcp_en cp_en 0 pwl(0 0 {release:.6e} 0 {release + 100e-12:.6e} {{vdd}})"]
     if vctrl_start is None:
-        lines.append(f"vpreset lf_preset 0 pwl(0 {{vdd}} {release - 1e-9:.6e} {{vdd}} "
-                     f"{release - 0.9e-9:.6e} 0)")
+        preset = f"pwl(0 {vdd} {release - 1e-9:.6e} {vdd} {release - 0.9e-9:.6e} 0)"
     else:
-        lines.append("vpreset lf_preset 0 0")
-    if pw_enable is None:
-        lines.append("vpw_en pw_en 0 0")
-    else:
-        lines.append(f"vpw_en pw_en 0 pwl(0 0 {pw_enable:.6e} 0 {pw_enable + 100e-12:.6e} {{vdd}})")
-    lines += ["", "* IP",
-              "xip ref_in b3 b2 b1 b0 bias_en vco_en creg_en cp_en lf_preset div_rst_n pw_en "
-              "clk_adc div q1 q0 wide vctrl vdda vddc 0 copwcl",
-              "", "* SAMPLING-SWITCH LOAD",
-              "* 16 switches of 10 um, sources and drains at the input common mode",
-              "vcm cm 0 0.5"]
-    for k in range(1, 17):
-        lines.append(f"xsw{k} cm clk_adc cm 0 sg13_lv_nmos w=10u l=0.13u ng=1 "
-                     "as=2.9p ad=2.9p ps=20.58u pd=20.58u")
-    lines += ["xw_load clk_adc 0 cparasitic c=150f", "",
-              "* START",
-              "* a 50 ps current kick into one side of the tank starts the oscillator, since the devices",
-              "* are silent; an initial condition across the tank would fight the coil's DC short",
-              "ikick 0 xip.xpll.outp pwl(0 0 20p 0 30p 1m 80p 1m 90p 0)",
-              "* the dividers' feedback loops have no easy operating point: start them at zero",
-              ".ic v(xip.tap)=0 v(xip.xpll.clk1g)=0 v(div)=0 v(q1)=0 v(q0)=0"]
+        preset = "0"
+    start = []
     if vctrl_start is not None:
-        lines.append(f".ic v(vctrl)={vctrl_start:.6f} v(xip.xpll.xlf.nz)={vctrl_start:.6f}")
+        start += ["* the filter starts at the lock voltage",
+                  f".ic v(vctrl)={vctrl_start:.6f} v(xip.xpll.xlf.nz)={vctrl_start:.6f}"]
     if levels is not None:
-        lines += level_lines(levels, "xip.xpll.")
-    lines += [".option method=trap", ""]
-    vectors = " ".join(LOOP_VECTORS)
-    control = placement("v(xip.xpll.ref)", "v(div)", 0.5 * vdd, release - 4e-9, release, lead, vdd, stop)
-    lines += [f".save {vectors}", "", ".control", "set num_threads=1", control,
-              "set wr_singlescale", "set wr_vecnames", f"wrdata {waves} {vectors}",
-              ".endc", ".end", ""]
-    return "\n".join(lines)
+        start += ["* the oscillator's slow nodes start at their settled levels"]
+        start += level_lines(levels, "xip.xpll.")
+    values = {"title": title, "includes": includes(env),
+              "vdd": f"{vdd}", "ref_start": f"{REF_START:.6e}", **band_bits(code, vdd),
+              "release": f"{release:.6e}", "release_end": f"{release + 100e-12:.6e}",
+              "preset": preset, "pw_enable": "0" if pw_enable is None else ramp(pw_enable, vdd),
+              "start": "\n".join(start), "waves": waves,
+              "placement": placement("v(xip.xpll.ref)", "v(div)", 0.5 * vdd, release - 4e-9, release,
+                                     lead, vdd, stop)}
+    return fill("loop_ip", values)
 
 
-def settle_deck(env, fit, stop, release, lead, max_step=SETTLE_STEP_PS * 1e-12):
+def settle_deck(env, fit, stop, release, lead, max_step=SETTLE_STEP_PS * 1e-12, waves="settle_waves.txt"):
     """Transistor reference buffer, detector, pump, filter and bias around the fitted
     behavioural oscillator and dividers, from the preset with a phase error."""
     vdd = float(env["SIGNOFF_VDD"])
-    lines = [
-        "copwcl settling run: behavioural oscillator and dividers fitted at this corner",
-        spice.header(env).rstrip(),
-        f".include {STDCELLS}",
-        f".include {os.path.join(ROOT, 'model/spice/osc_phase.sp')}",
-        f".include {os.path.join(ROOT, 'model/spice/div_phase.sp')}",
-        f".param vdd={vdd}", "",
-        "* SUPPLIES", "vdda vdda 0 {vdd}", "vddc vddc 0 {vdd}",
-        "xcreg vdda vddr vddc 0 creg", "",
-        "* REFERENCE", f"vref refsrc 0 pulse(0 {{vdd}} {REF_START:.6e} 100p 100p 3.9n 8n)",
-        "rref refsrc ref_in 50", "xw_ref ref_in 0 cparasitic c=20f", "",
-        "* CONTROLLER LEVELS",
-        f"vcp_en cp_en 0 pwl(0 0 {release:.6e} 0 {release + 100e-12:.6e} {{vdd}})",
-        f"vpreset lf_preset 0 pwl(0 {{vdd}} {release - 1e-9:.6e} {{vdd}} {release - 0.9e-9:.6e} 0)", "",
-        "* DETECTOR, PUMP, FILTER AND BIAS (transistors)",
-        "xrefbuf ref_in ref vdda 0 refbuf",
-        "xpfd ref div cp_en up upb dn dnb wide vdda 0 pfd",
-        "xcp up upb dn dnb ib_cp vctrl vdda 0 cp",
-        "xlf vctrl lf_preset vmid vdda 0 lf",
-        "xbias vdda ib_cp ib_cml ib_vco vmid vdda 0 bias",
-        "* the oscillator's and CML divider's bias diodes, which the behavioural blocks lack",
-        "xdp ib_vco ib_vco vdda vdda sg13_lv_pmos w=8u l=0.26u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u",
-        "xdn ib_cml ib_cml 0 0 sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u", "",
-        "* OSCILLATOR AND DIVIDERS (behavioural, fitted)",
-        f"xosc vctrl excess 0 osc_phase fnom={FTARGET:.6e} f0={fit['f0']:.6e} v0={fit['v0']:.6f} "
-        f"k1={fit['k1']:.6e} k2={fit['k2']:.6e}",
-        f"xdivb excess divraw vddr 0 div_phase fnom={FTARGET:.6e} n={RATIO} offset=0.3",
-        "* div4's output stage drives the detector: its flip-flop's Q_N into an inv_4",
-        "xdbuf divb divraw vddr 0 sg13g2_inv_1",
-        "xdout div divb vddr 0 sg13g2_inv_4",
-        "xw_div div 0 cparasitic c=20f", "",
-        ".ic v(excess)=0",
-        "* trtol=1: at the default 7 the locked phase offset at fast moved 2.2 ps from a 20 ps to a 10 ps step",
-        ".option method=trap trtol=1", ""]
-    vectors = " ".join(SETTLE_VECTORS)
-    # the behavioural divider's edge is no breakpoint: only the largest step and trtol resolve it
-    control = placement("v(ref)", "v(div)", 0.5 * vdd, release - 4e-9, release, lead, vdd, stop,
-                        step=min(20e-12, max_step), max_step=max_step)
-    lines += [f".save {vectors}", ".control", "set num_threads=1", control,
-              "set wr_singlescale", "set wr_vecnames", f"wrdata settle_waves.txt {vectors}",
-              ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-LOOP_VECTORS = ("v(xip.xpll.ref)", "v(div)", "v(xip.xpll.outp)", "v(xip.xpll.outn)",
-                "v(vctrl)", "v(xip.xpll.xlf.nz)", "i(vdda)", "i(vddc)", "v(clk_adc)")
-SETTLE_VECTORS = ("v(ref)", "v(div)", "v(vctrl)", "v(xlf.nz)")
+    values = {"header": spice.header(env).rstrip(), "stdcells": STDCELLS, "root": ROOT,
+              "vdd": f"{vdd}", "ref_start": f"{REF_START:.6e}",
+              "release": f"{release:.6e}", "release_end": f"{release + 100e-12:.6e}",
+              "preset_open": f"{release - 1e-9:.6e}", "preset_end": f"{release - 0.9e-9:.6e}",
+              "fnom": f"{FTARGET:.6e}", "f0": f"{fit['f0']:.6e}", "v0": f"{fit['v0']:.6f}",
+              "k1": f"{fit['k1']:.6e}", "k2": f"{fit['k2']:.6e}", "ratio": f"{RATIO}",
+              "waves": waves,
+              "placement": placement("v(ref)", "v(div)", 0.5 * vdd, release - 4e-9, release, lead, vdd,
+                                     stop, step=min(20e-12, max_step), max_step=max_step)}
+    return fill("loop_settle", values)
 
 
 # OSCILLATOR FIT
@@ -226,29 +211,11 @@ def frequency_deck(env, code, vctrl, levels=None, stop=SHORT_STOP, waves="osc_wa
     vectors = ["v(outp)", "v(outn)"]
     if stop > SHORT_STOP:
         vectors += ["v(ct)"] + [f"v(xvco.{name})" for name in VCO_SLOW_NODES]
-    lines = [
-        "copwcl oscillator frequency at one band and control voltage", includes(env),
-        f".param vdd={vdd}", "vdda vdda 0 {vdd}", "vddc vddc 0 {vdd}",
-        band_sources(code, vdd).rstrip(),
-        "* the control node is forced: this run reads f(vctrl), it does not close the loop",
-        f"vforce vctrl 0 {vctrl:.6f}",
-        "xcreg vdda vddr vddc 0 creg",
-        "xbias vdda ib_cp ib_cml ib_vco vmid vdda 0 bias",
-        "xcpload ib_cp ib_cp vdda vdda sg13_lv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u",
-        "xvco outp outn ct vctrl b3 b2 b1 b0 vdda ib_vco vdda 0 vco",
-        "xcoil outp outn ct coil",
-        "xcml outp outn c2p c2n ib_cml vddc 0 cml_div2",
-        "xc2c c2p c2n clk2g vddr 0 cml2cmos",
-        "xtspc1 clk2g clk1g clk1gb vddr 0 tspc_div2",
-        "* a 50 ps current kick into one side of the tank starts the oscillator",
-        "ikick 0 outp pwl(0 0 20p 0 30p 1m 80p 1m 90p 0)"]
-    if levels is not None:
-        lines += level_lines(levels)
-    lines += [".option method=trap", f".save {' '.join(vectors)}",
-              ".control", "set num_threads=1", f"tran 5p {stop:.6e} 0 5p",
-              "set wr_singlescale", "set wr_vecnames", f"wrdata {waves} {' '.join(vectors)}",
-              ".endc", ".end", ""]
-    return "\n".join(lines)
+    values = {"includes": includes(env), "vdd": f"{vdd}",
+              **band_bits(code, vdd), "vctrl": f"{vctrl:.6f}",
+              "levels": "\n".join(level_lines(levels)) if levels is not None else "",
+              "stop": f"{stop:.6e}", "waves": waves, "vectors": " ".join(vectors)}
+    return fill("loop_osc", values)
 
 
 def window_frequency(edges, first, last):
@@ -432,26 +399,32 @@ def placement_figures(log, measure_at):
 
 
 def cycle_counts(osc, ref, div):
-    """Count errors of the oscillator cycles between divider edges and between reference edges.
+    """Count errors of the oscillator cycles between divider edges and between reference-timed gates.
 
-    Divider edges give the ratio only; reference edges also show the oscillator slipping
-    against the reference. The reference gates are all moved by one delay, which puts the
-    first of them midway between two oscillator edges: a gate on the reference edge itself
-    counted 33 at typical when the phase moved 29 ps in lock past an oscillator edge 18 ps
-    behind it. A slip of half an oscillator cycle or more still miscounts.
+    Divider edges give the ratio only; gates timed by the reference also show the oscillator
+    slipping against the reference. Each reference cycle has its own pair of gates, on two
+    neighbouring reference edges, moved by the delay that puts the first gate midway between two oscillator edges.
+    A gate on the reference edge itself counted 33 at typical when the phase moved 29 ps in lock
+    past an oscillator edge 18 ps behind it. One delay for all the gates is not enough either: the
+    300 ps step moves the phase by over an oscillator period (250 ps) before the loop takes it out,
+    and the gates would cross an oscillator edge on the way. Moved cycle by cycle, a gate pair
+    miscounts only when the phase moves by half an oscillator period (125 ps) or more within that
+    one reference cycle: a slip, where the step's correction moves it by tens of ps a cycle.
     """
     osc = np.asarray(osc, dtype=float)
     ref = np.asarray(ref, dtype=float)
     div = np.asarray(div, dtype=float)
     if len(ref) < 2:
         raise measure.MeasureError("fewer than two reference edges")
-    after = np.searchsorted(osc, ref[0])
-    if after == 0 or after == len(osc):
-        raise measure.MeasureError("no oscillator edge on each side of the first reference edge")
-    gates = ref + 0.5 * (osc[after - 1] + osc[after]) - ref[0]
+    by_ref = 0
+    for first, second in zip(ref[:-1], ref[1:]):
+        after = np.searchsorted(osc, first)
+        if after == 0 or after == len(osc):
+            raise measure.MeasureError(f"no oscillator edge on each side of the reference edge at {first:.4g} s")
+        delay = 0.5 * (osc[after - 1] + osc[after]) - first
+        by_ref = max(by_ref, measure.count_error(osc, [first + delay, second + delay], RATIO))
     paired = div[(div > ref[0] - TREF / 2) & (div < ref[-1] + TREF / 2)]
     by_div = measure.count_error(osc, paired, RATIO)
-    by_ref = measure.count_error(osc, gates, RATIO)
     return by_div, by_ref, max(by_div, by_ref)
 
 
@@ -477,10 +450,9 @@ def oscillator_drift(t, vctrl, osc, bounds, fit):
 
 def settle_run(env, folder, fit, stop, max_step=SETTLE_STEP_PS * 1e-12):
     """Settling from the preset with a 300 ps phase error, behavioural oscillator and dividers."""
-    release = 40e-9
+    release = RELEASE
     name = f"settle_{max_step * 1e12:g}ps"
-    deck = settle_deck(env, fit, stop, release, START_ERROR, max_step).replace(
-        "settle_waves.txt", name + "_waves.txt")
+    deck = settle_deck(env, fit, stop, release, START_ERROR, max_step, waves=name + "_waves.txt")
     log = spice.run(folder, name, deck)
     placement_figures(log, release - 4e-9)
     data = spice.waves(folder, name + "_waves.txt")
@@ -490,7 +462,12 @@ def settle_run(env, folder, fit, stop, max_step=SETTLE_STEP_PS * 1e-12):
     figures, errors = start_figures(data, active, div, release, "v(xlf.nz)", fit["k1"])
     figures["lock_error_ps"] = measure.lock_error(active, div, TREF, last=WINDOW) * 1e12
     figures["lock_drift_ps"] = tail_drift(errors, WINDOW) * 1e12
-    return figures, errors
+    return figures, errors, filter_start(data, release, "v(vctrl)", "v(xlf.nz)")
+
+
+def filter_start(data, at, vctrl, nz):
+    t = data["time"]
+    return {"vctrl": float(np.interp(at, t, data[vctrl])), "nz": float(np.interp(at, t, data[nz]))}
 
 
 def tail_drift(errors, last):
@@ -502,11 +479,15 @@ def tail_drift(errors, last):
 
 
 def ten_cycle_run(env, folder, fit, vlock):
-    """Ten reference cycles of the whole transistor IP, started in lock with a small error."""
+    """Ten reference cycles of the whole transistor IP, started in lock with the 300 ps step.
+
+    The filter starts at the lock voltage and the oscillator's slow nodes at their settled
+    levels, so that the step is all that moves the loop.
+    """
     release = 30e-9
     stop = release + (TEN_CYCLES + 2.75) * TREF
-    deck = ip_deck(env, "ten reference cycles started in lock", fit["code"], stop, release,
-                   SMALL_ERROR, pw_enable=5e-9, vctrl_start=vlock, levels=fit["levels"],
+    deck = ip_deck(env, "ten reference cycles from lock with a 300 ps phase step", fit["code"], stop,
+                   release, START_ERROR, pw_enable=5e-9, vctrl_start=vlock, levels=fit["levels"],
                    waves="ten_waves.txt")
     log = spice.run(folder, "ten", deck)
     placement_figures(log, release - 4e-9)
@@ -521,18 +502,19 @@ def ten_cycle_run(env, folder, fit, vlock):
     figures["count_error_div"], figures["count_error_ref"], figures["count_error"] = \
         cycle_counts(osc, active, div)
     figures["ten_cycle_error_ps"] = measure.worst(errors) * 1e12
-    figures["ten_wander_ps"] = measure.worst(errors - errors[0]) * 1e12
+    figures["ten_end_error_ps"] = errors[-1] * 1e12
+    figures["ten_largest_move_ps"] = measure.worst(np.diff(errors)) * 1e12
     offsets = oscillator_drift(data["time"], data["v(vctrl)"], osc, active, fit)
     figures["ten_drift_mhz"] = (offsets[-1] - offsets[0]) / 1e6
     current = data["i(vdda)"] + data["i(vddc)"]
     figures["power_mw"] = -measure.average_power(data["time"], np.full_like(current, vdd), current,
                                                  active[0], active[-1]) * 1e3
-    return figures, errors
+    return figures, errors, filter_start(data, release, "v(vctrl)", "v(xip.xpll.xlf.nz)")
 
 
 def full_run(env, folder, fit, stop):
     """The whole transistor IP from the preset with a 300 ps phase error (a make target)."""
-    release = 40e-9
+    release = RELEASE
     deck = ip_deck(env, "closed loop from the preset with a 300 ps phase error", fit["code"], stop,
                    release, START_ERROR, pw_enable=PW_ENABLE, waves="full_waves.txt")
     log = spice.run(folder, "full", deck)
@@ -557,54 +539,228 @@ def full_run(env, folder, fit, stop):
     return figures, errors
 
 
+# MODEL
+
+def model_tuning(fit, vctrl=None, freq=None):
+    """The lock band's f(vctrl) for the model: the fitted quadratic at 25 mV steps over the
+    fit's own span, so that the model's linear interpolation stays within 0.1 MHz of it.
+
+    With a measured point (vctrl, freq), the curve is moved to pass through it.
+    """
+    shift = 0.0 if vctrl is None else freq - fitted_frequency(fit, vctrl)
+    low, high = min(fit["points"]), max(fit["points"])
+    points = np.linspace(low, high, int(round((high - low) / 0.025)) + 1)
+    return {"tune_vctrl_v": [round(float(v), 6) for v in points],
+            f"tune_hz_{fit['code']}": [fitted_frequency(fit, v) + shift for v in points]}
+
+
+def block_params(env, folder):
+    """Pump, detector, divider and filter of this corner, from the fit script's block runs."""
+    import fit as blocks
+    names = ("pump_table", "detector_timing", "divider_delays", "filter_values")
+    absent = [name for name in names if not hasattr(blocks, name)]
+    if absent:
+        raise NotBuilt("scripts/fit.py has no " + " ".join(absent))
+    params = blocks.corner_params(env)
+    for name in names:
+        params.update(getattr(blocks, name)(env, folder))
+    if "vmid_v" not in params:
+        params.update(blocks.preset(env, folder))
+    missing = [key for key in MODEL_KEYS if key not in params]
+    if missing:
+        raise spice.SimulationError("the block fits gave no " + " ".join(missing))
+    return params
+
+
+def write_model_params(path, params, tuning, comment):
+    import fit as blocks
+    blocks.write_params(path, {**params, **tuning}, [comment])
+
+
+class NotBuilt(RuntimeError):
+    pass
+
+
+def run_model(args, what):
+    if not os.access(MODEL, os.X_OK):
+        raise NotBuilt(f"{MODEL} is not built (make model)")
+    result = subprocess.run([MODEL] + args, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise spice.SimulationError(f"copwcl_model {what} exited with {result.returncode}: "
+                                    + result.stderr.strip()[-400:])
+    return result.stdout
+
+
+def read_model_errors(path, cycles, start_ps):
+    """The model's phase errors (s) from its step run's file: rows of cycle, error (ps), vctrl, nz.
+
+    The first must be the start error that the run was given: a sign or unit apart, the
+    comparison would be wrong without failing.
+    """
+    values = []
+    try:
+        with open(path) as handle:
+            for line in handle:
+                text = line.split("#", 1)[0].strip()
+                if not text:
+                    continue
+                words = text.split()
+                try:
+                    if len(words) != 4 or int(words[0]) != len(values):
+                        raise ValueError("not a row of the step record")
+                    values.append(float(words[1]))
+                except ValueError as error:
+                    raise measure.MeasureError(f"{path}: unparsed line {line.strip()!r}") from error
+    except OSError as error:
+        raise measure.MeasureError(f"cannot read {path}: {error}") from error
+    values = np.array(values)
+    if len(values) != cycles:
+        raise measure.MeasureError(f"{path}: {len(values)} phase errors, {cycles} asked")
+    if not np.all(np.isfinite(values)):
+        raise measure.MeasureError(f"{path}: non-finite phase error")
+    if abs(values[0] - start_ps) > max(1.0, 0.01 * abs(start_ps)):
+        raise measure.MeasureError(f"{path}: first phase error {values[0]:.4g} ps, started at {start_ps:.4g} ps")
+    return values * 1e-12
+
+
+def model_step(folder, params, name, band, start, errors):
+    """The model's step response from a transistor run's own start: its filter nodes at
+    release and its measured first phase error, over as many compared cycles."""
+    out = os.path.join(folder, f"model_{name}_errors.txt")
+    start_ps = errors[0] * 1e12
+    run_model(["step", "--params", params, "--band", str(band), "--vctrl", f"{start['vctrl']:.6f}",
+               "--nz", f"{start['nz']:.6f}", "--error-ps", f"{start_ps:.3f}", "--cycles", str(len(errors)),
+               "--out", out], "step")
+    return read_model_errors(out, len(errors), start_ps)
+
+
+def response_gap(model, transistors, step=START_ERROR, settled=0):
+    """Largest |model - transistors| over the compared cycles, in % of the step.
+
+    With settled = n, each response is first taken relative to its own mean over its last n
+    cycles, so that a static offset present on one side only does not count.
+    """
+    model = np.asarray(model, dtype=float)
+    transistors = np.asarray(transistors, dtype=float)
+    if model.ndim != 1 or model.shape != transistors.shape or len(model) == 0:
+        raise measure.MeasureError(f"{len(model)} model and {len(transistors)} transistor phase errors")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistors))):
+        raise measure.MeasureError("non-finite phase error")
+    if step <= 0:
+        raise measure.MeasureError("the step must be positive")
+    if settled:
+        if len(model) < settled:
+            raise measure.MeasureError(f"{len(model)} phase errors, {settled} needed to settle")
+        model = model - model[-settled:].mean()
+        transistors = transistors - transistors[-settled:].mean()
+    return float(np.max(np.abs(model - transistors))) / step * 100
+
+
+def worse(first, second):
+    return max(first, second)
+
+
+# PROGRESS
+
+class Progress:
+    """Start and end lines of each stage, flushed at once, for whoever follows the log."""
+
+    def __init__(self):
+        self.begun = time.time()
+
+    def minutes(self, since=None):
+        return (time.time() - (self.begun if since is None else since)) / 60
+
+    @contextlib.contextmanager
+    def stage(self, name):
+        mark = time.time()
+        say(f"progress: {name} started at {self.minutes():.2f} min")
+        try:
+            yield
+        except BaseException:
+            say(f"progress: {name} failed after {self.minutes(mark):.2f} min")
+            raise
+        say(f"progress: {name} done in {self.minutes(mark):.2f} min ({self.minutes():.2f} min in all)")
+
+
+def say(line):
+    print(line, flush=True)
+
+
+# MAIN
+
 def main():
     parser = argparse.ArgumentParser()
+    parser.add_argument("--bench", choices=["loop", "model"], default="loop",
+                        help="loop: the closed-loop runs and the model's step against them; "
+                             "model: the block fits and the model's cold start and jitter")
     parser.add_argument("--full", action="store_true",
                         help="the whole transistor IP from the preset (hours; a make target)")
     parser.add_argument("--stop-ns", type=float, default=FULL_STOP * 1e9)
     parser.add_argument("--part", choices=["both", "settle", "ten"], default="both",
-                        help="while designing: one of the two runs only")
+                        help="while designing: one of the two runs only, with no model comparison")
     parser.add_argument("--step-check", action="store_true",
                         help="run the settling run again at half the largest step")
     args = parser.parse_args()
 
     env = spice.signoff_env()
     folder = env["SIGNOFF_DIR"]
-    started = time.time()
-    fit = fit_oscillator(env, folder, VMID)
-    vlock = lock_voltage(fit)
-    # one more point at the predicted lock voltage, for a start close to lock
-    check = oscillator_frequency(env, folder, fit["code"], vlock, fit["levels"])
-    vlock -= (check - FTARGET) / fit["k1"]
-    print(f"fit_error_mhz = {(check - FTARGET) / 1e6:.2f}")
-    print(f"lock_band = {fit['code']}")
-    print(f"kvco_mhz_per_v = {fit['k1'] / 1e6:.1f}")
-    print(f"vlock_v = {vlock:.4f}")
-    print(f"osc_start_drift_mhz = {fit['start_drift'] / 1e6:.2f}")
-    print(f"osc_residual_mhz = {fit['residual'] / 1e6:.2f}")
-    print(f"fit_minutes = {(time.time() - started) / 60:.2f}")
+    progress = Progress()
+    if args.bench == "model":
+        model_bench(env, folder, progress)
+        return
+
+    with progress.stage("fit"):
+        fit, vlock, check = fit_part(env, folder, progress)
 
     if args.full:
-        mark = time.time()
-        figures, errors = full_run(env, folder, fit, args.stop_ns * 1e-9)
+        with progress.stage("whole transistor run"):
+            mark = time.time()
+            figures, errors = full_run(env, folder, fit, args.stop_ns * 1e-9)
         print(f"full_ns = {args.stop_ns:.0f}")
         print(f"full_run_minutes = {(time.time() - mark) / 60:.2f}")
         np.savetxt(os.path.join(folder, "full_phase_errors_ps.txt"), errors * 1e12, fmt="%.3f")
         for name, value in figures.items():
             print(f"{name} = {value:.4g}")
-        print(f"full_minutes = {(time.time() - started) / 60:.2f}")
+        print(f"full_minutes = {progress.minutes():.2f}")
         return
 
-    # settling: behavioural oscillator and dividers, the rest transistors
+    settle = ten = None
     if args.part != "ten":
-        settle_part(env, folder, fit, args.step_check)
+        with progress.stage("settling run"):
+            settle = settle_part(env, folder, fit, args.step_check)
     if args.part != "settle":
-        ten_part(env, folder, fit, vlock)
+        with progress.stage("ten-cycle run"):
+            ten = ten_part(env, folder, fit, vlock)
+    if args.part == "both":
+        with progress.stage("model"):
+            try:
+                model_part(env, folder, fit, vlock, check, settle, ten)
+            except NotBuilt as error:
+                # the row stays unmeasured, and signoff reports it
+                say(f"progress: model comparison not run: {error}")
+                print(f"model comparison not run: {error}", file=sys.stderr)
+
+
+def fit_part(env, folder, progress):
+    fit = fit_oscillator(env, folder, VMID)
+    vlock = lock_voltage(fit)
+    # one more point at the predicted lock voltage, for a start close to lock
+    check = (vlock, oscillator_frequency(env, folder, fit["code"], vlock, fit["levels"]))
+    print(f"fit_error_mhz = {(check[1] - FTARGET) / 1e6:.2f}")
+    vlock -= (check[1] - FTARGET) / fit["k1"]
+    print(f"lock_band = {fit['code']}")
+    print(f"kvco_mhz_per_v = {fit['k1'] / 1e6:.1f}")
+    print(f"vlock_v = {vlock:.4f}")
+    print(f"osc_start_drift_mhz = {fit['start_drift'] / 1e6:.2f}")
+    print(f"osc_residual_mhz = {fit['residual'] / 1e6:.2f}")
+    print(f"fit_minutes = {progress.minutes():.2f}")
+    return fit, vlock, check
 
 
 def settle_part(env, folder, fit, step_check):
     mark = time.time()
-    settle, errors = settle_run(env, folder, fit, SETTLE_STOP)
+    settle, errors, start = settle_run(env, folder, fit, SETTLE_STOP)
     np.savetxt(os.path.join(folder, "settle_phase_errors_ps.txt"), errors * 1e12, fmt="%.3f")
     print(f"lock_error_ps = {settle['lock_error_ps']:.4g}")
     print(f"lock_drift_ps = {settle['lock_drift_ps']:.3g}")
@@ -613,17 +769,18 @@ def settle_part(env, folder, fit, step_check):
     print(f"settle_minutes = {(time.time() - mark) / 60:.2f}")
     if step_check:
         mark = time.time()
-        half, _ = settle_run(env, folder, fit, SETTLE_STOP, SETTLE_STEP_PS * 0.5e-12)
+        half, _, _ = settle_run(env, folder, fit, SETTLE_STOP, SETTLE_STEP_PS * 0.5e-12)
         print(f"lock_error_half_step_ps = {half['lock_error_ps']:.4g}")
         print(f"half_step_change_ps = {half['lock_error_ps'] - settle['lock_error_ps']:.3g}")
         print(f"half_step_start_error_ps = {half['start_error_ps']:.4g}")
         print(f"half_step_minutes = {(time.time() - mark) / 60:.2f}")
+    return errors, start
 
 
 def ten_part(env, folder, fit, vlock):
     """Ten reference cycles of the whole transistor IP."""
     mark = time.time()
-    ten, errors = ten_cycle_run(env, folder, fit, vlock)
+    ten, errors, start = ten_cycle_run(env, folder, fit, vlock)
     np.savetxt(os.path.join(folder, "ten_phase_errors_ps.txt"), errors * 1e12, fmt="%.3f")
     print(f"count_error = {ten['count_error']}")
     print(f"count_error_div = {ten['count_error_div']}")
@@ -631,15 +788,107 @@ def ten_part(env, folder, fit, vlock):
     print(f"correction_sign = {ten['correction_sign']}")
     print(f"power_mw = {ten['power_mw']:.4g}")
     print(f"ten_start_error_ps = {ten['start_error_ps']:.4g}")
+    print(f"ten_end_error_ps = {ten['ten_end_error_ps']:.4g}")
     print(f"ten_worst_error_ps = {ten['ten_cycle_error_ps']:.4g}")
-    print(f"ten_wander_ps = {ten['ten_wander_ps']:.4g}")
+    print(f"ten_largest_move_ps = {ten['ten_largest_move_ps']:.4g}")
     print(f"ten_drift_mhz = {ten['ten_drift_mhz']:.2f}")
     print(f"ten_minutes = {(time.time() - mark) / 60:.2f}")
+    return errors, start
+
+
+def model_part(env, folder, fit, vlock, check, settle, ten):
+    """The model's step response against the settling run and against the ten-cycle run.
+
+    Static offset. The transistors settle about 21 ps off at typical (the detector and pump),
+    and the model need not, so its part is left out of the settling comparison. There the
+    transistors' loop is driven by the start error less its settled offset. A first model run
+    from the measured start gives the model's own settled offset, and a second one starts that
+    much plus the transistors' step from it. Both responses are then taken relative to their
+    means over the last 64 cycles. Against the ten-cycle run nothing is removed: the model
+    starts at the measured start error. The offset counts there in full, which is at most the
+    difference of the two settled offsets (printed as model_offset_gap_pct).
+    """
+    settle_errors, settle_start = settle
+    ten_errors, ten_start = ten
+    if not os.access(MODEL, os.X_OK):
+        raise NotBuilt(f"{MODEL} is not built (make model)")
+    params = block_params(env, folder)
+    corner = env["SIGNOFF_CORNER"]
+
+    # settling run: its own fitted oscillator
+    settle_params = os.path.join(folder, "model_settle.params")
+    write_model_params(settle_params, params, model_tuning(fit),
+                       f"loop bench at {corner}: the settling run's fitted oscillator, block fits of this run")
+    first = model_step(folder, settle_params, "settle_first", fit["code"], settle_start, settle_errors)
+    model_offset = first[-WINDOW:].mean()
+    settle_offset = np.mean(settle_errors[-WINDOW:])
+    shifted = np.concatenate([[settle_errors[0] - settle_offset + model_offset], settle_errors[1:]])
+    model = model_step(folder, settle_params, "settle", fit["code"], settle_start, shifted)
+    gap_settle = response_gap(model, settle_errors, settled=WINDOW)
+    print(f"settle_offset_ps = {settle_offset * 1e12:.4g}")
+    print(f"model_offset_ps = {model_offset * 1e12:.4g}")
+    print(f"model_offset_gap_pct = {abs(settle_offset - model_offset) / START_ERROR * 100:.3g}")
+    print(f"model_error_settle_pct = {gap_settle:.3g}")
+
+    # ten-cycle run: the transistor oscillator, the fit moved onto its point at the lock voltage
+    ten_params = os.path.join(folder, "model_ten.params")
+    write_model_params(ten_params, params, model_tuning(fit, *check),
+                       f"loop bench at {corner}: the fit moved onto f({check[0]:.4f} V), block fits of this run")
+    model = model_step(folder, ten_params, "ten", fit["code"], ten_start, ten_errors)
+    gap_ten = response_gap(model, ten_errors)
+    print(f"model_ten_end_error_ps = {model[-1] * 1e12:.4g}")
+    print(f"model_error_ten_pct = {gap_ten:.3g}")
+    print(f"model_error_pct = {worse(gap_settle, gap_ten):.3g}")
+
+
+def model_bench(env, folder, progress):
+    """Every block fit of this corner, then the model's cold start, and its jitter at typical."""
+    import fit as blocks
+    params_path = os.path.join(folder, "model.params")
+    with progress.stage("block fits"):
+        params = blocks.measure_all(env, folder)
+        blocks.write_params(params_path, params)
+    with progress.stage("model cold start"):
+        found = pass_figures(run_model(["coldstart", "--params", params_path,
+                                        "--out", os.path.join(folder, "coldstart")], "coldstart"),
+                             COLDSTART_FIGURES)
+    if env["SIGNOFF_CORNER"] != "typ_1p20V_27C":
+        return
+    noise = os.path.join(folder, "noise.txt")
+    with progress.stage("jitter sensitivities"):
+        band = int(round(found["lock_band"]))
+        result = subprocess.run([sys.executable, os.path.join(SCRIPTS, "jitter.py"), "--out", noise,
+                                 "--band", str(band), "--vctrl", f"{found['vctrl_lock_v']:.6f}"])
+        if result.returncode != 0:
+            raise spice.SimulationError(f"scripts/jitter.py exited with {result.returncode}")
+    with progress.stage("model jitter"):
+        pass_figures(run_model(["jitter", "--params", params_path, "--noise", noise], "jitter"),
+                     ["jitter_fs"])
+
+
+def pass_figures(text, names):
+    """Print the model's figure lines through; every name asked must be among them."""
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*", line)
+        if not match:
+            if line.strip():
+                say(line)
+            continue
+        try:
+            found[match.group(1)] = float(match.group(2))
+        except ValueError as error:
+            raise measure.MeasureError(f"copwcl_model: unparsed line {line.strip()!r}") from error
+        say(f"{match.group(1)} = {match.group(2)}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise measure.MeasureError("copwcl_model printed no " + " ".join(missing))
+    return found
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasureError) as error:
+    except (spice.SimulationError, measure.MeasureError, OSError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

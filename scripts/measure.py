@@ -141,12 +141,13 @@ def tone_amplitude(t, v, freq, start=None, cycles=None):
     points = 64 * cycles
     grid = start + (stop - start) * np.arange(points) / points
     samples = np.interp(grid, t, v)
-    x = grid - grid.mean()
-    samples = samples - np.polyval(np.polyfit(x, samples, 1), x)
+    # the line and the tone are fitted together: a line removed first takes part of a sine
+    # with it (15 % over two periods)
+    x = (grid - grid.mean()) * freq
     phase = 2 * math.pi * freq * grid
-    a = 2 * np.mean(samples * np.cos(phase))
-    b = 2 * np.mean(samples * np.sin(phase))
-    return math.hypot(a, b)
+    basis = np.column_stack([np.ones_like(x), x, np.cos(phase), np.sin(phase)])
+    coefficients, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    return math.hypot(coefficients[2], coefficients[3])
 
 
 def average_power(t, v, i, start=None, stop=None):

@@ -120,8 +120,9 @@ def test_cycle_counts_in_lock():
 
 
 def test_cycle_counts_take_the_worse_in_either_order():
-    # oscillator 1 % fast: divider edges still bound 32 cycles, reference edges do not
-    osc = edges_at(4.04e9, 100e-9)
+    # oscillator 2 % fast, 32.64 cycles a reference cycle: divider edges still bound 32 cycles,
+    # reference edges do not
+    osc = edges_at(4.08e9, 100e-9)
     div = osc[16::32]
     ref = 4.01e-9 + 8e-9 * np.arange(10)
     assert loop.cycle_counts(osc, ref, div) == (0, 1, 1)
@@ -141,9 +142,24 @@ def test_cycle_counts_hold_a_phase_move_in_lock():
     div = ref + 26e-12
     assert measure.count_error(osc, ref, loop.RATIO) == 1
     assert loop.cycle_counts(osc, ref, div) == (0, 0, 0)
-    # slipping 0.1 cycle a reference cycle: 1 cycle gained by the tenth
-    osc = edges_at(4.05e9, 130e-9)
-    assert loop.cycle_counts(osc, ref, ref + 26e-12)[1] == 1
+    # 32.4 cycles a reference cycle counts 32 in each, 32.6 counts 33
+    assert loop.cycle_counts(edges_at(4.05e9, 130e-9), ref, ref + 26e-12)[1] == 0
+    assert loop.cycle_counts(edges_at(4.075e9, 130e-9), ref, ref + 26e-12)[1] == 1
+    assert loop.cycle_counts(edges_at(3.925e9, 130e-9), ref, ref + 26e-12)[1] == 1
+
+
+def test_cycle_counts_hold_the_300_ps_step():
+    # the loop takes out a 300 ps step: the oscillator gains 60, 48, 38 ... ps a reference
+    # cycle, 1.1 oscillator periods by the tenth, and one set of gates would count 33 once
+    ref = 40e-9 + 8e-9 * np.arange(11)
+    gained = 300e-12 * (1 - 0.8 ** np.arange(11))
+    cycles = np.arange(-100, 450)
+    cycle = np.clip(np.floor(cycles / 32).astype(int), 0, 10)
+    osc = 40e-9 + 100e-12 + cycles / 4e9 - gained[cycle]
+    div = ref + 300e-12 - gained
+    fixed = ref + 0.5 * (osc[99] + osc[100]) - ref[0]
+    assert measure.count_error(osc, fixed, loop.RATIO) == 1
+    assert loop.cycle_counts(osc, ref, div) == (0, 0, 0)
 
 
 def test_cycle_counts_need_oscillator_edges_round_the_first_reference_edge():
@@ -328,3 +344,275 @@ def test_tail_drift_keeps_the_sign():
 def test_tail_drift_needs_the_window():
     with pytest.raises(MeasureError):
         loop.tail_drift(np.zeros(64), 64)
+
+
+# TEN-CYCLE RUN
+
+def test_ten_cycle_deck_starts_in_lock_with_the_step(monkeypatch, tmp_path):
+    seen = {}
+
+    def run(folder, name, text, timeout_s=None):
+        seen["deck"] = text
+        raise loop.spice.SimulationError("stop here")
+
+    monkeypatch.setattr(loop.spice, "run", run)
+    levels = loop.read_levels(level_waves(), 10e-9, 20e-9)
+    with pytest.raises(loop.spice.SimulationError):
+        loop.ten_cycle_run(ENV, str(tmp_path), dict(fit(4.0e9, 5.6e8), levels=levels), 0.6123)
+    deck = seen["deck"]
+    assert ".ic v(vctrl)=0.612300 v(xip.xpll.xlf.nz)=0.612300" in deck
+    assert "v(xip.xpll.xvco.pgate)=0.690000" in deck
+    assert "let want = tnext - 3.000000e-10" in deck
+
+
+# DECK TEMPLATES
+
+def test_fill_replaces_every_placeholder(tmp_path, monkeypatch):
+    (tmp_path / "t.sp").write_text("title\nv1 a 0 {vdd}\n{start}\n.end\n")
+    monkeypatch.setattr(loop, "BENCHES", str(tmp_path))
+    assert loop.fill("t", {"vdd": "1.2", "start": ""}) == "title\nv1 a 0 1.2\n\n.end\n"
+
+
+@pytest.mark.parametrize("values", [{"vdd": "1.2"}, {"vdd": "1.2", "start": "", "stray": "1"}])
+def test_fill_fails_on_a_missing_or_unused_value(tmp_path, monkeypatch, values):
+    (tmp_path / "t.sp").write_text("title\nv1 a 0 {vdd}\n{start}\n.end\n")
+    monkeypatch.setattr(loop, "BENCHES", str(tmp_path))
+    with pytest.raises(loop.spice.SimulationError):
+        loop.fill("t", values)
+
+
+def test_fill_fails_without_the_template(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "BENCHES", str(tmp_path))
+    with pytest.raises(loop.spice.SimulationError):
+        loop.fill("none", {})
+
+
+@pytest.mark.parametrize("name", ["loop_ip", "loop_settle", "loop_osc"])
+def test_templates_begin_with_a_title_and_end_the_deck(name):
+    with open(os.path.join(loop.BENCHES, name + ".sp")) as handle:
+        lines = handle.read().splitlines()
+    assert lines[0].startswith("copwcl ") and lines[-1] == ".end"
+
+
+# MODEL COMPARISON
+
+def step_response(cycles, start=300e-12, offset=0.0, tau=20.0):
+    k = np.arange(cycles)
+    return offset + (start - offset) * np.exp(-k / tau)
+
+
+def test_response_gap_known_answer():
+    transistors = step_response(11)
+    model = transistors.copy()
+    model[4] += 30e-12
+    assert loop.response_gap(model, transistors) == pytest.approx(10.0)
+    assert loop.response_gap(transistors, transistors) == 0.0
+
+
+def test_response_gap_catches_a_factor_of_two_and_a_swapped_sign():
+    transistors = step_response(11)
+    # the model's decay to twice the size is 100 % of the step at the first cycle
+    assert loop.response_gap(2 * transistors, transistors) == pytest.approx(100.0)
+    assert loop.response_gap(-transistors, transistors) == pytest.approx(200.0)
+    # twice the step as the reference halves the percentage
+    assert loop.response_gap(transistors + 30e-12, transistors, step=600e-12) == pytest.approx(5.0)
+
+
+def test_response_gap_relative_to_the_settled_value():
+    # transistors settle at -21 ps from a 300 ps start, so their loop sees a 321 ps step; the
+    # model settles at 0
+    transistors = step_response(400, offset=-21e-12)
+    model = step_response(400)
+    assert loop.response_gap(model, transistors) == pytest.approx(7.0, abs=0.01)
+    assert loop.response_gap(model, transistors, settled=64) == pytest.approx(7.0, abs=0.01)
+    # started 321 ps from its own settled value, the model matches once both are taken from theirs
+    model = step_response(400, start=321e-12)
+    assert loop.response_gap(model, transistors, settled=64) < 0.01
+    assert loop.response_gap(model, transistors) == pytest.approx(7.0, abs=0.01)
+    # a slower model is still caught
+    slow = step_response(400, start=321e-12, tau=40.0)
+    assert loop.response_gap(slow, transistors, settled=64) > 15
+
+
+@pytest.mark.parametrize("model, transistors", [
+    (np.zeros(10), np.zeros(11)),                 # unequal lengths
+    (np.zeros(0), np.zeros(0)),                   # nothing to compare
+    (np.array([1e-12, np.nan]), np.zeros(2)),     # a garbled value
+])
+def test_response_gap_fails_on_bad_input(model, transistors):
+    with pytest.raises(MeasureError):
+        loop.response_gap(model, transistors)
+
+
+def test_response_gap_needs_the_settling_window():
+    with pytest.raises(MeasureError):
+        loop.response_gap(np.zeros(32), np.zeros(32), settled=64)
+
+
+def test_worse_of_the_two_in_either_order():
+    assert loop.worse(4.5, 12.0) == 12.0
+    assert loop.worse(12.0, 4.5) == 12.0
+
+
+def write_errors(tmp_path, text):
+    path = tmp_path / "errors.txt"
+    path.write_text(text)
+    return str(path)
+
+
+def test_read_model_errors(tmp_path):
+    path = write_errors(tmp_path, "# cycle error_ps vctrl_v nz_v\n0 300.0 0.6 0.6\n1 241.5 0.61 0.6\n\n"
+                                  "2 180.25 0.615 0.601\n")
+    assert loop.read_model_errors(path, 3, 300.0) == pytest.approx([300e-12, 241.5e-12, 180.25e-12])
+
+
+@pytest.mark.parametrize("text", [
+    "0 300.0 0.6 0.6\n1 241.5 0.6 0.6\n",                        # a cycle short
+    "0 300.0 0.6 0.6\n1 241.5 0.6\n2 180 0.6 0.6\n",             # a column short
+    "0 300.0 0.6 0.6\n1 24x.5 0.6 0.6\n2 180 0.6 0.6\n",         # garbled
+    "0 300.0 0.6 0.6\n2 241.5 0.6 0.6\n3 180 0.6 0.6\n",         # a cycle left out
+    "0 300.0 0.6 0.6\n1 nan 0.6 0.6\n2 180 0.6 0.6\n",           # not finite
+    "0 -300.0 0.6 0.6\n1 -241.5 0.6 0.6\n2 -180 0.6 0.6\n",      # the opposite sign convention
+    "0 0.3 0.6 0.6\n1 0.24 0.6 0.6\n2 0.18 0.6 0.6\n",           # in ns
+])
+def test_read_model_errors_fail(tmp_path, text):
+    with pytest.raises(MeasureError):
+        loop.read_model_errors(write_errors(tmp_path, text), 3, 300.0)
+
+
+def test_read_model_errors_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        loop.read_model_errors(str(tmp_path / "none.txt"), 3, 300.0)
+
+
+def test_model_tuning_follows_the_fit_and_the_measured_point():
+    quadratic = dict(fit(4.01e9, 5e8, -2e8), points=[0.425, 0.575, 0.725])
+    table = loop.model_tuning(quadratic)
+    assert table["tune_vctrl_v"][0] == pytest.approx(0.425) and table["tune_vctrl_v"][-1] == pytest.approx(0.725)
+    assert len(table["tune_vctrl_v"]) == 13
+    freqs = np.array(table["tune_hz_7"])
+    assert freqs[6] == pytest.approx(4.01e9)
+    # linear between the points, within 0.1 MHz of the quadratic
+    mid = 0.5 * (np.array(table["tune_vctrl_v"][:-1]) + np.array(table["tune_vctrl_v"][1:]))
+    between = 0.5 * (freqs[:-1] + freqs[1:])
+    assert np.max(np.abs(between - [loop.fitted_frequency(quadratic, v) for v in mid])) < 0.1e6
+    moved = loop.model_tuning(quadratic, 0.6, loop.fitted_frequency(quadratic, 0.6) - 3e6)
+    assert np.array(moved["tune_hz_7"]) - freqs == pytest.approx(np.full(13, -3e6))
+
+
+FAKE_MODEL = '''#!/usr/bin/env python3
+import sys
+args = dict(zip(sys.argv[2::2], sys.argv[3::2]))
+start = float(args["--error-ps"])
+with open(args["--out"], "w") as handle:
+    for k in range(int(args["--cycles"])):
+        handle.write(f"{k} {start * 0.95 ** k:.6f} 0.6 0.6\\n")
+'''
+
+
+def fake_model(monkeypatch, tmp_path):
+    path = tmp_path / "copwcl_model"
+    path.write_text(FAKE_MODEL)
+    path.chmod(0o755)
+    monkeypatch.setattr(loop, "MODEL", str(path))
+    monkeypatch.setattr(loop, "block_params", lambda env, folder: {})
+    monkeypatch.setattr(loop, "write_model_params", lambda path, params, tuning, comment: None)
+
+
+def model_figures(capsys):
+    figures = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+@pytest.mark.parametrize("settle_tau, ten_tau", [(1 / -np.log(0.95), 8.0), (40.0, 1 / -np.log(0.95))])
+def test_model_part_prints_the_worse_gap(monkeypatch, tmp_path, capsys, settle_tau, ten_tau):
+    fake_model(monkeypatch, tmp_path)
+    env = dict(ENV, SIGNOFF_CORNER="typ_1p20V_27C")
+    quadratic = dict(fit(4.0e9, 5e8), points=[0.425, 0.575, 0.725])
+    settle = step_response(400, offset=-21e-12, tau=settle_tau)
+    ten = step_response(11, tau=ten_tau)
+    start = {"vctrl": 0.575, "nz": 0.575}
+    loop.model_part(env, str(tmp_path), quadratic, 0.6, (0.6, 4.0e9), (settle, start), (ten, start))
+    figures = model_figures(capsys)
+    model_ten = step_response(11, tau=1 / -np.log(0.95))
+    assert figures["model_error_ten_pct"] == pytest.approx(loop.response_gap(model_ten, ten), rel=1e-3, abs=0.01)
+    model_settle = step_response(400, start=321e-12, tau=1 / -np.log(0.95))
+    assert figures["model_error_settle_pct"] == pytest.approx(
+        loop.response_gap(model_settle, settle, settled=64), rel=1e-2, abs=0.01)
+    assert figures["settle_offset_ps"] == pytest.approx(-21, abs=0.1)
+    assert figures["model_offset_gap_pct"] == pytest.approx(7.0, abs=0.05)
+    assert figures["model_error_pct"] == pytest.approx(
+        max(figures["model_error_ten_pct"], figures["model_error_settle_pct"]), rel=1e-3)
+    assert figures["model_error_pct"] > 5
+
+
+def test_model_part_without_the_model_is_not_built(monkeypatch, tmp_path):
+    monkeypatch.setattr(loop, "MODEL", str(tmp_path / "none"))
+    monkeypatch.setattr(loop, "block_params", lambda env, folder: {})
+    monkeypatch.setattr(loop, "write_model_params", lambda path, params, tuning, comment: None)
+    start = {"vctrl": 0.575, "nz": 0.575}
+    with pytest.raises(loop.NotBuilt):
+        loop.model_part(dict(ENV, SIGNOFF_CORNER="typ_1p20V_27C"), str(tmp_path),
+                        dict(fit(4.0e9, 5e8), points=[0.425, 0.575, 0.725]), 0.6, (0.6, 4.0e9),
+                        (step_response(400), start), (step_response(11), start))
+
+
+# MAIN JOB
+
+import main_job  # noqa: E402
+
+TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Lock error | at most 20 | 21.4 | ps | typ | 21.4 | 21.4 | missed on the schematic |
+| Lock error | at most 20 | 21.4 | ps | typ | 21.4 | 21.4 | missed on the schematic |
+| Count | at most 0 |  |  |  |  |  | not measured |
+"""
+
+
+def test_main_job_reads_the_table_and_keeps_repeated_rows(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text(TABLE)
+    header, rows = main_job.read_table(str(path))
+    assert len(header) == 2 and len(rows) == 3
+    assert rows[0][1]["Worst"] == "21.4" and rows[2][1]["Status"] == "not measured"
+
+
+@pytest.mark.parametrize("text", ["", "| Row | Worst |\n|---|---|\n| a | 1 |\n",
+                                  TABLE.replace("| ps | typ | 21.4", "| ps | 21.4", 1)])
+def test_main_job_table_fails(tmp_path, text):
+    path = tmp_path / "table.md"
+    path.write_text(text)
+    with pytest.raises(main_job.JobError):
+        main_job.read_table(str(path))
+
+
+def test_main_job_pending_reason_by_pattern():
+    pending = [("copwcl:spec:lock_*", "offset"), ("copwcl:spec:power", "watts"), ("model", "not built")]
+    assert main_job.pending_reason(pending, "copwcl:spec:lock_count") == "offset"
+    assert main_job.pending_reason(pending, "copwcl:spec:power") == "watts"
+    assert main_job.pending_reason(pending, "copwcl:spec:model_agreement") is None
+
+
+def test_main_job_rows_of_the_bench_at_the_corner():
+    config = {"spec": [{"name": "a", "figure": "loop.x"}, {"name": "b", "figure": "ripple.y"},
+                       {"name": "c", "figure": "loop.z", "corners": ["slow"]}]}
+    assert [row["name"] for row in main_job.bench_rows(config, "loop", "typ")] == ["a"]
+    with pytest.raises(main_job.JobError):
+        main_job.bench_rows(config, "flow", "typ")
+
+
+# MODEL BENCH
+
+def test_pass_figures_prints_the_model_figures(capsys):
+    found = loop.pass_figures("coldstart_us = 14.2\nlock_band = 6\nnote\n", ["coldstart_us", "lock_band"])
+    assert found == {"coldstart_us": 14.2, "lock_band": 6.0}
+    assert capsys.readouterr().out.splitlines() == ["coldstart_us = 14.2", "lock_band = 6", "note"]
+
+
+@pytest.mark.parametrize("text", ["coldstart_us = 14.2\n", "coldstart_us = 14.2\nlock_band = six\n"])
+def test_pass_figures_fail_on_a_missing_or_garbled_figure(text):
+    with pytest.raises(MeasureError):
+        loop.pass_figures(text, ["coldstart_us", "lock_band"])

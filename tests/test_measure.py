@@ -103,6 +103,14 @@ def test_tone_amplitude_known():
     assert measure.tone_amplitude(t, w, 125e6) < 2e-5
 
 
+@pytest.mark.parametrize("cycles", [2, 3])
+def test_tone_amplitude_sine_phase_over_few_periods(cycles):
+    # a sine correlates with a ramp: removing a line first read 20.4 mV for 24 mV pp
+    t = np.linspace(0, cycles / 20e6, 4001)
+    v = 1.14 + 0.012 * np.sin(2 * np.pi * 20e6 * t) + 0.5e3 * t
+    assert measure.tone_amplitude(t, v, 20e6) == pytest.approx(0.012, rel=0.005)
+
+
 def test_tone_amplitude_too_short():
     t = np.linspace(0, 10e-9, 1000)
     with pytest.raises(MeasureError):

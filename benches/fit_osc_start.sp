@@ -1,0 +1,35 @@
+copwcl fit: oscillator start-up and settled slow-node levels at one band and control voltage
+{header}
+.include {root}/top/coil.sp
+
+* SUPPLIES AND CONTROLS
+vdda vdda 0 {vdd}
+vddc vddc 0 {vdd}
+{bands}
+vforce vctrl 0 {vctrl}
+vvco_en vco_en 0 pwl(0 0 {enable} 0 {enable_end} {vdd})
+
+* BIAS, OSCILLATOR AND FIRST DIVIDERS
+xcreg vdda vddr vddc 0 creg
+xbias vdda ib_cp ib_cml ib_vco vmid vdda 0 bias
+xcpload ib_cp ib_cp vdda vdda sg13_lv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xvco outp outn ct vctrl b3 b2 b1 b0 vco_en ib_vco vdda 0 vco
+xcoil outp outn ct coil
+xcml outp outn c2p c2n ib_cml vddc 0 cml_div2
+xc2c c2p c2n clk2g vddr 0 cml2cmos
+xtspc1 clk2g clk1g clk1gb vddr 0 tspc_div2
+
+* START
+* a 50 ps current kick into one side of the tank just after the enable: the devices are silent
+ikick 0 outp pwl(0 0 {kick} 0 {kick_on} 1m {kick_off} 1m {kick_end} 0)
+
+.option method=trap
+.save {vectors}
+.control
+set num_threads=1
+tran 5p {stop} 0 5p
+set wr_singlescale
+set wr_vecnames
+wrdata {waves} {vectors}
+.endc
+.end

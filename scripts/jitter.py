@@ -1,0 +1,651 @@
+#!/usr/bin/env python3
+"""Phase-noise sources of copwcl at one corner, estimated from .noise and the oscillator's impulse
+sensitivity function, written as a noise file for the loop model."""
+
+import argparse
+import math
+import os
+import subprocess
+import sys
+import threading
+import time
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import loop  # noqa: E402
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+ROOT = os.getcwd()
+BENCHES = os.path.join(ROOT, "benches")
+FREF = loop.FREF
+RATIO = loop.RATIO
+FOSC = FREF * RATIO
+BOLTZMANN = 1.380649e-23
+
+KICKS = 24
+KICK_CHARGE = 5e-15
+KICK_WIDTH = 4e-12
+KICK_SPACING = 3e-9
+KICK_START = 12e-9
+ISF_STEP = 1e-12
+READ_SPAN = 1e-9
+READ_MARGIN = 0.1e-9
+HARMONICS = 6
+BIAS_POINTS = 16
+NODE_INDUCTANCE = 0.75e-9  # half the coil, tank node to the virtual ground
+NODE_SERIES_OHM = 1.9  # half the coil's series loss
+
+GRID = np.logspace(3, 8, 101)
+NOISE_SWEEP = "dec 10 1e3 1e10"
+VCTRL_SWEEP = "dec 10 1e3 1e9"
+PATH_LOAD_A = 3e-3
+# Delay of the sampling path against vddr, from the DC sweep of its stages at slow (make supply-sweep).
+# cml2cmos and both tspc_div2 also clock div4, so the loop sees their delay as oscillator phase;
+# pw_fall and clkbuf come after the loop.
+SHARED_SENSITIVITY_S_PER_V = (0.494 + 0.312 + 0.416) * 1e-9
+OUTPUT_SENSITIVITY_S_PER_V = (0.362 + 0.699) * 1e-9
+ENTRIES = ("osc", "vctrl", "cp", "ref", "edge")
+
+
+class JitterError(RuntimeError):
+    pass
+
+
+# TEMPLATES
+
+def fill(name, fields):
+    """The bench template benches/NAME with each @KEY@ replaced; a field left over is an error."""
+    path = os.path.join(BENCHES, name)
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise JitterError(f"cannot read {path}: {error}") from error
+    for key, value in fields.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = sorted(set(part for part in text.split("@")[1::2] if part.isupper()))
+    if left:
+        raise JitterError(f"{name}: fields not filled: {' '.join(left)}")
+    return text
+
+
+def common_fields(env):
+    return {"INCLUDES": loop.includes(env).rstrip(), "VDD": env["SIGNOFF_VDD"],
+            "CORNER": env["SIGNOFF_CORNER"]}
+
+
+# IMPULSE SENSITIVITY
+
+def kick_centres(period):
+    """KICKS kicks, each a 1/KICKS cycle later in phase than the last, and one double kick."""
+    centres = [KICK_START + k * (KICK_SPACING + period / KICKS) for k in range(KICKS + 1)]
+    charges = [KICK_CHARGE] * KICKS + [2 * KICK_CHARGE]
+    return np.array(centres), np.array(charges)
+
+
+def kick_pwl(centres, charges, scale):
+    """Triangles of KICK_WIDTH base; with scale 0 the same breakpoints at zero current."""
+    points = ["0 0"]
+    for centre, charge in zip(centres, charges):
+        peak = scale * 2 * charge / KICK_WIDTH
+        points += [f"{centre - KICK_WIDTH / 2:.6e} 0", f"{centre:.6e} {peak:.6e}",
+                   f"{centre + KICK_WIDTH / 2:.6e} 0"]
+    return " ".join(points)
+
+
+def phase_shift(ref, kicked, start, stop, period):
+    """Mean phase of the kicked run against the reference over crossings in [start, stop] (rad).
+
+    An earlier crossing is a phase advance. Crossings are paired by count, so the runs must not
+    slip by a quarter cycle.
+    """
+    ref = np.asarray(ref, dtype=float)
+    kicked = np.asarray(kicked, dtype=float)
+    count = min(len(ref), len(kicked))
+    inside = (ref[:count] >= start) & (ref[:count] <= stop)
+    if not np.any(inside):
+        raise measure.MeasureError(f"no crossing from {start:.4g} to {stop:.4g} s")
+    delay = kicked[:count][inside] - ref[:count][inside]
+    if np.max(np.abs(delay)) > period / 4:
+        raise measure.MeasureError(f"kicked run slipped {np.max(np.abs(delay)):.3g} s near {start:.4g} s")
+    return -2 * math.pi * float(np.mean(delay)) / period
+
+
+def kick_phase(rises, centre):
+    """Phase of a kick in the cycle of the reference's rising zero crossings (0 to 2 pi)."""
+    rises = np.asarray(rises, dtype=float)
+    after = np.searchsorted(rises, centre)
+    if after == 0 or after == len(rises):
+        raise measure.MeasureError(f"no crossing on each side of the kick at {centre:.4g} s")
+    return 2 * math.pi * (centre - rises[after - 1]) / (rises[after] - rises[after - 1])
+
+
+def isf_samples(ref_edges, kicked_edges, centres, charges, period, stop):
+    """Phase of each kick and its phase step per charge (rad/C) from paired crossing records.
+
+    ref_edges and kicked_edges hold lists of crossings (rising first, then any others, such
+    as falling), each paired by count with its own kind. A kick's phase step is the phase read
+    just before the next kick less the phase read just before it, after the amplitude has
+    recovered.
+    """
+    bounds = list(centres) + [stop]
+    phases = []
+    for end in bounds:
+        window = (end - READ_MARGIN - READ_SPAN, end - READ_MARGIN)
+        readings = [phase_shift(r, k, window[0], window[1], period) for r, k in zip(ref_edges, kicked_edges)]
+        phases.append(float(np.mean(readings)))
+    phases = np.array(phases)
+    steps = np.diff(phases)
+    x = np.array([kick_phase(ref_edges[0], centre) for centre in centres])
+    return x, steps / np.asarray(charges, dtype=float), phases[0]
+
+
+def fit_isf(x, h, harmonics=HARMONICS):
+    """Least-squares Fourier series of the sensitivity: [a0, a1, b1, a2, b2, ...]."""
+    x = np.asarray(x, dtype=float)
+    h = np.asarray(h, dtype=float)
+    if len(x) < 2 * harmonics + 2:
+        raise measure.MeasureError(f"{len(x)} kicks for {harmonics} harmonics")
+    basis = fourier_basis(x, harmonics)
+    coefficients, *_ = np.linalg.lstsq(basis, h, rcond=None)
+    return coefficients
+
+
+def fourier_basis(x, harmonics):
+    columns = [np.ones_like(x)]
+    for n in range(1, harmonics + 1):
+        columns += [np.cos(n * x), np.sin(n * x)]
+    return np.stack(columns, axis=1)
+
+
+def isf_value(coefficients, x):
+    x = np.atleast_1d(np.asarray(x, dtype=float))
+    harmonics = (len(coefficients) - 1) // 2
+    return fourier_basis(x, harmonics) @ coefficients
+
+
+def oscillator_psd(freq, fosc, nodes):
+    """Single-sided phase PSD (rad^2/Hz) from Hajimiri's formula over the cycle's bias points.
+
+    nodes maps a node to (h, spectra): h its sensitivity (rad/C) at the cycle's bias points, spectra
+    its noise current PSD (A^2/Hz) at each bias point against freq. The white part is the
+    cycle's mean of h^2 S at the oscillation frequency; the excess below it is taken as one
+    slow source modulated over the cycle, so it enters through the mean of h sqrt(S).
+    """
+    freq = np.asarray(freq, dtype=float)
+    white_total = 0.0
+    flicker = np.zeros_like(freq)
+    for h, spectra in nodes.values():
+        h = np.asarray(h, dtype=float)
+        spectra = np.asarray(spectra, dtype=float)
+        white = np.array([log_interp(fosc, freq, row) for row in spectra])
+        white_total += float(np.mean(h ** 2 * white))
+        excess = np.clip(spectra - white[:, None], 0.0, None)
+        flicker += np.mean(h[:, None] * np.sqrt(excess), axis=0) ** 2
+    return (white_total + flicker) / (2 * math.pi * freq) ** 2, white_total
+
+
+def log_interp(x, xs, ys):
+    xs = np.asarray(xs, dtype=float)
+    ys = np.asarray(ys, dtype=float)
+    if not xs[0] <= x <= xs[-1]:
+        raise measure.MeasureError(f"{x:.4g} outside {xs[0]:.4g} to {xs[-1]:.4g}")
+    floor = max(np.max(ys) * 1e-30, 1e-300)
+    return float(np.exp(np.interp(np.log(x), np.log(xs), np.log(np.maximum(ys, floor)))))
+
+
+def resample(freq, values, grid=GRID):
+    return np.array([log_interp(f, freq, values) for f in grid])
+
+
+# LOOP SHAPING
+# the same arithmetic as model/jitter.cpp, for the plot and the tests
+
+def open_loop(gains, f):
+    s = 2j * math.pi * np.asarray(f, dtype=float)
+    total = gains["c1_f"] + gains["c2_f"]
+    series = gains["c1_f"] * gains["c2_f"] / total
+    impedance = (1 + s * gains["r_ohm"] * gains["c1_f"]) / (s * total * (1 + s * gains["r_ohm"] * series))
+    return (gains["icp_a"] / (2 * math.pi) * impedance * 2 * math.pi * gains["kvco_hz_per_v"] / s
+            * np.exp(-s * gains["delay_s"]) / gains["ratio"])
+
+
+def edge_psd(entry, psd, f, gains):
+    """A source's PSD as time jitter of the sampling edge (s^2/Hz), shaped by the loop."""
+    f = np.asarray(f, dtype=float)
+    gain = open_loop(gains, f)
+    fosc = gains["ratio"] * gains["fref_hz"]
+    high = np.abs(1 / (1 + gain)) ** 2
+    low = np.abs(gains["ratio"] * gain / (1 + gain)) ** 2
+    if entry == "osc":
+        phase = psd * high
+    elif entry == "vctrl":
+        phase = psd * (gains["kvco_hz_per_v"] / f) ** 2 * high
+    elif entry == "cp":
+        phase = psd * (2 * math.pi / gains["icp_a"]) ** 2 * low
+    elif entry == "ref":
+        phase = psd * low
+    elif entry == "edge":
+        return np.asarray(psd, dtype=float)
+    else:
+        raise JitterError(f"unknown entry {entry!r}")
+    return phase / (2 * math.pi * fosc) ** 2
+
+
+def fine_grid(f, f_low, f_high, points_per_decade=200):
+    f = np.asarray(f, dtype=float)
+    if f_low < f[0] * (1 - 1e-9) or f_high > f[-1] * (1 + 1e-9) or not 0 < f_low < f_high:
+        raise JitterError(f"band {f_low:.4g} to {f_high:.4g} Hz outside the grid {f[0]:.4g} to {f[-1]:.4g} Hz")
+    count = max(2, int(points_per_decade * math.log10(f_high / f_low)) + 1)
+    return np.logspace(math.log10(f_low), math.log10(f_high), count)
+
+
+def on_grid(f, psd, fine):
+    """A PSD log-log interpolated onto fine."""
+    psd = np.asarray(psd, dtype=float)
+    if np.any(psd < 0) or not np.all(np.isfinite(psd)):
+        raise JitterError("negative or non-finite PSD")
+    return np.exp(np.interp(np.log(fine), np.log(f), np.log(np.maximum(psd, 1e-300))))
+
+
+def trapezoid(fine, values):
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(fine)))
+
+
+def integrate(f, psd, f_low, f_high):
+    """Integral of a PSD given on a log grid, log-log interpolated, from f_low to f_high."""
+    fine = fine_grid(f, f_low, f_high)
+    return trapezoid(fine, on_grid(f, psd, fine))
+
+
+def integrated_jitter(gains, sources, freq, f_low=10e3, f_high=50e6):
+    """rms jitter of the sampling edge (s) and each source's share (s).
+
+    Each source is interpolated onto a fine log grid first and shaped there, as the model does.
+    """
+    fine = fine_grid(freq, f_low, f_high)
+    shares = []
+    for name, entry, psd in sources:
+        shares.append((name, math.sqrt(trapezoid(fine, edge_psd(entry, on_grid(freq, psd, fine), fine, gains)))))
+    return math.sqrt(sum(value ** 2 for _, value in shares)), shares
+
+
+# NOISE FILE
+
+NOISE_HEADER = """\
+# copwcl phase-noise sources: estimates from .noise and the oscillator's impulse sensitivity
+# function (schematic), written by scripts/jitter.py
+#
+# Lines: `corner NAME`, `frequency_hz F1 F2 ...` (ascending, log grid), then one line a source,
+# `source NAME ENTRY P1 P2 ...`, its single-sided PSD at each frequency. ENTRY says where the
+# source enters the loop and its unit:
+#   osc    oscillator phase, rad^2/Hz at the oscillator; closed loop times |1/(1+G)|^2
+#   vctrl  voltage at vctrl with the pump open, V^2/Hz; times (Kvco/f)^2, then as osc
+#   cp     pump output current averaged over the reference period, A^2/Hz; times (2 pi/Icp)^2,
+#          then as ref
+#   ref    phase at the detector input, rad^2/Hz of the 125 MHz reference; times |N G/(1+G)|^2
+#   edge   time of the sampling edge, s^2/Hz; not shaped by the loop
+# G is the open-loop gain of the fitted linear loop; oscillator phase becomes time at N fref.
+# Lines starting with # are comments; a figure line `name = value` records how the file was made.
+"""
+
+
+def write_noise_file(path, corner, freq, sources, figures):
+    lines = [NOISE_HEADER.rstrip("\n"), f"corner {corner}",
+             "frequency_hz " + " ".join(f"{f:.6e}" for f in freq)]
+    for name, entry, psd in sources:
+        if entry not in ENTRIES:
+            raise JitterError(f"unknown entry {entry!r}")
+        lines.append(f"source {name} {entry} " + " ".join(f"{p:.6e}" for p in psd))
+    lines += [f"# {name} = {value:.6g}" for name, value in figures.items()]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def read_noise_file(path):
+    """Corner, frequency grid and sources [(name, entry, psd)] of a noise file; garbled is an error."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise JitterError(f"cannot read {path}: {error}") from error
+    corner, freq, sources = None, None, []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        try:
+            if words[0] == "corner" and len(words) == 2:
+                corner = words[1]
+            elif words[0] == "frequency_hz" and freq is None:
+                freq = np.array([float(w) for w in words[1:]])
+            elif words[0] == "source" and len(words) > 3 and words[2] in ENTRIES:
+                sources.append((words[1], words[2], np.array([float(w) for w in words[3:]])))
+            else:
+                raise ValueError("unknown line")
+        except ValueError as error:
+            raise JitterError(f"{path}:{number}: unparsed line {line.strip()[:60]!r}") from error
+    if corner is None or freq is None or not sources:
+        raise JitterError(f"{path}: corner, frequency_hz or sources missing")
+    if len(freq) < 2 or np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise JitterError(f"{path}: frequency grid not ascending and positive")
+    for name, _, psd in sources:
+        if len(psd) != len(freq):
+            raise JitterError(f"{path}: source {name} has {len(psd)} values for {len(freq)} frequencies")
+        if np.any(psd < 0) or not np.all(np.isfinite(psd)):
+            raise JitterError(f"{path}: source {name} has a negative or non-finite value")
+    return corner, freq, sources
+
+
+# RUNS
+
+def levels_run(env, folder, band, vctrl):
+    """Settled levels of the oscillator's slow nodes from one long run at the lock point."""
+    run = loop.oscillator_run(env, folder, band, vctrl, stop=loop.READ_STOP)
+    return run["levels"], run["freq"]
+
+
+def start_parallel(folder, jobs):
+    """Write and start up to two ngspice decks at once; return their processes."""
+    spice.prepare(folder)
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    started = []
+    for name, text in jobs:
+        with open(os.path.join(folder, name + ".sp"), "w") as handle:
+            handle.write(text)
+        log = open(os.path.join(folder, name + ".log"), "w")
+        started.append((name, log, subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=folder, env=env,
+                                                    stdout=log, stderr=subprocess.STDOUT)))
+    return started
+
+
+def finish(folder, started):
+    for name, log, process in started:
+        process.wait()
+        log.close()
+        check_log(folder, name, process.returncode)
+
+
+def check_log(folder, name, code):
+    path = os.path.join(folder, name + ".log")
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    bad = [line for line in lines
+           if line.startswith("Error") or "simulation(s) aborted" in line
+           or "Transient solution failed" in line or "Timestep too small" in line
+           or "could not find a valid modelname" in line or "singular matrix" in line.lower()]
+    if code != 0 or bad:
+        raise spice.SimulationError(f"{name}: ngspice failed (exit {code}): " + "; ".join(bad[:3])
+                                    + f"; see {path}")
+
+
+def isf_decks(env, band, vctrl, levels, period):
+    centres, charges = kick_centres(period)
+    stop = centres[-1] + KICK_SPACING
+    fields = dict(common_fields(env), BAND=band, VCTRL=f"{vctrl:.6f}",
+                  BANDS=loop.band_sources(band, float(env["SIGNOFF_VDD"])).rstrip(),
+                  LEVELS="\n".join(loop.level_lines(levels)), WIDTH=f"{KICK_WIDTH:.3g}",
+                  STEP=f"{ISF_STEP:.3e}", STOP=f"{stop:.6e}")
+    decks = []
+    for name, scale in (("isf_ref", 0.0), ("isf_kick", 1.0)):
+        decks.append((name, fill("jitter_isf.sp", dict(fields, RUN=name, WAVES=name + "_waves.txt",
+                                                       KICKS=kick_pwl(centres, charges, scale)))))
+    return decks, centres, charges, stop
+
+
+def isf_result(folder, centres, charges, stop, period):
+    ref = spice.waves(folder, "isf_ref_waves.txt")
+    kick = spice.waves(folder, "isf_kick_waves.txt")
+
+    def edges(data):
+        diff = data["v(outp)"] - data["v(outn)"]
+        return [measure.crossings(data["time"], diff, 0.0, edge) for edge in ("rise", "fall")]
+
+    ref_edges, kick_edges = edges(ref), edges(kick)
+    x, h, baseline = isf_samples(ref_edges, kick_edges, centres, charges, period, stop)
+    return ref, ref_edges[0], x, h, baseline
+
+
+def bias_points(ref, rises, first_kick):
+    """Tank voltages at BIAS_POINTS phases of the last full cycle before the first kick."""
+    rises = np.asarray(rises)
+    before = rises[rises < first_kick - READ_MARGIN]
+    if len(before) < 2:
+        raise measure.MeasureError("no full cycle before the first kick")
+    start, end = before[-2], before[-1]
+    phases = 2 * math.pi * np.arange(BIAS_POINTS) / BIAS_POINTS
+    times = start + (end - start) * phases / (2 * math.pi)
+    points = {node: np.interp(times, ref["time"], ref[f"v({node})"]) for node in ("outp", "outn", "ct")}
+    return phases, points
+
+
+def osc_noise_deck(env, band, vctrl, points):
+    control = []
+    run = 0
+    for k in range(BIAS_POINTS):
+        control += [f"alter vhp dc = {points['outp'][k]:.6f}", f"alter vhn dc = {points['outn'][k]:.6f}",
+                    f"alter vhc dc = {points['ct'][k]:.6f}"]
+        for node in ("p", "n", "c"):
+            run += 1
+            control += [f"noise v(s{node}) vhp {NOISE_SWEEP}", f"setplot noise{2 * run - 1}",
+                        f"wrdata osc_noise_{k}_{node}.txt onoise_spectrum"]
+    fields = dict(common_fields(env), BAND=band, VCTRL=f"{vctrl:.6f}",
+                  BANDS=loop.band_sources(band, float(env["SIGNOFF_VDD"])).rstrip(),
+                  VP=f"{points['outp'][0]:.6f}", VN=f"{points['outn'][0]:.6f}", VC=f"{points['ct'][0]:.6f}",
+                  POINTS="\n".join(control))
+    return fill("jitter_noise_osc.sp", fields)
+
+
+def read_spectrum(folder, name):
+    data = spice.waves(folder, name)
+    try:
+        return data["frequency"], data["onoise_spectrum"] ** 2
+    except KeyError as error:
+        raise spice.SimulationError(f"{name}: no noise spectrum") from error
+
+
+def osc_source(folder, x_points, coefficients, temp_c):
+    """Oscillator phase PSD from the bias points' noise currents and the sensitivity.
+
+    outn's sensitivity is outp's half a cycle on, by the tank's symmetry. The tail's noise into
+    ct is split equally between the two sides through the coil's halves. The noise decks leave
+    the coil out, so each half's series loss enters here as its noise current at the carrier,
+    4 k T R / (w L)^2, the same over the cycle.
+    """
+    h_p = isf_value(coefficients, x_points)
+    h_n = isf_value(coefficients, x_points + math.pi)
+    spectra = {}
+    for node in ("p", "n", "c"):
+        rows = []
+        for k in range(BIAS_POINTS):
+            freq, psd = read_spectrum(folder, f"osc_noise_{k}_{node}.txt")
+            rows.append(psd)
+        spectra[node] = np.array(rows)
+    coil = 4 * BOLTZMANN * (temp_c + 273.15) * NODE_SERIES_OHM / (2 * math.pi * FOSC * NODE_INDUCTANCE) ** 2
+    nodes = {"outp": (h_p, spectra["p"]), "outn": (h_n, spectra["n"]),
+             "ct": (0.5 * (h_p + h_n), spectra["c"]),
+             "coil_p": (h_p, np.full((BIAS_POINTS, len(freq)), coil)),
+             "coil_n": (h_n, np.full((BIAS_POINTS, len(freq)), coil))}
+    psd, _ = oscillator_psd(freq, FOSC, nodes)
+    parts = {name: oscillator_psd(freq, FOSC, {name: value})[0] for name, value in nodes.items()}
+    return freq, psd, parts
+
+
+def log_figures(path, names):
+    """Figure lines `name = value` that a deck echoed; a missing or unparsed one is an error."""
+    found = {}
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) == 3 and words[1] == "=" and words[0] in names:
+                try:
+                    found[words[0]] = float(words[2])
+                except ValueError as error:
+                    raise spice.SimulationError(f"{path}: unparsed line {line.strip()!r}") from error
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise spice.SimulationError(f"{path}: no {' '.join(missing)}")
+    return found
+
+
+def pump_source(env, folder, vctrl):
+    """Pump output noise with up and dn on, gated by the lock pulse (A^2/Hz).
+
+    Noise slow against the pulse passes at d^2 S, and the wideband part, read at the sweep's top,
+    at d S in all, so the gated PSD is d^2 S(f) + d (1 - d) S_wide.
+    """
+    vdd = float(env["SIGNOFF_VDD"])
+    text = fill("jitter_noise_cp.sp", dict(common_fields(env), VCTRL=f"{vctrl:.6f}", HALF=f"{vdd / 2:.4f}",
+                                            SWEEP=VCTRL_SWEEP))
+    log = spice.run(folder, "noise_cp", text)
+    figures = log_figures(log, ["up_pulse_s", "dn_pulse_s", "both_on_a"])
+    pulse = 0.5 * (figures["up_pulse_s"] + figures["dn_pulse_s"])
+    if not 0 < pulse < 0.25 / FREF:
+        raise measure.MeasureError(f"lock pulse {pulse:.4g} s")
+    duty = pulse * FREF
+    freq, psd = read_spectrum(folder, "cp_noise.txt")
+    return freq, duty ** 2 * psd + duty * (1 - duty) * psd[-1], pulse
+
+
+def filter_source(env, folder, vctrl):
+    text = fill("jitter_noise_lf.sp", dict(common_fields(env), VCTRL=f"{vctrl:.6f}", SWEEP=VCTRL_SWEEP))
+    spice.run(folder, "noise_lf", text)
+    return read_spectrum(folder, "lf_noise.txt")
+
+
+def regulator_source(env, folder):
+    """creg's noise on vddr (V^2/Hz), and vddr."""
+    text = fill("jitter_noise_creg.sp", dict(common_fields(env), LOAD=f"{PATH_LOAD_A:.4g}", SWEEP=VCTRL_SWEEP))
+    log = spice.run(folder, "noise_creg", text)
+    vddr = log_figures(log, ["vddr_v"])["vddr_v"]
+    freq, psd = read_spectrum(folder, "creg_noise.txt")
+    return freq, psd, vddr
+
+
+def edge_variance(noise_a2_per_hz, rise_10_50_s, current_a):
+    """Variance of an edge's time (s^2) from the pulling device's noise current at mid-swing.
+
+    The output integrates the noise current for the time it takes to reach mid-swing, about
+    1.25 times its 10-50 % time on a linear edge, and moves at I/C, so C cancels.
+    """
+    if current_a == 0 or rise_10_50_s <= 0:
+        raise measure.MeasureError("edge with no current or no rise time")
+    return noise_a2_per_hz * 1.25 * rise_10_50_s / (2 * current_a ** 2)
+
+
+def edge_sources(env, folder, vddr):
+    """Reference buffer and divider output edges as reference phase at the detector (rad^2/Hz).
+
+    One edge a reference period, independent from edge to edge: white up to fref/2.
+    """
+    vdd = float(env["SIGNOFF_VDD"])
+    fields = dict(common_fields(env), VDDR=f"{vddr:.4f}", REF10=f"{0.1 * vdd:.4f}", REF50=f"{0.5 * vdd:.4f}",
+                  DIV10=f"{0.1 * vddr:.4f}", DIV50=f"{0.5 * vddr:.4f}", SWEEP=NOISE_SWEEP)
+    log = spice.run(folder, "noise_edges", fill("jitter_noise_edges.sp", fields))
+    figures = log_figures(log, ["refbuf_rise_s", "div_rise_s", "refbuf_current_a", "div_current_a"])
+    result = {}
+    for name, stage in (("refbuf", "refbuf"), ("div4_out", "div")):
+        freq, psd = read_spectrum(folder, f"{stage}_noise.txt")
+        variance = edge_variance(log_interp(1e9, freq, psd), figures[f"{stage}_rise_s"],
+                                 figures[f"{stage}_current_a"])
+        result[name] = (variance, (2 * math.pi * FREF) ** 2 * 2 * variance / FREF)
+    return result
+
+
+def side_sources(env, folder, vctrl, found):
+    """The sources outside the oscillator, in their own folder beside the oscillator's runs."""
+    try:
+        found["cp"] = pump_source(env, folder, vctrl)
+        found["lf"] = filter_source(env, folder, vctrl)
+        found["creg"] = regulator_source(env, folder)
+        found["edges"] = edge_sources(env, folder, found["creg"][2])
+    except (JitterError, spice.SimulationError, measure.MeasureError) as error:
+        found["error"] = error
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", required=True, help="noise file to write")
+    parser.add_argument("--band", type=int, required=True)
+    parser.add_argument("--vctrl", type=float, required=True)
+    args = parser.parse_args()
+    if not 0 <= args.band <= 15:
+        raise JitterError(f"band {args.band} outside 0 to 15")
+
+    env = spice.signoff_env()
+    folder = env["SIGNOFF_DIR"]
+    started = time.time()
+
+    # settled levels, with the other sources' decks beside them
+    side = {}
+    worker = threading.Thread(target=side_sources, args=(env, os.path.join(folder, "side"), args.vctrl, side))
+    worker.start()
+    levels, freq_osc = levels_run(env, folder, args.band, args.vctrl)
+    period = 1 / freq_osc
+    print(f"osc_freq_ghz = {freq_osc / 1e9:.4f}")
+    print(f"levels_minutes = {(time.time() - started) / 60:.2f}")
+    worker.join()
+    if "error" in side:
+        raise side["error"]
+
+    # kicked and quiet transients
+    decks, centres, charges, stop = isf_decks(env, args.band, args.vctrl, levels, period)
+    finish(folder, start_parallel(folder, decks))
+    ref, rises, x, h, baseline = isf_result(folder, centres, charges, stop, period)
+    print(f"isf_minutes = {(time.time() - started) / 60:.2f}")
+
+    coefficients = fit_isf(x[:-1], h[:-1])
+    linearity = h[-1] / isf_value(coefficients, x[-1])[0]
+    quiet = ref["time"] > centres[0] - 2e-9
+    amplitude = 0.5 * (np.max(ref["v(outp)"][quiet]) - np.min(ref["v(outp)"][quiet]))
+    qmax = amplitude / ((2 * math.pi * freq_osc) ** 2 * NODE_INDUCTANCE)
+    gamma = h[:-1] * qmax
+    residual = (h[:-1] - isf_value(coefficients, x[:-1])) * qmax
+    np.savetxt(os.path.join(folder, "isf.txt"), np.column_stack([x, h, h * qmax]),
+               header="phase_rad h_rad_per_c gamma (last row: the double kick)", fmt="%.6e")
+    print(f"osc_amplitude_v = {amplitude:.4f}")
+    print(f"isf_gamma_rms = {math.sqrt(np.mean(gamma ** 2)):.4f}")
+    print(f"isf_gamma_dc = {coefficients[0] * qmax:.4f}")
+    print(f"isf_gamma_max = {np.max(np.abs(gamma)):.4f}")
+    print(f"isf_fit_residual = {math.sqrt(np.mean(residual ** 2)):.5f}")
+    print(f"isf_baseline_mrad = {baseline * 1e3:.4f}")
+    print(f"isf_linearity = {linearity:.4f}")
+
+    # oscillator noise at the cycle's bias points
+    x_points, points = bias_points(ref, rises, centres[0])
+    spice.run(folder, "noise_osc", osc_noise_deck(env, args.band, args.vctrl, points))
+    freq, osc_psd, parts = osc_source(folder, x_points, coefficients, float(env["SIGNOFF_TEMP"]))
+    pn = 10 * math.log10(0.5 * log_interp(1e6, freq, osc_psd))
+    print(f"osc_pn_1mhz_dbc = {pn:.2f}")
+    for node, part in parts.items():
+        print(f"osc_pn_1mhz_{node}_dbc = {10 * math.log10(0.5 * log_interp(1e6, freq, part)):.2f}")
+
+    sources = [("vco", "osc", resample(freq, osc_psd))]
+    figures = {"osc_pn_1mhz_dbc": pn, "isf_gamma_rms": math.sqrt(np.mean(gamma ** 2)),
+               "isf_linearity": linearity, "osc_amplitude_v": amplitude}
+    freq, psd, pulse = side["cp"]
+    sources.append(("cp", "cp", resample(freq, psd)))
+    figures["lock_pulse_ps"] = pulse * 1e12
+    print(f"lock_pulse_ps = {pulse * 1e12:.1f}")
+    freq, psd = side["lf"]
+    sources.append(("lf", "vctrl", resample(freq, psd)))
+    freq, psd, vddr = side["creg"]
+    sources.append(("creg_shared", "osc", resample(freq, psd * (2 * math.pi * FOSC * SHARED_SENSITIVITY_S_PER_V) ** 2)))
+    sources.append(("creg_output", "edge", resample(freq, psd * OUTPUT_SENSITIVITY_S_PER_V ** 2)))
+    for name, (variance, phase_psd) in side["edges"].items():
+        sources.append((name, "ref", np.full(len(GRID), phase_psd)))
+        figures[f"{name}_edge_fs"] = math.sqrt(variance) * 1e15
+        print(f"{name}_edge_fs = {math.sqrt(variance) * 1e15:.1f}")
+
+    write_noise_file(args.out, env["SIGNOFF_CORNER"], GRID, sources, figures)
+    print(f"jitter_minutes = {(time.time() - started) / 60:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (JitterError, spice.SimulationError, measure.MeasureError) as error:
+        print(f"jitter bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

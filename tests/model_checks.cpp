@@ -1,0 +1,66 @@
+#include <cstdio>
+#include <cstdlib>
+#include <exception>
+#include <string>
+#include <vector>
+
+#include "filter.h"
+#include "linear.h"
+#include "params.h"
+#include "runs.h"
+
+using namespace copwcl;
+
+namespace {
+
+double arg(char** argv, int k) { return std::strtod(argv[k], nullptr); }
+
+std::vector<double> list(const std::string& text) {
+    std::vector<double> values;
+    size_t start = 0;
+    while (start < text.size()) {
+        size_t end = text.find(',', start);
+        if (end == std::string::npos) end = text.size();
+        values.push_back(std::stod(text.substr(start, end - start)));
+        start = end + 1;
+    }
+    return values;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    const std::string what = argc > 1 ? argv[1] : "";
+    try {
+        if (what == "filter" && argc == 9) {
+            // filter R C1 C2 VCTRL NZ CURRENT DT
+            Filter filter{arg(argv, 2), arg(argv, 3), arg(argv, 4), arg(argv, 5), arg(argv, 6)};
+            filter.advance(arg(argv, 8), arg(argv, 7));
+            std::printf("vctrl = %.12g\nnz = %.12g\n", filter.vctrl, filter.nz);
+            return 0;
+        }
+        if (what == "loop" && argc == 10) {
+            // loop ICP KVCO RATIO R C1 C2 FREF DELAY
+            LoopGains gains{arg(argv, 2), arg(argv, 3), arg(argv, 4), arg(argv, 5),
+                            arg(argv, 6), arg(argv, 7), arg(argv, 8), arg(argv, 9)};
+            std::printf("crossover_hz = %.9g\nphase_margin_deg = %.9g\n", crossover_hz(gains), phase_margin_deg(gains));
+            return 0;
+        }
+        if (what == "params" && argc == 3) {
+            const Params params = read_params(argv[2]);
+            std::printf("corner = %s\nkvco_6 = %.6g\n", params.corner.c_str(), params.kvco(6, params.vmid_v));
+            return 0;
+        }
+        if (what == "errors" && argc == 5) {
+            // errors REF,... DIV,... PERIOD
+            for (double error : phase_errors(list(argv[2]), list(argv[3]), arg(argv, 4)))
+                std::printf("%.12g\n", error);
+            return 0;
+        }
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "model_checks %s: %s\n", what.c_str(), error.what());
+        return 1;
+    }
+    std::fputs("usage: model_checks filter|loop|params|errors ...\n", stderr);
+    return 2;
+}

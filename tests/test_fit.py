@@ -1,0 +1,332 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import fit  # noqa: E402
+from fit import FitError  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+R, C1, C2 = 3.9e3, 105e-12, 7.5e-12
+FREQ = np.logspace(4, 8, 21)
+
+
+# FILTER FIT
+
+def test_filter_fit_recovers_the_values():
+    r, c1, c2, residual = fit.fit_filter(FREQ, fit.filter_impedance(FREQ, R, C1, C2))
+    assert r == pytest.approx(R, rel=1e-3)
+    assert c1 == pytest.approx(C1, rel=1e-3)
+    assert c2 == pytest.approx(C2, rel=1e-3)
+    assert residual < 1e-4
+
+
+@pytest.mark.parametrize("scale", [(2, 1, 1), (1, 2, 1), (1, 1, 2), (0.5, 1, 1)])
+def test_filter_fit_follows_a_factor_of_two(scale):
+    truth = (R * scale[0], C1 * scale[1], C2 * scale[2])
+    found = fit.fit_filter(FREQ, fit.filter_impedance(FREQ, *truth))[:3]
+    for value, expected in zip(found, truth):
+        assert value == pytest.approx(expected, rel=1e-3)
+
+
+def test_filter_fit_reports_a_bad_model():
+    # a second resistor in series with C2 is outside the model: the residual must show it
+    s = 2j * math.pi * FREQ
+    z = 1 / (1 / (2e3 + 1 / (s * C2)) + s * C1 / (1 + s * R * C1))
+    assert fit.fit_filter(FREQ, z)[3] > fit.FILTER_RESIDUAL
+
+
+def test_filter_fit_rejects_garbage():
+    with pytest.raises(FitError):
+        fit.fit_filter(FREQ[:3], fit.filter_impedance(FREQ[:3], R, C1, C2))
+    z = fit.filter_impedance(FREQ, R, C1, C2)
+    z[4] = np.nan
+    with pytest.raises(FitError):
+        fit.fit_filter(FREQ, z)
+    with pytest.raises(FitError):
+        fit.fit_filter(FREQ, -fit.filter_impedance(FREQ, R, C1, C2))
+
+
+# EDGE DELAYS
+
+def square(t, period, delay, high=1.2):
+    return np.where(((t - delay) % period) < period / 2, high, 0.0)
+
+
+def chain_waves(delay_c2=60e-12, delay_tap=400e-12, delay_div=500e-12):
+    """Synthetic divider chain: each stage's rising edge a set time after the one that causes it,
+    div and the q steps 500 ps after the oscillator's rising zero crossing at 0."""
+    fosc = fit.DIVIDER_FOSC
+    t = np.arange(0, 40e-9, 2e-12)
+    osc = 0.3 * np.sin(2 * math.pi * fosc * t)
+    c2 = np.where(((t - delay_c2) % (2 / fosc)) < 1 / fosc, 0.2, -0.2)
+    clk2g = square(t, 2 / fosc, delay_c2 + 30e-12)
+    clk1g = square(t, 4 / fosc, delay_c2 + 60e-12)
+    tap = square(t, 8 / fosc, delay_tap)
+    div = square(t, 32 / fosc, delay_div)
+    q0 = square(t, 32 / fosc, delay_div + 8 / fosc)
+    return {"time": t, "v(outp)": 0.55 + osc / 2, "v(outn)": 0.55 - osc / 2, "v(c2p)": 0.8 + c2 / 2,
+            "v(c2n)": 0.8 - c2 / 2, "v(clk2g)": clk2g, "v(clk1g)": clk1g, "v(tap)": tap, "v(div)": div,
+            "v(q1)": div, "v(q0)": q0, "v(vddr)": np.full_like(t, 1.1)}
+
+
+def test_chain_delays_read_the_known_delay():
+    delays = fit.chain_delays(chain_waves(), 1.2)
+    assert delays["div_delay_s"] == pytest.approx(500e-12, abs=2e-12)
+    assert delays["q_delay_s"] == pytest.approx(500e-12, abs=2e-12)
+
+
+def test_chain_delays_follow_the_oscillator_polarity():
+    waves = chain_waves()
+    waves["v(outp)"], waves["v(outn)"] = waves["v(outn)"], waves["v(outp)"]
+    delays = fit.chain_delays(waves, 1.2)
+    assert delays["div_delay_s"] == pytest.approx(625e-12, abs=2e-12)
+
+
+def test_chain_delays_catch_a_wrong_ratio_or_missing_wave():
+    waves = chain_waves()
+    fast = square(waves["time"], 16 / fit.DIVIDER_FOSC, 500e-12)
+    with pytest.raises(FitError):
+        fit.chain_delays(dict(waves, **{"v(div)": fast}), 1.2)
+    del waves["v(tap)"]
+    with pytest.raises(KeyError):
+        fit.chain_delays(waves, 1.2)
+
+
+def test_trace_back_finds_the_causing_edges():
+    osc_rise = np.arange(10) * 250e-12
+    osc_any = np.sort(np.concatenate([osc_rise, osc_rise + 125e-12]))
+    stage_a = np.array([1.0e-9 + 125e-12 + 40e-12])
+    out = stage_a[0] + 300e-12
+    # the causing crossing is a falling one: the count ends at the rising crossing before it
+    assert fit.trace_back(out, [stage_a], osc_any, osc_rise) == pytest.approx(1.0e-9)
+
+
+def test_trace_back_catches_a_missing_or_late_edge():
+    osc_rise = np.arange(10) * 250e-12
+    with pytest.raises(MeasureError):
+        fit.trace_back(0.5e-9, [np.array([0.9e-9])], osc_rise, osc_rise)
+    with pytest.raises(MeasureError):
+        fit.last_before(np.array([1e-9]), 3e-9)
+
+
+def test_last_before_takes_the_last_of_several():
+    edges = np.array([1e-9, 1.5e-9, 2.5e-9])
+    assert fit.last_before(edges, 2.0e-9) == pytest.approx(1.5e-9)
+    assert fit.last_before(edges[::-1].copy()[::-1], 2.0e-9) == pytest.approx(1.5e-9)
+
+
+def aligned_row(t_ref=10e-9, ref_delay=400e-12, div_delay=420e-12, pulse=500e-12, sample=1.2e-9):
+    return [1, t_ref, t_ref, t_ref + ref_delay, t_ref + div_delay, t_ref + ref_delay + pulse,
+            t_ref + div_delay + pulse, t_ref + sample, t_ref + sample, 0.0]
+
+
+def test_aligned_figures_read_the_delays():
+    params = fit.aligned_figures([[0] + aligned_row()[1:], aligned_row()], 1.2)
+    assert params["pfd_ref_delay_s"] == pytest.approx(400e-12)
+    assert params["pfd_div_delay_s"] == pytest.approx(420e-12)
+    assert params["pfd_lock_pulse_s"] == pytest.approx(500e-12)
+    assert params["wide_delay_s"] == pytest.approx(1.2e-9)
+
+
+def test_aligned_figures_catch_a_swapped_edge():
+    row = aligned_row()
+    row[3], row[5] = row[5], row[3]  # up's rising and falling edges swapped
+    with pytest.raises(FitError):
+        fit.aligned_figures([row, row], 1.2)
+    row = aligned_row()
+    row[2] = row[1] + 100e-12  # not aligned
+    with pytest.raises(FitError):
+        fit.aligned_figures([row, row], 1.2)
+    row = aligned_row()
+    row[9] = 1.2  # wide raised in lock
+    with pytest.raises(FitError):
+        fit.aligned_figures([row, row], 1.2)
+    with pytest.raises(FitError):
+        fit.aligned_figures([aligned_row()], 1.2)
+
+
+def test_wide_threshold_in_either_order():
+    rows = [(1.28e-9, -1.28e-9, 1), (0.64e-9, -0.64e-9, 1), (0.32e-9, -0.32e-9, 1),
+            (0.16e-9, -0.16e-9, 0), (0.24e-9, -0.24e-9, 0), (0.28e-9, -0.28e-9, 0), (0.30e-9, -0.30e-9, 1)]
+    assert fit.wide_threshold(rows) == pytest.approx(0.30e-9)
+    assert fit.wide_threshold(rows[::-1]) == pytest.approx(0.30e-9)
+
+
+def test_wide_threshold_catches_bad_runs():
+    with pytest.raises(FitError):
+        fit.wide_threshold([(1.28e-9, 1.28e-9, 0)])
+    with pytest.raises(FitError):
+        fit.wide_threshold([(0.5e-9, 0.5e-9, 1), (0.6e-9, 0.6e-9, 0)])
+    with pytest.raises(FitError):
+        fit.wide_threshold([(0.3e-9, 0.3e-9, 0), (0.64e-9, 0.64e-9, 1)])
+    with pytest.raises(FitError):
+        fit.wide_threshold([])
+
+
+# THRESHOLD AND SETTLING READERS
+
+def test_decay_time_reads_tau():
+    t = np.linspace(0, 1e-6, 20001)
+    switch = np.where(t >= 100e-9, 1.2, 0.0)
+    for start in (0.3, 0.85):
+        v = np.where(t < 100e-9, start, 0.575 + (start - 0.575) * np.exp(-(t - 100e-9) / 60e-9))
+        assert fit.decay_time(t, switch, v, 0.6, 0.575) == pytest.approx(60e-9, rel=0.01)
+
+
+def test_decay_time_catches_a_wrong_direction():
+    t = np.linspace(0, 1e-6, 20001)
+    switch = np.where(t >= 100e-9, 1.2, 0.0)
+    away = np.where(t < 100e-9, 0.3, 0.3 - 0.2 * (1 - np.exp(-(t - 100e-9) / 60e-9)))
+    with pytest.raises(MeasureError):
+        fit.decay_time(t, switch, away, 0.6, 0.575)
+    with pytest.raises(MeasureError):
+        fit.decay_time(t, np.zeros_like(t), away, 0.6, 0.575)
+
+
+def test_startup_after_reads_the_entry_into_the_band():
+    t = np.linspace(0, 600e-9, 30001)
+    enable = np.where(t >= 5e-9, 1.2, 0.0)
+    v = np.where(t < 5e-9, 0.0, 1.08 * (1 - np.exp(-(t - 5e-9) / 20e-9)))
+    assert fit.startup_after(t, enable, v, 0.6, 0.02, 100e-9) == pytest.approx(20e-9 * math.log(50), rel=0.01)
+
+
+def test_startup_after_catches_a_run_that_has_not_settled():
+    t = np.linspace(0, 600e-9, 30001)
+    enable = np.where(t >= 5e-9, 1.2, 0.0)
+    ramp = np.where(t < 5e-9, 0.0, (t - 5e-9) * 2e6)
+    with pytest.raises(MeasureError):
+        fit.startup_after(t, enable, ramp, 0.6, 0.02, 100e-9)
+    with pytest.raises(MeasureError):
+        fit.startup_after(t, np.zeros_like(t), ramp, 0.6, 0.02, 100e-9)
+
+
+def test_settle_time_and_envelope():
+    t = np.arange(0, 100e-9, 5e-12)
+    amplitude = 0.3 * (1 - np.exp(-t / 5e-9))
+    vd = amplitude * np.sin(2 * math.pi * 4e9 * t + 0.1)
+    starts, peaks = fit.envelope(t, vd)
+    found = fit.settle_time(starts, peaks, 0.3, 0.10)
+    assert found == pytest.approx(5e-9 * math.log(10), abs=0.3e-9)
+    with pytest.raises(MeasureError):
+        fit.settle_time(starts, peaks, 0.6, 0.10)
+
+
+# TABLES
+
+def tune_rows():
+    rows = []
+    for band in range(fit.BANDS):
+        for k, vctrl in enumerate(fit.TUNE_POINTS):
+            freq = 4.3e9 - 40e6 * band + 300e6 * (vctrl - 0.575)
+            first = 10e-9
+            rows.append([band, vctrl, first, first + 24 / freq])
+    return rows
+
+
+def test_tuning_rows_read_the_frequencies():
+    table = fit.tuning_rows(tune_rows())
+    assert table[0, 2] == pytest.approx(4.3e9)
+    assert table[15, 0] == pytest.approx(4.3e9 - 600e6 - 82.5e6)
+    params = {f"tune_hz_{band}": list(table[band]) for band in range(fit.BANDS)}
+    fit.check_tuning(params)
+
+
+def test_tuning_rows_catch_missing_swapped_and_repeated_points():
+    rows = tune_rows()
+    with pytest.raises(FitError):
+        fit.tuning_rows(rows[:-1])
+    swapped = [row[:] for row in rows]
+    swapped[3][2], swapped[3][3] = swapped[3][3], swapped[3][2]
+    with pytest.raises(FitError):
+        fit.tuning_rows(swapped)
+    with pytest.raises(FitError):
+        fit.tuning_rows(rows + [rows[0]])
+    with pytest.raises(FitError):
+        fit.tuning_rows(rows[:-1] + [[15, 0.5, 10e-9, 16e-9]])
+
+
+def test_check_tuning_catches_a_falling_gain_or_band_order():
+    table = fit.tuning_rows(tune_rows())
+    params = {f"tune_hz_{band}": list(table[band]) for band in range(fit.BANDS)}
+    params["tune_hz_3"] = params["tune_hz_3"][::-1]
+    with pytest.raises(FitError):
+        fit.check_tuning(params)
+    params = {f"tune_hz_{band}": list(table[fit.BANDS - 1 - band]) for band in range(fit.BANDS)}
+    with pytest.raises(FitError):
+        fit.check_tuning(params)
+
+
+def test_pump_rows_and_checks():
+    rows = [[state, v, (150e-6, -148e-6, 1e-10)[state]] for state in range(3) for v in fit.PUMP_POINTS]
+    table = fit.pump_rows(rows)
+    assert table[1, 0] == pytest.approx(-148e-6)
+    params = {"pump_up_a": list(table[0]), "pump_dn_a": list(-table[1]), "pump_leak_a": list(table[2])}
+    fit.check_pump(params)
+    with pytest.raises(FitError):
+        fit.pump_rows(rows[1:])
+    with pytest.raises(FitError):
+        fit.check_pump(dict(params, pump_dn_a=list(table[1])))  # sign lost
+    with pytest.raises(FitError):
+        fit.check_pump(dict(params, pump_dn_a=list(-0.5 * table[1])))
+
+
+# FILES
+
+def test_params_round_trip(tmp_path):
+    params = {"corner": "typ_1p20V_27C", "temp_c": 27, "vdd_v": 1.2, "ratio": 32,
+              "tune_vctrl_v": [0.3, 0.4375, 0.575], "filter_c1_f": 1.0523e-10, "pump_leak_a": [-1.5e-12, 2e-11]}
+    path = tmp_path / "params.txt"
+    fit.write_params(path, params, ["a comment"])
+    back = fit.read_params(path)
+    assert back["corner"] == "typ_1p20V_27C"
+    assert back["ratio"] == 32
+    assert back["tune_vctrl_v"] == pytest.approx([0.3, 0.4375, 0.575])
+    assert back["filter_c1_f"] == pytest.approx(1.0523e-10)
+    assert back["pump_leak_a"] == pytest.approx([-1.5e-12, 2e-11])
+
+
+@pytest.mark.parametrize("text", ["filter_r_ohm = 3.9k\n", "filter_r_ohm 3900\n", "filter_r_ohm =\n",
+                                  "a = 1\na = 2\n", "Bad-Name = 1\n"])
+def test_read_params_fails_on_garbled_lines(tmp_path, text):
+    path = tmp_path / "params.txt"
+    path.write_text(text)
+    with pytest.raises(FitError):
+        fit.read_params(path)
+
+
+def test_read_params_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(OSError):
+        fit.read_params(tmp_path / "none.txt")
+
+
+def test_write_params_refuses_a_bad_name(tmp_path):
+    with pytest.raises(FitError):
+        fit.write_params(tmp_path / "p.txt", {"bad name": 1})
+
+
+def test_echoed_rows_and_garbled_lines(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text('fit_z 1e4 3400 -1.4e5\n"fit_z 2e4 3400 -7e4"\nother 1 2\n')
+    assert fit.echoed(log, "fit_z", 3) == [[1e4, 3400, -1.4e5], [2e4, 3400, -7e4]]
+    log.write_text("fit_z 1e4 3400\n")
+    with pytest.raises(FitError):
+        fit.echoed(log, "fit_z", 3)
+    log.write_text("fit_z 1e4 nan? 3\n")
+    with pytest.raises(FitError):
+        fit.echoed(log, "fit_z", 3)
+
+
+def test_fill_leaves_no_placeholder():
+    with pytest.raises(FitError):
+        fit.fill("creg", header="* none", root="/", vdd="1.2")
+
+
+def test_sane_rejects_missing_and_absurd_values():
+    assert fit.sane("x", 1.0, 0.0, 2.0) == 1.0
+    for value in (None, float("nan"), float("inf"), -1.0, 3.0):
+        with pytest.raises(FitError):
+            fit.sane("x", value, 0.0, 2.0)

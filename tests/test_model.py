@@ -1,0 +1,337 @@
+import math
+import os
+import subprocess
+
+import numpy as np
+import pytest
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+BUILD = os.path.join(ROOT, "build", "model")
+MODEL = os.path.join(BUILD, "copwcl_model")
+CHECKS = os.path.join(BUILD, "model_checks")
+LOGIC = os.path.join(BUILD, "logic_bench")
+
+R, C1, C2 = 3.9e3, 105e-12, 7.5e-12
+
+
+# PARAMETER FILE
+# typed in from the typical corner's block figures: bands 53 MHz apart, band 6 at 4.0 GHz
+# near vmid, 558 MHz/V, 148 uA
+
+def tuning_lines():
+    points = (0.30, 0.4375, 0.575, 0.7125, 0.85)
+    lines = ["tune_vctrl_v = " + " ".join(str(v) for v in points)]
+    for band in range(16):
+        centre = 4.0e9 + 53e6 * (6 - band)
+        lines.append(f"tune_hz_{band} = " + " ".join(f"{centre + 558e6 * (v - 0.557):.6e}" for v in points))
+    return lines
+
+
+def params_text(**changes):
+    pump = [0.25 + 0.65 * k / 11 for k in range(12)]
+    entries = {
+        "corner": "typ_1p20V_27C", "temp_c": "27", "vdd_v": "1.2", "fref_hz": "125e6", "ratio": "32",
+        "pump_vctrl_v": " ".join(f"{v:.4f}" for v in pump),
+        "pump_up_a": " ".join(["148e-6"] * 12), "pump_dn_a": " ".join(["148e-6"] * 12),
+        "pump_leak_a": " ".join(["0"] * 12),
+        "pfd_lock_pulse_s": "0.49e-9", "pfd_ref_delay_s": "0.4e-9", "pfd_div_delay_s": "0.4e-9",
+        "wide_lead_s": "0.3e-9", "wide_lag_s": "0.3e-9", "wide_delay_s": "1.2e-9",
+        "filter_r_ohm": str(R), "filter_c1_f": str(C1), "filter_c2_f": str(C2),
+        "vmid_v": "0.575", "preset_tau_s": "20e-9", "div_delay_s": "0.5e-9", "q_delay_s": "0.3e-9",
+        "creg_startup_s": "97e-9", "osc_startup_s": "40e-9", "pw_settle_s": "173e-9",
+    }
+    entries.update(changes)
+    lines = [f"{key} = {value}" for key, value in entries.items() if value is not None]
+    return "\n".join(lines + tuning_lines()) + "\n"
+
+
+@pytest.fixture
+def params(tmp_path):
+    path = tmp_path / "params.txt"
+    path.write_text(params_text())
+    return str(path)
+
+
+def run(*args, ok=True):
+    for binary in (MODEL, CHECKS, LOGIC):
+        assert os.access(binary, os.X_OK), f"{binary} missing: run make model"
+    result = subprocess.run([str(a) for a in args], capture_output=True, text=True)
+    if ok:
+        assert result.returncode == 0, result.stderr
+    return result
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        if " = " in line and not line.startswith("#"):
+            name, value = line.split(" = ")
+            try:
+                found[name] = float(value)
+            except ValueError:
+                found[name] = value
+    return found
+
+
+# FILTER STEP
+
+def filter_by_steps(vctrl, nz, current, dt, steps=20000):
+    """Fourth-order Runge-Kutta on the two node equations."""
+    def slope(state):
+        v, z = state
+        through_r = (v - z) / R
+        return np.array([(current - through_r) / C2, through_r / C1])
+    state = np.array([vctrl, nz])
+    h = dt / steps
+    for _ in range(steps):
+        k1 = slope(state)
+        k2 = slope(state + 0.5 * h * k1)
+        k3 = slope(state + 0.5 * h * k2)
+        k4 = slope(state + h * k3)
+        state = state + h / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+    return state
+
+
+@pytest.mark.parametrize("current,dt", [(148e-6, 0.49e-9), (-148e-6, 5e-9), (20e-6, 60e-9)])
+def test_filter_step_matches_integration(current, dt):
+    out = figures(run(CHECKS, "filter", R, C1, C2, 0.55, 0.57, current, dt).stdout)
+    vctrl, nz = filter_by_steps(0.55, 0.57, current, dt)
+    assert out["vctrl"] == pytest.approx(vctrl, abs=1e-9)
+    assert out["nz"] == pytest.approx(nz, abs=1e-9)
+
+
+def test_filter_step_closed_form():
+    # a 148 uA, 0.49 ns pulse from rest lifts vctrl by almost Q / C2 (R C2 = 29 ns) and puts
+    # exactly Q on the two capacitors together
+    charge = 148e-6 * 0.49e-9
+    out = figures(run(CHECKS, "filter", R, C1, C2, 0.5, 0.5, 148e-6, 0.49e-9).stdout)
+    assert out["vctrl"] - 0.5 == pytest.approx(charge / C2, rel=0.02)
+    assert C2 * (out["vctrl"] - 0.5) + C1 * (out["nz"] - 0.5) == pytest.approx(charge, rel=1e-9)
+
+
+def test_filter_settles_to_the_resistor_drop():
+    # after many time constants the two nodes differ by I R C1 / (C1 + C2)
+    out = figures(run(CHECKS, "filter", R, C1, C2, 0.5, 0.5, 100e-6, 2e-6).stdout)
+    assert out["vctrl"] - out["nz"] == pytest.approx(100e-6 * R * C1 / (C1 + C2), rel=1e-6)
+
+
+# LINEAR LOOP
+
+def hand_crossover(icp, kvco, ratio, r, c1, c2):
+    """Bisection on |G| computed here, independently of linear.cpp."""
+    def gain(f):
+        w = 2 * math.pi * f
+        z = (1 + 1j * w * r * c1) / (1j * w * (c1 + c2) * (1 + 1j * w * r * c1 * c2 / (c1 + c2)))
+        return icp * kvco * z / (1j * w * ratio)
+    low, high = 1e3, 1e9
+    for _ in range(200):
+        mid = math.sqrt(low * high)
+        low, high = (mid, high) if abs(gain(mid)) > 1 else (low, mid)
+    return low, gain(low)
+
+
+def test_crossover_and_margin_hand_case():
+    # with C2 negligible the margin is atan(wc R C1)
+    icp, kvco, ratio, r, c1, c2 = 100e-6, 500e6, 32, 10e3, 100e-12, 1e-18
+    out = figures(run(CHECKS, "loop", icp, kvco, ratio, r, c1, c2, 125e6, 0).stdout)
+    fc, _ = hand_crossover(icp, kvco, ratio, r, c1, c2)
+    assert out["crossover_hz"] == pytest.approx(fc, rel=1e-6)
+    wc = 2 * math.pi * fc
+    assert out["phase_margin_deg"] == pytest.approx(math.degrees(math.atan(wc * r * c1)), abs=1e-3)
+
+
+def test_margin_loses_the_delay():
+    base = (148e-6, 558e6, 32, R, C1, C2, 125e6)
+    plain = figures(run(CHECKS, "loop", *base, 0).stdout)
+    delayed = figures(run(CHECKS, "loop", *base, 4.49e-9).stdout)
+    assert delayed["crossover_hz"] == pytest.approx(plain["crossover_hz"], rel=1e-6)
+    lost = 360 * plain["crossover_hz"] * 4.49e-9
+    assert plain["phase_margin_deg"] - delayed["phase_margin_deg"] == pytest.approx(lost, abs=1e-3)
+
+
+# PHASE-ERROR SIGN
+
+def test_phase_errors_divider_late_is_positive():
+    out = run(CHECKS, "errors", "0,8e-9", "1e-10,8.1e-9", 8e-9).stdout.split()
+    assert [float(x) for x in out] == pytest.approx([1e-10, 1e-10])
+
+
+def test_phase_errors_swapped_edges_change_sign():
+    out = run(CHECKS, "errors", "1e-10,8.1e-9", "0,8e-9", 8e-9).stdout.split()
+    assert [float(x) for x in out] == pytest.approx([-1e-10, -1e-10])
+
+
+def test_phase_errors_missing_divider_edge_fails():
+    assert run(CHECKS, "errors", "0,8e-9,16e-9", "1e-10,8.1e-9", 8e-9, ok=False).returncode != 0
+
+
+def step(params, error_ps, cycles, tmp_path, vctrl=0.557):
+    out = tmp_path / "step.txt"
+    printed = figures(run(MODEL, "step", "--params", params, "--band", 6, "--vctrl", vctrl, "--nz", vctrl,
+                          "--error-ps", error_ps, "--cycles", cycles, "--out", out).stdout)
+    rows = np.loadtxt(out)
+    assert rows.shape == (cycles, 4)
+    return printed, rows
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_step_sign(params, tmp_path, sign):
+    # divider late: up pulses raise vctrl and the error shrinks; early: the reverse
+    printed, rows = step(params, sign * 300, 8, tmp_path)
+    assert printed["first_error_ps"] == pytest.approx(sign * 300, abs=0.01)
+    assert sign * (rows[4, 2] - rows[0, 2]) > 0.005
+    assert sign * (rows[7, 1] - rows[0, 1]) < -20
+
+
+@pytest.mark.parametrize("error_ps", [1000.0, -1500.0])
+def test_step_starts_at_the_asked_error_off_lock(params, tmp_path, error_ps):
+    # the first pump pulse starts 0.4 ns after the earlier edge and moves the oscillator before
+    # the first divider edge, so that edge must be searched for
+    printed, rows = step(params, error_ps, 4, tmp_path, vctrl=0.62)
+    assert printed["first_error_ps"] == pytest.approx(error_ps, abs=0.01)
+    assert rows[0, 1] == pytest.approx(error_ps, abs=0.01)
+
+
+def lean_text(band):
+    skipped = ("wide_lead_s", "wide_lag_s", "wide_delay_s", "q_delay_s", "creg_startup_s",
+               "osc_startup_s", "pw_settle_s", "preset_tau_s")
+    lines = [line for line in params_text().splitlines()
+             if line.split(" = ")[0] not in skipped
+             and not (line.startswith("tune_hz_") and not line.startswith(f"tune_hz_{band} "))]
+    return "\n".join(lines) + "\n"
+
+
+def test_step_reads_a_file_with_its_band_alone(tmp_path):
+    path = tmp_path / "lean.txt"
+    path.write_text(lean_text(6))
+    printed, _ = step(str(path), 300, 4, tmp_path)
+    assert printed["first_error_ps"] == pytest.approx(300, abs=0.01)
+
+
+def test_step_fails_without_its_band(tmp_path):
+    path = tmp_path / "lean.txt"
+    path.write_text(lean_text(5))
+    result = run(MODEL, "step", "--params", path, "--band", 6, "--vctrl", 0.557, "--nz", 0.557,
+                 "--error-ps", 300, "--cycles", 4, ok=False)
+    assert result.returncode != 0 and "tune_hz_6" in result.stderr
+
+
+def test_step_settles_from_300_ps(params, tmp_path):
+    _, rows = step(params, 300, 400, tmp_path)
+    errors = rows[:, 1]
+    assert abs(errors[-1]) < 2
+    assert np.max(np.abs(errors[-64:])) < 3
+    # about 1.3 MHz: well inside 2 us, not within the first 0.4 us
+    assert np.max(np.abs(errors[250:])) < 10
+    assert np.max(np.abs(errors[:50])) > 100
+
+
+def test_step_rejects_error_beyond_half_period(params, tmp_path):
+    result = run(MODEL, "step", "--params", params, "--band", 6, "--vctrl", 0.55, "--nz", 0.55,
+                 "--error-ps", 4500, "--cycles", 10, ok=False)
+    assert result.returncode != 0
+
+
+# PARAMETER READER
+
+def test_params_read(params):
+    out = run(CHECKS, "params", params).stdout
+    assert "corner = typ_1p20V_27C" in out
+    assert figures(out)["kvco_6"] == pytest.approx(558e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("changes,message", [
+    ({"filter_c1_f": None}, "missing key filter_c1_f"),
+    ({"filter_r_ohm": "3.9k"}, "not a number"),
+    ({"pump_up_a": "148e-6 148e-6"}, "differ in length"),
+    ({"wide_lag_s": "-1e-9"}, "must be positive"),
+    ({"vmid_v": ""}, "no value"),
+])
+def test_params_reader_fails(tmp_path, changes, message):
+    path = tmp_path / "bad.txt"
+    path.write_text(params_text(**changes))
+    result = run(CHECKS, "params", path, ok=False)
+    assert result.returncode != 0
+    assert message in result.stderr
+
+
+def test_params_reader_fails_on_repeated_key(tmp_path):
+    path = tmp_path / "bad.txt"
+    path.write_text(params_text() + "vmid_v = 0.6\n")
+    result = run(CHECKS, "params", path, ok=False)
+    assert result.returncode != 0 and "given twice" in result.stderr
+
+
+def test_params_reader_fails_on_missing_file(tmp_path):
+    assert run(CHECKS, "params", tmp_path / "none.txt", ok=False).returncode != 0
+
+
+# COLD START
+
+def test_coldstart_locks_on_the_nearest_band(params):
+    out = figures(run(MODEL, "coldstart", "--params", params).stdout)
+    assert out["lock_band"] == 6
+    assert out["vctrl_lock_v"] == pytest.approx(0.557, abs=0.02)
+    assert 3 < out["coldstart_us"] < 20
+    for name in ("bandwidth_mhz", "phase_margin_deg", "bandwidth_low_mhz", "phase_margin_low_deg",
+                 "bandwidth_high_mhz", "phase_margin_high_deg"):
+        assert name in out
+
+
+def test_coldstart_fails_without_a_band_near_4_ghz(tmp_path):
+    path = tmp_path / "low.txt"
+    text = params_text()
+    scaled = []
+    for line in text.splitlines():
+        if line.startswith("tune_hz_"):
+            name, values = line.split(" = ")
+            line = name + " = " + " ".join(f"{0.9 * float(v):.6e}" for v in values.split())
+        scaled.append(line)
+    path.write_text("\n".join(scaled) + "\n")
+    result = run(MODEL, "coldstart", "--params", path, ok=False)
+    assert result.returncode != 0 and "cal_fail 1" in result.stderr
+
+
+# LOGIC BENCH
+
+def case_file(tmp_path, params, name, lines):
+    path = tmp_path / f"{name}.case"
+    path.write_text("\n".join([f"params = {os.path.basename(params)}"] + lines) + "\n")
+    return str(path)
+
+
+def test_logic_bench_counts_a_miss(tmp_path, params):
+    # a cold start can't lock within 1 us: the case runs and is a miss, not an error
+    good = case_file(tmp_path, params, "quick", ["scenario = coldstart", "limit_us = 20"])
+    short = case_file(tmp_path, params, "short", ["scenario = coldstart", "limit_us = 1"])
+    out = run(LOGIC, good, short).stdout
+    assert "case quick: pass" in out
+    assert "case short: miss" in out
+    assert figures(out)["failures"] == 1 and figures(out)["cases"] == 2
+
+
+@pytest.mark.parametrize("lines", [
+    ["scenario = coldstart"],
+    ["scenario = coldstart", "limit_us = 20", "colour = red"],
+    ["scenario = coldstart", "limit_us = twenty"],
+    ["scenario = warmstart", "limit_us = 20"],
+    ["scenario coldstart", "limit_us = 20"],
+])
+def test_logic_bench_refuses_a_garbled_case(tmp_path, params, lines):
+    result = run(LOGIC, case_file(tmp_path, params, "bad", lines), ok=False)
+    assert result.returncode != 0
+    assert "failures =" not in result.stdout
+
+
+def test_logic_bench_script_fails_without_cases(tmp_path):
+    script = os.path.join(ROOT, "scripts", "logic_bench.py")
+    result = subprocess.run(["python3", script, "--cases", str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode != 0 and "no case files" in result.stderr
+
+
+def test_logic_bench_script_fails_without_binary(tmp_path, params):
+    case_file(tmp_path, params, "quick", ["scenario = coldstart", "limit_us = 20"])
+    script = os.path.join(ROOT, "scripts", "logic_bench.py")
+    result = subprocess.run(["python3", script, "--cases", str(tmp_path), "--binary", str(tmp_path / "none")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0 and "missing" in result.stderr

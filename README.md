@@ -23,6 +23,8 @@ refbuf -> pfd -up/dn-> cp -> lf --vctrl--> vco 4.0 GHz, 16 bands (vdda)
                                     +-> 500 MHz tap -> pw_core + pw_start -> clkbuf -> clk_adc
                                                           ^ clk_adc fed back to the pump
 creg: vddc -> vddr (cml2cmos, both tspc_div2, div4, pw_*, clkbuf)   bias: pump, CML, vco, vmid
+controller (rtl/): ref_in, div, q1 q0, wide in; band, enables, cp_en, lf_preset, div_rst_n, pw_en out;
+                   host registers on clk_host
 ```
 
 The cells keep the plan's ports with two changes. vco carries the coil's centre tap (`ct`), since
@@ -34,61 +36,27 @@ corrector's pump sets its own current and trims its source to its sink through a
 
 ## Results
 
-All figures are schematic (no layout is extracted yet). Unless a row says otherwise they come from
-one whole sign-off run, `bash .ci/run` on a clean clone of commit a70f409 with an empty HOME
-(27 minutes on 8 cores). The bench named in each row made the figure. Corners: typical (tt,
-1.20 V, 27 C), slow (ss, 1.14 V, 125 C, wcs passives), fast (ff, 1.26 V, -40 C, bcs passives).
-
-| row | limit | typical | slow | fast | bench |
-|---|---|---|---|---|---|
-| osc_low: lowest band frequency | <= 3.9 GHz | 3.620 | 3.509 | 3.730 | oscillator |
-| osc_high: highest band frequency | >= 4.1 GHz | 4.424 | 4.313 | 4.521 | oscillator |
-| osc_overlap: adjacent bands | >= 1 MHz | 180.7 | 156.4 | 203.5 | oscillator |
-| osc_stress: any tank device pair | <= 1.6 V | 1.339 | 1.285 | 1.376 | oscillator |
-| spur, at the largest Kvco (598 / 577 / 606 MHz/V) | <= -42 dBc | -65.3 | -63.8 | -67.7 | pump |
-| duty, input duty 25 / 50 / 75 % | <= 1.5 % | 0.51-0.60 | 0.49-0.50 | 0.07-0.13 | corrector |
-| duty_mismatch, worst of 20 samples at input duty 25 / 50 / 75 % | <= 1.5 % | 1.22 / 1.32 / 1.25 | | | corrector |
-| settle after enable | <= 400 ns | 171-173 | 106 | 137 | corrector |
-| lock_typical, lock_corners | <= 20 ps | 21.46, open | 15.51 | 14.31 | loop (settling run, 3 us) |
-| lock_count | 0 cycles | 0 | 0 | 0 | loop (ten cycles) |
-| lock_sign | +1 | +1 | +1 | +1 | loop (ten cycles) |
-| power in lock, whole IP | <= 36 mW | 9.15 | 7.78 | 10.52 | loop (ten cycles) |
-| whole transistor loop from the preset, 2 us | | 18.17 ps, still drifting; 0 cycles; +1; 9.11 mW | | | `make loop-full` (docs/long-runs.md) |
-| jitter, coldstart, loop_bandwidth, phase_margin, ripple_dj, model_agreement | | not built | | | model, ripple |
-| logic and flow rows | | not built | | | logic, flow |
-
-The typical corner settles with a static phase offset of about -21 ps, so lock_typical and
-lock_corners stay open after three recorded attempts (docs/failures.md). The stretch rows are
-printed and gate nothing: the duty error is 0.60 % at typical and 0.50 % at slow against 0.5 %,
-and the jitter stretch row waits for the model. The project's own rows hold the design review's
-fixes at every corner: the detector's wide flag on a leading and a lagging divider, vctrl within
-3.8 mV of vmid with the detector disabled (at most 10), creg's rejection (14.0-18.3 dB at 20 MHz),
-dropout (109-113 mV), start-up (73-121 ns) and load-step droop (16.7-25.1 mV), and no miscount of
-the dividers when the corrector is enabled (vddr droops 15.1 mV at slow, 11.7 typical, 11.0 fast,
-against 30 mV).
-
-![Oscillator bands](plots/tuning.png) ![Settling from the preset](plots/lock.png)
-![Whole transistor loop](plots/lock_full.png)
-
-The plots are made by `make plots` (scripts/plots.py) from the oscillator runs at the three corners,
-the typical settling run and, when its waveforms are there, the whole transistor run of
-`make loop-full`. The ones committed were drawn from the sign-off run above and the
-`make loop-full` run of docs/long-runs.md.
-
-Rows that are not met, and the parts not built yet (the C++ loop model, the ripple bench, the
-controller's SystemVerilog and its flow, the pw_core layout, the C bring-up code, the datasheet and
-the four faults), stand in `signoff/pending` with their figures and reasons. CI prints that list.
+RESULTS_TABLE
 
 ## Set-up and run
 
 ```
-make          # installs the Python packages it needs, then runs the closed loop at the typical corner
-make test     # the project's own tests (measurements, table and sweep scripts)
+make          # installs what it needs, builds the model, runs the loop bench at typical (about 30 min)
+make test     # the project's own tests: measurements, scripts, the model and the RTL
 ```
 
-`make` needs `signoff`, ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the
-rest, runs `make test`, then `signoff run` on every configuration in signoff/, and prints
+`make` shows each stage of the loop bench as it starts and ends, then the bench's rows as signoff
+judged them and, for a row not met, its reason from `signoff/pending`. It exits 0 when every run
+completed and every figure was printed, and non-zero when a simulation failed or a figure is
+missing. Both commands need `signoff`, ngspice 45, Verilator, Icarus Verilog, g++ and the IHP
+SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the tools that are missing, builds the model,
+runs `make test`, then `signoff run` on every configuration in signoff/, and prints
 `signoff/pending`.
+
+Longer runs are make targets whose results are recorded in docs/long-runs.md: `make loop-full`
+(the whole transistor loop at typical), `make ramp` (the temperature ramp after calibration),
+`make crossings` (each block's shortest bench at the crossing corners), `make slice`,
+`make supply-sweep`, `make cases` (the logic bench's plant files from a fit run) and `make plots`.
 
 ## Sign-off
 
@@ -107,7 +75,74 @@ and defines the benches.
 | divider | cml2cmos, both tspc_div2 and div4 on creg's rail: division, speed, delays |
 | regulator | creg: ripple rejection at 20 MHz, dropout, start-up, load-step droop |
 | enable | the divider chain and the corrector on one creg rail while the corrector is enabled |
-| loop | the closed loop at one corner: settling from the preset, then ten cycles on transistors |
+| model | every block at that corner for the model's parameters, then the model with the Verilated controller: cold start, loop bandwidth and phase margin; at typical the jitter estimate |
+| loop | the closed loop at one corner: settling from the preset, ten cycles on transistors, and the model on both starts |
+| ripple | the whole transistor IP in lock at slow, with and without 12 mV at 20 MHz on vddc |
+| logic | the Verilator bench of the controller around the model (tests/cases), and the Icarus reset test |
+
+## Controller and registers
+
+The controller (rtl/, SystemVerilog) runs on clk_ref. Its edge count and reference watchdog run on
+div, and its registers on the host's clock. The host reaches the controller through 8-bit registers on `clk_host` (50 MHz). A write takes
+effect at the rising edge of `clk_host` while `sel` and `we` are high. Reads are combinational:
+`rdata` shows the addressed register while `sel` is high and `we` low, and is 0x00 otherwise.
+The registers accept writes from the third rising edge of `clk_host` after `rst_n` rises.
+
+| addr | name | bits | field | reset | access |
+|---|---|---|---|---|---|
+| 0x0 | CTRL | [0] | auto: the sequencer runs the whole start alone | 1 | rw |
+| | | [1] | bias_en (when auto is 0) | 0 | rw |
+| | | [2] | vco_en (when auto is 0) | 0 | rw |
+| | | [3] | creg_en (when auto is 0) | 0 | rw |
+| | | [4] | search: writing 1 starts a band search | 0 | w, reads 0 |
+| | | [5] | pw_req: corrector enable request | 0 | rw |
+| | | [6] | band_ovr: use BAND, no search | 0 | rw |
+| | | [7] | a write with this bit set is ignored | 0 | reads 0 |
+| 0x1 | BAND | [3:0] | band override; a write above 15 is ignored | 0x8 | rw |
+| 0x2 | STATUS | [0] | locked | 0 | ro |
+| | | [1] | lol | 0 | ro |
+| | | [2] | settled | 0 | ro |
+| | | [3] | cal_fail | 0 | ro |
+| | | [4] | vddr_ok | 0 | ro |
+| | | [5] | search_busy | 0 | ro |
+| | | [6] | search_done | 0 | ro |
+| | | [7] | ref_lost | 0 | ro |
+| 0x3 | RESULT | [3:0] | band in use | 0x0 | ro |
+| 0x4 | VDDR_WAIT | [7:0] | wait for vddr after creg_en, in 8 clk_ref cycles | 0x06 | rw |
+| 0x5 | SETTLE_WAIT | [7:0] | settled after pw_en, in 8 clk_ref cycles | 0x08 | rw |
+| 0x6 | COUNT_L | [7:0] | last window count, low byte | 0x00 | ro |
+| 0x7 | COUNT_H | [1:0] | last window count, high bits | 0x00 | ro |
+| 0x8 | ID | [7:0] | block identifier | 0xC5 | ro |
+
+Writes to a read-only address or to 0x9-0xF change nothing, and those addresses read 0x00.
+The band output resets to 0, and a search starts from 8.
+
+With auto set (the reset value), the sequencer raises bias_en, then vco_en and creg_en 32 reference
+cycles later. After VDDR_WAIT it sets vddr_ok, releases div_rst_n and runs the band search with
+lf_preset high and cp_en low. It then opens the preset, enables the pump and waits for lock.
+pw_en follows locked, and settled comes SETTLE_WAIT later. We keep pw_en asserted with auto set
+even when pw_req is 0.
+
+With auto clear, bias_en, vco_en and creg_en follow CTRL. vddr_ok counts from creg_en, and a write
+of CTRL.search starts the search once bias_en, vco_en, creg_en and vddr_ok are all set. pw_en then
+needs pw_req. Clearing any of the three enables returns the sequencer to its off state.
+
+- COUNT holds the 500 MHz edges counted in the last 128 reference cycles (512 at 4.000 GHz, one
+  count is 7.8 MHz). It comes from each search window, and in tracking from every fourth 32-cycle
+  lock window.
+- A search picks the band nearest 512 counts. If that band is more than 8 counts away, cal_fail is
+  set, the band is kept and the loop is never closed. A new CTRL.search write tries again.
+- lol is set by two lock windows in a row off by one count or more, by `wide` high for 8 cycles
+  running, or at once by the reference watchdog, and stays set until the next lock. Each of these
+  starts a new search.
+- ref_lost is set when div sees no clk_ref edge for 16 of its cycles. locked, settled and cp_en
+  clear at once, and the controller restarts with a search two clk_ref edges after the reference
+  returns. STATUS stays readable because the registers run on clk_host.
+- With band_ovr set the band follows BAND at once and a search only presets the filter. Clearing
+  band_ovr keeps the band until the next search.
+- Fields reach the clk_ref domain within four reference cycles of the write, and status reaches
+  the host within four clk_host cycles. Multi-bit fields cross whole, never as a mix of old and
+  new bits.
 
 ## The closed-loop run
 
@@ -118,12 +153,41 @@ regulator, and replaces the oscillator and dividers by behavioural views fitted 
 (model/spice/). It starts from the preset band and vctrl with a 300 ps phase error at the first
 compared reference edge, runs 3 us, and gives lock_error_ps over its last 64 reference cycles and
 lock_drift_ps, the phase error's move across them. The second run is the whole transistor IP
-started in lock with a 30 ps phase error for ten reference cycles. It gives count_error (cycles
-counted between divider edges and between reference-timed gates, the worse of the two),
-correction_sign and power_mw. The band and the oscillator fit come from transistor runs of the
-oscillator made by the same bench at the same corner. The oscillator's varactor gates and bias
+started in lock with the same 300 ps phase step for ten reference cycles, its oscillator's slow
+nodes at the levels the bench read. It gives count_error (cycles counted between divider edges
+and, per reference cycle, between gates placed midway between oscillator edges, the worse of the
+two), correction_sign and power_mw. The band and the oscillator fit come from transistor runs of
+the oscillator made by the same bench at the same corner. The oscillator's varactor gates and bias
 ladder settle for about 150 ns after a start, so a 300 ns run reads their settled levels first and
 every later oscillator run starts from them.
+
+The bench then runs the C++ model from each run's measured start, with parameters from its own
+block runs at that corner (the lock band's fit, the pump's currents against vctrl, the detector's
+delays and lock pulse, the dividers' delay and the filter's values from an AC run). model_error_pct
+is the worse of the two gaps, as a percentage of the 300 ps step. Against the settling run both
+responses are taken relative to their own settled value over the last 64 cycles, so the
+transistors' static offset (about -20 ps at typical), which the model does not carry, does not
+count. Against the ten-cycle run nothing is removed.
+
+## The model
+
+The model (model/, C++17) is event-driven. Reference, divider and detector edges are events, and
+between them vctrl follows the exact solution of the R-C1-C2 filter under the pump's constant
+current, while the oscillator's phase integrates the fitted f(band, vctrl). The Verilated
+controller runs inside it. Its parameters come from block runs that the model bench makes at
+the same corner: the 16-band tuning table in one ngspice process, the pump's up and down currents
+against vctrl, the detector's delays, lock pulse and wide-flag thresholds, the dividers' delays,
+creg's start-up, the corrector's settling and the filter. The bench prints the cold start (power-up
+to locked and settled, band search included) and the crossover and phase margin of the fitted
+linear loop at the cold start's lock point, with the detector's sampling delay, and at both ends of
+the control window.
+
+The jitter estimate is made at typical. The oscillator's impulse sensitivity function comes from
+25 small charge kicks in one transient, and its device noise from .noise at 16 points of the cycle.
+The pump, the filter resistor, the reference buffer, div4 and creg's noise on the dividers and the
+sampling path come from .noise. The model shapes each by the fitted loop and integrates 10 kHz to
+50 MHz on the sampling edge. The pfd's, the CML divider's and the corrector's own device noise are
+not in the estimate yet.
 
 ## Repository
 
@@ -132,9 +196,11 @@ every later oscillator run starts from them.
 | cells/ | one leaf block a file |
 | top/ | the levels above the leaves and the coil's pi model, included by the benches |
 | benches/ | ngspice decks of the benches, and the configuration of the long runs |
-| scripts/ | the loop bench, measurements, the device tables, the supply sweep, plots |
-| model/spice/ | behavioural oscillator and divider views fitted by the loop bench |
+| rtl/ | the controller, one module a file |
+| tb/ | the logic bench around the model, the Icarus reset test and a directed controller bench |
+| model/ | the C++ loop model; model/spice/ holds the behavioural oscillator and divider of the settling run |
+| scripts/ | the loop, model and ripple benches, block fits, jitter estimate, measurements, tables, plots |
 | signoff/ | the sign-off configuration, the locked rows and the pending list |
-| tests/ | tests of the project's own measurements and scripts |
+| tests/ | tests of the project's own measurements, scripts, model and RTL; tests/cases holds the logic bench's cases |
 | docs/ | design failures and the design review table |
 | plots/ | PNG plots made by `make plots` (scripts/plots.py) |

@@ -147,6 +147,29 @@ kept under "Open rows" with every attempt, as the sign-off rules ask.
   phase first swings to -460 ps (slow) before the tail follows the filter's zero. The run is now
   3 us long and prints lock_drift_ps, the move across the window.
 
+- With the 300 ps step the ten-cycle run's phase moves 110-120 ps in ten cycles, so one shift of
+  all reference gates would carry a gate across an oscillator edge. Each reference cycle now gets
+  its own pair of gates, placed midway between two oscillator edges.
+- The loop's crossover was 2.3-2.5 MHz at the measured Kvco (510-570 MHz/V at the lock bands
+  against the planned 330), above the 2.2 MHz row. The filter went from 6.5 kOhm, 63 pF and 4.5 pF
+  to 3.9 kOhm, 105 pF and 7.5 pF. R C1 stays at 410 ns, so the zero and the settling tail are
+  unchanged, and the pump current with its offsets stays as it was. The model puts the crossover
+  at 1.17-1.53 MHz with 56.6-58.7 degrees of margin over the corners.
+
+## Model and its measurements
+
+- The step mode placed its first divider edge by secant steps whose correction had the wrong sign,
+  with a tolerance of 0.1 fs that rounding never met, so it ran its 20 tries, diverged and went on
+  silently. A 299.8 ps start read 128 ps and a 296.1 ps start 1922 ps. The loop bench's check of
+  the first row against the asked start caught it. The sign is fixed, the tolerance is 1 fs, a
+  failed placement is an error, and a test starts the step off lock with the first pump pulse
+  ahead of the first divider edge.
+- The step mode read every key of the parameter file, so the loop bench's file with only its lock
+  band failed. It now reads one band's table and the pump, detector, filter and divider keys.
+- The tone measurement of the pump bench removed a straight line before taking the tone, and a
+  sine correlates with a ramp: over two periods it read 20.4 mV for 24 mV peak to peak. The line
+  and the tone are now fitted together.
+
 ## Open rows
 
 ### lock_typical and lock_corners (largest phase error over the last 64 cycles, at most 20 ps)
@@ -210,7 +233,21 @@ Each attempt is the corrector bench with 20 fixed-seed mismatch samples at the t
 
 - vmid spans 0.521-0.621 V over the corners against about 15 mV that the drift budget allows: a
   MOS-only reference tracks the threshold voltage.
-- The filter preset's time constant is 65 ns at slow against 50 ns.
+- The filter preset's time constant is 101-197 ns over the corners (140 ns typical, from the
+  model bench's fit) against 50 ns. It is not an RC: the filter drags vmid with it, and vmid's
+  follower then slews both back at about 1.4 mV/ns. The larger C1 made it longer. The band
+  search counts with the preset closed, and the cold start in the model includes it.
+- The pfd's wide flag rises at a phase error of 160-320 ps (fit of the model bench), not about
+  0.7 ns as planned. The sampler's clock (ref_d, div_d) rises slowly, so the master latch
+  node recovers only part way before the latch closes. The detector rows (a 1 ns lead and lag
+  raise it, aligned edges do not) still hold, and lock needs 256 quiet cycles of it, so the flag
+  only trips earlier. The model and the logic bench take the measured thresholds.
+- The oscillator's phase noise is -105.6 dBc/Hz at 1 MHz (estimate from the impulse sensitivity
+  function and .noise, typical) against the -110 dBc/Hz budget. Most of it is the tail source's
+  flicker noise, which reaches the phase through the ISF's DC term. The jitter row is still met
+  (0.56 ps estimated against 1.5 ps).
+- The model bench's 16-band table takes 14-20 minutes a corner against a 4 minute aim. The kit's
+  transistor models cost about 8 s of CPU a point, and the bias block 40 % of that.
 - Kvco varies -39 % to +31 % over the window at typical against +-30 %, and runs 379-527 MHz/V
   rather than about 330 MHz/V; the filter values were checked against the measured extremes (54-61
   degrees of phase margin).

@@ -84,3 +84,77 @@ scripts/tables.py sweeps sg13_lv_nmos and sg13_lv_pmos (gm/ID, ID/W, fT, gm/gds 
 and an inverter's delay against supply and load at the three corners, in about two minutes. At the
 slow corner an inverter's d ln(t)/dV is -1.7 /V at 1.14 V and 20 fF, which sets the supply budget
 above.
+
+## Crossing corners (`make crossings`)
+
+The sign-off corners pair slow with hot and fast with cold. The specification's ranges (1.14 to
+1.26 V, -40 to 125 C) also allow slow and cold, fast and hot at low supply, and transistors and
+passives at opposite corners, so each block's shortest bench was run once at four such crossings
+(benches/crossings.toml, `make crossings`). The corrector ran at an input duty of 50 % with no
+mismatch samples, and the loop bench was not run. The figures are schematic `signoff sim` runs of
+each bench, made one by one with the commands of `make crossings` on the cells before the bias and
+enable-bench mends below, with the loop filter at 3.9 kOhm, 105 pF and 7.5 pF. The 28 runs took
+93 minutes of run time.
+
+| bench | row | limit | slow, 1.14 V, -40 C | fast, 1.14 V, 125 C | ss MOS, bcs RC, 1.14 V, 125 C | ff MOS, wcs RC, 1.26 V, -40 C |
+|---|---|---|---|---|---|---|
+| oscillator | osc_low | at most 3.9 GHz | 3.517 | 3.739 | 3.788 | 3.463 |
+| oscillator | osc_high | at least 4.1 GHz | 4.322 | 4.529 | 4.592 | 4.258 |
+| oscillator | osc_overlap | at least 1 MHz | 154 | 195 | 182 | 179 |
+| oscillator | osc_stress | at most 1.6 V | 1.335 | 1.244 | 1.304 | 1.359 |
+| detector | search_hold | at most 10 mV | 17.5, missed | 6.1 | 270.4, missed | 2.0 |
+| detector | wide_lead, wide_lag, wide_aligned | 1, 1, 0 | met | met | met | met |
+| divider | divider_count | at least 1 | no output, missed | 1 | 1 | 1 |
+| regulator | rejection | at least 12 dB | 18.3 | 10.0, missed | 12.5 | 19.2 |
+| regulator | dropout | at most 140 mV | 123 | 82 | 113 | 108 |
+| regulator | startup | at most 300 ns | 154 | 74 | 84 | 106 |
+| regulator | droop | at most 30 mV | 21.7 | 27.7 | 24.2 | 18.2 |
+| corrector | duty | at most 1.5 % | 5.38, missed | 0.85 | 0.77 | 0.46 |
+| corrector | settle | at most 400 ns | never settles, missed | 105 | 168 | 183 |
+| enable | enable_count, enable_droop | 0, at most 30 mV | no operating point | 0, 20.5 | 0, 15.8 | no operating point |
+| pump | spur | at most -42 dBc | no operating point | -63.6 | -64.1 | -69.3 |
+
+What broke, and what was done:
+
+- bias had a second, starved operating point at ss and 125 C with bcs passives (vmid 0.21 V,
+  53 uA of pump current), which a supply ramp also reached at ff, 1.14 V and 125 C. The start-up's
+  hold-off device took its gate from nc, whose two states lie only 0.12 V apart, and at 125 C it
+  leaked enough to keep the start-up from injecting. It now takes its gate from vtop (0.64-0.71 V
+  running, 0.2 V starved) and is a weak 1/2 um device. In copies of the cells this put vmid right
+  at ten corners (operating point and supply ramp), moved the sign-off corners by less than 0.1 mV,
+  brought search_hold at the ss/bcs crossing to 6.1 mV and let the pump bench run at slow and cold
+  (-65.4 dBc). The same start-up had kept the pump bench from an operating point at slow and cold.
+  The mend is in cells/bias.sp; the whole crossing table was not run again on it.
+- The enable bench found no operating point at -40 C, because the dividers' dynamic nodes have no
+  defined state. It now starts them at 0, as the loop decks do.
+- Not mended, and listed in signoff/pending under `crossings`:
+  - cml2cmos stops toggling at ss and -40 C, where vddr is 1.02 V. Input inverters three times
+    wider made the divider bench count at that crossing (in a copy), but the stage feeds the
+    supply-ripple path, whose row has 2 ps of margin, so the change waits for a ripple run.
+  - The corrector's control voltage runs to the top of its range at ss and -40 C (duty 44.6 %),
+    since the delay cell's temperature compensation takes the slow corner as hot. A 15 fF delay
+    capacitor in place of 24 fF met duty and settle at every corner and crossing tried in a copy
+    (1.0-1.2 % at the slow ones), but the mismatch row was not run on it.
+  - creg's rejection at 20 MHz falls to 10.0 dB at ff, 1.14 V and 125 C (9.3 dB at 1.26 V). Only
+    more decoupling was tried (1400 pF gives 14.6 dB); the mechanism was not isolated.
+  - search_hold at ss and -40 C: vmid is 0.64 V there and the bench starts the filter at 0.575 V.
+    The 150 ns preset, with C1 now 105 pF, leaves 15-17 mV. Wider preset switches and a stronger
+    vmid follower together gave 3.1 mV in a small deck.
+  - The pump bench at ff, 1.14 V and 125 C reads up 149 uA against down 158 uA and a static offset
+    of 68 ps, so lock_corners would likely miss at that crossing. The loop bench was not run there.
+
+## Temperature ramp after calibration (`make ramp`)
+
+The band found at -40 C must hold lock up to 125 C and back without a new search (design review
+R2). `make ramp` fits the blocks at the typical process at -40, 27 and 125 C (`signoff sim` of
+scripts/fit.py, three runs of 14-17 minutes) and then runs the model with the controller: a cold
+start at -40 C, then a ramp to 125 C and back at 1 C/us, the band tables interpolated in
+temperature. One run of `make ramp` (model, on the block fits of the cells before the bias
+start-up mend of the crossings) gave:
+
+| figure | value |
+|---|---|
+| band calibrated at -40 C | 7 |
+| vctrl over the ramp (window 0.30-0.85 V) | 0.601-0.672 V |
+| loss-of-lock events | 0 |
+| band changes | 0 |
