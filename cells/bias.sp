@@ -15,7 +15,7 @@ xr1 ns vss vss rppd w=1u l=24u b=0 $ 6.3 kOhm
 * START-UP
 xms1 pc st vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xms2 st enb vdda vdda sg13_lv_pmos w=0.3u l=8u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u $ weak pull-up, about 0.3 uA
-xms3 st vtop vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ weak, on vtop: on nc it held a starved state at 125 C
+xms3 st nc vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ holds st low once the core runs
 xms4 pc en vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ en low: core off
 xms5 nc enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xms6 st enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u

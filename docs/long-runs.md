@@ -31,6 +31,16 @@ come first in the locked table, so its three runs start at once.
 | corrector | 69 | 1.1-1.3 | 9 corner runs, 60 mismatch samples |
 | regulator | 3 | 0.1 | |
 
+## Settling run: start and step size
+
+The loop bench places the settling run's start at the first compared reference edge and reads
+the placement back. With the resized filter the start error read 299.8 / 300.1 / 299.7 ps at
+typical / slow / fast for 300 ps (`signoff sim` of the loop bench at each corner). The step check
+was run once at each corner on the earlier filter (6.5 kOhm, 63 pF, 4.5 pF), with the 2 us
+settling run repeated at half the largest step (`scripts/loop.py --part settle --step-check`):
+lock_error_ps moved by -0.36 / -0.63 / -0.24 ps, under the 1 ps asked. It was not run again on the
+resized filter.
+
 ## Whole transistor loop (`make loop-full`)
 
 The whole transistor IP ran once at the typical corner from the preset band and vctrl, the
@@ -55,6 +65,31 @@ that keeps lock_typical pending. The corrector's start moved the phase by about 
 (vddr droops and the dividers slow), which the loop took out within about 20 reference cycles. vctrl settled at 0.622 V where the fit put the lock at
 0.561 V: the oscillator runs about 34 MHz slower once its varactor gates and bias ladder have
 settled, as the ten-cycle run's drift showed. plots/lock_full.png shows the run.
+
+## Supply ripple on the sampling edge (bench `ripple`)
+
+The ripple bench runs the whole transistor IP at the slow corner, started in lock with the
+corrector settled, once with 12 mV peak at 20 MHz on vddc and once without, as two ngspice
+processes, and takes the peak-to-peak of the difference in clk_adc's falling edges over two ripple
+periods. Its `signoff sim` run at the slow corner read 13.04 ps (13.04 and 12.88 ps in the two
+periods) against 15 ps, with 3.9 mV pp left on vddr. With the largest step halved from 2.5 ps to
+1.25 ps (`scripts/ripple.py --step-check`, run once, 61 minutes) it read 13.05 ps. The 20 MHz part
+of each node's edge shift gives each stage's share:
+
+| stage | ps pp at 20 MHz |
+|---|---|
+| oscillator and loop | 0.76 |
+| cml_div2 (on vddc) | 1.33 |
+| cml2cmos | 4.48 |
+| tspc_div2, first | 1.09 |
+| tspc_div2, second | 1.92 |
+| pw_fall and pw_ctrl | 2.82 |
+| clkbuf | 2.48 |
+| at clk_adc | 13.0 |
+
+cml2cmos takes more than the supply sweep's 1.9 ps. Its CML inputs carry 17.5 mV pp of vddc's
+ripple in their common mode, which creg does not filter; this was read from the run and not
+tested further. The DC sweep below had estimated about 11 ps.
 
 ## Supply sweep of the sampling path (`make supply-sweep`)
 
@@ -92,8 +127,7 @@ The sign-off corners pair slow with hot and fast with cold. The specification's 
 passives at opposite corners, so each block's shortest bench was run once at four such crossings
 (benches/crossings.toml, `make crossings`). The corrector ran at an input duty of 50 % with no
 mismatch samples, and the loop bench was not run. The figures are schematic `signoff sim` runs of
-each bench, made one by one with the commands of `make crossings` on the cells before the bias and
-enable-bench mends below, with the loop filter at 3.9 kOhm, 105 pF and 7.5 pF. The 28 runs took
+each bench, made one by one with the commands of `make crossings` before the enable-bench mend below, with the loop filter at 3.9 kOhm, 105 pF and 7.5 pF. The 28 runs took
 93 minutes of run time.
 
 | bench | row | limit | slow, 1.14 V, -40 C | fast, 1.14 V, 125 C | ss MOS, bcs RC, 1.14 V, 125 C | ff MOS, wcs RC, 1.26 V, -40 C |
@@ -116,18 +150,19 @@ enable-bench mends below, with the loop filter at 3.9 kOhm, 105 pF and 7.5 pF. T
 
 What broke, and what was done:
 
-- bias had a second, starved operating point at ss and 125 C with bcs passives (vmid 0.21 V,
+- bias has a second, starved operating point at ss and 125 C with bcs passives (vmid 0.21 V,
   53 uA of pump current), which a supply ramp also reached at ff, 1.14 V and 125 C. The start-up's
-  hold-off device took its gate from nc, whose two states lie only 0.12 V apart, and at 125 C it
-  leaked enough to keep the start-up from injecting. It now takes its gate from vtop (0.64-0.71 V
-  running, 0.2 V starved) and is a weak 1/2 um device. In copies of the cells this put vmid right
-  at ten corners (operating point and supply ramp), moved the sign-off corners by less than 0.1 mV,
-  brought search_hold at the ss/bcs crossing to 6.1 mV and let the pump bench run at slow and cold
-  (-65.4 dBc). The same start-up had kept the pump bench from an operating point at slow and cold.
-  The mend is in cells/bias.sp; the whole crossing table was not run again on it.
+  hold-off device takes its gate from nc, whose two states lie only 0.12 V apart, and at 125 C it
+  leaks enough to keep the start-up from injecting. Taking its gate from vtop (0.64-0.71 V running,
+  0.2 V starved) with a weak 1/2 um device put vmid right at ten corners in copies of the cells, and
+  let the pump bench run at slow and cold (-65.4 dBc). In the whole sign-off run, though, the loop
+  bench's ten-cycle run at typical then failed to converge right after its placement stop (twice,
+  at 26 ns and, with the stop moved to a quiet reference phase, at 24 ns), and it ran with the old
+  bias. The mend was taken back and the starved state is listed.
 - The enable bench found no operating point at -40 C, because the dividers' dynamic nodes have no
   defined state. It now starts them at 0, as the loop decks do.
 - Not mended, and listed in signoff/pending under `crossings`:
+  - bias's starved state, above.
   - cml2cmos stops toggling at ss and -40 C, where vddr is 1.02 V. Input inverters three times
     wider made the divider bench count at that crossing (in a copy), but the stage feeds the
     supply-ripple path, whose row has 2 ps of margin, so the change waits for a ripple run.
@@ -149,8 +184,7 @@ The band found at -40 C must hold lock up to 125 C and back without a new search
 R2). `make ramp` fits the blocks at the typical process at -40, 27 and 125 C (`signoff sim` of
 scripts/fit.py, three runs of 14-17 minutes) and then runs the model with the controller: a cold
 start at -40 C, then a ramp to 125 C and back at 1 C/us, the band tables interpolated in
-temperature. One run of `make ramp` (model, on the block fits of the cells before the bias
-start-up mend of the crossings) gave:
+temperature. One run of `make ramp` (model) gave:
 
 | figure | value |
 |---|---|
