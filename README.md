@@ -36,7 +36,61 @@ corrector's pump sets its own current and trims its source to its sink through a
 
 ## Results
 
-RESULTS_TABLE
+No layout is extracted yet. Every figure below comes from one whole sign-off run, `bash .ci/run`
+on a clean clone of commit d49807e with an empty HOME (44 minutes on 8 cores), from the
+bench named in the row; the last column says whether it is the model or the schematic. Corners:
+typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 125 C, wcs passives), fast (ff, 1.26 V, -40 C, bcs
+passives).
+
+| row | limit | typical | slow | fast | bench | from |
+|---|---|---|---|---|---|---|
+| osc_low: lowest band frequency | <= 3.9 GHz | 3.620 | 3.509 | 3.730 | oscillator | schematic |
+| osc_high: highest band frequency | >= 4.1 GHz | 4.424 | 4.313 | 4.521 | oscillator | schematic |
+| osc_overlap: adjacent bands | >= 1 MHz | 180.7 | 156.4 | 203.5 | oscillator | schematic |
+| osc_stress: any tank device pair | <= 1.6 V | 1.339 | 1.285 | 1.376 | oscillator | schematic |
+| spur | <= -42 dBc | -69.6 | -68.2 | -72.1 | pump | schematic |
+| duty, input duty 25 / 50 / 75 % | <= 1.5 % | 0.51-0.60 | 0.49-0.50 | 0.07-0.13 | corrector | schematic |
+| duty_mismatch, worst of 20 samples at input duty 25 / 50 / 75 % | <= 1.5 % | 1.22 / 1.32 / 1.25 | | | corrector | schematic |
+| settle after enable | <= 400 ns | 171-173 | 106 | 137 | corrector | schematic |
+| lock_typical, lock_corners | <= 20 ps | 20.37 | 14.63 | 13.45 | loop (settling run, 3 us) | schematic |
+| lock_count | 0 cycles | 0 | 0 | 0 | loop (ten cycles) | schematic |
+| lock_sign | +1 | +1 | +1 | +1 | loop (ten cycles) | schematic |
+| power in lock, whole IP | <= 36 mW | 9.15 | 7.78 | 10.53 | loop (ten cycles) | schematic |
+| model_agreement | <= 20 % of step | 10.9 | 28.0 | 9.7 | loop | model against schematic |
+| ripple_dj, 12 mV at 20 MHz on vddc | <= 15 ps pp |  | 13.04 |  | ripple | schematic |
+| coldstart, band search included | <= 20 us | 8.50 | 8.13 | 8.69 | model | model |
+| loop_bandwidth at the lock point | 1.0-2.2 MHz | 1.45 | 1.53 | 1.17 | model | model |
+| phase_margin at the lock point | >= 50 deg | 58.7 | 57.8 | 56.6 | model | model |
+| jitter, 10 kHz-50 MHz (estimate) | <= 1500 fs | 563 |  |  | model | model, estimate |
+| logic_bench failures / logic_cases / logic_reset unknown outputs | 0 / >= 6 / 0 | 0 / 18 / 0 | | | logic | RTL |
+
+The typical corner settles with a static phase offset of about -20 ps, so lock_typical and
+lock_corners stay open after three recorded attempts (docs/failures.md). model_agreement misses
+at slow, where the transistor loop swings further than the model on the preset's frequency error,
+and stands in signoff/pending with its figure. The jitter is an estimate from .noise and the
+impulse sensitivity function at typical; the pfd's, CML divider's and corrector's own device noise
+are not in it yet, and the oscillator alone reads -105.3 dBc/Hz at 1 MHz against a -110 dBc/Hz
+budget. The stretch rows are printed and gate nothing: the duty error is 0.60 % at typical and 0.50 % at slow against 0.5 %, and the
+jitter stretch row (1.2 ps) is met. The project's own rows hold the design review's fixes at every
+corner but one: the detector's wide flag on a leading and a lagging divider, creg's rejection
+(14.0-18.3 dB at 20 MHz), dropout (109-113 mV), start-up (73-121 ns) and load-step droop
+(16.7-25.1 mV), and no miscount of the dividers when the corrector is enabled (vddr droops
+12.6 / 15.6 / 11.8 mV). vctrl held at vmid with the detector disabled (search_hold) reads 0.13 and
+0.91 mV at typical and fast but 11.5 mV at slow against 10 mV: the larger filter capacitor of this
+landing no longer reaches vmid within the bench's 150 ns preset there, and the row stands in
+signoff/pending. Power at slow and fast (7.78 and 10.53 mW) is printed by the same runs; its row is
+held at typical.
+
+![Oscillator bands](plots/tuning.png) ![Settling from the preset](plots/lock.png)
+![Whole transistor loop](plots/lock_full.png) ![Phase noise by source](plots/phase_noise.png)
+
+The plots are made by `make plots` (scripts/plots.py and scripts/plot_noise.py) from the oscillator
+runs at the three corners, the typical settling run, the model bench's typical run and, when its
+waveforms are there, the whole transistor run of `make loop-full`. The committed plots were drawn from the sign-off run above, the `make loop-full` run of docs/long-runs.md and, for the phase noise, the model bench's typical run of that sign-off.
+
+Rows that are not met and the parts not built yet (the controller's OpenROAD flow, the pw_core
+layout, the C bring-up code, the datasheet and the four faults) stand in `signoff/pending` with
+their figures and reasons, with the crossing-corner cases that are not mended. CI prints that list.
 
 ## Set-up and run
 

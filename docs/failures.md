@@ -156,6 +156,13 @@ kept under "Open rows" with every attempt, as the sign-off rules ask.
   unchanged, and the pump current with its offsets stays as it was. The model puts the crossover
   at 1.17-1.53 MHz with 56.6-58.7 degrees of margin over the corners.
 
+- The bias block has a second, starved operating point at ss and 125 C with bcs passives (vmid
+  0.21 V), found at the crossing corners. Taking the start-up's hold-off gate from vtop cured it in
+  copies of the cells, but in the whole sign-off run the loop bench's ten-cycle run at typical then
+  stopped with "timestep too small" right after its placement stop, at 26 ns and again at 24 ns
+  with the stop moved to a quiet reference phase, while the same run with the old bias passed.
+  The mend was taken back, and the starved state is listed in signoff/pending under `crossings`.
+
 ## Model and its measurements
 
 - The step mode placed its first divider edge by secant steps whose correction had the wrong sign,
@@ -197,9 +204,35 @@ offset about -21 ps, settled to 0.19 ps across the window), 15.51 ps at slow and
 fast (sign-off run of commit a70f409). The slow corner's 34.6 ps had been the unfinished tail of
 a frequency step, since the preset holds vctrl at the bias's vmid and not at the lock voltage.
 
+With the filter resized for the loop bandwidth (3.9 kOhm, 105 pF, 7.5 pF; not an attempt at these
+rows) the settling runs read 20.37 ps at typical (offset about -20 ps), 14.63 ps at slow and
+13.45 ps at fast (`signoff sim` runs of the loop bench).
+
 After three attempts the rows stay pending with these figures. The next step is the pump's dump
 follower offset and a detector whose up and dn paths see equal loads, checked by the settling run
 rather than by the pump bench, whose held vctrl hid the offset.
+
+### model_agreement (at most 20 % of the step, missed at slow)
+
+The loop bench's first sign-off run read 10.9 % at typical, 9.7 % at fast and 28 % at slow, the
+slow figure from the comparison with the settling run. There the preset leaves the oscillator
+about 26 MHz off (vmid 0.62 V against a lock voltage of 0.575 V), so the phase first swings
+negative. The transistor loop swings to -680 ps and the model to -615 ps, and the gap is largest
+at cycle 45 (84 ps). The model's loop pulls in faster on that swing. Its pump currents come from DC
+sweeps, so the charge lost at the pump's switch nodes over 0.6 ns pulses is the first suspect. No
+design attempt has been made yet, so the row stays pending with this figure.
+
+### search_hold (vctrl within 10 mV of vmid with the detector disabled, missed at slow)
+
+The resized loop filter (C1 63 to 105 pF) took the slow corner from 3.74 mV to 11.53 mV (sign-off
+run of commit d49807e; typical 0.13 mV, fast 0.91 mV). The bench starts both filter nodes at
+0.575 V and presets them for 150 ns, while vmid is 0.62 V at slow. The preset is not an RC: the
+filter drags vmid down and vmid's follower slews both back, and 150 ns no longer closes the gap.
+
+1. Preset switches twice as wide (96 and 192 um) and vmid's follower tail doubled to 320 uA:
+   3.58 mV at slow (`signoff sim` of the detector bench on a copy of the cells). vmid moved from
+   0.62 to 0.59 V at slow with the stronger follower, which the loop and model benches would see.
+   This was not committed, since no whole sign-off run could be made on it in this landing.
 
 ### duty_mismatch (at most 1.5 %, met on the second attempt)
 
@@ -242,10 +275,10 @@ Each attempt is the corrector bench with 20 fixed-seed mismatch samples at the t
   node recovers only part way before the latch closes. The detector rows (a 1 ns lead and lag
   raise it, aligned edges do not) still hold, and lock needs 256 quiet cycles of it, so the flag
   only trips earlier. The model and the logic bench take the measured thresholds.
-- The oscillator's phase noise is -105.6 dBc/Hz at 1 MHz (estimate from the impulse sensitivity
-  function and .noise, typical) against the -110 dBc/Hz budget. Most of it is the tail source's
+- The oscillator's phase noise is -105.3 dBc/Hz at 1 MHz (estimate from the impulse sensitivity
+  function and .noise, model bench at typical in the sign-off run) against the -110 dBc/Hz budget. Most of it is the tail source's
   flicker noise, which reaches the phase through the ISF's DC term. The jitter row is still met
-  (0.56 ps estimated against 1.5 ps).
+  (563 fs estimated against 1.5 ps).
 - The model bench's 16-band table takes 14-20 minutes a corner against a 4 minute aim. The kit's
   transistor models cost about 8 s of CPU a point, and the bias block 40 % of that.
 - Kvco varies -39 % to +31 % over the window at typical against +-30 %, and runs 379-527 MHz/V

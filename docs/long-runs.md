@@ -17,19 +17,28 @@ included.
 ## Bench minutes in the sign-off run
 
 From the run folders of the whole sign-off run (`bash .ci/run` on a clean clone of commit
-a70f409, 27 minutes on 8 cores), read as the span of each run folder's file times. The loop rows
-come first in the locked table, so its three runs start at once.
+d49807e, 44 minutes on 8 cores), read as the span of each run folder's file times. The locked rows
+start with the loop, ripple and model benches, so the long runs start at once.
 
 | bench | runs | minutes a run | parts |
 |---|---|---|---|
-| loop | 3 | 19.7-21.8 | fit 5.1-5.7, settling (3 us) 10.4-11.2, ten cycles 4.2-4.9 |
-| pump | 3 | 8.7-9.3 | oscillator fit, gain at the lock band, detector and pump in lock |
-| enable | 3 | 2.7-3.3 | |
-| detector | 3 | 2.8-2.9 | |
-| divider | 3 | 2.2-2.5 | |
-| oscillator | 3 | 1.5-1.6 | |
-| corrector | 69 | 1.1-1.3 | 9 corner runs, 60 mismatch samples |
+| loop | 3 | 29.2-31.5 | fit 6.4-7.3, settling (3 us) 14.3-15.4, ten cycles 4.9-5.6, model with its block fits 3.2-3.4 |
+| model | 3 | 19.0-27.6 | block fits about 19 (the 16-band table 12-15), at typical the jitter runs 7.5 |
+| ripple | 1 | 21.4 | fit 6.6, then the two whole-IP runs at once (two processes) |
+| pump | 3 | 8.1-8.6 | oscillator fit, gain at the lock band, detector and pump in lock |
+| enable | 3 | 2.6-3.0 | |
+| detector | 3 | 2.5-2.7 | |
+| divider | 3 | 2.0-2.2 | |
+| oscillator | 3 | 1.5-1.7 | |
+| corrector | 69 | 1.2-2.0 | 9 corner runs, 60 mismatch samples |
 | regulator | 3 | 0.1 | |
+| logic | 1 | under 0.1 | 18 cases and the reset test |
+
+That is about 350 CPU-minutes. The first landing's runs took 203, and the review had estimated
+about 800 for this landing's benches with nothing cut. The cuts: the band table in one ngspice
+process, the loop bench's model fitting only the blocks it needs besides its own oscillator fit,
+and the ripple bench's two runs at a 2.5 ps step, which moved dj_pp_ps by 0.007 ps against
+1.25 ps.
 
 ## Settling run: start and step size
 
@@ -43,28 +52,37 @@ resized filter.
 
 ## Whole transistor loop (`make loop-full`)
 
-The whole transistor IP ran once at the typical corner from the preset band and vctrl, the
-corrector enabled at 1 us, for 2 us (`make loop-full`, on the cells of commit 03b19cd, which has
-the first corrector pump). It took 86.5 minutes on one core after a 1.9 minute oscillator fit, so
-at 30 minutes a corner the sign-off keeps the two-run form.
+The whole transistor IP ran at the typical corner from the preset band and vctrl, the corrector
+enabled at 1 us, for 2 us (`make loop-full`). The latest run is on the cells of commit ac91c98
+with the resized filter (3.9 kOhm, 105 pF, 7.5 pF), the cells of this landing apart from the
+enable bench. It took 100.4 minutes on one core on a loaded machine after a 6.6 minute
+oscillator fit, so at 30 minutes a corner the sign-off keeps the two-run form. The first run, on
+the first corrector pump and filter (commit 03b19cd), is in the second column.
 
-| figure | value |
-|---|---|
-| lock band, fitted Kvco | 7, 560 MHz/V |
-| start error at the detector | 360.1 ps |
-| correction sign | +1 |
-| lock_error_ps, last 64 reference cycles | 18.17 ps |
-| count_error over the same cycles | 0 |
-| power in lock, 1.2 V | 9.11 mW |
-| clk_adc duty over the last 20 cycles | 50.34 % |
+| figure | resized filter | first filter and pump |
+|---|---|---|
+| lock band, fitted Kvco | 6, 558 MHz/V | 7, 560 MHz/V |
+| start error at the detector | 320.2 ps | 360.1 ps |
+| correction sign | +1 | +1 |
+| lock_error_ps, last 64 reference cycles | 26.37 ps | 18.17 ps |
+| move of the phase error across those cycles | 3.4 ps | about 7 ps |
+| count_error over the same cycles | 0 | 0 |
+| power in lock, 1.2 V | 9.15 mW | 9.11 mW |
 
-The 18.17 ps is not a settled figure. The phase error was still moving by 0.06 ps a cycle at the
-end (-10.7 ps 70 cycles before, -18.2 ps at 2 us), on the time constant of the filter's zero
-(R C1 is about 410 ns). Extrapolated on that time constant it ends near -22 ps, the static offset
-that keeps lock_typical pending. The corrector's start moved the phase by about 19 ps at 1 us
-(vddr droops and the dividers slow), which the loop took out within about 20 reference cycles. vctrl settled at 0.622 V where the fit put the lock at
-0.561 V: the oscillator runs about 34 MHz slower once its varactor gates and bias ladder have
-settled, as the ten-cycle run's drift showed. plots/lock_full.png shows the run.
+Neither figure is settled. The phase error swings to -335 ps by cycle 20 and comes back to
+-30 ps by cycle 110. The corrector's start at 1 us then moves it by about 12 ps, and it
+ends at -23 ps, still moving by 3.4 ps across the last 64 cycles. The settling run of the loop bench
+gives about -20 ps of static offset at this corner.
+
+The model was run from the same start (`copwcl_model step` with the typical corner's block fit,
+band 6, both filter nodes at vmid and the measured 320.2 ps). Its gap to this run is 57 % of the
+step, at cycle 11: the transistor loop's phase falls by about 65 ps a cycle at first against the
+model's 25 ps. The difference is 0.5 % of frequency, the oscillator's own start-up. This run starts
+its oscillator at time 0 and releases the loop at 40 ns, while the varactor gates and bias ladder
+settle for about 150 ns with the frequency falling by about 37 MHz. The model and the loop bench's
+runs start from the settled levels. After cycle 100 the gap is below 10 %. The comparison the
+sign-off holds (model_agreement) is made against the loop bench's runs, which start settled.
+plots/lock_full.png shows the run.
 
 ## Supply ripple on the sampling edge (bench `ripple`)
 

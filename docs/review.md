@@ -17,7 +17,7 @@ of `signoff/copwcl.toml` (or the configuration named) at the corner given.
 | R7 | supply-ripple jitter 26-38 ps pp against 15 | high | local rail vddr from creg (>= 12 dB at 20 MHz) for the CMOS sampling path | `make supply-sweep` (slow corner): 2.24 ps/mV for the path from vddc through creg at DC, about 0.45 ps/mV at 20 MHz with creg's rejection, so about 11 ps pp estimated for the ripple row (docs/long-runs.md); regulator bench rejection_db (row rejection, at least 12 dB): 16.6 / 14.0 / 18.3 dB. The ripple bench is pending |
 | R8 | loop-gain spread gave 44-51 degrees and slow settling at the window edge | medium | Icp = Vref / R with an rppd of the filter's type; filter set from measured Kvco extremes | model bench at every corner: crossover and phase margin at the cold start's lock point and at both ends of the control window (bandwidth_mhz, phase_margin_deg, and the _low and _high figures); rows loop_bandwidth (1.0-2.2 MHz) and phase_margin (at least 50 deg). Figures in the README's results table |
 | R9 | a 2 us transistor loop at each corner overruns CI | medium | time a 50 ns slice; two-run form where a corner takes over 30 minutes | `make slice`: a 50 ns slice of the whole transistor IP took 4.2 minutes at typical; `make loop-full`: the 2 us run took 86.5 minutes on one core (docs/long-runs.md). The loop bench uses the two-run form at every corner |
-| R10 | the stated swing was unreachable and unsafe; no phase-noise margin | medium | swing set by I Rp and the stress limit; budget -110 dBc/Hz | oscillator bench prints amplitude_v: 0.317 V peak at typical (0.302 slow, 0.322 fast). The model bench's jitter estimate at typical (ISF from 25 kicks, .noise at 16 points of the cycle) puts the oscillator at -105.6 dBc/Hz at 1 MHz, 4.4 dB above the -110 budget, mostly the tail's flicker noise through the ISF's DC term; the integrated jitter row is met (docs/failures.md) |
+| R10 | the stated swing was unreachable and unsafe; no phase-noise margin | medium | swing set by I Rp and the stress limit; budget -110 dBc/Hz | oscillator bench prints amplitude_v: 0.317 V peak at typical (0.302 slow, 0.322 fast). The model bench's jitter estimate at typical (ISF from 25 kicks, .noise at 16 points of the cycle) puts the oscillator at -105.3 dBc/Hz at 1 MHz, 4.7 dB above the -110 budget, mostly the tail's flicker noise through the ISF's DC term; the integrated jitter row is met at 563 fs (docs/failures.md) |
 | C1 | `wide` saw only a late divider edge: with the oscillator stuck 5 MHz high, lock was declared while the loop slipped | high | the pfd samples up after each reference edge and dn after each divider edge, and `wide` is either sample | detector bench: wide_lead and wide_lag are 1 and wide_aligned is 0 at every corner (rows wide_lead, wide_lag, wide_aligned). Logic bench cases stuck_high and stuck_low (oscillator 5 MHz off, vctrl without effect) never lock |
 | C2 | the band search started before creg's slow reference had brought vddr up | high | creg shorts its reference filter with a start pulse of about 250 ns made inside the cell | regulator bench: vddr within 2 % 97 / 121 / 73 ns after `en` (row startup, at most 300 ns). The sequencer waits VDDR_WAIT (384 ns by default) before releasing the dividers; logic bench case vddr_late (creg start-up 330 ns) still locks |
 | C3 | enabling the corrector drooped vddr under the feedback dividers | high | creg sized for the step: droop at most 30 mV, which costs the TSPC stages about 5 % of speed against a margin of over 40 % (they divide 2.8 GHz at every corner where 2.0 GHz is needed) | regulator bench droop_mv (row droop, at most 30 mV): 19.9 / 25.1 / 16.7 mV for a 0-2 mA step; enable bench (slow corner): no miscount at any corner (row enable_count), vddr droops 15.1 mV at slow when the corrector starts (row enable_droop, at most 30 mV); the dividers' slower edges then move div by up to 39 ps, a phase step the loop removes |
@@ -30,9 +30,9 @@ the run that shows its repair, or says what waits.
 | case | failing case | severity | repair | test or run |
 |---|---|---|---|---|
 | L1 | Kvco of 379-618 MHz/V against 330 puts the crossover at 1.5-3.2 MHz, not about 1.5 | medium | locked rows loop_bandwidth (1.0-2.2 MHz) and phase_margin (at least 50 deg) from the model at every corner; re-centre the pump current and filter, or shrink the varactor | filter resized to 3.9 kOhm, 105 pF and 7.5 pF (R C1 kept at 410 ns). Model bench: crossover and margin at the lock point in the README's results table (rows loop_bandwidth and phase_margin, every corner) |
-| L2 | CI took 62 minutes with a third of the benches, the loop bench queued behind 60 corrector samples | medium | the locked rows start with the loop bench; bench minutes tabled from a whole run | whole sign-off run of this landing, `bash .ci/run` on a clean clone: 27 minutes on 8 cores, the loop bench 20-22 minutes a corner and started first; bench minutes in docs/long-runs.md |
+| L2 | CI took 62 minutes with a third of the benches, the loop bench queued behind 60 corrector samples | medium | the locked rows start with the loop bench; bench minutes tabled from a whole run | whole sign-off run of this landing, `bash .ci/run` on a clean clone of d49807e: 44 minutes on 8 cores with the model, ripple and logic benches added (about 350 CPU-minutes); bench minutes in docs/long-runs.md |
 | L3 | static phase offset of -26 ps at typical and -32 ps at slow in the settling run | high | three attempts recorded; pending until the rest of the IP is built, then the pump's dump follower offset and equal up and dn loads | loop bench, 3 us settling run on the resized filter: 20.37 ps at typical (static offset about -20 ps), 14.63 ps at slow and 13.45 ps at fast (`signoff sim` runs of the loop bench at each corner); lock_typical and lock_corners stand in signoff/pending with the typical figure (docs/failures.md) |
-| L4 | no run showed the whole transistor IP locking from the preset | medium | `make loop-full` once at typical, recorded with its plot | `make loop-full` (typical, 2 us, 86.5 minutes on one core): the whole transistor IP locks from the preset with count_error 0, correction sign +1, 9.11 mW, and 18.17 ps over its last 64 cycles while still drifting toward about -22 ps (docs/long-runs.md, plots/lock_full.png) |
+| L4 | no run showed the whole transistor IP locking from the preset | medium | `make loop-full` once at typical, recorded with its plot | `make loop-full` on the resized filter (typical, 2 us, 100 minutes on one core): the whole transistor IP locks from the preset with count_error 0, correction sign +1 and 9.15 mW, and reads 26.37 ps over its last 64 cycles, still moving 3.4 ps after the corrector's start at 1 us. The model from the same start differs by 57 % of the step at cycle 11, from the oscillator's own start-up drift that this run carries and the model does not, and by under 10 % after cycle 100 (docs/long-runs.md, plots/lock_full.png) |
 | L5 | worst of 20 corrector mismatch samples 1.54-1.60 % against 1.5 | medium | two more recorded attempts | second attempt (larger matched pairs, replica preset, both clock phases from clk_adc): worst of 20 samples 1.22 / 1.32 / 1.25 % at input duty 25 / 50 / 75 % (corrector bench, typical, row duty_mismatch); docs/failures.md |
 | L6 | settling runs started 167 ps (slow) and 446 ps (fast) off where 300 ps was asked, and read the phase at a 50 ps largest step | medium | start placed within 300 +- 30 ps; lock_error_ps checked against a halved step | loop bench prints settle_start_error_ps: 299.8 / 300.1 / 299.7 ps (typical / slow / fast). With the largest step halved, lock_error_ps moved -0.36 / -0.63 / -0.24 ps (one-off `--step-check` runs of the 2 us settling run); the settling run is now 3 us and prints lock_drift_ps |
 | L7 | the ten-cycle run was not in lock: its phase error grew from 44 to 334 ps, since the oscillator's varactor gates and bias ladder settle for about 150 ns after a start | high | slow nodes started at the settled values the bench reads at that corner; drift printed; cycles counted between reference edges too | loop bench, ten-cycle run on the whole transistor IP, now started in lock with the 300 ps step: the phase error falls from 296 to 175 ps at typical (288 to 187 slow, 298 to 185 fast), drift -1.4 / -1.4 / -1.0 MHz, count_error 0 counted both ways with a gate pair per reference cycle, correction_sign +1 (rows lock_count and lock_sign at every corner) |
@@ -44,5 +44,5 @@ the run that shows its repair, or says what waits.
 | N1 | with the oscillator 5 MHz off, `wide` stays low for 142-160 cycles between slips, so 128 cycles of `wide` low would declare lock | high | lock needs `wide` low for 256 cycles; the model takes `wide`'s sampling delay from the detector bench | lock needs 256 cycles of `wide` low. The detector's flag trips at 160-320 ps (model bench's fit), so a 5 MHz slip keeps it low for only about 60 cycles; logic bench cases stuck_quiet_high and stuck_quiet_low (1.4 MHz, `wide` low for 192 cycles) never lock, and the planted 128-cycle bug is caught by them |
 | N2 | a window end between q1 q0 wrapping and the div count stepping reads 4 counts low | high | each window end read on both clk_ref edges, the reading away from div's edge kept | logic bench case window_sweep: 1040 windows over 80 phases of the window end against div's edge, no miscount, with q1 q0 made by the model from the fitted divider delays; the planted bug that reads only the falling edge is caught by it |
 | N3 | the core bench closed through one clkbuf stage would invert the duty loop | high | close through the whole clkbuf, which does not invert | not built yet: the core bench comes with the layout (`layout`) |
-| N4 | the model agreement would partly compare the model with its own fit | medium | the model also against the ten-cycle transistor run started in lock with the 300 ps step; the worse gap counts | not built yet (`model`, row model_agreement) |
-| N5 | band tables point by point, the ripple, layout and fault runs would take CI past 90 minutes | medium | band table in one ngspice process, the loop bench's model fits its lock band only, the model-row fault on a typical-only row | not built yet; bench minutes of this landing are tabled in docs/long-runs.md |
+| N4 | the model agreement would partly compare the model with its own fit | medium | the model also against the ten-cycle transistor run started in lock with the 300 ps step; the worse gap counts | loop bench prints model_error_pct, the worse of the gap to the settling run (both sides relative to their own settled value) and to the ten-cycle run started in lock with the 300 ps step (nothing removed): 10.9 / 28 / 9.7 % at typical / slow / fast in the sign-off run. The slow corner misses 20 % on the settling run's frequency swing and stands in signoff/pending |
+| N5 | band tables point by point, the ripple, layout and fault runs would take CI past 90 minutes | medium | band table in one ngspice process, the loop bench's model fits its lock band only, the model-row fault on a typical-only row | the band table is made in one ngspice process (12-15 minutes a corner), the loop bench's model fits only the pump, detector, divider and filter besides its own oscillator fit, and the ripple runs go two at once: the whole sign-off run took 44 minutes on 8 cores (docs/long-runs.md). The model-row fault waits for the faults |
