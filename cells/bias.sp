@@ -50,12 +50,12 @@ xmnp ib_cp nb vss vss sg13_lv_nmos w=2.1u l=1u ng=1 as=0.609p ad=0.609p ps=4.78u
 xmnv ib_vco nb vss vss sg13_lv_nmos w=14u l=1u ng=7 as=4.06p ad=4.06p ps=32.1u pd=32.1u $ sinks 100 uA from the oscillator
 
 * VMID BUFFER
-* Unity-gain follower: 1/gm of the input pair is its output resistance, about 0.6 kOhm at 160 uA
-xmc vm_l vref vm_t vss sg13_lv_nmos w=192u l=0.5u ng=16 as=55.7p ad=55.7p ps=393u pd=393u $ 0.42 uA/um: weak inversion for the most gm per uA
-xmd vmid vmid vm_t vss sg13_lv_nmos w=192u l=0.5u ng=16 as=55.7p ad=55.7p ps=393u pd=393u
-xmlc vm_l vm_l vdda vdda sg13_lv_pmos w=48u l=2u ng=8 as=13.9p ad=13.9p ps=101u pd=101u
-xmld vmid vm_l vdda vdda sg13_lv_pmos w=48u l=2u ng=8 as=13.9p ad=13.9p ps=101u pd=101u $ L 2u: offset moved 75 mV/V with supply at L 0.5u
-xmtb vm_t nb vss vss sg13_lv_nmos w=22.4u l=1u ng=8 as=6.5p ad=6.5p ps=49.4u pd=49.4u $ 160 uA tail
+* Unity-gain follower: 1/gm of the input pair is its output resistance, about 0.3 kOhm at 320 uA
+xmc vm_l vref vm_t vss sg13_lv_nmos w=384u l=0.5u ng=32 as=111.4p ad=111.4p ps=786u pd=786u $ 0.42 uA/um: weak inversion for the most gm per uA
+xmd vmid vmid vm_t vss sg13_lv_nmos w=384u l=0.5u ng=32 as=111.4p ad=111.4p ps=786u pd=786u
+xmlc vm_l vm_l vdda vdda sg13_lv_pmos w=96u l=2u ng=16 as=27.8p ad=27.8p ps=202u pd=202u
+xmld vmid vm_l vdda vdda sg13_lv_pmos w=96u l=2u ng=16 as=27.8p ad=27.8p ps=202u pd=202u $ L 2u: offset moved 75 mV/V with supply at L 0.5u
+xmtb vm_t nb vss vss sg13_lv_nmos w=44.8u l=1u ng=16 as=13.0p ad=13.0p ps=98.8u pd=98.8u $ 320 uA tail: the preset's 115 pF settles in 150 ns at slow; every device doubled, so vmid stays put
 
 * WIRE LOADS
 xc1 pc vss cparasitic c=2f

@@ -220,6 +220,21 @@ def pump_table(env, folder):
     params = {"pump_vctrl_v": list(PUMP_POINTS), "pump_up_a": list(currents[0]),
               "pump_dn_a": list(-currents[1]), "pump_leak_a": list(currents[2])}
     check_pump(params)
+
+    # The pump delivers less charge a pulse than its DC current says (8 to 10 % at slow), so
+    # both tables are scaled by the ratio of the charge slope to the DC current at VMID.
+    deck = fill("charge", **common(env), vctrl=f"{VMID:.4f}", ref_delay=f"{CHARGE_REF_DELAY:.4e}",
+                div_delay=f"{CHARGE_REF_DELAY + 1 / FREF:.4e}", step="5p", stop=f"{CHARGE_STOP:.4e}",
+                edge=CHARGE_EDGE, offsets=" ".join(f"{v:.4e}" for v in CHARGE_OFFSETS))
+    up_slope, dn_slope = charge_slopes(echoed(spice.run(folder, "fit_charge", deck), "fit_charge", 3))
+    up_ratio = up_slope / np.interp(VMID, PUMP_POINTS, params["pump_up_a"])
+    dn_ratio = dn_slope / np.interp(VMID, PUMP_POINTS, params["pump_dn_a"])
+    sane("pump_up_pulse_ratio", up_ratio, 0.6, 1.2)
+    sane("pump_dn_pulse_ratio", dn_ratio, 0.6, 1.2)
+    params["pump_up_a"] = [up_ratio * i for i in params["pump_up_a"]]
+    params["pump_dn_a"] = [dn_ratio * i for i in params["pump_dn_a"]]
+    params["pump_up_pulse_ratio"] = up_ratio
+    params["pump_dn_pulse_ratio"] = dn_ratio
     return params
 
 
@@ -234,6 +249,28 @@ def pump_rows(rows):
     if np.any(np.isnan(table)):
         raise FitError(f"pump table has {int(np.sum(np.isnan(table)))} points missing")
     return table
+
+
+CHARGE_REF_DELAY = 1e-9
+CHARGE_EDGE = 4
+CHARGE_STOP = CHARGE_REF_DELAY + (CHARGE_EDGE - 1) / FREF + 4.6e-9
+CHARGE_OFFSETS = (-400e-12, 0.0, 400e-12)
+
+
+def charge_slopes(rows):
+    """Up and down pulse currents (A) from rows of (source offset, div minus ref, charge into
+    vctrl over a reference period): the charge's slope on each side of the middle row."""
+    if len(rows) != 3:
+        raise FitError(f"{len(rows)} pump charge runs read, 3 expected")
+    early, middle, late = sorted((apart, charge) for _, apart, charge in rows)
+    if not (early[0] < -100e-12 and late[0] > 100e-12 and abs(middle[0]) < 100e-12):
+        raise FitError("pump charge runs do not bracket lock: div minus ref "
+                       + " ".join(f"{1e12 * row[0]:.0f}" for row in (early, middle, late)) + " ps")
+    up = (late[1] - middle[1]) / (late[0] - middle[0])
+    dn = (middle[1] - early[1]) / (middle[0] - early[0])
+    sane("pump up pulse current (A)", up, 50e-6, 400e-6)
+    sane("pump dn pulse current (A)", dn, 50e-6, 400e-6)
+    return up, dn
 
 
 def check_pump(params):

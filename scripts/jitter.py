@@ -3,6 +3,7 @@
 sensitivity function, written as a noise file for the loop model."""
 
 import argparse
+import collections
 import math
 import os
 import subprocess
@@ -554,6 +555,348 @@ def edge_sources(env, folder, vddr):
     return result
 
 
+# DETECTOR AND SAMPLING-PATH STAGES
+# A stage: its name, the vector of its output in the switching run, the cell and devices that
+# drive it, the output's name in the cell, its edge, and its other nodes settled after the edge
+# (high, low, or the low or high of a switching-run vector).
+
+Stage = collections.namedtuple("Stage", "name probe cell devices out edge fixed")
+
+
+def flip_flop_stages(path, flop, q_probe):
+    """Clock to Q rising in a kit sg13g2_dfrbp_1: clkneg, clkpos, the slave's net5 and net1, then Q."""
+    cell = "sg13g2_dfrbp_1"
+    where = f"xpfd.{flop}"
+    return [
+        Stage(f"{path}_clkneg", f"v({where}.clkneg)", cell, ("xn2", "xp2"), "clkneg", "fall", {"clk": "high"}),
+        Stage(f"{path}_clkpos", f"v({where}.clkpos)", cell, ("xn3", "xp3"), "clkpos", "rise", {"clkneg": "low"}),
+        # net5 is pulled through the slave's pass gate from net4, so the inverter driving net4 comes too
+        Stage(f"{path}_net5", f"v({where}.net5)", cell, ("xn9", "xp9", "xn8", "xp8"), "net5", "rise",
+              {"clkpos": "high", "clkneg": "low", "net6": "low"}),
+        Stage(f"{path}_net1", f"v({where}.net1)", cell, ("xn15", "xp15"), "net1", "fall", {"net5": "high"}),
+        Stage(f"{path}_q", q_probe, cell, ("xn16", "xp16"), "q", "rise", {"net1": "low"}),
+    ]
+
+
+# the pump's up current starts as upb falls, its dn current as dn rises
+DETECTOR_UP = flip_flop_stages("pfd_up", "xffu", "v(xpfd.qu)") + [
+    Stage("pfd_up_qu_b", "v(xpfd.qu_b)", "pfd", ("xsun", "xsup"), "qu_b", "fall", {"qu": "high"}),
+    Stage("pfd_up_upb_i", "v(xpfd.upb_i)", "pfd", ("xv1n", "xv1p"), "upb_i", "rise", {"qu_b": "low"}),
+    Stage("pfd_up_upb", "v(upb)", "pfd", ("xv2n", "xv2p"), "upb", "fall", {"upb_i": "high"}),
+]
+DETECTOR_DN = flip_flop_stages("pfd_dn", "xffd", "v(xpfd.qd)") + [
+    Stage("pfd_dn_qd_t", "v(xpfd.qd_t)", "pfd", ("xtdn", "xtdp"), "qd_t", "rise", {"qd": "high"}),
+    Stage("pfd_dn_dn_i", "v(xpfd.dn_i)", "pfd", ("xd1n", "xd1p"), "dn_i", "fall", {"qd_t": "high"}),
+    Stage("pfd_dn_dn", "v(dn)", "pfd", ("xd2n", "xd2p"), "dn", "rise", {"dn_i": "low"}),
+]
+
+# The sampling edge is clk_adc falling, fired by tap rising: cml_div2's crossing, cml2cmos, the
+# rising output of both tspc_div2, pw_fall's pulse, pw_ctrl's set, then the four clkbuf stages.
+PATH_CML = "cml_div2"
+PATH_CML_PROBE = "cml_diff"
+PATH_STAGES = [
+    ("cml2cmos", Stage("cml2cmos_yn", "v(xc2c.yn)", "cml2cmos", ("xmn_sbn", "xmp_sbn"), "yn", "rise",
+                       {"an": ("min", "v(xc2c.an)")})),
+    ("cml2cmos", Stage("cml2cmos_zn", "v(xc2c.zn)", "cml2cmos", ("xmn_gn", "xmp_gn", "xmn_ln", "xmp_ln"), "zn",
+                       "fall", {"yn": ("max", "v(xc2c.yn)"), "zp": ("max", "v(xc2c.zp)")})),
+    ("cml2cmos", Stage("cml2cmos_out", "v(clk2g)", "cml2cmos", ("xmn_out", "xmp_out"), "out", "rise",
+                       {"zn": ("min", "v(xc2c.zn)")})),
+    ("tspc_div2", Stage("tspc1_qb", "v(xtspc1.qb)", "tspc_div2", ("xmn_clk3", "xmn_out", "xmp_out"), "qb", "fall",
+                        {"clk": "high", "s2": "high"})),
+    ("tspc_div2", Stage("tspc1_out", "v(clk1g)", "tspc_div2", ("xmn_buf", "xmp_buf"), "out", "rise", {"qb": "low"})),
+    ("tspc_div2", Stage("tspc2_qb", "v(xtspc2.qb)", "tspc_div2", ("xmn_clk3", "xmn_out", "xmp_out"), "qb", "fall",
+                        {"clk": "high", "s2": "high"})),
+    ("tspc_div2", Stage("tspc2_out", "v(tap)", "tspc_div2", ("xmn_buf", "xmp_buf"), "out", "rise", {"qb": "low"})),
+    ("pw_core", Stage("pw_fall_inb", "v(xcore.xfall.inb)", "pw_fall", ("xmn_inv", "xmp_inv"), "inb", "fall",
+                      {"in": "high"})),
+    ("pw_core", Stage("pw_fall_pulse", "v(xcore.pulse)", "pw_fall", ("xmp_a", "xmp_b", "xmn_a", "xmn_b"), "pulse",
+                      "rise", {"inb": "low", "ind": "low"})),
+    ("pw_core", Stage("pw_ctrl_state", "v(xcore.xctrl.state)", "pw_ctrl",
+                      ("xmn_m1", "xmn_en", "xmp_m2b", "xmp_m2a", "xmn_k2", "xmp_k2"), "state", "fall",
+                      {"pulse": "high", "en": "high", "up2": "high", "stateb": "low"})),
+    ("pw_core", Stage("pw_ctrl_stateb", "v(xcore.xctrl.stateb)", "pw_ctrl", ("xmn_k1", "xmp_k1"), "stateb", "rise",
+                      {"state": "low"})),
+    ("pw_core", Stage("pw_ctrl_out", "v(pw_out)", "pw_ctrl", ("xmn_o1", "xmp_o1"), "out", "fall", {"stateb": "high"})),
+    ("clkbuf", Stage("clkbuf_s1", "v(xbuf.s1)", "clkbuf", ("xmn_s1", "xmp_s1"), "s1", "rise", {"in": "low"})),
+    ("clkbuf", Stage("clkbuf_s2", "v(xbuf.s2)", "clkbuf", ("xmn_s2", "xmp_s2"), "s2", "fall", {"s1": "high"})),
+    ("clkbuf", Stage("clkbuf_s3", "v(xbuf.s3)", "clkbuf", ("xmn_s3", "xmp_s3"), "s3", "rise", {"s2": "low"})),
+    ("clkbuf", Stage("clkbuf_out", "v(clk_adc)", "clkbuf", ("xmn_s4", "xmp_s4"), "out", "fall", {"s3": "high"})),
+]
+PATH_SOURCES = (PATH_CML, "cml2cmos", "tspc_div2", "pw_core", "clkbuf")
+PATH_TANK_V = 0.55  # the tank's DC level
+PATH_SWING_V = 0.3  # the oscillator's peak swing on each side at typical
+PATH_STOP = 10e-9
+PATH_FROM = 7e-9
+SAMPLE_RATE = FOSC / 8
+SWING_BEFORE = 0.5e-9
+SWING_AFTER = 0.25e-9
+LINK_MARGIN = 0.1e-9
+CML_SWEEP = "dec 10 1e3 1e11"
+CML_OFFSET_LIMIT_V = 0.01
+SUPPLIES = {"vdd": "high", "vdda": "high", "vddr": "high", "vddc": "high", "vss": "low"}
+
+
+def edge_timing(time, wave, edge, before):
+    """The last `edge` of a node before `before`: its 50 % time, 10-50 % time and swing (low, high).
+
+    The swing is the node's range from SWING_BEFORE ahead of `before` to SWING_AFTER after it; a
+    falling edge's time runs from 90 to 50 %.
+    """
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    near = (time >= before - SWING_BEFORE) & (time <= before + SWING_AFTER)
+    if np.count_nonzero(near) < 2:
+        raise measure.MeasureError(f"no samples near {before:.4g} s")
+    low, high = float(np.min(wave[near])), float(np.max(wave[near]))
+    if high - low <= 0:
+        raise measure.MeasureError(f"no swing near {before:.4g} s")
+    start = 0.1 if edge == "rise" else 0.9
+    halves = measure.crossings(time, wave, low + 0.5 * (high - low), edge)
+    halves = halves[halves <= before]
+    if len(halves) == 0:
+        raise measure.MeasureError(f"no {edge} before {before:.4g} s")
+    starts = measure.crossings(time, wave, low + start * (high - low), edge)
+    starts = starts[starts <= halves[-1]]
+    if len(starts) == 0:
+        raise measure.MeasureError(f"no start of the {edge} before {halves[-1]:.4g} s")
+    return halves[-1], halves[-1] - starts[-1], low, high
+
+
+def chain_timing(time, waves, chain, end):
+    """Edge timing of each (probe, edge) of a chain, walked back from its last edge before end.
+
+    Each earlier stage's edge is its last before the next stage's 50 % time plus LINK_MARGIN, since
+    a stage with a slow input can cross mid-swing a little before its input does.
+    """
+    result = [None] * len(chain)
+    before = end
+    for index in range(len(chain) - 1, -1, -1):
+        probe, edge = chain[index]
+        if probe not in waves:
+            raise measure.MeasureError(f"no vector {probe}")
+        result[index] = edge_timing(time, waves[probe], edge, before)
+        before = result[index][0] + LINK_MARGIN
+    return result
+
+
+def crossing_slope(time, wave, at):
+    """dv/dt of a wave at the time `at` (V/s), from the samples on each side."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    time, keep = np.unique(time, return_index=True)
+    wave = wave[keep]
+    after = np.searchsorted(time, at)
+    if after == 0 or after == len(time):
+        raise measure.MeasureError(f"{at:.4g} s outside the run")
+    return float((wave[after] - wave[after - 1]) / (time[after] - time[after - 1]))
+
+
+def subckt_devices(netlist, cell):
+    """Device lines of the first subckt `cell` in a netlist, by lower-case instance name."""
+    lines, inside, found = [], False, False
+    for raw in netlist.splitlines():
+        words = raw.split()
+        if not words:
+            continue
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+            continue
+        key = words[0].lower()
+        if key == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower() and not found:
+            inside, found = True, True
+        elif key == ".ends" and inside:
+            inside = False
+        elif inside and not key.startswith("*"):
+            lines.append(raw.split("$")[0].strip())
+    if not found:
+        raise JitterError(f"no subckt {cell} in the netlist")
+    return {line.split()[0].lower(): line for line in lines}
+
+
+def held_stage(netlist, stage, supply, levels, sweep):
+    """Deck lines for one stage held at mid-swing, its current echo line and its noise lines.
+
+    levels gives the output's swing (low, high) and the value of each fixed node taken from the
+    switching run. Nodes neither fixed nor the output stay local to the stage.
+    """
+    devices = subckt_devices(netlist, stage.cell)
+    tag = stage.name
+    low, high = levels["swing"]
+    lines, sources = [f"* {tag}"], []
+    for name in stage.devices:
+        if name not in devices:
+            raise JitterError(f"no device {name} in {stage.cell}")
+        words = devices[name].split()
+        if len(words) < 6 or words[5].lower() not in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            raise JitterError(f"{stage.cell}.{name} is not a kit MOS device")
+        nodes = []
+        for node in (word.lower() for word in words[1:5]):
+            level = stage.fixed.get(node, SUPPLIES.get(node))
+            if node == stage.out:
+                nodes.append(f"h_{tag}")
+            elif level == "high":
+                nodes.append(supply)
+            elif level == "low":
+                nodes.append("0")
+            elif level is not None:
+                nodes.append(f"f_{tag}_{node}")
+                if node not in sources:
+                    sources.append(node)
+            else:
+                nodes.append(f"n_{tag}_{node}")
+        lines.append(" ".join([f"x{tag}_{name}"] + nodes + words[5:]))
+    for node in sources:
+        lines.append(f"vf_{tag}_{node} f_{tag}_{node} 0 dc {levels[node]:.4f}")
+    lines.append(f"vh_{tag} h_{tag} 0 dc {0.5 * (low + high):.4f}")
+    lines.append(f"hs_{tag} s_{tag} 0 vh_{tag} 1")
+    current = [f"let i_{tag} = i(vh_{tag})", f'echo "{tag}_current_a = $&i_{tag}"']
+    noise = [f"noise v(s_{tag}) vtank {sweep}"]
+    return lines, current, noise
+
+
+def switching_vectors(stages):
+    probes = []
+    for stage in stages:
+        probes.append(stage.probe)
+        for level in stage.fixed.values():
+            if isinstance(level, tuple):
+                probes.append(level[1])
+    return list(dict.fromkeys(probes))
+
+
+def stage_levels(time, waves, stage, timing):
+    """Output swing and the settled values of a stage's fixed nodes around its edge."""
+    t50, _, low, high = timing
+    levels = {"swing": (low, high)}
+    near = (time >= t50 - SWING_AFTER) & (time <= t50 + SWING_AFTER)
+    for node, level in stage.fixed.items():
+        if isinstance(level, tuple):
+            kind, probe = level
+            levels[node] = float(np.min(waves[probe][near]) if kind == "min" else np.max(waves[probe][near]))
+    return levels
+
+
+def integrated_noise(freq, psd):
+    """rms of a noise spectrum over its whole sweep (log-log trapezoids)."""
+    freq = np.asarray(freq, dtype=float)
+    return math.sqrt(integrate(freq, psd, freq[0], freq[-1]))
+
+
+def white_psd(variance, rate):
+    """Single-sided PSD of independent samples at `rate`: the variance spread evenly up to rate/2."""
+    if not rate > 0:
+        raise JitterError(f"sample rate {rate}")
+    return 2 * variance / rate
+
+
+def cml_edge_variance(noise_v, slope_v_per_s):
+    """Variance of a differential crossing's time (s^2): sigma_t = v_n / slope."""
+    if slope_v_per_s == 0 or not math.isfinite(slope_v_per_s):
+        raise measure.MeasureError("crossing with no slope")
+    return (noise_v / slope_v_per_s) ** 2
+
+
+def first_after(time, wave, level, edge, start):
+    found = measure.crossings(time, wave, level, edge)
+    found = found[found > start]
+    if len(found) == 0:
+        raise measure.MeasureError(f"no {edge} after {start:.4g} s")
+    return found[0]
+
+
+def stage_sources(env, folder, vddr, vctrl):
+    """Detector and sampling-path stages: per-stage edge variances (s^2) and the sources they make.
+
+    The detector's two paths each add their stages' variances, and the up and dn edges of a
+    reference period enter as reference phase at the detector, white up to fref/2. The sampling
+    path's stages add into the sampling edge's time, white up to 250 MHz, so 50 MHz of it counts.
+    The stages before tap also clock div4, so they reach the detector on div's edges as well; that
+    share is not entered here.
+    """
+    vdd = float(env["SIGNOFF_VDD"])
+    fields = dict(common_fields(env), VDDR=f"{vddr:.4f}")
+    detector = DETECTOR_UP + DETECTOR_DN
+    path = [stage for _, stage in PATH_STAGES]
+    decks = [("switch_pfd", fill("jitter_switch_pfd.sp", dict(
+                 fields, VCTRL=f"{vctrl:.4f}", WAVES="switch_pfd_waves.txt",
+                 VECTORS=" ".join(switching_vectors(detector) + ["v(ref)", "v(div)"])))),
+             ("switch_path", fill("jitter_switch_path.sp", dict(
+                 fields, TANK=f"{PATH_TANK_V:.3f}", SWING=f"{PATH_SWING_V:.3f}", STOP=f"{PATH_STOP:.3e}",
+                 WAVES="switch_path_waves.txt",
+                 VECTORS=" ".join(["v(c2p)", "v(c2n)"] + switching_vectors(path)))))]
+    minutes = {}
+    for name, text in decks:
+        started = time.time()
+        spice.run(folder, name, text)
+        minutes[f"{name}_minutes"] = (time.time() - started) / 60
+
+    # edge times
+    timing, levels = {}, {}
+    data = spice.waves(folder, "switch_pfd_waves.txt")
+    for chain, last in ((DETECTOR_UP, "fall"), (DETECTOR_DN, "rise")):
+        end = first_after(data["time"], data[chain[-1].probe], vdd / 2, last, 1e-9) + 1e-12
+        for stage, found in zip(chain, chain_timing(data["time"], data, [(s.probe, s.edge) for s in chain], end)):
+            timing[stage.name] = found
+            levels[stage.name] = stage_levels(data["time"], data, stage, found)
+    data = spice.waves(folder, "switch_path_waves.txt")
+    data[PATH_CML_PROBE] = data["v(c2p)"] - data["v(c2n)"]
+    end = first_after(data["time"], data["v(clk_adc)"], vddr / 2, "fall", PATH_FROM) + 1e-12
+    chain = [(PATH_CML_PROBE, "rise")] + [(s.probe, s.edge) for s in path]
+    found = chain_timing(data["time"], data, chain, end)
+    cml_slope = crossing_slope(data["time"], data[PATH_CML_PROBE], found[0][0])
+    for stage, each in zip(path, found[1:]):
+        timing[stage.name] = each
+        levels[stage.name] = stage_levels(data["time"], data, stage, each)
+
+    # held stages
+    with open(env["SIGNOFF_NETLIST"]) as handle:
+        netlist = handle.read()
+    stage_lines, current_lines, noise_lines = [], [], []
+    for stage in detector + path:
+        supply = "vdda" if stage in detector else "vddr"
+        lines, current, noise = held_stage(netlist, stage, supply, levels[stage.name], NOISE_SWEEP)
+        stage_lines += lines
+        current_lines += current
+        plot = 2 * (len(noise_lines) // 3 + 1) + 1
+        noise_lines += noise + [f"setplot noise{plot}", f"wrdata {stage.name}_noise.txt onoise_spectrum"]
+    started = time.time()
+    log = spice.run(folder, "noise_stages", fill("jitter_noise_stages.sp", dict(
+        fields, TANK=f"{PATH_TANK_V:.3f}", STAGES="\n".join(stage_lines), CURRENTS="\n".join(current_lines),
+        NOISE="\n".join(noise_lines), CML_SWEEP=CML_SWEEP)))
+    minutes["noise_stages_minutes"] = (time.time() - started) / 60
+    names = [f"{stage.name}_current_a" for stage in detector + path] + ["cml_offset_v"]
+    currents = log_figures(log, names)
+
+    variances = {}
+    for stage in detector + path:
+        freq, psd = read_spectrum(folder, f"{stage.name}_noise.txt")
+        variances[stage.name] = edge_variance(log_interp(1e9, freq, psd), timing[stage.name][1],
+                                              currents[f"{stage.name}_current_a"])
+    # CML divider
+    # Its output is differential, so its edge is the output noise voltage at the crossing over the
+    # differential slope there: the noise from .noise with the clock held at its crossing, integrated
+    # over the whole sweep, and the slope from the switching run.
+    if abs(currents["cml_offset_v"]) > CML_OFFSET_LIMIT_V:
+        raise measure.MeasureError(f"CML divider held {currents['cml_offset_v']:.4g} V off its crossing")
+    freq, psd = read_spectrum(folder, "cml_noise.txt")
+    noise_v = integrated_noise(freq, psd)
+    variances[PATH_CML] = cml_edge_variance(noise_v, cml_slope)
+
+    up = sum(variances[stage.name] for stage in DETECTOR_UP)
+    dn = sum(variances[stage.name] for stage in DETECTOR_DN)
+    sources = {"pfd": ("ref", (2 * math.pi * FREF) ** 2 * white_psd(up + dn, FREF))}
+    groups = {PATH_CML: variances[PATH_CML]}
+    for group, stage in PATH_STAGES:
+        groups[group] = groups.get(group, 0.0) + variances[stage.name]
+    for group in PATH_SOURCES:
+        sources[group] = ("edge", white_psd(groups[group], SAMPLE_RATE))
+    figures = {"pfd_up": up, "pfd_dn": dn, "pfd": 0.5 * (up + dn), **groups,
+               "sampling_path": sum(groups.values())}
+    extra = {"cml_noise_mv": noise_v * 1e3, "cml_slope_v_per_ps": cml_slope * 1e-12,
+             "cml_offset_mv": currents["cml_offset_v"] * 1e3, **minutes}
+    return variances, figures, sources, extra
+
+
 def side_sources(env, folder, vctrl, found):
     """The sources outside the oscillator, in their own folder beside the oscillator's runs."""
     try:
@@ -561,6 +904,7 @@ def side_sources(env, folder, vctrl, found):
         found["lf"] = filter_source(env, folder, vctrl)
         found["creg"] = regulator_source(env, folder)
         found["edges"] = edge_sources(env, folder, found["creg"][2])
+        found["stages"] = stage_sources(env, os.path.join(folder, "stages"), found["creg"][2], vctrl)
     except (JitterError, spice.SimulationError, measure.MeasureError) as error:
         found["error"] = error
 
@@ -638,6 +982,17 @@ def main():
         sources.append((name, "ref", np.full(len(GRID), phase_psd)))
         figures[f"{name}_edge_fs"] = math.sqrt(variance) * 1e15
         print(f"{name}_edge_fs = {math.sqrt(variance) * 1e15:.1f}")
+    variances, groups, stage_psds, extra = side["stages"]
+    for name, variance in variances.items():
+        if name not in groups:
+            print(f"{name}_edge_fs = {math.sqrt(variance) * 1e15:.1f}")
+    for name, variance in groups.items():
+        figures[f"{name}_edge_fs"] = math.sqrt(variance) * 1e15
+        print(f"{name}_edge_fs = {math.sqrt(variance) * 1e15:.1f}")
+    for name, value in extra.items():
+        print(f"{name} = {value:.4g}")
+    for name, (entry, psd) in stage_psds.items():
+        sources.append((name, entry, np.full(len(GRID), psd)))
 
     write_noise_file(args.out, env["SIGNOFF_CORNER"], GRID, sources, figures)
     print(f"jitter_minutes = {(time.time() - started) / 60:.2f}")

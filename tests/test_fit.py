@@ -274,6 +274,46 @@ def test_pump_rows_and_checks():
         fit.check_pump(dict(params, pump_dn_a=list(-0.5 * table[1])))
 
 
+
+def charge_rows(up, dn, offset=-1.5e-15, skew=-17e-12):
+    """Rows as fit_charge.sp echoes them (source offset, div minus ref, charge a period), the
+    charge bending at the middle run's skew."""
+    rows = []
+    for source in (-400e-12, 0.0, 400e-12):
+        slope = up if source > 0 else dn
+        rows.append([source, source + skew, offset + slope * source])
+    return rows
+
+
+def test_charge_slopes_known_answer():
+    up, dn = fit.charge_slopes(charge_rows(127e-6, 125e-6))
+    assert up == pytest.approx(127e-6, rel=1e-3)
+    assert dn == pytest.approx(125e-6, rel=1e-3)
+
+
+def test_charge_slopes_keep_the_sides_apart_in_either_order():
+    for first, second in ((140e-6, 110e-6), (110e-6, 140e-6)):
+        rows = charge_rows(first, second)
+        up, dn = fit.charge_slopes(rows[::-1])
+        assert (up, dn) == (pytest.approx(first, rel=1e-3), pytest.approx(second, rel=1e-3))
+
+
+def test_charge_slopes_follow_a_factor_of_two():
+    up, dn = fit.charge_slopes(charge_rows(2 * 127e-6, 125e-6))
+    assert up == pytest.approx(254e-6, rel=1e-3)
+    assert dn == pytest.approx(125e-6, rel=1e-3)
+
+
+def test_charge_slopes_refuse_bad_runs():
+    rows = charge_rows(127e-6, 125e-6)
+    with pytest.raises(FitError):
+        fit.charge_slopes(rows[:2])
+    with pytest.raises(FitError):
+        fit.charge_slopes([row[:1] + [abs(row[1])] + row[2:] for row in rows])  # no early side
+    with pytest.raises(FitError):
+        fit.charge_slopes([row[:2] + [-row[2]] for row in rows])  # sign lost
+
+
 # FILES
 
 def test_params_round_trip(tmp_path):

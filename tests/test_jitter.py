@@ -288,3 +288,144 @@ def test_edge_variance_known_answer():
     assert jitter.edge_variance(1e-22, 20e-12, 2e-3) == pytest.approx(1.25e-27 / 4)
     with pytest.raises(MeasureError):
         jitter.edge_variance(1e-22, 0.0, 1e-3)
+
+
+# HELD STAGES
+
+def ramp(edges, stop=6e-9, step=1e-12, low=0.0, high=1.0):
+    """A node that steps between low and high along linear ramps, each (start, duration, edge)."""
+    time = np.arange(0, stop, step)
+    wave = np.full(len(time), low if edges[0][2] == "rise" else high)
+    for start, duration, edge in edges:
+        share = np.clip((time - start) / duration, 0, 1)
+        target = share if edge == "rise" else 1 - share
+        wave = np.where(time >= start, low + (high - low) * target, wave)
+    return time, wave
+
+
+def test_edge_timing_known_ramp():
+    # 100 ps from 0.2 to 1.0 V: 10 % at 10 ps, 50 % at 50 ps
+    time, wave = ramp([(1e-9, 100e-12, "rise")], low=0.2)
+    t50, rise, low, high = jitter.edge_timing(time, wave, "rise", 1.5e-9)
+    assert t50 == pytest.approx(1.05e-9, abs=0.1e-12)
+    assert rise == pytest.approx(40e-12, abs=0.1e-12)
+    assert (low, high) == (pytest.approx(0.2), pytest.approx(1.0))
+    time, wave = ramp([(1e-9, 200e-12, "fall")])
+    t50, rise, _, _ = jitter.edge_timing(time, wave, "fall", 1.5e-9)
+    assert t50 == pytest.approx(1.1e-9, abs=0.1e-12)
+    assert rise == pytest.approx(80e-12, abs=0.1e-12)
+
+
+def test_edge_timing_takes_the_last_edge_in_both_orders():
+    for first, second in ((100e-12, 200e-12), (200e-12, 100e-12)):
+        time, wave = ramp([(1e-9, first, "rise"), (1.5e-9, 50e-12, "fall"), (2e-9, second, "rise")])
+        _, rise, _, _ = jitter.edge_timing(time, wave, "rise", 2.4e-9)
+        assert rise == pytest.approx(0.4 * second, abs=0.1e-12)
+        _, rise, _, _ = jitter.edge_timing(time, wave, "rise", 1.45e-9)
+        assert rise == pytest.approx(0.4 * first, abs=0.1e-12)
+
+
+def test_edge_timing_wrong_edge_or_no_swing_fails():
+    time, wave = ramp([(1e-9, 100e-12, "rise")])
+    with pytest.raises(MeasureError):
+        jitter.edge_timing(time, wave, "fall", 1.5e-9)
+    with pytest.raises(MeasureError):
+        jitter.edge_timing(time, np.full(len(time), 0.6), "rise", 1.5e-9)
+    with pytest.raises(MeasureError):
+        jitter.edge_timing(time, wave, "rise", 0.5e-9)
+
+
+def test_chain_timing_walks_back_from_the_last_stage():
+    # input rises at 1 and 3 ns; the output falls 30 ps after each, crossing mid-swing before the input does
+    time, first = ramp([(1e-9, 200e-12, "rise"), (2e-9, 50e-12, "fall"), (3e-9, 200e-12, "rise")])
+    _, second = ramp([(1.03e-9, 40e-12, "fall"), (2.03e-9, 40e-12, "rise"), (3.03e-9, 40e-12, "fall")])
+    waves = {"v(a)": first, "v(b)": second}
+    found = jitter.chain_timing(time, waves, [("v(a)", "rise"), ("v(b)", "fall")], 3.5e-9)
+    assert found[1][0] == pytest.approx(3.05e-9, abs=0.1e-12)
+    assert found[0][0] == pytest.approx(3.1e-9, abs=0.1e-12)
+    assert found[0][1] == pytest.approx(80e-12, abs=0.1e-12)
+    found = jitter.chain_timing(time, waves, [("v(a)", "rise"), ("v(b)", "fall")], 2.5e-9)
+    assert found[1][0] == pytest.approx(1.05e-9, abs=0.1e-12)
+    with pytest.raises(MeasureError):
+        jitter.chain_timing(time, waves, [("v(c)", "rise"), ("v(b)", "fall")], 3.5e-9)
+
+
+def test_crossing_slope_sign_and_size():
+    time, wave = ramp([(1e-9, 50e-12, "rise"), (2e-9, 100e-12, "fall")])
+    assert jitter.crossing_slope(time, wave, 1.025e-9) == pytest.approx(2e10, rel=1e-6)
+    assert jitter.crossing_slope(time, wave, 2.05e-9) == pytest.approx(-1e10, rel=1e-6)
+    with pytest.raises(MeasureError):
+        jitter.crossing_slope(time, wave, 7e-9)
+
+
+def test_cml_edge_variance_known_answer():
+    # 1 mV over 10 mV/ps is 100 fs
+    assert jitter.cml_edge_variance(1e-3, 1e10) == pytest.approx(1e-26)
+    assert jitter.cml_edge_variance(2e-3, -1e10) == pytest.approx(4e-26)
+    with pytest.raises(MeasureError):
+        jitter.cml_edge_variance(1e-3, 0.0)
+
+
+def test_integrated_noise_of_a_flat_spectrum():
+    freq = np.logspace(3, 10, 71)
+    assert jitter.integrated_noise(freq, np.full(71, 1e-16)) == pytest.approx(math.sqrt(1e-16 * (1e10 - 1e3)))
+    assert jitter.integrated_noise(freq, np.full(71, 4e-16)) == pytest.approx(2 * math.sqrt(1e-16 * (1e10 - 1e3)))
+
+
+def test_white_psd_holds_the_variance_up_to_half_the_rate():
+    psd = jitter.white_psd(1e-26, 500e6)
+    assert psd * 250e6 == pytest.approx(1e-26)
+    freq = np.logspace(3, 8, 51)
+    total, _ = jitter.integrated_jitter(gains(), [("path", "edge", np.full(51, psd))], freq, 10e3, 50e6)
+    assert total ** 2 == pytest.approx(1e-26 * (50e6 - 10e3) / 250e6, rel=1e-6)
+    with pytest.raises(JitterError):
+        jitter.white_psd(1e-26, 0.0)
+
+
+NETLIST = """\
+* test cells
+.subckt inv in out vdd vss
+xmn out in vss vss sg13_lv_nmos w=1u l=0.13u $ pull-down
+xmp out in vdd vdd sg13_lv_pmos w=2u
++ l=0.13u
+xr out vss vss rppd w=1u l=2u
+.ends
+.subckt stack clk s2 out vddr vss
+xmn_clk out clk mid vss sg13_lv_nmos w=2u l=0.13u
+xmn_s mid s2 vss vss sg13_lv_nmos w=2u l=0.13u
+.ends
+"""
+
+
+def test_subckt_devices_reads_one_cell():
+    devices = jitter.subckt_devices(NETLIST, "INV")
+    assert sorted(devices) == ["xmn", "xmp", "xr"]
+    assert devices["xmp"].endswith("l=0.13u") and "$" not in devices["xmn"]
+    with pytest.raises(JitterError):
+        jitter.subckt_devices(NETLIST, "nand")
+
+
+def test_held_stage_maps_every_node():
+    stage = jitter.Stage("p_out", "v(out)", "stack", ("xmn_clk", "xmn_s"), "out", "fall",
+                         {"clk": "high", "s2": ("max", "v(s2)")})
+    lines, current, noise = jitter.held_stage(NETLIST, stage, "vddr", {"swing": (0.0, 1.0), "s2": 0.97}, "dec 10 1e3 1e10")
+    text = "\n".join(lines)
+    assert "xp_out_xmn_clk h_p_out vddr n_p_out_mid 0 sg13_lv_nmos" in text
+    assert "xp_out_xmn_s n_p_out_mid f_p_out_s2 0 0 sg13_lv_nmos" in text
+    assert "vf_p_out_s2 f_p_out_s2 0 dc 0.9700" in text
+    assert "vh_p_out h_p_out 0 dc 0.5000" in text
+    assert "i(vh_p_out)" in current[0] and noise == ["noise v(s_p_out) vtank dec 10 1e3 1e10"]
+
+
+def test_held_stage_rejects_a_missing_or_passive_device():
+    for devices in (("xmn", "xnone"), ("xr",)):
+        stage = jitter.Stage("p", "v(out)", "inv", devices, "out", "rise", {"in": "low"})
+        with pytest.raises(JitterError):
+            jitter.held_stage(NETLIST, stage, "vdda", {"swing": (0.0, 1.2)}, "dec 10 1e3 1e10")
+
+
+def test_stage_levels_take_the_settled_side():
+    time, wave = ramp([(1e-9, 100e-12, "rise")], low=0.3, high=0.9)
+    stage = jitter.Stage("s", "v(out)", "inv", ("xmn",), "out", "fall", {"a": ("min", "v(a)"), "b": ("max", "v(a)")})
+    levels = jitter.stage_levels(time, {"v(a)": wave}, stage, (1.05e-9, 40e-12, 0.0, 1.2))
+    assert levels == {"swing": (0.0, 1.2), "a": pytest.approx(0.3), "b": pytest.approx(0.9)}

@@ -240,8 +240,42 @@ The jitter estimate is made at typical. The oscillator's impulse sensitivity fun
 25 small charge kicks in one transient, and its device noise from .noise at 16 points of the cycle.
 The pump, the filter resistor, the reference buffer, div4 and creg's noise on the dividers and the
 sampling path come from .noise. The model shapes each by the fitted loop and integrates 10 kHz to
-50 MHz on the sampling edge. The pfd's, the CML divider's and the corrector's own device noise are
-not in the estimate yet.
+50 MHz on the sampling edge.
+
+The detector and the stages that make the sampling edge are in as edges. Each stage is simulated
+twice: switching, for its 10-50 % time, and held at mid-swing with its input settled, for the
+pulling devices' current and their noise current from .noise. The variances of the stages that an
+edge passes are added.
+
+- Detector: the up and dn paths from the kit flip-flop's clock input to the pump gate, eight
+  stages each. Both edges of a reference period enter as reference phase at the detector.
+- Sampling path: cml2cmos, both tspc_div2, pw_fall and pw_ctrl in pw_core, and clkbuf (16 stages
+  from the divider's crossing to clk_adc falling). Their noise enters directly on the sampling
+  edge, white up to 250 MHz.
+- cml_div2: its output is differential, so its edge is the output noise voltage at the crossing
+  (.noise with the clock held at its crossing) over the differential slope from the switching run.
+  Both latches then sit at their balance point, which only stands in for the slave's state as its
+  output crosses.
+
+The figures below are an estimate from the jitter script at typical, schematic. They come from a
+standalone run of scripts/jitter.py (band 6, vctrl 0.556 V) and the model's jitter on the
+parameters of the last model bench at typical.
+
+| source | edge (fs rms) | jitter, 10 kHz-50 MHz (fs) |
+|---|---|---|
+| detector, per edge and path | 255 | 82 |
+| cml_div2 | 68 | 30 |
+| cml2cmos | 163 | 73 |
+| tspc_div2, both | 148 | 66 |
+| pw_core, falling-edge path | 131 | 58 |
+| clkbuf | 58 | 26 |
+| every source | | 582 |
+
+Still out of the estimate:
+- the detector's reset path, which ends the up and dn pulses together;
+- refbuf's first stage and div4's flip-flops, of which only the output stages are in;
+- the dividers before tap on div's edges: they also clock div4, but only their share on the
+  sampling edge is entered.
 
 ## Repository
 

@@ -212,17 +212,27 @@ After three attempts the rows stay pending with these figures. The next step is 
 follower offset and a detector whose up and dn paths see equal loads, checked by the settling run
 rather than by the pump bench, whose held vctrl hid the offset.
 
-### model_agreement (at most 20 % of the step, missed at slow)
+### model_agreement (at most 20 % of the step, met on the first attempt)
 
 The loop bench's first sign-off run read 10.9 % at typical, 9.7 % at fast and 28 % at slow, the
 slow figure from the comparison with the settling run. There the preset leaves the oscillator
 about 26 MHz off (vmid 0.62 V against a lock voltage of 0.575 V), so the phase first swings
 negative. The transistor loop swings to -680 ps and the model to -615 ps, and the gap is largest
-at cycle 45 (84 ps). The model's loop pulls in faster on that swing. Its pump currents come from DC
-sweeps, so the charge lost at the pump's switch nodes over 0.6 ns pulses is the first suspect. No
-design attempt has been made yet, so the row stays pending with this figure.
+at cycle 45 (84 ps). The model's loop pulls in faster on that swing.
 
-### search_hold (vctrl within 10 mV of vmid with the detector disabled, missed at slow)
+1. The charge the settling run put on the filter a cycle (C1 times the step of nz plus C2 times the
+   step of vctrl, with the fitted capacitors), divided by the phase error, gave the pump's
+   effective current: 117-120 uA against the model's 135 uA. A run of the detector and pump into a
+   held vctrl read 125-127 uA from the charge's slope against phase error, 6-7 % below the DC
+   sweep at every corner (pulse ratios up 0.940-0.942, dn 0.927-0.939). The model's fit now scales
+   its DC tables by these ratios (scripts/fit.py, benches/fit_charge.sp). Replayed on the sign-off
+   run's transistor records of commit cc4c5f8, the model reads 13.0 % at slow (settling 10.8 %,
+   ten-cycle 13.0 %), 8.8 % at typical and 6.0 % at fast. The loop bench's own run at slow on
+   the new fit (`signoff sim`, schematic) read 13.1 % (settling 10.8 %, ten-cycle 13.1 %), and
+   the row is met. The two settled offsets now agree within 1.3 ps at slow (-14.8 ps model,
+   -13.5 ps transistors). The pump itself still loses that 6-7 % a pulse; the loop's bandwidth
+   and margin rows are fitted with it.
+### search_hold (vctrl within 10 mV of vmid with the detector disabled, met on the second attempt)
 
 The resized loop filter (C1 63 to 105 pF) took the slow corner from 3.74 mV to 11.53 mV (sign-off
 run of commit d49807e; typical 0.13 mV, fast 0.91 mV). The bench starts both filter nodes at
@@ -233,6 +243,15 @@ filter drags vmid down and vmid's follower slews both back, and 150 ns no longer
    3.58 mV at slow (`signoff sim` of the detector bench on a copy of the cells). vmid moved from
    0.62 to 0.59 V at slow with the stronger follower, which the loop and model benches would see.
    This was not committed, since no whole sign-off run could be made on it in this landing.
+2. vmid was 10 mV short of its final value at the 150 ns release: the follower, not the switches
+   (1.7 mV across them), was too slow for the 115 pF of C1 at slow. Every device of the follower
+   (input pair, mirror and tail) was doubled, so its current densities and vmid stay where they
+   were while its gm doubles. Run on the detector bench's disabled case alone, with the slow,
+   typical and fast headers: 1.94 / 0.10 / 0.90 mV (slow / typical / fast), vmid 0.6216 / 0.5745 /
+   0.5213 V as before. The cost is 160 uA more from vdda. The detector bench at slow
+   (`signoff sim`) read 1.94 mV and the row is met. At the crossing of ss and -40 C it reads
+   7.28 mV (17.5 before); at ss with bcs passives and 125 C the bias's starved state leaves 185 mV
+   (listed under crossings).
 
 ### duty_mismatch (at most 1.5 %, met on the second attempt)
 

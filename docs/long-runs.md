@@ -190,11 +190,13 @@ What broke, and what was done:
     (1.0-1.2 % at the slow ones), but the mismatch row was not run on it.
   - creg's rejection at 20 MHz falls to 10.0 dB at ff, 1.14 V and 125 C (9.3 dB at 1.26 V). Only
     more decoupling was tried (1400 pF gives 14.6 dB); the mechanism was not isolated.
-  - search_hold at ss and -40 C: vmid is 0.64 V there and the bench starts the filter at 0.575 V.
-    The 150 ns preset, with C1 now 105 pF, leaves 15-17 mV. Wider preset switches and a stronger
-    vmid follower together gave 3.1 mV in a small deck.
   - The pump bench at ff, 1.14 V and 125 C reads up 149 uA against down 158 uA and a static offset
     of 68 ps, so lock_corners would likely miss at that crossing. The loop bench was not run there.
+- search_hold at ss and -40 C: vmid is 0.64 V there and the bench starts the filter at 0.575 V.
+  The 150 ns preset, with C1 now 105 pF, left 15-17 mV. With every device of the vmid follower
+  doubled (the mend of the search_hold row at slow, docs/failures.md) the detector bench reads
+  7.28 mV there (`signoff sim benches/crossings.toml detector`). At ss with bcs passives and 125 C
+  it reads 185 mV, from the bias's starved state above.
 
 ## Temperature ramp after calibration (`make ramp`)
 
