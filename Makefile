@@ -15,7 +15,7 @@ main: setup model
 	$(PYTHON) scripts/main_job.py
 
 setup:
-	$(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
