@@ -37,7 +37,7 @@ corrector's pump sets its own current and trims its source to its sink through a
 ## Results
 
 No layout is extracted yet. Every figure below comes from one whole sign-off run, `bash .ci/run`
-on a clean clone of commit d49807e with an empty HOME (44 minutes on 8 cores), from the
+on a clean clone of commit d993b40 with an empty HOME (45 minutes on 8 cores), from the
 bench named in the row; the last column says whether it is the model or the schematic. Corners:
 typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 125 C, wcs passives), fast (ff, 1.26 V, -40 C, bcs
 passives).
@@ -52,41 +52,39 @@ passives).
 | duty, input duty 25 / 50 / 75 % | <= 1.5 % | 0.51-0.60 | 0.49-0.50 | 0.07-0.13 | corrector | schematic |
 | duty_mismatch, worst of 20 samples at input duty 25 / 50 / 75 % | <= 1.5 % | 1.22 / 1.32 / 1.25 | | | corrector | schematic |
 | settle after enable | <= 400 ns | 171-173 | 106 | 137 | corrector | schematic |
-| lock_typical, lock_corners | <= 20 ps | 20.37 | 14.63 | 13.45 | loop (settling run, 3 us) | schematic |
+| lock_typical, lock_corners | <= 20 ps | 20.24 | 14.59 | 13.45 | loop (settling run, 3 us) | schematic |
 | lock_count | 0 cycles | 0 | 0 | 0 | loop (ten cycles) | schematic |
 | lock_sign | +1 | +1 | +1 | +1 | loop (ten cycles) | schematic |
-| power in lock, whole IP | <= 36 mW | 9.15 | 7.78 | 10.53 | loop (ten cycles) | schematic |
-| model_agreement | <= 20 % of step | 10.9 | 28.0 | 9.7 | loop | model against schematic |
-| ripple_dj, 12 mV at 20 MHz on vddc | <= 15 ps pp |  | 13.04 |  | ripple | schematic |
-| coldstart, band search included | <= 20 us | 8.50 | 8.13 | 8.69 | model | model |
-| loop_bandwidth at the lock point | 1.0-2.2 MHz | 1.45 | 1.53 | 1.17 | model | model |
-| phase_margin at the lock point | >= 50 deg | 58.7 | 57.8 | 56.6 | model | model |
-| jitter, 10 kHz-50 MHz (estimate) | <= 1500 fs | 563 |  |  | model | model, estimate |
+| power in lock, whole IP | <= 36 mW | 9.33 | 7.94 | 10.71 | loop (ten cycles) | schematic |
+| model_agreement | <= 20 % of step | 8.8 | 13.1 | 5.8 | loop | model against schematic |
+| ripple_dj, 12 mV at 20 MHz on vddc | <= 15 ps pp |  | 13.01 |  | ripple | schematic |
+| coldstart, band search included | <= 20 us | 8.65 | 8.35 | 8.74 | model | model |
+| loop_bandwidth at the lock point | 1.0-2.2 MHz | 1.37 | 1.44 | 1.11 | model | model |
+| phase_margin at the lock point | >= 50 deg | 58.7 | 58.3 | 56.1 | model | model |
+| jitter, 10 kHz-50 MHz (estimate) | <= 1500 fs | 595 |  |  | model | model, estimate |
 | logic_bench failures / logic_cases / logic_reset unknown outputs | 0 / >= 6 / 0 | 0 / 18 / 0 | | | logic | RTL |
 
 The typical corner settles with a static phase offset of about -20 ps, so lock_typical and
-lock_corners stay open after three recorded attempts (docs/failures.md). model_agreement misses
-at slow, where the transistor loop swings further than the model on the preset's frequency error,
-and stands in signoff/pending with its figure. The jitter is an estimate from .noise and the
-impulse sensitivity function at typical; the pfd's, CML divider's and corrector's own device noise
-are not in it yet, and the oscillator alone reads -105.3 dBc/Hz at 1 MHz against a -110 dBc/Hz
-budget. The stretch rows are printed and gate nothing: the duty error is 0.60 % at typical and 0.50 % at slow against 0.5 %, and the
-jitter stretch row (1.2 ps) is met. The project's own rows hold the design review's fixes at every
-corner but one: the detector's wide flag on a leading and a lagging divider, creg's rejection
-(14.0-18.3 dB at 20 MHz), dropout (109-113 mV), start-up (73-121 ns) and load-step droop
-(16.7-25.1 mV), and no miscount of the dividers when the corrector is enabled (vddr droops
-12.6 / 15.6 / 11.8 mV). vctrl held at vmid with the detector disabled (search_hold) reads 0.13 and
-0.91 mV at typical and fast but 11.5 mV at slow against 10 mV: the larger filter capacitor of this
-landing no longer reaches vmid within the bench's 150 ns preset there, and the row stands in
-signoff/pending. Power at slow and fast (7.78 and 10.53 mW) is printed by the same runs; its row is
-held at typical.
+lock_corners stay open after three recorded attempts (docs/failures.md). The model's pump currents
+are the DC sweep scaled by the charge a pulse delivers (6-7 % less than DC at every corner), which
+brought model_agreement at slow from 28 % to 13.1 %. The jitter is an estimate from .noise and the
+impulse sensitivity function at typical, and the oscillator alone reads -105.4 dBc/Hz at 1 MHz
+against a -110 dBc/Hz budget. The stretch rows are printed and gate nothing: the duty error is
+0.60 % at typical and 0.50 % at slow against 0.5 %, and the jitter stretch row (1.2 ps) is met.
+The project's own rows hold the design review's fixes at every corner: the detector's wide flag on
+a leading and a lagging divider, creg's rejection (14.0-18.3 dB at 20 MHz), dropout (109-113 mV),
+start-up (73-121 ns) and load-step droop (16.7-25.1 mV), and no miscount of the dividers when the
+corrector is enabled (vddr droops 12.6 / 15.6 / 11.8 mV). vctrl held at vmid with the detector
+disabled (search_hold) reads 0.10 / 1.94 / 0.90 mV, since the vmid follower now has twice the
+current at the same current densities. Power at slow and fast (7.94 and 10.71 mW) is printed by
+the same runs; its row is held at typical.
 
 ![Oscillator bands](plots/tuning.png) ![Settling from the preset](plots/lock.png)
 ![Whole transistor loop](plots/lock_full.png) ![Phase noise by source](plots/phase_noise.png)
 
 The plots are made by `make plots` (scripts/plots.py and scripts/plot_noise.py) from the oscillator
 runs at the three corners, the typical settling run, the model bench's typical run and, when its
-waveforms are there, the whole transistor run of `make loop-full`. The committed plots were drawn from the sign-off run above, the `make loop-full` run of docs/long-runs.md and, for the phase noise, the model bench's typical run of that sign-off.
+waveforms are there, the whole transistor run of `make loop-full`. The tuning and settling plots were drawn from the sign-off run of d49807e, the whole-loop plot from the `make loop-full` run of docs/long-runs.md, and the phase noise from the model bench's typical run in the sign-off run above.
 
 Rows that are not met and the parts not built yet (the controller's OpenROAD flow, the pw_core
 layout, the C bring-up code, the datasheet and the four faults) stand in `signoff/pending` with
@@ -257,19 +255,25 @@ edge passes are added.
   Both latches then sit at their balance point, which only stands in for the slave's state as its
   output crosses.
 
-The figures below are an estimate from the jitter script at typical, schematic. They come from a
-standalone run of scripts/jitter.py (band 6, vctrl 0.556 V) and the model's jitter on the
-parameters of the last model bench at typical.
+The figures below are an estimate from simulated sensitivities and device noise (model bench at
+typical in the sign-off run of the results above, schematic).
 
 | source | edge (fs rms) | jitter, 10 kHz-50 MHz (fs) |
 |---|---|---|
-| detector, per edge and path | 255 | 82 |
+| oscillator | | 340 |
+| pump | | 299 |
+| filter resistor | | 181 |
+| creg on the dividers (shared) | | 208 |
+| creg on the sampling path | | 225 |
+| reference buffer | 30 | 7 |
+| div4 output stage | 119 | 26 |
+| detector, per edge and path | 255 | 80 |
 | cml_div2 | 68 | 30 |
 | cml2cmos | 163 | 73 |
 | tspc_div2, both | 148 | 66 |
 | pw_core, falling-edge path | 131 | 58 |
 | clkbuf | 58 | 26 |
-| every source | | 582 |
+| every source | | 595 |
 
 Still out of the estimate:
 - the detector's reset path, which ends the up and dn pulses together;

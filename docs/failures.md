@@ -206,7 +206,8 @@ a frequency step, since the preset holds vctrl at the bias's vmid and not at the
 
 With the filter resized for the loop bandwidth (3.9 kOhm, 105 pF, 7.5 pF; not an attempt at these
 rows) the settling runs read 20.37 ps at typical (offset about -20 ps), 14.63 ps at slow and
-13.45 ps at fast (`signoff sim` runs of the loop bench).
+13.45 ps at fast (`signoff sim` runs of the loop bench). With the vmid follower doubled for
+search_hold the sign-off run of d993b40 reads 20.24 / 14.59 / 13.45 ps.
 
 After three attempts the rows stay pending with these figures. The next step is the pump's dump
 follower offset and a detector whose up and dn paths see equal loads, checked by the settling run
@@ -285,10 +286,11 @@ Each attempt is the corrector bench with 20 fixed-seed mismatch samples at the t
 
 - vmid spans 0.521-0.621 V over the corners against about 15 mV that the drift budget allows: a
   MOS-only reference tracks the threshold voltage.
-- The filter preset's time constant is 101-197 ns over the corners (140 ns typical, from the
-  model bench's fit) against 50 ns. It is not an RC: the filter drags vmid with it, and vmid's
-  follower then slews both back at about 1.4 mV/ns. The larger C1 made it longer. The band
-  search counts with the preset closed, and the cold start in the model includes it.
+- The filter preset's time constant is 52-102 ns over the corners (72 ns typical, from the
+  model bench's fit in the sign-off run of d993b40) against 50 ns; it was 101-197 ns before the
+  vmid follower was doubled. It is not an RC: the filter drags vmid with it, and vmid's follower
+  then pulls both back. The band search counts with the preset closed, and the cold start in the
+  model includes it.
 - The pfd's wide flag rises at a phase error of 160-320 ps (fit of the model bench), not about
   0.7 ns as planned. The sampler's clock (ref_d, div_d) rises slowly, so the master latch
   node recovers only part way before the latch closes. The detector rows (a 1 ns lead and lag
@@ -297,7 +299,8 @@ Each attempt is the corrector bench with 20 fixed-seed mismatch samples at the t
 - The oscillator's phase noise is -105.3 dBc/Hz at 1 MHz (estimate from the impulse sensitivity
   function and .noise, model bench at typical in the sign-off run) against the -110 dBc/Hz budget. Most of it is the tail source's
   flicker noise, which reaches the phase through the ISF's DC term. The jitter row is still met
-  (563 fs estimated against 1.5 ps).
+  (595 fs estimated against 1.5 ps, with the detector's and the sampling path's device noise in;
+  sign-off run of d993b40).
 - The model bench's 16-band table takes 14-20 minutes a corner against a 4 minute aim. The kit's
   transistor models cost about 8 s of CPU a point, and the bias block 40 % of that.
 - Kvco varies -39 % to +31 % over the window at typical against +-30 %, and runs 379-527 MHz/V

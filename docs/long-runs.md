@@ -17,24 +17,24 @@ included.
 ## Bench minutes in the sign-off run
 
 From the run folders of the whole sign-off run (`bash .ci/run` on a clean clone of commit
-d49807e, 44 minutes on 8 cores), read as the span of each run folder's file times. The locked rows
+d993b40, 45 minutes on 8 cores), read as the span of each run folder's file times. The locked rows
 start with the loop, ripple and model benches, so the long runs start at once.
 
 | bench | runs | minutes a run | parts |
 |---|---|---|---|
-| loop | 3 | 29.2-31.5 | fit 6.4-7.3, settling (3 us) 14.3-15.4, ten cycles 4.9-5.6, model with its block fits 3.2-3.4 |
-| model | 3 | 19.0-27.6 | block fits about 19 (the 16-band table 12-15), at typical the jitter runs 7.5 |
-| ripple | 1 | 21.4 | fit 6.6, then the two whole-IP runs at once (two processes) |
-| pump | 3 | 8.1-8.6 | oscillator fit, gain at the lock band, detector and pump in lock |
-| enable | 3 | 2.6-3.0 | |
-| detector | 3 | 2.5-2.7 | |
-| divider | 3 | 2.0-2.2 | |
+| loop | 3 | 29.0-31.6 | fit 5.8-6.6, settling (3 us) 12.7-13.8, ten cycles 6.0-6.7, model with its block fits (the pump's pulse charge included) about 4 |
+| model | 3 | 18.4-27.8 | block fits about 18 (the 16-band table 12-15), at typical the jitter runs 7.9 |
+| ripple | 1 | 19.5 | fit, then the two whole-IP runs at once (two processes) |
+| pump | 3 | 8.5-9.2 | oscillator fit, gain at the lock band, detector and pump in lock |
+| enable | 3 | 2.7-3.2 | |
+| detector | 3 | 2.7-2.9 | |
+| divider | 3 | 2.0-2.3 | |
 | oscillator | 3 | 1.5-1.7 | |
-| corrector | 69 | 1.2-2.0 | 9 corner runs, 60 mismatch samples |
+| corrector | 69 | 1.2-1.7 | 9 corner runs, 60 mismatch samples |
 | regulator | 3 | 0.1 | |
 | logic | 1 | under 0.1 | 18 cases and the reset test |
 
-That is about 350 CPU-minutes. The first landing's runs took 203, and the review had estimated
+That is about 330 CPU-minutes. The first landing's runs took 203, and the review had estimated
 about 800 for this landing's benches with nothing cut. The cuts: the band table in one ngspice
 process, the loop bench's model fitting only the blocks it needs besides its own oscillator fit,
 and the ripple bench's two runs at a 2.5 ps step, which moved dj_pp_ps by 0.007 ps against

@@ -8,7 +8,7 @@ of `signoff/copwcl.toml` (or the configuration named) at the corner given.
 
 | case | failing case | severity | fix | test or run |
 |---|---|---|---|---|
-| R1 | the pump ran during the band search, so vctrl moved 0.37 V and bands within five steps counted alike | high | pfd `en` holds both flip-flops reset, released on a reference edge; lf `preset` ties vctrl and the C1 node to vmid | detector bench: with `en` low and an 8 % frequency error vctrl stays within 0.14 / 3.74 / 0.21 mV (typical / slow / fast) of vmid over 1 us (row search_hold, at most 10 mV, every corner). In the model the controller holds lf_preset high and cp_en low through every search (logic bench, every cold-start case) |
+| R1 | the pump ran during the band search, so vctrl moved 0.37 V and bands within five steps counted alike | high | pfd `en` holds both flip-flops reset, released on a reference edge; lf `preset` ties vctrl and the C1 node to vmid | detector bench: with `en` low and an 8 % frequency error vctrl stays within 0.10 / 1.94 / 0.90 mV (typical / slow / fast) of vmid over 1 us (row search_hold, at most 10 mV, every corner). In the model the controller holds lf_preset high and cp_en low through every search (logic bench, every cold-start case) |
 | R2 | a count of divider edges is 31 MHz, so the band left the window over temperature | high | count 500 MHz edges (div4's q1 q0 read at both window ends); vmid from the bias block | `make ramp` (model with the controller, block fits at -40, 27 and 125 C): calibrated at -40 C to band 7, then ramped to 125 C and back at 1 C/us, vctrl stayed within 0.601-0.672 V with no loss of lock and no band change (docs/long-runs.md). Logic bench cases band_step_up and band_step_down (bands one step apart count apart, the nearer is chosen) and window_sweep (N2) |
 | R3 | tank devices beyond the kit's 1.6 V limit, silently | high | top-biased core, AC-coupled varactor slices and divider inputs | oscillator bench prints vstress_v, held by row osc_stress: 1.339 / 1.285 / 1.376 V against 1.6 V (typical / slow / fast) |
 | R4 | pw_fall fired on the input's falling edge | high | NOR of the inverted input and the delayed input, so the pulse starts at the rising edge | corrector bench prints edge_delay_ps: 440.8 / 620.2 / 314.2 ps from the input's rising edge (typical / slow / fast), spread over duty_in 25-75 % at most 0.2 ps against 5 ps |
@@ -17,7 +17,7 @@ of `signoff/copwcl.toml` (or the configuration named) at the corner given.
 | R7 | supply-ripple jitter 26-38 ps pp against 15 | high | local rail vddr from creg (>= 12 dB at 20 MHz) for the CMOS sampling path | `make supply-sweep` (slow corner): 2.24 ps/mV for the path from vddc through creg at DC, about 0.45 ps/mV at 20 MHz with creg's rejection, so about 11 ps pp estimated for the ripple row (docs/long-runs.md); regulator bench rejection_db (row rejection, at least 12 dB): 16.6 / 14.0 / 18.3 dB. The ripple bench is pending |
 | R8 | loop-gain spread gave 44-51 degrees and slow settling at the window edge | medium | Icp = Vref / R with an rppd of the filter's type; filter set from measured Kvco extremes | model bench at every corner: crossover and phase margin at the cold start's lock point and at both ends of the control window (bandwidth_mhz, phase_margin_deg, and the _low and _high figures); rows loop_bandwidth (1.0-2.2 MHz) and phase_margin (at least 50 deg). Figures in the README's results table |
 | R9 | a 2 us transistor loop at each corner overruns CI | medium | time a 50 ns slice; two-run form where a corner takes over 30 minutes | `make slice`: a 50 ns slice of the whole transistor IP took 4.2 minutes at typical; `make loop-full`: the 2 us run took 86.5 minutes on one core (docs/long-runs.md). The loop bench uses the two-run form at every corner |
-| R10 | the stated swing was unreachable and unsafe; no phase-noise margin | medium | swing set by I Rp and the stress limit; budget -110 dBc/Hz | oscillator bench prints amplitude_v: 0.317 V peak at typical (0.302 slow, 0.322 fast). The model bench's jitter estimate at typical (ISF from 25 kicks, .noise at 16 points of the cycle) puts the oscillator at -105.3 dBc/Hz at 1 MHz, 4.7 dB above the -110 budget, mostly the tail's flicker noise through the ISF's DC term; the integrated jitter row is met at 563 fs (docs/failures.md) |
+| R10 | the stated swing was unreachable and unsafe; no phase-noise margin | medium | swing set by I Rp and the stress limit; budget -110 dBc/Hz | oscillator bench prints amplitude_v: 0.317 V peak at typical (0.302 slow, 0.322 fast). The model bench's jitter estimate at typical (ISF from 25 kicks, .noise at 16 points of the cycle) puts the oscillator at -105.3 dBc/Hz at 1 MHz, 4.7 dB above the -110 budget, mostly the tail's flicker noise through the ISF's DC term; the integrated jitter row is met at 595 fs, an estimate with the detector's and the sampling path's device noise in (docs/failures.md) |
 | C1 | `wide` saw only a late divider edge: with the oscillator stuck 5 MHz high, lock was declared while the loop slipped | high | the pfd samples up after each reference edge and dn after each divider edge, and `wide` is either sample | detector bench: wide_lead and wide_lag are 1 and wide_aligned is 0 at every corner (rows wide_lead, wide_lag, wide_aligned). Logic bench cases stuck_high and stuck_low (oscillator 5 MHz off, vctrl without effect) never lock |
 | C2 | the band search started before creg's slow reference had brought vddr up | high | creg shorts its reference filter with a start pulse of about 250 ns made inside the cell | regulator bench: vddr within 2 % 97 / 121 / 73 ns after `en` (row startup, at most 300 ns). The sequencer waits VDDR_WAIT (384 ns by default) before releasing the dividers; logic bench case vddr_late (creg start-up 330 ns) still locks |
 | C3 | enabling the corrector drooped vddr under the feedback dividers | high | creg sized for the step: droop at most 30 mV, which costs the TSPC stages about 5 % of speed against a margin of over 40 % (they divide 2.8 GHz at every corner where 2.0 GHz is needed) | regulator bench droop_mv (row droop, at most 30 mV): 19.9 / 25.1 / 16.7 mV for a 0-2 mA step; enable bench (slow corner): no miscount at any corner (row enable_count), vddr droops 15.1 mV at slow when the corrector starts (row enable_droop, at most 30 mV); the dividers' slower edges then move div by up to 39 ps, a phase step the loop removes |
@@ -30,7 +30,7 @@ the run that shows its repair, or says what waits.
 | case | failing case | severity | repair | test or run |
 |---|---|---|---|---|
 | L1 | Kvco of 379-618 MHz/V against 330 puts the crossover at 1.5-3.2 MHz, not about 1.5 | medium | locked rows loop_bandwidth (1.0-2.2 MHz) and phase_margin (at least 50 deg) from the model at every corner; re-centre the pump current and filter, or shrink the varactor | filter resized to 3.9 kOhm, 105 pF and 7.5 pF (R C1 kept at 410 ns). Model bench: crossover and margin at the lock point in the README's results table (rows loop_bandwidth and phase_margin, every corner) |
-| L2 | CI took 62 minutes with a third of the benches, the loop bench queued behind 60 corrector samples | medium | the locked rows start with the loop bench; bench minutes tabled from a whole run | whole sign-off run of this landing, `bash .ci/run` on a clean clone of d49807e: 44 minutes on 8 cores with the model, ripple and logic benches added (about 350 CPU-minutes); bench minutes in docs/long-runs.md |
+| L2 | CI took 62 minutes with a third of the benches, the loop bench queued behind 60 corrector samples | medium | the locked rows start with the loop bench; bench minutes tabled from a whole run | whole sign-off run, `bash .ci/run` on a clean clone of d993b40: 45 minutes on 8 cores with the model, ripple and logic benches added (about 330 CPU-minutes); bench minutes in docs/long-runs.md |
 | L3 | static phase offset of -26 ps at typical and -32 ps at slow in the settling run | high | three attempts recorded; pending until the rest of the IP is built, then the pump's dump follower offset and equal up and dn loads | loop bench, 3 us settling run on the resized filter: 20.37 ps at typical (static offset about -20 ps), 14.63 ps at slow and 13.45 ps at fast (`signoff sim` runs of the loop bench at each corner); lock_typical and lock_corners stand in signoff/pending with the typical figure (docs/failures.md) |
 | L4 | no run showed the whole transistor IP locking from the preset | medium | `make loop-full` once at typical, recorded with its plot | `make loop-full` on the resized filter (typical, 2 us, 100 minutes on one core): the whole transistor IP locks from the preset with count_error 0, correction sign +1 and 9.15 mW, and reads 26.37 ps over its last 64 cycles, still moving 3.4 ps after the corrector's start at 1 us. The model from the same start differs by 57 % of the step at cycle 11, from the oscillator's own start-up drift that this run carries and the model does not, and by under 10 % after cycle 100 (docs/long-runs.md, plots/lock_full.png) |
 | L5 | worst of 20 corrector mismatch samples 1.54-1.60 % against 1.5 | medium | two more recorded attempts | second attempt (larger matched pairs, replica preset, both clock phases from clk_adc): worst of 20 samples 1.22 / 1.32 / 1.25 % at input duty 25 / 50 / 75 % (corrector bench, typical, row duty_mismatch); docs/failures.md |
