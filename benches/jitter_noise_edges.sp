@@ -20,7 +20,8 @@ xw_ref_in ref_in 0 cparasitic c=20f
 xrefbuf_s ref_in ref_s vdda 0 refbuf
 xw_ref_s ref_s 0 cparasitic c=10f
 xpfd_s ref_s low low up_s upb_s dn_s dnb_s wide_s vdda 0 pfd
-vtap tap 0 pulse(0 {vddr} 0.5n 40p 40p 0.96n 2n)
+vtap tap_src 0 pulse(0 {vddr} 0.5n 40p 40p 0.96n 2n)
+rtap tap_src tap 50
 vrst rst_n 0 pwl(0 0 0.2n 0 0.3n {vddr})
 xdiv4_s tap rst_n div_s q1_s q0_s vddr 0 div4
 xw_div_s div_s 0 cparasitic c=20f

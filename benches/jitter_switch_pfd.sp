@@ -17,7 +17,8 @@ xrefbuf ref_in ref vdda 0 refbuf
 
 * DIVIDER
 * div rises on the second tap edge after reset
-vtap tap 0 pulse(0 {vddr} 2.5n 40p 40p 0.96n 2n)
+vtap tap_src 0 pulse(0 {vddr} 2.5n 40p 40p 0.96n 2n)
+rtap tap_src tap 50
 vrst rst_n 0 pwl(0 0 0.2n 0 0.3n {vddr})
 xdiv4 tap rst_n div q1 q0 vddr 0 div4
 
