@@ -221,7 +221,7 @@ def pump_table(env, folder):
               "pump_dn_a": list(-currents[1]), "pump_leak_a": list(currents[2])}
     check_pump(params)
 
-    # The pump delivers less charge a pulse than its DC current says (8 to 10 % at slow), so
+    # The pump delivers 6-7 % less charge a pulse than its DC current says, so
     # both tables are scaled by the ratio of the charge slope to the DC current at VMID.
     deck = fill("charge", **common(env), vctrl=f"{VMID:.4f}", ref_delay=f"{CHARGE_REF_DELAY:.4e}",
                 div_delay=f"{CHARGE_REF_DELAY + 1 / FREF:.4e}", step="5p", stop=f"{CHARGE_STOP:.4e}",
