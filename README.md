@@ -48,7 +48,7 @@ passives).
 | osc_high: highest band frequency | >= 4.1 GHz | 4.424 | 4.313 | 4.521 | oscillator | schematic |
 | osc_overlap: adjacent bands | >= 1 MHz | 180.7 | 156.4 | 203.5 | oscillator | schematic |
 | osc_stress: any tank device pair | <= 1.6 V | 1.339 | 1.285 | 1.376 | oscillator | schematic |
-| spur | <= -42 dBc | -69.6 | -68.2 | -72.1 | pump | schematic |
+| spur | <= -42 dBc | -69.6 | -68.1 | -72.1 | pump | schematic |
 | duty, input duty 25 / 50 / 75 % | <= 1.5 % | 0.51-0.60 | 0.49-0.50 | 0.07-0.13 | corrector | schematic |
 | duty_mismatch, worst of 20 samples at input duty 25 / 50 / 75 % | <= 1.5 % | 1.22 / 1.32 / 1.25 | | | corrector | schematic |
 | settle after enable | <= 400 ns | 171-173 | 106 | 137 | corrector | schematic |

@@ -296,8 +296,8 @@ Each attempt is the corrector bench with 20 fixed-seed mismatch samples at the t
   node recovers only part way before the latch closes. The detector rows (a 1 ns lead and lag
   raise it, aligned edges do not) still hold, and lock needs 256 quiet cycles of it, so the flag
   only trips earlier. The model and the logic bench take the measured thresholds.
-- The oscillator's phase noise is -105.3 dBc/Hz at 1 MHz (estimate from the impulse sensitivity
-  function and .noise, model bench at typical in the sign-off run) against the -110 dBc/Hz budget. Most of it is the tail source's
+- The oscillator's phase noise is -105.4 dBc/Hz at 1 MHz (estimate from the impulse sensitivity
+  function and .noise, model bench at typical in the sign-off run of d993b40) against the -110 dBc/Hz budget. Most of it is the tail source's
   flicker noise, which reaches the phase through the ISF's DC term. The jitter row is still met
   (595 fs estimated against 1.5 ps, with the detector's and the sampling path's device noise in;
   sign-off run of d993b40).

@@ -17,7 +17,7 @@ of `signoff/copwcl.toml` (or the configuration named) at the corner given.
 | R7 | supply-ripple jitter 26-38 ps pp against 15 | high | local rail vddr from creg (>= 12 dB at 20 MHz) for the CMOS sampling path | `make supply-sweep` (slow corner): 2.24 ps/mV for the path from vddc through creg at DC, about 0.45 ps/mV at 20 MHz with creg's rejection, so about 11 ps pp estimated for the ripple row (docs/long-runs.md); regulator bench rejection_db (row rejection, at least 12 dB): 16.6 / 14.0 / 18.3 dB. The ripple bench is pending |
 | R8 | loop-gain spread gave 44-51 degrees and slow settling at the window edge | medium | Icp = Vref / R with an rppd of the filter's type; filter set from measured Kvco extremes | model bench at every corner: crossover and phase margin at the cold start's lock point and at both ends of the control window (bandwidth_mhz, phase_margin_deg, and the _low and _high figures); rows loop_bandwidth (1.0-2.2 MHz) and phase_margin (at least 50 deg). Figures in the README's results table |
 | R9 | a 2 us transistor loop at each corner overruns CI | medium | time a 50 ns slice; two-run form where a corner takes over 30 minutes | `make slice`: a 50 ns slice of the whole transistor IP took 4.2 minutes at typical; `make loop-full`: the 2 us run took 86.5 minutes on one core (docs/long-runs.md). The loop bench uses the two-run form at every corner |
-| R10 | the stated swing was unreachable and unsafe; no phase-noise margin | medium | swing set by I Rp and the stress limit; budget -110 dBc/Hz | oscillator bench prints amplitude_v: 0.317 V peak at typical (0.302 slow, 0.322 fast). The model bench's jitter estimate at typical (ISF from 25 kicks, .noise at 16 points of the cycle) puts the oscillator at -105.3 dBc/Hz at 1 MHz, 4.7 dB above the -110 budget, mostly the tail's flicker noise through the ISF's DC term; the integrated jitter row is met at 595 fs, an estimate with the detector's and the sampling path's device noise in (docs/failures.md) |
+| R10 | the stated swing was unreachable and unsafe; no phase-noise margin | medium | swing set by I Rp and the stress limit; budget -110 dBc/Hz | oscillator bench prints amplitude_v: 0.317 V peak at typical (0.302 slow, 0.322 fast). The model bench's jitter estimate at typical (ISF from 25 kicks, .noise at 16 points of the cycle) puts the oscillator at -105.4 dBc/Hz at 1 MHz (sign-off run of d993b40), 4.6 dB above the -110 budget, mostly the tail's flicker noise through the ISF's DC term; the integrated jitter row is met at 595 fs, an estimate with the detector's and the sampling path's device noise in (docs/failures.md) |
 | C1 | `wide` saw only a late divider edge: with the oscillator stuck 5 MHz high, lock was declared while the loop slipped | high | the pfd samples up after each reference edge and dn after each divider edge, and `wide` is either sample | detector bench: wide_lead and wide_lag are 1 and wide_aligned is 0 at every corner (rows wide_lead, wide_lag, wide_aligned). Logic bench cases stuck_high and stuck_low (oscillator 5 MHz off, vctrl without effect) never lock |
 | C2 | the band search started before creg's slow reference had brought vddr up | high | creg shorts its reference filter with a start pulse of about 250 ns made inside the cell | regulator bench: vddr within 2 % 97 / 121 / 73 ns after `en` (row startup, at most 300 ns). The sequencer waits VDDR_WAIT (384 ns by default) before releasing the dividers; logic bench case vddr_late (creg start-up 330 ns) still locks |
 | C3 | enabling the corrector drooped vddr under the feedback dividers | high | creg sized for the step: droop at most 30 mV, which costs the TSPC stages about 5 % of speed against a margin of over 40 % (they divide 2.8 GHz at every corner where 2.0 GHz is needed) | regulator bench droop_mv (row droop, at most 30 mV): 19.9 / 25.1 / 16.7 mV for a 0-2 mA step; enable bench (slow corner): no miscount at any corner (row enable_count), vddr droops 15.1 mV at slow when the corrector starts (row enable_droop, at most 30 mV); the dividers' slower edges then move div by up to 39 ps, a phase step the loop removes |
