@@ -6,18 +6,28 @@ CONFIG = signoff/copwcl.toml
 .DEFAULT_GOAL := all
 include model/model.mk
 
-.PHONY: all main setup loop test tables signoff slice loop-full ramp crossings plots supply-sweep clean
+.PHONY: all main setup layout loop test tables signoff slice loop-full ramp crossings plots supply-sweep clean
 
 all: main
 
 # the loop bench at typical, its stages shown as they run
-main: setup model
+main: setup model layout
 	$(PYTHON) scripts/main_job.py
 
 setup:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest
 
-loop:
+# pw_core's layout: the kit's PCells come from KLayout's python ($$PYTHON_EXE), which also runs gdstk
+LAYOUT_PYTHON = $(PYTHON_EXE)
+layout: build/gds/pw_core.gds
+
+build/gds/pw_core.gds: layout/pw_core.py cells/pw_core.sp cells/pw_fall.sp cells/pw_delay.sp cells/pw_rise.sp cells/pw_ctrl.sp cells/pw_pump.sp
+	@test -n "$(LAYOUT_PYTHON)" || { echo "PYTHON_EXE is not set: KLayout's python is needed for the kit's PCells" >&2; exit 1; }
+	@$(LAYOUT_PYTHON) -c "import klayout.db" || { echo "$(LAYOUT_PYTHON) has no klayout module" >&2; exit 1; }
+	@$(LAYOUT_PYTHON) -c "import gdstk" 2>/dev/null || $(LAYOUT_PYTHON) -m pip install --quiet --no-cache-dir gdstk
+	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(LAYOUT_PYTHON) layout/pw_core.py --out $@
+
+loop: layout
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 test: setup model
@@ -26,27 +36,28 @@ test: setup model
 tables:
 	$(PYTHON) scripts/tables.py --out build/tables
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
-slice:
+slice: layout
 	signoff sim benches/long.toml slice --corner $(CORNER)
 
-loop-full:
+loop-full: layout
 	signoff sim benches/long.toml full --corner $(CORNER)
 
 # the band calibrated at -40 C must hold lock from -40 to 125 C and back
 RAMP_RUN = build/ramp/spec/fit
-ramp: model
+ramp: model layout
 	signoff sim benches/long.toml fit --corner $(CORNER) --at temp=-40,27,125 -j 3 --out build/ramp
 	build/model/copwcl_model ramp --params-cold $(RAMP_RUN)/$(CORNER)_temp_-40.0/params.txt \
 	  --params $(RAMP_RUN)/$(CORNER)_temp_27.0/params.txt --params-hot $(RAMP_RUN)/$(CORNER)_temp_125.0/params.txt
 
 # phase noise by source from the model bench's typical run of a sign-off (build/signoff/copwcl)
 MODEL_RUN ?= build/signoff/copwcl/spec/model/typ_1p20V_27C
-plots:
+plots: layout
 	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
 	$(PYTHON) scripts/plots.py --out plots
+	$(LAYOUT_PYTHON) scripts/plot_layout.py --gds build/gds/pw_core.gds --out plots/layout.png
 	$(PYTHON) scripts/plot_noise.py --noise $(MODEL_RUN)/noise.txt --params $(MODEL_RUN)/model.params \
 	  --band $$(sed -n 's/^lock_band = //p' $(MODEL_RUN)/command.log) \
 	  --vctrl $$(sed -n 's/^vctrl_lock_v = //p' $(MODEL_RUN)/command.log) \
@@ -74,6 +85,6 @@ crossings: $(CROSSING_RUNS:%=$(CROSSINGS_OUT)/%/spec/table.md)
 	! grep -E 'missed|not measured' $(CROSSINGS_OUT)/table.md
 
 # The corrector runs at duty_in 50 only, with no mismatch samples
-$(CROSSINGS_OUT)/%/spec/table.md: benches/crossings.toml signoff/copwcl.toml $(wildcard cells/*.sp benches/*.sp scripts/*.py top/*.sp)
+$(CROSSINGS_OUT)/%/spec/table.md: build/gds/pw_core.gds benches/crossings.toml signoff/copwcl.toml $(wildcard cells/*.sp benches/*.sp scripts/*.py top/*.sp)
 	-signoff sim benches/crossings.toml $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) -j 1 --samples 0 \
 		$(if $(filter corrector,$(notdir $*)),--at duty_in=50) --out $(CROSSINGS_OUT)/$*

@@ -57,7 +57,7 @@ ikick 0 xip.xpll.outp pwl(0 0 20p 0 30p 1m 80p 1m 90p 0)
 .ic v(vctrl)={vctrl} v(xip.xpll.xlf.nz)={vctrl}
 {levels}
 * corrector filter, replica and idle nodes at the levels of the corrector run
-.ic v(xip.vc)={vc} v(xip.xpwcl.xcore.xpump.rep)={rep} v(xip.xpwcl.xcore.xpump.idle)={idle}
+.ic v(xip.vc)={vc} v(xip.xpwcl.xcore.{rep_net})={rep} v(xip.xpwcl.xcore.{idle_net})={idle}
 .option method=trap
 
 .save {vectors}

@@ -5,8 +5,4 @@ xdelay out vc dly vddr vss pw_delay
 xrise dly up2 vddr vss pw_rise
 xctrl pulse up2 en out vddr vss pw_ctrl
 xpump clk en vc vddr vss pw_pump
-* WIRE LOAD
-xc_pulse pulse vss cparasitic c=4f
-xc_up2 up2 vss cparasitic c=4f
-xc_dly dly vss cparasitic c=2f
 .ends

@@ -14,8 +14,4 @@ xmp_k2 state stateb vddr vddr sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087
 * OUTPUT
 xmn_o1 out stateb vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u $ drives clkbuf, pw_delay trig and the wire
 xmp_o1 out stateb vddr vddr sg13_lv_pmos w=6u l=0.13u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u
-* WIRE LOAD
-xc_state state vss cparasitic c=2f
-xc_stateb stateb vss cparasitic c=1f
-xc_nset nset vss cparasitic c=1f
 .ends

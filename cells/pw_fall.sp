@@ -18,11 +18,4 @@ xmn_a pulse inb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58
 xmn_b pulse ind vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xmp_a norm ind vddr vddr sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ series pair, 4x the NMOS for a fast rise
 xmp_b pulse inb norm vddr sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ inb nearest the output: first to switch
-* WIRE LOAD
-xc_inb inb vss cparasitic c=1f
-xc_d1 d1 vss cparasitic c=1f
-xc_d2 d2 vss cparasitic c=1f
-xc_d3 d3 vss cparasitic c=1f
-xc_ind ind vss cparasitic c=2f
-xc_norm norm vss cparasitic c=1f
 .ends

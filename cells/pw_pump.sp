@@ -8,16 +8,16 @@ xmp_enb enb en vddr vddr sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.5
 * trailed by 50-85 ps, which left one gate of each side on longer and moved the lock by up to
 * 0.7 % of duty at the slow corner; ck trails ckb by one small inverter (about 20 ps), and a weak
 * cross-coupled pair pulls the phases into line
-xmn_ckb ckb clk vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ drives 14 um of gates, about 25 fF
-xmp_ckb ckb clk vddr vddr sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xmn_ckd ckd clk vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ drives only the ck inverter, so its delay is the skew
-xmp_ckd ckd clk vddr vddr sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xmn_ck ck ckd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xmp_ck ck ckd vddr vddr sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xmn_al1 ck ckb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ a quarter of the drivers: aligns, never latches
-xmp_al1 ck ckb vddr vddr sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xmn_al2 ckb ck vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xmp_al2 ckb ck vddr vddr sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xmn_ckb ckb clk vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ drives 14 um of gates and about 33 fF of drawn wire
+xmp_ckb ckb clk vddr vddr sg13_lv_pmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
+xmn_ckd ckd clk vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ drives only the ck inverter, so its delay is the skew
+xmp_ckd ckd clk vddr vddr sg13_lv_pmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
+xmn_ck ck ckd vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xmp_ck ck ckd vddr vddr sg13_lv_pmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
+xmn_al1 ck ckb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ a quarter of the drivers: aligns, never latches
+xmp_al1 ck ckb vddr vddr sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xmn_al2 ckb ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xmp_al2 ckb ck vddr vddr sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 * SELF-BIASED MIRROR
 xmp_ren rtop enb vddr vddr sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ opens the reference while disabled
 xr_ref rtop vbn vss rhigh w=0.5u l=23u b=0 $ about 68 kOhm: 11.6 uA at typical
@@ -32,7 +32,7 @@ xmp_off vbp en vddr vddr sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.5
 * REPLICA AMPLIFIER
 * rep above vc takes current from the diode's side and lowers the source
 xmn_tail tail vbn vss vss sg13_lv_nmos w=10u l=1u ng=4 as=2.175p ad=1.45p ps=16.74u pd=11.16u $ 10 uA
-xmn_ina vbp vc tail vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u $ 0.5 uA/um, weak inversion: lowest VGS for vc down to 0.4 V
+xmn_ina vbp vc tail vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u $ 0.5 uA/um, weak inversion: rep within 3.3 mV of vc at vc 0.39 V (fast)
 xmn_inb vddr rep tail vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u
 * REPLICA
 * source and sink through always-on gates into rep: with rep held at vc their drains sit where
@@ -64,7 +64,7 @@ xmp_di dn ck idle vddr sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u
 * unity-gain amplifier: the switched nodes carry charge between vc and idle in proportion to
 * their difference, about 0.5 % duty for 10 mV
 xmn_btail btail vbn vss vss sg13_lv_nmos w=40u l=1u ng=16 as=6.525p ad=5.8p ps=50.22u pd=44.64u $ 40 uA: twice the current halves how far the idle node moves for an up/down difference
-xmn_bp bd vc btail vss sg13_lv_nmos w=40u l=1u ng=4 as=8.7p ad=5.8p ps=61.74u pd=41.16u $ 0.5 uA/um, weak inversion: lowest VGS for vc down to 0.44 V
+xmn_bp bd vc btail vss sg13_lv_nmos w=40u l=1u ng=4 as=8.7p ad=5.8p ps=61.74u pd=41.16u $ 0.5 uA/um, weak inversion for the lowest VGS: at vc 0.39 V (fast) idle sits 11 mV above vc
 xmn_bn idle idle btail vss sg13_lv_nmos w=40u l=1u ng=4 as=8.7p ad=5.8p ps=61.74u pd=41.16u
 xmp_bd bd bd vddr vddr sg13_lv_pmos w=32u l=1u ng=4 as=6.96p ad=4.64p ps=49.74u pd=33.16u $ 0.6 uA/um, weak inversion: the pair's drain keeps 0.1 V at vc 0.75 V on vddr 1.04 V
 xmp_bo idle bd vddr vddr sg13_lv_pmos w=32u l=1u ng=4 as=6.96p ad=4.64p ps=49.74u pd=33.16u
@@ -76,21 +76,4 @@ xmp_pre idle en vc vddr sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58
 * corner's 0.57 /V duty gain gave a time constant of about 130 ns
 xc_filter1 vc vss cap_cmim w=36u l=36u $ 1.95 pF each, 3.9 pF: 10 mV pp ripple from 40 uA
 xc_filter2 vc vss cap_cmim w=36u l=36u
-* WIRE LOAD
-xc_enb enb vss cparasitic c=2f
-xc_ck ck vss cparasitic c=4f
-xc_ckb ckb vss cparasitic c=4f
-xc_ckd ckd vss cparasitic c=2f
-xc_rtop rtop vss cparasitic c=2f
-xc_vbn vbn vss cparasitic c=6f
-xc_vbp vbp vss cparasitic c=4f
-xc_tail tail vss cparasitic c=1f
-xc_btail btail vss cparasitic c=1f
-xc_bd bd vss cparasitic c=1f
-xc_up up vss cparasitic c=3f
-xc_dn dn vss cparasitic c=3f
-xc_rup rup vss cparasitic c=2f
-xc_rdn rdn vss cparasitic c=2f
-xc_rep_w rep vss cparasitic c=2f
-xc_idle_w idle vss cparasitic c=4f
 .ends

@@ -1,8 +1,8 @@
 * pw_rise: positive-feedback buffer and low-pulse generator, the paper's Figs. 5 and 7
 .subckt pw_rise in up2 vddr vss
 * POSITIVE-FEEDBACK BUFFER
-xmn_b1 rise in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ small load on C1
-xmp_b1 rise in vddr vddr sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u
+xmn_b1 rise in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ small: the PMOS sets the threshold
+xmp_b1 rise in vddr vddr sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ high threshold, so rise leaves early on C1's ramp; its drawn wire is about 11 fF
 xmn_b2 riseb rise vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xmp_b2 riseb rise vddr vddr sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xmp_fb rise riseb vddr vddr sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u $ regenerates the slow ramp, weaker than mn_b1
@@ -12,14 +12,8 @@ xmn_d1 d1 riseb vss vss sg13_lv_nmos w=0.5u l=0.2u ng=1 as=0.145p ad=0.145p ps=1
 xmp_d1 d1 riseb vddr vddr sg13_lv_pmos w=1u l=0.2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xmn_d2 d2 d1 vss vss sg13_lv_nmos w=0.5u l=0.2u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xmp_d2 d2 d1 vddr vddr sg13_lv_pmos w=1u l=0.2u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xmn_na up2 rise nmid vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ series pair pulls the 4 um M2b gate
-xmn_nb nmid d2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xmn_na up2 rise nmid vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u $ series pair pulls the 4 um M2b gate and its wire
+xmn_nb nmid d2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
 xmp_na up2 rise vddr vddr sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xmp_nb up2 d2 vddr vddr sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-* WIRE LOAD
-xc_rise rise vss cparasitic c=1f
-xc_riseb riseb vss cparasitic c=1f
-xc_d1 d1 vss cparasitic c=1f
-xc_d2 d2 vss cparasitic c=1f
-xc_nmid nmid vss cparasitic c=1f
 .ends

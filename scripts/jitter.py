@@ -754,6 +754,11 @@ def held_stage(netlist, stage, supply, levels, sweep):
     return lines, current, noise
 
 
+def core_probe(netlist, stage):
+    """A stage whose probe is inside pw_core, probed as the netlist holds pw_core."""
+    return stage._replace(probe=spice.inner_probes(stage.probe, netlist, "xcore", "pw_core"))
+
+
 def switching_vectors(stages):
     probes = []
     for stage in stages:
@@ -816,7 +821,9 @@ def stage_sources(env, folder, vddr, vctrl):
     vdd = float(env["SIGNOFF_VDD"])
     fields = dict(common_fields(env), VDDR=f"{vddr:.4f}")
     detector = DETECTOR_UP + DETECTOR_DN
-    path = [stage for _, stage in PATH_STAGES]
+    with open(env["SIGNOFF_NETLIST"]) as handle:
+        netlist = handle.read()
+    path = [core_probe(netlist, stage) for _, stage in PATH_STAGES]
     decks = [("switch_pfd", fill("jitter_switch_pfd.sp", dict(
                  fields, VCTRL=f"{vctrl:.4f}", WAVES="switch_pfd_waves.txt",
                  VECTORS=" ".join(switching_vectors(detector) + ["v(ref)", "v(div)"])))),
@@ -849,8 +856,6 @@ def stage_sources(env, folder, vddr, vctrl):
         levels[stage.name] = stage_levels(data["time"], data, stage, each)
 
     # held stages
-    with open(env["SIGNOFF_NETLIST"]) as handle:
-        netlist = handle.read()
     stage_lines, current_lines, noise_lines = [], [], []
     for stage in detector + path:
         supply = "vdda" if stage in detector else "vddr"

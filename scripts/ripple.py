@@ -146,12 +146,14 @@ def fill(template, values):
         raise spice.SimulationError(f"ripple deck template: {error!r}") from error
 
 
-def corrector_deck(env):
-    """The corrector bench's own deck at this corner, input duty 50 %."""
+def corrector_deck(env, netlist):
+    """The corrector bench's own deck at this corner, input duty 50 %, probing pw_core as the
+    netlist holds it."""
     with open(CORRECTOR) as handle:
         lines = handle.read().splitlines()
-    return "\n".join(["copwcl ripple: corrector settling on creg's rail at this corner",
+    deck = "\n".join(["copwcl ripple: corrector settling on creg's rail at this corner",
                       spice.header(env).rstrip(), f".param duty_in={CORRECTOR_DUTY}"] + lines[1:]) + "\n"
+    return spice.inner_probes(deck, netlist, "xcore", "pw_core")
 
 
 def read_echoes(log, names):
@@ -172,13 +174,18 @@ def read_echoes(log, names):
 
 
 def corrector_levels(env, folder):
-    """Settled vc, replica and idle nodes of the corrector, read from its bench deck."""
-    log = spice.run(folder, "corrector", corrector_deck(env))
+    """Settled vc, replica and idle nodes of the corrector, read from its bench deck, and the
+    names of the last two inside pw_core as the netlist holds it."""
+    with open(env["SIGNOFF_NETLIST"]) as handle:
+        netlist = handle.read()
+    log = spice.run(folder, "corrector", corrector_deck(env, netlist))
     found = read_echoes(log, CORRECTOR_READ)
     vc = found["vc_end_v"]
     if not 0.2 < vc < 1.0:
         raise spice.SimulationError(f"{log}: corrector settled at vc {vc:.3f} V")
-    return {"vc": vc, "idle": vc + found["idle_offset_mv"] * 1e-3, "rep": vc + found["rep_offset_mv"] * 1e-3}
+    return {"vc": vc, "idle": vc + found["idle_offset_mv"] * 1e-3, "rep": vc + found["rep_offset_mv"] * 1e-3,
+            "idle_net": spice.inner_net(netlist, "pw_core", "xpump.idle"),
+            "rep_net": spice.inner_net(netlist, "pw_core", "xpump.rep")}
 
 
 def ripple_deck(env, fit, vlock, corrector, ripple_peak, stop, max_step, waves):
@@ -197,6 +204,7 @@ def ripple_deck(env, fit, vlock, corrector, ripple_peak, stop, max_step, waves):
         "pw_enable": f"{PW_ENABLE:.6e}", "pw_enable_end": f"{PW_ENABLE + 100e-12:.6e}",
         "vctrl": f"{vlock:.6f}", "levels": "\n".join(level_lines(fit["levels"], "xip.xpll.")),
         "vc": f"{corrector['vc']:.6f}", "rep": f"{corrector['rep']:.6f}", "idle": f"{corrector['idle']:.6f}",
+        "rep_net": corrector["rep_net"], "idle_net": corrector["idle_net"],
         "vectors": " ".join(VECTORS), "control": control, "waves": waves})
 
 

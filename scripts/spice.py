@@ -1,6 +1,7 @@
 """Running ngspice decks for the command benches."""
 
 import os
+import re
 import shutil
 import subprocess
 
@@ -64,6 +65,52 @@ def waves(folder, name):
         return read_wrdata(os.path.join(folder, name))
     except MeasureError as error:
         raise SimulationError(str(error)) from error
+
+
+def subckt_lines(netlist, cell):
+    """Element lines of the first subckt `cell` in a netlist's text, continuations joined."""
+    lines, inside, found = [], False, False
+    for raw in netlist.splitlines():
+        words = raw.split()
+        if not words:
+            continue
+        if raw.startswith("+") and inside and lines:
+            lines[-1] += " " + raw[1:]
+            continue
+        key = words[0].lower()
+        if key == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower() and not found:
+            inside, found = True, True
+        elif key == ".ends" and inside:
+            inside = False
+        elif inside and not key.startswith("*"):
+            lines.append(raw.split("$")[0].strip())
+    if not found:
+        raise SimulationError(f"no subckt {cell} in the netlist")
+    return lines
+
+
+def inner_net(netlist, cell, net):
+    """A net inside `cell`, given as in its schematic (x1.n), as the netlist holds it.
+
+    A drawn cell comes back from extraction flat, with x1.n renamed x1_n.
+    """
+    if "." not in net:
+        return net
+    lines = subckt_lines(netlist, cell)
+    flat = net.replace(".", "_")
+    if any(flat.lower() in (word.lower() for word in line.split()[1:]) for line in lines):
+        return flat
+    instance = net.split(".")[0].lower()
+    if any(line.split()[0].lower() == instance for line in lines):
+        return net
+    raise SimulationError(f"no net {net} in {cell}")
+
+
+def inner_probes(text, netlist, instance, cell):
+    """text with every v(instance.x1.n) renamed as the netlist holds `cell`'s net x1.n."""
+    def rename(match):
+        return f"v({instance}.{inner_net(netlist, cell, match.group(1))})"
+    return re.sub(rf"v\({re.escape(instance)}\.([\w.]+)\)", rename, text)
 
 
 def header(env):

@@ -216,7 +216,7 @@ def test_tone_garbled_or_short_fails():
 ENV = {"SIGNOFF_HEADER": "/nowhere/header.spice", "SIGNOFF_NETLIST": "/nowhere/cells.spice",
        "SIGNOFF_VDD": "1.14"}
 FIT = {"code": 4, "levels": dict({"tank": 0.6}, **{name: 0.5 for name in loop.VCO_SLOW_NODES})}
-CORRECTOR = {"vc": 0.6, "idle": 0.601, "rep": 0.599}
+CORRECTOR = {"vc": 0.6, "idle": 0.601, "rep": 0.599, "idle_net": "xpump_idle", "rep_net": "xpump_rep"}
 
 
 def deck(peak):
@@ -238,5 +238,6 @@ def test_deck_starts_in_lock():
     text = deck(12e-3)
     assert ".ic v(vctrl)=0.570000 v(xip.xpll.xlf.nz)=0.570000" in text
     assert "v(xip.vc)=0.600000" in text
+    assert "v(xip.xpwcl.xcore.xpump_rep)=0.599000 v(xip.xpwcl.xcore.xpump_idle)=0.601000" in text
     assert "vpw_en pw_en 0 pwl(0 0 5.000000e-09 0 5.100000e-09 1.14)" in text
     assert "vb2 b2 0 1.14" in text and "vb3 b3 0 0.0" in text

@@ -1,0 +1,56 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import spice  # noqa: E402
+
+SCHEMATIC = """* pw_core as drawn in the schematic
+.subckt pw_pump clk en vc vddr vss
+xmn_a idle idle btail vss sg13_lv_nmos w=1u l=1u
+.ends
+.subckt pw_core in clk en vc out vddr vss
+xfall in pulse vddr vss pw_fall
+xpump clk en vc vddr vss pw_pump
+.ends
+"""
+
+EXTRACTED = """* pw_core, extracted
+.subckt pw_core in clk en vc out vddr vss
+X0 xpump_idle xpump_idle xpump_btail vss sg13_lv_nmos ad=0.5p
++ w=1u l=1u
+X1 xfall_inb in vss vss sg13_lv_nmos w=1u l=0.13u
+.ends
+"""
+
+
+def test_inner_net_of_a_schematic_keeps_the_hierarchy():
+    assert spice.inner_net(SCHEMATIC, "pw_core", "xpump.idle") == "xpump.idle"
+
+
+def test_inner_net_of_an_extraction_is_flat():
+    assert spice.inner_net(EXTRACTED, "pw_core", "xpump.idle") == "xpump_idle"
+    assert spice.inner_net(EXTRACTED, "pw_core", "xfall.inb") == "xfall_inb"
+
+
+def test_inner_net_of_the_cell_level_is_unchanged():
+    assert spice.inner_net(EXTRACTED, "pw_core", "pulse") == "pulse"
+
+
+def test_inner_net_missing_net_or_cell_fails():
+    with pytest.raises(spice.SimulationError):
+        spice.inner_net(EXTRACTED, "pw_core", "xpump.rep")
+    with pytest.raises(spice.SimulationError):
+        spice.inner_net(SCHEMATIC, "pw_core", "xdelay.dly")
+    with pytest.raises(spice.SimulationError):
+        spice.inner_net(EXTRACTED, "clkbuf", "xpump.idle")
+
+
+def test_inner_probes_rename_only_the_instance_asked():
+    text = "meas tran a avg v(xcore.xpump.idle) from=1n\nmeas tran b avg v(xbuf.xpump.idle)\nv(xcore.pulse)"
+    renamed = spice.inner_probes(text, EXTRACTED, "xcore", "pw_core")
+    assert "v(xcore.xpump_idle)" in renamed
+    assert "v(xbuf.xpump.idle)" in renamed
+    assert "v(xcore.pulse)" in renamed
+    assert spice.inner_probes(text, SCHEMATIC, "xcore", "pw_core") == text

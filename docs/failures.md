@@ -96,6 +96,47 @@ kept under "Open rows" with every attempt, as the sign-off rules ask.
   weak-inversion loads reached -23 mV. The transmission gates' channel charge gave 1.23 % at fast:
   halved gates reached 0.78 %, and a 64 um source 0.53 %.
 
+## pw_core layout and extraction
+
+The layout is drawn by layout/pw_core.py (`make layout`) and checked by `signoff run
+signoff/pw_core.toml --only drc,lvs`; extraction figures are from `signoff extract` and the
+corrector and core benches on the extracted netlist.
+
+- The first channel scheme ran every stub on Metal3, so a stub from the row below and one from the
+  row above at the same x needed their tracks in a fixed order. The transmission gates' complementary
+  gates (ck against ckb, vc against idle) made that order a cycle, and placement alone could not
+  break it. Stubs of the row below now run on Metal2 and stubs of the row above on Metal4, with the
+  tracks on Metal3 between them, so no order is needed and tracks are shared left to right.
+- DRC M1.d (Metal1 area) on the 0.3 um fingers of pw_ctrl's keeper: the via pad on a strip is now
+  0.21 x 0.44 um.
+- DRC M4.b: three Via4 pads 0.6 um apart under a capacitor's bottom plate left 0.04 um notches. One
+  Metal4 bar now covers the three vias.
+- DRC V4.c1 and M4.c1: a capacitor's Metal4 line ended at its via. The line now runs 0.15 um past
+  both ends.
+- LVS: dn and rdn came out shorted to vss. A capacitor's bottom-plate line on Metal4 crossed the two
+  Metal4 feeds that take dn and rdn from the sink rows down to their switches. The first capacitor
+  column now starts over the spines, so its lines never reach the feeds, and the second column's
+  lines keep out of the feeds' height.
+- LVS: one capacitor's top plate was open once its island landed right of its spine. The line is
+  now drawn between the two ends whichever way round they lie.
+- Extraction: ck and ckb carried 91-95 fF when the clock-phase inverters stood in the pulse path's
+  row and reached the switches through the spine. Beside the switches they carry 28-33 fF.
+- Extraction: with the schematic's C1 (24 fF) and 7.5 kOhm degeneration the corrector at the slow
+  corner ran vc to 0.90 V and missed by far (11.4 % duty error, corrector bench), and fast read
+  1.52 %. The drawn wire was 2 to 4 times the estimated wire load on every node of the rising-edge
+  path (dly 8-10 fF, rise 11-13 fF, out 12-16 fF), and with vc held at 0.8 V at slow the low time
+  was 1144 ps against 901 ps on the schematic. Removing the extracted capacitance of one group of
+  nodes at a time showed where it went: dly -171 ps, rise and riseb -211 ps, out, trigb and ns
+  -151 ps. A channel pitch of 1.0 um in the pulse path's pair cut 1-4 fF a node. C1 is now 12 fF,
+  the degeneration 6.3 kOhm, xmp_b1 4 um (its higher threshold lets rise leave early on C1's ramp)
+  and the low-pulse generator's series pair 3 um. The extracted corrector then locked at vc
+  0.60-0.62 V at slow and sf and 0.39 V at fast and fs.
+- Extraction: the pump's balance point at slow moved from +1.1 % duty (schematic) to +1.6 %, found
+  with vc held at 0.62 V and the clock's duty swept (pump current 1.80 and 0.42 uA at 49 and 51 %).
+  The clock-phase inverters drive the drawn wire with slower edges, and the balance follows the
+  difference of their rise and fall delays. They are now twice as wide, with the aligning pair
+  scaled with them: 0.72 % at slow (corrector bench, extracted), 0.80 % in the core bench.
+
 ## Corrector enable
 
 - With creg enabled 60 ns before the corrector, vddr was still ramping (0.87 V at the slow corner) and
