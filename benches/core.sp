@@ -56,9 +56,7 @@ xc_load clk vss cparasitic c=150f
 vgnd vss 0 0
 
 .control
-* 500 ns: the loop rings for about 400 ns after the enable, then creeps. Schematic, duty_in 50, at
-* sf_1p14V_m40C duty_error_pct read 0.122 % at 450 ns, 0.149 % at 500 ns, 0.177 % at 900 ns;
-* at typical (duty_in 25) 0.598, 0.595, 0.597 %
+* 50 ns longer than the corrector bench: at sf the duty still creeps after 450 ns
 tran 5p 500n 0 20p
 * over the last 40 ns: pw_core's current in uA and where vc settled
 meas tran i_core avg i(vcore) from=460n to=500n
@@ -66,8 +64,8 @@ let i_core_ua = i_core*1e6
 echo "i_core_ua = $&i_core_ua"
 meas tran vc_end avg v(vc) from=460n to=500n
 echo "vc_end_v = $&vc_end"
-* waveforms for scripts/pw_measure.py, in its columns: time, in, clk_adc, en, vddr, vddr_buf;
-* here clk is the loaded clock and clkbuf runs from vddr, so vddr fills both supply columns
+* pw_measure.py's columns: clk is the loaded clock, and clkbuf shares vddr, so vddr fills both
+* supply columns
 set wr_singlescale
 wrdata corrector_wave.txt v(in) v(clk) v(en) v(vddr) v(vddr)
 .endc

@@ -93,7 +93,7 @@ their figures and reasons, with the crossing-corner cases that are not mended. C
 ## Set-up and run
 
 ```
-make          # installs what it needs, builds the model, runs the loop bench at typical (about 30 min)
+make          # installs what it needs, builds the model and the layout, runs the loop bench at typical (about 30 min)
 make test     # the project's own tests: measurements, scripts, the model and the RTL
 ```
 
@@ -101,9 +101,10 @@ make test     # the project's own tests: measurements, scripts, the model and th
 judged them and, for a row not met, its reason from `signoff/pending`. It exits 0 when every run
 completed and every figure was printed, and non-zero when a simulation failed or a figure is
 missing. Both commands need `signoff`, ngspice 45, Verilator, Icarus Verilog, g++ and the IHP
-SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the tools that are missing, builds the model,
-runs `make test`, then `signoff run` on every configuration in signoff/, and prints
-`signoff/pending`.
+SG13G2 kit under `$PDK_ROOT`; the layout needs KLayout's python with its klayout module at
+`$PYTHON_EXE`, and `make layout` installs gdstk there from PyPI when it is missing. `.ci/run`
+installs the tools that are missing, builds the model and the layout, runs `make test`, then
+`signoff run` on every configuration in signoff/, and prints `signoff/pending`.
 
 Longer runs are make targets whose results are recorded in docs/long-runs.md: `make loop-full`
 (the whole transistor loop at typical), `make ramp` (the temperature ramp after calibration),
@@ -116,14 +117,15 @@ Longer runs are make targets whose results are recorded in docs/long-runs.md: `m
 project's machines, not in this repository. Only a run whose last line is `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 `signoff/copwcl.toml` includes the locked rows (`signoff/copwcl.limits.toml`), lists the leaf cells
-and defines the benches.
+and defines the benches. `signoff/pw_core.toml` (kind analog, with `signoff/pw_core.limits.toml`)
+signs off the drawn pw_core alone: DRC, LVS, extraction and its core_duty row at five corners.
 
 | bench | what it runs |
 |---|---|
 | oscillator | vco, coil and cml_div2 loaded by cml2cmos, every band at vctrl 0.30 and 0.85 V |
 | pump | the oscillator's largest gain at the lock band, then refbuf, pfd, cp, lf and bias in lock: spur |
 | detector | the pfd's wide flag on a leading and a lagging divider, and vctrl held while disabled |
-| corrector | creg, pw_core, pw_start, clkbuf and the sampling-switch load at input duty 25, 50, 75 % |
+| corrector | creg, pw_core (extracted), pw_start, clkbuf and the sampling-switch load at input duty 25, 50, 75 % |
 | divider | cml2cmos, both tspc_div2 and div4 on creg's rail: division, speed, delays |
 | regulator | creg: ripple rejection at 20 MHz, dropout, start-up, load-step droop |
 | enable | the divider chain and the corrector on one creg rail while the corrector is enabled |
@@ -131,6 +133,43 @@ and defines the benches.
 | loop | the closed loop at one corner: settling from the preset, ten cycles on transistors, and the model on both starts |
 | ripple | the whole transistor IP in lock at slow, with and without 12 mV at 20 MHz on vddc |
 | logic | the Verilator bench of the controller around the model (tests/cases), and the Icarus reset test |
+| core (signoff/pw_core.toml) | pw_core alone on vddr, its output closed back as clk through clkbuf into the sampling-switch load, input duty 25, 50, 75 %, at five corners |
+
+## The pulsewidth core's layout
+
+pw_core is the IP's one drawn block: pw_fall, pw_delay, pw_rise, pw_ctrl and pw_pump, 99 devices and
+five MIM capacitors in 107.5 x 115.5 um (12,417 um2). `make layout` runs layout/pw_core.py, which
+takes the kit's own PCells (nmos, pmos, rppd, rhigh, cmim) from KLayout's python and places and
+wires them with gdstk into build/gds/pw_core.gds. The GDS is never committed.
+
+![pw_core](plots/layout.png)
+
+- Devices stand in rows, each pair of rows facing a routing channel. Stubs from the row below run
+  on Metal2 and stubs from the row above on Metal4, and the channel's tracks run on Metal3, so the
+  two rows never block each other and tracks are shared along the channel. Nets that leave their
+  channel reach vertical Metal2 spines on the block's left edge; dn and rdn pass straight up on
+  Metal4 between two neighbouring channels.
+- The sampling-edge path (pw_fall, pw_ctrl, pw_rise, C1 and the delay stage) has the bottom pair
+  to itself, in signal order, on a 1.0 um track pitch.
+- Matched devices are split into equal parts and interleaved: the pump's source with its replica
+  (ABBA twice), the sink with its replica (common centroid over two rows), the delay stage's
+  mirror, the idle follower's pair and load, and the replica amplifier's pair. The kit's rules ask
+  for no dummy devices, and none are drawn.
+- The four large capacitors (4, 2 and twice 1.95 pF, 6,670 um2 of MIM) lie over the rows in two
+  columns; their plates reach the spines on Metal4 along bands where the rows use neither Metal3
+  nor Metal4. C1 (12 fF) stands in the path's row beside the delay stage.
+- vddr and vss reach every row on a 0.5 um Metal1 rail over a tap from 2 um Metal2 spines; the core
+  draws 0.46-0.52 mA (corrector bench, extracted).
+- Ports: en and vc on their Metal2 spines, vddr and vss on theirs, and in, out and clk on their
+  Metal3 tracks in the channel that uses them.
+
+`signoff/pw_core.toml` checks the GDS with the kit's KLayout deck, matches it with Magic and
+netgen against the six schematic files, extracts its capacitance, and runs the bench `core` on the
+extraction at five corners. `signoff/copwcl.toml` gives pw_core the same layout, so the corrector,
+enable, loop and ripple benches and the model bench's sampling-path jitter all simulate the
+extracted block. The drawn wire proved two to four times the schematic's wire-load estimates on the
+rising-edge path, which took C1, the delay stage's degeneration, two devices of pw_rise and the
+pump's clock-phase inverters to new sizes (docs/failures.md).
 
 ## Controller and registers
 
@@ -292,7 +331,8 @@ Still out of the estimate:
 | tb/ | the logic bench around the model, the Icarus reset test and a directed controller bench |
 | model/ | the C++ loop model; model/spice/ holds the behavioural oscillator and divider of the settling run |
 | scripts/ | the loop, model and ripple benches, block fits, jitter estimate, measurements, tables, plots |
-| signoff/ | the sign-off configuration, the locked rows and the pending list |
+| layout/ | pw_core's layout script |
+| signoff/ | the sign-off configurations, the locked rows and the pending list |
 | tests/ | tests of the project's own measurements, scripts, model and RTL; tests/cases holds the logic bench's cases |
 | docs/ | design failures and the design review table |
-| plots/ | PNG plots made by `make plots` (scripts/plots.py) |
+| plots/ | PNG plots made by `make plots` (scripts/plots.py, scripts/plot_noise.py, scripts/plot_layout.py) |
