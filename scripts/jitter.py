@@ -693,23 +693,10 @@ def crossing_slope(time, wave, at):
 
 def subckt_devices(netlist, cell):
     """Device lines of the first subckt `cell` in a netlist, by lower-case instance name."""
-    lines, inside, found = [], False, False
-    for raw in netlist.splitlines():
-        words = raw.split()
-        if not words:
-            continue
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-            continue
-        key = words[0].lower()
-        if key == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower() and not found:
-            inside, found = True, True
-        elif key == ".ends" and inside:
-            inside = False
-        elif inside and not key.startswith("*"):
-            lines.append(raw.split("$")[0].strip())
-    if not found:
-        raise JitterError(f"no subckt {cell} in the netlist")
+    try:
+        lines = spice.subckt_lines(netlist, cell)
+    except spice.SimulationError as error:
+        raise JitterError(str(error)) from error
     return {line.split()[0].lower(): line for line in lines}
 
 
