@@ -20,8 +20,9 @@ xdrv2 in in_b vddr vss sg13g2_inv_4
 xc_in in vss cparasitic c=20f
 
 * ENABLE
-* high at 10 ns through 50 Ohm and a kit inverter pair; while it is low pw_start holds vc at its preset
-ven en_src 0 pwl(0 0 10n 0 10.05n {vddr})
+* from the controller's supply: high at 10 ns through 50 Ohm and a kit inverter pair on vddr; while
+* it is low pw_start holds vc at its preset
+ven en_src 0 pwl(0 0 10n 0 10.05n {vdd})
 ren en_src en_r 50
 xen1 en_b en_r vddr vss sg13g2_inv_1
 xen2 en en_b vddr vss sg13g2_inv_1

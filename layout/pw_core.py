@@ -358,7 +358,7 @@ def build(out):
                          "height": max(e.height for _, e in elements)})
         pairs.append({"rows": rows})
 
-    # global nets: a port, on a big capacitor, or in two channels that no feed joins
+    # spine nets: the supplies, a big capacitor's plate, or a net in two channels that no feed joins
     channels_of = {}
     for index, pair in enumerate(pairs):
         for row in pair["rows"]:

@@ -295,7 +295,7 @@ filter drags vmid down and vmid's follower slews both back, and 150 ns no longer
    7.28 mV (17.5 before); at ss with bcs passives and 125 C the bias's starved state leaves 185 mV
    (listed under crossings).
 
-### duty_mismatch (at most 1.5 %, met on the second attempt)
+### duty_mismatch (at most 1.5 %, met on the second attempt, missed again on the drawn block)
 
 Each attempt is the corrector bench with 20 fixed-seed mismatch samples at the typical corner
 (`signoff sim signoff/copwcl.toml corrector --samples 20`, schematic).
@@ -322,6 +322,13 @@ Each attempt is the corrector bench with 20 fixed-seed mismatch samples at the t
    typical offset rose to 0.60 %, which takes most of the margin, and the worst sample (seed 3)
    is now a 1.27 mV threshold difference in the sink pair. A whole-mirror length of 2 um was tried
    and dropped, since it stretched settling to 293 / 326 / 217 ns.
+
+3. The drawn block (extracted pw_core, with C1, the degeneration, pw_rise's two devices and the
+   pump's clock-phase inverters resized for the drawn wire, see "pw_core layout and extraction"):
+   worst of 20 samples 1.64 % at input duty 25 % (sample 3), with 3 of 60 values over 1.5 %, in
+   the sign-off run of 55a3f3d. The typical offset fell to 0.36-0.48 %, so the random part grew:
+   the samples draw a mismatch for every extracted finger, and the drawn switch nodes (up 42 fF,
+   dn 49 fF) share more charge for a given follower offset. The row stands in signoff/pending.
 
 ### Budgets missed (no row of their own)
 
