@@ -36,11 +36,15 @@ corrector's pump sets its own current and trims its source to its sink through a
 
 ## Results
 
-No layout is extracted yet. Every figure below comes from one whole sign-off run, `bash .ci/run`
-on a clean clone of commit d993b40 with an empty HOME (45 minutes on 8 cores), from the
-bench named in the row; the last column says whether it is the model or the schematic. Corners:
-typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 125 C, wcs passives), fast (ff, 1.26 V, -40 C, bcs
-passives).
+Every figure below comes from one whole sign-off run, `bash .ci/run` on a clean clone of commit
+55a3f3d with an empty HOME (about 75 minutes on 8 cores), from the bench named in the row, except
+core_duty. That run's pw_core configuration stopped at a deck error of the core bench (its deck did
+not use the corner's vdd), which commit 01d05f1 mends, so core_duty comes from `signoff sim
+signoff/pw_core.toml core --at duty_in=50` at each of the five corners, on the same cells and
+layout with the deck before that mend. The last
+column says whether it is the model, the schematic, or the extracted layout of pw_core with the
+rest of the IP as schematic. Corners: typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 125 C, wcs
+passives), fast (ff, 1.26 V, -40 C, bcs passives).
 
 | row | limit | typical | slow | fast | bench | from |
 |---|---|---|---|---|---|---|
@@ -49,46 +53,53 @@ passives).
 | osc_overlap: adjacent bands | >= 1 MHz | 180.7 | 156.4 | 203.5 | oscillator | schematic |
 | osc_stress: any tank device pair | <= 1.6 V | 1.339 | 1.285 | 1.376 | oscillator | schematic |
 | spur | <= -42 dBc | -69.6 | -68.1 | -72.1 | pump | schematic |
-| duty, input duty 25 / 50 / 75 % | <= 1.5 % | 0.51-0.60 | 0.49-0.50 | 0.07-0.13 | corrector | schematic |
-| duty_mismatch, worst of 20 samples at input duty 25 / 50 / 75 % | <= 1.5 % | 1.22 / 1.32 / 1.25 | | | corrector | schematic |
-| settle after enable | <= 400 ns | 171-173 | 106 | 137 | corrector | schematic |
+| duty, input duty 25 / 50 / 75 % | <= 1.5 % | 0.36-0.48 | 0.68-0.72 | 0.11 | corrector | extracted pw_core |
+| duty_mismatch, worst of 20 samples at input duty 25 / 50 / 75 % | <= 1.5 % | 1.64 / 1.61 / 1.56 (open) | | | corrector | extracted pw_core |
+| settle after enable | <= 400 ns | 152-154 | 278 | 151 | corrector | extracted pw_core |
+| core_duty, pw_core alone, input duty 50 % | <= 1.5 % | 0.49 | 0.80 | 0.01 | core (signoff/pw_core.toml) | extracted pw_core |
 | lock_typical, lock_corners | <= 20 ps | 20.24 | 14.59 | 13.45 | loop (settling run, 3 us) | schematic |
-| lock_count | 0 cycles | 0 | 0 | 0 | loop (ten cycles) | schematic |
-| lock_sign | +1 | +1 | +1 | +1 | loop (ten cycles) | schematic |
-| power in lock, whole IP | <= 36 mW | 9.33 | 7.94 | 10.71 | loop (ten cycles) | schematic |
-| model_agreement | <= 20 % of step | 8.8 | 13.1 | 5.8 | loop | model against schematic |
-| ripple_dj, 12 mV at 20 MHz on vddc | <= 15 ps pp |  | 13.01 |  | ripple | schematic |
+| lock_count | 0 cycles | 0 | 0 | 0 | loop (ten cycles) | extracted pw_core |
+| lock_sign | +1 | +1 | +1 | +1 | loop (ten cycles) | extracted pw_core |
+| power in lock, whole IP | <= 36 mW | 9.45 | 8.05 | 10.86 | loop (ten cycles) | extracted pw_core |
+| model_agreement | <= 20 % of step | 8.7 | 12.7 | 5.8 | loop | model against transistors |
+| ripple_dj, 12 mV at 20 MHz on vddc | <= 15 ps pp |  | 13.71 |  | ripple | extracted pw_core |
 | coldstart, band search included | <= 20 us | 8.65 | 8.35 | 8.74 | model | model |
 | loop_bandwidth at the lock point | 1.0-2.2 MHz | 1.37 | 1.44 | 1.11 | model | model |
 | phase_margin at the lock point | >= 50 deg | 58.7 | 58.3 | 56.1 | model | model |
-| jitter, 10 kHz-50 MHz (estimate) | <= 1500 fs | 595 |  |  | model | model, estimate |
+| jitter, 10 kHz-50 MHz (estimate) | <= 1500 fs | 595 |  |  | model | model, estimate, extracted pw_core on the sampling edge |
 | logic_bench failures / logic_cases / logic_reset unknown outputs | 0 / >= 6 / 0 | 0 / 18 / 0 | | | logic | RTL |
 
 The typical corner settles with a static phase offset of about -20 ps, so lock_typical and
-lock_corners stay open after three recorded attempts (docs/failures.md). The model's pump currents
-are the DC sweep scaled by the charge a pulse delivers (6-7 % less than DC at every corner), which
-brought model_agreement at slow from 28 % to 13.1 %. The jitter is an estimate from .noise and the
-impulse sensitivity function at typical, and the oscillator alone reads -105.4 dBc/Hz at 1 MHz
-against a -110 dBc/Hz budget. The stretch rows are printed and gate nothing: the duty error is
-0.60 % at typical and 0.50 % at slow against 0.5 %, and the jitter stretch row (1.2 ps) is met.
-The project's own rows hold the design review's fixes at every corner: the detector's wide flag on
-a leading and a lagging divider, creg's rejection (14.0-18.3 dB at 20 MHz), dropout (109-113 mV),
-start-up (73-121 ns) and load-step droop (16.7-25.1 mV), and no miscount of the dividers when the
-corrector is enabled (vddr droops 12.6 / 15.6 / 11.8 mV). vctrl held at vmid with the detector
-disabled (search_hold) reads 0.10 / 1.94 / 0.90 mV, since the vmid follower now has twice the
-current at the same current densities. Power at slow and fast (7.94 and 10.71 mW) is printed by
-the same runs; its row is held at typical.
+lock_corners stay open after three recorded attempts (docs/failures.md). The mismatch row of the
+corrector was met on the schematic (1.32 %) and is missed on the drawn block by one sample (sample
+3, at every input duty); the other 19 stay under 1.5 %, and the row stands in
+signoff/pending. The duty error at fast, 0.56 % on the former schematic, is 0.11 % on the
+extracted block. core_duty at the core bench's two other corners reads 0.47 % (sf, 1.14 V, -40 C) and 0.44 % (fs, 1.14 V, 125 C). The model's pump currents are the DC sweep scaled by the charge a pulse delivers
+(6-7 % less than DC at every corner). The jitter is an estimate from .noise and the impulse
+sensitivity function at typical, and the oscillator alone reads -105.4 dBc/Hz at 1 MHz against a
+-110 dBc/Hz budget. The stretch rows are printed and gate nothing: the duty error reaches 0.72 % at
+slow against 0.5 %, and the jitter stretch row (1.2 ps) is met. The project's own rows hold the
+design review's fixes at every corner: the detector's wide flag on a leading and a lagging divider,
+creg's rejection (14.0-18.3 dB at 20 MHz), dropout (109-113 mV), start-up (73-121 ns) and
+load-step droop (16.7-25.1 mV), and no miscount of the dividers when the corrector is enabled
+(vddr droops 13.4 / 16.1 / 12.4 mV). vctrl held at vmid with the detector disabled (search_hold)
+reads 0.10 / 1.94 / 0.90 mV. Power at slow and fast (8.05 and 10.86 mW) is printed by the same
+runs; its row is held at typical.
 
 ![Oscillator bands](plots/tuning.png) ![Settling from the preset](plots/lock.png)
 ![Whole transistor loop](plots/lock_full.png) ![Phase noise by source](plots/phase_noise.png)
 
 The plots are made by `make plots` (scripts/plots.py and scripts/plot_noise.py) from the oscillator
 runs at the three corners, the typical settling run, the model bench's typical run and, when its
-waveforms are there, the whole transistor run of `make loop-full`. The tuning and settling plots were drawn from the sign-off run of d49807e, the whole-loop plot from the `make loop-full` run of docs/long-runs.md, and the phase noise from the model bench's typical run in the sign-off run above.
+waveforms are there, the whole transistor run of `make loop-full`, and the layout from
+build/gds/pw_core.gds (scripts/plot_layout.py). The tuning and settling plots were drawn from the
+sign-off run of d49807e, the whole-loop plot from the `make loop-full` run of docs/long-runs.md
+(schematic pw_core), the phase noise from the model bench's typical run in the sign-off run of
+d993b40, and the layout from commit 55a3f3d.
 
-Rows that are not met and the parts not built yet (the controller's OpenROAD flow, the pw_core
-layout, the C bring-up code, the datasheet and the four faults) stand in `signoff/pending` with
-their figures and reasons, with the crossing-corner cases that are not mended. CI prints that list.
+Rows that are not met and the parts not built yet (the controller's OpenROAD flow, the C bring-up
+code, the datasheet and the four faults) stand in `signoff/pending` with their figures and
+reasons, with the crossing-corner cases that are not mended. CI prints that list.
 
 ## Set-up and run
 
@@ -159,7 +170,7 @@ wires them with gdstk into build/gds/pw_core.gds. The GDS is never committed.
   columns; their plates reach the spines on Metal4 along bands where the rows use neither Metal3
   nor Metal4. C1 (12 fF) stands in the path's row beside the delay stage.
 - vddr and vss reach every row on a 0.5 um Metal1 rail over a tap from 2 um Metal2 spines; the core
-  draws 0.46-0.52 mA (corrector bench, extracted).
+  draws 0.48-0.52 mA (corrector bench, extracted, sign-off run of 55a3f3d).
 - Ports: en and vc on their Metal2 spines, vddr and vss on theirs, and in, out and clk on their
   Metal3 tracks in the channel that uses them.
 
@@ -295,7 +306,7 @@ edge passes are added.
   output crosses.
 
 The figures below are an estimate from simulated sensitivities and device noise (model bench at
-typical in the sign-off run of the results above, schematic).
+typical in the sign-off run of the results above, schematic but for pw_core, which is extracted).
 
 | source | edge (fs rms) | jitter, 10 kHz-50 MHz (fs) |
 |---|---|---|
@@ -310,8 +321,8 @@ typical in the sign-off run of the results above, schematic).
 | cml_div2 | 68 | 30 |
 | cml2cmos | 163 | 73 |
 | tspc_div2, both | 148 | 66 |
-| pw_core, falling-edge path | 131 | 58 |
-| clkbuf | 58 | 26 |
+| pw_core, falling-edge path (extracted) | 140 | 62 |
+| clkbuf | 59 | 26 |
 | every source | | 595 |
 
 Still out of the estimate:

@@ -295,7 +295,7 @@ filter drags vmid down and vmid's follower slews both back, and 150 ns no longer
    7.28 mV (17.5 before); at ss with bcs passives and 125 C the bias's starved state leaves 185 mV
    (listed under crossings).
 
-### duty_mismatch (at most 1.5 %, met on the second attempt, missed again on the drawn block)
+### duty_mismatch (at most 1.5 %, met on the second attempt, missed on the drawn block)
 
 Each attempt is the corrector bench with 20 fixed-seed mismatch samples at the typical corner
 (`signoff sim signoff/copwcl.toml corrector --samples 20`, schematic).
@@ -323,12 +323,14 @@ Each attempt is the corrector bench with 20 fixed-seed mismatch samples at the t
    is now a 1.27 mV threshold difference in the sink pair. A whole-mirror length of 2 um was tried
    and dropped, since it stretched settling to 293 / 326 / 217 ns.
 
-3. The drawn block (extracted pw_core, with C1, the degeneration, pw_rise's two devices and the
-   pump's clock-phase inverters resized for the drawn wire, see "pw_core layout and extraction"):
-   worst of 20 samples 1.64 % at input duty 25 % (sample 3), with 3 of 60 values over 1.5 %, in
-   the sign-off run of 55a3f3d. The typical offset fell to 0.36-0.48 %, so the random part grew:
-   the samples draw a mismatch for every extracted finger, and the drawn switch nodes (up 42 fF,
-   dn 49 fF) share more charge for a given follower offset. The row stands in signoff/pending.
+The row missed again once pw_core was drawn; that run was no attempt at the row, so the count of
+attempts stays at two. On the extracted block (with C1, the degeneration, pw_rise's two devices and
+the pump's clock-phase inverters resized for the drawn wire, see "pw_core layout and extraction")
+the worst of 20 samples read 1.64 % at input duty 25 % (sample 3), with 3 of 60 values over 1.5 %, in
+the sign-off run of 55a3f3d. Only sample 3 misses (1.64 / 1.61 / 1.56 % at input duty 25 / 50 /
+75 %); the other 19 stay under 1.5 %. The typical offset fell to 0.36-0.48 %, so that sample's own
+part grew, from about 0.7 to about 1.2 points. Its cause has not been traced yet, since this run is
+the only one of the row on the drawn block. The row stands in signoff/pending.
 
 ### Budgets missed (no row of their own)
 

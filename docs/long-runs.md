@@ -16,29 +16,29 @@ included.
 
 ## Bench minutes in the sign-off run
 
-From the run folders of the whole sign-off run (`bash .ci/run` on a clean clone of commit
-d993b40, 45 minutes on 8 cores), read as the span of each run folder's file times. The locked rows
-start with the loop, ripple and model benches, so the long runs start at once.
+From the run folders of the whole sign-off run of commit 55a3f3d (`bash .ci/run` on a clean
+clone, about 75 minutes on 8 cores, of which `signoff run signoff/copwcl.toml` took 71), read as the
+span of each run folder's file times. pw_core is extracted in every bench that holds it. The locked
+rows start with the loop, ripple and model benches, so the long runs start at once.
 
 | bench | runs | minutes a run | parts |
 |---|---|---|---|
-| loop | 3 | 29.0-31.6 | fit 5.8-6.6, settling (3 us) 12.7-13.8, ten cycles 6.0-6.7, model with its block fits (the pump's pulse charge included) about 4 |
-| model | 3 | 18.4-27.8 | block fits about 18 (the 16-band table 12-15), at typical the jitter runs 7.9 |
-| ripple | 1 | 19.5 | fit, then the two whole-IP runs at once (two processes) |
-| pump | 3 | 8.5-9.2 | oscillator fit, gain at the lock band, detector and pump in lock |
-| enable | 3 | 2.7-3.2 | |
-| detector | 3 | 2.7-2.9 | |
-| divider | 3 | 2.0-2.3 | |
-| oscillator | 3 | 1.5-1.7 | |
-| corrector | 69 | 1.2-1.7 | 9 corner runs, 60 mismatch samples |
+| loop | 3 | 40.1-43.5 | fit 7.6-8.6, settling (3 us) 15.9-17.0, ten cycles 9.2-10.3, model with its block fits |
+| model | 3 | 24.1-36.9 | block fits, at typical the jitter runs 9.2 |
+| ripple | 1 | 31.3 | fit, then the two whole-IP runs at once (two processes) |
+| pump | 3 | 10.0-11.5 | oscillator fit, gain at the lock band, detector and pump in lock |
+| enable | 3 | 4.3-4.9 | |
+| detector | 3 | 3.1-3.4 | |
+| divider | 3 | 2.6-2.9 | |
+| oscillator | 3 | 2.0-2.2 | |
+| corrector | 69 | 2.7-4.4 | 9 corner runs, 60 mismatch samples |
 | regulator | 3 | 0.1 | |
 | logic | 1 | under 0.1 | 18 cases and the reset test |
 
-That is about 330 CPU-minutes. The first landing's runs took 203, and the review had estimated
-about 800 for this landing's benches with nothing cut. The cuts: the band table in one ngspice
-process, the loop bench's model fitting only the blocks it needs besides its own oscillator fit,
-and the ripple bench's two runs at a 2.5 ps step, which moved dj_pp_ps by 0.007 ps against
-1.25 ps.
+That is about 580 CPU-minutes, against 330 on the schematic pw_core of d993b40. The extracted
+block has a device for every finger and about 500 wiring capacitors, which doubled the corrector's
+runs, and the slower runs shared the cores with more of them, which stretched the loop, model and
+ripple benches. `signoff run signoff/pw_core.toml` adds the layout checks and 15 core runs.
 
 ## Settling run: start and step size
 
