@@ -40,6 +40,12 @@ block has a device for every finger and about 500 wiring capacitors, which doubl
 runs, and the slower runs shared the cores with more of them, which stretched the loop, model and
 ripple benches. `signoff run signoff/pw_core.toml` adds the layout checks and 15 core runs.
 
+A second whole run, on commit 01d05f1 (the core bench mended), ran slower on the same machine: 74
+minutes after its start its copwcl configuration still had the pump, enable, detector, divider,
+oscillator and regulator benches and a dozen corrector samples to run, where the first run had
+finished copwcl in 71 minutes. Its end was not seen in this session. With the 15 core runs
+after copwcl, the whole of CI is at or over the 90 minutes it must stay under.
+
 ## Settling run: start and step size
 
 The loop bench places the settling run's start at the first compared reference edge and reads
