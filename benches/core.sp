@@ -37,28 +37,13 @@ xbuf out clk vddr vss clkbuf
 * sampling-switch chain as in the corrector bench: 16 switches of 10 um at the input common
 * mode, plus 150 fF of wire
 vcm cm 0 0.5
-xsw1 cm clk cm vss sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xsw2 cm clk cm vss sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xsw3 cm clk cm vss sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xsw4 cm clk cm vss sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xsw5 cm clk cm vss sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xsw6 cm clk cm vss sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xsw7 cm clk cm vss sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xsw8 cm clk cm vss sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xsw9 cm clk cm vss sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xsw10 cm clk cm vss sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xsw11 cm clk cm vss sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xsw12 cm clk cm vss sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xsw13 cm clk cm vss sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xsw14 cm clk cm vss sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xsw15 cm clk cm vss sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xsw16 cm clk cm vss sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
+xsw cm clk cm vss sg13_lv_nmos w=10u l=0.13u ng=1 m=16 as=2.9p ad=2.9p ps=20.58u pd=20.58u $ the 16 switches as one instance of 16 parallel devices
 xc_load clk vss cparasitic c=150f
 vgnd vss 0 0
 
 .control
 * 50 ns longer than the corrector bench: at sf the duty still creeps after 450 ns
-tran 5p 500n 0 20p
+tran 5p 500n 0 30p
 * over the last 40 ns: pw_core's current in uA and where vc settled
 meas tran i_core avg i(vcore) from=460n to=500n
 let i_core_ua = i_core*1e6

@@ -53,22 +53,7 @@ xpwcl tap pw_en clk_adc vc vddr 0 pwcl
 * SAMPLING-SWITCH LOAD
 * 16 switches of 10 um, sources and drains at the input common mode
 vcm swcm 0 0.5
-xsw1 swcm clk_adc swcm 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xsw2 swcm clk_adc swcm 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xsw3 swcm clk_adc swcm 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xsw4 swcm clk_adc swcm 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xsw5 swcm clk_adc swcm 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xsw6 swcm clk_adc swcm 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xsw7 swcm clk_adc swcm 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xsw8 swcm clk_adc swcm 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xsw9 swcm clk_adc swcm 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xsw10 swcm clk_adc swcm 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xsw11 swcm clk_adc swcm 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xsw12 swcm clk_adc swcm 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xsw13 swcm clk_adc swcm 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xsw14 swcm clk_adc swcm 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xsw15 swcm clk_adc swcm 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xsw16 swcm clk_adc swcm 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
+xsw swcm clk_adc swcm 0 sg13_lv_nmos w=10u l=0.13u ng=1 m=16 as=2.9p ad=2.9p ps=20.58u pd=20.58u $ the 16 switches as one instance of 16 parallel devices
 xc_load clk_adc 0 cparasitic c=150f
 
 .option method=trap

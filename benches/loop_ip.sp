@@ -29,22 +29,7 @@ xip ref_in b3 b2 b1 b0 bias_en vco_en creg_en cp_en lf_preset div_rst_n pw_en cl
 * SAMPLING-SWITCH LOAD
 * 16 switches of 10 um, sources and drains at the input common mode
 vcm cm 0 0.5
-xsw1 cm clk_adc cm 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xsw2 cm clk_adc cm 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xsw3 cm clk_adc cm 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xsw4 cm clk_adc cm 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xsw5 cm clk_adc cm 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xsw6 cm clk_adc cm 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xsw7 cm clk_adc cm 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xsw8 cm clk_adc cm 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xsw9 cm clk_adc cm 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xsw10 cm clk_adc cm 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xsw11 cm clk_adc cm 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xsw12 cm clk_adc cm 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xsw13 cm clk_adc cm 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xsw14 cm clk_adc cm 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xsw15 cm clk_adc cm 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-xsw16 cm clk_adc cm 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
+xsw cm clk_adc cm 0 sg13_lv_nmos w=10u l=0.13u ng=1 m=16 as=2.9p ad=2.9p ps=20.58u pd=20.58u $ the 16 switches as one instance of 16 parallel devices
 xw_load clk_adc 0 cparasitic c=150f
 
 * START

@@ -295,7 +295,7 @@ filter drags vmid down and vmid's follower slews both back, and 150 ns no longer
    7.28 mV (17.5 before); at ss with bcs passives and 125 C the bias's starved state leaves 185 mV
    (listed under crossings).
 
-### duty_mismatch (at most 1.5 %, met on the second attempt, missed on the drawn block)
+### duty_mismatch (at most 1.5 %, met on the schematic at the second attempt, missed on the drawn block after three)
 
 Each attempt is the corrector bench with 20 fixed-seed mismatch samples at the typical corner
 (`signoff sim signoff/copwcl.toml corrector --samples 20`, schematic).
@@ -330,7 +330,39 @@ the worst of 20 samples read 1.64 % at input duty 25 % (sample 3), with 3 of 60 
 the sign-off run of 55a3f3d. Only sample 3 misses (1.64 / 1.61 / 1.56 % at input duty 25 / 50 /
 75 %); the other 19 stay under 1.5 %. The typical offset fell to 0.36-0.48 %, so that sample's own
 part grew, from about 0.7 to about 1.2 points. Its cause has not been traced yet, since this run is
-the only one of the row on the drawn block. The row stands in signoff/pending.
+the only one of the row on the drawn block.
+
+3. Third attempt, on the drawn block. The runs were made with the corrector deck at the typical
+   corner, input duty 50 %, on copies of `signoff sim`'s run folders, with the extracted netlist
+   edited by hand: the pump's devices were sorted into ten groups, and each group alone kept the
+   kit's mismatch (mm_ok=1 on its instances, 0 on the rest).
+   - The twelve switches of the pump and its replica (transmission gates of 4/0.13 and 2/0.13 um)
+     carry the spread. With their mismatch alone, nine seeds gave sigma 0.59 % against 0.62 % for
+     the whole block. The source pair, the sink pair and the delay path each moved one seed by
+     0.09-0.13 %, and every other group by under 0.03 %.
+   - The kit draws its random numbers in instance order, so a group alone does not reproduce its
+     part of a whole sample; the split gives sizes, not a sum.
+   - The extra spread of the drawn block is not the charge of the switch nodes: 40 fF more on up or
+     on dn moved seed 1 by only 0.14 and 0.05 %.
+   - In the edited netlist, switches four times wider cut seed 1's part from -0.97 to -0.17 % (twice
+     as wide: -0.65 %) and moved the typical offset from -0.36 to -0.19 %. Four times wider with
+     clock-phase inverters twice as wide gave +0.03 % at typical, +0.47 % at slow and +0.76 % at
+     fast.
+   - That change was drawn: switches of 16/0.13 um (PMOS) and 8/0.13 um (NMOS, both in four
+     fingers), phase inverters of 8 and 16 um, aligning pair of 2 and 4 um. The block grew to
+     119.8 x 115.5 um and passed DRC and LVS at once.
+   - Result on its extraction (`signoff sim` of the corrector bench with the 30 ps step): worst of
+     20 samples 1.51 % (sample 7, input duty 25 %), sigma about 0.5 %. The typical offset became
+     +0.64 %, and slow and fast read 1.30-1.35 % at all three input duties, with settling at
+     307-326 ns. The drawn wire on the wider clock phases and switches added about +0.7 to +0.9 %
+     of offset that the edited netlist did not have.
+   - The change was not kept. It still misses the row, and it leaves 0.15 % of margin on the duty
+     row at two sign-off corners, where the design before it has 0.78 %.
+
+The row stays in signoff/pending. Its best figure is 1.51 % from the third attempt, which was not
+kept; the design kept reads 1.64 %. No fourth attempt is made until the rest of the IP is built.
+The next step is known: wider switches, with the systematic offset of their drawn clock wiring
+found and removed.
 
 ### Budgets missed (no row of their own)
 

@@ -56,6 +56,18 @@ settling run repeated at half the largest step (`scripts/loop.py --part settle -
 lock_error_ps moved by -0.36 / -0.63 / -0.24 ps, under the 1 ps asked. It was not run again on the
 resized filter.
 
+## Corrector and core benches: largest step
+
+The corrector bench (450 ns) and the core bench (500 ns) cap ngspice's step at 30 ps. The duty
+error was read at the typical corner, input duty 50 %, on the extracted pw_core, with the bench's
+largest step set to 10, 20, 30 and 40 ps (copies of a `signoff sim` run folder, one run each):
+0.406, 0.355, 0.278 and 0.431 %, and 0.378 % at 40 ps with trtol=1. The figure moves by up to
+0.07 % with the step and in no one direction, so it carries about that much numerical spread at
+any of these steps; settling read 153.5 ns at each. At slow and fast, 40 ps moved the figure by
++0.04 % from 20 ps. The 30 ps run took 103 s against 198 s at 10 ps. The sampling-switch load is
+one instance of 16 parallel devices (m=16) rather than 16 instances, the same device and
+junctions, which saves 15 model evaluations a step.
+
 ## Whole transistor loop (`make loop-full`)
 
 The whole transistor IP ran at the typical corner from the preset band and vctrl, the corrector
@@ -169,8 +181,17 @@ each bench, made one by one with the commands of `make crossings` before the ena
 | regulator | droop | at most 30 mV | 21.7 | 27.7 | 24.2 | 18.2 |
 | corrector | duty | at most 1.5 % | 5.38, missed | 0.85 | 0.77 | 0.46 |
 | corrector | settle | at most 400 ns | never settles, missed | 105 | 168 | 183 |
+| corrector, drawn pw_core (extracted) | duty | at most 1.5 % | 7.42, missed | 1.63, missed | 0.09 | 0.29 |
+| corrector, drawn pw_core (extracted) | settle | at most 400 ns | never settles, missed | never settles, missed | 146 | 247 |
 | enable | enable_count, enable_droop | 0, at most 30 mV | no operating point | 0, 20.5 | 0, 15.8 | no operating point |
 | pump | spur | at most -42 dBc | no operating point | -63.6 | -64.1 | -69.3 |
+
+The two rows marked drawn pw_core were run again on the extracted block of this layout, with the
+corrector bench's 30 ps step, by `make crossings`' command for the corrector alone (four runs). At
+ss, 1.14 V and -40 C vc runs to 1.03 V, the top of its range, and the duty stays at 42.6 %. At
+ff, 1.14 V and 125 C vc settles at 0.26 V, where the replica amplifier has lost its tail: rep sits
+54 mV above vc and idle 23 mV, and the duty reads 51.63 %. Both are the delay stage's range over
+temperature, not the drawing, and stay under `crossings` in signoff/pending.
 
 What broke, and what was done:
 
