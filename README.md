@@ -37,11 +37,7 @@ corrector's pump sets its own current and trims its source to its sink through a
 ## Results
 
 Every figure below comes from one whole sign-off run, `bash .ci/run` on a clean clone of commit
-55a3f3d with an empty HOME (about 75 minutes on 8 cores), from the bench named in the row, except
-core_duty. That run's pw_core configuration stopped at a deck error of the core bench (its deck did
-not use the corner's vdd), which commit 01d05f1 mends, so core_duty comes from `signoff sim
-signoff/pw_core.toml core --at duty_in=50` at each of the five corners, on the same cells and
-layout with the deck before that mend. The last
+d17f674 with an empty HOME (50 minutes on 8 cores), from the bench named in the row. The last
 column says whether it is the model, the schematic, or the extracted layout of pw_core with the
 rest of the IP as schematic. Corners: typical (tt, 1.20 V, 27 C), slow (ss, 1.14 V, 125 C, wcs
 passives), fast (ff, 1.26 V, -40 C, bcs passives).
@@ -53,10 +49,10 @@ passives), fast (ff, 1.26 V, -40 C, bcs passives).
 | osc_overlap: adjacent bands | >= 1 MHz | 180.7 | 156.4 | 203.5 | oscillator | schematic |
 | osc_stress: any tank device pair | <= 1.6 V | 1.339 | 1.285 | 1.376 | oscillator | schematic |
 | spur | <= -42 dBc | -69.6 | -68.1 | -72.1 | pump | schematic |
-| duty, input duty 25 / 50 / 75 % | <= 1.5 % | 0.36-0.48 | 0.68-0.72 | 0.11 | corrector | extracted pw_core |
-| duty_mismatch, worst of 20 samples at input duty 25 / 50 / 75 % | <= 1.5 % | 1.64 / 1.61 / 1.56 (open) | | | corrector | extracted pw_core |
-| settle after enable | <= 400 ns | 152-154 | 278 | 151 | corrector | extracted pw_core |
-| core_duty, pw_core alone, input duty 50 % | <= 1.5 % | 0.49 | 0.80 | 0.01 | core (signoff/pw_core.toml) | extracted pw_core |
+| duty, input duty 25 / 50 / 75 % | <= 1.5 % | 0.28-0.43 | 0.72-0.81 | 0.09-0.10 | corrector | extracted pw_core |
+| duty_mismatch, worst of 20 samples at input duty 25 / 50 / 75 % | <= 1.5 % | 1.64 / 1.46 / 1.46 (open) | | | corrector | extracted pw_core |
+| settle after enable | <= 400 ns | 153.5 | 280-286 | 151.4 | corrector | extracted pw_core |
+| core_duty, pw_core alone, input duty 25 / 50 / 75 % | <= 1.5 % | 0.31-0.46 | 0.78-0.95 | 0.03-0.10 | core (signoff/pw_core.toml) | extracted pw_core |
 | lock_typical, lock_corners | <= 20 ps | 20.24 | 14.59 | 13.45 | loop (settling run, 3 us) | schematic |
 | lock_count | 0 cycles | 0 | 0 | 0 | loop (ten cycles) | extracted pw_core |
 | lock_sign | +1 | +1 | +1 | +1 | loop (ten cycles) | extracted pw_core |
@@ -71,13 +67,16 @@ passives), fast (ff, 1.26 V, -40 C, bcs passives).
 
 The typical corner settles with a static phase offset of about -20 ps, so lock_typical and
 lock_corners stay open after three recorded attempts (docs/failures.md). The mismatch row of the
-corrector was met on the schematic (1.32 %) and is missed on the drawn block by one sample (sample
-3, at every input duty); the other 19 stay under 1.5 %, and the row stands in
-signoff/pending. The duty error at fast, 0.56 % on the former schematic, is 0.11 % on the
-extracted block. core_duty at the core bench's two other corners reads 0.47 % (sf, 1.14 V, -40 C) and 0.44 % (fs, 1.14 V, 125 C). The model's pump currents are the DC sweep scaled by the charge a pulse delivers
+corrector was met on the schematic (1.32 %) and is missed on the drawn block by one value: sample 3
+at input duty 25 % (1.64 %); the same sample reads 1.46 % at 50 and 75 %, and the other 19 stay
+under 1.5 %. A third attempt, switches four times wider, reached 1.51 % and moved slow and fast to
+1.30-1.35 %, so it was not kept; the row stands in signoff/pending after three attempts
+(docs/failures.md). The duty error at fast, 0.56 % on the former schematic, is 0.09-0.10 % on the
+extracted block. core_duty at the core bench's two other corners reads 0.51-0.60 % (sf, 1.14 V,
+-40 C) and 0.41-0.51 % (fs, 1.14 V, 125 C); the configuration signs off (SIGNOFF PASS pw_core). The model's pump currents are the DC sweep scaled by the charge a pulse delivers
 (6-7 % less than DC at every corner). The jitter is an estimate from .noise and the impulse
 sensitivity function at typical, and the oscillator alone reads -105.4 dBc/Hz at 1 MHz against a
--110 dBc/Hz budget. The stretch rows are printed and gate nothing: the duty error reaches 0.72 % at
+-110 dBc/Hz budget. The stretch rows are printed and gate nothing: the duty error reaches 0.81 % at
 slow against 0.5 %, and the jitter stretch row (1.2 ps) is met. The project's own rows hold the
 design review's fixes at every corner: the detector's wide flag on a leading and a lagging divider,
 creg's rejection (14.0-18.3 dB at 20 MHz), dropout (109-113 mV), start-up (73-121 ns) and
@@ -170,7 +169,7 @@ wires them with gdstk into build/gds/pw_core.gds. The GDS is never committed.
   columns; their plates reach the spines on Metal4 along bands where the rows use neither Metal3
   nor Metal4. C1 (12 fF) stands in the path's row beside the delay stage.
 - vddr and vss reach every row on a 0.5 um Metal1 rail over a tap from 2 um Metal2 spines; the core
-  draws 0.48-0.52 mA (corrector bench, extracted, sign-off run of 55a3f3d).
+  draws 0.47-0.52 mA (corrector bench, extracted, sign-off run of d17f674).
 - Ports: en and vc on their Metal2 spines, vddr and vss on theirs, and in, out and clk on their
   Metal3 tracks in the channel that uses them.
 

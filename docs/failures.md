@@ -360,7 +360,8 @@ the only one of the row on the drawn block.
      row at two sign-off corners, where the design before it has 0.78 %.
 
 The row stays in signoff/pending. Its best figure is 1.51 % from the third attempt, which was not
-kept; the design kept reads 1.64 %. No fourth attempt is made until the rest of the IP is built.
+kept. The design kept reads 1.64 / 1.46 / 1.46 % at input duty 25 / 50 / 75 % in the sign-off run
+of d17f674 (the corrector bench at its 30 ps step), sample 3 at duty 25 % being the one value over. No fourth attempt is made until the rest of the IP is built.
 The next step is known: wider switches, with the systematic offset of their drawn clock wiring
 found and removed.
 

@@ -16,35 +16,37 @@ included.
 
 ## Bench minutes in the sign-off run
 
-From the run folders of the whole sign-off run of commit 55a3f3d (`bash .ci/run` on a clean
-clone, about 75 minutes on 8 cores, of which `signoff run signoff/copwcl.toml` took 71), read as the
-span of each run folder's file times. pw_core is extracted in every bench that holds it. The locked
-rows start with the loop, ripple and model benches, so the long runs start at once.
+From the run folders of two whole sign-off runs (`bash .ci/run` on a clean clone with an empty
+HOME, 8 cores), read as the span of each run folder's file times. pw_core is extracted in every
+bench that holds it. The locked rows start with the loop, ripple and model benches, so the long
+runs start at once.
 
-| bench | runs | minutes a run | parts |
-|---|---|---|---|
-| loop | 3 | 40.1-43.5 | fit 7.6-8.6, settling (3 us) 15.9-17.0, ten cycles 9.2-10.3, model with its block fits |
-| model | 3 | 24.1-36.9 | block fits, at typical the jitter runs 9.2 |
-| ripple | 1 | 31.3 | fit, then the two whole-IP runs at once (two processes) |
-| pump | 3 | 10.0-11.5 | oscillator fit, gain at the lock band, detector and pump in lock |
-| enable | 3 | 4.3-4.9 | |
-| detector | 3 | 3.1-3.4 | |
-| divider | 3 | 2.6-2.9 | |
-| oscillator | 3 | 2.0-2.2 | |
-| corrector | 69 | 2.7-4.4 | 9 corner runs, 60 mismatch samples |
-| regulator | 3 | 0.1 | |
-| logic | 1 | under 0.1 | 18 cases and the reset test |
+| bench | runs | minutes a run, d17f674 | minutes a run, 55a3f3d | parts |
+|---|---|---|---|---|
+| loop | 3 | 26.7-28.1 | 40.1-43.5 | fit 5.9-6.6, settling (3 us) 11.3-11.9, ten cycles 5.4-5.8, model with its block fits 3.9-4.1 |
+| model | 3 | 17.5-26.0 | 24.1-36.9 | block fits, at typical the jitter runs |
+| ripple | 1 | 19.7 | 31.3 | fit, then the two whole-IP runs at once (two processes) |
+| pump | 3 | 8.1-8.9 | 10.0-11.5 | oscillator fit, gain at the lock band, detector and pump in lock |
+| enable | 3 | 3.2-3.7 | 4.3-4.9 | |
+| detector | 3 | 2.4-2.5 | 3.1-3.4 | |
+| divider | 3 | 1.9-2.0 | 2.6-2.9 | |
+| oscillator | 3 | 1.4-1.6 | 2.0-2.2 | |
+| corrector | 69 | 1.6-2.2 | 2.7-4.4 | 9 corner runs, 60 mismatch samples |
+| regulator | 3 | 0.1 | 0.1 | |
+| logic | 1 | under 0.1 | under 0.1 | 18 cases and the reset test |
 
-That is about 580 CPU-minutes, against 330 on the schematic pw_core of d993b40. The extracted
-block has a device for every finger and about 500 wiring capacitors, which doubled the corrector's
-runs, and the slower runs shared the cores with more of them, which stretched the loop, model and
-ripple benches. `signoff run signoff/pw_core.toml` adds the layout checks and 15 core runs.
+The run of d17f674 took 50 minutes in all: 45 for `signoff run signoff/copwcl.toml` (about 340
+CPU-minutes) and 4 for `signoff run signoff/pw_core.toml` (layout checks, extraction and 15 core
+runs). The run of 55a3f3d took about 75 minutes (71 for copwcl, about 580 CPU-minutes), and the
+project's CI passed the landing of 07310a0 in 93 minutes. Benches that did not change between the
+two runs ran 25-35 % faster in the second, so most of the difference is the machine's load; the
+corrector's runs fell by 46 %, and the rest of that is its 30 ps step and the one-instance switch
+load (below). Scaled by that share alone, the first run's load would give about 75 minutes for
+the whole of CI (an estimate, not a run); the CI machine of the landing of 07310a0 ran slower than
+that.
 
-A second whole run, on commit 01d05f1 (the core bench mended), ran slower on the same machine: 74
-minutes after its start its copwcl configuration still had the pump, enable, detector, divider,
-oscillator and regulator benches and a dozen corrector samples to run, where the first run had
-finished copwcl in 71 minutes. Its end was not seen in this session. With the 15 core runs
-after copwcl, the whole of CI is at or over the 90 minutes it must stay under.
+The extracted block has a device for every finger and about 500 wiring capacitors, which doubled
+the corrector's runs against the schematic pw_core of d993b40 (330 CPU-minutes for that whole run).
 
 ## Settling run: start and step size
 

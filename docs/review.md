@@ -43,6 +43,6 @@ the run that shows its repair, or says what waits.
 |---|---|---|---|---|
 | N1 | with the oscillator 5 MHz off, `wide` stays low for 142-160 cycles between slips, so 128 cycles of `wide` low would declare lock | high | lock needs `wide` low for 256 cycles; the model takes `wide`'s sampling delay from the detector bench | lock needs 256 cycles of `wide` low. The detector's flag trips at 160-320 ps (model bench's fit), so a 5 MHz slip keeps it low for only about 60 cycles; logic bench cases stuck_quiet_high and stuck_quiet_low (1.4 MHz, `wide` low for 192 cycles) never lock, and the planted 128-cycle bug is caught by them |
 | N2 | a window end between q1 q0 wrapping and the div count stepping reads 4 counts low | high | each window end read on both clk_ref edges, the reading away from div's edge kept | logic bench case window_sweep: 1040 windows over 80 phases of the window end against div's edge, no miscount, with q1 q0 made by the model from the fitted divider delays; the planted bug that reads only the falling edge is caught by it |
-| N3 | the core bench closed through one clkbuf stage would invert the duty loop | high | close through the whole clkbuf, which does not invert | bench `core` of signoff/pw_core.toml closes pw_core's output back as clk through the whole clkbuf into the sampling-switch load: core_duty 0.01-0.80 % at input duty 50 % at the five corners (extracted, `signoff sim` of the bench at each corner on the cells of 55a3f3d) |
+| N3 | the core bench closed through one clkbuf stage would invert the duty loop | high | close through the whole clkbuf, which does not invert | bench `core` of signoff/pw_core.toml closes pw_core's output back as clk through the whole clkbuf into the sampling-switch load: core_duty 0.03-0.95 % at input duty 25, 50 and 75 % at the five corners (extracted, sign-off run of d17f674, which signs pw_core off) |
 | N4 | the model agreement would partly compare the model with its own fit | medium | the model also against the ten-cycle transistor run started in lock with the 300 ps step; the worse gap counts | loop bench prints model_error_pct, the worse of the gap to the settling run (both sides relative to their own settled value) and to the ten-cycle run started in lock with the 300 ps step (nothing removed): 10.9 / 28 / 9.7 % at typical / slow / fast in the sign-off run. The slow corner misses 20 % on the settling run's frequency swing and stands in signoff/pending |
 | N5 | band tables point by point, the ripple, layout and fault runs would take CI past 90 minutes | medium | band table in one ngspice process, the loop bench's model fits its lock band only, the model-row fault on a typical-only row | the band table is made in one ngspice process (12-15 minutes a corner), the loop bench's model fits only the pump, detector, divider and filter besides its own oscillator fit, and the ripple runs go two at once: the whole sign-off run took 44 minutes on 8 cores on the schematic pw_core and about 75 once pw_core was extracted (docs/long-runs.md). The model-row fault waits for the faults |
