@@ -334,7 +334,8 @@ the only one of the row on the drawn block.
 
 3. Third attempt, on the drawn block. The runs were made with the corrector deck at the typical
    corner, input duty 50 %, on copies of `signoff sim`'s run folders, with the extracted netlist
-   edited by hand: the pump's devices were sorted into ten groups, and each group alone kept the
+   edited by hand: the corrector's devices (pump groups, delay path, the cells outside pw_core) were
+   sorted into ten groups, and each group alone kept the
    kit's mismatch (mm_ok=1 on its instances, 0 on the rest).
    - The twelve switches of the pump and its replica (transmission gates of 4/0.13 and 2/0.13 um)
      carry the spread. With their mismatch alone, nine seeds gave sigma 0.59 % against 0.62 % for
@@ -354,10 +355,10 @@ the only one of the row on the drawn block.
    - Result on its extraction (`signoff sim` of the corrector bench with the 30 ps step): worst of
      20 samples 1.51 % (sample 7, input duty 25 %), sigma about 0.5 %. The typical offset became
      +0.64 %, and slow and fast read 1.30-1.35 % at all three input duties, with settling at
-     307-326 ns. The drawn wire on the wider clock phases and switches added about +0.7 to +0.9 %
+     221-326 ns. The drawn wire on the wider clock phases and switches added about +0.6 to +0.9 %
      of offset that the edited netlist did not have.
-   - The change was not kept. It still misses the row, and it leaves 0.15 % of margin on the duty
-     row at two sign-off corners, where the design before it has 0.78 %.
+   - The change was not kept. It still misses the row, and it leaves 0.14 % of margin on the duty
+     row at two sign-off corners, where the design before it has about 0.7 %.
 
 The row stays in signoff/pending. Its best figure is 1.51 % from the third attempt, which was not
 kept. The design kept reads 1.64 / 1.46 / 1.46 % at input duty 25 / 50 / 75 % in the sign-off run

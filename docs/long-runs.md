@@ -64,9 +64,10 @@ The corrector bench (450 ns) and the core bench (500 ns) cap ngspice's step at 3
 error was read at the typical corner, input duty 50 %, on the extracted pw_core, with the bench's
 largest step set to 10, 20, 30 and 40 ps (copies of a `signoff sim` run folder, one run each):
 0.406, 0.355, 0.278 and 0.431 %, and 0.378 % at 40 ps with trtol=1. The figure moves by up to
-0.07 % with the step and in no one direction, so it carries about that much numerical spread at
-any of these steps; settling read 153.5 ns at each. At slow and fast, 40 ps moved the figure by
-+0.04 % from 20 ps. The 30 ps run took 103 s against 198 s at 10 ps. The sampling-switch load is
+0.08 % from the 20 ps figure and in no one direction, so it carries about that much numerical
+spread at any of these steps; settling read 153.5 ns at 10-30 ps and 151.5 ns at 40 ps. Gear integration
+at 40 ps read 0.538 % and 207.6 ns, so the bench keeps trap. At slow and fast, 40 ps moved the figure by
++0.04 % from 20 ps. The 30 ps run took 103 s against 198 s at 10 ps, the four runs sharing the machine at once. The sampling-switch load is
 one instance of 16 parallel devices (m=16) rather than 16 instances, the same device and
 junctions, which saves 15 model evaluations a step.
 
