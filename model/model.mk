@@ -20,7 +20,7 @@ vpath %.cpp model $(sort $(dir $(MODEL_EXTRA_SOURCES)))
 
 .PHONY: model cases
 
-model: $(MODEL_BUILD)/copwcl_model $(MODEL_BUILD)/logic_bench $(MODEL_BUILD)/model_checks
+model: $(MODEL_BUILD)/copwcl_model $(MODEL_BUILD)/logic_bench $(MODEL_BUILD)/model_checks $(MODEL_BUILD)/fw_bench
 
 # The controller is Verilated with its own makefile; its objects use the same compiler and -O2.
 $(MODEL_VDIR)/Vcopwcl_ctrl.mk: $(MODEL_RTL_FILES)
@@ -44,15 +44,34 @@ $(MODEL_BUILD)/obj/copwcl_model.o: model/main.cpp $(wildcard model/*.h) $(MODEL_
 
 $(MODEL_BUILD)/obj/logic_bench.o: tb/logic_bench.cpp $(wildcard model/*.h) $(MODEL_VDIR)/Vcopwcl_ctrl.mk
 	@mkdir -p $(dir $@)
-	$(MODEL_CXX) $(MODEL_CXXFLAGS) $(MODEL_INCLUDES) -c $< -o $@
+	$(MODEL_CXX) $(MODEL_CXXFLAGS) $(MODEL_INCLUDES) -Itb -Ifw -c $< -o $@
 
 $(MODEL_BUILD)/obj/model_checks.o: tests/model_checks.cpp $(wildcard model/*.h) $(MODEL_VDIR)/Vcopwcl_ctrl.mk
 	@mkdir -p $(dir $@)
 	$(MODEL_CXX) $(MODEL_CXXFLAGS) $(MODEL_INCLUDES) -c $< -o $@
 
-$(MODEL_BUILD)/copwcl_model $(MODEL_BUILD)/logic_bench $(MODEL_BUILD)/model_checks: \
+$(MODEL_BUILD)/copwcl_model $(MODEL_BUILD)/logic_bench $(MODEL_BUILD)/model_checks $(MODEL_BUILD)/fw_bench: \
 		$(MODEL_BUILD)/%: $(MODEL_BUILD)/obj/%.o $(MODEL_LIB_OBJECTS) $(MODEL_VLIBS)
 	$(MODEL_CXX) $(MODEL_CXXFLAGS) -o $@ $^ -lpthread
+
+# BRING-UP CODE
+# The C in fw/ is built as it would be for the host, and linked into the logic bench and fw_bench
+# through the harness in tb/.
+MODEL_CC ?= gcc
+MODEL_CFLAGS = -O2 -std=c11 -Wall -Wextra
+FW_OBJECTS = $(MODEL_BUILD)/obj/copwcl_fw.o $(MODEL_BUILD)/obj/fw_harness.o
+
+$(MODEL_BUILD)/obj/copwcl_fw.o: fw/copwcl_fw.c fw/copwcl_fw.h
+	@mkdir -p $(dir $@)
+	$(MODEL_CC) $(MODEL_CFLAGS) -c $< -o $@
+
+$(MODEL_BUILD)/obj/fw_harness.o $(MODEL_BUILD)/obj/fw_bench.o: $(MODEL_BUILD)/obj/%.o: tb/%.cpp tb/fw_harness.h fw/copwcl_fw.h \
+		$(wildcard model/*.h) $(MODEL_VDIR)/Vcopwcl_ctrl.mk
+	@mkdir -p $(dir $@)
+	$(MODEL_CXX) $(MODEL_CXXFLAGS) $(MODEL_INCLUDES) -Itb -Ifw -c $< -o $@
+
+$(MODEL_BUILD)/obj/logic_bench.o: tb/fw_harness.h
+$(MODEL_BUILD)/logic_bench $(MODEL_BUILD)/fw_bench: $(FW_OBJECTS)
 
 # CORNER CASES
 # Plant parameters of the logic bench's cases, copied from the fits of a model bench run

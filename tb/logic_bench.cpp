@@ -12,6 +12,7 @@
 #include <vector>
 
 #include "controller.h"
+#include "fw_harness.h"
 #include "loop.h"
 #include "params.h"
 #include "runs.h"
@@ -461,7 +462,36 @@ Outcome register_guard(Case& c) {
     return outcome;
 }
 
+// The bring-up code in fw/ through the register port, with its return code and the registers read
+// back after it.
+Outcome bringup(Case& c) {
+    const Params params = c.params();
+    FwSetup setup;
+    if (c.has("band")) setup.band = c.integer("band");
+    if (c.has("settle_wait")) setup.settle_wait = c.integer("settle_wait");
+    if (c.has("fault")) setup.fault = fw_fault(c.text("fault"));
+    if (c.has("slip_hz")) setup.slip_hz = c.number("slip_hz");
+    if (c.has("start_after_us")) setup.start_after_s = c.number("start_after_us") * 1e-6;
+    if (c.has("write")) {
+        const auto values = c.numbers("write");
+        if (values.size() != 2 || values[0] != std::floor(values[0]) || values[1] != std::floor(values[1]))
+            throw CaseError(c.name() + ": write needs an address and a value");
+        setup.write_only = true;
+        setup.write_addr = static_cast<int>(values[0]);
+        setup.write_value = static_cast<int>(values[1]);
+    }
+    const int expect = fw_code(c.text("expect"));
+    c.finish();
+    const FwRun run = run_fw(params, setup);
+    Outcome outcome;
+    outcome.misses = fw_misses(setup, expect, run);
+    outcome.note = fw_code_name(run.code) + " after " + std::to_string(run.host_cycles) + " host cycles, " +
+                   std::to_string(run.writes) + " writes";
+    return outcome;
+}
+
 const std::map<std::string, std::function<Outcome(Case&)>> kScenarios = {
+    {"bringup", bringup},
     {"coldstart", coldstart}, {"cal_fail", cal_fail}, {"stuck", stuck}, {"ref_stop", ref_stop},
     {"slip", slip}, {"band_step", band_step}, {"window_sweep", window_sweep},
     {"corrector_settle", corrector_settle}, {"register_guard", register_guard}};
