@@ -6,7 +6,7 @@ CONFIG = signoff/copwcl.toml
 .DEFAULT_GOAL := all
 include model/model.mk
 
-.PHONY: all main setup layout loop test tables signoff slice loop-full ramp crossings plots supply-sweep clean
+.PHONY: all main setup layout loop test tables signoff slice loop-full ramp crossings plots supply-sweep datasheet flow clean
 
 all: main
 
@@ -32,6 +32,10 @@ loop: layout
 
 test: setup model
 	$(PYTHON) -m pytest -q tests
+
+# the controller through the stock OpenROAD flow, its run folder in build/flow
+flow:
+	$(PYTHON) scripts/flow_bench.py
 
 tables:
 	$(PYTHON) scripts/tables.py --out build/tables
@@ -65,6 +69,13 @@ plots: layout
 
 supply-sweep:
 	$(PYTHON) scripts/supply_sweep.py --corner slow_1p14V_125C --out build/supply_sweep
+
+# the datasheet and the README's results table from one sign-off run, named by RUN_NAME
+RUN ?= build/signoff
+RUN_NAME ?=
+datasheet:
+	@test -n "$(RUN_NAME)" || { echo 'RUN_NAME is not set, e.g. make datasheet RUN_NAME="sign-off run of d17f674"' >&2; exit 1; }
+	$(PYTHON) scripts/datasheet.py --run $(RUN) --run-name "$(RUN_NAME)" --out docs/datasheet.md --readme README.md
 
 clean:
 	rm -rf build

@@ -1,0 +1,9 @@
+# demo
+
+## Results
+
+<!-- BEGIN results: written by make datasheet (scripts/datasheet.py), edit docs/datasheet.in.md instead -->
+an old table
+<!-- END results -->
+
+The rest stays.
