@@ -62,11 +62,10 @@ Every corner, the project's own rows and the stretch rows are in docs/datasheet.
 | core_duty | <= 1.5 % | 0.9476 | slow_1p14V_125C, duty_in=25 | extracted pw_core | met |
 <!-- END results -->
 
-Rows that are not met and the parts not built yet (the controller's OpenROAD flow, the C bring-up
-code and the four faults) stand in `signoff/pending` with their best figures and reasons, and CI
-prints that list. The pins, registers and operating conditions are in docs/datasheet.md, and the
-design notes (cells, the closed-loop run, the model and its jitter sources, pw_core's layout) in
-docs/design.md.
+Rows that are not met stand in `signoff/pending` with their best figures and reasons, with the
+crossing-corner cases that are not mended yet, and CI prints that list. The pins, registers,
+bring-up code and operating conditions are in docs/datasheet.md, and the design notes (cells, the
+closed-loop run, the model and its jitter sources, both layouts) in docs/design.md.
 
 ## Set-up and run
 
@@ -78,8 +77,9 @@ make test     # the project's own tests: measurements, scripts, the model and th
 `make` shows each stage of the loop bench as it starts and ends, then the bench's rows as signoff
 judged them and, for a row not met, its reason from `signoff/pending`. It exits 0 when every run
 completed and every figure was printed, and non-zero when a simulation failed or a figure is
-missing. Both commands need `signoff`, ngspice 45, Verilator, Icarus Verilog, g++ and the IHP
-SG13G2 kit under `$PDK_ROOT`; the layout needs KLayout's python with its klayout module at
+missing. Both commands need `signoff`, ngspice 45, Verilator, Icarus Verilog, gcc, g++ and the IHP
+SG13G2 kit under `$PDK_ROOT`, and the sign-off run's flow bench needs yosys, openroad and the
+stock OpenROAD flow scripts at `$FLOW_HOME`; the layout needs KLayout's python with its klayout module at
 `$PYTHON_EXE`, and `make layout` installs gdstk there from PyPI when it is missing. `.ci/run`
 installs the tools that are missing, builds the model and the layout, runs `make test`, then
 `signoff run` on every configuration in signoff/, and prints `signoff/pending`.
@@ -102,6 +102,21 @@ off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending
 and defines the benches. `signoff/pw_core.toml` (kind analog, with `signoff/pw_core.limits.toml`)
 signs off the drawn pw_core alone: DRC, LVS, extraction and its core_duty row at five corners.
 
+Four slips a designer could make are planted as faults, each a patch under tests/faults/ that the
+sign-off run applies to a copy of the project. Each must turn its item from pass to fail:
+
+| fault | slip | item it fails |
+|---|---|---|
+| pump_half_current | the pump's source and sink arrays drawn with half their fingers | loop_bandwidth (model bench): 0.80 / 0.84 / 0.67 MHz at typical / slow / fast |
+| count_sync_no_falling | count_sync's second synchroniser clocked on clk_ref's rising edge, the one coincident with div's | logic_bench: the window_sweep case misses |
+| div4_feedback | div4's second flip-flop fed from q0b, so the chain divides by 8 | divider_count at every corner |
+| layout_shared_track | layout/pw_core.py reuses a Metal3 track without moving its end, so two nets share it | LVS of pw_core (signoff/pw_core.toml) |
+
+The figures are from `signoff sim` runs on patched copies (model bench, schematic). We found no
+single plausible circuit slip that takes the jitter estimate over its 1500 fs row, since the best
+tried (creg's reference capacitor on the wrong node) reached about 1150 fs in the model, so the
+model-row fault aims at loop_bandwidth and reruns the model bench at all three corners.
+
 ## Repository
 
 | folder | contents |
@@ -110,11 +125,13 @@ signs off the drawn pw_core alone: DRC, LVS, extraction and its core_duty row at
 | top/ | the levels above the leaves and the coil's pi model, included by the benches |
 | benches/ | ngspice decks of the benches, and the configuration of the long runs |
 | rtl/ | the controller, one module a file |
+| fw/ | the C bring-up code, which starts the block through its registers |
+| flow/ | the controller's OpenROAD flow: configuration, constraints and notes |
 | tb/ | the logic bench around the model, the Icarus reset test and a directed controller bench |
 | model/ | the C++ loop model; model/spice/ holds the behavioural oscillator and divider of the settling run |
 | scripts/ | the loop, model and ripple benches, block fits, jitter estimate, measurements, tables, plots |
 | layout/ | pw_core's layout script |
 | signoff/ | the sign-off configurations, the locked rows and the pending list |
-| tests/ | tests of the project's own measurements, scripts, model and RTL; tests/cases holds the logic bench's cases |
+| tests/ | tests of the project's own measurements, scripts, model, RTL and bring-up code; tests/cases holds the logic bench's cases, tests/faults the planted faults |
 | docs/ | the datasheet (generated) and its hand-written part, design notes, design failures, long runs and the design review table |
 | plots/ | PNG plots made by `make plots` (scripts/plots.py, scripts/plot_noise.py, scripts/plot_layout.py) |
