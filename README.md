@@ -27,7 +27,7 @@ controller (rtl/): ref_in, div, q1 q0, wide in; band, enables, cp_en, lf_preset,
 ## Results
 
 <!-- BEGIN results: written by make datasheet (scripts/datasheet.py), edit docs/datasheet.in.md instead -->
-Worst figure of each row of the specification over every corner, from the sign-off run of d17f674.
+Worst figure of each row of the specification over every corner, from the sign-off run of e8d0d66.
 Every corner, the project's own rows and the stretch rows are in docs/datasheet.md.
 
 | row | limit | worst | where | from | status |
@@ -52,13 +52,13 @@ Every corner, the project's own rows and the stretch rows are in docs/datasheet.
 | power | <= 36 mW | 9.452 | typ_1p20V_27C | extracted pw_core, rest schematic | met |
 | model_agreement | <= 20 % of step | 12.7 | slow_1p14V_125C | model against transistors | met |
 | logic_bench | <= 0 | 0 | typ_1p20V_27C | RTL | met |
-| logic_cases | >= 6 | 18 | typ_1p20V_27C | RTL | met |
+| logic_cases | >= 6 | 29 | typ_1p20V_27C | RTL | met |
 | logic_reset | <= 0 | 0 | typ_1p20V_27C | RTL | met |
-| flow_route | <= 0 | not measured |  | layout of the controller (OpenROAD) | open, not measured |
-| flow_setup_slow | >= 0 ns | not measured |  | layout of the controller (OpenROAD) | open, not measured |
-| flow_hold_slow | >= 0 ns | not measured |  | layout of the controller (OpenROAD) | open, not measured |
-| flow_setup_fast | >= 0 ns | not measured |  | layout of the controller (OpenROAD) | open, not measured |
-| flow_hold_fast | >= 0 ns | not measured |  | layout of the controller (OpenROAD) | open, not measured |
+| flow_route | <= 0 | 0 | typ_1p20V_27C | layout of the controller (OpenROAD) | met |
+| flow_setup_slow | >= 0 ns | 0.9414 | typ_1p20V_27C | layout of the controller (OpenROAD) | met |
+| flow_hold_slow | >= 0 ns | 0.3044 | typ_1p20V_27C | layout of the controller (OpenROAD) | met |
+| flow_setup_fast | >= 0 ns | 1.173 | typ_1p20V_27C | layout of the controller (OpenROAD) | met |
+| flow_hold_fast | >= 0 ns | 0.0891 | typ_1p20V_27C | layout of the controller (OpenROAD) | met |
 | core_duty | <= 1.5 % | 0.9476 | slow_1p14V_125C, duty_in=25 | extracted pw_core | met |
 <!-- END results -->
 

@@ -209,7 +209,10 @@ A row that is not met stands in signoff/pending with its best figure and the rea
 
 <!-- datasheet: open -->
 
-### Parts not built yet
+### Other open items
+
+Items of signoff/pending that are not rows of the table, such as cases at the crossing corners
+that are not mended yet:
 
 <!-- datasheet: parts -->
 

@@ -34,6 +34,7 @@ runs start at once.
 | corrector | 69 | 1.6-2.2 | 2.7-4.4 | 9 corner runs, 60 mismatch samples |
 | regulator | 3 | 0.1 | 0.1 | |
 | logic | 1 | under 0.1 | under 0.1 | 18 cases and the reset test |
+| flow | 1 | 4.2 (run of e8d0d66) | | the stock OpenROAD flow on 2 cores, then timing at slow and fast |
 
 The run of d17f674 took 50 minutes in all: 45 for `signoff run signoff/copwcl.toml` (about 340
 CPU-minutes) and 4 for `signoff run signoff/pw_core.toml` (layout checks, extraction and 15 core
@@ -44,6 +45,16 @@ corrector's runs fell by 46 %, and the rest of that is its 30 ps step and the on
 load (below). Scaled by that share alone, the first run's load would give about 75 minutes for
 the whole of CI (an estimate, not a run); the CI machine of the landing of 07310a0 ran slower than
 that.
+
+The run of e8d0d66, the first with the flow bench and the four faults, took 83 minutes (4959 s):
+45 for the rows of copwcl, 33 for its three faults and 4 for pw_core with its layout fault. The
+logic bench there ran 29 cases in under 0.1 minute. The faults start only after every row is done,
+and signoff split the 8 jobs two to a fault. The model-row fault (pump_half_current) therefore ran
+its model bench at typical and slow together (24 and 16 minutes) and at fast after slow (17.5
+minutes), while the logic and divider faults were over within 4 minutes. CI now gives signoff one
+job over the core count, so each fault gets three jobs and the model-row fault's three corners run
+at once. That would put the fault phase near the typical run's 24 minutes and the whole of CI
+near 74 minutes (an estimate from this run's times, not a run).
 
 The extracted block has a device for every finger and about 500 wiring capacitors, which doubled
 the corrector's runs against the schematic pw_core of d993b40 (330 CPU-minutes for that whole run).
