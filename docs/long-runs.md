@@ -53,8 +53,8 @@ and signoff split the 8 jobs two to a fault. The model-row fault (pump_half_curr
 its model bench at typical and slow together (24 and 16 minutes) and at fast after slow (17.5
 minutes), while the logic and divider faults were over within 4 minutes. CI now gives signoff one
 job over the core count, so each fault gets three jobs and the model-row fault's three corners run
-at once. That would put the fault phase near the typical run's 24 minutes and the whole of CI
-near 74 minutes (an estimate from this run's times, not a run).
+at once. The run of 88d0168 did so: 71 minutes in all (4267 s), with 44 for the rows of copwcl,
+23 for its faults and 4 for pw_core, and every figure the same as in the run of e8d0d66.
 
 The extracted block has a device for every finger and about 500 wiring capacitors, which doubled
 the corrector's runs against the schematic pw_core of d993b40 (330 CPU-minutes for that whole run).

@@ -45,7 +45,7 @@ the run that shows its repair, or says what waits.
 | N2 | a window end between q1 q0 wrapping and the div count stepping reads 4 counts low | high | each window end read on both clk_ref edges, the reading away from div's edge kept | logic bench case window_sweep: 1040 windows over 80 phases of the window end against div's edge, no miscount, with q1 q0 made by the model from the fitted divider delays; the planted bug that reads only the falling edge is caught by it |
 | N3 | the core bench closed through one clkbuf stage would invert the duty loop | high | close through the whole clkbuf, which does not invert | bench `core` of signoff/pw_core.toml closes pw_core's output back as clk through the whole clkbuf into the sampling-switch load: core_duty 0.03-0.95 % at input duty 25, 50 and 75 % at the five corners (extracted, sign-off run of d17f674, which signs pw_core off) |
 | N4 | the model agreement would partly compare the model with its own fit | medium | the model also against the ten-cycle transistor run started in lock with the 300 ps step; the worse gap counts | loop bench prints model_error_pct, the worse of the gap to the settling run (both sides relative to their own settled value) and to the ten-cycle run started in lock with the 300 ps step (nothing removed): 8.7 / 12.7 / 5.8 % at typical / slow / fast in the sign-off run of d17f674 (row model_agreement, at most 20 %) |
-| N5 | band tables point by point, the ripple, layout and fault runs would take CI past 90 minutes | medium | band table in one ngspice process, the loop bench's model fits its lock band only, the model-row fault on a typical-only row | the band table is made in one ngspice process (12-15 minutes a corner), the loop bench's model fits only the pump, detector, divider and filter besides its own oscillator fit, and the ripple runs go two at once: the whole sign-off run took 44 minutes on 8 cores on the schematic pw_core and about 75 once pw_core was extracted (docs/long-runs.md). The faults run after every other check. The model-row fault (pump_half_current, row loop_bandwidth) reruns the model bench at the three corners, since no plausible slip took the typical-only jitter estimate over 1500 fs (best about 1150 fs in the model); its three runs go at once, so the wall time is the typical run's, about 25 minutes |
+| N5 | band tables point by point, the ripple, layout and fault runs would take CI past 90 minutes | medium | band table in one ngspice process, the loop bench's model fits its lock band only, the model-row fault on a typical-only row | the band table is made in one ngspice process (12-15 minutes a corner), the loop bench's model fits only the pump, detector, divider and filter besides its own oscillator fit, and the ripple runs go two at once: the whole sign-off run took 44 minutes on 8 cores on the schematic pw_core and about 75 once pw_core was extracted (docs/long-runs.md). The faults run after every other check. The model-row fault (pump_half_current, row loop_bandwidth) reruns the model bench at the three corners, since no plausible slip took the typical-only jitter estimate over 1500 fs (best about 1150 fs in the model); signoff shares its jobs among the faults, so CI gives it one job over the core count and the three runs go at once: the faults took 23 minutes and the whole of CI 71 on 8 cores (`bash .ci/run` on a clean clone of 88d0168) |
 
 ## Review of the corners landing
 
