@@ -2,8 +2,10 @@
 
 import os
 import re
+import resource
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 
 from measure import MeasureError, read_wrdata
 
@@ -34,9 +36,15 @@ def prepare(folder):
         handle.write("\nset num_threads=1\n")
 
 
-def run(folder, name, text, timeout_s=None):
+# Processes a command bench runs at once. signoff already runs a job a core, so a bench takes a
+# few more at most, and each ngspice process of the whole IP holds about 1 GiB.
+WORKERS = 4
+
+
+def run(folder, name, text, timeout_s=None, prepared=False):
     """Write and run one deck in folder; return the path of its log."""
-    prepare(folder)
+    if not prepared:
+        prepare(folder)
     deck = os.path.join(folder, name + ".sp")
     log = os.path.join(folder, name + ".log")
     with open(deck, "w") as handle:
@@ -58,6 +66,30 @@ def run(folder, name, text, timeout_s=None):
         raise SimulationError(f"{name}: ngspice failed (exit {result.returncode}): "
                               + "; ".join(bad[:3]) + f"; see {log}")
     return log
+
+
+def run_many(jobs, workers=WORKERS, timeout_s=None):
+    """Run (folder, name, text) decks as separate one-thread ngspice processes; logs in order.
+
+    Each folder is prepared once before any run starts, since ngspice reads .spiceinit at start.
+    Every run is waited for, and the first failure is raised after all have ended.
+    """
+    for folder in dict.fromkeys(folder for folder, _, _ in jobs):
+        prepare(folder)
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        futures = [pool.submit(run, folder, name, text, timeout_s, True) for folder, name, text in jobs]
+        errors = [future.exception() for future in futures]
+    for error in errors:
+        if error is not None:
+            raise error
+    return [future.result() for future in futures]
+
+
+def cpu_minutes():
+    """CPU minutes of this process and every child it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 def waves(folder, name):

@@ -54,3 +54,29 @@ def test_inner_probes_rename_only_the_instance_asked():
     assert "v(xbuf.xpump.idle)" in renamed
     assert "v(xcore.pulse)" in renamed
     assert spice.inner_probes(text, SCHEMATIC, "xcore", "pw_core") == text
+
+
+def test_run_many_runs_every_deck_and_raises_a_failure(tmp_path, monkeypatch):
+    ran = []
+
+    def fake_run(folder, name, text, timeout_s=None, prepared=False):
+        assert prepared
+        ran.append(name)
+        if name == "bad":
+            raise spice.SimulationError("bad: ngspice failed")
+        return os.path.join(folder, name + ".log")
+
+    monkeypatch.setattr(spice, "prepare", lambda folder: None)
+    monkeypatch.setattr(spice, "run", fake_run)
+    logs = spice.run_many([(str(tmp_path), "a", ""), (str(tmp_path), "b", "")], workers=2)
+    assert logs == [os.path.join(str(tmp_path), "a.log"), os.path.join(str(tmp_path), "b.log")]
+    with pytest.raises(spice.SimulationError):
+        spice.run_many([(str(tmp_path), "bad", ""), (str(tmp_path), "c", "")], workers=2)
+    assert sorted(ran) == ["a", "b", "bad", "c"]
+
+
+def test_cpu_minutes_counts_a_waited_child():
+    import subprocess
+    before = spice.cpu_minutes()
+    subprocess.run([sys.executable, "-c", "sum(range(3000000))"], check=True)
+    assert spice.cpu_minutes() > before
