@@ -15,7 +15,7 @@ main: setup model layout
 	$(PYTHON) scripts/main_job.py
 
 setup:
-	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest
+	@$(PYTHON) -c "import numpy, pytest, docutils" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest docutils
 
 # pw_core's layout: the kit's PCells come from KLayout's python ($$PYTHON_EXE), which also runs gdstk
 LAYOUT_PYTHON = $(PYTHON_EXE)
@@ -75,7 +75,7 @@ RUN ?= build/signoff
 RUN_NAME ?=
 datasheet:
 	@test -n "$(RUN_NAME)" || { echo 'RUN_NAME is not set, e.g. make datasheet RUN_NAME="sign-off run of d17f674"' >&2; exit 1; }
-	$(PYTHON) scripts/datasheet.py --run $(RUN) --run-name "$(RUN_NAME)" --out docs/datasheet.md --readme README.md
+	$(PYTHON) scripts/datasheet.py --run $(RUN) --run-name "$(RUN_NAME)" --out doc/datasheet.md --readme README.md
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The datasheet (docs/datasheet.md) and the README's results table from one sign-off run."""
+"""The datasheet (doc/datasheet.md) and the README's results table from one sign-off run."""
 
 import argparse
 import csv
@@ -13,12 +13,12 @@ import tomllib
 
 CONFIGS = ["signoff/copwcl.toml", "signoff/pw_core.toml"]
 PENDING = "signoff/pending"
-TEMPLATE = "docs/datasheet.in.md"
-OUT = "docs/datasheet.md"
+TEMPLATE = "doc/datasheet.in.md"
+OUT = "doc/datasheet.md"
 
 MARKER = re.compile(r"^<!-- datasheet: (\w+) -->$")
 BLOCKS = ("corners", "summary", "results", "stretch", "open", "parts", "rows")
-README_BEGIN = "<!-- BEGIN results: written by make datasheet (scripts/datasheet.py), edit docs/datasheet.in.md instead -->"
+README_BEGIN = "<!-- BEGIN results: written by make datasheet (scripts/datasheet.py), edit doc/datasheet.in.md instead -->"
 README_END = "<!-- END results -->"
 STATUS = re.compile(r"^(met|missed|not measured)( on the schematic)?( \(stretch\))?$")
 
@@ -483,7 +483,7 @@ def build(args):
     readme = None
     if args.readme:
         summary = (f"Worst figure of each row of the specification over every corner, from the {args.run_name}.\n"
-                   f"Every corner, the project's own rows and the stretch rows are in docs/datasheet.md.\n\n"
+                   f"Every corner, the project's own rows and the stretch rows are in doc/datasheet.md.\n\n"
                    + blocks["summary"])
         readme = replace_between(args.readme, summary)
     return datasheet, readme

@@ -26,9 +26,9 @@ controller (rtl/): ref_in, div, q1 q0, wide in; band, enables, cp_en, lf_preset,
 
 ## Results
 
-<!-- BEGIN results: written by make datasheet (scripts/datasheet.py), edit docs/datasheet.in.md instead -->
+<!-- BEGIN results: written by make datasheet (scripts/datasheet.py), edit doc/datasheet.in.md instead -->
 Worst figure of each row of the specification over every corner, from the sign-off run of e8d0d66.
-Every corner, the project's own rows and the stretch rows are in docs/datasheet.md.
+Every corner, the project's own rows and the stretch rows are in doc/datasheet.md.
 
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
@@ -64,8 +64,8 @@ Every corner, the project's own rows and the stretch rows are in docs/datasheet.
 
 Rows that are not met stand in `signoff/pending` with their best figures and reasons, with the
 crossing-corner cases that are not mended yet, and CI prints that list. The pins, registers,
-bring-up code and operating conditions are in docs/datasheet.md, and the design notes (cells, the
-closed-loop run, the model and its jitter sources, both layouts) in docs/design.md.
+bring-up code and operating conditions are in doc/datasheet.md, and the design notes (cells, the
+closed-loop run, the model and its jitter sources, both layouts) in doc/design.md.
 
 ## Set-up and run
 
@@ -84,11 +84,11 @@ stock OpenROAD flow scripts at `$FLOW_HOME`; the layout needs KLayout's python w
 installs the tools that are missing, builds the model and the layout, runs `make test`, then
 `signoff run` on every configuration in signoff/, and prints `signoff/pending`.
 
-`make datasheet RUN=build/signoff RUN_NAME="sign-off run of <commit>"` writes docs/datasheet.md
+`make datasheet RUN=build/signoff RUN_NAME="sign-off run of <commit>"` writes doc/datasheet.md
 and the results table above from the run folders of a whole sign-off run (scripts/datasheet.py,
-with the hand-written part in docs/datasheet.in.md). The plots are not redrawn by it.
+with the hand-written part in doc/datasheet.in.md). The plots are not redrawn by it.
 
-Longer runs are make targets whose results are recorded in docs/long-runs.md: `make loop-full`
+Longer runs are make targets whose results are recorded in doc/long-runs.md: `make loop-full`
 (the whole transistor loop at typical), `make ramp` (the temperature ramp after calibration),
 `make crossings` (each block's shortest bench at the crossing corners), `make slice`,
 `make supply-sweep`, `make cases` (the logic bench's plant files from a fit run) and `make plots`.
@@ -133,5 +133,5 @@ model-row fault aims at loop_bandwidth and reruns the model bench at all three c
 | layout/ | pw_core's layout script |
 | signoff/ | the sign-off configurations, the locked rows and the pending list |
 | tests/ | tests of the project's own measurements, scripts, model, RTL and bring-up code; tests/cases holds the logic bench's cases, tests/faults the planted faults |
-| docs/ | the datasheet (generated) and its hand-written part, design notes, design failures, long runs and the design review table |
+| doc/ | the datasheet (generated) and its hand-written part, design notes, design failures, long runs and the design review table |
 | plots/ | PNG plots made by `make plots` (scripts/plots.py, scripts/plot_noise.py, scripts/plot_layout.py) |

@@ -2,7 +2,7 @@
 
 ## Results
 
-<!-- BEGIN results: written by make datasheet (scripts/datasheet.py), edit docs/datasheet.in.md instead -->
+<!-- BEGIN results: written by make datasheet (scripts/datasheet.py), edit doc/datasheet.in.md instead -->
 an old table
 <!-- END results -->
 

@@ -2,8 +2,8 @@
 
 Every analog block is a hand-written SPICE subcircuit on the kit's devices (cells/), sized from
 gm/ID and delay tables swept by `make tables`. The IP's pins, registers, operating conditions and
-results at every corner are in docs/datasheet.md, the design failures in docs/failures.md and the
-long runs in docs/long-runs.md.
+results at every corner are in doc/datasheet.md, the design failures in doc/failures.md and the
+long runs in doc/long-runs.md.
 
 ## Cells
 
@@ -17,15 +17,15 @@ corrector's pump sets its own current and trims its source to its sink through a
 ## Results of the sign-off run of d17f674
 
 These notes read the sign-off run of d17f674 (`bash .ci/run` on a clean clone with an empty HOME,
-50 minutes on 8 cores), whose tables are in docs/datasheet.md.
+50 minutes on 8 cores), whose tables are in doc/datasheet.md.
 
 The typical corner settles with a static phase offset of about -20 ps, so lock_typical and
-lock_corners stay open after three recorded attempts (docs/failures.md). The mismatch row of the
+lock_corners stay open after three recorded attempts (doc/failures.md). The mismatch row of the
 corrector was met on the schematic (1.32 %) and is missed on the drawn block by one value: sample 3
 at input duty 25 % (1.64 %); the same sample reads 1.46 % at 50 and 75 %, and the other 19 stay
 under 1.5 %. A third attempt, switches four times wider, reached 1.51 % and moved slow and fast to
 1.30-1.35 %, so it was not kept; the row stands in signoff/pending after three attempts
-(docs/failures.md). The duty error at fast, 0.56 % on the former schematic, is 0.09-0.10 % on the
+(doc/failures.md). The duty error at fast, 0.56 % on the former schematic, is 0.09-0.10 % on the
 extracted block. core_duty at the core bench's two other corners reads 0.51-0.60 % (sf, 1.14 V,
 -40 C) and 0.41-0.51 % (fs, 1.14 V, 125 C); the configuration signs off (SIGNOFF PASS pw_core).
 The model's pump currents are the DC sweep scaled by the charge a pulse delivers (6-7 % less than
@@ -43,7 +43,7 @@ runs; its row is held at typical.
 ## The closed-loop run
 
 The whole transistor IP (about a thousand PSP devices) took 86.5 minutes on one core for the 2 us
-locking run at typical (`make loop-full`, docs/long-runs.md), so CI uses the two-run form at every
+locking run at typical (`make loop-full`, doc/long-runs.md), so CI uses the two-run form at every
 corner. The settling run keeps the transistor reference buffer, detector, pump, filter, bias and
 regulator, and replaces the oscillator and dividers by behavioural views fitted at that corner
 (model/spice/). It starts from the preset band and vctrl with a 300 ps phase error at the first
@@ -159,7 +159,7 @@ extraction at five corners. `signoff/copwcl.toml` gives pw_core the same layout,
 enable, loop and ripple benches and the model bench's sampling-path jitter all simulate the
 extracted block. The drawn wire proved two to four times the schematic's wire-load estimates on the
 rising-edge path, which took C1, the delay stage's degeneration, two devices of pw_rise and the
-pump's clock-phase inverters to new sizes (docs/failures.md).
+pump's clock-phase inverters to new sizes (doc/failures.md).
 
 ## The controller's layout
 

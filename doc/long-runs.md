@@ -235,7 +235,7 @@ What broke, and what was done:
     of 68 ps, so lock_corners would likely miss at that crossing. The loop bench was not run there.
 - search_hold at ss and -40 C: vmid is 0.64 V there and the bench starts the filter at 0.575 V.
   The 150 ns preset, with C1 now 105 pF, left 15-17 mV. With every device of the vmid follower
-  doubled (the mend of the search_hold row at slow, docs/failures.md) the detector bench reads
+  doubled (the mend of the search_hold row at slow, doc/failures.md) the detector bench reads
   7.28 mV there (`signoff sim benches/crossings.toml detector`). At ss with bcs passives and 125 C
   it reads 185 mV, from the bias's starved state above.
 

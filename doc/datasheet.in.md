@@ -142,8 +142,8 @@ needs pw_req. Clearing any of the three enables returns the sequencer to its off
 - Fields reach the clk_ref domain within four reference cycles of the write, and status reaches
   the host within four clk_host cycles. BAND, VDDR_WAIT, SETTLE_WAIT, RESULT and COUNT cross as
   whole words, but COUNT_L and COUNT_H are two reads and can come from two counts (K12 in
-  docs/review.md, not mended yet). CTRL's bits cross one by one, so a write that changes several of its bits can
-  reach the sequencer as a mix of old and new bits for one reference cycle (K11 in docs/review.md,
+  doc/design_review.rst, not mended yet). CTRL's bits cross one by one, so a write that changes several of its bits can
+  reach the sequencer as a mix of old and new bits for one reference cycle (K11 in doc/design_review.rst,
   not mended yet). Change one CTRL bit at a time.
 
 ## Bring-up code
@@ -253,6 +253,6 @@ The plots are made by `make plots` (scripts/plots.py, scripts/plot_noise.py and
 scripts/plot_layout.py) and are not redrawn by `make datasheet`. The oscillator bands (schematic)
 and the settling from the preset (schematic, settling run at typical) were drawn from the sign-off
 run of d49807e. The whole transistor loop comes from the `make loop-full` run recorded in
-docs/long-runs.md, with the schematic pw_core. The phase noise by source is the model bench's
+doc/long-runs.md, with the schematic pw_core. The phase noise by source is the model bench's
 typical run in the sign-off run of d993b40 (model, an estimate). The layout is pw_core's GDS at
 commit 55a3f3d.
