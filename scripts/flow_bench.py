@@ -9,6 +9,8 @@ import shutil
 import subprocess
 import sys
 
+import spice
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DESIGN = "copwcl_ctrl"
 PLATFORM = "ihp-sg13g2"
@@ -176,6 +178,7 @@ def main():
         setup, hold = slack[corner]
         print(f"setup_slack_{corner}_ns = {setup:.4f}")
         print(f"hold_slack_{corner}_ns = {hold:.4f}")
+    print(f"cpu_minutes = {spice.cpu_minutes():.2f}")
     return 0
 
 

@@ -8,6 +8,8 @@ import re
 import subprocess
 import sys
 
+import spice
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASE_LINE = re.compile(r"^case (\S+): (pass|miss)\b")
 
@@ -83,6 +85,7 @@ def main():
     print(f"failures = {len(misses)}")
     print(f"cases = {len(cases)}")
     print(f"unknown_outputs = {unknown}")
+    print(f"cpu_minutes = {spice.cpu_minutes():.2f}")
     return 0
 
 
