@@ -78,6 +78,27 @@ def test_settle_from_a_drifting_duty(tmp_path):
     assert f["settle_ns"] == pytest.approx(50.0, abs=2.1)
 
 
+def test_settle_counts_from_the_last_entry_into_the_band(tmp_path):
+    # in band from 40 ns, out again (53 %) from 60 to 80 ns, in band after: settled 60 ns after enable
+    def clk(t):
+        return np.select([t < 40e-9, t < 60e-9, t < 80e-9],
+                         [square(t, 0.60), square(t, 0.50), square(t, 0.53)], square(t, 0.50))
+    f = pm.measure(write_wave(tmp_path / "w.txt", clk))
+    assert f["settle_ns"] == pytest.approx(60.0, abs=2.1)
+
+
+def test_duty_reads_the_last_cycles_only(tmp_path):
+    # 40 % up to 70 ns, then 49 % for the last 25 cycles; a 52 % tail reads the other side
+    low = pm.measure(write_wave(tmp_path / "a.txt",
+                                lambda t: np.where(t < 70e-9, square(t, 0.40), square(t, 0.49))))
+    high = pm.measure(write_wave(tmp_path / "b.txt",
+                                 lambda t: np.where(t < 70e-9, square(t, 0.40), square(t, 0.52))))
+    assert low["duty_pct"] == pytest.approx(49.0, abs=0.05)
+    assert low["duty_error_pct"] == pytest.approx(1.0, abs=0.05)
+    assert high["duty_pct"] == pytest.approx(52.0, abs=0.05)
+    assert high["duty_error_pct"] == pytest.approx(2.0, abs=0.05)
+
+
 def test_unsettled_run_is_reported(tmp_path):
     f = pm.measure(write_wave(tmp_path / "w.txt", lambda t: square(t, 0.45)))
     assert "settle_ns" not in f
