@@ -1,14 +1,11 @@
-copwcl fit: tuning table, every band at five control voltages from settled slow-node levels
+copwcl fit: tuning of one band at five control voltages from settled slow-node levels
 {header}
 .include {root}/top/coil.sp
 
 * SUPPLIES AND CONTROLS
 vdda vdda 0 {vdd}
 vddc vddc 0 {vdd}
-vb3 b3 0 0
-vb2 b2 0 0
-vb1 b1 0 0
-vb0 b0 0 0
+{bands}
 vforce vctrl 0 {vctrl_first}
 * vddr at the level creg gave in the long run: creg itself added a quarter to the run time and
 * moved no edge by as much as 1 fs
@@ -39,33 +36,27 @@ ikick 0 outp pwl(0 0 20p 0 30p 1m 80p 1m 90p 0)
 set num_threads=1
 compose points values {vctrl_points}
 let count = length(points)
-let band = 0
-while band < 16
-  let bit = floor(band/8)*{vdd}
-  alter vb3 dc = $&bit
-  let bit = (floor(band/4) - 2*floor(band/8))*{vdd}
-  alter vb2 dc = $&bit
-  let bit = (floor(band/2) - 2*floor(band/4))*{vdd}
-  alter vb1 dc = $&bit
-  let bit = (band - 2*floor(band/2))*{vdd}
-  alter vb0 dc = $&bit
-  let k = 0
-  while k < count
-    let vc = points[k]
-    alter vforce dc = $&vc
-    tran 5p {stop} 0 5p
-    let vd = v(outp) - v(outn)
-    meas tran edge_first when vd=0 rise={edge_first}
-    meas tran edge_last when vd=0 rise={edge_last}
-    set run = $curplot
-    setplot const
-    let first = {$run}.edge_first
-    let last = {$run}.edge_last
-    echo "fit_tune $&band $&vc $&first $&last"
-    destroy $run
-    let k = k + 1
+* each point runs to just past the last edge its slower predecessor needed
+let stop = {stop}
+let k = 0
+while k < count
+  let vc = points[k]
+  alter vforce dc = $&vc
+  tran 5p $&stop 0 5p
+  let vd = v(outp) - v(outn)
+  meas tran edge_first when vd=0 rise={edge_first}
+  meas tran edge_last when vd=0 rise={edge_last}
+  set run = $curplot
+  setplot const
+  let first = {$run}.edge_first
+  let last = {$run}.edge_last
+  echo "fit_tune {band} $&vc $&first $&last"
+  destroy $run
+  let stop = last + {stop_margin}
+  if stop > {stop}
+    let stop = {stop}
   end
-  let band = band + 1
+  let k = k + 1
 end
 .endc
 .end

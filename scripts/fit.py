@@ -6,7 +6,9 @@ import math
 import os
 import re
 import sys
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -29,6 +31,7 @@ VMID = 0.575
 EDGE_FIRST = 40
 EDGE_LAST = 64
 TUNE_STOP = 20e-9
+TUNE_MARGIN = 1e-9
 START_STOP = 300e-9
 START_WINDOW = 10e-9
 ENABLE = 1e-9
@@ -40,6 +43,15 @@ class FitError(RuntimeError):
 
 
 CHECKS = {}  # figures of the last run's own checks, printed by main
+
+# Every part's runs share one limit on ngspice processes, so that the band runs can start as
+# soon as the oscillator's long run ends while the other parts still run beside them.
+SLOTS = threading.BoundedSemaphore(spice.WORKERS)
+
+
+def simulate(folder, name, text, prepared=False):
+    with SLOTS:
+        return spice.run(folder, name, text, prepared=prepared)
 
 
 # DECKS
@@ -137,7 +149,7 @@ def oscillator_start(env, folder):
                 kick=f"{kick:.4e}", kick_on=f"{kick + 10e-12:.4e}", kick_off=f"{kick + 60e-12:.4e}",
                 kick_end=f"{kick + 70e-12:.4e}", stop=f"{START_STOP:.4e}",
                 vectors=" ".join(vectors), waves="osc_start_waves.txt")
-    spice.run(folder, "fit_osc_start", deck)
+    simulate(folder, "fit_osc_start", deck)
     data = spice.waves(folder, "osc_start_waves.txt")
     t = data["time"]
     vd = data["v(outp)"] - data["v(outn)"]
@@ -156,15 +168,23 @@ def oscillator_start(env, folder):
 
 
 def tuning_table(env, folder):
-    """f(band, vctrl) over every band and the five points, in one ngspice run."""
+    """f(band, vctrl) over every band and the five points, a band to each ngspice run."""
     start = oscillator_start(env, folder)
     sane("osc_startup_s", start["startup"], 1e-9, 300e-9)
-    deck = fill("tuning", **common(env), vctrl_first=f"{TUNE_POINTS[0]:.4f}", vddr=f"{start['vddr']:.5f}",
-                levels="\n".join(loop.level_lines(start["levels"])),
-                vctrl_points=" ".join(f"{v:g}" for v in TUNE_POINTS), stop=f"{TUNE_STOP:.4e}",
-                edge_first=EDGE_FIRST, edge_last=EDGE_LAST)
-    log = spice.run(folder, "fit_tuning", deck)
-    table = tuning_rows(echoed(log, "fit_tune", 4))
+    vdd = vdd_of(env)
+    spice.prepare(folder)
+
+    def band_run(band):
+        deck = fill("tuning", **common(env), band=band, bands=band_sources(band, vdd),
+                    vctrl_first=f"{TUNE_POINTS[0]:.4f}", vddr=f"{start['vddr']:.5f}",
+                    levels="\n".join(loop.level_lines(start["levels"])),
+                    vctrl_points=" ".join(f"{v:g}" for v in TUNE_POINTS), stop=f"{TUNE_STOP:.4e}",
+                    stop_margin=f"{TUNE_MARGIN:.4e}", edge_first=EDGE_FIRST, edge_last=EDGE_LAST)
+        return echoed(simulate(folder, f"fit_tuning_{band}", deck, prepared=True), "fit_tune", 4)
+
+    rows = [row for band_rows in in_parallel([(band_run, (band,)) for band in range(BANDS)])
+            for row in band_rows]
+    table = tuning_rows(rows)
 
     # the table's point at the long run's band and voltage against the long run's settled end
     residual = table[8, TUNE_POINTS.index(VMID)] - start["freq"]
@@ -177,6 +197,18 @@ def tuning_table(env, folder):
         params[f"tune_hz_{band}"] = list(table[band])
     check_tuning(params)
     return params
+
+
+def in_parallel(calls, workers=BANDS):
+    """Results of (function, arguments) calls made on threads, in order; the first error is
+    raised after every call has ended. ngspice processes stay limited by SLOTS."""
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        futures = [pool.submit(function, *arguments) for function, arguments in calls]
+        errors = [future.exception() for future in futures]
+    for error in errors:
+        if error is not None:
+            raise error
+    return [future.result() for future in futures]
 
 
 def tuning_rows(rows):
@@ -215,7 +247,7 @@ def pump_table(env, folder):
     """Up, down and leakage currents into vctrl over the window, switches held by levels."""
     deck = fill("pump", **common(env), vctrl_first=f"{PUMP_POINTS[0]:.4f}",
                 vctrl_points=" ".join(f"{v:g}" for v in PUMP_POINTS))
-    log = spice.run(folder, "fit_pump", deck)
+    log = simulate(folder, "fit_pump", deck)
     currents = pump_rows(echoed(log, "fit_pump", 3))
     params = {"pump_vctrl_v": list(PUMP_POINTS), "pump_up_a": list(currents[0]),
               "pump_dn_a": list(-currents[1]), "pump_leak_a": list(currents[2])}
@@ -226,7 +258,7 @@ def pump_table(env, folder):
     deck = fill("charge", **common(env), vctrl=f"{VMID:.4f}", ref_delay=f"{CHARGE_REF_DELAY:.4e}",
                 div_delay=f"{CHARGE_REF_DELAY + 1 / FREF:.4e}", step="5p", stop=f"{CHARGE_STOP:.4e}",
                 edge=CHARGE_EDGE, offsets=" ".join(f"{v:.4e}" for v in CHARGE_OFFSETS))
-    up_slope, dn_slope = charge_slopes(echoed(spice.run(folder, "fit_charge", deck), "fit_charge", 3))
+    up_slope, dn_slope = charge_slopes(echoed(simulate(folder, "fit_charge", deck), "fit_charge", 3))
     up_ratio = up_slope / np.interp(VMID, PUMP_POINTS, params["pump_up_a"])
     dn_ratio = dn_slope / np.interp(VMID, PUMP_POINTS, params["pump_dn_a"])
     sane("pump_up_pulse_ratio", up_ratio, 0.6, 1.2)
@@ -304,7 +336,7 @@ def detector_timing(env, folder):
                 edge=DETECTOR_EDGE, before="2e-9",
                 flag_from=f"{DETECTOR_REF_DELAY + (DETECTOR_EDGE - 1) / FREF + 2e-9:.4e}",
                 offset_max=f"{WIDE_OFFSET_MAX:.4e}", resolution=f"{1.05 * WIDE_RESOLUTION:.4e}")
-    log = spice.run(folder, "fit_detector", deck)
+    log = simulate(folder, "fit_detector", deck)
     params = aligned_figures(echoed(log, "fit_aligned", 10), vdd_of(env))
     wide = echoed(log, "fit_wide", 4)
     params["wide_lead_s"] = wide_threshold([row[1:] for row in wide if row[0] == 0])
@@ -377,7 +409,7 @@ def divider_delays(env, folder):
                 release_end=f"{DIVIDER_RELEASE + 0.1e-9:.4e}", tank=f"{DIVIDER_TANK:.3f}",
                 swing=f"{DIVIDER_SWING:.3f}", fosc=f"{DIVIDER_FOSC:.4e}", stop=f"{DIVIDER_STOP:.4e}",
                 vectors=" ".join(DIVIDER_VECTORS), waves="divider_waves.txt")
-    spice.run(folder, "fit_divider", deck)
+    simulate(folder, "fit_divider", deck)
     data = spice.waves(folder, "divider_waves.txt")
     return chain_delays(data, vdd)
 
@@ -460,7 +492,7 @@ def creg_startup(env, folder):
     vdd = vdd_of(env)
     deck = fill("creg", **common(env), enable=f"{CREG_ENABLE:.4e}",
                 enable_end=f"{CREG_ENABLE + 0.1e-9:.4e}", stop=f"{CREG_STOP:.4e}", waves="creg_waves.txt")
-    spice.run(folder, "fit_creg", deck)
+    simulate(folder, "fit_creg", deck)
     data = spice.waves(folder, "creg_waves.txt")
     return {"creg_startup_s": startup_after(data["time"], data["v(en)"], data["v(vddr)"], 0.5 * vdd,
                                             CREG_BAND, 100e-9)}
@@ -507,7 +539,7 @@ def corrector_settle(env, folder):
                 period=f"{CORRECTOR_PERIOD:.4e}", enable=f"{CORRECTOR_ENABLE:.4e}",
                 enable_end=f"{CORRECTOR_ENABLE + 50e-12:.4e}", stop=f"{CORRECTOR_STOP:.4e}",
                 waves="corrector_waves.txt")
-    spice.run(folder, "fit_corrector", deck)
+    simulate(folder, "fit_corrector", deck)
     try:
         figures = pw_measure.measure(os.path.join(folder, "corrector_waves.txt"))
     except pw_measure.MeasureError as error:
@@ -532,7 +564,7 @@ def filter_values(env, folder):
     """R, C1 and C2 of the loop filter, fitted to its impedance at the corner."""
     deck = fill("filter", **common(env), vmid=f"{VMID:.4f}", per_decade=FILTER_PER_DECADE,
                 fstart=f"{FILTER_FSTART:.3e}", fstop=f"{FILTER_FSTOP:.3e}")
-    log = spice.run(folder, "fit_filter", deck)
+    log = simulate(folder, "fit_filter", deck)
     rows = np.array(echoed(log, "fit_z", 3))
     if len(rows) < 10:
         raise FitError(f"{len(rows)} impedance points read, 10 or more expected")
@@ -616,7 +648,7 @@ def preset(env, folder):
     deck = fill("preset", **common(env), start=f"{PRESET_START:.4f}", switch=f"{PRESET_SWITCH:.4e}",
                 switch_end=f"{PRESET_SWITCH + 0.1e-9:.4e}", stop=f"{PRESET_STOP:.4e}",
                 waves="preset_waves.txt")
-    spice.run(folder, "fit_preset", deck)
+    simulate(folder, "fit_preset", deck)
     data = spice.waves(folder, "preset_waves.txt")
     t = data["time"]
     vmid = loop.time_mean(t, data["v(vmid)"], 0.5 * PRESET_SWITCH, PRESET_SWITCH)
@@ -706,15 +738,42 @@ def corner_params(env):
             "vdd_v": vdd_of(env), "fref_hz": FREF, "ratio": RATIO}
 
 
+def run_parts(env, folder, names):
+    """Each named part in its own folder under folder, all at once; (results, errors, minutes) by name.
+
+    The tuning table leads, as its long oscillator run is the start of the longest chain.
+    """
+    results, errors, minutes = {}, {}, {}
+
+    def run(name):
+        mark = time.time()
+        try:
+            results[name] = PARTS[name](env, os.path.join(folder, f"fit_{name}"))
+        except (FitError, spice.SimulationError, MeasureError, KeyError, OSError) as error:
+            errors[name] = error
+        minutes[name] = (time.time() - mark) / 60
+        print(f"progress: fit {name} {'failed' if name in errors else 'done'} in {minutes[name]:.2f} min",
+              flush=True)
+
+    threads = [threading.Thread(target=run, args=(name,)) for name in names]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    return results, errors, minutes
+
+
 def measure_all(env, folder, only=None, timings=None):
     params = corner_params(env)
-    for name, part in PARTS.items():
-        if only and name not in only:
-            continue
-        mark = time.time()
-        params.update(part(env, folder))
-        if timings is not None:
-            timings[name] = time.time() - mark
+    names = [name for name in PARTS if not only or name in only]
+    results, errors, minutes = run_parts(env, folder, names)
+    if timings is not None:
+        timings.update({name: 60 * value for name, value in minutes.items()})
+    if errors:
+        name = next(name for name in names if name in errors)
+        raise errors[name]
+    for name in names:
+        params.update(results[name])
     return params
 
 
@@ -730,24 +789,24 @@ def main():
     # every part runs even when one fails, so that the file shows all that could be read
     params = corner_params(env)
     comments = [f"fitted at {env['SIGNOFF_CORNER']}, {env['SIGNOFF_TEMP']} C, by scripts/fit.py"]
-    failed = []
-    for name, part in PARTS.items():
-        if args.only and name not in args.only:
+    names = [name for name in PARTS if not args.only or name in args.only]
+    results, errors, minutes = run_parts(env, folder, names)
+    for name in PARTS:
+        if name not in names:
             comments.append(f"not run: {name}")
-            continue
-        mark = time.time()
-        try:
-            params.update(part(env, folder))
-        except (FitError, spice.SimulationError, MeasureError, KeyError) as error:
-            failed.append(name)
-            comments.append(f"failed: {name}: {error}")
-            print(f"fit: {name} failed: {error}", file=sys.stderr)
-        print(f"fit_{name}_minutes = {(time.time() - mark) / 60:.2f}")
+        elif name in errors:
+            comments.append(f"failed: {name}: {errors[name]}")
+            print(f"fit: {name} failed: {errors[name]}", file=sys.stderr)
+        else:
+            params.update(results[name])
+        if name in minutes:
+            print(f"fit_{name}_minutes = {minutes[name]:.2f}")
     for name, value in CHECKS.items():
         print(f"{name} = {value:.4g}")
+    print(f"cpu_minutes = {spice.cpu_minutes():.2f}")
     write_params(args.out, params, comments)
-    if failed:
-        raise FitError("parts failed: " + " ".join(failed))
+    if errors:
+        raise FitError("parts failed: " + " ".join(name for name in names if name in errors))
 
 
 if __name__ == "__main__":

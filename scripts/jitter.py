@@ -6,10 +6,10 @@ import argparse
 import collections
 import math
 import os
-import subprocess
 import sys
 import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -342,31 +342,38 @@ def read_noise_file(path):
 
 # RUNS
 
+# One limit on ngspice processes for every run of this script, whichever thread starts it.
+SLOTS = threading.BoundedSemaphore(spice.WORKERS)
+
+
+def simulate(folder, name, text, prepared=False):
+    with SLOTS:
+        return spice.run(folder, name, text, prepared=prepared)
+
+
+def in_parallel(calls):
+    """Results of (function, arguments) calls made on threads, in order; the first error is
+    raised after every call has ended."""
+    with ThreadPoolExecutor(max_workers=max(1, len(calls))) as pool:
+        futures = [pool.submit(function, *arguments) for function, arguments in calls]
+        errors = [future.exception() for future in futures]
+    for error in errors:
+        if error is not None:
+            raise error
+    return [future.result() for future in futures]
+
+
+def simulate_many(folder, jobs):
+    """Decks (name, text) in one folder at once, under the shared limit; their logs in order."""
+    spice.prepare(folder)
+    return in_parallel([(simulate, (folder, name, text, True)) for name, text in jobs])
+
+
 def levels_run(env, folder, band, vctrl):
     """Settled levels of the oscillator's slow nodes from one long run at the lock point."""
-    run = loop.oscillator_run(env, folder, band, vctrl, stop=loop.READ_STOP)
+    with SLOTS:
+        run = loop.oscillator_run(env, folder, band, vctrl, stop=loop.READ_STOP)
     return run["levels"], run["freq"]
-
-
-def start_parallel(folder, jobs):
-    """Write and start up to two ngspice decks at once; return their processes."""
-    spice.prepare(folder)
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    started = []
-    for name, text in jobs:
-        with open(os.path.join(folder, name + ".sp"), "w") as handle:
-            handle.write(text)
-        log = open(os.path.join(folder, name + ".log"), "w")
-        started.append((name, log, subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=folder, env=env,
-                                                    stdout=log, stderr=subprocess.STDOUT)))
-    return started
-
-
-def finish(folder, started):
-    for name, log, process in started:
-        process.wait()
-        log.close()
-        check_log(folder, name, process.returncode)
 
 
 def check_log(folder, name, code):
@@ -422,21 +429,30 @@ def bias_points(ref, rises, first_kick):
     return phases, points
 
 
-def osc_noise_deck(env, band, vctrl, points):
+def osc_noise_deck(env, band, vctrl, points, indices):
+    """.noise at the bias points numbered in indices, three tank nodes each."""
     control = []
     run = 0
-    for k in range(BIAS_POINTS):
+    for k in indices:
         control += [f"alter vhp dc = {points['outp'][k]:.6f}", f"alter vhn dc = {points['outn'][k]:.6f}",
                     f"alter vhc dc = {points['ct'][k]:.6f}"]
         for node in ("p", "n", "c"):
             run += 1
             control += [f"noise v(s{node}) vhp {NOISE_SWEEP}", f"setplot noise{2 * run - 1}",
                         f"wrdata osc_noise_{k}_{node}.txt onoise_spectrum"]
+    first = indices[0]
     fields = dict(common_fields(env), BAND=band, VCTRL=f"{vctrl:.6f}",
                   BANDS=loop.band_sources(band, float(env["SIGNOFF_VDD"])).rstrip(),
-                  VP=f"{points['outp'][0]:.6f}", VN=f"{points['outn'][0]:.6f}", VC=f"{points['ct'][0]:.6f}",
-                  POINTS="\n".join(control))
+                  VP=f"{points['outp'][first]:.6f}", VN=f"{points['outn'][first]:.6f}",
+                  VC=f"{points['ct'][first]:.6f}", POINTS="\n".join(control))
     return fill("jitter_noise_osc.sp", fields)
+
+
+def osc_noise_decks(env, band, vctrl, points, count=spice.WORKERS):
+    """The bias points' .noise runs split into count decks of consecutive points."""
+    groups = np.array_split(np.arange(BIAS_POINTS), count)
+    return [(f"noise_osc_{number}", osc_noise_deck(env, band, vctrl, points, [int(k) for k in group]))
+            for number, group in enumerate(groups) if len(group)]
 
 
 def read_spectrum(folder, name):
@@ -500,7 +516,7 @@ def pump_source(env, folder, vctrl):
     vdd = float(env["SIGNOFF_VDD"])
     text = fill("jitter_noise_cp.sp", dict(common_fields(env), VCTRL=f"{vctrl:.6f}", HALF=f"{vdd / 2:.4f}",
                                             SWEEP=VCTRL_SWEEP))
-    log = spice.run(folder, "noise_cp", text)
+    log = simulate(folder, "noise_cp", text)
     figures = log_figures(log, ["up_pulse_s", "dn_pulse_s", "both_on_a"])
     pulse = 0.5 * (figures["up_pulse_s"] + figures["dn_pulse_s"])
     if not 0 < pulse < 0.25 / FREF:
@@ -512,14 +528,14 @@ def pump_source(env, folder, vctrl):
 
 def filter_source(env, folder, vctrl):
     text = fill("jitter_noise_lf.sp", dict(common_fields(env), VCTRL=f"{vctrl:.6f}", SWEEP=VCTRL_SWEEP))
-    spice.run(folder, "noise_lf", text)
+    simulate(folder, "noise_lf", text)
     return read_spectrum(folder, "lf_noise.txt")
 
 
 def regulator_source(env, folder):
     """creg's noise on vddr (V^2/Hz), and vddr."""
     text = fill("jitter_noise_creg.sp", dict(common_fields(env), LOAD=f"{PATH_LOAD_A:.4g}", SWEEP=VCTRL_SWEEP))
-    log = spice.run(folder, "noise_creg", text)
+    log = simulate(folder, "noise_creg", text)
     vddr = log_figures(log, ["vddr_v"])["vddr_v"]
     freq, psd = read_spectrum(folder, "creg_noise.txt")
     return freq, psd, vddr
@@ -544,7 +560,7 @@ def edge_sources(env, folder, vddr):
     vdd = float(env["SIGNOFF_VDD"])
     fields = dict(common_fields(env), VDDR=f"{vddr:.4f}", REF10=f"{0.1 * vdd:.4f}", REF50=f"{0.5 * vdd:.4f}",
                   DIV10=f"{0.1 * vddr:.4f}", DIV50=f"{0.5 * vddr:.4f}", SWEEP=NOISE_SWEEP)
-    log = spice.run(folder, "noise_edges", fill("jitter_noise_edges.sp", fields))
+    log = simulate(folder, "noise_edges", fill("jitter_noise_edges.sp", fields))
     figures = log_figures(log, ["refbuf_rise_s", "div_rise_s", "refbuf_current_a", "div_current_a"])
     result = {}
     for name, stage in (("refbuf", "refbuf"), ("div4_out", "div")):
@@ -818,11 +834,9 @@ def stage_sources(env, folder, vddr, vctrl):
                  fields, TANK=f"{PATH_TANK_V:.3f}", SWING=f"{PATH_SWING_V:.3f}", STOP=f"{PATH_STOP:.3e}",
                  WAVES="switch_path_waves.txt",
                  VECTORS=" ".join(["v(c2p)", "v(c2n)"] + switching_vectors(path)))))]
-    minutes = {}
-    for name, text in decks:
-        started = time.time()
-        spice.run(folder, name, text)
-        minutes[f"{name}_minutes"] = (time.time() - started) / 60
+    started = time.time()
+    simulate_many(folder, decks)
+    minutes = {"switch_minutes": (time.time() - started) / 60}
 
     # edge times
     timing, levels = {}, {}
@@ -852,7 +866,7 @@ def stage_sources(env, folder, vddr, vctrl):
         plot = 2 * (len(noise_lines) // 3 + 1) + 1
         noise_lines += noise + [f"setplot noise{plot}", f"wrdata {stage.name}_noise.txt onoise_spectrum"]
     started = time.time()
-    log = spice.run(folder, "noise_stages", fill("jitter_noise_stages.sp", dict(
+    log = simulate(folder, "noise_stages", fill("jitter_noise_stages.sp", dict(
         fields, TANK=f"{PATH_TANK_V:.3f}", STAGES="\n".join(stage_lines), CURRENTS="\n".join(current_lines),
         NOISE="\n".join(noise_lines), CML_SWEEP=CML_SWEEP)))
     minutes["noise_stages_minutes"] = (time.time() - started) / 60
@@ -892,11 +906,14 @@ def stage_sources(env, folder, vddr, vctrl):
 def side_sources(env, folder, vctrl, found):
     """The sources outside the oscillator, in their own folder beside the oscillator's runs."""
     try:
-        found["cp"] = pump_source(env, folder, vctrl)
-        found["lf"] = filter_source(env, folder, vctrl)
-        found["creg"] = regulator_source(env, folder)
-        found["edges"] = edge_sources(env, folder, found["creg"][2])
-        found["stages"] = stage_sources(env, os.path.join(folder, "stages"), found["creg"][2], vctrl)
+        found["cp"], found["lf"], found["creg"] = in_parallel([
+            (pump_source, (env, os.path.join(folder, "cp"), vctrl)),
+            (filter_source, (env, os.path.join(folder, "lf"), vctrl)),
+            (regulator_source, (env, os.path.join(folder, "creg")))])
+        vddr = found["creg"][2]
+        found["edges"], found["stages"] = in_parallel([
+            (edge_sources, (env, os.path.join(folder, "edges"), vddr)),
+            (stage_sources, (env, os.path.join(folder, "stages"), vddr, vctrl))])
     except (JitterError, spice.SimulationError, measure.MeasureError) as error:
         found["error"] = error
 
@@ -914,7 +931,7 @@ def main():
     folder = env["SIGNOFF_DIR"]
     started = time.time()
 
-    # settled levels, with the other sources' decks beside them
+    # settled levels, with the other sources' runs beside every oscillator run
     side = {}
     worker = threading.Thread(target=side_sources, args=(env, os.path.join(folder, "side"), args.vctrl, side))
     worker.start()
@@ -922,13 +939,13 @@ def main():
     period = 1 / freq_osc
     print(f"osc_freq_ghz = {freq_osc / 1e9:.4f}")
     print(f"levels_minutes = {(time.time() - started) / 60:.2f}")
-    worker.join()
-    if "error" in side:
-        raise side["error"]
 
     # kicked and quiet transients
     decks, centres, charges, stop = isf_decks(env, args.band, args.vctrl, levels, period)
-    finish(folder, start_parallel(folder, decks))
+    simulate_many(folder, decks)
+    # a kicked run that met a singular matrix reads a wrong phase, so it fails here
+    for name, _ in decks:
+        check_log(folder, name, 0)
     ref, rises, x, h, baseline = isf_result(folder, centres, charges, stop, period)
     print(f"isf_minutes = {(time.time() - started) / 60:.2f}")
 
@@ -951,13 +968,18 @@ def main():
 
     # oscillator noise at the cycle's bias points
     x_points, points = bias_points(ref, rises, centres[0])
-    spice.run(folder, "noise_osc", osc_noise_deck(env, args.band, args.vctrl, points))
+    simulate_many(folder, osc_noise_decks(env, args.band, args.vctrl, points))
     freq, osc_psd, parts = osc_source(folder, x_points, coefficients, float(env["SIGNOFF_TEMP"]))
     pn = 10 * math.log10(0.5 * log_interp(1e6, freq, osc_psd))
     print(f"osc_pn_1mhz_dbc = {pn:.2f}")
     for node, part in parts.items():
         print(f"osc_pn_1mhz_{node}_dbc = {10 * math.log10(0.5 * log_interp(1e6, freq, part)):.2f}")
 
+    # the other sources
+    worker.join()
+    if "error" in side:
+        raise side["error"]
+    print(f"side_minutes = {(time.time() - started) / 60:.2f}")
     sources = [("vco", "osc", resample(freq, osc_psd))]
     figures = {"osc_pn_1mhz_dbc": pn, "isf_gamma_rms": math.sqrt(np.mean(gamma ** 2)),
                "isf_linearity": linearity, "osc_amplitude_v": amplitude}
@@ -988,6 +1010,7 @@ def main():
 
     write_noise_file(args.out, env["SIGNOFF_CORNER"], GRID, sources, figures)
     print(f"jitter_minutes = {(time.time() - started) / 60:.2f}")
+    print(f"jitter_cpu_minutes = {spice.cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

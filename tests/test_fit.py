@@ -370,3 +370,75 @@ def test_sane_rejects_missing_and_absurd_values():
     for value in (None, float("nan"), float("inf"), -1.0, 3.0):
         with pytest.raises(FitError):
             fit.sane("x", value, 0.0, 2.0)
+
+
+# PARALLEL PARTS
+
+def test_in_parallel_keeps_the_order_of_the_calls():
+    import time
+
+    def late(value, wait):
+        time.sleep(wait)
+        return value
+
+    # the first call ends last
+    assert fit.in_parallel([(late, (3.0, 0.2)), (late, (1.5, 0.0)), (late, (-2.0, 0.1))]) == [3.0, 1.5, -2.0]
+
+
+def test_in_parallel_raises_after_every_call_has_ended():
+    import time
+    ended = []
+
+    def fails():
+        raise FitError("band 3 failed")
+
+    def slow():
+        time.sleep(0.2)
+        ended.append(True)
+        return 1
+
+    with pytest.raises(FitError, match="band 3"):
+        fit.in_parallel([(fails, ()), (slow, ())])
+    assert ended == [True]
+
+
+def test_tuning_deck_holds_one_band_and_its_code():
+    values = dict(header="* header", root="/root", vdd="1.2000", vctrl_first="0.3000", vddr="1.10000",
+                  levels=".ic v(outp)=0.44", vctrl_points="0.3 0.575", stop="2.0000e-08",
+                  stop_margin="1.0000e-09", edge_first=40,
+                  edge_last=64)
+    five = fit.fill("tuning", **values, band=5, bands=fit.band_sources(5, 1.2))
+    ten = fit.fill("tuning", **values, band=10, bands=fit.band_sources(10, 1.2))
+    assert 'echo "fit_tune 5 $&vc' in five and 'echo "fit_tune 10 $&vc' in ten
+    # 5 is 0101 and 10 is 1010, b3 first
+    assert "vb3 b3 0 0.0" in five and "vb2 b2 0 1.2" in five and "vb0 b0 0 1.2" in five
+    assert "vb3 b3 0 1.2" in ten and "vb2 b2 0 0.0" in ten and "vb0 b0 0 0.0" in ten
+    assert "while band" not in five
+    # later points stop a margin after the last edge read before
+    assert "tran 5p $&stop 0 5p" in five and "let stop = last + 1.0000e-09" in five
+    with pytest.raises(FitError):
+        fit.fill("tuning", **values, bands=fit.band_sources(5, 1.2))
+
+
+def test_run_parts_gives_each_part_its_own_folder_and_keeps_failures(tmp_path, monkeypatch):
+    folders = {}
+
+    def part(value):
+        def run(env, folder):
+            folders[value] = folder
+            if value == "pump":
+                raise FitError("pump failed")
+            return {f"{value}_v": 1.0}
+        return run
+
+    monkeypatch.setattr(fit, "PARTS", {name: part(name) for name in ("tuning", "pump", "filter")})
+    results, errors, minutes = fit.run_parts({}, str(tmp_path), ["tuning", "pump", "filter"])
+    assert results == {"tuning": {"tuning_v": 1.0}, "filter": {"filter_v": 1.0}}
+    assert list(errors) == ["pump"] and set(minutes) == {"tuning", "pump", "filter"}
+    assert len(set(folders.values())) == 3
+    assert all(folder.startswith(str(tmp_path)) for folder in folders.values())
+    env = {"SIGNOFF_CORNER": "typ_1p20V_27C", "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "1.2"}
+    with pytest.raises(FitError, match="pump"):
+        fit.measure_all(env, str(tmp_path))
+    params = fit.measure_all(env, str(tmp_path), only=["filter", "tuning"])
+    assert params["tuning_v"] == 1.0 and params["filter_v"] == 1.0 and "pump_v" not in params

@@ -429,3 +429,58 @@ def test_stage_levels_take_the_settled_side():
     stage = jitter.Stage("s", "v(out)", "inv", ("xmn",), "out", "fall", {"a": ("min", "v(a)"), "b": ("max", "v(a)")})
     levels = jitter.stage_levels(time, {"v(a)": wave}, stage, (1.05e-9, 40e-12, 0.0, 1.2))
     assert levels == {"swing": (0.0, 1.2), "a": pytest.approx(0.3), "b": pytest.approx(0.9)}
+
+
+# PARALLEL RUNS
+
+def test_osc_noise_decks_cover_every_bias_point_once():
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.2",
+           "SIGNOFF_CORNER": "typ_1p20V_27C"}
+    phases = np.arange(jitter.BIAS_POINTS)
+    points = {"outp": 0.4 + 0.01 * phases, "outn": 0.7 - 0.01 * phases, "ct": 0.55 + 0.001 * phases}
+    decks = jitter.osc_noise_decks(env, 6, 0.6, points)
+    assert len(decks) == 4 and len({name for name, _ in decks}) == 4
+    written = []
+    for _, text in decks:
+        lines = text.splitlines()
+        files = [line.split()[1] for line in lines if line.startswith("wrdata osc_noise_")]
+        written += files
+        # plots are numbered afresh in each process: noise1, noise3, ...
+        plots = [line.split()[1] for line in lines if line.startswith("setplot noise")]
+        assert plots == [f"noise{2 * run - 1}" for run in range(1, len(plots) + 1)]
+        # the sources start at the deck's own first point
+        first = int(files[0].split("_")[2])
+        assert f"vhp outp 0 dc {points['outp'][first]:.6f} ac 1" in text
+        assert f"vhn outn 0 dc {points['outn'][first]:.6f}" in text
+    expected = [f"osc_noise_{k}_{node}.txt" for k in range(jitter.BIAS_POINTS) for node in "pnc"]
+    assert sorted(written) == sorted(expected) and len(written) == len(expected)
+
+
+def test_noise_deck_sets_each_point_before_its_runs():
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.2",
+           "SIGNOFF_CORNER": "typ_1p20V_27C"}
+    points = {"outp": np.linspace(0.3, 0.6, 16), "outn": np.linspace(0.6, 0.3, 16), "ct": np.full(16, 0.55)}
+    lines = jitter.osc_noise_deck(env, 6, 0.6, points, [9, 10]).splitlines()
+    alters = [line for line in lines if line.startswith("alter vhp")]
+    assert alters == [f"alter vhp dc = {points['outp'][9]:.6f}", f"alter vhp dc = {points['outp'][10]:.6f}"]
+    assert lines.index(alters[1]) > max(k for k, line in enumerate(lines) if "osc_noise_9_c" in line)
+
+
+def test_in_parallel_keeps_order_and_raises_after_all_end():
+    import time
+    ended = []
+
+    def late(value, wait):
+        time.sleep(wait)
+        ended.append(value)
+        return value
+
+    assert jitter.in_parallel([(late, (7, 0.2)), (late, (-1, 0.0))]) == [7, -1]
+
+    def fails():
+        raise JitterError("creg noise failed")
+
+    ended.clear()
+    with pytest.raises(JitterError, match="creg"):
+        jitter.in_parallel([(fails, ()), (late, (2, 0.2))])
+    assert ended == [2]
