@@ -749,7 +749,7 @@ def run_parts(env, folder, names):
         mark = time.time()
         try:
             results[name] = PARTS[name](env, os.path.join(folder, f"fit_{name}"))
-        except (FitError, spice.SimulationError, MeasureError, KeyError, OSError) as error:
+        except Exception as error:  # noqa: BLE001 (raised again by the caller, in the parts' order)
             errors[name] = error
         minutes[name] = (time.time() - mark) / 60
         print(f"progress: fit {name} {'failed' if name in errors else 'done'} in {minutes[name]:.2f} min",
