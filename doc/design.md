@@ -71,12 +71,14 @@ The model (model/, C++17) is event-driven. Reference, divider and detector edges
 between them vctrl follows the exact solution of the R-C1-C2 filter under the pump's constant
 current, while the oscillator's phase integrates the fitted f(band, vctrl). The Verilated
 controller runs inside it. Its parameters come from block runs that the model bench makes at
-the same corner: the 16-band tuning table in one ngspice process, the pump's up and down currents
+the same corner: the 16-band tuning table (one ngspice process a band, each point a fresh 20 ns run
+from the settled levels of one 300 ns start run), the pump's up and down currents
 against vctrl, the detector's delays, lock pulse and wide-flag thresholds, the dividers' delays,
 creg's start-up, the corrector's settling and the filter. The bench prints the cold start (power-up
 to locked and settled, band search included) and the crossover and phase margin of the fitted
 linear loop at the cold start's lock point, with the detector's sampling delay, and at both ends of
-the control window.
+the control window. The block fits run as parallel one-thread ngspice processes, at most four at
+once.
 
 The jitter estimate is made at typical. The oscillator's impulse sensitivity function comes from
 25 small charge kicks in one transient, and its device noise from .noise at 16 points of the cycle.
