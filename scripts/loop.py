@@ -7,7 +7,9 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -248,15 +250,17 @@ def read_levels(data, start, stop):
     return levels
 
 
-def oscillator_run(env, folder, code, vctrl, levels=None, stop=SHORT_STOP):
-    """One oscillator run: its frequency, and with a long run the settled levels.
+def oscillator_name(code, vctrl, stop=SHORT_STOP):
+    return f"osc_{code}_{int(round(vctrl * 1000))}" + ("_long" if stop > SHORT_STOP else "")
+
+
+def oscillator_reading(folder, name, stop):
+    """Frequency of one run, and with a long run the settled levels.
 
     A short run gives the frequency over edges 40 to 64 (10 to 16 ns at 4 GHz), after the
     start-up at every corner. A long run gives the frequency and the levels over its last
     READ_WINDOW, and as `early` the frequency over edges 40 to 64.
     """
-    name = f"osc_{code}_{int(round(vctrl * 1000))}" + ("_long" if stop > SHORT_STOP else "")
-    spice.run(folder, name, frequency_deck(env, code, vctrl, levels, stop, waves=name + "_waves.txt"))
     data = spice.waves(folder, name + "_waves.txt")
     osc = measure.crossings(data["time"], data["v(outp)"] - data["v(outn)"], 0.0, "rise")
     early = window_frequency(osc, 40, 64)
@@ -267,21 +271,81 @@ def oscillator_run(env, folder, code, vctrl, levels=None, stop=SHORT_STOP):
             "levels": read_levels(data, stop - READ_WINDOW, stop)}
 
 
+def oscillator_runs(env, folder, points, workers=spice.WORKERS):
+    """Oscillator runs, one (code, vctrl, levels, stop) each, as parallel processes; readings in order."""
+    names = [oscillator_name(code, vctrl, stop) for code, vctrl, _, stop in points]
+    if len(set(names)) != len(names):
+        raise spice.SimulationError("two oscillator runs of one name: " + " ".join(names))
+    jobs = [(folder, name, frequency_deck(env, code, vctrl, levels, stop, waves=name + "_waves.txt"))
+            for name, (code, vctrl, levels, stop) in zip(names, points)]
+    spice.run_many(jobs, workers)
+    return [oscillator_reading(folder, name, stop) for name, (_, _, _, stop) in zip(names, points)]
+
+
+def oscillator_run(env, folder, code, vctrl, levels=None, stop=SHORT_STOP):
+    """One oscillator run: its frequency, and with a long run the settled levels."""
+    return oscillator_runs(env, folder, [(code, vctrl, levels, stop)])[0]
+
+
 SETTLED = {}  # levels of the last fit, by run folder and band
 
 
-def oscillator_frequency(env, folder, code, vctrl, levels=None):
-    """Frequency of a short run; without levels, from those the last fit read at that band.
+def oscillator_frequencies(env, folder, code, vctrls, levels=None, workers=spice.WORKERS):
+    """Frequencies of short runs at once; without levels, from those the last fit read at that band.
 
     The pump bench reads f(vctrl) at the lock band after its own fit, and its points must
     start from the same settled levels as the fit's own.
     """
     if levels is None:
         levels = SETTLED.get((folder, code))
-    return oscillator_run(env, folder, code, vctrl, levels)["freq"]
+    runs = oscillator_runs(env, folder, [(code, vctrl, levels, SHORT_STOP) for vctrl in vctrls], workers)
+    return [run["freq"] for run in runs]
 
 
-def fit_oscillator(env, folder, vmid):
+def oscillator_frequency(env, folder, code, vctrl, levels=None):
+    return oscillator_frequencies(env, folder, code, [vctrl], levels)[0]
+
+
+def search_probes(code, bits, last):
+    """Every band the binary search can try in these bits from code, in the order it would.
+
+    In the last round the search also compares its result with the next band up, so every
+    band it can end on, and each one's neighbour, is probed as well.
+    """
+    ends = [code]
+    probes = []
+    for bit in bits:
+        trials = [end | (1 << bit) for end in ends]
+        probes += trials
+        ends += trials
+    if last:
+        probes += ends + [end + 1 for end in ends if end < 15]
+    return list(dict.fromkeys(probes))
+
+
+def band_search(probe, rounds=((3, 2), (1, 0))):
+    """Band as the controller's binary search finds it, then the closer of it and the next band up.
+
+    probe(codes) gives the frequency of each band at once. Every band the search may need in a
+    round's bits is probed together, so the search takes two rounds of parallel runs instead of
+    four to six runs in turn, and decides as the controller does.
+    """
+    band = {}
+    code = 0
+    for number, bits in enumerate(rounds):
+        wanted = [trial for trial in search_probes(code, bits, number == len(rounds) - 1) if trial not in band]
+        if wanted:
+            band.update(zip(wanted, probe(wanted)))
+        for bit in bits:
+            trial = code | (1 << bit)
+            if band[trial] > FTARGET:
+                code = trial
+    if code < 15 and abs(band[code + 1] - FTARGET) < abs(band[code] - FTARGET):
+        code += 1
+    return code, band
+
+
+def fit_oscillator(env, folder, vmid, workers=spice.WORKERS):
     """Band search as the controller makes it, then f(vctrl) at that band by three points.
 
     The varactor gates and their bias ladder settle for about 150 ns after the oscillator
@@ -290,34 +354,21 @@ def fit_oscillator(env, folder, vmid):
     A second long run at the lock band refines them for the fit's points and the loop runs;
     its frequency less the short run's at the same point is the residual left by the start.
     """
-    start = oscillator_run(env, folder, 8, vmid, stop=READ_STOP)
-    band = {}
+    start = oscillator_runs(env, folder, [(8, vmid, None, READ_STOP)], workers)[0]
 
-    def frequency(code, vctrl, levels):
-        return oscillator_run(env, folder, code, vctrl, levels)["freq"]
+    def probe(codes):
+        runs = oscillator_runs(env, folder, [(code, vmid, start["levels"], SHORT_STOP) for code in codes], workers)
+        return [run["freq"] for run in runs]
 
-    code = 0
-    for bit in (3, 2, 1, 0):
-        trial = code | (1 << bit)
-        if trial not in band:
-            band[trial] = frequency(trial, vmid, start["levels"])
-        if band[trial] > FTARGET:
-            code = trial
-    if code not in band:
-        band[code] = frequency(code, vmid, start["levels"])
-    if code < 15:
-        if code + 1 not in band:
-            band[code + 1] = frequency(code + 1, vmid, start["levels"])
-        if abs(band[code + 1] - FTARGET) < abs(band[code] - FTARGET):
-            code += 1
+    code, band = band_search(probe)
 
-    lock = oscillator_run(env, folder, code, vmid, start["levels"], stop=LOCK_READ_STOP)
+    lock = oscillator_runs(env, folder, [(code, vmid, start["levels"], LOCK_READ_STOP)], workers)[0]
     points = [vmid - 0.15, vmid, vmid + 0.15]
-    freqs = [frequency(code, vctrl, lock["levels"]) for vctrl in points]
+    freqs = oscillator_frequencies(env, folder, code, points, lock["levels"], workers)
     k2, k1, f0 = np.polyfit(np.array(points) - vmid, freqs, 2)
     SETTLED[(folder, code)] = lock["levels"]
     return {"code": code, "v0": vmid, "f0": f0, "k1": k1, "k2": k2, "points": points, "freqs": freqs,
-            "levels": lock["levels"], "start_drift": start["freq"] - start["early"],
+            "levels": lock["levels"], "bands": band, "start_drift": start["freq"] - start["early"],
             "residual": lock["freq"] - freqs[1]}
 
 
@@ -453,7 +504,7 @@ def settle_run(env, folder, fit, stop, max_step=SETTLE_STEP_PS * 1e-12):
     release = RELEASE
     name = f"settle_{max_step * 1e12:g}ps"
     deck = settle_deck(env, fit, stop, release, START_ERROR, max_step, waves=name + "_waves.txt")
-    log = spice.run(folder, name, deck)
+    log = spice.run(folder, name, deck, prepared=True)
     placement_figures(log, release - 4e-9)
     data = spice.waves(folder, name + "_waves.txt")
     vdd = float(env["SIGNOFF_VDD"])
@@ -489,7 +540,7 @@ def ten_cycle_run(env, folder, fit, vlock):
     deck = ip_deck(env, "ten reference cycles from lock with a 300 ps phase step", fit["code"], stop,
                    release, START_ERROR, pw_enable=5e-9, vctrl_start=vlock, levels=fit["levels"],
                    waves="ten_waves.txt")
-    log = spice.run(folder, "ten", deck)
+    log = spice.run(folder, "ten", deck, prepared=True)
     placement_figures(log, release - 4e-9)
     data = spice.waves(folder, "ten_waves.txt")
     vdd = float(env["SIGNOFF_VDD"])
@@ -682,9 +733,31 @@ class Progress:
             raise
         say(f"progress: {name} done in {self.minutes(mark):.2f} min ({self.minutes():.2f} min in all)")
 
+    def side_by_side(self, stages):
+        """Run each named stage in a thread of its own; their results by name once all have ended.
+
+        Every stage is waited for, and the first failure, in the given order, is raised after.
+        """
+        def staged(name, work):
+            with self.stage(name):
+                return work()
+
+        with ThreadPoolExecutor(max_workers=max(1, len(stages))) as pool:
+            futures = {name: pool.submit(staged, name, work) for name, work in stages.items()}
+            errors = [future.exception() for future in futures.values()]
+        for error in errors:
+            if error is not None:
+                raise error
+        return {name: future.result() for name, future in futures.items()}
+
+
+PRINTING = threading.Lock()
+
 
 def say(line):
-    print(line, flush=True)
+    with PRINTING:
+        sys.stdout.write(line + "\n")
+        sys.stdout.flush()
 
 
 # MAIN
@@ -708,95 +781,117 @@ def main():
     progress = Progress()
     if args.bench == "model":
         model_bench(env, folder, progress)
+        say(f"cpu_minutes = {spice.cpu_minutes():.1f}")
         return
 
     with progress.stage("fit"):
-        fit, vlock, check = fit_part(env, folder, progress)
+        fit = fit_part(env, folder)
 
     if args.full:
+        vlock, _ = check_point(env, folder, fit)
         with progress.stage("whole transistor run"):
             mark = time.time()
             figures, errors = full_run(env, folder, fit, args.stop_ns * 1e-9)
-        print(f"full_ns = {args.stop_ns:.0f}")
-        print(f"full_run_minutes = {(time.time() - mark) / 60:.2f}")
+        say(f"full_ns = {args.stop_ns:.0f}")
+        say(f"full_run_minutes = {(time.time() - mark) / 60:.2f}")
         np.savetxt(os.path.join(folder, "full_phase_errors_ps.txt"), errors * 1e12, fmt="%.3f")
         for name, value in figures.items():
-            print(f"{name} = {value:.4g}")
-        print(f"full_minutes = {progress.minutes():.2f}")
+            say(f"{name} = {value:.4g}")
+        say(f"full_minutes = {progress.minutes():.2f}")
+        say(f"cpu_minutes = {spice.cpu_minutes():.1f}")
         return
 
-    settle = ten = None
+    # the settling run, the check point with the ten-cycle run after it, and the model's block
+    # fits, side by side: three processes at most, each stage in a folder of its own or in the
+    # run folder prepared once before
+    compare = args.part == "both"
+    if compare and not os.access(MODEL, os.X_OK):
+        say(f"progress: model comparison not run: {MODEL} is not built (make model)")
+        print(f"model comparison not run: {MODEL} is not built (make model)", file=sys.stderr)
+        compare = False
+    spice.prepare(folder)
+    stages = {}
     if args.part != "ten":
-        with progress.stage("settling run"):
-            settle = settle_part(env, folder, fit, args.step_check)
+        stages["settling run"] = lambda: settle_part(env, folder, fit, args.step_check)
     if args.part != "settle":
-        with progress.stage("ten-cycle run"):
-            ten = ten_part(env, folder, fit, vlock)
-    if args.part == "both":
+        stages["ten-cycle run"] = lambda: ten_part(env, folder, fit)
+    if compare:
+        stages["block fits"] = lambda: block_params(env, os.path.join(folder, "blocks"))
+    try:
+        results = progress.side_by_side(stages)
+    except NotBuilt as error:
+        # the row stays unmeasured, and signoff reports it
+        say(f"progress: model comparison not run: {error}")
+        print(f"model comparison not run: {error}", file=sys.stderr)
+        compare = False
+    if compare:
         with progress.stage("model"):
-            try:
-                model_part(env, folder, fit, vlock, check, settle, ten)
-            except NotBuilt as error:
-                # the row stays unmeasured, and signoff reports it
-                say(f"progress: model comparison not run: {error}")
-                print(f"model comparison not run: {error}", file=sys.stderr)
+            check, ten = results["ten-cycle run"]
+            model_part(env, folder, results["block fits"], fit, check, results["settling run"], ten)
+    say(f"cpu_minutes = {spice.cpu_minutes():.1f}")
 
 
-def fit_part(env, folder, progress):
+def fit_part(env, folder):
+    mark = time.time()
     fit = fit_oscillator(env, folder, VMID)
+    say(f"lock_band = {fit['code']}")
+    say(f"kvco_mhz_per_v = {fit['k1'] / 1e6:.1f}")
+    say(f"osc_start_drift_mhz = {fit['start_drift'] / 1e6:.2f}")
+    say(f"osc_residual_mhz = {fit['residual'] / 1e6:.2f}")
+    say(f"fit_minutes = {(time.time() - mark) / 60:.2f}")
+    return fit
+
+
+def check_point(env, folder, fit):
+    """One more point at the predicted lock voltage, for a start close to lock."""
     vlock = lock_voltage(fit)
-    # one more point at the predicted lock voltage, for a start close to lock
-    check = (vlock, oscillator_frequency(env, folder, fit["code"], vlock, fit["levels"]))
-    print(f"fit_error_mhz = {(check[1] - FTARGET) / 1e6:.2f}")
+    check = (vlock, oscillator_frequency(env, os.path.join(folder, "check"), fit["code"], vlock, fit["levels"]))
+    say(f"fit_error_mhz = {(check[1] - FTARGET) / 1e6:.2f}")
     vlock -= (check[1] - FTARGET) / fit["k1"]
-    print(f"lock_band = {fit['code']}")
-    print(f"kvco_mhz_per_v = {fit['k1'] / 1e6:.1f}")
-    print(f"vlock_v = {vlock:.4f}")
-    print(f"osc_start_drift_mhz = {fit['start_drift'] / 1e6:.2f}")
-    print(f"osc_residual_mhz = {fit['residual'] / 1e6:.2f}")
-    print(f"fit_minutes = {progress.minutes():.2f}")
-    return fit, vlock, check
+    say(f"vlock_v = {vlock:.4f}")
+    return vlock, check
 
 
 def settle_part(env, folder, fit, step_check):
     mark = time.time()
     settle, errors, start = settle_run(env, folder, fit, SETTLE_STOP)
     np.savetxt(os.path.join(folder, "settle_phase_errors_ps.txt"), errors * 1e12, fmt="%.3f")
-    print(f"lock_error_ps = {settle['lock_error_ps']:.4g}")
-    print(f"lock_drift_ps = {settle['lock_drift_ps']:.3g}")
-    print(f"settle_start_error_ps = {settle['start_error_ps']:.4g}")
-    print(f"settle_correction_sign = {settle['correction_sign']}")
-    print(f"settle_minutes = {(time.time() - mark) / 60:.2f}")
+    say(f"lock_error_ps = {settle['lock_error_ps']:.4g}")
+    say(f"lock_drift_ps = {settle['lock_drift_ps']:.3g}")
+    say(f"settle_start_error_ps = {settle['start_error_ps']:.4g}")
+    say(f"settle_correction_sign = {settle['correction_sign']}")
+    say(f"settle_minutes = {(time.time() - mark) / 60:.2f}")
     if step_check:
         mark = time.time()
         half, _, _ = settle_run(env, folder, fit, SETTLE_STOP, SETTLE_STEP_PS * 0.5e-12)
-        print(f"lock_error_half_step_ps = {half['lock_error_ps']:.4g}")
-        print(f"half_step_change_ps = {half['lock_error_ps'] - settle['lock_error_ps']:.3g}")
-        print(f"half_step_start_error_ps = {half['start_error_ps']:.4g}")
-        print(f"half_step_minutes = {(time.time() - mark) / 60:.2f}")
+        say(f"lock_error_half_step_ps = {half['lock_error_ps']:.4g}")
+        say(f"half_step_change_ps = {half['lock_error_ps'] - settle['lock_error_ps']:.3g}")
+        say(f"half_step_start_error_ps = {half['start_error_ps']:.4g}")
+        say(f"half_step_minutes = {(time.time() - mark) / 60:.2f}")
     return errors, start
 
 
-def ten_part(env, folder, fit, vlock):
-    """Ten reference cycles of the whole transistor IP."""
+def ten_part(env, folder, fit):
+    """The check point, then ten reference cycles of the whole transistor IP from its lock voltage."""
     mark = time.time()
+    vlock, check = check_point(env, folder, fit)
     ten, errors, start = ten_cycle_run(env, folder, fit, vlock)
     np.savetxt(os.path.join(folder, "ten_phase_errors_ps.txt"), errors * 1e12, fmt="%.3f")
-    print(f"count_error = {ten['count_error']}")
-    print(f"count_error_div = {ten['count_error_div']}")
-    print(f"count_error_ref = {ten['count_error_ref']}")
-    print(f"correction_sign = {ten['correction_sign']}")
-    print(f"power_mw = {ten['power_mw']:.4g}")
-    print(f"ten_start_error_ps = {ten['start_error_ps']:.4g}")
-    print(f"ten_end_error_ps = {ten['ten_end_error_ps']:.4g}")
-    print(f"ten_worst_error_ps = {ten['ten_cycle_error_ps']:.4g}")
-    print(f"ten_largest_move_ps = {ten['ten_largest_move_ps']:.4g}")
-    print(f"ten_drift_mhz = {ten['ten_drift_mhz']:.2f}")
-    print(f"ten_minutes = {(time.time() - mark) / 60:.2f}")
-    return errors, start
+    say(f"count_error = {ten['count_error']}")
+    say(f"count_error_div = {ten['count_error_div']}")
+    say(f"count_error_ref = {ten['count_error_ref']}")
+    say(f"correction_sign = {ten['correction_sign']}")
+    say(f"power_mw = {ten['power_mw']:.4g}")
+    say(f"ten_start_error_ps = {ten['start_error_ps']:.4g}")
+    say(f"ten_end_error_ps = {ten['ten_end_error_ps']:.4g}")
+    say(f"ten_worst_error_ps = {ten['ten_cycle_error_ps']:.4g}")
+    say(f"ten_largest_move_ps = {ten['ten_largest_move_ps']:.4g}")
+    say(f"ten_drift_mhz = {ten['ten_drift_mhz']:.2f}")
+    say(f"ten_minutes = {(time.time() - mark) / 60:.2f}")
+    return check, (errors, start)
 
 
-def model_part(env, folder, fit, vlock, check, settle, ten):
+def model_part(env, folder, params, fit, check, settle, ten):
     """The model's step response against the settling run and against the ten-cycle run.
 
     Static offset. The transistors settle about 21 ps off at typical (the detector and pump),
@@ -812,7 +907,6 @@ def model_part(env, folder, fit, vlock, check, settle, ten):
     ten_errors, ten_start = ten
     if not os.access(MODEL, os.X_OK):
         raise NotBuilt(f"{MODEL} is not built (make model)")
-    params = block_params(env, folder)
     corner = env["SIGNOFF_CORNER"]
 
     # settling run: its own fitted oscillator
@@ -825,10 +919,10 @@ def model_part(env, folder, fit, vlock, check, settle, ten):
     shifted = np.concatenate([[settle_errors[0] - settle_offset + model_offset], settle_errors[1:]])
     model = model_step(folder, settle_params, "settle", fit["code"], settle_start, shifted)
     gap_settle = response_gap(model, settle_errors, settled=WINDOW)
-    print(f"settle_offset_ps = {settle_offset * 1e12:.4g}")
-    print(f"model_offset_ps = {model_offset * 1e12:.4g}")
-    print(f"model_offset_gap_pct = {abs(settle_offset - model_offset) / START_ERROR * 100:.3g}")
-    print(f"model_error_settle_pct = {gap_settle:.3g}")
+    say(f"settle_offset_ps = {settle_offset * 1e12:.4g}")
+    say(f"model_offset_ps = {model_offset * 1e12:.4g}")
+    say(f"model_offset_gap_pct = {abs(settle_offset - model_offset) / START_ERROR * 100:.3g}")
+    say(f"model_error_settle_pct = {gap_settle:.3g}")
 
     # ten-cycle run: the transistor oscillator, the fit moved onto its point at the lock voltage
     ten_params = os.path.join(folder, "model_ten.params")
@@ -836,9 +930,9 @@ def model_part(env, folder, fit, vlock, check, settle, ten):
                        f"loop bench at {corner}: the fit moved onto f({check[0]:.4f} V), block fits of this run")
     model = model_step(folder, ten_params, "ten", fit["code"], ten_start, ten_errors)
     gap_ten = response_gap(model, ten_errors)
-    print(f"model_ten_end_error_ps = {model[-1] * 1e12:.4g}")
-    print(f"model_error_ten_pct = {gap_ten:.3g}")
-    print(f"model_error_pct = {worse(gap_settle, gap_ten):.3g}")
+    say(f"model_ten_end_error_ps = {model[-1] * 1e12:.4g}")
+    say(f"model_error_ten_pct = {gap_ten:.3g}")
+    say(f"model_error_pct = {worse(gap_settle, gap_ten):.3g}")
 
 
 def model_bench(env, folder, progress):

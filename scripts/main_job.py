@@ -141,12 +141,15 @@ def main():
     log = os.path.join(args.out, "spec", BENCH, args.corner, "command.log")
     command = ["signoff", "sim", CONFIG, BENCH, "--corner", args.corner, "-j", "1", "--out", args.out]
     print(" ".join(command), flush=True)
+    started = time.time()
     with open(signoff_log, "w") as output:
         try:
             process = subprocess.Popen(command, stdout=output, stderr=subprocess.STDOUT)
         except OSError as error:
             raise JobError(f"cannot start signoff: {error}") from error
         code = follow(process, log)
+    print(f"progress: {BENCH} bench at {args.corner} took {(time.time() - started) / 60:.1f} min "
+          f"on the wall clock", flush=True)
 
     header, table = read_table(os.path.join(args.out, "spec", "table.md"))
     pending = read_pending(PENDING)

@@ -27,12 +27,9 @@ REPORTED = ["icp_up_ua", "icp_dn_ua", "match_pct", "vmid_v", "vctrl_v", "drift_m
 def gain_at_lock_band(env, folder):
     """Band as the controller finds it, then f(vctrl) over the window at that band."""
     fit = loop.fit_oscillator(env, folder, VMID)
-    freqs = []
-    for v in WINDOW:
-        if abs(v - fit["v0"]) < 1e-9:
-            freqs.append(fit["freqs"][1])
-        else:
-            freqs.append(loop.oscillator_frequency(env, folder, fit["code"], v))
+    others = [v for v in WINDOW if abs(v - fit["v0"]) >= 1e-9]
+    found = dict(zip(others, loop.oscillator_frequencies(env, folder, fit["code"], others)))
+    freqs = [found.get(v, fit["freqs"][1]) for v in WINDOW]
     return fit["code"], freqs, pump_measure.largest_gain(WINDOW, freqs)
 
 
@@ -49,13 +46,16 @@ def main():
     env = spice.signoff_env()
     folder = env["SIGNOFF_DIR"]
 
-    code, freqs, kvco = gain_at_lock_band(env, folder)
+    progress = loop.Progress()
+    with progress.stage("oscillator fit and gain"):
+        code, freqs, kvco = gain_at_lock_band(env, folder)
     print(f"lock_band = {code}")
     for v, f in zip(WINDOW, freqs):
         print(f"f_{int(round(v * 1e4))}_mhz = {f / 1e6:.2f}")
     print(f"kvco_max_mhz_per_v = {kvco / 1e6:.1f}")
 
-    log = spice.run(folder, "pump", pump_deck(env))
+    with progress.stage("detector and pump in lock"):
+        log = spice.run(folder, "pump", pump_deck(env))
     figures = pump_measure.figures_from_log(log)
     missing = [name for name in REPORTED + ["charge_first_fc", "align_first_ps"] if name not in figures]
     if missing:
@@ -72,6 +72,7 @@ def main():
                                                FREF, kvco, SPUR_START, SPUR_CYCLES)
     print(f"ripple_mv = {ripple * 1e3:.6g}")
     print(f"spur_dbc = {spur:.4g}")
+    print(f"cpu_minutes = {spice.cpu_minutes():.1f}")
 
 
 if __name__ == "__main__":

@@ -277,10 +277,10 @@ def main():
     folder = env["SIGNOFF_DIR"]
     started = time.time()
 
-    # fit and corrector run side by side
+    # fit and corrector run side by side, the fit's runs one fewer at a time
     with ThreadPoolExecutor(max_workers=1) as pool:
         corrector_job = pool.submit(corrector_levels, env, os.path.join(folder, "corrector"))
-        fit = fit_oscillator(env, folder, VMID)
+        fit = fit_oscillator(env, folder, VMID, workers=spice.WORKERS - 1)
         vlock = lock_voltage(fit)
         check = oscillator_frequency(env, folder, fit["code"], vlock, fit["levels"])
         vlock -= (check - FTARGET) / fit["k1"]
@@ -311,6 +311,7 @@ def main():
         print(f"half_step_change_ps = {check_result['dj_pp_ps'] - result['dj_pp_ps']:.3f}")
         print(f"half_step_minutes = {(time.time() - mark) / 60:.2f}")
     print(f"ripple_minutes = {(time.time() - started) / 60:.2f}")
+    print(f"cpu_minutes = {spice.cpu_minutes():.1f}")
 
 
 if __name__ == "__main__":

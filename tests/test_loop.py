@@ -294,15 +294,22 @@ def test_fit_searches_the_band_on_settled_frequencies(monkeypatch):
     def early(code, vctrl):
         return 4.289e9 - 40e6 * code + 5e8 * (vctrl - 0.575)
 
-    def run(env, folder, code, vctrl, levels=None, stop=loop.SHORT_STOP):
-        if stop > loop.SHORT_STOP:
-            assert (levels is None) == (code == 8)
-            return {"freq": early(code, vctrl) - 38e6, "early": early(code, vctrl),
-                    "levels": {"band": code}}
-        assert levels is not None
-        return {"freq": early(code, vctrl) - 34e6}
+    batches = []
 
-    monkeypatch.setattr(loop, "oscillator_run", run)
+    def runs(env, folder, points, workers=4):
+        batches.append(len(points))
+        found = []
+        for code, vctrl, levels, stop in points:
+            if stop > loop.SHORT_STOP:
+                assert (levels is None) == (code == 8)
+                found.append({"freq": early(code, vctrl) - 38e6, "early": early(code, vctrl),
+                              "levels": {"band": code}})
+            else:
+                assert levels is not None
+                found.append({"freq": early(code, vctrl) - 34e6})
+        return found
+
+    monkeypatch.setattr(loop, "oscillator_runs", runs)
     result = loop.fit_oscillator(ENV, "/nowhere", 0.575)
     assert result["code"] == 6
     assert result["levels"] == {"band": 6}
@@ -310,20 +317,71 @@ def test_fit_searches_the_band_on_settled_frequencies(monkeypatch):
     assert result["f0"] == pytest.approx(4.015e9)
     assert result["start_drift"] == pytest.approx(-38e6)
     assert result["residual"] == pytest.approx(-4e6)
+    # start run, two rounds of the search, lock-band run, the three points at once
+    assert batches == [1, 3, 3, 1, 3]
 
 
 def test_oscillator_frequency_starts_from_the_fit_levels(monkeypatch):
     seen = []
 
-    def run(env, folder, code, vctrl, levels=None, stop=loop.SHORT_STOP):
-        seen.append(levels)
-        return {"freq": 4e9}
+    def runs(env, folder, points, workers=4):
+        seen.extend(levels for _, _, levels, _ in points)
+        return [{"freq": 4e9} for _ in points]
 
-    monkeypatch.setattr(loop, "oscillator_run", run)
+    monkeypatch.setattr(loop, "oscillator_runs", runs)
     monkeypatch.setitem(loop.SETTLED, ("/run", 6), {"band": 6})
     loop.oscillator_frequency(ENV, "/run", 6, 0.4375)
     loop.oscillator_frequency(ENV, "/run", 7, 0.4375)
-    assert seen == [{"band": 6}, None]
+    assert loop.oscillator_frequencies(ENV, "/run", 6, [0.3, 0.85]) == [4e9, 4e9]
+    assert seen == [{"band": 6}, None, {"band": 6}, {"band": 6}]
+
+
+def sequential_search(freqs):
+    """The controller's search one probe at a time, as the fit made it before."""
+    code = 0
+    for bit in (3, 2, 1, 0):
+        if freqs[code | (1 << bit)] > loop.FTARGET:
+            code |= 1 << bit
+    if code < 15 and abs(freqs[code + 1] - loop.FTARGET) < abs(freqs[code] - loop.FTARGET):
+        code += 1
+    return code
+
+
+@pytest.mark.parametrize("target_code", range(16))
+@pytest.mark.parametrize("offset", [-15e6, 5e6, 25e6])
+def test_band_search_ends_as_the_search_one_probe_at_a_time(target_code, offset):
+    # 40 MHz a band, falling with the code; the target lies between two bands or past either end
+    freqs = [loop.FTARGET + offset + 40e6 * (target_code - code) for code in range(16)]
+    rounds = []
+
+    def probe(codes):
+        rounds.append(list(codes))
+        return [freqs[code] for code in codes]
+
+    code, band = loop.band_search(probe)
+    assert code == sequential_search(freqs)
+    assert len(rounds) == 2 and all(len(codes) <= 4 for codes in rounds)
+    assert all(band[code] == freqs[code] for code in band)
+
+
+def test_band_search_follows_a_band_out_of_order():
+    # band 5 runs above band 4, as a misordered capacitor bank would: the search still only
+    # compares, so it ends where the probe-by-probe search does
+    freqs = [4.3e9 - 40e6 * code for code in range(16)]
+    freqs[5], freqs[6] = 4.05e9, 3.95e9
+    code, _ = loop.band_search(lambda codes: [freqs[c] for c in codes])
+    assert code == sequential_search(freqs)
+
+
+def test_search_probes_cover_every_path():
+    assert loop.search_probes(0, (3, 2), False) == [8, 4, 12]
+    assert loop.search_probes(4, (1, 0), True) == [6, 5, 7, 4, 8]
+    assert loop.search_probes(12, (1, 0), True) == [14, 13, 15, 12]
+
+
+def test_oscillator_runs_refuse_two_runs_of_one_name():
+    with pytest.raises(loop.spice.SimulationError):
+        loop.oscillator_runs(ENV, "/nowhere", [(6, 0.575, None, loop.SHORT_STOP)] * 2)
 
 
 # SETTLING
@@ -351,7 +409,7 @@ def test_tail_drift_needs_the_window():
 def test_ten_cycle_deck_starts_in_lock_with_the_step(monkeypatch, tmp_path):
     seen = {}
 
-    def run(folder, name, text, timeout_s=None):
+    def run(folder, name, text, timeout_s=None, prepared=False):
         seen["deck"] = text
         raise loop.spice.SimulationError("stop here")
 
@@ -535,7 +593,7 @@ def test_model_part_prints_the_worse_gap(monkeypatch, tmp_path, capsys, settle_t
     settle = step_response(400, offset=-21e-12, tau=settle_tau)
     ten = step_response(11, tau=ten_tau)
     start = {"vctrl": 0.575, "nz": 0.575}
-    loop.model_part(env, str(tmp_path), quadratic, 0.6, (0.6, 4.0e9), (settle, start), (ten, start))
+    loop.model_part(env, str(tmp_path), {}, quadratic, (0.6, 4.0e9), (settle, start), (ten, start))
     figures = model_figures(capsys)
     model_ten = step_response(11, tau=1 / -np.log(0.95))
     assert figures["model_error_ten_pct"] == pytest.approx(loop.response_gap(model_ten, ten), rel=1e-3, abs=0.01)
@@ -555,8 +613,8 @@ def test_model_part_without_the_model_is_not_built(monkeypatch, tmp_path):
     monkeypatch.setattr(loop, "write_model_params", lambda path, params, tuning, comment: None)
     start = {"vctrl": 0.575, "nz": 0.575}
     with pytest.raises(loop.NotBuilt):
-        loop.model_part(dict(ENV, SIGNOFF_CORNER="typ_1p20V_27C"), str(tmp_path),
-                        dict(fit(4.0e9, 5e8), points=[0.425, 0.575, 0.725]), 0.6, (0.6, 4.0e9),
+        loop.model_part(dict(ENV, SIGNOFF_CORNER="typ_1p20V_27C"), str(tmp_path), {},
+                        dict(fit(4.0e9, 5e8), points=[0.425, 0.575, 0.725]), (0.6, 4.0e9),
                         (step_response(400), start), (step_response(11), start))
 
 
@@ -616,3 +674,40 @@ def test_pass_figures_prints_the_model_figures(capsys):
 def test_pass_figures_fail_on_a_missing_or_garbled_figure(text):
     with pytest.raises(MeasureError):
         loop.pass_figures(text, ["coldstart_us", "lock_band"])
+
+
+# STAGES SIDE BY SIDE
+
+def test_side_by_side_runs_the_stages_at_once(capsys):
+    import threading
+    both = threading.Barrier(2, timeout=5)
+
+    def stage(value):
+        both.wait()
+        return value
+
+    results = loop.Progress().side_by_side({"settling run": lambda: stage(1), "ten-cycle run": lambda: stage(2)})
+    assert results == {"settling run": 1, "ten-cycle run": 2}
+    lines = capsys.readouterr().out.splitlines()
+    assert sum(line.startswith("progress: settling run done in") for line in lines) == 1
+    assert sum(line.startswith("progress: ten-cycle run done in") for line in lines) == 1
+
+
+def test_side_by_side_waits_for_every_stage_then_fails(capsys):
+    ended = []
+
+    def fails():
+        raise loop.spice.SimulationError("settle: ngspice failed")
+
+    def slow():
+        import time
+        time.sleep(0.2)
+        ended.append("ten")
+        return 2
+
+    with pytest.raises(loop.spice.SimulationError):
+        loop.Progress().side_by_side({"settling run": fails, "ten-cycle run": slow})
+    assert ended == ["ten"]
+    out = capsys.readouterr().out
+    assert "progress: settling run failed after" in out
+    assert "progress: ten-cycle run done in" in out
