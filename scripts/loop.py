@@ -335,7 +335,10 @@ def band_search(probe, rounds=((3, 2), (1, 0))):
     for number, bits in enumerate(rounds):
         wanted = [trial for trial in search_probes(code, bits, number == len(rounds) - 1) if trial not in band]
         if wanted:
-            band.update(zip(wanted, probe(wanted)))
+            freqs = list(probe(wanted))
+            if len(freqs) != len(wanted):
+                raise measure.MeasureError(f"{len(freqs)} band frequencies for {len(wanted)} bands")
+            band.update(zip(wanted, freqs))
         for bit in bits:
             trial = code | (1 << bit)
             if band[trial] > FTARGET:

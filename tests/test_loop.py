@@ -373,6 +373,19 @@ def test_band_search_follows_a_band_out_of_order():
     assert code == sequential_search(freqs)
 
 
+def test_band_search_matches_on_random_bands():
+    rng = np.random.default_rng(7)
+    for _ in range(300):
+        freqs = list(loop.FTARGET + rng.uniform(-400e6, 400e6, 16))
+        code, _ = loop.band_search(lambda codes: [freqs[c] for c in codes])
+        assert code == sequential_search(freqs)
+
+
+def test_band_search_fails_on_a_missing_band():
+    with pytest.raises(MeasureError):
+        loop.band_search(lambda codes: [4e9] * (len(codes) - 1))
+
+
 def test_search_probes_cover_every_path():
     assert loop.search_probes(0, (3, 2), False) == [8, 4, 12]
     assert loop.search_probes(4, (1, 0), True) == [6, 5, 7, 4, 8]
