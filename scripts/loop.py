@@ -363,7 +363,7 @@ def fit_oscillator(env, folder, vmid, workers=spice.WORKERS):
         runs = oscillator_runs(env, folder, [(code, vmid, start["levels"], SHORT_STOP) for code in codes], workers)
         return [run["freq"] for run in runs]
 
-    code, band = band_search(probe)
+    code, _ = band_search(probe)
 
     lock = oscillator_runs(env, folder, [(code, vmid, start["levels"], LOCK_READ_STOP)], workers)[0]
     points = [vmid - 0.15, vmid, vmid + 0.15]
@@ -371,7 +371,7 @@ def fit_oscillator(env, folder, vmid, workers=spice.WORKERS):
     k2, k1, f0 = np.polyfit(np.array(points) - vmid, freqs, 2)
     SETTLED[(folder, code)] = lock["levels"]
     return {"code": code, "v0": vmid, "f0": f0, "k1": k1, "k2": k2, "points": points, "freqs": freqs,
-            "levels": lock["levels"], "bands": band, "start_drift": start["freq"] - start["early"],
+            "levels": lock["levels"], "start_drift": start["freq"] - start["early"],
             "residual": lock["freq"] - freqs[1]}
 
 
@@ -791,7 +791,7 @@ def main():
         fit = fit_part(env, folder)
 
     if args.full:
-        vlock, _ = check_point(env, folder, fit)
+        check_point(env, folder, fit)
         with progress.stage("whole transistor run"):
             mark = time.time()
             figures, errors = full_run(env, folder, fit, args.stop_ns * 1e-9)
