@@ -24,11 +24,11 @@ REPORTED = ["icp_up_ua", "icp_dn_ua", "match_pct", "vmid_v", "vctrl_v", "drift_m
             "wide_in_lock", "phase_trim_ps", "charge_lock_fc", "align_lock_ps"]
 
 
-def gain_at_lock_band(env, folder):
+def gain_at_lock_band(env, folder, workers=spice.WORKERS):
     """Band as the controller finds it, then f(vctrl) over the window at that band."""
-    fit = loop.fit_oscillator(env, folder, VMID)
+    fit = loop.fit_oscillator(env, folder, VMID, workers)
     others = [v for v in WINDOW if abs(v - fit["v0"]) >= 1e-9]
-    found = dict(zip(others, loop.oscillator_frequencies(env, folder, fit["code"], others)))
+    found = dict(zip(others, loop.oscillator_frequencies(env, folder, fit["code"], others, workers=workers)))
     freqs = [found.get(v, fit["freqs"][1]) for v in WINDOW]
     return fit["code"], freqs, pump_measure.largest_gain(WINDOW, freqs)
 
@@ -46,17 +46,19 @@ def main():
     env = spice.signoff_env()
     folder = env["SIGNOFF_DIR"]
 
-    progress = loop.Progress()
-    with progress.stage("oscillator fit and gain"):
-        code, freqs, kvco = gain_at_lock_band(env, folder)
+    # the pump deck needs the oscillator's gain only for the spur, so it runs beside the fit in a
+    # folder of its own, and the fit's runs go one fewer at a time
+    lock = os.path.join(folder, "pump")
+    stages = {"oscillator fit and gain": lambda: gain_at_lock_band(env, folder, spice.WORKERS - 1),
+              "detector and pump in lock": lambda: spice.run(lock, "pump", pump_deck(env))}
+    results = loop.Progress().side_by_side(stages)
+    code, freqs, kvco = results["oscillator fit and gain"]
     print(f"lock_band = {code}")
     for v, f in zip(WINDOW, freqs):
         print(f"f_{int(round(v * 1e4))}_mhz = {f / 1e6:.2f}")
     print(f"kvco_max_mhz_per_v = {kvco / 1e6:.1f}")
 
-    with progress.stage("detector and pump in lock"):
-        log = spice.run(folder, "pump", pump_deck(env))
-    figures = pump_measure.figures_from_log(log)
+    figures = pump_measure.figures_from_log(results["detector and pump in lock"])
     missing = [name for name in REPORTED + ["charge_first_fc", "align_first_ps"] if name not in figures]
     if missing:
         raise spice.SimulationError("pump deck printed no " + " ".join(missing))
@@ -68,7 +70,7 @@ def main():
         (figures["align_lock_ps"], figures["charge_lock_fc"]))
     print(f"static_offset_ps = {offset:.4g}")
 
-    ripple, spur = pump_measure.spur_from_file(os.path.join(folder, "pump_vctrl.txt"), "v(vctrl)",
+    ripple, spur = pump_measure.spur_from_file(os.path.join(lock, "pump_vctrl.txt"), "v(vctrl)",
                                                FREF, kvco, SPUR_START, SPUR_CYCLES)
     print(f"ripple_mv = {ripple * 1e3:.6g}")
     print(f"spur_dbc = {spur:.4g}")
