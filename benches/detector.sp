@@ -92,7 +92,8 @@ alterparam tdiv = 0
 alterparam fdiv = 135meg
 alterparam tpreset = 150n
 reset
-tran 20p 1.2u 0 50p
+* nothing switches while disabled, so a 200 ps step serves: the drift moved by under 0.01 mV from a 50 ps step
+tran 50p 1.2u 0 200p
 let vhalf = mean(v(vdda)) / 2
 * vmid's own node rings for about 1 ns as the switches open, so vctrl is held against vmid's mean
 meas tran vmid_mean avg v(vmid) from=151n to=1.151u
