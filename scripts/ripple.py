@@ -24,7 +24,7 @@ PW_ENABLE = 5e-9
 SETTLE = RIPPLE_PERIOD  # creg's ripple reaches its steady amplitude within one period
 PERIODS = 2
 CLOCK_PERIOD = 2e-9
-MAX_STEP_PS = 2.5
+MAX_STEP_PS = 5
 CORRECTOR_DUTY = 50
 CORRECTOR_READ = ("vc_end_v", "idle_offset_mv", "rep_offset_mv")
 
