@@ -326,8 +326,8 @@ Review of the layout and flow landing
    * - Q1
      - the sign-off run had no margin for a slower machine: on an 8-core machine 2.8 times slower than the bench minutes table the loop bench was cut at its 60-minute time-out at every corner and CI failed
      - high
-     - the oscillator fit's runs, the loop bench's two runs and the model's block fits and band table run as parallel one-thread ngspice processes; the band table from settled runs with vctrl stepped; the corrector at a 40 ps step, stopped once its duty has settled and been measured; each bench's time-out at about three times its time
-     - QONE_RUN
+     - the oscillator fit's runs, the loop bench's two runs and the model's block fits and band table run as parallel one-thread ngspice processes; the band table from settled runs with vctrl stepped; the ripple and detector benches at larger steps where their figures hold; the corrector's step and window, the settling run's step and stop and a stepped band table measured and kept, since each moved a figure; each bench's time-out at about three times its time; pw_core's sign-off beside copwcl's
+     - not met: ``bash .ci/run`` on a clean clone of 29eac6d passed in 72 minutes on 8 cores with 517 CPU-minutes (targets 40 and 300), and the loop, model and ripple benches took 36-38, 30 and 33 minutes a corner there (16-17, 5-13 and 20 with spare cores). The run is bound by its CPU, set by the corrector's ring, the oscillator's slow nodes and the 3 us settling run (doc/long-runs.md, bench minutes). Every time-out is about three times its bench's run there, and every figure but ripple_dj and search_hold (new steps, within their spread) is that of the run of e8d0d66
    * - Q2
      - the review table was not where the specification puts it
      - low

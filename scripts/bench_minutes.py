@@ -15,10 +15,10 @@ CPU_LINE = re.compile(r"cpu_minutes\s*=\s*(\S+)\s*$")
 
 def run_folders(root):
     """Every folder under root that holds one run of a deck or a command."""
-    found = []
-    for folder, _, files in os.walk(root):
-        if any(name in files for name in LOGS):
-            found.append(folder)
+    logged = [folder for folder, _, files in os.walk(root) if any(name in files for name in LOGS)]
+    # a fault's folder logs its patch and build around the runs beneath it, so it is no run itself
+    found = [folder for folder in logged
+             if not any(other.startswith(folder + os.sep) for other in logged)]
     if not found:
         raise MeasureError(f"{root}: no run folders")
     return sorted(found)

@@ -75,3 +75,11 @@ def test_markdown_sums_the_benches(tmp_path):
     assert "| spec/a | 1 | 2.0 | 2.0 (wall) |" in text
     assert "| spec/b | 1 | 1.0 | 4.0 |" in text
     assert text.endswith("| sum | 2 | | 6.0 |")
+
+
+def test_a_folder_around_runs_is_no_run(tmp_path):
+    run_folder(tmp_path, "faults/half", "run.log", 20.0)
+    run_folder(tmp_path, "faults/half/run/spec/model/typ", "command.log", 9.0, "cpu_minutes = 12\n")
+    rows = bench_minutes.table(str(tmp_path))
+    assert [row["bench"] for row in rows] == ["faults/half/run/spec/model"]
+    assert rows[0]["cpu"] == pytest.approx(12.0)

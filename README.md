@@ -27,7 +27,7 @@ controller (rtl/): ref_in, div, q1 q0, wide in; band, enables, cp_en, lf_preset,
 ## Results
 
 <!-- BEGIN results: written by make datasheet (scripts/datasheet.py), edit doc/datasheet.in.md instead -->
-Worst figure of each row of the specification over every corner, from the sign-off run of e8d0d66.
+Worst figure of each row of the specification over every corner, from the sign-off run of 29eac6d.
 Every corner, the project's own rows and the stretch rows are in doc/datasheet.md.
 
 | row | limit | worst | where | from | status |
@@ -44,7 +44,7 @@ Every corner, the project's own rows and the stretch rows are in doc/datasheet.m
 | duty | <= 1.5 % | 0.8111 | slow_1p14V_125C, duty_in=50 | extracted pw_core, rest schematic | met |
 | duty_mismatch | <= 1.5 % | 1.639 | typ_1p20V_27C, duty_in=25, sample 3 | extracted pw_core, rest schematic | open, missed |
 | settle | <= 400 ns | 285.7 | slow_1p14V_125C, duty_in=75 | extracted pw_core, rest schematic | met |
-| ripple_dj | <= 15 ps pp | 13.71 | slow_1p14V_125C | extracted pw_core, rest schematic | met |
+| ripple_dj | <= 15 ps pp | 13.7 | slow_1p14V_125C | extracted pw_core, rest schematic | met |
 | lock_typical | <= 20 ps | 20.24 | typ_1p20V_27C | schematic, settling run | open, missed |
 | lock_corners | <= 20 ps | 20.24 | typ_1p20V_27C | schematic, settling run | open, missed |
 | lock_count | <= 0 cycles | 0 | typ_1p20V_27C | extracted pw_core, rest schematic | met |

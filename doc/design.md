@@ -17,7 +17,8 @@ corrector's pump sets its own current and trims its source to its sink through a
 ## Results of the sign-off run of d17f674
 
 These notes read the sign-off run of d17f674 (`bash .ci/run` on a clean clone with an empty HOME,
-50 minutes on 8 cores), whose tables are in doc/datasheet.md.
+50 minutes on 8 cores). doc/datasheet.md holds the tables of the run of 29eac6d, whose figures are
+the same but for ripple_dj and search_hold (doc/long-runs.md).
 
 The typical corner settles with a static phase offset of about -20 ps, so lock_typical and
 lock_corners stay open after three recorded attempts (doc/failures.md). The mismatch row of the

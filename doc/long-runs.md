@@ -16,48 +16,70 @@ included.
 
 ## Bench minutes in the sign-off run
 
-From the run folders of two whole sign-off runs (`bash .ci/run` on a clean clone with an empty
-HOME, 8 cores), read as the span of each run folder's file times. pw_core is extracted in every
-bench that holds it. The locked rows start with the loop, ripple and model benches, so the long
-runs start at once.
+The table is from one `bash .ci/run` of 29eac6d on a clean clone with an empty HOME and nothing
+beside it, on 8 cores, read by `python3 scripts/bench_minutes.py` from its run folders. A run's
+minutes span from the command line signoff wrote at its start to the last file written. A command
+bench prints its own CPU-minutes (its process and every ngspice run it waited for). A deck is one
+ngspice thread, so its wall minutes are given, which overstate its CPU when 10-20 processes share
+the 8 cores. The oscillator bench alone took 1.45 minutes at typical on this machine, as in the
+d17f674 column of the earlier tables, so the machine is about as fast as the one of those runs.
 
-| bench | runs | minutes a run, d17f674 | minutes a run, 55a3f3d | parts |
+| bench | runs | minutes a run | CPU-minutes in all | time-out (minutes) |
 |---|---|---|---|---|
-| loop | 3 | 26.7-28.1 | 40.1-43.5 | fit 5.9-6.6, settling (3 us) 11.3-11.9, ten cycles 5.4-5.8, model with its block fits 3.9-4.1 |
-| model | 3 | 17.5-26.0 | 24.1-36.9 | block fits, at typical the jitter runs |
-| ripple | 1 | 19.7 | 31.3 | fit, then the two whole-IP runs at once (two processes) |
-| pump | 3 | 8.1-8.9 | 10.0-11.5 | oscillator fit, gain at the lock band, detector and pump in lock |
-| enable | 3 | 3.2-3.7 | 4.3-4.9 | |
-| detector | 3 | 2.4-2.5 | 3.1-3.4 | |
-| divider | 3 | 1.9-2.0 | 2.6-2.9 | |
-| oscillator | 3 | 1.4-1.6 | 2.0-2.2 | |
-| corrector | 69 | 1.6-2.2 | 2.7-4.4 | 9 corner runs, 60 mismatch samples |
-| regulator | 3 | 0.1 | 0.1 | |
-| logic | 1 | under 0.1 | under 0.1 | 18 cases and the reset test |
-| flow | 1 | 4.2 (run of e8d0d66) | | the stock OpenROAD flow on 2 cores, then timing at slow and fast |
+| loop | 3 | 36.4-37.8 | 92.4 | 60 |
+| model | 3 | 13.9-29.9 | 75.5 | 45 |
+| ripple | 1 | 32.6 | 25.6 | 60 |
+| pump | 3 | 7.6-8.3 | 30.1 | 40 |
+| corrector | 69 | 2.0-5.9 | 197.0 (wall) | 15 |
+| enable | 3 | 5.7-6.4 | 18.4 (wall) | 25 |
+| detector | 3 | 3.0-3.2 | 9.3 (wall) | 15 |
+| divider | 3 | 2.7-3.0 | 8.6 (wall) | 15 |
+| oscillator | 3 | 1.9-2.6 | 7.1 (wall) | 12 |
+| regulator | 3 | 0.1 | 0.3 (wall) | 3 |
+| logic | 1 | under 0.1 | under 0.1 | 3 |
+| flow | 1 | 11.2 | 7.1 | 20 |
+| fault pump_half_current (model) | 3 | 8.7-16.8 | 80.2 | 45 |
+| fault div4_feedback (divider) | 3 | 4.3-4.6 | 13.3 (wall) | 15 |
+| fault count_sync_no_falling (logic) | 1 | 0.1 | under 0.1 | 3 |
+| pw_core: core | 15 | 1.9-6.0 | 65.9 (wall) | 15 |
 
-The run of d17f674 took 50 minutes in all: 45 for `signoff run signoff/copwcl.toml` (about 340
-CPU-minutes) and 4 for `signoff run signoff/pw_core.toml` (layout checks, extraction and 15 core
-runs). The run of 55a3f3d took about 75 minutes (71 for copwcl, about 580 CPU-minutes), and the
-project's CI passed the landing of 07310a0 in 93 minutes. Benches that did not change between the
-two runs ran 25-35 % faster in the second, so most of the difference is the machine's load; the
-corrector's runs fell by 46 %, and the rest of that is its 30 ps step and the one-instance switch
-load (below). Scaled by that share alone, the first run's load would give about 75 minutes for
-the whole of CI (an estimate, not a run); the CI machine of the landing of 07310a0 ran slower than
-that.
+The run took 72.1 minutes and 517 CPU-minutes in all (user and system time of every process,
+`/usr/bin/time` around `.ci/run`): about 3 for the build and tests, 54.2 for copwcl's rows
+(3250 s), 16.9 for its faults (1013 s), and pw_core's run beside copwcl's rows with two jobs
+(34.2 minutes for its 15 core runs). Every figure is the one of the run of e8d0d66 (which the run
+of 88d0168 repeated) except two, whose benches' steps changed: ripple_dj reads 13.70 ps against
+13.71 (5 ps largest step, below) and search_hold 0.1045 / 1.95 / 0.8972 mV against 0.1044 / 1.943
+/ 0.8975 mV (the detector's 1.2 us hold run at a 200 ps largest step, where 50, 100 and 200 ps
+read within 0.01 mV of one another in no one direction).
 
-The run of e8d0d66, the first with the flow bench and the four faults, took 83 minutes (4959 s):
-45 for the rows of copwcl, 33 for its three faults and 4 for pw_core with its layout fault. The
-logic bench there ran 29 cases in under 0.1 minute. The faults start only after every row is done,
-and signoff split the 8 jobs two to a fault. The model-row fault (pump_half_current) therefore ran
-its model bench at typical and slow together (24 and 16 minutes) and at fast after slow (17.5
-minutes), while the logic and divider faults were over within 4 minutes. CI now gives signoff one
-job over the core count, so each fault gets three jobs and the model-row fault's three corners run
-at once. The run of 88d0168 did so: 71 minutes in all (4267 s), with 44 for the rows of copwcl,
-23 for its faults and 4 for pw_core, and every figure the same as in the run of e8d0d66.
+The targets are missed:
 
-The extracted block has a device for every finger and about 500 wiring capacitors, which doubled
-the corrector's runs against the schematic pw_core of d993b40 (330 CPU-minutes for that whole run).
+- CPU: 517 CPU-minutes against 300, so 217 over. The run of 88d0168 was about 460.
+- Wall: 72 minutes against 40 on 8 cores, so 32 over, and as long as the run of 88d0168 (71).
+- No bench over 20 minutes a corner: the loop bench took 36-38 minutes, the model bench 30 at
+  typical and the ripple bench 33. Alone on this machine (other runs at a load of 6-11) they took
+  16-17, 5-13 and 20.
+
+The sign-off run is bound by its CPU, and the changes mostly moved work in time rather than
+removing it. The oscillator fit's runs, the loop bench's settling and ten-cycle runs and its
+block fits, the model bench's bands, block fits and jitter runs, and the pump bench's deck now run
+as parallel one-thread ngspice processes, at most four a bench. That cut the loop bench at typical
+from 28.4 to 16-17 minutes and the model bench from 25.3 to 5-13 on a machine with spare cores,
+and shortened the faults from 23 to 17 minutes, where cores are free. While copwcl's rows run, 15
+to 25 processes already share the cores, so the fit that takes 5 minutes alone took 15 there. What
+was measured and not taken (sections below), so each figure would stay within its spread:
+
+- The band table from one run a band with vctrl stepped: the varactor gates relax with a 61 ns
+  time constant after a step, so each point would need about 180 ns against its 20 ns.
+- The corrector at a 40 ps step and with a shorter window: the step is set by the truncation
+  error, and the duty rings until about 400 ns after the enable. The 84 corrector and core runs
+  are 40 % of the run's CPU.
+- The settling run at a larger step or shorter than 3 us, and the fit's lock-band run at 100 ns.
+
+Two steps were raised where the figures hold (the ripple bench's to 5 ps, saving 13 CPU-minutes,
+and the detector's hold run to 200 ps, saving about 0.6 a corner). The rest of the CPU comes from
+the design's own time constants (the oscillator's slow nodes, the loop's 3 us settling, the
+corrector's ring), so the next cuts come with the repairs of those blocks.
 
 ## Settling run: start and step size
 
@@ -66,10 +88,27 @@ the placement back. With the resized filter the start error read 299.8 / 300.1 /
 typical / slow / fast for 300 ps (`signoff sim` of the loop bench at each corner). The step check
 was run once at each corner on the earlier filter (6.5 kOhm, 63 pF, 4.5 pF), with the 2 us
 settling run repeated at half the largest step (`scripts/loop.py --part settle --step-check`):
-lock_error_ps moved by -0.36 / -0.63 / -0.24 ps, under the 1 ps asked. It was not run again on the
-resized filter.
+lock_error_ps moved by -0.36 / -0.63 / -0.24 ps, under the 1 ps asked.
 
-## Corrector and core benches: largest step
+We checked whether the 3 us run and its 20 ps step are more than the row needs, at typical on the
+resized filter (copies of a `signoff sim` run folder, schematic):
+
+| largest step | 20 ps (kept) | 30 ps | 40 ps |
+|---|---|---|---|
+| lock_error_ps | 20.24 | 20.30 | 20.96 |
+| settle_start_error_ps | 299.8 | 306.6 | 303.2 |
+| model_error_settle_pct | 1.82 | 2.54 | 2.66 |
+| CPU of the run | 11.7 min | 9.3 min | 8.5 min |
+
+- 40 ps moves lock_error_ps by 0.72 ps, more than the half-step check's spread.
+- 30 ps saves a fifth of the run, since the edges set the step more often than the cap does
+  (at 20 ps, 16,844 accepted and 1,464 rejected points in 300 ns, 90 % of the time in device
+  loads; KLU made no difference). It was not taken.
+- Cut at earlier cycles, the same run reads 20.83 ps at 2.44 us, 20.48 at 2.65 us and 20.32 at
+  2.85 us. The loop is still settling onto its -20 ps offset until about 2.8 us, so the run keeps
+  its 3 us.
+
+## Corrector and core benches: largest step and window
 
 The corrector bench (450 ns) and the core bench (500 ns) cap ngspice's step at 30 ps. The duty
 error was read at the typical corner, input duty 50 %, on the extracted pw_core, with the bench's
@@ -77,10 +116,51 @@ largest step set to 10, 20, 30 and 40 ps (copies of a `signoff sim` run folder, 
 0.406, 0.355, 0.278 and 0.431 %, and 0.378 % at 40 ps with trtol=1. The figure moves by up to
 0.08 % from the 20 ps figure and in no one direction, so it carries about that much numerical
 spread at any of these steps; settling read 153.5 ns at 10-30 ps and 151.5 ns at 40 ps. Gear integration
-at 40 ps read 0.538 % and 207.6 ns, so the bench keeps trap. At slow and fast, 40 ps moved the figure by
-+0.04 % from 20 ps. The 30 ps run took 103 s against 198 s at 10 ps, the four runs sharing the machine at once. The sampling-switch load is
+at 40 ps read 0.538 % and 207.6 ns, so the bench keeps trap. The sampling-switch load is
 one instance of 16 parallel devices (m=16) rather than 16 instances, the same device and
 junctions, which saves 15 model evaluations a step.
+
+A second look asked whether a 40 ps step and a shorter window would cut the 69 corrector runs,
+the largest share of the sign-off run's CPU. Neither does, and the bench is unchanged:
+
+- The step is set by the truncation error, not by the cap. At 40 ps ngspice takes 2-10 % fewer
+  iterations than at 30 ps (typical 25 / 50 / 75 %, slow, fast), and duty_error_pct moves by
+  -0.016 / +0.149 / +0.084 / -0.087 / -0.005 %.
+- The duty rings after it first enters 50 +- 1.5 %. At typical it enters about 153 ns after the
+  enable, falls to about 48.7 % near 190-210 ns, comes back to 49.85 % near 290 ns and reaches its
+  final value only near 380-400 ns. At slow it enters at 284 ns and is still creeping at 430 ns.
+  Cut at the settling time plus a hold of 40 / 80 / 120 / 160 / 200 ns and 40 ns of measuring
+  window, the recorded typical waveform reads 1.212 / 0.679 / 0.199 / 0.172 / 0.260 % against
+  0.284 %. Only a 200 ns hold stays within the spread, and it saves 5-8 % at typical and nothing at
+  slow. A stop on a steady 20-cycle mean fired at 390-400 ns in 4 of 10 cases and never in the rest.
+- 90 % of a run is device evaluation, mostly the 215 transistors of the extracted pw_core. Saving
+  only the vectors read changed nothing, and looser tolerances (trtol=14, reltol=2e-3) cut 9-22 %
+  of the iterations but moved the duty by up to 0.1 % and, together, the settling to 211.6 ns.
+
+The window is therefore set by the corrector loop's ring, which the corrector's repair over the
+whole temperature range will change. Until then its runs cost what they did.
+
+## Oscillator's slow nodes and the band table
+
+The varactor gates and their bias ladder settle for about 150 ns after the oscillator starts.
+Every fit therefore starts with a long run (300 ns) whose settled levels start the short runs,
+and the loop bench's fit adds a 200 ns run at the lock band. Two ways to simulate less were
+measured at typical and not taken:
+
+- A vctrl step inside one run, from settled levels at 0.30 V to 0.4375 V: 0.81-0.83 of the
+  frequency step comes at once, and the rest with a time constant of 61-63 ns (bands 0, 8 and
+  15), since the step couples through the varactors onto the AC-coupled gates. A point within 1 %
+  of its step would need about 180 ns against the 20 ns fresh runs, so the band table keeps one
+  fresh run a point, now one ngspice process a band.
+- A 100 ns lock-band run in place of 200 ns moved f0 by +1.2 MHz, Kvco from 558.3 to 559.7 MHz/V
+  and the predicted lock voltage by -2.2 mV, since the slow nodes still drift 0.08 MHz every 10 ns
+  at 200 ns.
+
+The fresh 20 ns points read within +3.5 / +0.7 / -1.8 MHz of the settled frequency at 0.30 V
+(bands 0, 8, 15), with slopes +2.6 / +0.4 / -1.0 % off. The model's growing gap of review K16 is
+therefore more likely dynamic than a table error: about 0.82 of Kvco acts at once and the rest
+after a few hundred ns, which at the 1.37 MHz crossover gives about 0.96 of Kvco and about 4 deg
+less margin than the model's (an estimate from these runs, not a model run).
 
 ## Whole transistor loop (`make loop-full`)
 
@@ -122,8 +202,19 @@ The ripple bench runs the whole transistor IP at the slow corner, started in loc
 corrector settled, once with 12 mV peak at 20 MHz on vddc and once without, as two ngspice
 processes, and takes the peak-to-peak of the difference in clk_adc's falling edges over two ripple
 periods. Its `signoff sim` run at the slow corner read 13.04 ps (13.04 and 12.88 ps in the two
-periods) against 15 ps, with 3.9 mV pp left on vddr. With the largest step halved from 2.5 ps to
-1.25 ps (`scripts/ripple.py --step-check`, run once, 61 minutes) it read 13.05 ps. The 20 MHz part
+periods) against 15 ps, with 3.9 mV pp left on vddr, on the schematic pw_core. With the largest
+step halved from 2.5 ps to 1.25 ps (`scripts/ripple.py --step-check`, run once, 61 minutes) it read
+13.05 ps. On the extracted pw_core the bench reads 13.71 ps. There the largest step was raised
+from 2.5 ps to 5 ps, measured through `signoff sim` with the step given on the command line:
+
+| largest step | dj_pp_ps | per period | shift at cml2cmos / pw output (ps) | CPU of the bench |
+|---|---|---|---|---|
+| 2.5 ps | 13.709 | 13.71 / 13.53 | 5.342 / 11.17 | 34.7 min |
+| 4 ps | 13.704 | 13.70 / 13.53 | 5.327 / 11.16 | 25.3 min |
+| 5 ps (now) | 13.701 | 13.70 / 13.53 | 5.314 / 11.15 | 21.2 min |
+
+The figure moves by 0.008 ps and each stage's shift by at most 0.03 ps. The stage shares below
+are from the schematic run at 2.5 ps. The 20 MHz part
 of each node's edge shift gives each stage's share:
 
 | stage | ps pp at 20 MHz |
