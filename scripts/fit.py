@@ -8,7 +8,6 @@ import re
 import sys
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -182,7 +181,7 @@ def tuning_table(env, folder):
                     stop_margin=f"{TUNE_MARGIN:.4e}", edge_first=EDGE_FIRST, edge_last=EDGE_LAST)
         return echoed(simulate(folder, f"fit_tuning_{band}", deck, prepared=True), "fit_tune", 4)
 
-    rows = [row for band_rows in in_parallel([(band_run, (band,)) for band in range(BANDS)])
+    rows = [row for band_rows in spice.in_parallel([(band_run, (band,)) for band in range(BANDS)])
             for row in band_rows]
     table = tuning_rows(rows)
 
@@ -197,18 +196,6 @@ def tuning_table(env, folder):
         params[f"tune_hz_{band}"] = list(table[band])
     check_tuning(params)
     return params
-
-
-def in_parallel(calls, workers=BANDS):
-    """Results of (function, arguments) calls made on threads, in order; the first error is
-    raised after every call has ended. ngspice processes stay limited by SLOTS."""
-    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        futures = [pool.submit(function, *arguments) for function, arguments in calls]
-        errors = [future.exception() for future in futures]
-    for error in errors:
-        if error is not None:
-            raise error
-    return [future.result() for future in futures]
 
 
 def tuning_rows(rows):

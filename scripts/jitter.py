@@ -9,7 +9,6 @@ import os
 import sys
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -351,22 +350,10 @@ def simulate(folder, name, text, prepared=False):
         return spice.run(folder, name, text, prepared=prepared)
 
 
-def in_parallel(calls):
-    """Results of (function, arguments) calls made on threads, in order; the first error is
-    raised after every call has ended."""
-    with ThreadPoolExecutor(max_workers=max(1, len(calls))) as pool:
-        futures = [pool.submit(function, *arguments) for function, arguments in calls]
-        errors = [future.exception() for future in futures]
-    for error in errors:
-        if error is not None:
-            raise error
-    return [future.result() for future in futures]
-
-
 def simulate_many(folder, jobs):
     """Decks (name, text) in one folder at once, under the shared limit; their logs in order."""
     spice.prepare(folder)
-    return in_parallel([(simulate, (folder, name, text, True)) for name, text in jobs])
+    return spice.in_parallel([(simulate, (folder, name, text, True)) for name, text in jobs])
 
 
 def levels_run(env, folder, band, vctrl):
@@ -906,12 +893,12 @@ def stage_sources(env, folder, vddr, vctrl):
 def side_sources(env, folder, vctrl, found):
     """The sources outside the oscillator, in their own folder beside the oscillator's runs."""
     try:
-        found["cp"], found["lf"], found["creg"] = in_parallel([
+        found["cp"], found["lf"], found["creg"] = spice.in_parallel([
             (pump_source, (env, os.path.join(folder, "cp"), vctrl)),
             (filter_source, (env, os.path.join(folder, "lf"), vctrl)),
             (regulator_source, (env, os.path.join(folder, "creg")))])
         vddr = found["creg"][2]
-        found["edges"], found["stages"] = in_parallel([
+        found["edges"], found["stages"] = spice.in_parallel([
             (edge_sources, (env, os.path.join(folder, "edges"), vddr)),
             (stage_sources, (env, os.path.join(folder, "stages"), vddr, vctrl))])
     except (JitterError, spice.SimulationError, measure.MeasureError) as error:

@@ -68,21 +68,26 @@ def run(folder, name, text, timeout_s=None, prepared=False):
     return log
 
 
-def run_many(jobs, workers=WORKERS, timeout_s=None):
-    """Run (folder, name, text) decks as separate one-thread ngspice processes; logs in order.
-
-    Each folder is prepared once before any run starts, since ngspice reads .spiceinit at start.
-    Every run is waited for, and the first failure is raised after all have ended.
-    """
-    for folder in dict.fromkeys(folder for folder, _, _ in jobs):
-        prepare(folder)
-    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        futures = [pool.submit(run, folder, name, text, timeout_s, True) for folder, name, text in jobs]
+def in_parallel(calls, workers=None):
+    """Results of (function, arguments) calls made on threads, in order; the first error is
+    raised after every call has ended. Without workers, every call gets a thread at once."""
+    with ThreadPoolExecutor(max_workers=max(1, workers or len(calls))) as pool:
+        futures = [pool.submit(function, *arguments) for function, arguments in calls]
         errors = [future.exception() for future in futures]
     for error in errors:
         if error is not None:
             raise error
     return [future.result() for future in futures]
+
+
+def run_many(jobs, workers=WORKERS, timeout_s=None):
+    """Run (folder, name, text) decks as separate one-thread ngspice processes; logs in order.
+
+    Each folder is prepared once before any run starts, since ngspice reads .spiceinit at start.
+    """
+    for folder in dict.fromkeys(folder for folder, _, _ in jobs):
+        prepare(folder)
+    return in_parallel([(run, (folder, name, text, timeout_s, True)) for folder, name, text in jobs], workers)
 
 
 def cpu_minutes():

@@ -372,36 +372,6 @@ def test_sane_rejects_missing_and_absurd_values():
             fit.sane("x", value, 0.0, 2.0)
 
 
-# PARALLEL PARTS
-
-def test_in_parallel_keeps_the_order_of_the_calls():
-    import time
-
-    def late(value, wait):
-        time.sleep(wait)
-        return value
-
-    # the first call ends last
-    assert fit.in_parallel([(late, (3.0, 0.2)), (late, (1.5, 0.0)), (late, (-2.0, 0.1))]) == [3.0, 1.5, -2.0]
-
-
-def test_in_parallel_raises_after_every_call_has_ended():
-    import time
-    ended = []
-
-    def fails():
-        raise FitError("band 3 failed")
-
-    def slow():
-        time.sleep(0.2)
-        ended.append(True)
-        return 1
-
-    with pytest.raises(FitError, match="band 3"):
-        fit.in_parallel([(fails, ()), (slow, ())])
-    assert ended == [True]
-
-
 def test_tuning_deck_holds_one_band_and_its_code():
     values = dict(header="* header", root="/root", vdd="1.2000", vctrl_first="0.3000", vddr="1.10000",
                   levels=".ic v(outp)=0.44", vctrl_points="0.3 0.575", stop="2.0000e-08",

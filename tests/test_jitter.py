@@ -464,23 +464,3 @@ def test_noise_deck_sets_each_point_before_its_runs():
     alters = [line for line in lines if line.startswith("alter vhp")]
     assert alters == [f"alter vhp dc = {points['outp'][9]:.6f}", f"alter vhp dc = {points['outp'][10]:.6f}"]
     assert lines.index(alters[1]) > max(k for k, line in enumerate(lines) if "osc_noise_9_c" in line)
-
-
-def test_in_parallel_keeps_order_and_raises_after_all_end():
-    import time
-    ended = []
-
-    def late(value, wait):
-        time.sleep(wait)
-        ended.append(value)
-        return value
-
-    assert jitter.in_parallel([(late, (7, 0.2)), (late, (-1, 0.0))]) == [7, -1]
-
-    def fails():
-        raise JitterError("creg noise failed")
-
-    ended.clear()
-    with pytest.raises(JitterError, match="creg"):
-        jitter.in_parallel([(fails, ()), (late, (2, 0.2))])
-    assert ended == [2]

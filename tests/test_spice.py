@@ -80,3 +80,32 @@ def test_cpu_minutes_counts_a_waited_child():
     before = spice.cpu_minutes()
     subprocess.run([sys.executable, "-c", "sum(range(3000000))"], check=True)
     assert spice.cpu_minutes() > before
+
+
+def test_in_parallel_keeps_the_order_of_the_calls():
+    import time
+
+    def late(value, wait):
+        time.sleep(wait)
+        return value
+
+    # the first call ends last
+    assert spice.in_parallel([(late, (3.0, 0.2)), (late, (1.5, 0.0)), (late, (-2.0, 0.1))]) == [3.0, 1.5, -2.0]
+    assert spice.in_parallel([(late, (7, 0.1)), (late, (-1, 0.0))], workers=1) == [7, -1]
+
+
+def test_in_parallel_raises_after_every_call_has_ended():
+    import time
+    ended = []
+
+    def fails():
+        raise spice.SimulationError("band 3 failed")
+
+    def slow():
+        time.sleep(0.2)
+        ended.append(True)
+        return 1
+
+    with pytest.raises(spice.SimulationError, match="band 3"):
+        spice.in_parallel([(fails, ()), (slow, ())])
+    assert ended == [True]
