@@ -4,18 +4,18 @@
 xinv enb en vdda vss sg13g2_inv_1
 
 * SELF-BIASED CORE
-* Beta multiplier in weak inversion: 15 uA = n VT ln(8) / R1
-xmp1 pc pc vdda vdda sg13_lv_pmos w=32u l=4u ng=4 as=9.28p ad=9.28p ps=66.3u pd=66.3u $ L 4u, 0.45 V Vsg: room for the cascode below at 1.14 V
+* Beta multiplier in weak inversion, n VT ln(8) / R1: 9.5 uA (ss, -40 C) to 24 uA (ss, bcs, 125 C)
+xmp1 pc pc vdda vdda sg13_lv_pmos w=32u l=4u ng=4 as=9.28p ad=9.28p ps=66.3u pd=66.3u $ L 4u, Vsg 0.47-0.64 V: room for the cascode below at 1.14 V
 xmp2 ncc pc vdda vdda sg13_lv_pmos w=32u l=4u ng=4 as=9.28p ad=9.28p ps=66.3u pd=66.3u
 xmn1c ncc ncc nc vss sg13_lv_nmos w=8u l=1u ng=1 as=2.32p ad=2.32p ps=16.6u pd=16.6u $ cascode bias from the diode side: moves one Vgs with the current
 xmn1 nc nc vss vss sg13_lv_nmos w=16u l=2u ng=2 as=4.64p ad=4.64p ps=33.2u pd=33.2u
 xmn2 pcn nc ns vss sg13_lv_nmos w=128u l=2u ng=16 as=37.1p ad=37.1p ps=265u pd=265u $ 8x the diode
-xmn2c pc ncc pcn vss sg13_lv_nmos w=8u l=1u ng=1 as=2.32p ad=2.32p ps=16.6u pd=16.6u $ copy of xmn1c: pcn follows nc, mn2 keeps 0.11 V or more (ff, wcs, 125 C)
+xmn2c pc ncc pcn vss sg13_lv_nmos w=16u l=1u ng=2 as=4.64p ad=4.64p ps=33.2u pd=33.2u $ twice xmn1c: mn2 keeps 0.16 V (ff, wcs, 125 C), mn2c 0.13 V (ss, bcs, 125 C)
 xr1 ns vss vss rppd w=1u l=24u b=0 $ 6.3 kOhm
 
 * START-UP
 * xms3 senses 1/1.5 of the core against a pull-up of R1's type, so st rises below 4.0-6.3 uA
-* of core current: above the 3.7 uA that a starved state would run at, under the lowest running 9.4 uA
+* of core current: above the 3.7 uA that a starved state would run at, under the lowest running 9.5 uA
 xms1 pc st ns vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ source on ns: under 1 nA once the core runs (ff, 125 C)
 xms2 sr enb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xrs sr st vss rppd w=0.5u l=420u b=0 $ 220 kOhm
