@@ -15,7 +15,7 @@ xr1 ns vss vss rppd w=1u l=24u b=0 $ 6.3 kOhm
 
 * START-UP
 * xms3 senses 1/1.5 of the core against a pull-up of R1's type, so st rises below 4.0-6.3 uA
-* of core current: above the 3.7 uA that a starved state would run at, under the lowest running 9.5 uA
+* of core current, between a starved core's 3.7 uA and the lowest running 9.5 uA
 xms1 pc st ns vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ source on ns: under 1 nA once the core runs (ff, 125 C)
 xms2 sr enb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xrs sr st vss rppd w=0.5u l=420u b=0 $ 220 kOhm
