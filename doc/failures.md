@@ -37,6 +37,25 @@ kept under "Open rows" with every attempt, as the sign-off rules ask.
   at the detector was 130 ps (20-80 %) against the reference's 20 ps, and the kit flip-flop's delay
   grows with a slow clock edge: dn came 45 ps later than up. div4's output stage is now an inv_4
   (44 ps edges, 7 ps skew), and the settling run drives the detector through the same stage.
+- bias held itself in a starved state (3.7 uA core against 23.6 uA) at ss, bcs passives, 125 C.
+  The output cascode xmn2c took its gate from vtop, which carries R2's drop and falls with the core
+  current, so a low-current state put xmn2 in triode and kept itself there, and the start-up's
+  sense could not trip in it. xmn2c now takes its gate from a cascode of its own on the diode side
+  (xmn1c, xmn2c twice its width), so xmn2's drain sits near nc at any current. The bias_start bench
+  reads 23.6 uA there after a 10 us ramp and from the starved .ic start, and search_hold at that
+  crossing went from 184.7 to 0.66 mV (detector bench, schematic).
+- The start-up never let go when cold (design review P1). Its 0.5 um sense against the 2 um diode
+  and a PMOS pull-up that gives more current when cold (0.84-2.05 uA) left st at 0.16-0.40 V at
+  -40 C, and the start-up device carried up to 1216 nA (ss, wcs, -40 C, 1.26 V), which lifted vmid
+  to 0.695 V. The sense is now L 2 um at 1/1.5 of xmn1 against a 220 kOhm rppd pull-up, R1's type,
+  so the trip follows the core over the passive corners at 4.0-6.3 uA, between the starved
+  3.7-3.9 uA and the lowest running 9.5 uA. The injector's source sits on ns, which reverse-biases
+  it once the core runs (an lv NMOS leaks 5-8 nA at ff, 125 C even with its gate on its source).
+  It now carries at most 0.66 nA, and vmid at ss, wcs, -40 C reads 0.639 / 0.647 V at 1.14 / 1.26 V.
+- An earlier start-up mend made the whole-IP ten-cycle run at typical stop. That failure was not
+  reproduced: the ten-cycle deck taken to 40 ns passed with that mend and with the old cell alike,
+  their bias nodes static at the same point. With the mended cell the ten-cycle run converges
+  (count_error 0, 9.482 mW; bench ten of benches/long.toml, schematic with the extracted pw_core).
 
 ## Oscillator and CML divider
 
