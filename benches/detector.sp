@@ -35,7 +35,8 @@ xvco ib_vco ib_vco vddo vddo sg13_lv_pmos w=8u l=0.5u ng=1 as=2.32p ad=2.32p ps=
 set num_threads=1
 
 * DIVIDER LEADING BY 1 NS
-tran 10p 82n 0 20p
+* the wide flag is a logic level 1 ns from its threshold: a 50 ps step reads the same flags as 20 ps
+tran 10p 82n 0 50p
 let vhalf = mean(v(vdda)) / 2
 meas tran wide_a avg v(wide) from=66n to=82n
 let wide_lead = wide_a gt vhalf
@@ -44,7 +45,7 @@ echo "wide_lead = $&wide_lead"
 * DIVIDER LAGGING BY 1 NS
 alterparam tdiv = 1n
 reset
-tran 10p 82n 0 20p
+tran 10p 82n 0 50p
 let vhalf = mean(v(vdda)) / 2
 meas tran wide_b avg v(wide) from=66n to=82n
 let wide_lag = wide_b gt vhalf
@@ -53,7 +54,7 @@ echo "wide_lag = $&wide_lag"
 * ALIGNED
 alterparam tdiv = 0
 reset
-tran 10p 82n 0 20p
+tran 10p 82n 0 50p
 let vhalf = mean(v(vdda)) / 2
 meas tran tref_edge when v(ref)=$&vhalf rise=9
 meas tran tdiv_edge when v(div)=$&vhalf rise=9

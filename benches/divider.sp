@@ -3,20 +3,28 @@ divider chain: cml2cmos, two tspc_div2 and div4 on vddr from creg, 2 GHz CML inp
 .param fin=2.0e9
 .param tin={1/fin}
 .param cm={vdd - 0.2}
+.param amp=0.24
 
 * SUPPLY AND CONTROL
 vsupply vddc 0 dc {vdd}
-ven en 0 pwl(0 0 1n 0 1.1n {vdd})
-* rst_n from the logic on vddr, released after creg has settled
-vrst rst_n 0 pwl(0 0 120n 0 120.1n {0.9 * vdd})
+* creg enabled long before, as in lock; the regulator bench judges its start
+ven en 0 dc {vdd}
+* a start for vddr's operating point with creg on, and a state for the dividers' dynamic nodes,
+* which have none of their own at -40 C
+.nodeset v(vddr)={0.92 * vdd}
+.ic v(clk1g)=0 v(clk500)=0 v(div)=0 v(q1)=0 v(q0)=0 v(sout)=0 v(sload)=0
+* rst_n from the logic on vddr
+vrst rst_n 0 pwl(0 0 5n 0 5.1n {0.9 * vdd})
 xreg en vddr vddc 0 creg
 
 * CML SOURCE
-* 0.35 V peak differential around the CML common mode, 30 ps edges, 50 Ohm each side
-vinp sp 0 pulse({cm - 0.175} {cm + 0.175} 0 30p 30p {tin/2 - 30p} {tin})
-vinn sn 0 pulse({cm + 0.175} {cm - 0.175} 0 30p 30p {tin/2 - 30p} {tin})
-rinp sp inp 50
-rinn sn inn 50
+* cml_div2's output at its smallest, 0.24 V a side from the tank's 0.2 V peak at ss, bcs passives
+* and 125 C, through its 800 Ohm loads. Note that cml2cmos stops toggling below about 0.22 V a
+* side at ss, 1.14 V, -40 C, so a lower level here fails the count there.
+vinp sp 0 pulse({cm - amp} {cm + amp} 0 30p 30p {tin/2 - 30p} {tin})
+vinn sn 0 pulse({cm + amp} {cm - amp} 0 30p 30p {tin/2 - 30p} {tin})
+rinp sp inp 800
+rinn sn inn 800
 
 * CHAIN
 * zero-volt sources split each block's share of vddr
@@ -37,28 +45,29 @@ xpw_load pw_in clk500 vddr 0 sg13g2_inv_1
 xq1_load q1_in q1 vddr 0 sg13g2_inv_1
 xq0_load q0_in q0 vddr 0 sg13g2_inv_1
 * routes: 60 um to the pfd, 40 um to pw_core, 100 um to the logic
-cw_div div 0 12f
-cw_clk500 clk500 0 8f
-cw_q1 q1 0 20f
-cw_q0 q0 0 20f
+xw_div div 0 cparasitic c=12f
+xw_clk500 clk500 0 cparasitic c=8f
+xw_q1 q1 0 cparasitic c=20f
+xw_q0 q0 0 cparasitic c=20f
 
 * FIRST-STAGE SWEEP
-* a copy of cml2cmos and the first tspc_div2, loaded by a third, on the same vddr;
-* 10 ns bursts at 2.0, 2.2, 2.4, 2.6 and 2.8 GHz from 105 ns, 2 ns apart
-vsweep_p0 swp0 0 dc {cm - 0.175}
-vsweep_p1 swp1 swp0 pulse(0 0.35 105n 30p 30p {0.5/2.0g - 30p} {1/2.0g} 20)
-vsweep_p2 swp2 swp1 pulse(0 0.35 117n 30p 30p {0.5/2.2g - 30p} {1/2.2g} 22)
-vsweep_p3 swp3 swp2 pulse(0 0.35 129n 30p 30p {0.5/2.4g - 30p} {1/2.4g} 24)
-vsweep_p4 swp4 swp3 pulse(0 0.35 141n 30p 30p {0.5/2.6g - 30p} {1/2.6g} 26)
-vsweep_p5 swp5 swp4 pulse(0 0.35 153n 30p 30p {0.5/2.8g - 30p} {1/2.8g} 28)
-vsweep_n0 swn0 0 dc {cm + 0.175}
-vsweep_n1 swn1 swn0 pulse(0 -0.35 105n 30p 30p {0.5/2.0g - 30p} {1/2.0g} 20)
-vsweep_n2 swn2 swn1 pulse(0 -0.35 117n 30p 30p {0.5/2.2g - 30p} {1/2.2g} 22)
-vsweep_n3 swn3 swn2 pulse(0 -0.35 129n 30p 30p {0.5/2.4g - 30p} {1/2.4g} 24)
-vsweep_n4 swn4 swn3 pulse(0 -0.35 141n 30p 30p {0.5/2.6g - 30p} {1/2.6g} 26)
-vsweep_n5 swn5 swn4 pulse(0 -0.35 153n 30p 30p {0.5/2.8g - 30p} {1/2.8g} 28)
-rsweep_p swp5 sinp 50
-rsweep_n swn5 sinn 50
+* a copy of cml2cmos and the first tspc_div2, loaded by a third, on the same vddr. The input runs
+* from the start with no pause, since a pause moves the AC-coupled inputs off their trip points
+* and can latch cml2cmos: 2.0 GHz to 20 ns, then 10 ns each at 2.2, 2.4, 2.6 and 2.8 GHz
+vsweep_p0 swp0 0 dc {cm - amp}
+vsweep_p1 swp1 swp0 pulse(0 {2 * amp} 0 30p 30p {0.5/2.0g - 30p} {1/2.0g} 40)
+vsweep_p2 swp2 swp1 pulse(0 {2 * amp} 20n 30p 30p {0.5/2.2g - 30p} {1/2.2g} 22)
+vsweep_p3 swp3 swp2 pulse(0 {2 * amp} 30n 30p 30p {0.5/2.4g - 30p} {1/2.4g} 24)
+vsweep_p4 swp4 swp3 pulse(0 {2 * amp} 40n 30p 30p {0.5/2.6g - 30p} {1/2.6g} 26)
+vsweep_p5 swp5 swp4 pulse(0 {2 * amp} 50n 30p 30p {0.5/2.8g - 30p} {1/2.8g} 28)
+vsweep_n0 swn0 0 dc {cm + amp}
+vsweep_n1 swn1 swn0 pulse(0 {-2 * amp} 0 30p 30p {0.5/2.0g - 30p} {1/2.0g} 40)
+vsweep_n2 swn2 swn1 pulse(0 {-2 * amp} 20n 30p 30p {0.5/2.2g - 30p} {1/2.2g} 22)
+vsweep_n3 swn3 swn2 pulse(0 {-2 * amp} 30n 30p 30p {0.5/2.4g - 30p} {1/2.4g} 24)
+vsweep_n4 swn4 swn3 pulse(0 {-2 * amp} 40n 30p 30p {0.5/2.6g - 30p} {1/2.6g} 26)
+vsweep_n5 swn5 swn4 pulse(0 {-2 * amp} 50n 30p 30p {0.5/2.8g - 30p} {1/2.8g} 28)
+rsweep_p swp5 sinp 800
+rsweep_n swn5 sinn 800
 vm_sweep vddr vr_sweep dc 0
 xs_c2c sinp sinn sclk vr_sweep 0 cml2cmos
 xs_t1 sclk sout soutb vr_sweep 0 tspc_div2
@@ -67,9 +76,9 @@ xs_t2 sout sload sloadb vr_sweep 0 tspc_div2
 .option method=trap
 .control
 set num_threads=1
-tran 7p 222n 0 7p
+tran 7p 120n 0 7p
 
-meas tran vddr_avg avg v(vddr) from=170n to=218n
+meas tran vddr_avg avg v(vddr) from=70n to=118n
 let mid = vddr_avg / 2
 echo "vddr_v = $&vddr_avg"
 
@@ -78,19 +87,19 @@ let above = v(div) gt mid
 let n = length(above)
 let rise = (above[1,n-1] - above[0,n-2]) gt 0.5
 let tt = time[1,n-1]
-let r = rise * (tt gt 135n)
+let r = rise * (tt gt 20n)
 let edges = mean(r) * length(r)
 let bad = 1
 if edges > 8.5
-  meas tran edge_1 when v(div)=mid rise=1 td=135n
-  meas tran edge_2 when v(div)=mid rise=2 td=135n
-  meas tran edge_3 when v(div)=mid rise=3 td=135n
-  meas tran edge_4 when v(div)=mid rise=4 td=135n
-  meas tran edge_5 when v(div)=mid rise=5 td=135n
-  meas tran edge_6 when v(div)=mid rise=6 td=135n
-  meas tran edge_7 when v(div)=mid rise=7 td=135n
-  meas tran edge_8 when v(div)=mid rise=8 td=135n
-  meas tran edge_9 when v(div)=mid rise=9 td=135n
+  meas tran edge_1 when v(div)=mid rise=1 td=20n
+  meas tran edge_2 when v(div)=mid rise=2 td=20n
+  meas tran edge_3 when v(div)=mid rise=3 td=20n
+  meas tran edge_4 when v(div)=mid rise=4 td=20n
+  meas tran edge_5 when v(div)=mid rise=5 td=20n
+  meas tran edge_6 when v(div)=mid rise=6 td=20n
+  meas tran edge_7 when v(div)=mid rise=7 td=20n
+  meas tran edge_8 when v(div)=mid rise=8 td=20n
+  meas tran edge_9 when v(div)=mid rise=9 td=20n
   let bad = (abs(edge_2 - edge_1 - 8e-9) gt 0.25e-9) + (abs(edge_3 - edge_2 - 8e-9) gt 0.25e-9) + (abs(edge_4 - edge_3 - 8e-9) gt 0.25e-9) + (abs(edge_5 - edge_4 - 8e-9) gt 0.25e-9) + (abs(edge_6 - edge_5 - 8e-9) gt 0.25e-9) + (abs(edge_7 - edge_6 - 8e-9) gt 0.25e-9) + (abs(edge_8 - edge_7 - 8e-9) gt 0.25e-9) + (abs(edge_9 - edge_8 - 8e-9) gt 0.25e-9)
 end
 let count_ok = bad eq 0
@@ -104,8 +113,8 @@ let j = 0
 while j < 5
   let f_ghz = 2.0 + 0.2 * j
   let f = f_ghz * 1e9
-  let t1 = 105e-9 + j * 12e-9 + 3 / f
-  let t2 = 105e-9 + j * 12e-9 + 10e-9
+  let t1 = 10e-9 + j * 10e-9 + 3 / f
+  let t2 = 20e-9 + j * 10e-9
   let r = rise * (tt gt t1) * (tt lt t2)
   let count = mean(r) * length(r)
   let tfirst = vecmin(r * tt + (1 - r))
@@ -121,7 +130,7 @@ end
 echo "fmax_ghz = $&fmax_ghz"
 
 * DUTY OF THE 2 GHz CLOCK
-meas tran trise_1 when v(clk2g)=mid rise=1 td=170n
+meas tran trise_1 when v(clk2g)=mid rise=1 td=70n
 meas tran tfall_1 when v(clk2g)=mid fall=1 td=$&trise_1
 meas tran trise_2 when v(clk2g)=mid rise=1 td=$&tfall_1
 let duty_cml2cmos_pct = 100 * (tfall_1 - trise_1) / (trise_2 - trise_1)
@@ -129,36 +138,36 @@ echo "duty_cml2cmos_pct = $&duty_cml2cmos_pct"
 
 * STAGE DELAYS, 50 % to 50 %
 let vdiff = v(inp) - v(inn)
-meas tran t2g when v(clk2g)=mid rise=1 td=170n
+meas tran t2g when v(clk2g)=mid rise=1 td=70n
 let tstart = t2g - 0.45e-9
 meas tran tin_edge when vdiff=0 rise=1 td=$&tstart
 let delay_cml2cmos_ps = (t2g - tin_edge) * 1e12
 echo "delay_cml2cmos_ps = $&delay_cml2cmos_ps"
-meas tran t1g when v(clk1g)=mid rise=1 td=170n
+meas tran t1g when v(clk1g)=mid rise=1 td=70n
 let tstart = t1g - 0.5e-9
 meas tran t1c when v(clk2g)=mid rise=1 td=$&tstart
 let delay_tspc1_ps = (t1g - t1c) * 1e12
 echo "delay_tspc1_ps = $&delay_tspc1_ps"
-meas tran t500 when v(clk500)=mid rise=1 td=170n
+meas tran t500 when v(clk500)=mid rise=1 td=70n
 let tstart = t500 - 1e-9
 meas tran t500c when v(clk1g)=mid rise=1 td=$&tstart
 let delay_tspc2_ps = (t500 - t500c) * 1e12
 echo "delay_tspc2_ps = $&delay_tspc2_ps"
-meas tran tdv when v(div)=mid rise=1 td=170n
+meas tran tdv when v(div)=mid rise=1 td=70n
 let tstart = tdv - 2e-9
 meas tran tdvc when v(clk500)=mid rise=1 td=$&tstart
 let delay_div4_ps = (tdv - tdvc) * 1e12
 echo "delay_div4_ps = $&delay_div4_ps"
 
 * SUPPLY CURRENTS over six output periods, the sweep copy idle
-meas tran isupply avg i(vsupply) from=170n to=218n
-meas tran isweep avg i(vm_sweep) from=170n to=218n
+meas tran isupply avg i(vsupply) from=70n to=118n
+meas tran isweep avg i(vm_sweep) from=70n to=118n
 let idd_ma = (-isupply - isweep) * 1e3
 echo "idd_ma = $&idd_ma"
-meas tran ic2c avg i(vm_c2c) from=170n to=218n
-meas tran it1 avg i(vm_t1) from=170n to=218n
-meas tran it2 avg i(vm_t2) from=170n to=218n
-meas tran id4 avg i(vm_d4) from=170n to=218n
+meas tran ic2c avg i(vm_c2c) from=70n to=118n
+meas tran it1 avg i(vm_t1) from=70n to=118n
+meas tran it2 avg i(vm_t2) from=70n to=118n
+meas tran id4 avg i(vm_d4) from=70n to=118n
 let i_cml2cmos_ua = ic2c * 1e6
 let i_tspc1_ua = it1 * 1e6
 let i_tspc2_ua = it2 * 1e6

@@ -22,7 +22,8 @@ xmn_gn zn yn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u p
 xmp_gn zn yn vddr vddr sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 
 * CROSS-COUPLED KEEPER
-* a quarter of the gain stage: pulls the two halves into antiphase without latching them
+* a quarter of the gain stage: pulls the two halves into antiphase. At ss, 1.14 V, -40 C it holds
+* them latched below about 0.22 V of drive a side, where cml_div2 gives 0.29 V
 xmn_lp zp zn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xmp_lp zp zn vddr vddr sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xmn_ln zn zp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
