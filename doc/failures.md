@@ -93,6 +93,15 @@ kept under "Open rows" with every attempt, as the sign-off rules ask.
   step. The sources use exact `{1/f}` expressions.
 - The supply sweep read tspc1's delay one input period long, since its search window was wider
   than the 0.5 ns input period. The window is 0.9 of an input period for each stage.
+- divider_count missed at ss, 1.14 V, -40 C because the divider bench drove cml2cmos with 0.175 V a
+  side through 50 Ohm, below what cml_div2 gives at any corner (0.24 V at ss, bcs, 125 C and 0.29 V
+  at ss, -40 C from the tank's 0.2 V peak, in a deck of cml_div2 alone). At ss, -40 C the stage's
+  gain does not overturn its keeper below about 0.22 V a side, so it stayed latched from the
+  operating point on. vddr (1.026 V there) and the initial state were not the cause. The bench now
+  drives 0.24 V a side through cml_div2's 800 Ohm loads with creg settled from the start, and the
+  cell is unchanged. count_ok reads 1 there and at every corner and crossing at -40 and 125 C
+  (divider bench, schematic), with little margin: the chain needs about 0.23 V a side, and it runs
+  only to 2.2 GHz at ss, -40 C and 2.0 GHz at ss, bcs, -40 C.
 
 ## Pulsewidth loop
 
