@@ -22,12 +22,12 @@ vpw_en pw_en 0 pwl(0 0 {ten} 0 {ten + 100p} {0.9 * vdd})
 xreg en vddr vddc 0 creg
 
 * CML SOURCE
-* stands for cml_div2's output: 0.35 V peak differential around the CML common mode, 30 ps edges,
-* 50 Ohm each side, as in the divider bench
-vinp sp 0 pulse({cm - 0.175} {cm + 0.175} 0 30p 30p {tin/2 - 30p} {tin})
-vinn sn 0 pulse({cm + 0.175} {cm - 0.175} 0 30p 30p {tin/2 - 30p} {tin})
-rinp sp inp 50
-rinn sn inn 50
+* stands for cml_div2's output at its smallest, 0.24 V a side around the CML common mode through
+* its 800 Ohm loads, 30 ps edges, as in the divider bench
+vinp sp 0 pulse({cm - 0.24} {cm + 0.24} 0 30p 30p {tin/2 - 30p} {tin})
+vinn sn 0 pulse({cm + 0.24} {cm - 0.24} 0 30p 30p {tin/2 - 30p} {tin})
+rinp sp inp 800
+rinn sn inn 800
 
 * DIVIDER CHAIN
 xc2c inp inn clk2g vddr 0 cml2cmos
