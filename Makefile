@@ -82,7 +82,7 @@ clean:
 
 # each block's shortest bench at the crossings of process, passives, supply and temperature
 CROSSINGS = slow_1p14V_m40C fast_1p14V_125C slowmos_fastrc_1p14V_125C fastmos_slowrc_1p26V_m40C
-CROSSING_BENCHES = pump enable detector divider oscillator corrector regulator bias_start
+CROSSING_BENCHES = pump enable detector divider oscillator corrector regulator bias_start pump_offset
 CROSSINGS_OUT = build/crossings
 CROSSING_RUNS = $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),$(corner)/$(bench)))
 

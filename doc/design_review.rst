@@ -177,8 +177,8 @@ Review of the corners landing
 -----------------------------
 
 The cells, RTL, model and sign-off results were read again after the logic, model and corners
-landed, with short single-cell runs. None of these findings is mended yet. Each row says where its
-failing case stands today, and the repair goes in with the part that it changes.
+landed, with short single-cell runs. K1, K2, K3, K6 and K9 are mended. Each other row says where
+its failing case stands today, and its repair goes in with the part that it changes.
 
 .. list-table::
    :header-rows: 1
@@ -192,18 +192,18 @@ failing case stands today, and the repair goes in with the part that it changes.
    * - K1
      - the pump's dump follower sets the static phase offset (-24.5 ps at typical, -84 to -120 ps at ff, 1.14 V, 125 C)
      - high
-     - follower with a 0.30-0.85 V input range and about ten times the output conductance
-     - not mended: lock_typical and lock_corners stand in signoff/pending at 20.24 ps with three recorded attempts, and the pump's 68 ps offset at ff, 1.14 V, 125 C stands under ``crossings``
+     - two complementary followers share the dump node (PMOS and NMOS input pairs, 260-670 Ohm out), and the source and sink cascodes are half as wide with shared drains
+     - loop bench, typical: lock_typical reads 15.57 ps with a static offset of -15.3 ps (20.24 and -20.0 ps before; fourth attempt, ``signoff sim``). The new pump_offset bench holds vctrl at 0.30, 0.60 and 0.85 V at every corner, -40 and 125 C, 1.14 and 1.26 V (row static_offset, at most 10 ps): ff, 1.14 V, 125 C reads 29.9 / -16.2 / -41.0 ps against -24.8 / -83.6 / -149.4 ps before, and the row stays pending at 57.9 ps (ss, 1.14 V, 125 C, 0.30 V) with three attempts in doc/failures.md, since the followers' own error runs from +7 to -17 mV over the window
    * - K2
      - the pump's sink reference cascode is in triode at ff, 1.14 V, 125 C (dn 159 uA against up 150 uA)
      - medium
-     - cascode biased from its own long-channel diode
-     - not mended: the crossing case stands under ``crossings`` in signoff/pending
+     - the cascode gates come from a long-channel diode of their own, and the sink mirror is 5.6 um long
+     - the reference cascode keeps 140 mV at ff, 1.14 V, 125 C, and the up/dn match over 0.30-0.85 V is +0.7 to -6.0 % there (single-cell DC run); pump_offset bench at that crossing as in K1
    * - K3
      - bias falls into a starved state at ss, bcs, 125 C
      - high
-     - cascode biased apart from the core, start-up threshold above the starved state
-     - not mended: search_hold reads 185 mV there (``make crossings``), listed under ``crossings``
+     - the output cascode takes its gate from a cascode of its own on the diode side, and the start-up's threshold lies between the starved and the lowest running core current (P1)
+     - bias_start bench at every corner, -40 and 125 C, 1.14 and 1.26 V, after 10 ns and 10 us supply ramps and from the starved state by .ic (rows bias_core_*, at least 6 uA, and bias_startup_*, at most 10 nA): at ss, bcs, 125 C, 1.14 V the core reads 23.6 uA after the 10 us ramp and from the starved start (3.7 uA before), and search_hold there reads 0.66 mV (184.7 mV before; detector bench, ``signoff sim benches/crossings.toml``)
    * - K4
      - creg's pass device is in triode, so rejection falls to 10 dB at ff, 1.14 V, 125 C
      - high
@@ -217,8 +217,8 @@ failing case stands today, and the repair goes in with the part that it changes.
    * - K6
      - cml2cmos stops at ss, -40 C in the divider bench but not alone on an ideal rail
      - medium
-     - cause sought in the bench's vddr, drive and start state before resizing
-     - not mended: divider_count at ss, 1.14 V, -40 C listed under ``crossings``
+     - the cause was the bench's drive, 0.175 V a side through 50 Ohm, below what cml_div2 gives anywhere (0.24-0.29 V); the divider and enable benches drive 0.24 V a side through its 800 Ohm loads, and the cell is unchanged
+     - divider bench at -40 and 125 C at every corner (row divider_count_temp_ends): count_ok 1 at ss, 1.14 V, -40 C (no output before). Still open under ``crossings``: at ss, bcs, 1.14 V, -40 C the chain divides 4.0 GHz but not 4.1 GHz (a deck of the divider cells alone)
    * - K7
      - the oscillator's tail noise through its gate filter (corner near 8 MHz): -105.4 against the -110 dBc/Hz budget
      - medium
@@ -233,7 +233,7 @@ failing case stands today, and the repair goes in with the part that it changes.
      - cell comments that the devices contradict (pump switch drop, creg's saturation, the follower's current)
      - low
      - comments state what the devices do at the worst corner
-     - not mended
+     - mended in cells/cp.sp (switch drops up to 0.38 V, the followers' remaining error); creg's comment goes with its own repair (K4)
    * - K10
      - one misread q sample drops lock, since q steps every 2 ns near clk_ref's falling edge in lock
      - high
@@ -288,8 +288,8 @@ short. Each fix goes in with the repair that it corrects.
    * - P1
      - the planned bias start-up threshold (a 1:16 sense against 1 uA) trips at 16 uA while the healthy core runs 10.8-14.4 uA, so it never lets go and lifts vmid about 90 mV at -40 C
      - high
-     - threshold between the starved state (about 16 % of nominal) and the lowest healthy current, for example 1:6 against 1 uA
-     - not built: bias keeps its present start-up, and its starved state at ss, bcs, 125 C stands under ``crossings`` in signoff/pending (K3)
+     - threshold between the starved state (about 16 % of nominal) and the lowest healthy current: the sense is L 2 um at 1/1.5 of the diode against a 220 kOhm pull-up of R1's type, so it trips at 4.0-6.3 uA over the passive corners
+     - bias_start bench (K3): the start-up device carries at most 0.66 nA once the core runs (1216 nA before at ss, wcs, -40 C, 1.26 V), and vmid at ss, wcs, -40 C reads 0.639 / 0.647 V at 1.14 / 1.26 V (0.652 / 0.695 V before)
    * - P2
      - a two-window sum does not make loss of lock immune to one misread q sample, and lock keeps the weakness
      - high
