@@ -37,6 +37,18 @@ kept under "Open rows" with every attempt, as the sign-off rules ask.
   at the detector was 130 ps (20-80 %) against the reference's 20 ps, and the kit flip-flop's delay
   grows with a slow clock edge: dn came 45 ps later than up. div4's output stage is now an inv_4
   (44 ps edges, 7 ps skew), and the settling run drives the detector through the same stage.
+- The pump's sink mirror copied 10.54 times instead of 9.9 at ff, 1.14 V, 125 C. Its reference
+  cascode's gate sat a fixed 141 mV (xrn) above a mirror gate that falls to 0.23 V there, which left
+  the cascode 93 mV. The cascode gates now come from a long-channel diode of their own and the
+  mirror is 5.6 um long. The reference cascode keeps 140 mV and up/dn match over 0.30-0.85 V within
+  +0.7 / -6.0 % at that crossing (DC run of the cell alone), and the static offset there went from
+  -24.8 / -83.6 / -149.4 ps to 29.9 / -16.2 / -41.0 ps at vctrl 0.30 / 0.60 / 0.85 V (pump_offset
+  bench, schematic).
+- The dump follower had about 2 kOhm of output resistance, and its PMOS pair's tail had 0.2 mV at
+  ss, 1.14 V, -40 C and vctrl 0.80 V, so dump sat 57 mV high. Two complementary five-transistor
+  followers now share dump (260-670 Ohm). What is left of their error, +7 to -17 mV over the window,
+  comes from drain voltages that follow vctrl on one side of each pair, and it is the largest part
+  of the static offset that remains (static_offset below).
 - bias held itself in a starved state (3.7 uA core against 23.6 uA) at ss, bcs passives, 125 C.
   The output cascode xmn2c took its gate from vtop, which carries R2's drop and falls with the core
   current, so a low-current state put xmn2 in triode and kept itself there, and the start-up's
@@ -102,6 +114,14 @@ kept under "Open rows" with every attempt, as the sign-off rules ask.
   cell is unchanged. count_ok reads 1 there and at every corner and crossing at -40 and 125 C
   (divider bench, schematic), with little margin: the chain needs about 0.23 V a side, and it runs
   only to 2.2 GHz at ss, -40 C and 2.0 GHz at ss, bcs, -40 C.
+- At ss, bcs passives, 1.14 V, -40 C the chain divides a 4.0 GHz tank but not 4.1 GHz, since
+  cml_div2 gives only 0.245 V a side there and cml2cmos's gain stage no longer swings rail to rail
+  (a deck of cml_div2, cml2cmos and tspc_div2 alone, ideal 100 uA bias, ideal 1.026 V rail; with
+  wcs passives it divides up to 4.5 GHz). A first attempt set cml_div2's tails at 12 times the
+  diode instead of 10: it divided 4.1-4.5 GHz there and kept the oscillator rows within 0.3 % of
+  the sign-off run, but at 0.2 V peak and 4 GHz it stopped dividing at 125 C (typical, ss with bcs
+  passives, ff at 1.14 V), since the latch's own rate rises with its current. It was not kept. The
+  gain belongs in cml2cmos, and the case stays under ``crossings`` in signoff/pending.
 
 ## Pulsewidth loop
 
@@ -282,6 +302,12 @@ After three attempts the rows stay pending with these figures. The next step is 
 follower offset and a detector whose up and dn paths see equal loads, checked by the settling run
 rather than by the pump bench, whose held vctrl hid the offset.
 
+4. The pump with its sink cascodes biased from a diode of their own, a 5.6 um sink mirror, two
+   complementary dump followers and half-width cascodes with shared drains: 15.57 ps at typical
+   with a static offset of -15.3 ps, and the model's settled offset -2.4 ps (loop bench, `signoff
+   sim`, schematic). The row is met at typical. The phase error stays within 1 ps of its final mean
+   from 1.86 us on. Slow and fast are read in the sign-off run that the datasheet names.
+
 ### model_agreement (at most 20 % of the step, met on the first attempt)
 
 The loop bench's first sign-off run read 10.9 % at typical, 9.7 % at fast and 28 % at slow, the
@@ -393,6 +419,30 @@ kept. The design kept reads 1.64 / 1.46 / 1.46 % at input duty 25 / 50 / 75 % in
 of d17f674 (the corrector bench at its 30 ps step), sample 3 at duty 25 % being the one value over. No fourth attempt is made until the rest of the IP is built.
 The next step is known: wider switches, with the systematic offset of their drawn clock wiring
 found and removed.
+
+### static_offset (net pump charge over the pump current with aligned edges, at most 10 ps)
+
+The pump_offset bench holds vctrl at 0.30, 0.60 and 0.85 V at every corner, -40 and 125 C, 1.14 and
+1.26 V. With the old pump it read up to 149.4 ps (ff, 1.14 V, 125 C, 0.85 V), and 197.3 ps where
+bias was starved.
+
+1. Sink cascodes from their own diode, a 4 um sink mirror, complementary dump followers: worst
+   61.6 ps (ss, bcs, 1.14 V, 125 C, 0.85 V). Every 0.60 V figure came within 28 ps, but the ends did
+   not, since the followers' error runs from about +7 mV at 0.30 V to -17 mV at 0.85 V.
+2. A denser sink mirror (100 um / 4 um) and half-width source and sink cascodes with shared drains:
+   worst 64.9 ps (ss, 1.14 V, 125 C, 0.30 V). Better at 0.85 V and worse at 0.30 V, where the denser
+   sink leaves saturation (dn 144.5 uA against 149 uA for up at ff, 1.14 V, 125 C).
+3. The sink mirror at 200 um / 5.6 um, between the two: worst 57.9 ps (ss, 1.14 V, 125 C, 0.30 V),
+   the best of the three.
+
+The row stays pending at 57.9 ps. A DC run of the followers alone holds dump 6-7 mV above vctrl at
+0.30 V and 10-12 mV below it at 0.85 V at both ss, -40 C and ff, 125 C; doubling every length or
+quartering the current moved this by under 1.5 mV, so the error comes from the input pair's and
+the mirror's drain voltages, not from the output resistance. A follower whose input and mirror
+drains sit at fixed voltages (two stages, or a complementary folded cascode compensated for the
+2 pF dump capacitor) would remove it. At 125 C the lock pulse is also about 510 ps wide (pfd's
+reset, 250 ps at 27 C), so each percent of up/dn mismatch costs about 5 ps there, and with 0.28 V
+left at 1.14 V the sink at 0.30 V and the source at 0.85 V lose 2-3 % of their current.
 
 ### Budgets missed (no row of their own)
 
