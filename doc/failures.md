@@ -305,8 +305,13 @@ rather than by the pump bench, whose held vctrl hid the offset.
 4. The pump with its sink cascodes biased from a diode of their own, a 5.6 um sink mirror, two
    complementary dump followers and half-width cascodes with shared drains: 15.57 ps at typical
    with a static offset of -15.3 ps, and the model's settled offset -2.4 ps (loop bench, `signoff
-   sim`, schematic). The row is met at typical. The phase error stays within 1 ps of its final mean
-   from 1.86 us on. Slow and fast are read in the sign-off run that the datasheet names.
+   sim`, schematic). lock_typical is met. The phase error stays within 1 ps of its final mean
+   from 1.86 us on. Fast reads 9.38 ps (offset -9.3 ps, 13.45 before), but slow reads 23.23 ps
+   (14.59 before), with a static offset of -22.2 ps against the model's -9.0 ps and the error still
+   moving 1.6 ps over the last 64 cycles, so lock_corners stays pending at slow. The pump bench at
+   slow reads a static offset of -2.2 ps at 0.575 V with up and dn 3.4 % apart, and the lock pulse
+   is about 645 ps wide there, so the rest of the offset comes from the detector and the dump
+   node's dynamics in the loop, which the held-vctrl benches do not show.
 
 ### model_agreement (at most 20 % of the step, met on the first attempt)
 
