@@ -330,6 +330,42 @@ What broke, and what was done:
   7.28 mV there (`signoff sim benches/crossings.toml detector`). At ss with bcs passives and 125 C
   it reads 185 mV, from the bias's starved state above.
 
+### After the pump, bias and divider-bench repairs
+
+The pump (two complementary dump followers, sink cascodes from a diode of their own), bias (output
+cascode from its own diode stack, start-up threshold between the starved and the running core) and
+the divider and enable benches' drive (0.24 V a side through cml_div2's 800 Ohm loads) were mended
+at their causes (doc/failures.md). `make crossings` was then run again for the benches of those
+blocks on the merged tree: bias_start, pump_offset, detector and divider at the four crossings, the
+pump bench at ff, 1.14 V, 125 C, and the enable bench at ss, 1.14 V, -40 C. The rows with `at`
+points ran at -40 and 125 C (and 1.14 and 1.26 V) of each crossing's process and passives, so each
+cell below is the worst of those points. The figures are schematic `signoff sim` runs.
+
+| bench | row | limit | slow, 1.14 V, -40 C | fast, 1.14 V, 125 C | ss MOS, bcs RC, 1.14 V, 125 C | ff MOS, wcs RC, 1.26 V, -40 C |
+|---|---|---|---|---|---|---|
+| bias_start | bias_core_* | at least 6 uA | 9.52 | 12.44 | 12.36 | 9.62 |
+| bias_start | bias_startup_* | at most 10 nA | 0.061 | 0.49 | 0.044 | 0.66 |
+| pump_offset | static_offset | at most 10 ps | 57.9, missed | 42.5, missed | 66.3, missed | 49.1, missed |
+| detector | search_hold | at most 10 mV | 8.12 | 0.89 | 0.69 | 2.25 |
+| detector | wide flags | 1, 1, 0 | met | met | met | met |
+| divider | divider_count | at least 1 | 1 | 1 | 1 | 1 |
+| pump | spur | at most -42 dBc | not run | -71.55 | not run | not run |
+| enable | enable_count | 0 | 117, missed | not run | not run | not run |
+
+- bias no longer has a starved state: started from it by .ic, or after a 10 us supply ramp, the
+  core runs at 23.6 uA at ss, bcs, 1.14 V, 125 C, and search_hold there reads 0.69 mV (185 mV
+  before).
+- The pump bench at ff, 1.14 V, 125 C reads a static offset of 6.9 ps at the lock voltage (68 ps
+  before) with up and dn 6.0 % apart. The pump_offset bench, which holds vctrl at the window's ends,
+  reads 42.5 ps there at 0.85 V, and its worst over the crossings is 66.3 ps (ss, bcs, 1.14 V,
+  125 C, 0.30 V). The row static_offset stays pending (doc/failures.md).
+- divider_count holds at every crossing at -40 and 125 C with the bench's new drive. The enable bench
+  at ss, 1.14 V, -40 C miscounts 117 cycles: there vddr sits at about 0.995 V with the corrector on
+  the same rail, and cml2cmos, which needs about 0.23 V a side at 1.026 V, no longer toggles at
+  0.24 V (div rises 5 times in 260 ns). With the chain's failure to divide 4.1 GHz at ss, bcs,
+  -40 C (doc/failures.md), this is cml2cmos's gain at ss and cold, listed under `crossings`.
+LOOPFFHOT
+
 ## Temperature ramp after calibration (`make ramp`)
 
 The band found at -40 C must hold lock up to 125 C and back without a new search (design review
