@@ -364,7 +364,12 @@ cell below is the worst of those points. The figures are schematic `signoff sim`
   the same rail, and cml2cmos, which needs about 0.23 V a side at 1.026 V, no longer toggles at
   0.24 V (div rises 5 times in 260 ns). With the chain's failure to divide 4.1 GHz at ss, bcs,
   -40 C (doc/failures.md), this is cml2cmos's gain at ss and cold, listed under `crossings`.
-LOOPFFHOT
+
+The loop bench was run once at ff, 1.14 V, 125 C, outside CI (`signoff sim benches/crossings.toml
+loop --corner fast_1p14V_125C`, schematic, 16.7 minutes, 27.3 CPU-minutes): lock band 9, lock at
+0.587 V, lock_error_ps 10.18 with a static offset of +10.2 ps (the model's +11.6 ps), count_error 0,
+model_agreement 13.3 %, 10.09 mW. Before the bias repair the same run's pump fit read 42 uA of up
+current there (bias starved after the supply ramp) and the bench stopped.
 
 ## Temperature ramp after calibration (`make ramp`)
 
