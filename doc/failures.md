@@ -121,7 +121,19 @@ kept under "Open rows" with every attempt, as the sign-off rules ask.
   diode instead of 10: it divided 4.1-4.5 GHz there and kept the oscillator rows within 0.3 % of
   the sign-off run, but at 0.2 V peak and 4 GHz it stopped dividing at 125 C (typical, ss with bcs
   passives, ff at 1.14 V), since the latch's own rate rises with its current. It was not kept. The
-  gain belongs in cml2cmos, and the case stays under ``crossings`` in signoff/pending.
+  gain belongs in cml2cmos. Both lv thresholds are 0.52 V at ss, -40 C, so an inverter at its trip
+  point on a 0.99 V vddr runs at 1.4 uA and about 83 uS, with a gain near 1 at 2.25 GHz, and the
+  keeper held the stage latched below 0.22 V a side. The enable bench showed the same at ss,
+  1.14 V, -40 C (117 cycles miscounted, vddr 0.995 V).
+- A second attempt made cml2cmos's input and gain stages NMOS common-source stages with always-on
+  PMOS loads (3 um and 1.8 um, resting near 0.65 V of gate voltage) and removed the keeper. In
+  `signoff sim` runs of the cell alone (branch fix-c2c, commit c73a18b, schematic) the divider
+  bench counts right with fmax 2.8 GHz, the top of its sweep, at every corner and crossing at -40
+  and 125 C (2.2 GHz at ss, -40 C before), the enable bench reads 0 cycles at ss, 1.14 V, -40 C,
+  and the ripple bench 12.40 ps at slow (13.70 before). The chain's current rises by 0.4-1.1 mA,
+  the regulator bench does not yet load creg with it, and the oscillator and jitter runs were not
+  made on the new stage, so it is not in this sign-off run, and the case stays under
+  ``crossings`` in signoff/pending.
 
 ## Pulsewidth loop
 
