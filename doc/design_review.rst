@@ -193,7 +193,7 @@ its failing case stands today, and its repair goes in with the part that it chan
      - the pump's dump follower sets the static phase offset (-24.5 ps at typical, -84 to -120 ps at ff, 1.14 V, 125 C)
      - high
      - two complementary followers share the dump node (PMOS and NMOS input pairs, 260-670 Ohm out), and the source and sink cascodes are half as wide with shared drains
-     - loop bench, typical: lock_typical reads 15.57 ps with a static offset of -15.3 ps (20.24 and -20.0 ps before; fourth attempt, ``signoff sim``). The new pump_offset bench holds vctrl at 0.30, 0.60 and 0.85 V at every corner, -40 and 125 C, 1.14 and 1.26 V (row static_offset, at most 10 ps): ff, 1.14 V, 125 C reads 29.9 / -16.2 / -41.0 ps against -24.8 / -83.6 / -149.4 ps before, and the row stays pending at 57.9 ps (ss, 1.14 V, 125 C, 0.30 V) with three attempts in doc/failures.md, since the followers' own error runs from +7 to -17 mV over the window
+     - loop bench: lock_typical reads 15.59 ps at typical with a static offset of -15.3 ps (20.24 and -20.0 ps before; fourth attempt, sign-off run of b6be585), and lock_corners stays pending at 23.23 ps at slow (14.59 before) with fast at 9.38 ps. The new pump_offset bench holds vctrl at 0.30, 0.60 and 0.85 V at every corner, -40 and 125 C, 1.14 and 1.26 V (row static_offset, at most 10 ps): ff, 1.14 V, 125 C reads 29.9 / -16.2 / -41.0 ps against -24.8 / -83.6 / -149.4 ps before, and the row stays pending at 57.87 ps (ss, 1.14 V, 125 C, 0.30 V, sign-off run of b6be585) with three attempts in doc/failures.md, since the followers' own error runs from +7 to -17 mV over the window
    * - K2
      - the pump's sink reference cascode is in triode at ff, 1.14 V, 125 C (dn 159 uA against up 150 uA)
      - medium
@@ -327,7 +327,7 @@ Review of the layout and flow landing
      - the sign-off run had no margin for a slower machine: on an 8-core machine 2.8 times slower than the bench minutes table the loop bench was cut at its 60-minute time-out at every corner and CI failed
      - high
      - the oscillator fit's runs, the loop bench's two runs and the model's block fits and band table run as parallel one-thread ngspice processes; the band table from settled runs with vctrl stepped; the ripple and detector benches at larger steps where their figures hold; the corrector's step and window, the settling run's step and stop and a stepped band table measured and kept, since each moved a figure; each bench's time-out at about three times its time; pw_core's sign-off beside copwcl's
-     - not met: ``bash .ci/run`` on a clean clone of 29eac6d passed in 72 minutes on 8 cores with 517 CPU-minutes (targets 40 and 300), and the loop, model and ripple benches took 36-38, 30 and 33 minutes a corner there (16-17, 5-13 and 20 with spare cores). The run is bound by its CPU, set by the corrector's ring, the oscillator's slow nodes and the 3 us settling run (doc/long-runs.md, bench minutes). Every time-out is about three times its bench's run there, and every figure but ripple_dj and search_hold (new steps, within their spread) is that of the run of e8d0d66
+     - not met: ``bash .ci/run`` on a clean clone of 29eac6d passed in 72 minutes on 8 cores with 517 CPU-minutes (targets 40 and 300), and that of b6be585, with the crossing rows, in 73.9 minutes with 536 CPU-minutes (target 45); and the loop, model and ripple benches took 36-38, 30 and 33 minutes a corner there (16-17, 5-13 and 20 with spare cores). The run is bound by its CPU, set by the corrector's ring, the oscillator's slow nodes and the 3 us settling run (doc/long-runs.md, bench minutes). Every time-out is about three times its bench's run there, and every figure but ripple_dj and search_hold (new steps, within their spread) is that of the run of e8d0d66
    * - Q2
      - the review table was not where the specification puts it
      - low

@@ -81,6 +81,45 @@ and the detector's hold run to 200 ps, saving about 0.6 a corner). The rest of t
 the design's own time constants (the oscillator's slow nodes, the loop's 3 us settling, the
 corrector's ring), so the next cuts come with the repairs of those blocks.
 
+### The run of b6be585, with the crossing rows
+
+The pump, bias and divider-bench repairs added four benches' worth of rows: pump_offset (12 runs),
+bias_start (12), and the detector and divider at -40 and 125 C (6 more runs each). One `bash
+.ci/run` of b6be585 on a clean clone with an empty HOME and nothing beside it took 73.9 minutes and
+536 CPU-minutes in all (`/usr/bin/time`): 59.4 minutes for copwcl's rows and 13.4 for its faults,
+with pw_core's run beside them. For its first 15 minutes two one-thread ngspice runs of a cell
+check ran beside it. Read by `scripts/bench_minutes.py`:
+
+| bench | runs | minutes a run | CPU-minutes in all | time-out (minutes) |
+|---|---|---|---|---|
+| loop | 3 | 39.8-41.5 | 98.7 | 60 |
+| model | 3 | 15.4-32.3 | 77.4 | 45 |
+| ripple | 1 | 35.6 | 27.3 | 60 |
+| pump | 3 | 7.6-8.4 | 30.1 | 40 |
+| corrector | 69 | 2.0-6.7 | 208.3 (wall) | 15 |
+| enable | 3 | 5.5-6.2 | 17.9 (wall) | 25 |
+| detector | 9 | 2.1-3.0 | 22.0 (wall) | 15 |
+| divider | 9 | 1.3-1.6 | 13.0 (wall) | 15 |
+| pump_offset | 12 | 0.4-0.5 | 5.3 (wall) | 5 |
+| bias_start | 12 | under 0.1 | 0.6 (wall) | 1 |
+| oscillator | 3 | 2.6-2.8 | 8.0 (wall) | 12 |
+| regulator | 3 | 0.1 | 0.3 (wall) | 3 |
+| flow | 1 | 12.9 | 7.2 | 20 |
+| logic | 1 | under 0.1 | under 0.1 | 3 |
+| fault pump_half_current (model) | 3 | 7.2-13.3 | 66.7 | 45 |
+| fault div4_feedback (divider) | 3 | 2.2-2.6 | 7.3 (wall) | 15 |
+| fault count_sync_no_falling (logic) | 1 | under 0.1 | under 0.1 | 3 |
+| pw_core: core | 15 | 2.4-7.4 | 72.3 (wall) | 15 |
+
+The new rows cost about 25 CPU-minutes (pump_offset 5.3, bias_start 0.6, and 12 detector and
+divider runs of 1.2-1.6 CPU-minutes alone), within the 60 allowed for them. The detector's
+wide-flag runs at a 50 ps step and the divider bench's shorter run (120 ns, 1.15 against 2.03
+CPU-minutes a run) paid for part of it. The targets are still missed, by more than before: 536
+CPU-minutes against 300, 73.9 minutes against 45, and the loop (40-42), model (32 at typical) and
+ripple (36) benches over 20 minutes a corner under a sign-off run's load. The levers named above
+still stand: the corrector's ring sets its window, and the 84 corrector and core runs are again
+about 40 % of the run.
+
 ## Settling run: start and step size
 
 The loop bench places the settling run's start at the first compared reference edge and reads
