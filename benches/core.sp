@@ -42,13 +42,13 @@ xc_load clk vss cparasitic c=150f
 vgnd vss 0 0
 
 .control
-* 50 ns longer than the corrector bench: at sf the duty still creeps after 450 ns
-tran 5p 500n 0 30p
+* as long as the corrector bench, with the enable 10 ns earlier
+tran 5p 340n 0 30p
 * over the last 40 ns: pw_core's current in uA and where vc settled
-meas tran i_core avg i(vcore) from=460n to=500n
+meas tran i_core avg i(vcore) from=300n to=340n
 let i_core_ua = i_core*1e6
 echo "i_core_ua = $&i_core_ua"
-meas tran vc_end avg v(vc) from=460n to=500n
+meas tran vc_end avg v(vc) from=300n to=340n
 echo "vc_end_v = $&vc_end"
 * pw_measure.py's columns: clk is the loaded clock, and clkbuf shares vddr, so vddr fills both
 * supply columns

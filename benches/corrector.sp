@@ -36,26 +36,26 @@ xc_load clk_adc vss cparasitic c=150f
 vgnd vss 0 0
 
 .control
-tran 5p 450n 0 30p
+tran 5p 350n 0 30p
 * supply currents over the last 40 ns, in uA
-meas tran i_core avg i(vcore) from=410n to=450n
-meas tran i_buf avg i(vbuf) from=410n to=450n
+meas tran i_core avg i(vcore) from=310n to=350n
+meas tran i_buf avg i(vbuf) from=310n to=350n
 let i_core_ua = i_core*1e6
 let i_clkbuf_ua = i_buf*1e6
-meas tran i_sup avg i(vsup) from=410n to=450n
+meas tran i_sup avg i(vsup) from=310n to=350n
 let i_vddc_ua = -i_sup*1e6
-meas tran vddr_end avg v(vddr) from=410n to=450n
+meas tran vddr_end avg v(vddr) from=310n to=350n
 echo "i_vddc_ua = $&i_vddc_ua"
 echo "vddr_v = $&vddr_end"
 echo "i_core_ua = $&i_core_ua"
 echo "i_clkbuf_ua = $&i_clkbuf_ua"
-meas tran vc_end avg v(vc) from=410n to=450n
+meas tran vc_end avg v(vc) from=310n to=350n
 echo "vc_end_v = $&vc_end"
 * pump idle and replica nodes against vc, in mV
-meas tran idle_end avg v(xcore.xpump.idle) from=410n to=450n
+meas tran idle_end avg v(xcore.xpump.idle) from=310n to=350n
 let idle_offset_mv = 1000*(idle_end-vc_end)
 echo "idle_offset_mv = $&idle_offset_mv"
-meas tran rep_end avg v(xcore.xpump.rep) from=410n to=450n
+meas tran rep_end avg v(xcore.xpump.rep) from=310n to=350n
 let rep_offset_mv = 1000*(rep_end-vc_end)
 echo "rep_offset_mv = $&rep_offset_mv"
 * 10-90 % edges of clk_adc, last cycle

@@ -19,36 +19,33 @@ xmp_al1 ck ckb vddr vddr sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.5
 xmn_al2 ckb ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xmp_al2 ckb ck vddr vddr sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 * SELF-BIASED MIRROR
-xmp_ren rtop enb vddr vddr sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ opens the reference while disabled
-xr_ref rtop vbn vss rhigh w=0.5u l=23u b=0 $ about 68 kOhm: 11.6 uA at typical
-xmn_ref vbn vbn vss vss sg13_lv_nmos w=10u l=1u ng=4 as=2.175p ad=1.45p ps=16.74u pd=11.16u $ 2.5 um fingers throughout the mirror
-xmn_off vbn enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ en low stops every current
+* the bias runs while disabled, so the source, the replica and the follower start at balance
+xr_ref vddr vbn vss rhigh w=0.5u l=23u b=0 $ about 68 kOhm: 11.6 uA at typical
+xmn_ref vbn vbn vss vss sg13_lv_nmos w=10u l=1u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u $ 5 um fingers throughout the 1 um mirror: a 10 um finger carries a third more
 * SOURCE BIAS
 * the diode takes 5 uA fixed plus the amplifier's share of 10 uA: the loop trims the source by
 * +-50 %, enough for the PMOS-to-NMOS spread of the corners
-xmp_dio vbp vbp vddr vddr sg13_lv_pmos w=32u l=1u ng=4 as=6.96p ad=4.64p ps=49.74u pd=33.16u $ 1:4 to the source at its length, 10 uA at balance
-xmn_fix vbp vbn vss vss sg13_lv_nmos w=5u l=1u ng=2 as=1.45p ad=0.725p ps=11.16u pd=5.58u $ half of the diode's current
-xmp_off vbp en vddr vddr sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ source off while disabled
+xmp_dio vbp vbp vddr vddr sg13_lv_pmos w=32u l=1u ng=2 as=9.28p ad=4.64p ps=65.16u pd=32.58u $ 1:4 to the source at its length, 10 uA at balance
+xmn_fix vbp vbn vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u $ half of the diode's current
 * REPLICA AMPLIFIER
 * rep above vc takes current from the diode's side and lowers the source
-xmn_tail tail vbn vss vss sg13_lv_nmos w=10u l=1u ng=4 as=2.175p ad=1.45p ps=16.74u pd=11.16u $ 10 uA
+xmn_tail tail vbn vss vss sg13_lv_nmos w=10u l=1u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u $ 10 uA
 xmn_ina vbp vc tail vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u $ 0.5 uA/um, weak inversion: rep within 3.3 mV of vc at vc 0.39 V (fast)
 xmn_inb vddr rep tail vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u
 * REPLICA
 * source and sink through always-on gates into rep: with rep held at vc their drains sit where
-* the pump's do, so the loop sets the source equal to the sink at any vc
-xmp_rup rup vbp vddr vddr sg13_lv_pmos w=128u l=1u ng=16 as=20.88p ad=18.56p ps=149.2u pd=132.6u $ equal to the pump's devices
+* the pump's do, so the loop sets the source equal to the sink at any vc; rep's cap returns to vc,
+* so rep follows a slew of vc without drawing on the source
+xmp_rup rup vbp vddr vddr sg13_lv_pmos w=128u l=1u ng=8 as=23.2p ad=18.56p ps=162.9u pd=130.32u $ equal to the pump's devices
 xmp_rus rup vss rep vddr sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 xmn_rus rup vddr rep vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xmn_rds rdn vddr rep vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xmp_rds rdn vss rep vddr sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-xmn_rdn rdn vbn vss vss sg13_lv_nmos w=55u l=2u ng=22 as=8.7p ad=7.975p ps=66.96u pd=61.38u
-xc_rep rep vss cap_cmim w=52u l=52u $ 4 pF: dominant pole, crossing about 10 MHz against the diode's 15 MHz
-xmn_rpre rep enb vc vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ rep starts at vc, so the replica loop starts near balance
-xmp_rpre rep en vc vddr sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xmn_rdn rdn vbn vss vss sg13_lv_nmos w=52.5u l=2u ng=10 as=9.135p ad=7.6125p ps=66.48u pd=55.4u
+xc_rep rep vc cap_cmim w=52u l=52u $ 4 pF to vc: dominant pole, crossing about 10 MHz against the diode's 15 MHz
 * PUMP
-xmp_up up vbp vddr vddr sg13_lv_pmos w=128u l=1u ng=16 as=20.88p ad=18.56p ps=149.2u pd=132.6u $ 40 uA: the W/L of 64/0.5 um keeps the slow corner's headroom; four times its gate area halves the mismatch to the replica
-xmn_dn dn vbn vss vss sg13_lv_nmos w=55u l=2u ng=22 as=8.7p ad=7.975p ps=66.96u pd=61.38u $ 40 uA from the 10/1 um reference: at 2 um the width is 55 um, not 80, as the longer device carries more per square; 110 um2 against the replica sink
+xmp_up up vbp vddr vddr sg13_lv_pmos w=128u l=1u ng=8 as=23.2p ad=18.56p ps=162.9u pd=130.32u $ 40 uA: the W/L of 64/0.5 um keeps the slow corner's headroom; four times its gate area halves the mismatch to the replica
+xmn_dn dn vbn vss vss sg13_lv_nmos w=52.5u l=2u ng=10 as=9.135p ad=7.6125p ps=66.48u pd=55.4u $ 40 uA from the 10/1 um reference: the current per um grows with the finger width, so 5.25 um fingers; 105 um2 against the replica sink
 * transmission gates: the NMOS alone starves at vc 0.75 V on vddr 1.04 V, the PMOS alone at 0.4 V;
 * small, since their channel charge and junctions offset the lock: halving them took the fast
 * corner from 1.23 to 0.78 % duty error; 0.08 to 0.17 V drop at the slow corner
@@ -63,17 +60,17 @@ xmp_di dn ck idle vddr sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u
 * IDLE FOLLOWER
 * unity-gain amplifier: the switched nodes carry charge between vc and idle in proportion to
 * their difference, about 0.5 % duty for 10 mV
-xmn_btail btail vbn vss vss sg13_lv_nmos w=40u l=1u ng=16 as=6.525p ad=5.8p ps=50.22u pd=44.64u $ 40 uA: twice the current halves how far the idle node moves for an up/down difference
+xmn_btail btail vbn vss vss sg13_lv_nmos w=40u l=1u ng=8 as=7.25p ad=5.8p ps=52.9u pd=42.32u $ 40 uA: twice the current halves how far the idle node moves for an up/down difference
 xmn_bp bd vc btail vss sg13_lv_nmos w=40u l=1u ng=4 as=8.7p ad=5.8p ps=61.74u pd=41.16u $ 0.5 uA/um, weak inversion for the lowest VGS: at vc 0.39 V (fast) idle sits 11 mV above vc
 xmn_bn idle idle btail vss sg13_lv_nmos w=40u l=1u ng=4 as=8.7p ad=5.8p ps=61.74u pd=41.16u
-xmp_bd bd bd vddr vddr sg13_lv_pmos w=32u l=1u ng=4 as=6.96p ad=4.64p ps=49.74u pd=33.16u $ 0.6 uA/um, weak inversion: the pair's drain keeps 0.1 V at vc 0.75 V on vddr 1.04 V
-xmp_bo idle bd vddr vddr sg13_lv_pmos w=32u l=1u ng=4 as=6.96p ad=4.64p ps=49.74u pd=33.16u
+xmp_bd bd bd vddr vddr sg13_lv_pmos w=32u l=1u ng=2 as=9.28p ad=4.64p ps=65.16u pd=32.58u $ 0.6 uA/um, weak inversion: the pair's drain keeps 0.1 V at vc 0.75 V on vddr 1.04 V
+xmp_bo idle bd vddr vddr sg13_lv_pmos w=32u l=1u ng=2 as=9.28p ad=4.64p ps=65.16u pd=32.58u
 xc_idle idle vss cap_cmim w=37u l=37u $ 2 pF: takes the steered 40 uA at 500 MHz, 20 mV pp
-xmn_pre idle enb vc vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ idle follows the preset while disabled
-xmp_pre idle en vc vddr sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xmn_pre idle enb vc vss sg13_lv_nmos w=20u l=0.13u ng=2 as=5.8p ad=2.9p ps=41.16u pd=20.58u $ idle tied to vc while disabled; wide, so the source's 40 uA reaches vc and not the follower
+xmp_pre idle en vc vddr sg13_lv_pmos w=20u l=0.13u ng=2 as=5.8p ad=2.9p ps=41.16u pd=20.58u
 * FILTER
-* the loop is first order: the pump integrates and the delay stage is static; at 5.8 pF the typical
-* corner's 0.57 /V duty gain gave a time constant of about 130 ns
-xc_filter1 vc vss cap_cmim w=36u l=36u $ 1.95 pF each, 3.9 pF: 10 mV pp ripple from 40 uA
-xc_filter2 vc vss cap_cmim w=36u l=36u
+* the loop is first order: the pump integrates and the delay stage is static; 1.95 pF gives a
+* time constant of about 25 ns at typical
+xc_filter1 vc vss cap_cmim w=25.5u l=25.5u $ 0.98 pF each, 1.95 pF: 20 mV pp ripple from 40 uA
+xc_filter2 vc vss cap_cmim w=25.5u l=25.5u
 .ends

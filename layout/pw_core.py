@@ -265,18 +265,18 @@ PAIRS = [
     # delay-stage amplifier and pump bias
     (("vddr", ["xdelay.xmp_dio#0", "xdelay.xmp_mir#0", "xdelay.xmp_mir#1", "xdelay.xmp_dio#1",
                "xpump.xmp_dio", "xpump.xmp_bd#0", "xpump.xmp_bo#0", "xpump.xmp_bo#1",
-               "xpump.xmp_bd#1", "xpump.xmp_ren", "xpump.xmp_off", "xpump.xmp_enb"]),
+               "xpump.xmp_bd#1", "xpump.xmp_enb"]),
      ("vss", ["xdelay.xmn_amp", "xdelay.xmn_dio", "xdelay.xr_deg", "xpump.xmn_ref",
               "xpump.xmn_fix", "xpump.xmn_tail", "xpump.xmn_ina#0", "xpump.xmn_inb#0",
-              "xpump.xmn_inb#1", "xpump.xmn_ina#1", "xpump.xmn_off", "xpump.xmn_enb"])),
+              "xpump.xmn_inb#1", "xpump.xmn_ina#1", "xpump.xmn_enb"])),
     # switches and their clock phases beside the source and its replica, interleaved
     (("vss", ["xpump.xmn_uv", "xpump.xmn_ui", "xpump.xmn_dv", "xpump.xmn_di", "xpump.xmn_rus",
-              "xpump.xmn_rds", "xpump.xmn_rpre", "xpump.xmn_pre", "xpump.xmn_ckb", "xpump.xmn_ckd",
+              "xpump.xmn_rds", "xpump.xmn_pre", "xpump.xmn_ckb", "xpump.xmn_ckd",
               "xpump.xmn_ck", "xpump.xmn_al1", "xpump.xmn_al2", "xpump.xmn_btail",
               "xpump.xmn_bp#0", "xpump.xmn_bn#0", "xpump.xmn_bn#1", "xpump.xmn_bp#1"]),
      ("vddr", ["feed:xpump_dn", "feed:xpump_rdn", "xpump.xmp_ckb", "xpump.xmp_ckd", "xpump.xmp_ck",
                "xpump.xmp_al1", "xpump.xmp_al2", "xpump.xmp_uv", "xpump.xmp_ui", "xpump.xmp_dv",
-               "xpump.xmp_di", "xpump.xmp_rus", "xpump.xmp_rds", "xpump.xmp_rpre", "xpump.xmp_pre",
+               "xpump.xmp_di", "xpump.xmp_rus", "xpump.xmp_rds", "xpump.xmp_pre",
                "xpump.xmp_up#0", "xpump.xmp_rup#0", "xpump.xmp_rup#1", "xpump.xmp_up#1",
                "xpump.xmp_up#2", "xpump.xmp_rup#2", "xpump.xmp_rup#3", "xpump.xmp_up#3"])),
     # sink and replica sink, common centroid over two rows, fed down to their switches
@@ -367,7 +367,7 @@ def build(out):
                     channels_of.setdefault(net, set()).add(index)
     feeds = {(element.terminals[0][0], index) for index, pair in enumerate(pairs)
              for _, element in pair["rows"][1]["elements"] if element.cell is None}
-    cap_nets = {devices[name][1]["a"] for name, _ in CAPACITORS}
+    cap_nets = {devices[name][1][plate] for name, _ in CAPACITORS for plate in ("a", "b")}
     global_nets = sorted(net for net, found in channels_of.items()
                          if net in cap_nets or net in ("vss", "vddr")
                          or len(found) - sum((net, i) in feeds for i in found) > 1)
@@ -412,6 +412,11 @@ def build(out):
         pair["top_rail"] = upper["base"] + RAIL_OFFSET
 
     # DRAW ROWS, RAILS, TAPS AND WELLS
+    # every element stands at its row's channel edge, so a short device beside a tall one keeps its
+    # stubs short and only its Metal1 drops to the rail grow: the clock phases run in such a row
+    def element_base(row, element):
+        return row["base"] + row["facing"] * (row["height"] - element.height)
+
     bands = []   # y ranges free of Metal3 and Metal4 across the rows, for the capacitors' lines
     for index, pair in enumerate(pairs):
         for row in pair["rows"]:
@@ -421,9 +426,10 @@ def build(out):
             for x, element in row["elements"]:
                 if element.cell is None:
                     continue
-                top.add(gdstk.Reference(element.cell, origin=(snap(x), snap(base)), x_reflection=facing < 0))
+                near = element_base(row, element)
+                top.add(gdstk.Reference(element.cell, origin=(snap(x), snap(near)), x_reflection=facing < 0))
                 for rx, ry, width in element.rails:
-                    draw.box(METAL[1], x + rx - width / 2, base + facing * ry,
+                    draw.box(METAL[1], x + rx - width / 2, near + facing * ry,
                              x + rx + width / 2, base - facing * (RAIL_OFFSET - 0.1))
             rail_y = base - facing * RAIL_OFFSET
             draw.box(METAL[1], spine_x[rail] - SUPPLY_SPINE / 2, rail_y - RAIL_WIDTH / 2, x1 + 0.5,
@@ -451,7 +457,7 @@ def build(out):
                 for net, tx, ty in element.terminals:
                     if ty is None:
                         continue
-                    x_at, y_from, y_to = x + tx, base + facing * ty, pair["tracks"][net]
+                    x_at, y_from, y_to = x + tx, element_base(row, element) + facing * ty, pair["tracks"][net]
                     stub = METAL[2] if facing > 0 else METAL[4]
                     draw.box(stub, x_at - WIRE / 2, y_from, x_at + WIRE / 2, y_to + facing * 0.145)
                     draw.centred(VIA[2] if facing > 0 else VIA[3], x_at, y_to, VIA_SIZE, VIA_SIZE)
@@ -515,13 +521,13 @@ def build(out):
         draw.centred(TOPVIA1, island, line_top, 0.42, 0.42)
         draw.box(TOPMETAL1, island - 0.63, line_top - 0.82, x0 + 3.0, line_top + 0.82)
         draw.centred(VIA[4], island, line_top, VIA_SIZE, VIA_SIZE)
-        lines.append((devices[name][1]["a"], island, line_top))
+        lines.append((devices[name][1]["a"], island, island, line_top))
         for dx in (0.0, 0.6, 1.2):
             draw.centred(VIA[4], x0 + 0.3 + dx, line_bottom, VIA_SIZE, VIA_SIZE)
-        lines.append(("vss", x0 + 1.5, line_bottom))
-    for net, x, level in lines:
+        lines.append((devices[name][1]["b"], x0 + 0.3, x0 + 1.5, line_bottom))
+    for net, left, right, level in lines:
         x_spine = spine_x[net]
-        draw.box(METAL[4], min(x, x_spine) - 0.15, level - 0.15, max(x, x_spine) + 0.15, level + 0.15)
+        draw.box(METAL[4], min(left, x_spine) - 0.15, level - 0.15, max(right, x_spine) + 0.15, level + 0.15)
         draw.centred(VIA[3], x_spine, level, VIA_SIZE, VIA_SIZE)
         draw.centred(METAL[3], x_spine, level, 0.56, 0.26)
         draw.centred(VIA[2], x_spine, level, VIA_SIZE, VIA_SIZE)

@@ -515,7 +515,7 @@ def startup_after(t, enable, v, threshold, band, window):
 CORRECTOR_PERIOD = 2e-9
 CORRECTOR_EDGE = 40e-12
 CORRECTOR_ENABLE = 20e-9
-CORRECTOR_STOP = 380e-9
+CORRECTOR_STOP = 300e-9
 
 
 def corrector_settle(env, folder):
