@@ -3,7 +3,7 @@
 * AMPLIFIER
 * common source with degeneration: the discharge current follows vc nearly linearly
 xmn_amp vp vc src vss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ wide: the current follows (vc - VT) / R
-xr_deg src vss vss rppd w=0.5u l=12u b=0 $ about 6.3 kOhm: the drawn block locks at vc 0.60-0.62 V at slow and sf, 0.39 V at fast and fs
+xr_deg src vss vss rppd w=0.5u l=12u b=0 $ about 6.3 kOhm: the drawn block locks at vc 0.54-0.56 V at slow and sf, 0.35-0.37 V at fast and fs
 xmp_dio vp vp vddr vddr sg13_lv_pmos w=16u l=0.5u ng=2 as=4.64p ad=2.32p ps=33.16u pd=16.58u $ load diode, mirrored 1:1; wide for headroom
 xmp_mir vn vp vddr vddr sg13_lv_pmos w=16u l=0.5u ng=2 as=4.64p ad=2.32p ps=33.16u pd=16.58u
 xmn_dio vn vn vss vss sg13_lv_nmos w=6u l=0.5u ng=1 as=1.74p ad=1.74p ps=12.58u pd=12.58u $ 1:1 to the starving device

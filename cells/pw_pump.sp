@@ -30,7 +30,7 @@ xmn_fix vbp vbn vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.45p ad=1.45p ps=10.58u 
 * REPLICA AMPLIFIER
 * rep above vc takes current from the diode's side and lowers the source
 xmn_tail tail vbn vss vss sg13_lv_nmos w=10u l=1u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u $ 10 uA
-xmn_ina vbp vc tail vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u $ 0.5 uA/um, weak inversion: rep within 3.3 mV of vc at vc 0.39 V (fast)
+xmn_ina vbp vc tail vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u $ 0.5 uA/um, weak inversion: rep within 9 mV of vc at vc 0.37 V (fast), where the tail leaves saturation
 xmn_inb vddr rep tail vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u
 * REPLICA
 * source and sink through always-on gates into rep: with rep held at vc their drains sit where
@@ -61,7 +61,7 @@ xmp_di dn ck idle vddr sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u
 * unity-gain amplifier: the switched nodes carry charge between vc and idle in proportion to
 * their difference, about 0.5 % duty for 10 mV
 xmn_btail btail vbn vss vss sg13_lv_nmos w=40u l=1u ng=8 as=7.25p ad=5.8p ps=52.9u pd=42.32u $ 40 uA: twice the current halves how far the idle node moves for an up/down difference
-xmn_bp bd vc btail vss sg13_lv_nmos w=40u l=1u ng=4 as=8.7p ad=5.8p ps=61.74u pd=41.16u $ 0.5 uA/um, weak inversion for the lowest VGS: at vc 0.39 V (fast) idle sits 11 mV above vc
+xmn_bp bd vc btail vss sg13_lv_nmos w=40u l=1u ng=4 as=8.7p ad=5.8p ps=61.74u pd=41.16u $ 0.5 uA/um, weak inversion for the lowest VGS: at vc 0.37 V (fast) idle sits 12 mV above vc
 xmn_bn idle idle btail vss sg13_lv_nmos w=40u l=1u ng=4 as=8.7p ad=5.8p ps=61.74u pd=41.16u
 xmp_bd bd bd vddr vddr sg13_lv_pmos w=32u l=1u ng=2 as=9.28p ad=4.64p ps=65.16u pd=32.58u $ 0.6 uA/um, weak inversion: the pair's drain keeps 0.1 V at vc 0.75 V on vddr 1.04 V
 xmp_bo idle bd vddr vddr sg13_lv_pmos w=32u l=1u ng=2 as=9.28p ad=4.64p ps=65.16u pd=32.58u
