@@ -197,6 +197,35 @@ corrector and core benches on the extracted netlist.
   difference of their rise and fall delays. They are now twice as wide, with the aligning pair
   scaled with them: 0.72 % at slow (corrector bench, extracted), 0.80 % in the core bench.
 
+- Magic's extraction writes one device per gate finger, and a run's CPU is almost all the PSP
+  model's evaluation, so the extracted pw_core (208 devices against 100 schematic instances) cost
+  twice the schematic's run. The 1 um NMOS mirror went to 5 um fingers, the 2 um sink pair to
+  5.25 um fingers and the PMOS source, replica source, diode and follower load to 16 um fingers:
+  146 extracted devices. The kit's current per um grows with finger width (10 um NMOS fingers at
+  L = 1 um carry 33 % more than 5 um ones, and 13.75 um fingers at 2 um 45 % more than 2.5 um
+  ones, which took the replica amplifier out of its range), so the sink pair is 52.5 um, within
+  2.2 % of its old current at all five corners. 32 um PMOS fingers break the latch-up rule LU.a.
+  The 16 um row first lengthened the clock phases' stubs (ck 28.4 to 35.1 fF) and took the slow
+  corner to 1.74 % duty error; each device now stands at its row's channel edge. One corrector
+  run at typical takes 76.9 s of CPU against 121.6 s and one core run 73.0 s against 115.1 s
+  (`signoff sim`, alone, with the shorter runs below).
+- The corrector rang after its enable (extracted, typical: 69 % at the enable, 48.7 % at 200 ns,
+  49.87 % at 300 ns, 49.72 % at the end), so its benches ran 450 and 500 ns. The replica's 4 pF
+  went to ground, so rep followed a slew of vc only by unbalancing the replica source against its
+  sink, and the pump's source carried the same error: the filter saw about -2 pF through the
+  replica loop's lag, and halving the filter made the ring far worse. At the enable vbp also had
+  to fall 0.4 V from vddr on 3.5 pF of gates from 15 uA (100-150 ns) while the sink came up in
+  25 ns. The replica's capacitor now returns to vc, the pump's reference, replica and follower run
+  while the corrector is disabled (pw_core draws 259 uA from vddr then, 115 uA before, at
+  typical), idle's preset switches are 20/20 um and the filter is 1.95 pF. The loop settles
+  without ring, within 1.5 % by 71-166 ns and within 0.08 % of its final duty by 147 ns (typical)
+  to 286 ns (slow), so the corrector bench runs 350 ns, the core bench 340 ns and the model's
+  corrector fit 300 ns. Duty error at input duty 50 % (corrector bench, extracted): 0.185 / 0.315 /
+  0.345 % at typical / slow / fast against 0.284 / 0.811 / 0.097 %. The fast corner's rise comes
+  with its lock at vc 0.37 V, where the replica and follower tails leave saturation (rep 9 mV off
+  vc). The same design cut at 300, 320 and 450 ns read 0.422 / 0.363 / 0.267 % at slow, which set
+  the 350 ns stop.
+
 ## Corrector enable
 
 - With creg enabled 60 ns before the corrector, vddr was still ramping (0.87 V at the slow corner) and
@@ -366,7 +395,7 @@ filter drags vmid down and vmid's follower slews both back, and 150 ns no longer
    7.28 mV (17.5 before); at ss with bcs passives and 125 C the bias's starved state leaves 185 mV
    (listed under crossings).
 
-### duty_mismatch (at most 1.5 %, met on the schematic at the second attempt, missed on the drawn block after three)
+### duty_mismatch (at most 1.5 %, met on the schematic at the second attempt, missed on the drawn block after three, met at the fourth)
 
 Each attempt is the corrector bench with 20 fixed-seed mismatch samples at the typical corner
 (`signoff sim signoff/copwcl.toml corrector --samples 20`, schematic).
@@ -436,6 +465,14 @@ kept. The design kept reads 1.64 / 1.46 / 1.46 % at input duty 25 / 50 / 75 % in
 of d17f674 (the corrector bench at its 30 ps step), sample 3 at duty 25 % being the one value over. No fourth attempt is made until the rest of the IP is built.
 The next step is known: wider switches, with the systematic offset of their drawn clock wiring
 found and removed.
+
+4. Fourth attempt, the redraw of pw_core in wider fingers with the replica's capacitor on vc and
+   the pump's bias running while disabled (see "pw_core layout and extraction"). The switches are
+   unchanged. On its extraction (`signoff sim signoff/copwcl.toml corrector --samples 20`, 350 ns
+   bench) the worst of 20 samples reads 1.437 / 1.276 / 1.249 % at input duty 25 / 50 / 75 %
+   (sample 13 each time, next 1.138 % at sample 3), none over 1.5 %, and the row is met. The
+   kit's draws follow the extracted device list, which changed, so sample numbers do not map to
+   the earlier runs. The typical offset fell to 0.10-0.51 % over the three input duties.
 
 ### static_offset (net pump charge over the pump current with aligned edges, at most 10 ps)
 

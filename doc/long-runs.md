@@ -179,6 +179,17 @@ the largest share of the sign-off run's CPU. Neither does, and the bench is unch
 The window is therefore set by the corrector loop's ring, which the corrector's repair over the
 whole temperature range will change. Until then its runs cost what they did.
 
+The ring came from the replica's capacitor, which went to ground, and from the pump's bias
+starting only at the enable (doc/failures.md, "pw_core layout and extraction"). With both mended
+and pw_core redrawn in wider fingers (146 extracted devices against 208), the loop settles within
+0.08 % of its final duty by 147 ns after the enable at typical and 286 ns at slow. The corrector
+bench now runs 350 ns and the core bench 340 ns, each measuring its last 40 ns, and the model's
+corrector fit 300 ns. Runs of the same design to 450 ns, cut at 300, 320 and 450 ns, read 0.422 /
+0.363 / 0.267 % at slow, 0.346 / 0.349 / 0.343 % at fast and 0.179 / 0.180 / 0.198 % at typical,
+with the settling time the same at every stop. The 350 ns bench reads 0.315 % at slow, within
+the 0.08 % spread of the 450 ns figure. One corrector run at typical takes 76.9 s of CPU alone against 121.6 s,
+one core run 73.0 s against 115.1 s.
+
 ## Oscillator's slow nodes and the band table
 
 The varactor gates and their bias ladder settle for about 150 ns after the oscillator starts.
