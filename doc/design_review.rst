@@ -123,7 +123,7 @@ the run that shows its repair, or says what waits.
      - worst of 20 corrector mismatch samples 1.54-1.60 % against 1.5
      - medium
      - two more recorded attempts
-     - second attempt (larger matched pairs, replica preset, both clock phases from clk_adc): worst of 20 samples 1.22 / 1.32 / 1.25 % at input duty 25 / 50 / 75 % (corrector bench, typical, row duty_mismatch); doc/failures.md
+     - second attempt (larger matched pairs, replica preset, both clock phases from clk_adc): worst of 20 samples 1.22 / 1.32 / 1.25 % at input duty 25 / 50 / 75 % on the schematic; missed on the drawn block (1.64 %) and met at the fourth attempt, pw_core redrawn in wider fingers with the replica's capacitor on vc: 1.437 / 1.276 / 1.249 % (corrector bench, extracted pw_core, typical, row duty_mismatch, sign-off run of 3052358); doc/failures.md
    * - L6
      - settling runs started 167 ps (slow) and 446 ps (fast) off where 300 ps was asked, and read the phase at a 50 ps largest step
      - medium
@@ -327,7 +327,7 @@ Review of the layout and flow landing
      - the sign-off run had no margin for a slower machine: on an 8-core machine 2.8 times slower than the bench minutes table the loop bench was cut at its 60-minute time-out at every corner and CI failed
      - high
      - the oscillator fit's runs, the loop bench's two runs and the model's block fits and band table run as parallel one-thread ngspice processes; the band table from settled runs with vctrl stepped; the ripple and detector benches at larger steps where their figures hold; the corrector's step and window, the settling run's step and stop and a stepped band table measured and kept, since each moved a figure; each bench's time-out at about three times its time; pw_core's sign-off beside copwcl's
-     - not met: ``bash .ci/run`` on a clean clone of 29eac6d passed in 72 minutes on 8 cores with 517 CPU-minutes (targets 40 and 300), and that of b6be585, with the crossing rows, in 73.9 minutes with 536 CPU-minutes (target 45); and the loop, model and ripple benches took 36-38, 30 and 33 minutes a corner there (16-17, 5-13 and 20 with spare cores). The run is bound by its CPU, set by the corrector's ring, the oscillator's slow nodes and the 3 us settling run (doc/long-runs.md, bench minutes). Every time-out is about three times its bench's run there, and every figure but ripple_dj and search_hold (new steps, within their spread) is that of the run of e8d0d66
+     - not met: ``bash .ci/run`` on a clean clone of 29eac6d passed in 72 minutes on 8 cores with 517 CPU-minutes (targets 40 and 300), and that of b6be585, with the crossing rows, in 73.9 minutes with 536 CPU-minutes (target 45); and the loop, model and ripple benches took 36-38, 30 and 33 minutes a corner there (16-17, 5-13 and 20 with spare cores). The run is bound by its CPU, almost all of it the PSP model's evaluation, so it follows the device count and the simulated time (doc/long-runs.md, bench minutes). pw_core redrawn in wider fingers (146 extracted devices against 208) with the corrector's ring mended cut the corrector and core benches to 350 and 340 ns: that of 3052358 passed in 68.3 minutes with 495 CPU-minutes, the loop, model and ripple benches still at 39-41, 32 and 33 minutes a corner. The oscillator's slow nodes and the 3 us settling run set the rest. Every time-out but those of the loop, model and ripple benches (1.4-1.8 times their runs) is about three times its bench's run, and the figures that moved are those of the redrawn corrector, listed in doc/long-runs.md
    * - Q2
      - the review table was not where the specification puts it
      - low

@@ -27,7 +27,7 @@ controller (rtl/): ref_in, div, q1 q0, wide in; band, enables, cp_en, lf_preset,
 ## Results
 
 <!-- BEGIN results: written by make datasheet (scripts/datasheet.py), edit doc/datasheet.in.md instead -->
-Worst figure of each row of the specification over every corner, from the sign-off run of b6be585.
+Worst figure of each row of the specification over every corner, from the sign-off run of 3052358.
 Every corner, the project's own rows and the stretch rows are in doc/datasheet.md.
 
 | row | limit | worst | where | from | status |
@@ -40,17 +40,17 @@ Every corner, the project's own rows and the stretch rows are in doc/datasheet.m
 | coldstart | <= 20 us | 8.55 | fast_1p26V_m40C | model | met |
 | loop_bandwidth | 1 to 2.2 MHz | 1.169 | fast_1p26V_m40C | model | met |
 | phase_margin | >= 50 deg | 56.63 | fast_1p26V_m40C | model | met |
-| jitter | <= 1500 fs rms | 563.2 | typ_1p20V_27C | model, estimate (extracted pw_core on the sampling path) | met |
-| duty | <= 1.5 % | 0.8111 | slow_1p14V_125C, duty_in=50 | extracted pw_core, rest schematic | met |
-| duty_mismatch | <= 1.5 % | 1.639 | typ_1p20V_27C, duty_in=25, sample 3 | extracted pw_core, rest schematic | open, missed |
-| settle | <= 400 ns | 285.7 | slow_1p14V_125C, duty_in=75 | extracted pw_core, rest schematic | met |
-| ripple_dj | <= 15 ps pp | 13.68 | slow_1p14V_125C | extracted pw_core, rest schematic | met |
+| jitter | <= 1500 fs rms | 562.7 | typ_1p20V_27C | model, estimate (extracted pw_core on the sampling path) | met |
+| duty | <= 1.5 % | 0.5097 | typ_1p20V_27C, duty_in=25 | extracted pw_core, rest schematic | met |
+| duty_mismatch | <= 1.5 % | 1.437 | typ_1p20V_27C, duty_in=25, sample 13 | extracted pw_core, rest schematic | met |
+| settle | <= 400 ns | 165.7 | slow_1p14V_125C, duty_in=50 | extracted pw_core, rest schematic | met |
+| ripple_dj | <= 15 ps pp | 13.14 | slow_1p14V_125C | extracted pw_core, rest schematic | met |
 | lock_typical | <= 20 ps | 15.59 | typ_1p20V_27C | schematic, settling run | met |
 | lock_corners | <= 20 ps | 23.23 | slow_1p14V_125C | schematic, settling run | open, missed |
 | lock_count | <= 0 cycles | 0 | typ_1p20V_27C | extracted pw_core, rest schematic | met |
 | lock_sign | >= 1 | 1 | typ_1p20V_27C | extracted pw_core, rest schematic | met |
-| power | <= 36 mW | 10.05 | typ_1p20V_27C | extracted pw_core, rest schematic | met |
-| model_agreement | <= 20 % of step | 11.2 | slow_1p14V_125C | model against transistors | met |
+| power | <= 36 mW | 9.989 | typ_1p20V_27C | extracted pw_core, rest schematic | met |
+| model_agreement | <= 20 % of step | 10.2 | slow_1p14V_125C | model against transistors | met |
 | logic_bench | <= 0 | 0 | typ_1p20V_27C | RTL | met |
 | logic_cases | >= 6 | 29 | typ_1p20V_27C | RTL | met |
 | logic_reset | <= 0 | 0 | typ_1p20V_27C | RTL | met |
@@ -59,7 +59,7 @@ Every corner, the project's own rows and the stretch rows are in doc/datasheet.m
 | flow_hold_slow | >= 0 ns | 0.3044 | typ_1p20V_27C | layout of the controller (OpenROAD) | met |
 | flow_setup_fast | >= 0 ns | 1.173 | typ_1p20V_27C | layout of the controller (OpenROAD) | met |
 | flow_hold_fast | >= 0 ns | 0.0891 | typ_1p20V_27C | layout of the controller (OpenROAD) | met |
-| core_duty | <= 1.5 % | 0.9476 | slow_1p14V_125C, duty_in=25 | extracted pw_core | met |
+| core_duty | <= 1.5 % | 0.5103 | sf_1p14V_m40C, duty_in=50 | extracted pw_core | met |
 <!-- END results -->
 
 Rows that are not met stand in `signoff/pending` with their best figures and reasons, with the

@@ -22,11 +22,9 @@ the same but for ripple_dj and search_hold (doc/long-runs.md).
 
 The typical corner settles with a static phase offset of about -20 ps, so lock_typical and
 lock_corners stay open after three recorded attempts (doc/failures.md). The mismatch row of the
-corrector was met on the schematic (1.32 %) and is missed on the drawn block by one value: sample 3
-at input duty 25 % (1.64 %); the same sample reads 1.46 % at 50 and 75 %, and the other 19 stay
-under 1.5 %. A third attempt, switches four times wider, reached 1.51 % and moved slow and fast to
-1.30-1.35 %, so it was not kept; the row stands in signoff/pending after three attempts
-(doc/failures.md). The duty error at fast, 0.56 % on the former schematic, is 0.09-0.10 % on the
+corrector was met on the schematic (1.32 %) and missed on the drawn block by one value, sample 3
+at input duty 25 % (1.64 %). The block redrawn in wider fingers with its ring mended meets it at
+1.437 % (sign-off run of 3052358, doc/failures.md). The duty error at fast, 0.56 % on the former schematic, is 0.09-0.10 % on the
 extracted block. core_duty at the core bench's two other corners reads 0.51-0.60 % (sf, 1.14 V,
 -40 C) and 0.41-0.51 % (fs, 1.14 V, 125 C); the configuration signs off (SIGNOFF PASS pw_core).
 The model's pump currents are the DC sweep scaled by the charge a pulse delivers (6-7 % less than
@@ -148,11 +146,11 @@ wires them with gdstk into build/gds/pw_core.gds. The GDS is never committed.
   (ABBA twice), the sink with its replica (common centroid over two rows), the delay stage's
   mirror, the idle follower's pair and load, and the replica amplifier's pair. The kit's rules ask
   for no dummy devices, and none are drawn.
-- The four large capacitors (4, 2 and twice 1.95 pF, 6,670 um2 of MIM) lie over the rows in two
+- The four large capacitors (4, 2 and twice 0.98 pF, 5,373 um2 of MIM) lie over the rows in two
   columns; their plates reach the spines on Metal4 along bands where the rows use neither Metal3
   nor Metal4. C1 (12 fF) stands in the path's row beside the delay stage.
 - vddr and vss reach every row on a 0.5 um Metal1 rail over a tap from 2 um Metal2 spines; the core
-  draws 0.47-0.52 mA (corrector bench, extracted, sign-off run of d17f674).
+  draws 0.43-0.47 mA (corrector bench, extracted, sign-off run of 3052358).
 - Ports: en and vc on their Metal2 spines, vddr and vss on theirs, and in, out and clk on their
   Metal3 tracks in the channel that uses them.
 

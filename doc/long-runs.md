@@ -120,6 +120,71 @@ ripple (36) benches over 20 minutes a corner under a sign-off run's load. The le
 still stand: the corrector's ring sets its window, and the 84 corrector and core runs are again
 about 40 % of the run.
 
+### The run of 3052358, with pw_core redrawn
+
+pw_core was redrawn in wider fingers (146 extracted devices against 208) with the corrector's ring
+mended, so the corrector and core benches run 350 and 340 ns and the model's corrector fit 300 ns
+(section "Corrector and core benches" below). One `bash .ci/run` of 3052358 on a clean clone with
+an empty HOME and nothing beside it took 68.3 minutes and 495 CPU-minutes in all
+(`/usr/bin/time`): 51.8 minutes for copwcl's rows and 15.2 for its faults, with pw_core's run
+(21.5 minutes) beside the rows. Nothing else ran beside it. Read by `scripts/bench_minutes.py`:
+
+| bench | runs | minutes a run | CPU-minutes in all | time-out (minutes) |
+|---|---|---|---|---|
+| loop | 3 | 39.1-40.5 | 107.9 | 60 |
+| model | 3 | 14.1-31.8 | 77.3 | 45 |
+| ripple | 1 | 33.4 | 26.9 | 60 |
+| pump | 3 | 6.9-8.5 | 29.7 | 40 |
+| corrector | 69 | 1.3-4.2 | 148.4 (wall) | 15 |
+| enable | 3 | 4.5-5.0 | 14.2 (wall) | 25 |
+| detector | 9 | 2.1-2.8 | 21.4 (wall) | 15 |
+| divider | 9 | 1.7-2.2 | 17.5 (wall) | 15 |
+| pump_offset | 12 | 0.6-0.8 | 7.7 (wall) | 5 |
+| bias_start | 12 | under 0.1 | 0.8 (wall) | 1 |
+| oscillator | 3 | 2.2-2.7 | 7.4 (wall) | 12 |
+| regulator | 3 | 0.1 | 0.4 (wall) | 3 |
+| flow | 1 | 10.7 | 6.9 | 20 |
+| logic | 1 | under 0.1 | under 0.1 | 3 |
+| fault pump_half_current (model) | 3 | 8.4-15.1 | 75.1 | 45 |
+| fault div4_feedback (divider) | 3 | 2.9-3.0 | 9.0 (wall) | 15 |
+| fault count_sync_no_falling (logic) | 1 | under 0.1 | under 0.1 | 3 |
+| pw_core: core | 15 | 1.9-3.6 | 40.9 (wall) | 15 |
+
+The corrector's 69 runs took 148 wall-minutes against 208 and the core's 15 took 41 against 72,
+and the whole run 41 CPU-minutes and 5.6 minutes less than that of b6be585. The loop bench (108
+against 99) and the model-row fault (75 against 67) took more, although only their fit of the
+corrector changed, so a bench's CPU under a sign-off run's load carries about 10 % of spread. The
+targets are still missed: 495 CPU-minutes against 300, 68.3 minutes against 40 (45 with the
+crossing rows), and the loop (39-41), model (32 at typical) and ripple (33) benches over 20
+minutes a corner. Their time-outs stand at 1.4-1.8 times their runs here, since three times the
+loop bench's run would reach CI's own 120 minutes.
+
+Every figure of the README's table is that of the run of b6be585 within its spread except those
+of the corrector's rows, whose block changed: duty 0.51 % worst (typical, input duty 25 %; 0.81 %
+at slow before), duty_mismatch 1.437 % (1.639 %, now met), settle 165.7 ns (285.7), core_duty
+0.510 % (0.948), ripple_dj 13.14 ps (13.68), power 9.989 mW (10.05) and model_agreement 10.2 %
+(11.2). The fast corner's duty error rose from 0.10 to 0.35 % (doc/failures.md). jitter reads
+562.7 fs (563.2).
+
+### Where a run's CPU goes
+
+One extracted core run at typical (the core bench's deck from a sign-off run folder, alone, 140 s)
+was profiled with `perf record`: 62 % of its samples are in the PSP model's evaluation
+(psp103.osdi eval_0) and about 80 % in the model with its libm calls, and under 10 % in ngspice's
+own solver and stepping. A run's cost is therefore its device count times its time points.
+
+Sharing the cores costs little. Eight copies of that run at once took 151 s of CPU each (140 s
+alone) and sixteen copies, twice the cores, 160 s each. The sign-off run's CPU is its work, and the
+wall minutes follow from it on 8 cores.
+
+Magic's extraction writes one device per gate finger, while a schematic device with ng fingers is
+one PSP instance. The drawn pw_core had 208 devices against its schematic's 100 instances, and the
+corrector bench on the schematic pw_core ran in 62-68 s against 140 s on the extraction.
+
+The model-row fault stays on loop_bandwidth at the three corners. The specification asks that one
+of the circuit faults move a row of the model, and a row of the pump_offset bench (about 6
+CPU-minutes for its 12 runs, against 67 for the model bench at three corners) would not be one.
+
 ## Settling run: start and step size
 
 The loop bench places the settling run's start at the first compared reference edge and reads
