@@ -30,6 +30,8 @@ xmn_fix vbp vbn vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.45p ad=1.45p ps=10.58u 
 * REPLICA AMPLIFIER
 * rep above vc takes current from the diode's side and lowers the source
 xmn_tail tail vbn vss vss sg13_lv_nmos w=10u l=1u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u $ 10 uA
+* at ff, 1.14 V, 125 C the lock falls to vc 0.23 V, below this pair's range: rep sits 64 mV
+* above vc there and the duty misses by 2.16 % (not mended)
 xmn_ina vbp vc tail vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u $ 0.5 uA/um, weak inversion: rep within 9 mV of vc at vc 0.37 V (fast), where the tail leaves saturation
 xmn_inb vddr rep tail vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u
 * REPLICA
@@ -69,8 +71,8 @@ xc_idle idle vss cap_cmim w=37u l=37u $ 2 pF: takes the steered 40 uA at 500 MHz
 xmn_pre idle enb vc vss sg13_lv_nmos w=20u l=0.13u ng=2 as=5.8p ad=2.9p ps=41.16u pd=20.58u $ idle tied to vc while disabled; wide, so the source's 40 uA reaches vc and not the follower
 xmp_pre idle en vc vddr sg13_lv_pmos w=20u l=0.13u ng=2 as=5.8p ad=2.9p ps=41.16u pd=20.58u
 * FILTER
-* the loop is first order: the pump integrates and the delay stage is static; 1.95 pF gives a
-* time constant of about 25 ns at typical
+* the loop is first order: the pump integrates and the delay stage is static; with 1.95 pF the
+* extracted block settles within 1.5 % by 71-166 ns after the enable, without ring
 xc_filter1 vc vss cap_cmim w=25.5u l=25.5u $ 0.98 pF each, 1.95 pF: 20 mV pp ripple from 40 uA
 xc_filter2 vc vss cap_cmim w=25.5u l=25.5u
 .ends

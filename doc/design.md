@@ -30,8 +30,9 @@ extracted block. core_duty at the core bench's two other corners reads 0.51-0.60
 The model's pump currents are the DC sweep scaled by the charge a pulse delivers (6-7 % less than
 DC at every corner). The jitter is an estimate from .noise and the impulse
 sensitivity function at typical, and the oscillator alone reads -105.4 dBc/Hz at 1 MHz against a
--110 dBc/Hz budget. The stretch rows are printed and gate nothing: the duty error reaches 0.81 % at
-slow against 0.5 %, and the jitter stretch row (1.2 ps) is met. The project's own rows hold the
+-110 dBc/Hz budget. The stretch rows are printed and gate nothing: the duty error reached 0.81 % at
+slow against 0.5 % (0.510 % at typical on the redrawn block, run of 3052358), and the jitter
+stretch row (1.2 ps) is met. The project's own rows hold the
 design review's fixes at every corner: the detector's wide flag on a leading and a lagging divider,
 creg's rejection (14.0-18.3 dB at 20 MHz), dropout (109-113 mV), start-up (73-121 ns) and
 load-step droop (16.7-25.1 mV), and no miscount of the dividers when the corrector is enabled

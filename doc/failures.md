@@ -526,3 +526,7 @@ left at 1.14 V the sink at 0.30 V and the source at 0.85 V lose 2-3 % of their c
 - The corrector's duty error is 0.60 % at typical and 0.50 % at slow (input duty 25 %) against the
   0.5 % stretch aim, since the second mismatch attempt. Fast went from 0.56 to 0.13 %. The
   replica node sits about 8 mV under vc at typical, which is the likely cause.
+  On the pw_core redrawn in wider fingers the worst is 0.510 % at typical, input duty 25 %
+  (row duty_stretch, sign-off run of 3052358), against 0.81 % at slow on the block before it; fast
+  rose from 0.10 to 0.35 %, with the replica and follower tails out of saturation at its lock of vc
+  0.37 V. No attempt aimed at the stretch row itself.
