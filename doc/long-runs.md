@@ -166,6 +166,13 @@ at slow before), duty_mismatch 1.437 % (1.639 %, now met), settle 165.7 ns (285.
 (11.2). The fast corner's duty error rose from 0.10 to 0.35 % (doc/failures.md). jitter reads
 562.7 fs (563.2).
 
+A second `bash .ci/run`, of 0b9eacc (3052358 with docs only after it) on a clean clone with
+../shared beside it and an empty HOME, took 55.8 minutes and 403 CPU-minutes: 42.5 for copwcl's
+rows and 12.2 for its faults, with the lock check passed. Every figure equals that of the run of
+3052358. Its benches took less throughout (loop 31.7-32.4 minutes a corner and 86.6 CPU-minutes,
+model 63.4, corrector 119.6 wall-minutes, model-row fault 58.2), so two runs of the same commit on
+this machine differ by about a fifth in CPU; the targets are missed in both.
+
 ### Where a run's CPU goes
 
 One extracted core run at typical (the core bench's deck from a sign-off run folder, alone, 140 s)
