@@ -27,6 +27,7 @@ const char* kUsage =
     "usage: copwcl_model coldstart --params P [--out DIR]\n"
     "       copwcl_model step --params P --band B --vctrl V --nz V --error-ps E --cycles K [--out FILE]\n"
     "       copwcl_model jitter --params P --noise FILE\n"
+    "       copwcl_model crossover --params P --band B --vctrl V\n"
     "       copwcl_model ramp --params-cold P --params P --params-hot P [--rate-c-per-us R]\n";
 
 class Options {
@@ -162,6 +163,24 @@ int jitter(Options& options) {
     return 0;
 }
 
+int crossover(Options& options) {
+    const std::string path = options.text("params");
+    const int band = options.integer("band");
+    if (band < 0 || band >= kBands) throw std::invalid_argument("--band must be 0 to 15");
+    const double vctrl = options.number("vctrl");
+    options.finish();
+
+    const Params params = read_gain_params(path, band);
+    const Table& tune = params.tune[band];
+    if (vctrl < tune.x.front() || vctrl > tune.x.back())
+        throw std::invalid_argument("--vctrl lies outside tune_vctrl_v");
+
+    // The file holds no detector timing, so the loop's delay lacks the lock pulse. A delay moves
+    // only the phase, so the crossover is exact, and no phase margin is printed.
+    print("crossover_mhz", crossover_hz(gains_at(params, band, vctrl)) * 1e-6);
+    return 0;
+}
+
 int ramp(Options& options) {
     const Params cold = read_params(options.text("params-cold"));
     const Params typical = read_params(options.text("params"));
@@ -191,6 +210,7 @@ int main(int argc, char** argv) {
         if (mode == "coldstart") return coldstart(options);
         if (mode == "step") return step(options);
         if (mode == "jitter") return jitter(options);
+        if (mode == "crossover") return crossover(options);
         if (mode == "ramp") return ramp(options);
         std::fputs(kUsage, stderr);
         return 2;

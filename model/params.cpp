@@ -169,6 +169,22 @@ Params read_params(const std::string& path, int only_band) {
     return checked(p, path);
 }
 
+Params read_gain_params(const std::string& path, int band) {
+    if (band < 0 || band >= kBands) throw std::invalid_argument("band must be 0 to 15");
+    const Reader in(path);
+    Params p;
+    p.fref_hz = in.positive("fref_hz");
+    p.ratio = in.positive("ratio");
+    p.tune[band] = in.table("tune_vctrl_v", "tune_hz_" + std::to_string(band), 2);
+    for (double f : p.tune[band].y)
+        if (f <= 0) throw std::runtime_error(path + ": tune_hz_" + std::to_string(band) + " must be positive");
+    p.pump_up = in.table("pump_vctrl_v", "pump_up_a", 8);
+    p.pump_dn = in.table("pump_vctrl_v", "pump_dn_a", 8);
+    p.filter_r_ohm = in.positive("filter_r_ohm");
+    p.filter_c1_f = in.positive("filter_c1_f");
+    p.filter_c2_f = in.positive("filter_c2_f");
+    return checked(p, path);
+}
 
 Params blend_tuning(const Params& a, const Params& b, double weight) {
     Params blended = a;

@@ -40,6 +40,10 @@ Params read_params(const std::string& path);
 // Only what the step mode needs: one band's table, the pump, detector, filter and divider delay.
 Params read_params(const std::string& path, int only_band);
 
+// Only what the linear loop's gain needs: fref, ratio, one band's table, the pump's up and down
+// currents and the filter. Other entries are left at zero.
+Params read_gain_params(const std::string& path, int band);
+
 // Band tables blended between two corners' files (weight 0 gives a, 1 gives b).
 Params blend_tuning(const Params& a, const Params& b, double weight);
 

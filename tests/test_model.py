@@ -149,6 +149,94 @@ def test_margin_loses_the_delay():
     assert plain["phase_margin_deg"] - delayed["phase_margin_deg"] == pytest.approx(lost, abs=1e-3)
 
 
+# CROSSOVER AT A LOCK POINT
+# the pump bench's file: fref, ratio, the lock band's window points, the pump and the filter
+
+GAIN_KEYS = ("fref_hz", "ratio", "pump_vctrl_v", "pump_up_a", "pump_dn_a", "filter_r_ohm", "filter_c1_f",
+             "filter_c2_f", "tune_vctrl_v", "tune_hz_6")
+
+
+def gain_text(tune=None, **changes):
+    lines = [line for line in params_text(**changes).splitlines() if line.split(" = ")[0] in GAIN_KEYS]
+    if tune is not None:
+        lines = [line for line in lines if not line.startswith("tune_hz_6 ")]
+        lines.append("tune_hz_6 = " + " ".join(f"{f:.6e}" for f in tune))
+    return "\n".join(lines) + "\n"
+
+
+def crossover(path, vctrl=0.557, band=6, ok=True):
+    result = run(MODEL, "crossover", "--params", path, "--band", band, "--vctrl", vctrl, ok=ok)
+    return figures(result.stdout).get("crossover_mhz"), result
+
+
+def test_crossover_reads_the_gain_keys_alone(tmp_path):
+    path = tmp_path / "gain.txt"
+    path.write_text(gain_text())
+    mhz, _ = crossover(path)
+    fc, _ = hand_crossover(148e-6, 558e6, 32, R, C1, C2)
+    assert mhz == pytest.approx(fc / 1e6, rel=1e-5)
+    assert 1.0 < mhz < 2.2
+
+
+def test_crossover_follows_the_pump_current(tmp_path):
+    # the mean of up and down sets the gain, so 200 and 96 uA count as 148, and half of each
+    # moves the crossover as half the current does
+    path = tmp_path / "gain.txt"
+    path.write_text(gain_text(pump_up_a=" ".join(["200e-6"] * 12), pump_dn_a=" ".join(["96e-6"] * 12)))
+    mhz, _ = crossover(path)
+    assert mhz == pytest.approx(hand_crossover(148e-6, 558e6, 32, R, C1, C2)[0] / 1e6, rel=1e-5)
+    path.write_text(gain_text(pump_up_a=" ".join(["100e-6"] * 12), pump_dn_a=" ".join(["48e-6"] * 12)))
+    half, _ = crossover(path)
+    assert half == pytest.approx(hand_crossover(74e-6, 558e6, 32, R, C1, C2)[0] / 1e6, rel=1e-5)
+    assert half < 0.7 * mhz
+
+
+def test_crossover_takes_the_slope_of_the_segment_at_vctrl(tmp_path):
+    # 400 MHz/V below 0.575 V and 800 MHz/V above it
+    points = (0.30, 0.4375, 0.575, 0.7125, 0.85)
+    freqs = [4.0e9 + (400e6 if v < 0.575 else 800e6) * (v - 0.575) for v in points]
+    path = tmp_path / "gain.txt"
+    path.write_text(gain_text(tune=freqs))
+    low, _ = crossover(path, vctrl=0.5)
+    high, _ = crossover(path, vctrl=0.65)
+    assert low == pytest.approx(hand_crossover(148e-6, 400e6, 32, R, C1, C2)[0] / 1e6, rel=1e-5)
+    assert high == pytest.approx(hand_crossover(148e-6, 800e6, 32, R, C1, C2)[0] / 1e6, rel=1e-5)
+
+
+@pytest.mark.parametrize("changes,message", [
+    ({"filter_c2_f": None}, "missing key filter_c2_f"),
+    ({"pump_dn_a": None}, "missing key pump_dn_a"),
+    ({"filter_r_ohm": "3.9k"}, "not a number"),
+    ({"pump_up_a": "148e-6 148e-6"}, "differ in length"),
+    ({"ratio": "16"}, "far from 4 GHz"),
+])
+def test_crossover_fails_on_a_bad_file(tmp_path, changes, message):
+    path = tmp_path / "gain.txt"
+    path.write_text(gain_text(**changes))
+    mhz, result = crossover(path, ok=False)
+    assert result.returncode != 0 and message in result.stderr
+    assert mhz is None
+
+
+def test_crossover_fails_without_its_band(tmp_path):
+    path = tmp_path / "gain.txt"
+    path.write_text(gain_text())
+    mhz, result = crossover(path, band=5, ok=False)
+    assert result.returncode != 0 and "tune_hz_5" in result.stderr and mhz is None
+
+
+@pytest.mark.parametrize("vctrl", [0.29, 0.86, "low"])
+def test_crossover_fails_off_the_table(tmp_path, vctrl):
+    path = tmp_path / "gain.txt"
+    path.write_text(gain_text())
+    mhz, result = crossover(path, vctrl=vctrl, ok=False)
+    assert result.returncode != 0 and mhz is None
+
+
+def test_crossover_fails_on_a_missing_file(tmp_path):
+    assert crossover(tmp_path / "none.txt", ok=False)[1].returncode != 0
+
+
 # PHASE-ERROR SIGN
 
 def test_phase_errors_divider_late_is_positive():
