@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-"""Pump bench at one corner: the oscillator's largest gain at the lock band, then refbuf, pfd, cp and lf in lock."""
+"""Pump bench at one corner: the oscillator's largest gain at the lock band, refbuf, pfd, cp and lf in lock, and the model's crossover there."""
 
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import fit as blocks  # noqa: E402
 import loop  # noqa: E402
+import measure  # noqa: E402
 import pump_measure  # noqa: E402
 import spice  # noqa: E402
 
@@ -42,23 +44,41 @@ def pump_deck(env):
     return "\n".join([title, spice.header(env).rstrip(), f".include {loop.STDCELLS}"] + body) + "\n"
 
 
+def lock_and_fits(env, folder):
+    """The pump deck in lock, then the model's pump and filter fits, one process at a time."""
+    log = spice.run(os.path.join(folder, "pump"), "pump", pump_deck(env))
+    params = blocks.corner_params(env)
+    params.update(blocks.pump_table(env, os.path.join(folder, "fit_pump")))
+    params.update(blocks.filter_values(env, os.path.join(folder, "fit_filter")))
+    return log, params
+
+
+def model_crossover(path, code, vctrl):
+    """The model's open-loop unity-gain frequency (MHz) from a parameter file, printed through."""
+    text = loop.run_model(["crossover", "--params", path, "--band", str(code), "--vctrl", f"{vctrl:.6f}"],
+                          "crossover")
+    return loop.pass_figures(text, ["crossover_mhz"])["crossover_mhz"]
+
+
 def main():
     env = spice.signoff_env()
     folder = env["SIGNOFF_DIR"]
 
-    # the pump deck needs the oscillator's gain only for the spur, so it runs beside the fit in a
-    # folder of its own, and the fit's runs go one fewer at a time
-    lock = os.path.join(folder, "pump")
+    # The pump deck and the model's fits need nothing from the oscillator, so they run as one
+    # chain beside its fit, and the fit's runs go one fewer at a time.
+    if not os.access(loop.MODEL, os.X_OK):
+        raise loop.NotBuilt(f"{loop.MODEL} is not built (make model)")
     stages = {"oscillator fit and gain": lambda: gain_at_lock_band(env, folder, spice.WORKERS - 1),
-              "detector and pump in lock": lambda: spice.run(lock, "pump", pump_deck(env))}
+              "pump in lock, pump and filter fits": lambda: lock_and_fits(env, folder)}
     results = loop.Progress().side_by_side(stages)
     code, freqs, kvco = results["oscillator fit and gain"]
+    lock_log, params = results["pump in lock, pump and filter fits"]
     print(f"lock_band = {code}")
     for v, f in zip(WINDOW, freqs):
         print(f"f_{int(round(v * 1e4))}_mhz = {f / 1e6:.2f}")
     print(f"kvco_max_mhz_per_v = {kvco / 1e6:.1f}")
 
-    figures = pump_measure.figures_from_log(results["detector and pump in lock"])
+    figures = pump_measure.figures_from_log(lock_log)
     missing = [name for name in REPORTED + ["charge_first_fc", "align_first_ps"] if name not in figures]
     if missing:
         raise spice.SimulationError("pump deck printed no " + " ".join(missing))
@@ -70,12 +90,26 @@ def main():
         (figures["align_lock_ps"], figures["charge_lock_fc"]))
     print(f"static_offset_ps = {offset:.4g}")
 
-    ripple, spur = pump_measure.spur_from_file(os.path.join(lock, "pump_vctrl.txt"), "v(vctrl)",
+    ripple, spur = pump_measure.spur_from_file(os.path.join(folder, "pump", "pump_vctrl.txt"), "v(vctrl)",
                                                FREF, kvco, SPUR_START, SPUR_CYCLES)
     print(f"ripple_mv = {ripple * 1e3:.6g}")
     print(f"spur_dbc = {spur:.4g}")
+
+    # MODEL CROSSOVER
+    vlock = pump_measure.lock_voltage(WINDOW, freqs, loop.FTARGET)
+    print(f"lock_vctrl_v = {vlock:.4f}")
+    path = os.path.join(folder, "crossover.params")
+    loop.write_model_params(path, params, {"tune_vctrl_v": WINDOW, f"tune_hz_{code}": freqs},
+                            f"pump bench at {env['SIGNOFF_CORNER']}: the lock band's window points, "
+                            "pump and filter fits of this run")
+    sys.stdout.flush()
+    model_crossover(path, code, vlock)
     print(f"cpu_minutes = {spice.cpu_minutes():.1f}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError, blocks.FitError, loop.NotBuilt, OSError) as error:
+        print(f"pump bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -31,11 +31,11 @@ def spur_from_file(path, name, fref_hz, kvco_hz_per_v, start, cycles):
     return ripple, spur_dbc(ripple, kvco_hz_per_v, fref_hz)
 
 
-def largest_gain(voltages, freqs):
-    """Largest slope (Hz/V) between neighbouring points of f(vctrl), voltages rising."""
+def tuning_slopes(voltages, freqs):
+    """f(vctrl) as arrays, and the slope (Hz/V) of each step; both must rise."""
     v = np.asarray(voltages, dtype=float)
     f = np.asarray(freqs, dtype=float)
-    if len(v) < 2 or len(v) != len(f):
+    if v.ndim != 1 or len(v) < 2 or v.shape != f.shape:
         raise MeasureError("need two or more voltage and frequency points, paired")
     if not np.all(np.isfinite(v)) or not np.all(np.isfinite(f)):
         raise MeasureError("voltage or frequency not a number")
@@ -45,7 +45,21 @@ def largest_gain(voltages, freqs):
     slopes = np.diff(f) / steps
     if np.any(slopes <= 0):
         raise MeasureError("frequency does not rise with the control voltage")
-    return float(np.max(slopes))
+    return v, f, slopes
+
+
+def largest_gain(voltages, freqs):
+    """Largest slope (Hz/V) between neighbouring points of f(vctrl), voltages rising."""
+    return float(np.max(tuning_slopes(voltages, freqs)[2]))
+
+
+def lock_voltage(voltages, freqs, target_hz):
+    """Control voltage at which f(vctrl), straight between the points, reaches target_hz."""
+    v, f, _ = tuning_slopes(voltages, freqs)
+    if not math.isfinite(target_hz) or not f[0] <= target_hz <= f[-1]:
+        raise MeasureError(f"the band runs {f[0] / 1e6:.1f} to {f[-1] / 1e6:.1f} MHz over the window "
+                           f"and never reaches {target_hz / 1e6:.1f} MHz")
+    return float(np.interp(target_hz, f, v))
 
 
 def zero_charge_alignment(first, second):

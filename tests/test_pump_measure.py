@@ -136,6 +136,48 @@ def test_largest_gain_unsorted_or_short_fails():
         pump_measure.largest_gain(VOLTS, [3.9e9, float("nan"), 4.0e9, 4.05e9, 4.1e9])
 
 
+# LOCK VOLTAGE
+
+def test_lock_voltage_known_answer():
+    # 4.0 GHz lies 50 MHz into the 100 MHz step from 0.4375 to 0.575 V
+    freqs = [3.85e9, 3.95e9, 4.05e9, 4.12e9, 4.18e9]
+    assert pump_measure.lock_voltage(VOLTS, freqs, 4.0e9) == pytest.approx(0.50625, abs=1e-6)
+
+
+def test_lock_voltage_follows_the_target_and_the_gain():
+    freqs = [3.9e9, 3.95e9, 4.0e9, 4.05e9, 4.1e9]
+    assert pump_measure.lock_voltage(VOLTS, freqs, 4.0e9) == pytest.approx(0.575)
+    assert pump_measure.lock_voltage(VOLTS, freqs, 4.025e9) == pytest.approx(0.64375)
+    # twice the gain about the same centre halves the distance from it
+    steep = [4.0e9 + 2 * (f - 4.0e9) for f in freqs]
+    assert pump_measure.lock_voltage(VOLTS, steep, 4.025e9) == pytest.approx(0.609375)
+
+
+def test_lock_voltage_at_the_window_ends():
+    freqs = [3.9e9, 3.95e9, 4.0e9, 4.05e9, 4.1e9]
+    assert pump_measure.lock_voltage(VOLTS, freqs, 3.9e9) == pytest.approx(0.30)
+    assert pump_measure.lock_voltage(VOLTS, freqs, 4.1e9) == pytest.approx(0.85)
+
+
+@pytest.mark.parametrize("target", [3.89e9, 4.11e9, float("nan")])
+def test_lock_voltage_outside_the_band_fails(target):
+    with pytest.raises(MeasureError):
+        pump_measure.lock_voltage(VOLTS, [3.9e9, 3.95e9, 4.0e9, 4.05e9, 4.1e9], target)
+
+
+def test_lock_voltage_garbled_curve_fails():
+    with pytest.raises(MeasureError):
+        pump_measure.lock_voltage(VOLTS, [4.1e9, 4.05e9, 4.0e9, 3.95e9, 3.9e9], 4.0e9)
+    with pytest.raises(MeasureError):
+        pump_measure.lock_voltage(VOLTS[::-1], [3.9e9, 3.95e9, 4.0e9, 4.05e9, 4.1e9], 4.0e9)
+    with pytest.raises(MeasureError):
+        pump_measure.lock_voltage(VOLTS, [3.9e9, 3.95e9, 4.0e9, 4.05e9], 4.0e9)
+    with pytest.raises(MeasureError):
+        pump_measure.lock_voltage(VOLTS, [3.9e9, float("nan"), 4.0e9, 4.05e9, 4.1e9], 4.0e9)
+    with pytest.raises(MeasureError):
+        pump_measure.lock_voltage([], [], 4.0e9)
+
+
 # ALIGNMENT AT ZERO NET CHARGE
 
 def test_zero_charge_known_answer():
