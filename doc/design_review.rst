@@ -170,8 +170,8 @@ Review of the plan for the logic, model, layout and flow
    * - N5
      - band tables point by point, the ripple, layout and fault runs would take CI past 90 minutes
      - medium
-     - band table in one ngspice process, the loop bench's model fits its lock band only, the model-row fault on a typical-only row
-     - the band table is made in one ngspice process (12-15 minutes a corner), the loop bench's model fits only the pump, detector, divider and filter besides its own oscillator fit, and the ripple runs go two at once: the whole sign-off run took 44 minutes on 8 cores on the schematic pw_core and about 75 once pw_core was extracted (doc/long-runs.md). The faults run after every other check. The model-row fault (pump_half_current, row loop_bandwidth) reruns the model bench at the three corners, since no plausible slip took the typical-only jitter estimate over 1500 fs (best about 1150 fs in the model); signoff shares its jobs among the faults, so CI gives it one job over the core count and the three runs go at once: the faults took 23 minutes and the whole of CI 71 on 8 cores (``bash .ci/run`` on a clean clone of 88d0168)
+     - band table in one ngspice process, the loop bench's model fits its lock band only, the model-row fault on a short bench's row
+     - the band table is made in one ngspice process (12-15 minutes a corner), the loop bench's model fits only the pump, detector, divider and filter besides its own oscillator fit, and the ripple runs go two at once: the whole sign-off run took 44 minutes on 8 cores on the schematic pw_core and about 75 once pw_core was extracted (doc/long-runs.md). The faults run after every other check. No plausible slip took the typical-only jitter estimate over 1500 fs (best about 1150 fs in the model), and the model-row fault (pump_half_current) reran the model bench at the three corners for loop_bandwidth, 58-75 CPU-minutes. It now fails loop_crossover, the same linear loop's crossover that the pump bench prints from its lock band and the model's pump and filter fits: 0.909 / 0.956 / 0.753 MHz at typical / slow / fast on the patched copy, about 9.5 CPU-minutes a corner (``signoff sim`` runs, doc/long-runs.md)
 
 Review of the corners landing
 -----------------------------

@@ -111,15 +111,17 @@ sign-off run applies to a copy of the project. Each must turn its item from pass
 
 | fault | slip | item it fails |
 |---|---|---|
-| pump_half_current | the pump's source and sink arrays drawn with half their fingers | loop_bandwidth (model bench): 0.80 / 0.84 / 0.67 MHz at typical / slow / fast |
+| pump_half_current | the pump's source and sink arrays drawn with half their fingers | loop_crossover (pump bench, model): 0.909 / 0.956 / 0.753 MHz at typical / slow / fast |
 | count_sync_no_falling | count_sync's second synchroniser clocked on clk_ref's rising edge, the one coincident with div's | logic_bench: the window_sweep case misses |
 | div4_feedback | div4's second flip-flop fed from q0b, so the chain divides by 8 | divider_count at every corner |
 | layout_shared_track | layout/pw_core.py reuses a Metal3 track without moving its end, so two nets share it | LVS of pw_core (signoff/pw_core.toml) |
 
-The figures are from `signoff sim` runs on patched copies (model bench, schematic). We found no
-single plausible circuit slip that takes the jitter estimate over its 1500 fs row, since the best
-tried (creg's reference capacitor on the wrong node) reached about 1150 fs in the model, so the
-model-row fault aims at loop_bandwidth and reruns the model bench at all three corners.
+The figures are from `signoff sim` runs on patched copies (schematic, and the model from schematic
+block runs). We found no single plausible circuit slip that takes the jitter estimate over its
+1500 fs row, since the best tried (creg's reference capacitor on the wrong node) reached about
+1150 fs in the model. The model-row fault therefore aims at loop_crossover, the fitted linear
+loop's crossover that the pump bench computes at its lock point from its own pump and filter fits.
+It costs about 10 CPU-minutes a corner, where the model bench behind loop_bandwidth costs 20-25.
 
 ## Repository
 

@@ -226,6 +226,7 @@ that are not mended yet:
 | bench | rows | from | what it runs |
 |---|---|---|---|
 | oscillator | | schematic | vco, coil and cml_div2 loaded by cml2cmos, every band at vctrl 0.30 and 0.85 V |
+| pump | loop_crossover | model | the fitted linear loop at the lock band's lock voltage, from the bench's own f(vctrl) points and its pump and filter fits |
 | pump | | schematic | the oscillator's largest gain at the lock band, then refbuf, pfd, cp, lf and bias in lock |
 | model | jitter, jitter_stretch | model, estimate (extracted pw_core on the sampling path) | at typical, the jitter estimate from .noise and the impulse sensitivity function, shaped by the fitted loop |
 | model | | model | every block at that corner for the model's parameters, then the model with the Verilated controller: cold start, loop bandwidth and phase margin |

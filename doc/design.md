@@ -80,6 +80,17 @@ linear loop at the cold start's lock point, with the detector's sampling delay, 
 the control window. The block fits run as parallel one-thread ngspice processes, at most four at
 once.
 
+The pump bench computes the same linear loop's crossover at its own lock point (row
+loop_crossover). It finds the lock band as the controller does and reads f(vctrl) at the five
+window points, which also serve the spur. Beside that it runs the model's pump and filter fits. The
+lock voltage is where f(vctrl), taken as straight between the points, reaches 4.0 GHz, and
+`copwcl_model crossover` gives the crossover there from the pump, filter and that band's points
+alone. The detector's delay moves only the phase, so no margin is printed. The bench reads
+1.461 / 1.529 / 1.180 MHz at typical / slow / fast against the model bench's 1.445 / 1.508 /
+1.169 in the sign-off run of 3052358 (`signoff sim` runs of the pump bench, model from schematic
+block runs). The row lets the pump_half_current fault be caught by a bench of about 10
+CPU-minutes a corner instead of the model bench's 20-25.
+
 The jitter estimate is made at typical. The oscillator's impulse sensitivity function comes from
 25 small charge kicks in one transient, and its device noise from .noise at 16 points of the cycle.
 The pump, the filter resistor, the reference buffer, div4 and creg's noise on the dividers and the

@@ -188,9 +188,38 @@ Magic's extraction writes one device per gate finger, while a schematic device w
 one PSP instance. The drawn pw_core had 208 devices against its schematic's 100 instances, and the
 corrector bench on the schematic pw_core ran in 62-68 s against 140 s on the extraction.
 
-The model-row fault stays on loop_bandwidth at the three corners. The specification asks that one
-of the circuit faults move a row of the model, and a row of the pump_offset bench (about 6
-CPU-minutes for its 12 runs, against 67 for the model bench at three corners) would not be one.
+### The model-row fault on the pump bench
+
+The specification asks that one of the circuit faults move a row of the model. The fault
+pump_half_current failed loop_bandwidth, so the sign-off run made the whole model bench again at
+three corners (band table, every block fit, cold start) for one figure: 58-75 CPU-minutes in the
+runs above. It now fails loop_crossover, which the pump bench prints from the model's pump and
+filter fits and its own lock band (doc/design.md). The fits run after the pump deck, beside the
+oscillator fit, so the bench still holds four ngspice processes at most. The locked loop_bandwidth
+row stays on the model bench.
+
+The table is from `signoff sim` runs of the pump bench, on a machine that other runs shared at a
+load of 4-14. The run before the change is of 495edc5, and the runs after it are of 495edc5 with
+the change. crossover_mhz comes from the model, with parameters from schematic block runs.
+
+| run | corner | crossover_mhz | CPU-minutes | minutes |
+|---|---|---|---|---|
+| before | typical | | 8.9 | 5.7 |
+| after | typical | 1.461 | 9.7 | 5.1 |
+| after | slow | 1.529 | 9.3 | 4.9 |
+| after | fast | 1.180 | 9.5 | 5.2 |
+| fault | typical | 0.909 | 9.4 | 5.4 |
+| fault | slow | 0.956 | 9.0 | 4.7 |
+| fault | fast | 0.753 | 9.6 | 5.4 |
+
+The three fit runs took 58 s together at typical, one process after the pump deck, and add no
+wall time, since the oscillator fit is the longer chain (5 minutes against 3). The fault's three
+runs take about 30 CPU-minutes against the model bench's 58-75.
+
+The fault rows are from a copy of the project with tests/faults/pump_half_current.patch applied,
+and every corner is below the row's 1.0 MHz. The slow corner is caught by only 4 %, and the model
+bench agrees there: on the same copy it read bandwidth_mhz = 0.942 at slow (its cold start locked
+on band 5 at 0.646 V, where the pump bench's search took band 4 at 0.575 V) in 14.5 CPU-minutes.
 
 ## Settling run: start and step size
 
