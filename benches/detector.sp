@@ -35,8 +35,9 @@ xvco ib_vco ib_vco vddo vddo sg13_lv_pmos w=8u l=0.5u ng=1 as=2.32p ad=2.32p ps=
 set num_threads=1
 
 * DIVIDER LEADING BY 1 NS
-* the wide flag is a logic level 1 ns from its threshold: a 50 ps step reads the same flags as 20 ps
-tran 10p 82n 0 50p
+* the wide flag is a logic level 1 ns from its threshold: a 100 ps step reads the same flags as 25 ps,
+* and the pulse edges set the step more often than the cap does
+tran 10p 82n 0 100p
 let vhalf = mean(v(vdda)) / 2
 meas tran wide_a avg v(wide) from=66n to=82n
 let wide_lead = wide_a gt vhalf
@@ -45,7 +46,7 @@ echo "wide_lead = $&wide_lead"
 * DIVIDER LAGGING BY 1 NS
 alterparam tdiv = 1n
 reset
-tran 10p 82n 0 50p
+tran 10p 82n 0 100p
 let vhalf = mean(v(vdda)) / 2
 meas tran wide_b avg v(wide) from=66n to=82n
 let wide_lag = wide_b gt vhalf
@@ -54,7 +55,7 @@ echo "wide_lag = $&wide_lag"
 * ALIGNED
 alterparam tdiv = 0
 reset
-tran 10p 82n 0 50p
+tran 10p 82n 0 100p
 let vhalf = mean(v(vdda)) / 2
 meas tran tref_edge when v(ref)=$&vhalf rise=9
 meas tran tdiv_edge when v(div)=$&vhalf rise=9
@@ -93,8 +94,9 @@ alterparam tdiv = 0
 alterparam fdiv = 135meg
 alterparam tpreset = 150n
 reset
-* nothing switches while disabled, so a 200 ps step serves: the drift moved by under 0.01 mV from a 50 ps step
-tran 50p 1.2u 0 200p
+* nothing switches while disabled, and the ref and div edges set the step more often than a 500 ps
+* cap does: the drift reads within 0.011 mV of a 100 or 200 ps cap
+tran 50p 1.152u 0 500p
 let vhalf = mean(v(vdda)) / 2
 * vmid's own node rings for about 1 ns as the switches open, so vctrl is held against vmid's mean
 meas tran vmid_mean avg v(vmid) from=151n to=1.151u
