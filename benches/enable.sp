@@ -59,7 +59,8 @@ xc_load clk_adc 0 cparasitic c=150f
 .option method=trap
 .control
 set num_threads=1
-tran 10p 260n 0 10p
+* 40 steps a cycle of the 2 GHz input: droop_mv moves by less than it does at half the step
+tran 12.5p 260n 0 12.5p
 
 * SUPPLY
 meas tran vddr_v avg v(vddr) from=220n to=260n
