@@ -262,6 +262,74 @@ with the settling time the same at every stop. The 350 ns bench reads 0.315 % at
 the 0.08 % spread of the 450 ns figure. One corrector run at typical takes 76.9 s of CPU alone against 121.6 s,
 one core run 73.0 s against 115.1 s.
 
+## Short deck benches: largest step
+
+The detector, divider and enable benches capped ngspice's step more tightly than their figures
+need. We raised the caps in commits 3778bef (detector), 84b901b (divider) and 00771b2 (enable).
+The new decks were run by `signoff sim` of those commits at the three corners, at -40 and 125 C
+of each where the rows use them (schematic). The old decks were run as copies of those run
+folders with only the tran lines set back, and again at half the old caps (`ngspice -b`,
+schematic). CPU is that of one run at typical and 27 C, with the old and new deck run side by
+side so that both saw the same load (`/usr/bin/time`):
+
+| bench | largest step, old | largest step, new | CPU a run, old | CPU a run, new | runs in a sign-off run |
+|---|---|---|---|---|---|
+| detector | 50 ps (wide flags), 200 ps (hold, to 1.2 us) | 100 ps, 500 ps (hold, to 1.152 us) | 93.3 s | 80.4 s | 9 |
+| divider | 7 ps | 10 ps | 69.8 s | 58.6 s | 12, with the div4_feedback fault |
+| enable | 10 ps | 12.5 ps | 176.4 s | 153.2 s | 3 |
+
+That saves about 5.3 CPU-minutes of a sign-off run, about 1 %. Most points come from the
+sources' edges rather than the cap, so larger caps save less. The detector's hold run took
+13,964 points at 200 ps against the 6,000 that the cap alone gives, and 11,863 at 500 ps over
+the same 1.2 us.
+
+In the detector bench wide_lead, wide_lag and wide_aligned read 1, 1 and 0 at all seven points
+with the old and new caps, and at the three points run at half the old caps. The hold run now
+stops at 1.152 us, just after its window. vctrl_drift_mv reads:
+
+| corner | temperature | old caps | new caps | half the old caps |
+|---|---|---|---|---|
+| typ_1p20V_27C | 27 C | 0.1575 | 0.1591 | 0.1575 |
+| typ_1p20V_27C | -40 C | 0.3417 | 0.3392 | |
+| typ_1p20V_27C | 125 C | 0.1901 | 0.1914 | |
+| slow_1p14V_125C | 125 C | 2.2505 | 2.2401 | 2.2372 |
+| slow_1p14V_125C | -40 C | 8.1150 | 8.1126 | 8.1149 |
+| fast_1p26V_m40C | -40 C | 0.5762 | 0.5763 | |
+| fast_1p26V_m40C | 125 C | 0.3920 | 0.3898 | |
+
+At slow and 125 C the drift reads 2.2505, 2.2372, 2.2331, 2.2401 and 2.2344 mV with the hold
+run's cap at 200, 100, 400, 500 and 1000 ps. It therefore carries about 0.017 mV of numerical
+spread there, more than the 0.01 mV found before, and 500 ps moves it by less than halving
+200 ps does.
+
+In the divider bench count_ok reads 1 and fmax_ghz 2.8 GHz (2.2 GHz at slow and -40 C) at every
+point with both caps. The stage delays move by up to 0.37 ps (cml2cmos at fast and 125 C) and
+the 2 GHz duty by up to 0.04 %, while halving the old cap moves the delays by up to 0.11 ps
+(typical, and slow at -40 C). With the div4_feedback patch applied to a copy, the new deck reads
+count_ok 0 at typical.
+
+In the enable bench count_error reads 0 and recovery_ns moves by at most 0.002 ns:
+
+| corner | droop_mv at 10 ps (old) | at 12.5 ps (new) | at 5 ps |
+|---|---|---|---|
+| typ_1p20V_27C | 11.8531 | 11.8573 | 11.8465 |
+| slow_1p14V_125C | 14.1002 | 14.1036 | 14.0960 |
+| fast_1p26V_m40C | 10.6189 | 10.6299 | 10.5969 |
+
+A 20 ps cap read 11.8811 mV at typical, four times the move of the halved step, and was not
+taken. Also measured and left:
+
+- The oscillator bench's 37 runs of 10 ns take 2,031 points each at its 5 ps cap, 91.6 s of
+  CPU a corner at typical. The cap gives the 50 steps a cycle at 4 GHz that its frequency rows
+  need, and 20 periods after the 4 ns start-up reach 9.7 ns at 3.6 GHz.
+- The pump_offset bench takes 20.2 s a run (typical, 125 C, 1.14 V), about 4 CPU-minutes for its
+  12 runs. Its step and trtol were set against a 5 ps step, and each run ends with its window.
+- trtol=1 in the detector bench took more points (2,763 against 2,157 in the first wide-flag run).
+- Saving only the vectors that the divider bench reads took 68.3 s against 69.8-77.1 s with every
+  vector, within the load's spread.
+- The wide-flag runs read the flag over their last two of ten reference cycles, and the first
+  pulse ends by 35.7 ns of a 45 ns run. Shorter runs would move those windows or save about 1 s.
+
 ## Oscillator's slow nodes and the band table
 
 The varactor gates and their bias ladder settle for about 150 ns after the oscillator starts.
