@@ -76,9 +76,7 @@ xs_t2 sout sload sloadb vr_sweep 0 tspc_div2
 .option method=trap
 .control
 set num_threads=1
-* 10 ps gives the 2 GHz input that the count reads 50 steps a cycle; the sweep's faster cycles
-* only decide whether the copy divides
-tran 10p 120n 0 10p
+tran 7p 120n 0 7p
 
 meas tran vddr_avg avg v(vddr) from=70n to=118n
 let mid = vddr_avg / 2
