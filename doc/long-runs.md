@@ -294,7 +294,8 @@ one core run 73.0 s against 115.1 s.
 ## Short deck benches: largest step
 
 The detector, divider and enable benches capped ngspice's step more tightly than their figures
-need. We raised the caps in commits 3778bef (detector), 84b901b (divider) and 00771b2 (enable).
+need. We raised the caps in commits 3778bef (detector) and 00771b2 (enable). The divider's
+raise (84b901b) was measured and taken back, below.
 The new decks were run by `signoff sim` of those commits at the three corners, at -40 and 125 C
 of each where the rows use them (schematic). The old decks were run as copies of those run
 folders with only the tran lines set back, and again at half the old caps (`ngspice -b`,
@@ -307,7 +308,7 @@ side so that both saw the same load (`/usr/bin/time`):
 | divider | 7 ps | 10 ps | 69.8 s | 58.6 s | 12, with the div4_feedback fault |
 | enable | 10 ps | 12.5 ps | 176.4 s | 153.2 s | 3 |
 
-That saves about 5.3 CPU-minutes of a sign-off run, about 1 %. Most points come from the
+The detector and enable caps save about 3.1 CPU-minutes of a sign-off run, under 1 %. Most points come from the
 sources' edges rather than the cap, so larger caps save less. The detector's hold run took
 13,964 points at 200 ps against the 6,000 that the cap alone gives, and 11,863 at 500 ps over
 the same 1.2 us.
@@ -335,7 +336,10 @@ In the divider bench count_ok reads 1 and fmax_ghz 2.8 GHz (2.2 GHz at slow and 
 point with both caps. The stage delays move by up to 0.37 ps (cml2cmos at fast and 125 C) and
 the 2 GHz duty by up to 0.04 %, while halving the old cap moves the delays by up to 0.11 ps
 (typical, and slow at -40 C). With the div4_feedback patch applied to a copy, the new deck reads
-count_ok 0 at typical.
+count_ok 0 at typical. The divider bench nevertheless keeps its 7 ps cap. At 10 ps the
+first stage's sweep, whose 2.2-2.8 GHz cycles decide whether the copy divides, gets 36-45 steps a
+cycle, under the 50 a cycle of the fastest signal that frequency measurements need, and the
+change saved about 2.2 CPU-minutes.
 
 In the enable bench count_error reads 0 and recovery_ns moves by at most 0.002 ns:
 
