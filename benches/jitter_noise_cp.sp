@@ -35,7 +35,7 @@ xw_clk clk 0 cparasitic c=30f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2p 30n
+tran 2p 20n
 meas tran up_on when v(pup)=@HALF@ rise=1 td=18n
 meas tran up_off when v(pup)=@HALF@ fall=1 td=18n
 meas tran dn_on when v(pdn)=@HALF@ rise=1 td=18n

@@ -44,7 +44,7 @@ hsd sd 0 vhd 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1p 6n
+tran 1p 4n
 meas tran ref_t10 when v(ref_s)=@REF10@ rise=1
 meas tran ref_t50 when v(ref_s)=@REF50@ rise=1
 meas tran div_t10 when v(div_s)=@DIV10@ rise=1
