@@ -221,6 +221,53 @@ and every corner is below the row's 1.0 MHz. The slow corner is caught by only 4
 bench agrees there: on the same copy it read bandwidth_mhz = 0.942 at slow (its cold start locked
 on band 5 at 0.646 V, where the pump bench's search took band 4 at 0.575 V) in 14.5 CPU-minutes.
 
+### The model bench at typical
+
+The model bench at typical is the block fits, the cold start and the jitter estimate. We read the
+CPU of every ngspice process from /proc during a `signoff sim` of the model bench at typical of
+495edc5, beside other work at a load of about 5 on the 8 cores:
+
+| part | runs | CPU (s) |
+|---|---|---|
+| fit, long oscillator run | 1 | 135.7 |
+| fit, band table | 16 | 503.8 |
+| fit, detector (16 transients) | 1 | 134.7 |
+| fit, corrector on the extracted pw_core | 1 | 58.0 |
+| fit, pump charge | 1 | 53.4 |
+| fit, divider | 1 | 37.9 |
+| fit, pump DC, preset, creg, filter | 4 | 5.7 |
+| jitter, levels run | 1 | 155.6 |
+| jitter, ISF runs | 2 | 400.0 |
+| jitter, oscillator .noise | 4 | 35.5 |
+| jitter, pump noise | 1 | 37.9 |
+| jitter, edge noise | 1 | 42.0 |
+| jitter, path switching | 1 | 50.0 |
+| jitter, detector switching | 1 | 25.2 |
+| jitter, held stages, filter and creg noise | 3 | 4.9 |
+| all ngspice processes | | 1680 |
+
+The fits take 55 % of the bench at typical and the band table alone 30 %. At the slow and fast
+corners the bench is the fits alone, 15.6 and 16.0 CPU-minutes.
+
+The pump-noise transient now ends at 20 ns (its pulses are read after the clock edge at 18 ns)
+and the edge-noise transient at 4 ns (the divider edge comes at 2.85 ns). Their outputs are
+bit-identical to those of the longer runs, and the two decks took 24.9 and 27.0 s against 37.3
+and 42.1 s, run side by side with the old decks. That saves about 27 CPU-seconds, at typical only.
+
+Measured and not taken:
+
+- vddr forced at the level creg gave in the fit's long run, in place of creg, in the levels run
+  and both ISF runs: 145.3 and 176.0 s against 186.5 and 233.3 s, with jitter_fs 562.728 against
+  562.734 fs. It would put an ideal source where creg supplies cml2cmos and the dividers in the
+  sensitivity runs, so it was left. In the detector and pump-charge fits it also moved the
+  divider edge by 0.33 and 0.6 ps, against 0.02 and 0.03 ps at half the step.
+- ISF step 1.25 ps (200 steps a cycle): isf_gamma_max 0.7049 against 0.7119 (0.7149 at 0.5 ps)
+  and jitter_fs 562.655 against 562.734 fs, beyond the halved step's move.
+- The levels run started from the fit's settled band-8 levels and run 200 ns: jitter_fs 563.604
+  fs, 0.87 fs off.
+- The band table's points stop at 20 ns while the last edge read comes by 15.4 to 17.6 ns, and no
+  earlier stop holds at every corner.
+
 ## Settling run: start and step size
 
 The loop bench places the settling run's start at the first compared reference edge and reads
