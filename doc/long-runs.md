@@ -295,6 +295,60 @@ resized filter (copies of a `signoff sim` run folder, schematic):
   2.85 us. The loop is still settling onto its -20 ps offset until about 2.8 us, so the run keeps
   its 3 us.
 
+We then tried to keep the fine step only round the edges and let it grow between them. ngspice's
+largest step cannot change during a run, so the windows were made of breakpoints. Pulse sources
+that drive nothing, moved onto the placed reference by the control section, put a corner every
+100 ps round each reference edge (and every 50 ps before the placement), with 200 ps as the
+largest step elsewhere. After a breakpoint
+ngspice cuts the step to a tenth of the gap to the next one and doubles it from there, so a
+100 ps spacing holds the step to about 40 ps at four points a gap. Window A spans 750 ps before
+to 750 ps after the reference edge, window B 750 ps before to 1550 ps after. The decks were run
+alone with `ngspice -b` in copies of the run folders (schematic, settling run only): at typical
+the deck of a `signoff sim` run of the loop bench, at slow and fast those of
+`scripts/loop.py --part settle` in the set-up of a `signoff sim` run, all on commit 495edc5. The
+record column compares each run's phase errors with the 20 ps run's, cycle by cycle.
+
+| corner | step | lock_error_ps | lock_drift_ps | start error (ps) | record, rms / largest (ps) | Newton iterations |
+|---|---|---|---|---|---|---|
+| typical | 20 ps (kept) | 15.59 | 0.20 | 299.4 | | 500,585 |
+| typical | 10 ps | 14.70 | 0.11 | 300.0 | 0.89 / 2.2 | 777,588 |
+| typical | window A | 15.45 | 0.10 | 298.8 | 0.98 / 3.2 | 346,820 |
+| typical | window B | 15.01 | 0.12 | 298.8 | 1.20 / 3.8 | 362,320 |
+| slow | 20 ps (kept) | 23.23 | 1.64 | 300.1 | | 491,729 |
+| slow | 10 ps | 22.90 | 1.69 | 299.8 | 0.54 / 1.9 | 776,421 |
+| slow | 30 ps | 25.15 | 1.97 | 300.5 | 1.63 / 4.3 | 411,451 |
+| slow | window A | 24.09 | 1.31 | 299.7 | 1.45 / 4.5 | 345,282 |
+| slow | window B | 22.58 | 1.14 | 299.7 | 1.87 / 4.8 | 362,090 |
+| fast | 20 ps (kept) | 9.38 | -0.01 | 300.0 | | 520,405 |
+| fast | 10 ps | 9.05 | -0.01 | 299.8 | 0.36 / 1.7 | 784,360 |
+| fast | 30 ps | 9.22 | 0.00 | 297.9 | 0.41 / 2.2 | 435,565 |
+| fast | window A | 8.95 | -0.01 | 300.9 | 0.57 / 2.1 | 352,159 |
+| fast | window B | 8.95 | -0.01 | 300.9 | 0.57 / 2.2 | 378,045 |
+
+The load on the machine changed from 1 to 20 during these runs, so the CPU of a run ranged from
+1.2 to 1.7 ms an iteration and the iterations stand for it. Side by side at typical, the 20 ps
+run took 704.8 s of CPU and window A 487.2 s. Neither window was taken:
+
+- They save 26-32 % of the iterations, not half. The edges set most of the cost: with a 200 ps
+  largest step and no windows the typical run still took 304,016 iterations and rejected 19,929
+  points, against 11,912 at 20 ps, since trtol=1 holds the step fine over every edge and the
+  larger steps between them need more iterations a point.
+- Window B reads lock_error_ps within 0.32 ps of the 10 ps run at every corner, but its record
+  departs from the 20 ps run's by more than the 10 ps run's does, lock_drift_ps at slow moves
+  by -0.50 ps against +0.05 ps for the half step, and model_error_settle_pct at typical (read
+  with that run's model parameters) is 2.06 against 1.73 at 20 ps and 1.59 at 10 ps. Window A
+  moves slow's lock_error_ps by +0.86 ps.
+- Slow's lock_error_ps is steep in the step (22.90, 23.23 and 25.15 ps at 10, 20 and 30 ps),
+  since that loop still moves by 1.6 ps across its last 64 cycles.
+- At typical, a largest step of 100 ps with no windows read 15.48 ps in 325,674 iterations, but
+  its record departed from the 20 ps run's by up to 6.1 ps while the divider edge ran ahead of
+  the reference's own breakpoints. 1 ns read 17.04 ps. With a window from 450 ps before to
+  750 ps after the edge, a 50 ps spacing read 15.16 ps in 367,213 iterations, trtol=3 and 7
+  read 17.16 and 19.74 ps, and windows taken away at 1.2 us left departures of 9.6-14 ps where
+  the divider edge, 30 ps ahead of the reference, lost them.
+- A pulse source whose first corner lies beyond the alter never takes its new delay, so such a
+  source must start at time 0.
+
 ## Corrector and core benches: largest step and window
 
 The corrector bench (450 ns) and the core bench (500 ns) cap ngspice's step at 30 ps. The duty
