@@ -173,6 +173,64 @@ rows and 12.2 for its faults, with the lock check passed. Every figure equals th
 model 63.4, corrector 119.6 wall-minutes, model-row fault 58.2), so two runs of the same commit on
 this machine differ by about a fifth in CPU; the targets are missed in both.
 
+### The run of b19c5c8, with the model-row fault on the pump bench
+
+The model-row fault now fails loop_crossover on the pump bench (below), the detector and enable
+benches take larger steps, and two jitter noise runs end earlier. One `bash .ci/run` of b19c5c8
+on a clean clone with an empty HOME and nothing beside the clone took 71.8 minutes and 413
+CPU-minutes (`/usr/bin/time`). It failed. The model bench at typical had not finished its jitter
+runs when its 45-minute time-out came: its block fits ended at 23.9 minutes, against about 11
+minutes for the whole bench on a machine at a load of 5. Other simulations ran beside this run
+for most of its length (three to seven one-thread ngspice processes of the settling-run and
+model-bench measurements below), so every bench in it ran slower than in the runs above, and the
+CPU-minutes of the run are its own processes only. Every other row gave its figure, and every
+figure read is the one of the run of 3052358: lock_error_ps 15.59 / 23.23 / 9.382 ps, power
+9.989 mW and model_error_pct 10.2 % among them. Read by `scripts/bench_minutes.py` with the timed-out
+run left out:
+
+| bench | runs | minutes a run | CPU-minutes in all | time-out (minutes) |
+|---|---|---|---|---|
+| loop | 3 | 52.4-54.2 | 102.7 | 60 |
+| model | 2 of 3 | 23.6-25.0 | 40.9 | 45 |
+| ripple | 1 | 47.6 | 25.8 | 60 |
+| pump | 3 | 7.9-8.7 | 32.9 | 40 |
+| corrector | 69 | 1.1-7.8 | 174.2 (wall) | 15 |
+| enable | 3 | 4.8-4.9 | 14.5 (wall) | 25 |
+| detector | 9 | 1.7-2.7 | 19.6 (wall) | 15 |
+| divider | 9 | 1.5-2.0 | 15.7 (wall) | 15 |
+| pump_offset | 12 | 0.4-0.6 | 6.0 (wall) | 5 |
+| bias_start | 12 | under 0.1 | 0.7 (wall) | 1 |
+| oscillator | 3 | 2.1-2.8 | 7.0 (wall) | 12 |
+| regulator | 3 | 0.1 | 0.3 (wall) | 3 |
+| flow | 1 | 15.9 | 6.9 | 20 |
+| logic | 1 | under 0.1 | under 0.1 | 3 |
+| fault pump_half_current (pump) | 3 | 5.0-5.8 | 29.5 | 40 |
+| fault div4_feedback (divider) | 3 | 1.4-1.5 | 4.4 (wall) | 15 |
+| fault count_sync_no_falling (logic) | 1 | under 0.1 | under 0.1 | 3 |
+| pw_core: core | 15 | 3.0-7.7 | 66.6 (wall) | 15 |
+
+The faults took 5.8 minutes against 12.2-15.2 in the runs of 3052358 and 0b9eacc, and their
+model-row fault 29.5 CPU-minutes against 58.2-75.1. The model bench's time-out is now 90
+minutes, about three times its 32 minutes at typical in those runs, so that a loaded or slower
+machine does not cut it (270ece8).
+
+The targets are still missed, by more than the cuts:
+
+- CPU: about 413 CPU-minutes against 300 in this run, and 403-495 in the two runs before it.
+  The cuts of this landing save about 35 CPU-minutes in the faults and about 4 in the detector,
+  enable and noise runs, against a spread of about a fifth between two runs of one commit.
+- Wall: 71.8 minutes against 40, with other work beside it; 55.8-68.3 in the runs before.
+- No bench over 20 minutes a corner: the loop bench took 52-54 minutes here and 32-40 before,
+  the model bench at typical over 45, and the ripple bench 48.
+
+The run is bound by its CPU. What is left is the design's own work: the 84 corrector and core
+runs on the extracted pw_core (about a third of the run), the loop bench's 3 us settling run,
+whose cost the detector's and pump's edges set (breakpoint windows saved 26-32 % of its
+iterations but moved lock_error_ps at slow by 0.86 ps, below), and the model bench's band table
+(30 % of that bench at typical). The 60 mismatch samples would cost about a third as much in a
+bench of their own that starts at the corner's lock voltage, which only a change of the locked
+duty_mismatch row can bring.
+
 ### Where a run's CPU goes
 
 One extracted core run at typical (the core bench's deck from a sign-off run folder, alone, 140 s)
