@@ -183,9 +183,12 @@ runs when its 45-minute time-out came: its block fits ended at 23.9 minutes, aga
 minutes for the whole bench on a machine at a load of 5. Other simulations ran beside this run
 for most of its length (three to seven one-thread ngspice processes of the settling-run and
 model-bench measurements below), so every bench in it ran slower than in the runs above, and the
-CPU-minutes of the run are its own processes only. Every other row gave its figure, and every
-figure read is the one of the run of 3052358: lock_error_ps 15.59 / 23.23 / 9.382 ps, power
-9.989 mW and model_error_pct 10.2 % among them. Read by `scripts/bench_minutes.py` with the timed-out
+CPU-minutes of the run are its own processes only. Every other row gave its figure. Each worst
+figure of the README's table that the run gave is that of the run of 3052358 (lock_error_ps
+15.59 / 23.23 / 9.382 ps, power 9.989 mW, model_agreement 10.2 %, duty_mismatch 1.437 %,
+ripple_dj 13.14 ps among them). The detector and enable rows moved within the spreads measured
+below (search_hold 2.240 mV, enable_droop 14.10 mV), and the new loop_crossover row reads
+1.180 MHz at worst (fast). Read by `scripts/bench_minutes.py` with the timed-out
 run left out:
 
 | bench | runs | minutes a run | CPU-minutes in all | time-out (minutes) |
