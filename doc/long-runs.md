@@ -193,9 +193,9 @@ run left out:
 
 | bench | runs | minutes a run | CPU-minutes in all | time-out (minutes) |
 |---|---|---|---|---|
-| loop | 3 | 52.4-54.2 | 102.7 | 60 |
-| model | 2 of 3 | 23.6-25.0 | 40.9 | 45 |
-| ripple | 1 | 47.6 | 25.8 | 60 |
+| loop | 3 | 52.4-54.2 | 102.7 | 60 (now 90) |
+| model | 2 of 3 | 23.6-25.0 | 40.9 | 45 (now 90) |
+| ripple | 1 | 47.6 | 25.8 | 60 (now 90) |
 | pump | 3 | 7.9-8.7 | 32.9 | 40 |
 | corrector | 69 | 1.1-7.8 | 174.2 (wall) | 15 |
 | enable | 3 | 4.8-4.9 | 14.5 (wall) | 25 |
@@ -213,9 +213,9 @@ run left out:
 | pw_core: core | 15 | 3.0-7.7 | 66.6 (wall) | 15 |
 
 The faults took 5.8 minutes against 12.2-15.2 in the runs of 3052358 and 0b9eacc, and their
-model-row fault 29.5 CPU-minutes against 58.2-75.1. The model bench's time-out is now 90
-minutes, about three times its 32 minutes at typical in those runs, so that a loaded or slower
-machine does not cut it (270ece8).
+model-row fault 29.5 CPU-minutes against 58.2-75.1. The model, loop and ripple benches' time-outs
+are now 90 minutes, about three times their 32-40 minutes a corner in those runs, so that a loaded
+or slower machine does not cut a run that would finish. No whole sign-off run was made with them.
 
 The targets are still missed, by more than the cuts:
 
