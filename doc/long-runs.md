@@ -215,7 +215,11 @@ run left out:
 The faults took 5.8 minutes against 12.2-15.2 in the runs of 3052358 and 0b9eacc, and their
 model-row fault 29.5 CPU-minutes against 58.2-75.1. The model, loop and ripple benches' time-outs
 are now 90 minutes, about three times their 32-40 minutes a corner in those runs, so that a loaded
-or slower machine does not cut a run that would finish. No whole sign-off run was made with them.
+or slower machine does not cut a run that would finish. No whole sign-off run was made with them. The model bench was run
+again at typical alone, by `signoff sim` on a clean clone of 270ece8 with an empty HOME: it
+finished in 10.6 minutes and 27.5 CPU-minutes, with coldstart_us 8.454, bandwidth_mhz 1.445 and
+jitter_fs 562.7 (model; the jitter an estimate from .noise and the ISF), the figures of the run of
+3052358.
 
 The targets are still missed, by more than the cuts:
 
