@@ -19,13 +19,20 @@ setup:
 
 # pw_core's layout: the kit's PCells come from KLayout's python ($$PYTHON_EXE), which also runs gdstk
 LAYOUT_PYTHON = $(PYTHON_EXE)
-layout: build/gds/pw_core.gds
+layout: build/gds/pw_core.gds build/pex/pw_core.spice
 
 build/gds/pw_core.gds: layout/pw_core.py cells/pw_core.sp cells/pw_fall.sp cells/pw_delay.sp cells/pw_rise.sp cells/pw_ctrl.sp cells/pw_pump.sp
 	@test -n "$(LAYOUT_PYTHON)" || { echo "PYTHON_EXE is not set: KLayout's python is needed for the kit's PCells" >&2; exit 1; }
 	@$(LAYOUT_PYTHON) -c "import klayout.db" || { echo "$(LAYOUT_PYTHON) has no klayout module" >&2; exit 1; }
 	@$(LAYOUT_PYTHON) -c "import gdstk" 2>/dev/null || $(LAYOUT_PYTHON) -m pip install --quiet --no-cache-dir gdstk
 	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(LAYOUT_PYTHON) layout/pw_core.py --out $@
+
+# the netlist that the benches simulate: Magic's extraction (signoff extract) with each group of
+# parallel gate fingers as one instance, about 40 % less device evaluation (doc/long-runs.md)
+build/pex/pw_core.spice: build/gds/pw_core.gds layout/extract.toml scripts/merge_fingers.py
+	@mkdir -p $(dir $@)
+	signoff extract layout/extract.toml pw_core
+	$(PYTHON) scripts/merge_fingers.py build/extracted/pw_core.spice $@
 
 loop: layout
 	signoff sim $(CONFIG) loop --corner $(CORNER)

@@ -170,7 +170,14 @@ wires them with gdstk into build/gds/pw_core.gds. The GDS is never committed.
 netgen against the six schematic files, extracts its capacitance, and runs the bench `core` on the
 extraction at five corners. `signoff/copwcl.toml` gives pw_core the same layout, so the corrector,
 enable, loop and ripple benches and the model bench's sampling-path jitter all simulate the
-extracted block. The drawn wire proved two to four times the schematic's wire-load estimates on the
+extracted block. The netlist they simulate is Magic's flat extraction (`signoff extract`, in
+`make layout`) with each group of parallel gate fingers written as one instance with m set to
+its finger count and the fingers' mean junction areas (scripts/merge_fingers.py, named by the
+configurations' `extracted` key): 87 instances for Magic's 146 fingers, every wire capacitance as
+extracted. One corrector run takes about 40 % less CPU and reads the same figures within its
+numerical spread (doc/long-runs.md). The kit draws a threshold step of spread 1/sqrt(m l w) for a
+merged instance, as for the mean of its fingers, but draws its length and width steps once for
+the group, so the merged netlist carries slightly more mismatch than finger by finger. The drawn wire proved two to four times the schematic's wire-load estimates on the
 rising-edge path, which took C1, the delay stage's degeneration, two devices of pw_rise and the
 pump's clock-phase inverters to new sizes (doc/failures.md).
 
