@@ -6,7 +6,7 @@ CONFIG = signoff/copwcl.toml
 .DEFAULT_GOAL := all
 include model/model.mk
 
-.PHONY: all main setup layout loop test tables signoff slice loop-full ramp crossings plots supply-sweep datasheet flow clean
+.PHONY: all main setup layout loop test tables signoff slice loop-full ramp mismatch-lock crossings plots supply-sweep datasheet flow clean
 
 all: main
 
@@ -55,6 +55,11 @@ slice: layout
 
 loop-full: layout
 	signoff sim benches/long.toml full --corner $(CORNER)
+
+# duty_mismatch's 60 samples started at the typical lock voltage, beside the corrector bench's own
+mismatch-lock: layout
+	signoff sim benches/long.toml corrector_lock --corner typ_1p20V_27C --at duty_in=25,50,75 \
+	  --samples 20 --out build/mismatch_lock
 
 # the band calibrated at -40 C must hold lock from -40 to 125 C and back
 RAMP_RUN = build/ramp/spec/fit
