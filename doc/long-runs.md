@@ -457,6 +457,51 @@ with the settling time the same at every stop. The 350 ns bench reads 0.315 % at
 the 0.08 % spread of the 450 ns figure. One corrector run at typical takes 76.9 s of CPU alone against 121.6 s,
 one core run 73.0 s against 115.1 s.
 
+### Parallel fingers merged
+
+Magic writes one device per gate finger, so the drawn pw_core extracts as 146 transistors, while
+its schematic has 87 instances. `make layout` now passes the extraction through
+`scripts/merge_fingers.py`, which joins the fingers of one drawn device (same model, gate, bulk,
+width and length, and the same pair of source and drain nets) into one instance with `m` set to
+the finger count and the fingers' mean junction areas and perimeters; the wire capacitances and
+resistors of the extraction stay as they are. The kit's mismatch model then draws a group's length
+and width steps once rather than once a finger, so the merged netlist carries slightly more
+mismatch. LVS and the
+extraction checks of `signoff run signoff/pw_core.toml --only lvs,pex` pass on it. The corrector
+bench at typical, input duty 25 / 50 / 75 %, on 46fd93a (`signoff sim`, one run each):
+
+| netlist | duty_error_pct | settle_ns | vc_end (V) | CPU of the three runs |
+|---|---|---|---|---|
+| a device per finger | 0.50966 / 0.18549 / 0.09745 | the same | 0.4405-0.4431 | 337.6 s |
+| fingers merged | 0.51457 / 0.18548 / 0.097452 | the same | 0.4405-0.4431 | 203.2 s |
+
+The 60 mismatch samples of duty_mismatch on the merged netlist (`signoff sim signoff/copwcl.toml
+corrector --corner typ_1p20V_27C --at duty_in=25,50,75 --samples 20`, on 43397d1) read 1.4495 % at
+worst (input duty 25 %, sample 18) against 1.437 % (sample 13) on the netlist with a device per
+finger in the sign-off run of 3052358, and took 54.9 CPU-minutes for 63 runs (52 s a run).
+
+### Mismatch samples started at the lock voltage (`make mismatch-lock`)
+
+The corrector bench starts vc at pw_start's preset and spends its first 150-290 ns settling, which
+every one of duty_mismatch's 60 samples repeats. The bench corrector_lock (benches/long.toml) is the
+corrector bench with the same instances in the same order, so a sample draws the same devices,
+started by `.ic` at the typical lock voltage (vc 0.4425 V) with the enable at 1 ns, and run to
+250 ns with its last 40 ns measured. Both runs were made side by side on 43397d1, at typical with
+20 samples at input duty 25, 50 and 75 % (run folders on the merged netlist):
+
+| bench | worst duty error | CPU (user) | wall, side by side |
+|---|---|---|---|
+| corrector (the locked row's bench) | 1.4495 % (duty 25, sample 18) | 3271 s | 11.8 min |
+| corrector_lock | 1.3725 % (duty 25, sample 18) | 2272 s | 9.9 min |
+
+Sample by sample, corrector_lock minus corrector reads -0.011 +- 0.047 % at input duty 25 %,
+-0.006 +- 0.032 % at 50 % and -0.013 +- 0.031 % at 75 % (mean and standard deviation over the 20
+samples), and at most 0.084 % apart, within the bench's 0.08-0.1 % numerical spread measured
+above; the same samples are the worst at each duty. The lock start saves 31 % of the samples' CPU,
+not more, because vddr recovers slowly after the enable (creg 1.088 V at 25 ns, 1.094 V at 325 ns)
+and the duty creeps by about 0.1 % over 130-230 ns. The locked duty_mismatch row names the
+corrector bench, so the sign-off run keeps it there; corrector_lock stays a make target.
+
 ## Short deck benches: largest step
 
 The detector, divider and enable benches capped ngspice's step more tightly than their figures
