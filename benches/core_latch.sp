@@ -38,7 +38,7 @@ vgnd vss 0 0
 * out low, the ramp node discharged, rise high and vc at the rail: the state a set pulse inside
 * up2's low pulse leaves behind
 .ic v(out)=0 v(xcore.xctrl.state)=0 v(xcore.xctrl.stateb)={vddr} v(xcore.dly)=0
-+ v(xcore.xrise.rise)={vddr} v(xcore.xrise.riseb)=0 v(xcore.up2)={vddr} v(vc)={vddr}
++ v(xcore.xrise.rise)={vddr} v(xcore.xrise.riseb)=0 v(xcore.up2)={vddr} v(xcore.xrise.hold)={vddr} v(vc)={vddr}
 
 * MARK
 * pw_measure.py counts settling from an enable edge: this bench-only mark stands for it at 1 ns,

@@ -226,6 +226,72 @@ corrector and core benches on the extracted netlist.
   vc). The same design cut at 300, 320 and 450 ns read 0.422 / 0.363 / 0.267 % at slow, which set
   the 350 ns stop.
 
+## Corrector over the whole range
+
+### Starving current against temperature
+
+pw_delay's discharge current is (vc - VT)/R, weakest at ss and cold, where VT is highest. We ran
+the corrector bench at input duty 50 % with no samples (`signoff sim`, 350 ns, the crossings of
+benches/crossings.toml) before changing anything:
+
+| corner | schematic | extracted (block of 43397d1) |
+|---|---|---|
+| ss, 1.14 V, -40 C | 0.089 %, vc 0.641 V, settles in 63.8 ns | clk_adc low after the enable, vc 1.029 V |
+| ff, 1.14 V, 125 C | 2.68 %, vc 0.189 V, rep 61 mV above vc, never settles | not run |
+| typical | 0.273 %, vc 0.390 V, 93.5 ns | not run |
+
+The 44.6 % recorded under `crossings` belongs to the cell with C1 of 24 fF and 7.5 kOhm, so the
+schematic of the resized cell locks at the cold slow crossing. On the drawn block the delay stays
+longer than half a period at any vc there. A DC sweep of the cell alone (trig low, C1 held at
+0.75 vddr) gives 48 uA at vc = vddr at ss, -40 C against 77 uA at ff, 125 C. The current the loop
+needs at its lock runs from about 9 uA (ff, 125 C) to about 26 uA (ss, -40 C).
+
+One attempt, not kept: the degenerated amplifier was replaced by an NMOS pair steering a tail
+current between vc and a divider of vddr, with the tail mirrored from a local VGS/R reference
+(rhigh) started by a weak always-on PMOS.
+- The tail reads 29.7 / 30.5 / 32.7 uA at -40 / 27 / 125 C (typical), flat within 10 %, and
+  the lock moved to vc 0.50-0.63 V (schematic): 1.06 % at ff, 1.14 V, 125 C (vc 0.504 V, settles
+  in 317 ns) and 0.88 % at typical, against 2.68 % and 0.27 %.
+- At ss, 1.14 V, -40 C the reference needed about 200 ns to start, longer than the bench's 20 ns
+  before the enable, and clk_adc settled at half the input rate (50 % duty, vc 0.601 V).
+- With the divider at 0.5 vddr and a tail 12 times the reference, ff, 1.14 V, 125 C read 4.0 %
+  (vc 0.370 V, rep 73 mV above vc).
+- A start-up that switched itself off through a copy of the reference current oscillated with a
+  period of about 500 ns.
+
+The replica amplifier sits 49-73 mV above vc at ff, 1.14 V, 125 C whatever the lock voltage
+(0.19-0.50 V), so that crossing needs pw_pump's replica mended as well as the delay's range. The
+crossing rows stay under `crossings` in signoff/pending.
+
+### Stuck-low latch
+
+Once `out` was low with C1 discharged, `rise` stayed high, up2 never pulsed and only a disable
+cleared the state. The core bench started in that state by `.ic` (benches/core_latch.sp: out 0,
+C1 0, rise and vc at vddr, enable high from the start) kept clk at 0 V through 340 ns at typical
+(schematic). pw_rise now holds a node low from a set pulse that finds `rise` high, and that node
+recharges C1 through a series PMOS pair until `rise` falls. In normal timing `rise` is low at
+every pulse, so the pair never conducts.
+- A first re-arm gated by the pulse alone lifted C1 to only 0.48 V (typical), below the buffer's
+  high threshold, because the pulse lasts about 150 ps.
+- With the held node and 4 um devices the slow corner failed on the extraction: the starving
+  device held C1 85 mV under vddr, the buffer regenerated slowly and the node let go first. The
+  release device is now 0.3/1 um and the pair 8 um wide.
+
+Result on the extraction (core_latch, input duty 50 %, `signoff sim signoff/pw_core.toml
+core_latch`):
+
+| corner | first clk edge | duty error | settled |
+|---|---|---|---|
+| typ, 1.2 V, 27 C | 0.90 cycles | 0.26 % | 211 ns |
+| ss, 1.14 V, 125 C | 1.29 cycles | 0.10 % | 183 ns |
+| ff, 1.26 V, -40 C | 0.64 cycles | 0.02 % | 120 ns |
+| sf, 1.14 V, -40 C | 1.34 cycles | 0.50 % | 147 ns |
+| fs, 1.14 V, 125 C | 0.96 cycles | 0.19 % | 215 ns |
+
+The cycles count from the first input edge. The corrector at slow reads 0.742 % (extracted, 350 ns). With the re-arm the
+cold slow crossing no longer sticks low: the loop settles with clk_adc at half the input rate
+(vc 0.528 V, extracted), which the pump reads as 50 % duty. That false lock is not mended.
+
 ## Corrector enable
 
 - With creg enabled 60 ns before the corrector, vddr was still ramping (0.87 V at the slow corner) and
