@@ -288,9 +288,12 @@ core_latch`):
 | sf, 1.14 V, -40 C | 1.34 cycles | 0.50 % | 147 ns |
 | fs, 1.14 V, 125 C | 0.96 cycles | 0.19 % | 215 ns |
 
-The cycles count from the first input edge. The corrector at slow reads 0.742 % (extracted, 350 ns). With the re-arm the
-cold slow crossing no longer sticks low: the loop settles with clk_adc at half the input rate
-(vc 0.528 V, extracted), which the pump reads as 50 % duty. That false lock is not mended.
+The cycles count from the first input edge. On the extraction the corrector reads 0.742 % at slow and 1.353 % at ff, 1.14 V,
+125 C (vc 0.306 V, rep 62 mV above vc), against 1.63 % recorded before the redraw. With the re-arm the cold slow
+crossing no longer sticks low. Instead the loop settles with clk_adc at half the input rate (vc
+0.550 V, extracted), which the pump reads as 50 % duty. The core bench at the slow corner's
+-40 C does the same. That false lock is not mended: the delay must reach half a period there
+first (the starving current above), and a detector of the half-rate state has not been tried.
 
 ## Corrector enable
 
