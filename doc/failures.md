@@ -295,6 +295,12 @@ crossing no longer sticks low. Instead the loop settles with clk_adc at half the
 -40 C does the same. That false lock is not mended: the delay must reach half a period there
 first (the starving current above), and a detector of the half-rate state has not been tried.
 
+The rows at both temperature ends (duty_temp_ends, settle_temp_ends, corrector bench, input duty
+50 %, extracted pw_core) read 0.34 / 0.61 % at typical (-40 / 125 C, settled by 100 / 138 ns),
+0.742 % at slow and 125 C, and 0.152 / 1.877 % at fast (vc 0.284 V and rep 74 mV above vc at
+125 C, never within 1.5 %). The core row at -40 C (core_duty_cold) reads 0.275 / 0.017 / 0.536
+/ 0.002 % at typical, fast, sf and fs, and at the slow corner's -40 C the clock runs at half rate.
+
 ## Corrector enable
 
 - With creg enabled 60 ns before the corrector, vddr was still ramping (0.87 V at the slow corner) and
