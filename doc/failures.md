@@ -243,8 +243,9 @@ benches/crossings.toml) before changing anything:
 The 44.6 % recorded under `crossings` belongs to the cell with C1 of 24 fF and 7.5 kOhm, so the
 schematic of the resized cell locks at the cold slow crossing. On the drawn block the delay stays
 longer than half a period at any vc there. A DC sweep of the cell alone (trig low, C1 held at
-0.75 vddr) gives 48 uA at vc = vddr at ss, -40 C against 77 uA at ff, 125 C. The current the loop
-needs at its lock runs from about 9 uA (ff, 125 C) to about 26 uA (ss, -40 C).
+0.75 vddr, a bench deck of our own) gives 48 uA at vc 1.0 V at ss, -40 C against 77 uA at ff, 125 C.
+Read at the schematic's lock voltages, the loop needs about 26 uA at ss, -40 C and under 12 uA at
+ff, 125 C.
 
 One attempt, not kept: the degenerated amplifier was replaced by an NMOS pair steering a tail
 current between vc and a divider of vddr, with the tail mirrored from a local VGS/R reference
