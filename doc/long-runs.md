@@ -760,6 +760,25 @@ loop --corner fast_1p14V_125C`, schematic, 16.7 minutes, 27.3 CPU-minutes): lock
 model_agreement 13.3 %, 10.09 mW. Before the bias repair the same run's pump fit read 42 uA of up
 current there (bias starved after the supply ramp) and the bench stopped.
 
+### After the regulator repair
+
+creg's drive mirror and integrator were mended (doc/failures.md), and the regulator bench now also
+prints vddr's regulation error and the pass's Vds and Vdsat, with crossing rows at both temperature
+and supply ends. Its `signoff sim` runs at typical, slow and fast and at the four crossings, each at
+-40 and 125 C and 1.14 and 1.26 V (schematic, commit 84d15bb), give the worst of each row:
+
+| row | limit | worst | where |
+|---|---|---|---|
+| rejection | at least 12 dB | 17.70 | ff, bcs, 1.14 V, 125 C |
+| dropout | at most 140 mV | 135.4 | ss, bcs, 1.26 V, 125 C |
+| startup | at most 300 ns | 171.3 | ss, wcs, 1.14 V, -40 C |
+| droop | at most 30 mV | 25.45 | ss, wcs, 1.14 V, 125 C |
+| regulation | -20 to +20 mV | -14.6 | ss, bcs, 1.14 V, 125 C |
+| pass Vds less Vdsat | printed | -81.3 | ff, wcs, 1.14 V, 125 C |
+
+The pass works in triode at 1.14 V at every corner, as the design review expects, and the 10.0 dB
+at ff, 1.14 V, 125 C came from the lost regulation, which had left the pass 82 mV.
+
 ## Temperature ramp after calibration (`make ramp`)
 
 The band found at -40 C must hold lock up to 125 C and back without a new search (design review
