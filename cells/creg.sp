@@ -56,7 +56,7 @@ xmp_int_fb n2 vfb tail_int vddc sg13_lv_pmos w=8u l=1u ng=2 as=2.32p ad=1.16p ps
 xmp_int_ref vint vref tail_int vddc sg13_lv_pmos w=8u l=1u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
 xmn_int_mirror n2 n2 vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u    $ n2 near vint's operating range, so the mirror's drains sit close
 xmn_int_mirror_out vint n2 vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xc_int vint vddc cap_cmim w=18.2u l=18.2u    $ 0.5 pF to vddc, so ripple on vddc leaves the vgs of xmp_int alone; 1 pF took 400 ns to start at ss -40 C
+xc_int vint vddc cap_cmim w=18.2u l=18.2u    $ 0.5 pF to vddc, so ripple on vddc leaves the vgs of xmp_int alone; with 1 pF the start took over 300 ns at ss -40 C
 xmp_int drive vint vddc vddc sg13_lv_pmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xmp_int_off vint en vddc vddc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
@@ -69,9 +69,9 @@ xmp_diode pgate pgate vddc vddc sg13_lv_pmos w=128u l=0.13u ng=16 as=20.88p ad=1
 xmp_gate_off pgate en vddc vddc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
 * PASS DEVICE
-* 3.2 mA with 0.1 vddc across it: in triode wherever vddc is 1.14 V (110-125 mV against a Vdsat of
-* 0.13-0.19 V, ff 125 C the worst), since a larger drop costs the dropout and the rail's users. Its
-* conductance against the decoupling sets most of the 20 MHz rejection (17-25 dB)
+* 3.2 mA with 0.1 vddc across it: in triode or at its edge at every corner (Vds 81 mV under Vdsat at
+* ff 125 C 1.14 V), since a larger drop costs the dropout and the rail's users. Its conductance
+* against the decoupling sets most of the 20 MHz rejection (17.7 dB at ff 125 C 1.14 V)
 xmp_pass vddr pgate vddc vddc sg13_lv_pmos w=1280u l=0.13u ng=128 as=188.5p ad=185.6p ps=1338u pd=1317u
 xmn_off vddr enb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 
