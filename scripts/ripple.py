@@ -114,7 +114,7 @@ def tone_pp(t, v, freq, start, stop):
     t, v = measure._check(t, v)
     if not np.all(np.isfinite(v)):
         raise measure.MeasureError("non-finite sample")
-    if not t[0] <= start < stop <= t[-1] or (stop - start) * freq < 1:
+    if not t[0] <= start < stop <= t[-1] or (stop - start) * freq < 1 - 1e-9:
         raise measure.MeasureError("window outside the record or shorter than a period")
     # a 5 ps grid, so the clock's harmonics on a supply do not fold onto the tone
     grid = np.linspace(start, stop, int((stop - start) / 5e-12) + 1)
@@ -262,7 +262,10 @@ def figures(data, freq, periods):
         _, chain_shifts = edge_shift(node_record(reference, node), node_record(rippled, node),
                                      level if node_level is None else node_level, edge, start, stop, period)
         result[f"shift_pp_{label}_ps"] = peak_to_peak(chain_shifts) * 1e12
-    result["dj_tone_pp_ps"] = tone_pp(edges, shifts, freq, edges[0], edges[-1]) * 1e12
+    # the edges of a one-period window span a clock period less than the tone's period, too short
+    # for the fit
+    if periods >= 2:
+        result["dj_tone_pp_ps"] = tone_pp(edges, shifts, freq, edges[0], edges[-1]) * 1e12
     return result, edges, shifts
 
 

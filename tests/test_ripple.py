@@ -240,6 +240,13 @@ def test_deck_takes_the_ripple_frequency():
     assert "sin(1.14 0.012 5e+06 3.000000e-08" in text
 
 
+def test_tone_over_exactly_one_period():
+    t = np.linspace(0.0, 300e-9, 30001)
+    v = 2e-3 * np.sin(2 * np.pi * 5e6 * t)
+    start, stop = ripple.window(5e6, 1)
+    assert ripple.tone_pp(t, v, 5e6, start, stop) == pytest.approx(4e-3, rel=1e-3)
+
+
 def test_window_follows_the_frequency():
     assert ripple.window(20e6, 2) == pytest.approx((80e-9, 180e-9))
     assert ripple.window(5e6, 1) == pytest.approx((80e-9, 280e-9))
