@@ -160,6 +160,11 @@ kept under "Open rows" with every attempt, as the sign-off rules ask.
   current carries part of vddc's ripple, and an unequal mirror passes that share to the drive node.
   It was not kept.
 
+- Ripple at 5 MHz on vddc cost the sampling edge 19.8 ps pp at the slow corner (design review
+  K15), since creg's loop, not its decoupling, must reject it there and the loop had run out of
+  range. With the drive mirror mended the ripple bench reads 11.76 ps pp at 5 MHz (one period,
+  slow corner, `make ripple-5mhz`'s command, doc/long-runs.md), with 1.05 mV pp left on vddr.
+
 ## Pulsewidth loop
 
 - An NMOS in pw_rise fed back onto C1 fought its precharge, so C1 recovered slowly and the delay did

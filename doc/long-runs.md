@@ -621,6 +621,19 @@ cml2cmos takes more than the supply sweep's 1.9 ps. Its CML inputs carry 17.5 mV
 ripple in their common mode, which creg does not filter; this was read from the run and not
 tested further. The DC sweep below had estimated about 11 ps.
 
+### Ripple at 5 MHz (`make ripple-5mhz`)
+
+The ripple frequency and the number of periods in the window are arguments of the bench
+(`scripts/ripple.py --ripple-mhz 5 --periods 1`), which `make ripple-5mhz` runs at the slow corner
+outside CI. With creg's drive mirror mended, one run at 5 MHz with one 200 ns period read
+**11.76 ps pp** on the sampling edge (19.8 ps before the repair), with 1.05 mV pp left on vddr from
+24 mV pp on vddc. The stage shifts were 4.04 ps at the oscillator, 6.88 ps after cml2cmos, 8.72 ps at
+the tap and 10.35 ps at pw_core's output. The run used the bench's command with `--workers 2`, at
+commit 0405378, with the extracted pw_core and schematics elsewhere. Its fit took 6.2 minutes and
+the two 283 ns runs about 10 minutes of wall time each, side by side. The bench then stopped on the
+supply-tone fit, whose length check failed on a window of exactly one period, so the figures above
+were read from that run's waves with the mended measurement of 6a4277b.
+
 ## Supply sweep of the sampling path (`make supply-sweep`)
 
 A DC sweep of vddc from 1.116 to 1.164 V at the slow corner (ss, 125 C), with creg making vddr
