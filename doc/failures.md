@@ -161,8 +161,9 @@ kept under "Open rows" with every attempt, as the sign-off rules ask.
   It was not kept.
 
 - Ripple at 5 MHz on vddc cost the sampling edge 19.8 ps pp at the slow corner (design review
-  K15), since creg's loop, not its decoupling, must reject it there and the loop had run out of
-  range. With the drive mirror mended the ripple bench reads 11.76 ps pp at 5 MHz (one period,
+  K15), since creg's loop, not its decoupling, must reject it there. At that corner the old
+  integrator sat at the top of its range with vddr about 15 mV high, which left the pass 109 mV
+  (an op of creg alone). With the drive mirror mended the ripple bench reads 11.76 ps pp at 5 MHz (one period,
   slow corner, `make ripple-5mhz`'s command, doc/long-runs.md), with 1.05 mV pp left on vddr.
 
 ## Pulsewidth loop
