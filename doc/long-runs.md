@@ -793,8 +793,8 @@ The pass works in triode at 1.14 V at every corner, as the design review expects
 at ff, 1.14 V, 125 C came from the lost regulation, which had left the pass 82 mV.
 
 vddr now sits at its target, up to 40 mV lower than before at the hot corners, so the rail's users
-were run again at the slow corner (`signoff sim signoff/copwcl.toml enable` and `divider`, commit
-6a4277b). The enable bench reads count_error 0 and a droop of 14.0 mV on a 1.019 V vddr, and the
+were run again at the slow corner (`signoff sim signoff/copwcl.toml enable` and `divider`, creg as
+in 84d15bb). The enable bench reads count_error 0 and a droop of 14.0 mV on a 1.019 V vddr, and the
 divider bench counts right at 125 C (fmax 2.8 GHz, the top of its sweep) and at -40 C (2.2 GHz).
 
 ## Temperature ramp after calibration (`make ramp`)
