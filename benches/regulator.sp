@@ -1,4 +1,4 @@
-creg: start-up, load step, dropout and 20 MHz ripple rejection
+creg: start-up, load step, dropout, regulation and 20 MHz ripple rejection
 
 * SUPPLY
 * 12 mV peak at 20 MHz on vddc from 1.6 us, after the start-up and the load step
