@@ -625,8 +625,8 @@ With creg's drive mirror mended (doc/failures.md) the bench at the specification
 **7.87 ps pp** (7.87 and 7.67 ps in the two periods, 13.70 ps before), with 2.13 mV pp left on vddr.
 The stage shifts are 0.71 ps at the oscillator, 1.48 ps at cml_div2, 4.28 ps after cml2cmos,
 4.99 ps at the tap and 6.51 ps at pw_core's output. This is one `signoff sim` run at the slow
-corner of the bench's own command with `--workers 2` (scripts and cells as in 6a4277b, extracted pw_core,
-schematics elsewhere): fit 6.0 minutes, the pair 5.8 minutes, 18.1 CPU-minutes in all.
+corner of the bench's own command with `--workers 2` (scripts and cells as in 6a4277b, extracted
+pw_core, schematics elsewhere): fit 6.0 minutes, the pair 5.8 minutes, 18.1 CPU-minutes in all.
 
 ### Ripple at 5 MHz (`make ripple-5mhz`)
 
