@@ -250,6 +250,14 @@ void Loop::ref_edge(bool rising) {
             ref_running_ = false;
             stop_after_fall_ = false;
         }
+        if (misread_q && misread_q()) {
+            const int held = in_.q;
+            int index = 0;
+            while (kJohnson[index] != held) ++index;
+            in_.q = kJohnson[(index + 3) % 4];
+            evaluate();
+            in_.q = held;
+        }
     }
     evaluate();
 }

@@ -84,6 +84,9 @@ class Loop {
     std::function<void(double)> on_div_rise;  // divider edge at the detector
     std::function<void(double, const ControllerOutputs&, const ControllerOutputs&)> on_outputs;
     std::function<bool()> stop_when;          // checked after every event; true ends run_until
+    // Asked at each reference falling edge; true shows the controller q's state before its last
+    // step there, as a sample landing on q's step can read.
+    std::function<bool()> misread_q;
 
   private:
     enum class Kind { QStep, DivLevel, UpRise, DnRise, PfdReset, WideUp, WideDn, VddrValid, OscRunning, PwSettled };

@@ -72,10 +72,11 @@ module copwcl_ctrl (
 
   // EDGE COUNT
   logic [9:0] edges;
+  logic [7:0] div_edges;
 
   count_sync counter (
     .div(div), .div_rst_n(div_side_rst_n), .q(q),
-    .clk_ref(clk_ref), .rst_n(ref_rst_n), .edges(edges)
+    .clk_ref(clk_ref), .rst_n(ref_rst_n), .edges(edges), .div_edges(div_edges)
   );
 
   logic wide_ref;
@@ -137,7 +138,7 @@ module copwcl_ctrl (
 
   lock_det lock (
     .clk(clk_ref), .rst_n(hold_n),
-    .enable(tracking), .edges(edges), .wide(wide_ref),
+    .enable(tracking), .edges(edges), .div_edges(div_edges), .wide(wide_ref),
     .locked(locked), .loss(loss), .count(lock_count), .count_valid(lock_count_valid)
   );
 

@@ -5,7 +5,8 @@ module count_sync (
   input  logic [1:0] q,           // div4's q1 q0
   input  logic       clk_ref,
   input  logic       rst_n,       // synchronised to clk_ref
-  output logic [9:0] edges        // 4 x div edges + q phase, one reading a clk_ref cycle
+  output logic [9:0] edges,       // 4 x div edges + q phase, one reading a clk_ref cycle
+  output logic [7:0] div_edges    // div edges alone, read on clk_ref's falling edge
 );
 
   // q1 q0 step 00 01 11 10 and div rises with 01 -> 11, so 11 is phase 0
@@ -67,11 +68,15 @@ module count_sync (
     end
 
   // BOUNDARY READING
-  // Half-cycle path from the falling-edge flops.
+  // Half-cycle path from the falling-edge flops. In lock q steps within tens of ps of both
+  // clk_ref edges, so lock detection takes div_edges, whose count is 4 ns clear of div's edge.
   always_ff @(posedge clk_ref or negedge rst_n)
-    if (!rst_n)
-      edges <= '0;
-    else
-      edges <= fall_ambiguous ? rise_edges : fall_edges;
+    if (!rst_n) begin
+      edges     <= '0;
+      div_edges <= '0;
+    end else begin
+      edges     <= fall_ambiguous ? rise_edges : fall_edges;
+      div_edges <= fall_edges[9:2];
+    end
 
 endmodule

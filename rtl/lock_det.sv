@@ -1,7 +1,7 @@
-// Lock and loss-of-lock detection from 32-cycle edge counts and the pfd's wide flag.
+// Lock and loss-of-lock detection from 32-cycle div counts and the pfd's wide flag.
 module lock_det #(
   parameter int WINDOW     = 32,    // clk_ref cycles
-  parameter int EXACT      = 128,   // 500 MHz edges in a window
+  parameter int EXACT      = 32,    // div edges in a window
   parameter int EXACT_RUNS = 4,     // windows
   parameter int QUIET      = 256,   // cycles of wide low
   parameter int WIDE_LOSS  = 8      // cycles of wide high
@@ -9,7 +9,8 @@ module lock_det #(
   input  logic       clk,
   input  logic       rst_n,         // also asserted by the reference watchdog
   input  logic       enable,
-  input  logic [9:0] edges,
+  input  logic [9:0] edges,         // 500 MHz edges, for the count only
+  input  logic [7:0] div_edges,
   input  logic       wide,          // synchronised
   output logic       locked,
   output logic       loss,          // one cycle
@@ -20,20 +21,25 @@ module lock_det #(
   logic [4:0] timer;
   logic [1:0] window_index;
   logic       started;
-  logic [9:0] start_edges, long_start_edges, window_count;
+  logic [9:0] long_start_edges;
+  logic [7:0] start_div, window_count, window_error;
   logic [2:0] exact_run;
-  logic       off_last;
+  logic       off_last, high_last;
   logic [8:0] low_run;
   logic [3:0] high_run;
-  logic       window_end, exact, lock_now, loss_now;
+  logic       window_end, exact, high, lock_now, loss_now;
 
-  assign window_count = edges - start_edges;
+  // A misread boundary moves one window up and the next one down, so loss needs two windows off
+  // on the same side.
+  assign window_count = div_edges - start_div;
+  assign window_error = window_count - 8'(EXACT);
   assign window_end   = started && timer == 5'(WINDOW - 1);
-  assign exact        = window_count == 10'(EXACT);
+  assign exact        = window_error == '0;
+  assign high         = !exact && !window_error[7];
 
   always_comb begin
     lock_now = exact_run == 3'(EXACT_RUNS) && low_run == 9'(QUIET);
-    loss_now = (window_end && !exact && off_last) || high_run == 4'(WIDE_LOSS);
+    loss_now = (window_end && !exact && off_last && high == high_last) || high_run == 4'(WIDE_LOSS);
   end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -41,10 +47,11 @@ module lock_det #(
       timer            <= '0;
       window_index     <= '0;
       started          <= 1'b0;
-      start_edges      <= '0;
+      start_div        <= '0;
       long_start_edges <= '0;
       exact_run        <= '0;
       off_last         <= 1'b0;
+      high_last        <= 1'b0;
       low_run          <= '0;
       high_run         <= '0;
       locked           <= 1'b0;
@@ -69,16 +76,17 @@ module lock_det #(
       // WINDOWS
       if (!started) begin
         started          <= 1'b1;
-        start_edges      <= edges;
+        start_div        <= div_edges;
         long_start_edges <= edges;
       end else begin
         timer <= timer + 5'd1;
       end
 
       if (window_end) begin
-        start_edges  <= edges;
+        start_div    <= div_edges;
         window_index <= window_index + 2'd1;
         off_last     <= !exact;
+        high_last    <= high;
         if (!exact)
           exact_run <= '0;
         else if (exact_run != 3'(EXACT_RUNS))

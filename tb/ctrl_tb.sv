@@ -230,9 +230,10 @@ module ctrl_tb;
     check(band == 4'(expected), "relock on the same band");
 
     // LOSS OF LOCK ON COUNTS
-    // 4.05 GHz counts 129-130 in every 32-cycle window while wide stays low.
+    // 4.15 GHz counts 33-34 div edges in every 32-cycle window while wide stays low. Smaller
+    // errors are left to wide, because lock detection counts div edges alone.
     `WAIT_FOR(settled, 200, "settled before the count case")
-    held_ghz = 4.05;
+    held_ghz = 4.15;
     `WAIT_FOR(lol, 100, "two windows off: lol")
     check(!locked, "two windows off: locked low");
     held_ghz = 4.0;

@@ -391,6 +391,76 @@ Outcome window_sweep(Case& c) {
     return outcome;
 }
 
+// One q reading misread at a time, at each reference falling edge from first_cycle to last_cycle
+// after lock (0 is the first), one run each; the misread reads q one step early, one count low.
+Outcome q_misread(Case& c) {
+    const int first = c.integer("first_cycle");
+    const int last = c.integer("last_cycle");
+    const double watch = c.number("watch_us") * 1e-6;
+    const Params params = c.params();
+    c.finish();
+    if (first < 0 || last < first) throw CaseError(c.name() + ": needs 0 <= first_cycle <= last_cycle");
+    Outcome outcome;
+    std::string lost;
+    for (int k = first; k <= last; ++k) {
+        Bench bench(params);
+        bench.loop.run_until(kResetRelease);
+        bench.loop.set_reset(true);
+        bench.loop.stop_when = [&bench]() { return bench.loop.outputs().locked; };
+        bench.loop.run_until(40e-6);
+        bench.loop.stop_when = nullptr;
+        if (!bench.loop.outputs().locked) {
+            outcome.check(false, "no lock before the misread at cycle " + std::to_string(k));
+            return outcome;
+        }
+        const double locked = bench.loop.now();
+        int falls = 0;
+        bench.loop.misread_q = [&falls, k]() { return falls++ == k; };
+        bench.loop.run_until(locked + (k + 1) * bench.period() + watch);
+        outcome.check(falls > k, "misread at cycle " + std::to_string(k) + " never made");
+        if (bench.first(&ControllerOutputs::locked, false, locked) < kNever ||
+            bench.first(&ControllerOutputs::lol, true, locked) < kNever)
+            lost += " " + std::to_string(k);
+    }
+    outcome.check(lost.empty(), "locked cleared or lol raised by a misread at cycles after lock:" + lost);
+    outcome.note = "readings misread " + std::to_string(first) + " to " + std::to_string(last) + " cycles after lock";
+    return outcome;
+}
+
+// Every q reading in TRACK is a coin toss between q's state and the one before it, as when each
+// sample lands on q's step. Seeded, so a run repeats.
+Outcome q_random(Case& c) {
+    const double limit = c.number("limit_us") * 1e-6;
+    const double watch = c.number("watch_us") * 1e-6;
+    const unsigned seed = static_cast<unsigned>(c.integer("seed"));
+    Bench bench(c.params());
+    c.finish();
+    unsigned state = seed ? seed : 1;
+    int misread = 0;
+    bench.loop.misread_q = [&bench, &state, &misread]() {
+        if (bench.loop.outputs().lf_preset) return false;
+        state ^= state << 13;
+        state ^= state >> 17;
+        state ^= state << 5;
+        const bool flip = (state & 1) != 0;
+        misread += flip;
+        return flip;
+    };
+    Outcome outcome;
+    const ColdStart start = bench.start(limit);
+    outcome.check(start.done, "not locked and settled within " + us(limit));
+    const double end = bench.loop.now();
+    if (start.done) bench.loop.run_until(end + watch);
+    const double last = bench.loop.now();
+    outcome.check(!bench.ever(&ControllerOutputs::cal_fail, true, 0, last), "cal_fail raised");
+    outcome.check(!bench.ever(&ControllerOutputs::lol, true, 0, last), "lol raised");
+    outcome.check(!start.done || bench.first(&ControllerOutputs::locked, false, end) == kNever,
+                  "locked cleared within " + us(watch) + " after the start");
+    outcome.check(misread > 0, "no reading misread");
+    if (start.done) outcome.note = "coldstart " + us(start.seconds) + ", " + std::to_string(misread) + " readings misread";
+    return outcome;
+}
+
 Outcome corrector_settle(Case& c) {
     const int expect_cycles = c.integer("expect_cycles");
     const int spare = c.integer("spare_cycles");
@@ -494,7 +564,8 @@ const std::map<std::string, std::function<Outcome(Case&)>> kScenarios = {
     {"bringup", bringup},
     {"coldstart", coldstart}, {"cal_fail", cal_fail}, {"stuck", stuck}, {"ref_stop", ref_stop},
     {"slip", slip}, {"band_step", band_step}, {"window_sweep", window_sweep},
-    {"corrector_settle", corrector_settle}, {"register_guard", register_guard}};
+    {"corrector_settle", corrector_settle}, {"register_guard", register_guard},
+    {"q_misread", q_misread}, {"q_random", q_random}};
 
 }  // namespace
 

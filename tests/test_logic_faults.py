@@ -1,0 +1,54 @@
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+CASES = os.path.join(ROOT, "tests", "cases")
+FAULTS = os.path.join(ROOT, "tests", "faults")
+
+# each planted bug and the logic-bench cases that must miss on it
+PLANTED = [
+    ("lock_q_count.patch", ["q_misread_first_window", "q_misread_pairs", "q_random"]),
+]
+
+
+def tool(name):
+    path = shutil.which(name)
+    assert path, f"{name} not found"
+    return path
+
+
+def build_bench(rtl_dir, build_dir):
+    result = subprocess.run([tool("make"), "-C", ROOT, "-j2", f"{build_dir}/logic_bench",
+                             f"MODEL_RTL={rtl_dir}", f"MODEL_BUILD={build_dir}"],
+                            capture_output=True, text=True, timeout=900)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    return os.path.join(build_dir, "logic_bench")
+
+
+def patched_rtl(tmp_path, patch):
+    shutil.copytree(os.path.join(ROOT, "rtl"), tmp_path / "rtl")
+    subprocess.run([tool("git"), "apply", os.path.join(FAULTS, patch)], cwd=tmp_path, check=True,
+                   capture_output=True, text=True, timeout=60)
+    return str(tmp_path / "rtl")
+
+
+def case_results(binary, names):
+    result = subprocess.run([binary] + [os.path.join(CASES, name + ".case") for name in names],
+                            capture_output=True, text=True, timeout=900)
+    assert result.returncode == 0, result.stderr
+    found = dict(re.findall(r"^case (\S+): (pass|miss)\b", result.stdout, re.MULTILINE))
+    assert set(found) == set(names), result.stdout
+    return found, result.stdout
+
+
+@pytest.mark.parametrize("patch,names", PLANTED)
+def test_planted_bug_is_caught(tmp_path, patch, names):
+    text = open(os.path.join(FAULTS, patch)).read()
+    assert text.startswith("Deliberate test bug:")
+    binary = build_bench(patched_rtl(tmp_path, patch), str(tmp_path / "build"))
+    found, log = case_results(binary, names)
+    assert all(found[name] == "miss" for name in names), log
