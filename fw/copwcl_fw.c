@@ -129,12 +129,9 @@ static int run(const struct copwcl_bus *bus, const struct copwcl_config *config)
     int result;
 
     /* supplies in the sequencer's order */
-    /* CTRL's bits cross to clk_ref one by one, so each write changes one bit to avoid a mix of
-       old and new bits reaching the sequencer. */
     bus->write(bus->context, COPWCL_CTRL, 0x00u);
     bus->write(bus->context, COPWCL_CTRL, COPWCL_CTRL_BIAS_EN);
     bus->wait(bus->context, BIAS_WAIT_HOST_CYCLES);
-    bus->write(bus->context, COPWCL_CTRL, COPWCL_CTRL_BIAS_EN | COPWCL_CTRL_VCO_EN);
     bus->write(bus->context, COPWCL_CTRL, ctrl);
     result = wait_vddr(bus, config);
     if (result != COPWCL_OK)

@@ -72,9 +72,9 @@ module regs (
   logic [5:0] ctrl_ref;
   logic       toggle_ref, toggle_last;
 
-  // single-bit controls to clk_ref: sync2 each
-  sync2 #(.WIDTH(6), .INIT(6'h01)) ctrl_sync (.clk(clk_ref), .rst_n(ref_rst_n),
-                                             .d(ctrl), .q(ctrl_ref));
+  // CTRL to clk_ref: sync_word, so the sequencer never sees a mix of two writes
+  sync_word #(.WIDTH(6), .INIT(6'h01)) ctrl_sync (.clk(clk_ref), .rst_n(ref_rst_n), .d(ctrl),
+                                                .q(ctrl_ref));
   // search request to clk_ref: toggle through sync2, edge detected
   sync2 search_sync (.clk(clk_ref), .rst_n(ref_rst_n), .d(search_toggle), .q(toggle_ref));
   // BAND to clk_ref: sync_word
@@ -116,12 +116,31 @@ module regs (
   sync_word #(.WIDTH(10)) count_host_sync (.clk(clk_host), .rst_n(host_rst_n), .d(count),
                                            .q(count_host));
 
+  // COUNT SNAPSHOT
+  // The copy stands still while COUNT_L is addressed, and a COUNT_L read that spans a clk_host
+  // edge keeps its high bits for COUNT_H, so the two bytes come from one count.
+  logic [9:0] count_copy;
+  logic [1:0] count_high_held;
+  logic       count_low_read;
+
+  assign count_low_read = sel && !we && addr == COUNT_L;
+
+  always_ff @(posedge clk_host or negedge host_rst_n)
+    if (!host_rst_n) begin
+      count_copy      <= '0;
+      count_high_held <= '0;
+    end else if (count_low_read) begin
+      count_high_held <= count_copy[9:8];
+    end else begin
+      count_copy <= count_host;
+    end
+
   // READ
   logic [7:0] ctrl_read, count_low, count_high;
 
   assign ctrl_read  = {1'b0, ctrl[5:4], 1'b0, ctrl[3:0]};
-  assign count_low  = count_host[7:0];
-  assign count_high = {6'h00, count_host[9:8]};
+  assign count_low  = count_copy[7:0];
+  assign count_high = {6'h00, count_high_held};
 
   always_comb begin
     rdata = 8'h00;

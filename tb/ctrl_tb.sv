@@ -89,6 +89,14 @@ module ctrl_tb;
   always @(posedge lf_preset)
     pll_held = 1'b0;
 
+  // SUPPLY MONITOR
+  bit     watch_supplies = 1'b0;
+  integer supply_drops = 0;
+
+  always @(negedge bias_en or negedge vco_en or negedge creg_en)
+    if (watch_supplies)
+      supply_drops = supply_drops + 1;
+
   // WATCHDOG MONITOR
   integer  false_alarms = 0;
   realtime ref_stop, lol_seen;
@@ -105,12 +113,30 @@ module ctrl_tb;
     sel = 1'b0; we = 1'b0;
   endtask
 
+  // A read spans one rising edge of clk_host, which a COUNT_L read needs to hold COUNT_H.
   task automatic read_reg(input logic [3:0] a, output logic [7:0] d);
     @(negedge clk_host);
     sel = 1'b1; we = 1'b0; addr = a;
+    @(posedge clk_host);
     #1;
     d = rdata;
     sel = 1'b0;
+  endtask
+
+  // CTRL moves from old to new with the bits in first reaching the crossing one clk_ref cycle
+  // before the rest, as skew between the bits can make them.
+  logic [5:0] ctrl_arriving;
+
+  task automatic stagger_ctrl(input logic [5:0] old_ctrl, new_ctrl, first);
+    @(posedge clk_ref);
+    #1;
+    ctrl_arriving = (old_ctrl & ~first) | (new_ctrl & first);
+    force dut.registers.ctrl_sync.d = ctrl_arriving;
+    @(posedge clk_ref);
+    #1;
+    ctrl_arriving = new_ctrl;
+    write_reg(4'h0, {2'b00, new_ctrl});
+    release dut.registers.ctrl_sync.d;
   endtask
 
   // WAITS
@@ -292,6 +318,47 @@ module ctrl_tb;
     check(value == 8'hC5, "ID");
     read_reg(4'h0, value);
     check(value == 8'h01, "CTRL reads 0x01");
+
+    // CTRL WITH STAGGERED BITS
+    // 0x01 -> 0x0E -> 0x01 in lock, auto's bit first and then the supplies' bits first: a mix
+    // of the two words would stop the supplies.
+    for (a = 0; a < 2; a++) begin
+      watch_supplies = 1'b1;
+      supply_drops = 0;
+      stagger_ctrl(6'h01, 6'h0E, a == 0 ? 6'h01 : 6'h0E);
+      repeat (20) @(posedge clk_ref);
+      check(bias_en && vco_en && creg_en && locked, $sformatf("CTRL 0x0E, order %0d: supplies and lock", a));
+      stagger_ctrl(6'h0E, 6'h01, a == 0 ? 6'h01 : 6'h0E);
+      repeat (20) @(posedge clk_ref);
+      check(bias_en && vco_en && creg_en && locked, $sformatf("CTRL 0x01, order %0d: supplies and lock", a));
+      check(supply_drops == 0, $sformatf("CTRL staggered, order %0d: %0d supply drops", a, supply_drops));
+      check(!lol && dut.sequencer.state == dut.sequencer.TRACK, $sformatf("CTRL staggered, order %0d: still tracking", a));
+      watch_supplies = 1'b0;
+      `WAIT_FOR(settled, 200, "settled after the CTRL case")
+    end
+
+    // COUNT ACROSS AN UPDATE
+    // At 3.998 GHz COUNT moves between 511 (0x1FF) and 512 (0x200) every 128 cycles. Pairs of
+    // reads one clk_host cycle apart straddle many updates, and each must give 511 or 512.
+    held_ghz = 3.998;
+    bad = 0;
+    phase_step = 0;
+    window = -1;
+    for (cycles = 0; cycles < 400; cycles++) begin
+      read_reg(4'h6, value);
+      start_edges[7:0] = value;
+      read_reg(4'h7, value);
+      start_edges[9:8] = value[1:0];
+      if (start_edges != 10'd511 && start_edges != 10'd512)
+        bad = bad + 1;
+      if (window >= 0 && start_edges != 10'(window))
+        phase_step = phase_step + 1;
+      window = start_edges;
+    end
+    check(bad == 0, $sformatf("COUNT_L then COUNT_H: %0d pairs of 400 not 511 or 512", bad));
+    check(phase_step >= 4, $sformatf("COUNT changed %0d times over the pairs", phase_step));
+    held_ghz = 4.0;
+    `WAIT_FOR(settled, 200, "settled after the COUNT case")
 
     // SEARCH REQUEST BY REGISTER
     write_reg(4'h0, 8'h11);

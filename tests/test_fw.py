@@ -303,7 +303,7 @@ def healthy(locked_after=3, settled_after=2, lose=False):
 def test_scripted_start_order(firmware):
     device = Device(healthy())
     assert start(firmware, device) == OK
-    assert device.ctrl_history == [0x00, 0x02, 0x06, 0x0E, 0x1E, 0x2E]
+    assert device.ctrl_history == [0x00, 0x02, 0x0E, 0x1E, 0x2E]
     assert device.registers[BAND] == 0x08
 
 
@@ -312,7 +312,7 @@ def test_scripted_start_with_band(firmware):
     assert start(firmware, device, band=12, settle_wait=20) == OK
     assert device.writes[0] == (SETTLE_WAIT, 20)
     assert (BAND, 12) in device.writes
-    assert device.ctrl_history == [0x00, 0x02, 0x06, 0x0E, 0x4E, 0x5E, 0x6E]
+    assert device.ctrl_history == [0x00, 0x02, 0x0E, 0x4E, 0x5E, 0x6E]
 
 
 def test_scripted_wrong_id(firmware):

@@ -52,3 +52,30 @@ def test_planted_bug_is_caught(tmp_path, patch, names):
     binary = build_bench(patched_rtl(tmp_path, patch), str(tmp_path / "build"))
     found, log = case_results(binary, names)
     assert all(found[name] == "miss" for name in names), log
+
+
+# each planted bug and the failure that ctrl_tb must print on it
+PLANTED_DIRECTED = [
+    ("ctrl_bit_sync.patch", "CTRL staggered"),
+    ("count_high_live.patch", "COUNT_L then COUNT_H"),
+]
+
+
+def run_ctrl_bench(rtl_dir, work):
+    image = os.path.join(work, "ctrl_tb.vvp")
+    sources = sorted(os.path.join(rtl_dir, name) for name in os.listdir(rtl_dir) if name.endswith(".sv"))
+    subprocess.run([tool("iverilog"), "-g2012", "-o", image, "-s", "ctrl_tb", *sources,
+                    os.path.join(ROOT, "tb", "ctrl_tb.sv")], check=True, capture_output=True, text=True,
+                   timeout=600)
+    result = subprocess.run([tool("vvp"), "-n", image], capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return result.stdout
+
+
+@pytest.mark.parametrize("patch,failure", PLANTED_DIRECTED)
+def test_planted_bug_fails_directed_bench(tmp_path, patch, failure):
+    text = open(os.path.join(FAULTS, patch)).read()
+    assert text.startswith("Deliberate test bug:")
+    log = run_ctrl_bench(patched_rtl(tmp_path, patch), str(tmp_path))
+    assert re.search(rf"^FAIL .*{failure}", log, re.MULTILINE), log
+    assert not re.search(r"^failures = 0$", log, re.MULTILINE), log

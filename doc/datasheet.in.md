@@ -80,7 +80,9 @@ so its corners carry vddr as a parameter and add the two crossings of NMOS and P
 The host reaches the controller through 8-bit registers on `clk_host`. A write takes effect at the
 rising edge of `clk_host` while `sel` and `we` are high. Reads are combinational: `rdata` shows the
 addressed register while `sel` is high and `we` low, and is 0x00 otherwise. The registers accept
-writes from the third rising edge of `clk_host` after `rst_n` rises.
+writes from the third rising edge of `clk_host` after `rst_n` rises. COUNT is read as COUNT_L and
+then COUNT_H. A COUNT_L read must span a rising edge of `clk_host`, which holds the high bits of the
+same count for the next COUNT_H read.
 
 | addr | name | bits | field | reset | access |
 |---|---|---|---|---|---|
@@ -131,8 +133,8 @@ needs pw_req. Clearing any of the three enables returns the sequencer to its off
   lock window.
 - A search picks the band nearest 512 counts. If that band is more than 8 counts away, cal_fail is
   set, the band is kept and the loop is never closed. A new CTRL.search write tries again.
-- lol is set by two lock windows in a row off by one count or more, by `wide` high for 8 cycles
-  running, or at once by the reference watchdog, and stays set until the next lock. Each of these
+- Lock and lol count div edges in 32-cycle windows. lol is set by two lock windows in a row off on
+  the same side, by `wide` high for 8 cycles running, or at once by the reference watchdog, and stays set until the next lock. Each of these
   starts a new search.
 - ref_lost is set when div sees no clk_ref edge for 16 of its cycles. locked, settled and cp_en
   clear at once, and the controller restarts with a search two clk_ref edges after the reference
@@ -140,17 +142,14 @@ needs pw_req. Clearing any of the three enables returns the sequencer to its off
 - With band_ovr set the band follows BAND at once and a search only presets the filter. Clearing
   band_ovr keeps the band until the next search.
 - Fields reach the clk_ref domain within four reference cycles of the write, and status reaches
-  the host within four clk_host cycles. BAND, VDDR_WAIT, SETTLE_WAIT, RESULT and COUNT cross as
-  whole words, but COUNT_L and COUNT_H are two reads and can come from two counts (K12 in
-  doc/design_review.rst, not mended yet). CTRL's bits cross one by one, so a write that changes several of its bits can
-  reach the sequencer as a mix of old and new bits for one reference cycle (K11 in doc/design_review.rst,
-  not mended yet). Change one CTRL bit at a time.
+  the host within four clk_host cycles. CTRL, BAND, VDDR_WAIT, SETTLE_WAIT, RESULT and COUNT cross
+  as whole words, so a write may change several CTRL bits at once.
 
 ## Bring-up code
 
 fw/copwcl_fw.c (C11) starts the block through the registers alone, in manual mode, over a bus of
 three calls (read, write, wait host cycles) that the user supplies. `copwcl_start` reads ID, then
-clears CTRL and raises bias_en, vco_en and creg_en one write each, waits for STATUS.vddr_ok,
+clears CTRL, raises bias_en and then vco_en and creg_en together, waits for STATUS.vddr_ok,
 starts the search (with band_ovr and BAND when a band is given), waits for locked, sets pw_req and
 waits for settled. Every wait counts status polls, 16 host cycles apart by default (32 polls for
 vddr_ok, 256 for search and lock, 128 for settled), so nothing waits without bound. After an error
