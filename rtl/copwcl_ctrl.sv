@@ -26,13 +26,16 @@ module copwcl_ctrl (
 );
 
   // RESETS
-  logic ref_rst_n, host_rst_n, div_side_rst_n, hold_n, hold_arst_n;
+  logic ref_rst_n, host_rst_n, div_side_rst_n, watch_rst_n, hold_n, hold_arst_n;
   logic ref_lost;
 
   // rst_n to each clock: reset_sync
   reset_sync ref_reset (.clk(clk_ref), .arst_n(rst_n), .rst_n(ref_rst_n));
   reset_sync host_reset (.clk(clk_host), .arst_n(rst_n), .rst_n(host_rst_n));
   reset_sync div_reset (.clk(div), .arst_n(rst_n), .rst_n(div_side_rst_n));
+  // The watchdog is also cleared while the divider is held, which stops div and would otherwise
+  // leave ref_lost set with the block switched off.
+  reset_sync watch_reset (.clk(div), .arst_n(rst_n && div_rst_n), .rst_n(watch_rst_n));
 
   // Watchdog hold: asserts with ref_lost (div), released by reset_sync on clk_ref when the
   // reference returns. It clears locked, settled and cp_en while clk_ref is stopped.
@@ -51,10 +54,10 @@ module copwcl_ctrl (
       ref_toggle <= ~ref_toggle;
 
   // ref_toggle to div: sync2
-  sync2 toggle_sync (.clk(div), .rst_n(div_side_rst_n), .d(ref_toggle), .q(toggle_seen));
+  sync2 toggle_sync (.clk(div), .rst_n(watch_rst_n), .d(ref_toggle), .q(toggle_seen));
 
-  always_ff @(posedge div or negedge div_side_rst_n)
-    if (!div_side_rst_n) begin
+  always_ff @(posedge div or negedge watch_rst_n)
+    if (!watch_rst_n) begin
       toggle_last <= 1'b0;
       quiet       <= '0;
       ref_lost    <= 1'b0;

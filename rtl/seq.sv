@@ -133,7 +133,7 @@ module seq #(
       // LOSS OF LOCK
       if ((running && restart) || loss)
         lol_flag <= 1'b1;
-      else if (locked)
+      else if (locked || state == OFF)
         lol_flag <= 1'b0;
     end
 

@@ -444,6 +444,26 @@ module ctrl_tb;
     repeat (3) @(posedge clk_ref);
     check(!bias_en && lf_preset && !cp_en && !locked && !pw_en, "off state after bias_en cleared");
 
+    // REFERENCE LOST, THEN THE BLOCK SWITCHED OFF
+    // The host clears CTRL while the reference is stopped. When it returns the sequencer stops
+    // the divider, and ref_lost and lol must still clear.
+    restart_dut(4.42);
+    `WAIT_FOR(settled, 3000, "settled before the switched-off case")
+    @(negedge clk_ref);
+    ref_running = 1'b0;
+    wait (lol);
+    write_reg(4'h0, 8'h00);
+    #500;
+    ref_running = 1'b1;
+    `WAIT_FOR(!div_rst_n, 20, "divider held after the reference returns")
+    repeat (40) @(posedge clk_ref);
+    check(!lol && !bias_en && !dut.ref_lost, "switched off after a reference loss: lol and ref_lost clear");
+    repeat (4) @(posedge clk_host);
+    read_reg(4'h2, value);
+    check(!value[7] && !value[1], $sformatf("switched off after a reference loss: STATUS %02h", value));
+    write_reg(4'h0, 8'h01);
+    `WAIT_FOR(locked, 3000, "lock after the switched-off case")
+
     // BAND OVERRIDE
     restart_dut(4.42);
     write_reg(4'h1, 8'h03);

@@ -4,7 +4,7 @@
 
 module reset_tb;
 
-  logic       rst_n = 1'b0;
+  logic       rst_n = 1'b1;
   logic       clk_ref = 1'b0, clk_host = 1'b0, tap = 1'b0;
   logic       div;
   logic [1:0] q = 2'b00;
@@ -28,8 +28,9 @@ module reset_tb;
   always #1.0 tap = ~tap;   // 500 MHz tap of a 4.0 GHz oscillator
 
   // DIV4
+  // Held in reset until div_rst_n is 1, as the transistor div4 is held while its reset is unknown.
   always @(posedge tap or negedge div_rst_n)
-    if (!div_rst_n)
+    if (div_rst_n !== 1'b1)
       q <= 2'b00;
     else
       q <= {q[0], ~q[1]};
@@ -63,14 +64,21 @@ module reset_tb;
     sel = 1'b0;
   endtask
 
+  // rst_n starts high, so its assertion at 1 ns is a falling edge for every asynchronous reset.
   initial begin
-    #100;
+    #1;
+    rst_n = 1'b0;
+    #99;
     report("in_reset");
     rst_n = 1'b1;
     #200;
     report("after_200ns");
     #3000;
     report("after_3200ns");
+    wait (locked === 1'b1);
+    $display("reset_locked %t", $realtime);
+    #1000;
+    report("after_lock");
     $display("reset_reported %0d", reported);
     $finish;
   end

@@ -1,15 +1,16 @@
 #!/bin/sh
 # Usage: tb/run_reset.sh [bench.sv]
-# Without an argument reset_tb runs on rtl/. A single file holding its own bench goes through the
-# same count.
+# Without an argument reset_tb runs on rtl/ (or on $RESET_RTL). A single file holding its own bench
+# goes through the same count.
 set -u
 
 root=$(cd "$(dirname "$0")/.." && pwd)
+rtl=${RESET_RTL:-$root/rtl}
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 
 if [ $# -eq 0 ]; then
-  set -- -s reset_tb "$root"/rtl/*.sv "$root/tb/reset_tb.sv"
+  set -- -s reset_tb "$rtl"/*.sv "$root/tb/reset_tb.sv"
 elif [ ! -f "$1" ]; then
   echo "run_reset: no file $1" >&2
   exit 2

@@ -58,6 +58,7 @@ def test_planted_bug_is_caught(tmp_path, patch, names):
 PLANTED_DIRECTED = [
     ("ctrl_bit_sync.patch", "CTRL staggered"),
     ("count_high_live.patch", "COUNT_L then COUNT_H"),
+    ("watchdog_held.patch", "switched off after a reference loss"),
 ]
 
 
@@ -79,3 +80,14 @@ def test_planted_bug_fails_directed_bench(tmp_path, patch, failure):
     log = run_ctrl_bench(patched_rtl(tmp_path, patch), str(tmp_path))
     assert re.search(rf"^FAIL .*{failure}", log, re.MULTILINE), log
     assert not re.search(r"^failures = 0$", log, re.MULTILINE), log
+
+
+def test_planted_reset_bug_leaves_unknown_outputs(tmp_path):
+    patch = "reset_sync_clocked.patch"
+    assert open(os.path.join(FAULTS, patch)).read().startswith("Deliberate test bug:")
+    rtl_dir = patched_rtl(tmp_path, patch)
+    result = subprocess.run(["sh", os.path.join(ROOT, "tb", "run_reset.sh")], capture_output=True, text=True,
+                            timeout=600, env={**os.environ, "RESET_RTL": rtl_dir})
+    assert result.returncode == 0, result.stderr
+    match = re.fullmatch(r"unknown_outputs = (\d+)", result.stdout.strip())
+    assert match and int(match.group(1)) >= 1, result.stdout

@@ -134,11 +134,12 @@ needs pw_req. Clearing any of the three enables returns the sequencer to its off
 - A search picks the band nearest 512 counts. If that band is more than 8 counts away, cal_fail is
   set, the band is kept and the loop is never closed. A new CTRL.search write tries again.
 - Lock and lol count div edges in 32-cycle windows. lol is set by two lock windows in a row off on
-  the same side, by `wide` high for 8 cycles running, or at once by the reference watchdog, and stays set until the next lock. Each of these
-  starts a new search.
+  the same side, by `wide` high for 8 cycles running, or at once by the reference watchdog. Each of
+  these starts a new search. lol stays set until the next lock, or until the block is switched off.
 - ref_lost is set when div sees no clk_ref edge for 16 of its cycles. locked, settled and cp_en
   clear at once, and the controller restarts with a search two clk_ref edges after the reference
-  returns. STATUS stays readable because the registers run on clk_host.
+  returns. STATUS stays readable because the registers run on clk_host. ref_lost also clears when
+  the sequencer holds the divider in reset.
 - With band_ovr set the band follows BAND at once and a search only presets the filter. Clearing
   band_ovr keeps the band until the next search.
 - Fields reach the clk_ref domain within four reference cycles of the write, and status reaches
