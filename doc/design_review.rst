@@ -156,7 +156,7 @@ Review of the plan for the logic, model, layout and flow
      - a window end between q1 q0 wrapping and the div count stepping reads 4 counts low
      - high
      - each window end read on both clk_ref edges, the reading away from div's edge kept
-     - logic bench case window_sweep: 1040 windows over 80 phases of the window end against div's edge, no miscount, with q1 q0 made by the model from the fitted divider delays; the planted bug that reads only the falling edge is caught by it
+     - logic bench case window_sweep: 80 runs, each with the window ends at another phase against div's edge (100 ps apart), read COUNT 1040 times during their searches, which covers 240 distinct search windows (about three a run), with no miscount; q1 q0 come from the model's fitted divider delays. The case covers the search's readings of both clk_ref edges, not the lock windows. The planted bug that reads only the falling edge is caught by it
    * - N3
      - the core bench closed through one clkbuf stage would invert the duty loop
      - high
@@ -237,23 +237,23 @@ its failing case stands today, and its repair goes in with the part that it chan
    * - K10
      - one misread q sample drops lock, since q steps every 2 ns near clk_ref's falling edge in lock
      - high
-     - q read where it is stable, loss immune to one boundary misread, a case flipping single q readings
-     - not mended
+     - in TRACK, lock and loss from the div count alone, read on clk_ref's falling edge; loss on two windows off on the same side (P2)
+     - logic bench cases q_misread_first_window and q_misread_pairs (one q reading read one step early at each falling edge of the first three windows after lock, one run each) and q_random (every q reading in TRACK read early with probability 0.5, seeded): no loss, and lock within the 20 us cold start (8.65 us, the same as coldstart_typ). On the old detector (planted bug lock_q_count) a misread at cycles 28, 60 and 92 after lock drops it, and q_random raises lol
    * - K11
      - CTRL crosses to clk_ref bit by bit, so a write can pass through a mix of old and new bits
      - high
-     - CTRL crossed as one word, staggered-bit cases both ways
-     - not mended
+     - CTRL crossed as one word by sync_word, as BAND is; the bring-up code raises vco_en and creg_en in one write
+     - ctrl_tb writes 0x01, 0x0E and 0x01 in lock with auto's bit arriving one clk_ref cycle before the supply bits, then after them: supplies never drop and the sequencer stays in TRACK. With one sync2 a bit (planted bug ctrl_bit_sync) each order stops the supplies
    * - K12
      - COUNT_L and COUNT_H can come from two counts (511 then 512 reads 767)
      - medium
-     - COUNT_H latched on the COUNT_L read, a case reading across an update
-     - not mended
+     - COUNT_L reads a copy that stands still while it is addressed, and a COUNT_L read that spans a clk_host edge holds the high bits for COUNT_H
+     - ctrl_tb reads 400 COUNT_L and COUNT_H pairs at 3.998 GHz, where COUNT moves between 511 and 512: every pair gives 511 or 512. With COUNT_H read live (planted bug count_high_live) 139 pairs do not
    * - K13
      - the Icarus reset test passes only because the bench's divider steps the div-domain registers
      - medium
-     - reset asserted at 1 ns, the bench's divider held in reset, run past lock, RTL mended where x remains
-     - not mended
+     - reset asserted at 1 ns, the bench's divider held in reset, run past lock. No x remained in the RTL. The watchdog is also reset while div_rst_n is low and lol_flag clears in OFF, so ref_lost and lol clear after a reference loss with the block switched off
+     - reset test (row logic_reset): no unknown output in reset, 200 ns and 3.2 us after it, and 1 us past lock at 7.5 us; with reset_sync reset on its clock only (planted bug reset_sync_clocked) it counts 3 unknown outputs, which the old bench missed. ctrl_tb stops the reference in lock, clears CTRL and restores the reference: lol and ref_lost clear (planted bug watchdog_held keeps them set)
    * - K14
      - the model's Kvco steps at a fit breakpoint (530 to 599 MHz/V at 0.575 V)
      - medium
@@ -294,7 +294,7 @@ short. Each fix goes in with the repair that it corrects.
      - a two-window sum does not make loss of lock immune to one misread q sample, and lock keeps the weakness
      - high
      - in TRACK, lock and loss from the div count alone, loss only on two consecutive windows off with the same sign
-     - not built: the controller keeps its present lock detector (K10)
+     - built with K10: logic bench cases q_misread_first_window, q_misread_pairs (a misread at a pair's middle and at its outer boundary, whichever way windows pair) and q_random. A frequency error under one div count a window (125 MHz) no longer trips the count rule, and ``wide`` catches it (logic bench cases slip_10mhz and slip_30mhz)
    * - P3
      - a PTAT starving current for pw_delay repeats K5 (T/2 of 1.29 ns at -40 C against 1 ns)
      - high

@@ -357,7 +357,7 @@ Outcome window_sweep(Case& c) {
     const double nominal = params.fref_hz * params.ratio;
     const double expected = kTargetCount * (nominal + offset) / nominal;
     Outcome outcome;
-    int reads = 0;
+    int reads = 0, windows = 0;
     for (int k = 0; k < steps; ++k) {
         Bench bench(params);
         bench.loop.set_stuck_frequency(nominal + offset);
@@ -368,6 +368,7 @@ Outcome window_sweep(Case& c) {
         bench.loop.stop_when = nullptr;
         bench.loop.step_reference(k * step);
         bool searching = false;
+        int previous = -1;
         while (bench.loop.now() < 30e-6) {
             const auto& out = bench.loop.outputs();
             if (out.lf_preset) searching = true;
@@ -375,6 +376,9 @@ Outcome window_sweep(Case& c) {
             const int count = bench.read(kCountLow) | (bench.read(kCountHigh) << 8);
             if (searching && count != 0) {
                 ++reads;
+                // each window end moves the band to the next trial, so a new band is a new window
+                if (out.band != previous) ++windows;
+                previous = out.band;
                 if (std::fabs(count - expected) >= 1.0) {
                     outcome.check(false, "count " + std::to_string(count) + " with the reference moved " +
                                              std::to_string(static_cast<int>(std::lround(k * step * 1e12))) + " ps");
@@ -387,7 +391,8 @@ Outcome window_sweep(Case& c) {
         outcome.check(!bench.loop.outputs().cal_fail, "cal_fail at step " + std::to_string(k));
     }
     outcome.check(reads >= steps, "fewer counts read than runs");
-    outcome.note = std::to_string(reads) + " counts read over " + std::to_string(steps) + " phases";
+    outcome.note = std::to_string(reads) + " counts read over " + std::to_string(steps) + " phases, " +
+                   std::to_string(windows) + " windows seen";
     return outcome;
 }
 
