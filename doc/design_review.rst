@@ -337,7 +337,7 @@ Review of the layout and flow landing
      - count_sync's timing holds in one order only: the constraints bound q and the Gray count into count_sync at 1.5 ns, not q before the count step
      - medium
      - every order count_sync relies on bounded, or the reliance removed with the mended count
-     - not built: the constraints are unchanged, and the repair goes in with the mended count (K10)
+     - not built: the constraints are unchanged. Lock detection now reads the div count alone and relies on neither order (K10), but the search still needs q at the samplers before the count steps. One attempt bounded q from the port at 0.4 ns and the Gray count from its flops' clock pins at no less than 0.45 ns (with the div-to-clk_ref hold exception narrowed to q and ref_lost): the flow bench then read -0.115 ns setup slack at slow on the q bound and -0.090 ns hold slack at fast on the count bound (``signoff sim`` of the flow bench)
 
 Review of the holdover and 1 GHz plan
 -------------------------------------
