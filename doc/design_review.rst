@@ -207,13 +207,13 @@ its failing case stands today, and its repair goes in with the part that it chan
    * - K4
      - creg's pass device is in triode, so rejection falls to 10 dB at ff, 1.14 V, 125 C
      - high
-     - pass device and drop mended, rejection and regulation rows at the crossing temperatures
-     - not mended: listed under ``crossings`` (rejection 10.0 dB against 12)
+     - the pass stays in triode (P5); the drive mirror is 32/1 um with a 2/1 um device sinking 1/16 more than the integrator's pair gives, so the integrator always has current to source and vddr regulates
+     - regulator bench at typical, slow and fast and the four crossing corners, each at -40 and 125 C and 1.14 and 1.26 V (rows rejection_temp_ends, dropout_temp_ends, regulation_temp_ends): rejection 17.7 dB at worst (ff, 1.14 V, 125 C; 10.0 dB before), regulation error -14.6 to +9.8 mV (vddr 39-63 mV high before), dropout 135.4 mV at worst
    * - K5
      - pw_delay's current follows vc minus VT, weakest at ss and cold: the corrector never settles at ss, 1.14 V, -40 C
      - high
      - starving current from a constant or PTAT source, rows at -40 and 125 C, mismatch rerun, layout redrawn
-     - not mended: the drawn pw_core reads 7.42 % there and 1.63 % at ff, 1.14 V, 125 C (doc/long-runs.md), listed under ``crossings``
+     - not mended. The present schematic locks at ss, 1.14 V, -40 C (0.089 %), but the drawn pw_core's delay stays over half a period there and the corrector settles at half the input rate (vc 0.550 V); at fast, 1.26 V, 125 C the extraction reads 1.877 %. Rows duty_temp_ends and settle_temp_ends (corrector bench, duty 50 %, -40 and 125 C) and pw_core's core_duty_cold stand pending; one attempt at a flat starving current in doc/failures.md
    * - K6
      - cml2cmos stops at ss, -40 C in the divider bench but not alone on an ideal rail
      - medium
@@ -262,8 +262,8 @@ its failing case stands today, and its repair goes in with the part that it chan
    * - K15
      - supply ripple below 20 MHz: 19.8 ps pp at 5 MHz on the slow corner
      - high
-     - creg's rejection over 1-50 MHz or the path's sensitivity, a 5 MHz row of the ripple bench
-     - not mended: the ripple row at 20 MHz is met at 13.71 ps pp
+     - creg's loop mended (K4), so it rejects over 1-50 MHz; the ripple frequency is an argument of the ripple bench, and the 5 MHz case a make target (``make ripple-5mhz``, slow corner, one ripple period), since CI's time has no room for a second whole-IP run
+     - ripple bench at the slow corner on the mended creg (schematic, extracted pw_core): 11.76 ps pp at 5 MHz (19.8 before) and 7.87 ps pp at 20 MHz (13.70 before), doc/long-runs.md
    * - K16
      - the model's tuning misses the oscillator's slow settling, so the gap grows about 1.2 points a cycle
      - medium
@@ -299,7 +299,7 @@ short. Each fix goes in with the repair that it corrects.
      - a PTAT starving current for pw_delay repeats K5 (T/2 of 1.29 ns at -40 C against 1 ns)
      - high
      - a starving current flat in temperature or falling with it
-     - not built: pw_delay keeps its present current, listed under ``crossings`` (K5)
+     - not built: a tail steered between vc and a divider of vddr from a local VGS/R reference was flat within 10 % but its reference took 200 ns to start at ss, -40 C, so it was not kept (doc/failures.md); pw_delay keeps its present current (K5)
    * - P4
      - the varactor ladder on a fixed quiet reference has no headroom for its 1.10 V tap at 1.14 V
      - medium
@@ -309,7 +309,7 @@ short. Each fix goes in with the repair that it corrects.
      - creg's pass device cannot be saturated at 1.14 V without breaking dropout and pw_core's sign-off
      - high
      - pass allowed in triode, rejection from decoupling and loop gain over 1-50 MHz, drive mirror's headroom mended
-     - not built: rejection at ff, 1.14 V, 125 C stands under ``crossings`` (K4)
+     - regulator bench (K4): the pass's Vds less its Vdsat, printed in every run, reads -81 to +0.3 mV over the 28 points, and rejection holds at 17.7 dB or more
 
 Review of the layout and flow landing
 -------------------------------------
@@ -378,3 +378,41 @@ These findings are on a plan beyond the specification. None is built.
      - medium
      - starving current raised with a switched ramp
      - not built: the 1 GHz output is planned beyond the specification and not built
+
+Review of the repairs landing
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 27 35
+
+   * - case
+     - failing case
+     - severity
+     - fix or the reason for none
+     - test or run
+   * - S1
+     - pw_core latches with clk_adc low, and only a disable clears it
+     - high
+     - in pw_rise, a set pulse that finds ``rise`` high pulls a hold node low, which recharges C1 through a PMOS pair until ``rise`` falls; in normal timing ``rise`` is low at every pulse and the re-arm stays off
+     - core_latch bench of ``signoff/pw_core.toml`` on the extracted block, started by ``.ic`` in the latched state, at its five corners: first clk edge after 0.64-1.34 input cycles (row latch_first_edge, at most 2), duty and settling rows met; the fault pw_rise_no_rearm (the re-arm's pair removed, applied to a copy) keeps clk low and fails latch_first_edge
+   * - S2
+     - bias_en low leaves the bias outputs running
+     - medium
+     - the amplifier's output node pulled to vdda while disabled, with a bias_start case of ``en`` falling and rising with the supply up
+     - not built yet
+   * - S3
+     - the detector's lock pulse multiplies every pump mismatch
+     - high
+     - a lock pulse of at most 250 ps at every corner and temperature end, with no dead zone
+     - not built yet
+   * - S4
+     - the band search probes frequencies the divider chain cannot count
+     - high
+     - cml2cmos mended and the chain's highest input frequency held against the highest band at vmid plus 5 %; a count that reads low must end in cal_fail
+     - not built yet
+   * - S5
+     - the sign-off run's margin to CI's 120 minutes
+     - medium
+     - the model-row fault moved to the pump bench (loop_crossover); the mismatch samples on a bench of their own started at the lock voltage, which needs the locked duty_mismatch row moved to it
+     - the model-row fault fails loop_crossover at every corner on the pump bench (about 30 CPU-minutes against 58-75); ``make mismatch-lock`` reads the 60 samples within 0.084 % of the corrector bench's, sample by sample, in 31 % less CPU, and stays a make target while the locked row names the corrector bench (doc/long-runs.md)
