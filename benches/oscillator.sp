@@ -3,7 +3,9 @@ oscillator: vco, coil and cml_div2 over every band and both window ends
 .include $ROOT/top/coil.sp
 
 * SUPPLIES
-vdda vdda 0 {vdd}
+* the pushing run steps vdda by 20 mV through vpush; every other run leaves it at 0
+vdda vdda_dc 0 {vdd}
+vpush vdda vdda_dc pulse(0 0 10.5n 100p 100p 1 1)
 vddc vddc 0 {vdd}
 vddr vddr 0 {vdd}
 
@@ -45,31 +47,63 @@ set num_threads=1
 define vmax(a, b) 0.5*(a+b+abs(a-b))
 op
 let vhigh = v(vdda)
+* drop across the tap filters from the varactor gates' and switches' leakage, at vctrl 0.3 V
+let drop = vmax(abs(v(xosc.vbias1) - v(xosc.vtap1)), abs(v(xosc.vbias2) - v(xosc.vtap2)))
+let drop = vmax(drop, abs(v(xosc.vbias3) - v(xosc.vtap3)))
 set pl = $curplot
 setplot const
 let vhigh = {$pl}.vhigh
-let fosc = vector(37)*0
-let fdiv = vector(37)*0
-let ampl = vector(37)*0
-let ivco = vector(37)*0
-let idiv = vector(37)*0
+let taperr = {$pl}.drop*1e3
+let fosc = vector(70)*0
+let fdiv = vector(70)*0
+let ampl = vector(70)*0
+let ivco = vector(70)*0
+let idiv = vector(70)*0
 let worst = 0
 let failed = 0
-let code = vector(37)
-let vc = vector(37)
+let code = vector(70)
+let vc = vector(70)
 let j = 0
 while j < 32
   let code[j] = floor(j/2)
   let vc[j] = 0.3 + 0.55*(j - 2*floor(j/2))
   let j = j + 1
 end
+let f10 = vector(70)*0
+let j = 0
+while j < 32
+  let code[37+j] = floor(j/2)
+  let vc[37+j] = 0.35 + 0.45*(j - 2*floor(j/2))
+  let j = j + 1
+end
 let mid = 0
+let tap1 = 0
+let tap2 = 0
+let tap3 = 0
+let tapshift = 0
+let fref = 0
+let fpush = 0
 
 * RUNS
 * 0-31: every band at both window ends; 32-34: inside the window at the band nearest
-* 4 GHz; 35-36: that band at vctrl 0.575 V at -40 and 125 C
-let j = 0
-while j < 37
+* 4 GHz; 35-36: that band at vctrl 0.575 V at -40 and 125 C; 37-68: every band 50 mV inside
+* each window end, for the slope there; 69: run 33 again with vdda stepped 20 mV at 10.5 ns,
+* read from 40 ns, past the varactor gates' own 18 ns settling.
+* The temperature runs go last, since the deck cannot set the corner's temperature back.
+let order = vector(70)
+let i = 0
+while i < 70
+  let order[i] = i
+  if i > 34
+    let order[i] = i + 2
+  end
+  let i = i + 1
+end
+let order[68] = 35
+let order[69] = 36
+let i = 0
+while i < 70
+  let j = order[i]
   if j = 32
     let best = 1e12
     let k = 0
@@ -98,6 +132,11 @@ while j < 37
   if j = 36
     option temp=125
   end
+  if j = 69
+    let code[69] = mid
+    let vc[69] = 0.575
+    alter @vpush[pulse] = [ 0 0.02 10.5n 100p 100p 1 1 ]
+  end
   let c = code[j]
   let bit3 = floor(c/8)
   let bit2 = floor(c/4) - 2*floor(c/8)
@@ -113,7 +152,53 @@ while j < 37
   alter vb0 dc = $&vb
   let vb = vc[j]
   alter vctrl dc = $&vb
-  tran 5p 10n 0 5p
+  let tstop = 10e-9
+  if j = 33
+    let tstop = 45.5e-9
+  end
+  if j > 36
+    let tstop = 7.6e-9
+  end
+  if j = 69
+    let tstop = 45.5e-9
+  end
+  tran 5p $&tstop 0 5p
+  let vd = v(outp) - v(outn)
+  let t10 = -1
+  meas tran t10 when vd=0 rise=11 td=4n
+  if j > 36
+    let t0 = -1
+    meas tran t0 when vd=0 rise=1 td=4n
+    * frequency after the step against run 33 over the same window
+    if j = 69
+      let t20 = -1
+      let t21 = -1
+      meas tran t20 when vd=0 rise=1 td=40n
+      meas tran t21 when vd=0 rise=21 td=40n
+    end
+    set pl = $curplot
+    setplot const
+    let tt = {$pl}.t10
+    if tt < 0
+      echo "run $&j: no steady oscillation"
+      let failed = 1
+    else
+      let f10[j] = 10/({$pl}.t10 - {$pl}.t0)
+    end
+    if j = 69
+      let tt = {$pl}.t21
+      if tt < 0
+        echo "run 69: no steady oscillation after the step"
+        let failed = 1
+      else
+        let fpush = 20/({$pl}.t21 - {$pl}.t20)
+      end
+    end
+    let c = code[j]
+    let tmp = f10[j]/1e9
+    echo "run $&j: code $&c vctrl $&vb GHz $&tmp over 10 cycles"
+    destroy $pl
+  else
   * FREQUENCY, SWING AND CURRENTS OVER THE SETTLED CYCLES
   let vd = v(outp) - v(outn)
   let vdiv = v(divp) - v(divn)
@@ -124,6 +209,19 @@ while j < 37
   let u1 = -1
   meas tran t0 when vd=0 rise=1 td=4n
   meas tran t1 when vd=0 rise=21 td=4n
+  if j = 33
+    let t20 = -1
+    let t21 = -1
+    meas tran t20 when vd=0 rise=1 td=40n
+    meas tran t21 when vd=0 rise=21 td=40n
+    meas tran tap1 avg v(xosc.vbias1) from=4n to=10n
+    meas tran tap2 avg v(xosc.vbias2) from=4n to=10n
+    meas tran tap3 avg v(xosc.vbias3) from=4n to=10n
+    * the taps' move once the tank swings: the varactor gates' mean shifts and draws charge
+    let shift = vmax(abs(v(xosc.vbias1) - v(xosc.vtap1)), abs(v(xosc.vbias2) - v(xosc.vtap2)))
+    let shift = vmax(shift, abs(v(xosc.vbias3) - v(xosc.vtap3)))
+    meas tran shiftmax max shift from=4n to=10n
+  end
   meas tran u0 when vdiv=0 rise=1 td=4n
   meas tran u1 when vdiv=0 rise=9 td=4n
   meas tran hi max v(outp) from=4n to=10n
@@ -232,13 +330,25 @@ while j < 37
     let ivco[j] = -{$pl}.iva
     let idiv[j] = -{$pl}.ivc
     let worst = vmax(worst, {$pl}.smax)
+    let f10[j] = 10/({$pl}.t10 - {$pl}.t0)
+    if j = 33
+      let fref = 20/({$pl}.t21 - {$pl}.t20)
+      let tap1 = {$pl}.tap1
+      let tap2 = {$pl}.tap2
+      let tap3 = {$pl}.tap3
+      let tapshift = {$pl}.shiftmax*1e3
+    end
   end
   let tmp = fosc[j]/1e9
   let tmp2 = fdiv[j]/1e9
   let tmp3 = ampl[j]
   echo "run $&j: code $&c vctrl $&vb GHz $&tmp divided $&tmp2 peak $&tmp3"
   destroy $pl
-  let j = j + 1
+  end
+  if j = 69
+    alter @vpush[pulse] = [ 0 0 10.5n 100p 100p 1 1 ]
+  end
+  let i = i + 1
 end
 
 * FIGURES
@@ -349,6 +459,89 @@ echo "kvco_b15_mhz_per_v = $&tmp"
   echo "idiv_ma = $&tmp"
   echo "div_ratio_min = $&ratio_min"
   echo "div_ratio_max = $&ratio_max"
+  let tmp = (fpush - fref)/0.02/1e6
+  echo "pushing_mhz_per_v = $&tmp"
+  echo "tap1_v = $&tap1"
+  echo "tap2_v = $&tap2"
+  echo "tap3_v = $&tap3"
+  echo "tap_error_mv = $&taperr"
+  echo "tap_shift_mv = $&tapshift"
+  * SLOPE AT THE WINDOW ENDS
+  * over 50 mV at each end, against the band's mean over the window
+  let kvco_lo = vector(16)
+  let kvco_hi = vector(16)
+  let k = 0
+  while k < 16
+    let kvco_lo[k] = (f10[37+2*k] - f10[2*k])/0.05/1e6
+    let kvco_hi[k] = (f10[2*k+1] - f10[38+2*k])/0.05/1e6
+    let k = k + 1
+  end
+  let spread = vmax(vecmax(abs(kvco_lo/kvco - 1)), vecmax(abs(kvco_hi/kvco - 1)))*100
+  let tmp = kvco_lo[0]
+  echo "kvco_lo_b0_mhz_per_v = $&tmp"
+  let tmp = kvco_lo[1]
+  echo "kvco_lo_b1_mhz_per_v = $&tmp"
+  let tmp = kvco_lo[2]
+  echo "kvco_lo_b2_mhz_per_v = $&tmp"
+  let tmp = kvco_lo[3]
+  echo "kvco_lo_b3_mhz_per_v = $&tmp"
+  let tmp = kvco_lo[4]
+  echo "kvco_lo_b4_mhz_per_v = $&tmp"
+  let tmp = kvco_lo[5]
+  echo "kvco_lo_b5_mhz_per_v = $&tmp"
+  let tmp = kvco_lo[6]
+  echo "kvco_lo_b6_mhz_per_v = $&tmp"
+  let tmp = kvco_lo[7]
+  echo "kvco_lo_b7_mhz_per_v = $&tmp"
+  let tmp = kvco_lo[8]
+  echo "kvco_lo_b8_mhz_per_v = $&tmp"
+  let tmp = kvco_lo[9]
+  echo "kvco_lo_b9_mhz_per_v = $&tmp"
+  let tmp = kvco_lo[10]
+  echo "kvco_lo_b10_mhz_per_v = $&tmp"
+  let tmp = kvco_lo[11]
+  echo "kvco_lo_b11_mhz_per_v = $&tmp"
+  let tmp = kvco_lo[12]
+  echo "kvco_lo_b12_mhz_per_v = $&tmp"
+  let tmp = kvco_lo[13]
+  echo "kvco_lo_b13_mhz_per_v = $&tmp"
+  let tmp = kvco_lo[14]
+  echo "kvco_lo_b14_mhz_per_v = $&tmp"
+  let tmp = kvco_lo[15]
+  echo "kvco_lo_b15_mhz_per_v = $&tmp"
+  let tmp = kvco_hi[0]
+  echo "kvco_hi_b0_mhz_per_v = $&tmp"
+  let tmp = kvco_hi[1]
+  echo "kvco_hi_b1_mhz_per_v = $&tmp"
+  let tmp = kvco_hi[2]
+  echo "kvco_hi_b2_mhz_per_v = $&tmp"
+  let tmp = kvco_hi[3]
+  echo "kvco_hi_b3_mhz_per_v = $&tmp"
+  let tmp = kvco_hi[4]
+  echo "kvco_hi_b4_mhz_per_v = $&tmp"
+  let tmp = kvco_hi[5]
+  echo "kvco_hi_b5_mhz_per_v = $&tmp"
+  let tmp = kvco_hi[6]
+  echo "kvco_hi_b6_mhz_per_v = $&tmp"
+  let tmp = kvco_hi[7]
+  echo "kvco_hi_b7_mhz_per_v = $&tmp"
+  let tmp = kvco_hi[8]
+  echo "kvco_hi_b8_mhz_per_v = $&tmp"
+  let tmp = kvco_hi[9]
+  echo "kvco_hi_b9_mhz_per_v = $&tmp"
+  let tmp = kvco_hi[10]
+  echo "kvco_hi_b10_mhz_per_v = $&tmp"
+  let tmp = kvco_hi[11]
+  echo "kvco_hi_b11_mhz_per_v = $&tmp"
+  let tmp = kvco_hi[12]
+  echo "kvco_hi_b12_mhz_per_v = $&tmp"
+  let tmp = kvco_hi[13]
+  echo "kvco_hi_b13_mhz_per_v = $&tmp"
+  let tmp = kvco_hi[14]
+  echo "kvco_hi_b14_mhz_per_v = $&tmp"
+  let tmp = kvco_hi[15]
+  echo "kvco_hi_b15_mhz_per_v = $&tmp"
+  echo "kvco_window_pct = $&spread"
 end
 .endc
 .end

@@ -2,15 +2,42 @@
 .subckt vco outp outn ct vctrl b3 b2 b1 b0 en ibias vdda vss
 
 * CORE CURRENT SOURCE
-* 100 uA diode: Vsg about 0.66 V at 8u/0.26u (10u/0.26u: 76 uA at 0.6 V, 153 uA at 0.7 V)
-xmp_diode ibias ibias vdda vdda sg13_lv_pmos w=8u l=0.26u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* 100 uA diode, L 1u against flicker noise: Vsg 0.66 V at typical
+xmp_diode ibias ibias vdda vdda sg13_lv_pmos w=24u l=1u ng=4 as=6.36p ad=4.56p ps=37.36u pd=12u
 * gate filter
-xr_gate ibias pgate vss rppd w=0.5u l=19.2u
-xc_gate pgate vdda cap_cmim w=36.5u l=36.5u
+* corner 170 kHz: the bias cell's output noise was most of the tail noise at 1 MHz
+xr_gate ibias pgate vss rhigh w=0.5u l=24u
+xc_gate vdda pgate vdda vdda sg13_lv_pmos w=10u l=10u ng=1 m=10 as=2.7p ad=2.7p ps=20.54u pd=20.54u
 * en low pulls the mirror gate to vdda: core off
 xmp_off pgate en vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 23x mirror, 2.3 mA: 0.3 V peak at the band centre, 3.0 mW with the diode current
+* 23x mirror, 2.2 mA: 0.3 V peak at the band centre, 3.0 mW with the diode current; the
+* diode's longer channel makes it 1.94 mA at ss, 1.14 V, -40 C and 2.54 mA at ff, 1.26 V, 125 C
 xmp_tail ct pgate vdda vdda sg13_lv_pmos w=184u l=0.26u ng=46 as=36.16p ad=34.96p ps=210.1u pd=201.5u
+
+* START-UP BYPASS
+* A pulse from en's rising edge shorts the gate filter, because the filter alone would take
+* microseconds. The tap filters are shorted by the same pulse and while en is low. The pulse
+* lasts 110 ns at ff, 1.26 V, 125 C and 330 ns at ss, 1.14 V, -40 C, and the gate settles in 80-160 ns.
+xr_timer en tdl vss rhigh w=0.5u l=195u
+xc_timer tdl vss cap_cmim w=18u l=18u
+xmn_tinv tdb tdl vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp_tinv tdb tdl vdda vdda sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_na1 pulseb en na1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_na2 na1 tdb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmp_na1 pulseb en vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmp_na2 pulseb tdb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_pinv pulse pulseb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmp_pinv pulse pulseb vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* tap bypass: en low or the pulse
+xmn_nb1 short en nb1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_nb2 nb1 pulseb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmp_nb1 short en vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmp_nb2 short pulseb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn_sinv shortb short vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmp_sinv shortb short vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* gate filter bypass: pgate starts at vdda and ends near 0.5 V, so both types
+xmn_bypass ibias pulse pgate vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmp_bypass ibias pulseb pgate vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 
 * CROSS-COUPLED PAIR
 * 80u/0.13u: at the slow corner 40u left 0.11 V peak at the lowest band, gm-limited; 80u gives 0.21 V
@@ -23,14 +50,29 @@ xmn_n outn outp vss vss sg13_lv_nmos w=80u l=0.13u ng=16 as=16.7p ad=15.2p ps=96
 xc_fix outp outn cap_cmim w=18.1u l=18.1u
 
 * VARACTOR LADDER
-* taps 0.70, 0.92, 1.10 V; the top tap plus the gate swing stays under 1.45 V at the fast corner
-xr_lad3 vdda vbias3 vss rppd w=0.5u l=7.7u
-xr_lad2 vbias3 vbias2 vss rppd w=0.5u l=13.8u
-xr_lad1 vbias2 vbias1 vss rppd w=0.5u l=16.9u
-xr_lad0 vbias1 vss vss rppd w=0.5u l=53.8u
-xc_bias3 vbias3 vss cap_cmim w=18u l=18u
-xc_bias2 vbias2 vss cap_cmim w=18u l=18u
-xc_bias1 vbias1 vss cap_cmim w=18u l=18u
+* taps 0.70, 0.92, 1.10 V of 1.2 V; the top tap plus the gate swing stays under 1.45 V at the
+* fast corner
+xr_lad3 vdda vtap3 vss rppd w=0.5u l=7.7u
+xr_lad2 vtap3 vtap2 vss rppd w=0.5u l=13.8u
+xr_lad1 vtap2 vtap1 vss rppd w=0.5u l=16.9u
+xr_lad0 vtap1 vss vss rppd w=0.5u l=53.8u
+* tap filters
+* The taps stay ratiometric to vdda and are low-passed near 45 kHz, so a supply step reaches
+* the varactors only over microseconds, inside the loop's reach. MIM caps, since a MOS cap's
+* gate current dropped 69 mV across these resistors.
+xr_flt3 vtap3 vbias3 vss rhigh w=0.5u l=300u
+xr_flt2 vtap2 vbias2 vss rhigh w=0.5u l=300u
+xr_flt1 vtap1 vbias1 vss rhigh w=0.5u l=300u
+xc_bias3 vbias3 vss cap_cmim w=50u l=50u
+xc_bias2 vbias2 vss cap_cmim w=50u l=50u
+xc_bias1 vbias1 vss cap_cmim w=50u l=50u
+* tap bypass switches, both types since the taps span 0.67-1.15 V
+xmn_sw3 vtap3 short vbias3 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp_sw3 vtap3 shortb vbias3 vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn_sw2 vtap2 short vbias2 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp_sw2 vtap2 shortb vbias2 vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn_sw1 vtap1 short vbias1 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp_sw1 vtap1 shortb vbias1 vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * VARACTOR SLICES
 * gates on the tank side, source and drain on vctrl: C falls as vctrl rises
@@ -109,6 +151,13 @@ xw_vctrl vctrl vss cparasitic c=10f
 xw_vb1 vbias1 vss cparasitic c=4f
 xw_vb2 vbias2 vss cparasitic c=4f
 xw_vb3 vbias3 vss cparasitic c=4f
+xw_vt1 vtap1 vss cparasitic c=4f
+xw_vt2 vtap2 vss cparasitic c=4f
+xw_vt3 vtap3 vss cparasitic c=4f
+xw_tdl tdl vss cparasitic c=2f
+xw_pulse pulse vss cparasitic c=4f
+xw_short short vss cparasitic c=6f
+xw_shortb shortb vss cparasitic c=6f
 xw_gp1 gp1 vss cparasitic c=2f
 xw_gn1 gn1 vss cparasitic c=2f
 xw_gp2 gp2 vss cparasitic c=2f
