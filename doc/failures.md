@@ -85,6 +85,47 @@ kept under "Open rows" with every attempt, as the sign-off rules ask.
   so the slowest band now swings 0.205 V.
 - Wider band switches lowered fmax at slow to 4.17 GHz. The fixed capacitor went down to 0.49 pF
   and the band unit to 49 fF, and the varactor grew by 20 %.
+- The tail's noise at 1 MHz was mostly the bias chain's. The gate filter (about 10 kOhm and 2 pF)
+  had its corner near 8 MHz, so the bias cell's output noise reached the tail through the 23x
+  mirror: 0.68 nA/rtHz at 1 MHz into the centre tap (a .noise deck of vco with the bias cell,
+  typical, band 7, vctrl 0.6 V, tank held at 0.55 V, schematic). The filter is now 78 kOhm of
+  rhigh against 12 pF of PMOS gate capacitance to vdda, a corner near 170 kHz, and the diode is
+  24u/1u. The same deck reads 0.157 nA/rtHz (-12.8 dB). A corner near 120 kHz (16.5 pF) read
+  0.124 nA/rtHz but slowed the start.
+- The larger filter would take microseconds to charge from en, and the search counts 0.33 us
+  after it. A pulse timed from en inside the cell (rhigh and 0.5 pF into an inverter, 110-330 ns)
+  now shorts the filter resistor through a transmission gate. An NMOS alone did not conduct while
+  pgate sat near vdda, so the gate crawled through the resistor and the tail never started at ff,
+  1.26 V, 125 C. The gate slews on the bias cell's 100 uA. Started from en with the bias cell
+  running (band 8, vctrl 0.575 V, design decks of vco, coil, bias and cml_div2), the tank reaches
+  90 % of its final swing 83 ns after en at ff, bcs, 1.26 V, 125 C and 164 ns after it at ss,
+  wcs, 1.14 V, -40 C.
+- The diode's longer channel no longer matches the tail's 0.26 um, so the mirror ratio moves with
+  the corner: the tail carries 1.94-2.54 mA from ss, 1.14 V, -40 C to ff, 1.26 V, 125 C against
+  2.11-2.33 mA before (.op of the same deck). The oscillator rows still hold at every corner and
+  temperature end (below).
+- The varactor taps came straight from the ladder, filtered near 90 MHz, so a vdda step moved the
+  frequency at -463 MHz/V, close to Kvco. A fixed quiet reference has no headroom for the 1.10 V
+  tap at 1.14 V, so the ladder stays on vdda and each tap now passes through 250 kOhm of rhigh
+  into 9 pF of MIM, a corner near 70 kHz. The oscillator bench reads the pushing 30-35 ns after a
+  20 mV step of vdda against the same run without the step, at the band nearest 4 GHz and vctrl
+  0.575 V: PUSHING (row osc_pushing, at most +-38 MHz/V). The static pushing after calibration
+  stays as budgeted (about 28 MHz for 60 mV), since the ladder is ratiometric.
+- MOS capacitors on the taps first, at 8 fF/um2, leaked through their gates: the taps sat 10-70 mV
+  low in the oscillator bench at typical. With MIM and about 1 MOhm the varactor gates' own
+  leakage still dropped 8.0 and 14.8 mV across the resistors at ff, 1.26 V, -40 and 125 C (row
+  osc_taps, at most 5 mV, at the operating point with vctrl at 0.30 V), so the resistors went down
+  to 250 kOhm and the capacitors up to 9 pF. TAPS
+- The filtered taps hold the charge the varactor gates draw once the tank swings, so they move
+  from the operating point once it oscillates (tap_shift_mv: SHIFT) and come back over
+  microseconds. At start-up the bypass pulse covers this, but a band step during the search moves
+  the swing and so the taps again. This is not yet measured in a search.
+- The oscillator bench also prints Kvco over 50 mV at each window end in every band. The slope at
+  0.85 V is 24-63 % of the band's mean Kvco and at 0.30 V 72-85 % at typical, so
+  osc_kvco_window (+-30 %) misses: KVCO. The cell before the tap filters read 63 % at typical,
+  27 C, on the same bench. The slope runs and the pushing run raise the bench from 1.8 to about 4
+  CPU-minutes a run at typical, and its time-out went from 12 to 15 minutes.
+
 - ngspice's control language: `$&vec[i]` does not work in `echo` (copy to a scalar first), `reset`
   undoes `option temp` (the temperature runs set it and run without a reset), and `foreach` over
   quoted pairs passes the whole string as one word.
