@@ -109,23 +109,29 @@ kept under "Open rows" with every attempt, as the sign-off rules ask.
   tap at 1.14 V, so the ladder stays on vdda and each tap now passes through 250 kOhm of rhigh
   into 9 pF of MIM, a corner near 70 kHz. The oscillator bench reads the pushing 30-35 ns after a
   20 mV step of vdda against the same run without the step, at the band nearest 4 GHz and vctrl
-  0.575 V: PUSHING (row osc_pushing, at most +-38 MHz/V). The static pushing after calibration
-  stays as budgeted (about 28 MHz for 60 mV), since the ladder is ratiometric.
+  0.575 V: -4.3 to +6.4 MHz/V over typical, slow and fast at their own and both end
+  temperatures (row osc_pushing, at most +-38 MHz/V; `signoff sim` of the oscillator bench,
+  schematic). The static pushing after calibration stays as budgeted (about 28 MHz for 60 mV),
+  since the ladder is ratiometric.
 - MOS capacitors on the taps first, at 8 fF/um2, leaked through their gates: the taps sat 10-70 mV
   low in the oscillator bench at typical. With MIM and about 1 MOhm the varactor gates' own
   leakage still dropped 8.0 and 14.8 mV across the resistors at ff, 1.26 V, -40 and 125 C (row
   osc_taps, at most 5 mV, at the operating point with vctrl at 0.30 V), so the resistors went down
-  to 250 kOhm and the capacitors up to 9 pF. TAPS
+  to 250 kOhm and the capacitors up to 9 pF. The drop is now 0.10-4.15 mV, the most at ff,
+  1.26 V, 125 C.
 - The filtered taps hold the charge the varactor gates draw once the tank swings, so they move
-  from the operating point once it oscillates (tap_shift_mv: SHIFT) and come back over
-  microseconds. At start-up the bypass pulse covers this, but a band step during the search moves
+  from the operating point once it oscillates (tap_shift_mv: 1.5-10.3 mV within 10 ns, the most
+  at ff, 125 C) and come back over microseconds. At start-up the bypass pulse covers this, but a band step during the search moves
   the swing and so the taps again. This is not yet measured in a search.
 - The oscillator bench also prints Kvco over 50 mV at each window end in every band. The slope at
   0.85 V is 24-63 % of the band's mean Kvco and at 0.30 V 72-85 % at typical, so
-  osc_kvco_window (+-30 %) misses: KVCO. The cell before the tap filters read 63 % at typical,
+  osc_kvco_window (+-30 %) misses: 38-39 % at fast, 42-76 % at typical and 72-94 % at slow,
+  the most at ss, 1.14 V, -40 C. The cell before the tap filters read 63 % at typical,
   27 C, on the same bench. The slope runs and the pushing run raise the bench from 1.8 to about 4
   CPU-minutes a run at typical, and its time-out went from 12 to 15 minutes.
-
+- On the mended cell the oscillator bench reads fmin 3.511-3.727 GHz, fmax 4.308-4.532 GHz,
+  overlap at least 155.0 MHz and stress at most 1.358 V at typical, slow and fast, each at its own
+  temperature and at -40 and 125 C (`signoff sim` of the oscillator bench, schematic).
 - ngspice's control language: `$&vec[i]` does not work in `echo` (copy to a scalar first), `reset`
   undoes `option temp` (the temperature runs set it and run without a reset), and `foreach` over
   quoted pairs passes the whole string as one word.
