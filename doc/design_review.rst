@@ -222,13 +222,13 @@ its failing case stands today, and its repair goes in with the part that it chan
    * - K7
      - the oscillator's tail noise through its gate filter (corner near 8 MHz): -105.4 against the -110 dBc/Hz budget
      - medium
-     - gate filter corner near 200 kHz, start-up bypass, longer diode
-     - not mended: the jitter row is met at 595 fs (model bench, typical, an estimate) with the oscillator at -105.4 dBc/Hz at 1 MHz
+     - gate filter of 78 kOhm and 12 pF (corner near 170 kHz), shorted by a transmission gate for a pulse timed from ``en`` inside the cell (110-330 ns over corners); diode 24/1 um
+     - tail .noise at typical, band 7: 0.157 nA/rtHz at 1 MHz against 0.682 as drawn before. Model bench at typical on 4184db5's cells (``signoff sim``, an estimate from .noise and the ISF): the oscillator at -115.05 dBc/Hz at 1 MHz (-105.4 before) and jitter_fs 507.9 (562.7 before). The oscillator reaches 90 % of its swing 83-164 ns after ``en`` (ff, 1.26 V, 125 C to ss, 1.14 V, -40 C)
    * - K8
      - the oscillator's varactor taps follow vdda up to about 90 MHz (pushing of -463 MHz/V)
      - medium
-     - taps from a quiet reference or filtered below 100 kHz, pushing printed by the oscillator bench
-     - not mended
+     - taps kept ratiometric to vdda (P4), each through 250 kOhm and 9 pF (near 70 kHz) with the tail's start-up bypass; pushing, taps and Kvco at the window's ends printed by the oscillator bench
+     - oscillator bench at typical, slow and fast, each at -40 and 125 C (rows osc_pushing, osc_taps, osc_kvco_window): pushing -4.3 to +6.4 MHz/V for a 20 mV step of vdda (-463 before), taps within 4.15 mV of the ladder; the window's Kvco departs 38-94 % from each band's mean and stands pending (the varactor's slices bunch the gain mid-window, 63 % at typical on the cell before)
    * - K9
      - cell comments that the devices contradict (pump switch drop, creg's saturation, the follower's current)
      - low
@@ -304,7 +304,7 @@ short. Each fix goes in with the repair that it corrects.
      - the varactor ladder on a fixed quiet reference has no headroom for its 1.10 V tap at 1.14 V
      - medium
      - ladder ratiometric to vdda, filtered below 100 kHz
-     - not built: the ladder still follows vdda (K8)
+     - oscillator bench (K8): pushing -4.3 to +6.4 MHz/V at every corner and temperature end, fmin, fmax, overlap and stress rows met on the filtered ladder
    * - P5
      - creg's pass device cannot be saturated at 1.14 V without breaking dropout and pw_core's sign-off
      - high
