@@ -223,7 +223,7 @@ its failing case stands today, and its repair goes in with the part that it chan
      - the oscillator's tail noise through its gate filter (corner near 8 MHz): -105.4 against the -110 dBc/Hz budget
      - medium
      - gate filter of 78 kOhm and 12 pF (corner near 170 kHz), shorted by a transmission gate for a pulse timed from ``en`` inside the cell (110-330 ns over corners); diode 24/1 um
-     - tail .noise at typical, band 7: 0.157 nA/rtHz at 1 MHz against 0.682 as drawn before. Model bench at typical on 4184db5's cells (``signoff sim``, an estimate from .noise and the ISF): the oscillator at -115.05 dBc/Hz at 1 MHz (-105.4 before) and jitter_fs 507.9 (562.7 before). The oscillator reaches 90 % of its swing 83-164 ns after ``en`` (ff, 1.26 V, 125 C to ss, 1.14 V, -40 C)
+     - tail .noise at typical, band 7: 0.157 nA/rtHz at 1 MHz against 0.682 as drawn before. Model bench at typical with the cells of 4184db5 (``signoff sim`` before the merge, the same cells; an estimate from .noise and the ISF): the oscillator at -115.05 dBc/Hz at 1 MHz (-105.4 before) and jitter_fs 507.9 (562.7 before). The oscillator reaches 90 % of its swing 83-164 ns after ``en`` (ff, 1.26 V, 125 C to ss, 1.14 V, -40 C)
    * - K8
      - the oscillator's varactor taps follow vdda up to about 90 MHz (pushing of -463 MHz/V)
      - medium
