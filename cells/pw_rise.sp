@@ -1,5 +1,5 @@
 * pw_rise: positive-feedback buffer and low-pulse generator, the paper's Figs. 5 and 7
-.subckt pw_rise in pulse up2 vddr vss
+.subckt pw_rise in up2 vddr vss
 * POSITIVE-FEEDBACK BUFFER
 xmn_b1 rise in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ small: the PMOS sets the threshold
 xmp_b1 rise in vddr vddr sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ high threshold, so rise leaves early on C1's ramp; its drawn wire is about 11 fF
@@ -16,12 +16,4 @@ xmn_na up2 rise nmid vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.5
 xmn_nb nmid d2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u
 xmp_na up2 rise vddr vddr sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xmp_nb up2 d2 vddr vddr sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-* RE-ARM
-* a set pulse that finds rise high (out already low, C1 discharged) drops hold, which stays low and
-* recharges C1 until rise falls; in normal timing rise is low at every pulse, so hold never moves
-xmn_ha hold pulse hmid vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xmn_hb hmid rise vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xmp_hr hold rise vddr vddr sg13_lv_pmos w=0.3u l=1u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u $ weak and slow: releases hold only once rise is well down, since at slow, 125 C the starving device keeps C1 85 mV under vddr and the buffer regenerates slowly
-xmp_ra arm hold vddr vddr sg13_lv_pmos w=8u l=0.13u ng=2 as=1.74p ad=2.32p ps=12.58u pd=16.58u $ series pair outruns the starving device, 67 uA at vc = vddr, within 45 mV of vddr
-xmp_rb in riseb arm vddr sg13_lv_pmos w=8u l=0.13u ng=2 as=1.74p ad=2.32p ps=12.58u pd=16.58u
 .ends

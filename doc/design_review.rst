@@ -213,7 +213,7 @@ its failing case stands today, and its repair goes in with the part that it chan
      - pw_delay's current follows vc minus VT, weakest at ss and cold: the corrector never settles at ss, 1.14 V, -40 C
      - high
      - starving current from a constant or PTAT source, rows at -40 and 125 C, mismatch rerun, layout redrawn
-     - not mended. The present schematic locks at ss, 1.14 V, -40 C (0.089 %), but the drawn pw_core's delay stays over half a period there and the corrector settles at half the input rate (vc 0.550 V); at fast, 1.26 V, 125 C the extraction reads 1.877 %. Rows duty_temp_ends and settle_temp_ends (corrector bench, duty 50 %, -40 and 125 C) and pw_core's core_duty_cold stand pending; one attempt at a flat starving current in doc/failures.md
+     - not mended: the drawn pw_core reads 7.42 % there and 1.63 % at ff, 1.14 V, 125 C (doc/long-runs.md), listed under ``crossings``; one attempt at a flat starving current in doc/failures.md, not kept
    * - K6
      - cml2cmos stops at ss, -40 C in the divider bench but not alone on an ideal rail
      - medium
@@ -299,7 +299,7 @@ short. Each fix goes in with the repair that it corrects.
      - a PTAT starving current for pw_delay repeats K5 (T/2 of 1.29 ns at -40 C against 1 ns)
      - high
      - a starving current flat in temperature or falling with it
-     - not built: a tail steered between vc and a divider of vddr from a local VGS/R reference was flat within 10 % but its reference took 200 ns to start at ss, -40 C, so it was not kept (doc/failures.md); pw_delay keeps its present current (K5)
+     - not built: pw_delay keeps its present current, listed under ``crossings`` (K5); one attempt in doc/failures.md, not kept
    * - P4
      - the varactor ladder on a fixed quiet reference has no headroom for its 1.10 V tap at 1.14 V
      - medium
@@ -394,8 +394,8 @@ Review of the repairs landing
    * - S1
      - pw_core latches with clk_adc low, and only a disable clears it
      - high
-     - in pw_rise, a set pulse that finds ``rise`` high pulls a hold node low, which recharges C1 through a PMOS pair until ``rise`` falls; in normal timing ``rise`` is low at every pulse and the re-arm stays off
-     - core_latch bench of ``signoff/pw_core.toml`` on the extracted block, started by ``.ic`` in the latched state, at its five corners: first clk edge after 0.64-1.34 input cycles (row latch_first_edge, at most 2), duty and settling rows met; the fault pw_rise_no_rearm (the re-arm's pair removed, applied to a copy) keeps clk low and fails latch_first_edge
+     - a set pulse that finds ``out`` low re-arms the ramp
+     - not built in this landing: a re-arm in pw_rise recovered from the latched state within 0.64-1.34 input cycles at every pw_core corner (core_latch bench, extracted) but raised duty_mismatch to 1.8905 % in the sign-off run of 5adaeaa, so it was taken out (doc/failures.md)
    * - S2
      - bias_en low leaves the bias outputs running
      - medium

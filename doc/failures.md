@@ -287,81 +287,21 @@ corrector and core benches on the extracted netlist.
   vc). The same design cut at 300, 320 and 450 ns read 0.422 / 0.363 / 0.267 % at slow, which set
   the 350 ns stop.
 
-## Corrector over the whole range
+## Corrector's stuck-low latch
 
-### Starving current against temperature
-
-pw_delay's discharge current is (vc - VT)/R, weakest at ss and cold, where VT is highest. We ran
-the corrector bench at input duty 50 % with no samples (`signoff sim`, 350 ns, the crossings of
-benches/crossings.toml) before changing anything:
-
-| corner | schematic | extracted (block of 43397d1) |
-|---|---|---|
-| ss, 1.14 V, -40 C | 0.089 %, vc 0.641 V, settles in 63.8 ns | clk_adc low after the enable, vc 1.029 V |
-| ff, 1.14 V, 125 C | 2.68 %, vc 0.189 V, rep 61 mV above vc, never settles | not run |
-| typical | 0.273 %, vc 0.390 V, 93.5 ns | not run |
-
-The 44.6 % recorded under `crossings` belongs to the cell with C1 of 24 fF and 7.5 kOhm, so the
-schematic of the resized cell locks at the cold slow crossing. On the drawn block the delay stays
-longer than half a period at any vc there. A DC sweep of the cell alone (trig low, C1 held at
-0.75 vddr, a bench deck of our own) gives 48 uA at vc 1.0 V at ss, -40 C against 77 uA at ff, 125 C.
-Read at the schematic's lock voltages, the loop needs about 26 uA at ss, -40 C and under 12 uA at
-ff, 125 C.
-
-One attempt, not kept: the degenerated amplifier was replaced by an NMOS pair steering a tail
-current between vc and a divider of vddr, with the tail mirrored from a local VGS/R reference
-(rhigh) started by a weak always-on PMOS.
-- The tail reads 29.7 / 30.5 / 32.7 uA at -40 / 27 / 125 C (typical), flat within 10 %, and
-  the lock moved to vc 0.50-0.63 V (schematic): 1.06 % at ff, 1.14 V, 125 C (vc 0.504 V, settles
-  in 317 ns) and 0.88 % at typical, against 2.68 % and 0.27 %.
-- At ss, 1.14 V, -40 C the reference needed about 200 ns to start, longer than the bench's 20 ns
-  before the enable, and clk_adc settled at half the input rate (50 % duty, vc 0.601 V).
-- With the divider at 0.5 vddr and a tail 12 times the reference, ff, 1.14 V, 125 C read 4.0 %
-  (vc 0.370 V, rep 73 mV above vc).
-- A start-up that switched itself off through a copy of the reference current oscillated with a
-  period of about 500 ns.
-
-The replica amplifier sits 49-73 mV above vc at ff, 1.14 V, 125 C whatever the lock voltage
-(0.19-0.50 V), so that crossing needs pw_pump's replica mended as well as the delay's range. The
-crossing rows stay under `crossings` in signoff/pending.
-
-### Stuck-low latch
-
-Once `out` was low with C1 discharged, `rise` stayed high, up2 never pulsed and only a disable
-cleared the state. The core bench started in that state by `.ic` (benches/core_latch.sp: out 0,
-C1 0, rise and vc at vddr, enable high from the start) kept clk at 0 V through 340 ns at typical
-(schematic). pw_rise now holds a node low from a set pulse that finds `rise` high, and that node
-recharges C1 through a series PMOS pair until `rise` falls. In normal timing `rise` is low at
-every pulse, so the pair never conducts.
-- A first re-arm gated by the pulse alone lifted C1 to only 0.48 V (typical), below the buffer's
-  high threshold, because the pulse lasts about 150 ps.
-- With the held node and 4 um devices the slow corner failed on the extraction: the starving
-  device held C1 85 mV under vddr, the buffer regenerated slowly and the node let go first. The
-  release device is now 0.3/1 um and the pair 8 um wide.
-
-Result on the extraction (core_latch, input duty 50 %, `signoff sim signoff/pw_core.toml
-core_latch`):
-
-| corner | first clk edge | duty error | settled |
-|---|---|---|---|
-| typ, 1.2 V, 27 C | 0.90 cycles | 0.26 % | 211 ns |
-| ss, 1.14 V, 125 C | 1.29 cycles | 0.10 % | 183 ns |
-| ff, 1.26 V, -40 C | 0.64 cycles | 0.02 % | 120 ns |
-| sf, 1.14 V, -40 C | 1.34 cycles | 0.50 % | 147 ns |
-| fs, 1.14 V, 125 C | 0.96 cycles | 0.19 % | 215 ns |
-
-The cycles count from the first input edge. On the extraction the corrector reads 0.742 % at slow and 1.353 % at ff, 1.14 V,
-125 C (vc 0.306 V, rep 62 mV above vc), against 1.63 % recorded before the redraw. With the re-arm the cold slow
-crossing no longer sticks low. Instead the loop settles with clk_adc at half the input rate (vc
-0.550 V, extracted), which the pump reads as 50 % duty. The core bench at the slow corner's
--40 C does the same. That false lock is not mended: the delay must reach half a period there
-first (the starving current above), and a detector of the half-rate state has not been tried.
-
-The rows at both temperature ends (duty_temp_ends, settle_temp_ends, corrector bench, input duty
-50 %, extracted pw_core) read 0.34 / 0.61 % at typical (-40 / 125 C, settled by 100 / 138 ns),
-0.742 % at slow and 125 C, and 0.152 / 1.877 % at fast (vc 0.284 V and rep 74 mV above vc at
-125 C, never within 1.5 %). The core row at -40 C (core_duty_cold) reads 0.275 / 0.017 / 0.536
-/ 0.002 % at typical, fast, sf and fs, and at the slow corner's -40 C the clock runs at half rate.
+- pw_core can latch with clk_adc low: once `out` is low, C1 stays discharged and only a disable
+  clears it. A re-arm in pw_rise (a set pulse that finds `rise` high pulls a hold node low, which
+  recharges C1 through a PMOS pair of 8 um each until `rise` falls) was drawn, DRC and LVS clean,
+  and a core_latch bench started in the latched state toggled within 0.64-1.34 input cycles at
+  every pw_core corner (extracted, branch pwdelay). In the sign-off run of 5adaeaa it raised
+  duty_mismatch to 1.8905 % (input duty 75 %, sample 16, three samples over 1.5 %) against
+  1.4495 % on the block before it, so it was taken out again and the case stays open. The same
+  run read the corrector at ss, 1.14 V, -40 C on the redrawn block at half the input rate (vc
+  0.550 V) and at fast, 1.26 V, 125 C at 1.877 %. One attempt at a temperature-flat starving
+  current for pw_delay (a tail steered between vc and a divider of vddr from a local VGS/R
+  reference, flat within 10 %) read 1.06 % at ff, 1.14 V, 125 C on the schematic, but its
+  reference took about 200 ns to start at ss, -40 C, and a faster start-up oscillated; it was not
+  kept.
 
 ## Corrector enable
 
