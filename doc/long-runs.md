@@ -238,6 +238,57 @@ iterations but moved lock_error_ps at slow by 0.86 ps, below), and the model ben
 bench of their own that starts at the corner's lock voltage, which only a change of the locked
 duty_mismatch row can bring.
 
+### The run of 5adaeaa, with the merged extraction and the oscillator's new rows
+
+One `bash .ci/run` of 5adaeaa on a clean clone with ../shared beside it and an empty HOME, on 8
+cores with nothing else running, took 64.7 minutes and 471 CPU-minutes (`/usr/bin/time`). It
+failed on two items, both since changed:
+
+- duty_mismatch read 1.8905 % (input duty 75 %, sample 16) against 1.5. The run carried a re-arm
+  in pw_rise for the stuck-low latch, merged in that commit without the mismatch samples being
+  run on it. It was taken out in 50b4de0 (doc/failures.md, "Corrector's stuck-low latch"). The
+  merged extraction without it read 1.4495 % (above).
+- pw_core's fault layout_shared_track gave no catch, because `make layout` now extracts and the
+  extraction itself refuses a layout that fails LVS, so the fault's build stopped before the LVS
+  check. The fault now builds the GDS alone, and `signoff run signoff/pw_core.toml --only
+  lvs,faults` on a clean clone of 50b4de0 catches it in LVS.
+
+No whole run of 50b4de0 was made. Every other row gave its figure, and each miss besides
+duty_mismatch stands in signoff/pending. Read by `scripts/bench_minutes.py`:
+
+| bench | runs | minutes a run | CPU-minutes in all | time-out (minutes) |
+|---|---|---|---|---|
+| loop | 3 | 39.3-41.6 | 103.3 | 90 |
+| model | 3 | 15.3-33.6 | 81.9 | 90 |
+| ripple | 1 | 33.8 | 26.0 | 90 |
+| pump | 3 | 9.7-10.4 | 37.3 | 40 |
+| corrector | 75 | 0.9-2.8 | 119.7 (wall) | 15 |
+| oscillator | 9 | 4.4-7.5 | 49.7 (wall) | 15 |
+| enable | 3 | 4.0-4.5 | 12.6 (wall) | 25 |
+| detector | 9 | 1.9-2.4 | 20.0 (wall) | 15 |
+| divider | 9 | 1.5-1.9 | 15.4 (wall) | 15 |
+| pump_offset | 12 | 0.5-0.8 | 6.6 (wall) | 5 |
+| bias_start | 12 | under 0.1 | 0.8 (wall) | 1 |
+| regulator | 3 | 0.1 | 0.3 (wall) | 3 |
+| flow | 1 | 14.9 | 10.7 | 20 |
+| logic | 1 | 0.1 | under 0.1 | 3 |
+| fault pump_half_current (pump) | 3 | 6.8-7.6 | 36.7 | 40 |
+| fault div4_feedback (divider) | 3 | 1.7-2.0 | 5.4 (wall) | 15 |
+| fault count_sync_no_falling (logic) | 1 | 0.1 | under 0.1 | 3 |
+| pw_core: core | 20 | 1.2-2.4 | 35.2 (wall) | 15 |
+| pw_core: core_latch and its fault | 10 | 1.1-2.2 | 18.4 (wall) | 15 |
+
+The merged extraction cut the corrector's runs to 119.7 wall-minutes for 75 runs (148-208 for 69
+before) and the core's to 1.2-2.4 minutes a run. The oscillator's new rows (pushing, taps and the
+window's Kvco at -40 and 125 C) cost about 42 of the run's minutes: nine runs of 4.4-7.5 minutes
+against three of about 2.5. The latched-start rows and their fault, since taken out, cost about 18.
+The targets are missed: 471 CPU-minutes against 300, 64.7 minutes against 40 (45 with the
+crossing rows), and the loop (39-42), model (34 at typical) and ripple (34) benches over 20 minutes
+a corner. The run is bound by its CPU. What was measured and not taken is above; the mismatch
+samples started at the lock voltage (`make mismatch-lock`) would save about 17 CPU-minutes, but the
+locked duty_mismatch row names the corrector bench. The README's table is still that of the run
+of 3052358, since the run of 5adaeaa carried a design since changed.
+
 ### Where a run's CPU goes
 
 One extracted core run at typical (the core bench's deck from a sign-off run folder, alone, 140 s)
