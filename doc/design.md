@@ -29,8 +29,10 @@ extracted block. core_duty at the core bench's two other corners reads 0.51-0.60
 -40 C) and 0.41-0.51 % (fs, 1.14 V, 125 C); the configuration signs off (SIGNOFF PASS pw_core).
 The model's pump currents are the DC sweep scaled by the charge a pulse delivers (6-7 % less than
 DC at every corner). The jitter is an estimate from .noise and the impulse
-sensitivity function at typical, and the oscillator alone reads -105.4 dBc/Hz at 1 MHz against a
--110 dBc/Hz budget. The stretch rows are printed and gate nothing: the duty error reached 0.81 % at
+sensitivity function at typical. With the tail's gate filter near 170 kHz and the varactor taps
+filtered near 70 kHz, the oscillator alone reads -115.06 dBc/Hz at 1 MHz against a -110 dBc/Hz
+budget and jitter_fs 484.4 fs (model bench at typical in the sign-off run of 5adaeaa, an estimate
+from .noise and the ISF; -105.4 dBc/Hz and 562.7 fs before). The stretch rows are printed and gate nothing: the duty error reached 0.81 % at
 slow against 0.5 % (0.510 % at typical on the redrawn block, run of 3052358), and the jitter
 stretch row (1.2 ps) is met. The project's own rows hold the
 design review's fixes at every corner: the detector's wide flag on a leading and a lagging divider,

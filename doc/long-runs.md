@@ -280,7 +280,7 @@ duty_mismatch stands in signoff/pending. Read by `scripts/bench_minutes.py`:
 
 The merged extraction cut the corrector's runs to 119.7 wall-minutes for 75 runs (148-208 for 69
 before) and the core's to 1.2-2.4 minutes a run. The oscillator's new rows (pushing, taps and the
-window's Kvco at -40 and 125 C) cost about 42 of the run's minutes: nine runs of 4.4-7.5 minutes
+window's Kvco at -40 and 125 C) took about 42 wall-minutes of runs more: nine runs of 4.4-7.5 minutes
 against three of about 2.5. The latched-start rows and their fault, since taken out, cost about 18.
 The targets are missed: 471 CPU-minutes against 300, 64.7 minutes against 40 (45 with the
 crossing rows), and the loop (39-42), model (34 at typical) and ripple (34) benches over 20 minutes
