@@ -31,7 +31,8 @@ The model's pump currents are the DC sweep scaled by the charge a pulse delivers
 DC at every corner). The jitter is an estimate from .noise and the impulse
 sensitivity function at typical. With the tail's gate filter near 170 kHz and the varactor taps
 filtered near 70 kHz, the oscillator alone reads -115.06 dBc/Hz at 1 MHz against a -110 dBc/Hz
-budget and jitter_fs 484.4 fs (model bench at typical in the sign-off run of 5adaeaa, an estimate
+budget and jitter_fs 484.4 fs (model bench at typical in the sign-off run of 5adaeaa, whose pw_rise
+carried a re-arm since taken out; an estimate
 from .noise and the ISF; -105.4 dBc/Hz and 562.7 fs before). The stretch rows are printed and gate nothing: the duty error reached 0.81 % at
 slow against 0.5 % (0.510 % at typical on the redrawn block, run of 3052358), and the jitter
 stretch row (1.2 ps) is met. The project's own rows hold the
