@@ -252,7 +252,7 @@ failed on two items, both since changed:
   extraction itself refuses a layout that fails LVS, so the fault's build stopped before the LVS
   check. The fault now builds the GDS alone, and `signoff run signoff/pw_core.toml --only
   lvs,faults` on a clean clone of 50b4de0 catches it in LVS. The whole `signoff run signoff/pw_core.toml`
-  on a clean clone of ca77549 ends SIGNOFF PASS (5.2 minutes on 8 cores).
+  on a clean clone of ca77549 ends SIGNOFF PASS in about 1.5 minutes on 8 cores.
 
 No whole run of 50b4de0 was made. Every other row gave its figure, and each miss besides
 duty_mismatch stands in signoff/pending. Read by `scripts/bench_minutes.py`:
