@@ -135,6 +135,12 @@ kept under "Open rows" with every attempt, as the sign-off rules ask.
 - ngspice's control language: `$&vec[i]` does not work in `echo` (copy to a scalar first), `reset`
   undoes `option temp` (the temperature runs set it and run without a reset), and `foreach` over
   quoted pairs passes the whole string as one word.
+- The oscillator's filtered varactor taps at the crossing corners (`signoff sim benches/crossings.toml
+  oscillator` at its four corners, ca77549, schematic): the range, stress and pushing rows hold
+  (fmin 3.788 GHz at worst, fmax 4.267 GHz, overlap 155.0 MHz, stress 1.361 V, pushing -5.5 to
+  +7.5 MHz/V), but at ff MOS with slow passives, 1.26 V, 125 C the varactor gates' leakage drops
+  6.79 mV across the 250 kOhm tap filters against osc_taps' 5 mV. The case stands under
+  `crossings`; no attempt yet.
 
 ## Divider chain and regulator
 
