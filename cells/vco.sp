@@ -80,22 +80,26 @@ xmp_sw1 vtap1 shortb vbias1 vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68
 * 5u/0.25u units in m: at 4 GHz the rf model gives Q 27 for 10u in 4 fingers but 7 for 50u in 20,
 * so width goes into m; L 0.25u: Cmax/Cmin 2.8 (0.13u: 1.4)
 * slice 3 is the largest: only its tail reaches the top of the window
+* gate resistors 7.5 kOhm (rhigh 2.75/0.5 um): with the gate's coupling and varactor capacitance
+* the gates settle in about 15 ns after a start, a band step or a vctrl step, so the part of Kvco
+* that comes through them acts well above the loop's 1.4 MHz crossover; the lower resistance loads
+* the tank: 0.551 V differential peak against 0.569 V with 30 kOhm (typical, band 8, vctrl 0.575 V)
 xc_vp1 outp gp1 cap_cmim w=18.9u l=18.9u
 xc_vn1 outn gn1 cap_cmim w=18.9u l=18.9u
-xr_vp1 vbias1 gp1 vss rhigh w=0.5u l=11u
-xr_vn1 vbias1 gn1 vss rhigh w=0.5u l=11u
+xr_vp1 vbias1 gp1 vss rhigh w=0.5u l=2.75u
+xr_vn1 vbias1 gn1 vss rhigh w=0.5u l=2.75u
 xmv_p1 vctrl gp1 vctrl vss sg13_lv_nmos w=5u l=0.25u ng=2 m=11 rfmode=1 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 xmv_n1 vctrl gn1 vctrl vss sg13_lv_nmos w=5u l=0.25u ng=2 m=11 rfmode=1 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 xc_vp2 outp gp2 cap_cmim w=12.7u l=12.7u
 xc_vn2 outn gn2 cap_cmim w=12.7u l=12.7u
-xr_vp2 vbias2 gp2 vss rhigh w=0.5u l=11u
-xr_vn2 vbias2 gn2 vss rhigh w=0.5u l=11u
+xr_vp2 vbias2 gp2 vss rhigh w=0.5u l=2.75u
+xr_vn2 vbias2 gn2 vss rhigh w=0.5u l=2.75u
 xmv_p2 vctrl gp2 vctrl vss sg13_lv_nmos w=5u l=0.25u ng=2 m=5 rfmode=1 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 xmv_n2 vctrl gn2 vctrl vss sg13_lv_nmos w=5u l=0.25u ng=2 m=5 rfmode=1 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 xc_vp3 outp gp3 cap_cmim w=28.5u l=28.5u
 xc_vn3 outn gn3 cap_cmim w=28.5u l=28.5u
-xr_vp3 vbias3 gp3 vss rhigh w=0.5u l=11u
-xr_vn3 vbias3 gn3 vss rhigh w=0.5u l=11u
+xr_vp3 vbias3 gp3 vss rhigh w=0.5u l=2.75u
+xr_vn3 vbias3 gn3 vss rhigh w=0.5u l=2.75u
 xmv_p3 vctrl gp3 vctrl vss sg13_lv_nmos w=5u l=0.25u ng=2 m=25 rfmode=1 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 xmv_n3 vctrl gn3 vctrl vss sg13_lv_nmos w=5u l=0.25u ng=2 m=25 rfmode=1 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 

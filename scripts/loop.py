@@ -33,8 +33,8 @@ REF_START = 2e-9
 ENABLE_MARGIN = 1e-9
 SETTLE_STEP_PS = 20
 SHORT_STOP = 20e-9
-READ_STOP = 300e-9
-LOCK_READ_STOP = 200e-9
+READ_STOP = 120e-9
+LOCK_READ_STOP = 80e-9
 READ_WINDOW = 10e-9
 VCO_SLOW_NODES = ("vbias1", "vbias2", "vbias3", "gp1", "gn1", "gp2", "gn2", "gp3", "gn3", "pgate")
 
@@ -351,9 +351,9 @@ def band_search(probe, rounds=((3, 2), (1, 0))):
 def fit_oscillator(env, folder, vmid, workers=spice.WORKERS):
     """Band search as the controller makes it, then f(vctrl) at that band by three points.
 
-    The varactor gates and their bias ladder settle for about 150 ns after the oscillator
-    starts, and pull the frequency down by tens of MHz. A long run from the quiet operating
-    point at the middle band reads their settled levels, and the other bands start from those.
+    The varactor gates settle for about 60 ns after the oscillator starts and pull the
+    frequency down by about 10 MHz. A long run from the quiet operating point at the middle
+    band reads their settled levels, and the other bands start from those.
     A second long run at the lock band refines them for the fit's points and the loop runs;
     its frequency less the short run's at the same point is the residual left by the start.
     """
