@@ -56,9 +56,9 @@ started in lock with the same 300 ps phase step for ten reference cycles, its os
 nodes at the levels the bench read. It gives count_error (cycles counted between divider edges
 and, per reference cycle, between gates placed midway between oscillator edges, the worse of the
 two), correction_sign and power_mw. The band and the oscillator fit come from transistor runs of
-the oscillator made by the same bench at the same corner. The oscillator's varactor gates and bias
-ladder settle for about 150 ns after a start, so a 300 ns run reads their settled levels first and
-every later oscillator run starts from them.
+the oscillator made by the same bench at the same corner. The oscillator's varactor gates settle
+for about 60 ns after a start, so a 120 ns run reads their settled levels first and every later
+oscillator run starts from them.
 
 The bench then runs the C++ model from each run's measured start, with parameters from its own
 block runs at that corner (the lock band's fit, the pump's currents against vctrl, the detector's
@@ -75,7 +75,7 @@ between them vctrl follows the exact solution of the R-C1-C2 filter under the pu
 current, while the oscillator's phase integrates the fitted f(band, vctrl). The Verilated
 controller runs inside it. Its parameters come from block runs that the model bench makes at
 the same corner: the 16-band tuning table (one ngspice process a band, each point a fresh 20 ns run
-from the settled levels of one 300 ns start run), the pump's up and down currents
+from the settled levels of one 240 ns start run, long enough for the start-up at slow), the pump's up and down currents
 against vctrl, the detector's delays, lock pulse and wide-flag thresholds, the dividers' delays,
 creg's start-up, the corrector's settling and the filter. The bench prints the cold start (power-up
 to locked and settled, band search included) and the crossover and phase margin of the fitted
