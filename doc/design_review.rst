@@ -150,7 +150,7 @@ Review of the plan for the logic, model, layout and flow
    * - N1
      - with the oscillator 5 MHz off, ``wide`` stays low for 142-160 cycles between slips, so 128 cycles of ``wide`` low would declare lock
      - high
-     - lock needs ``wide`` low for 256 cycles; the model takes ``wide``'s sampling delay from the detector bench
+     - lock needs ``wide`` low for 256 cycles; the model takes ``wide``'s two sampling delays (after ref and after div) from the detector bench
      - lock needs 256 cycles of ``wide`` low. The detector's flag trips at 160-320 ps (model bench's fit), so a 5 MHz slip keeps it low for only about 60 cycles; logic bench cases stuck_quiet_high and stuck_quiet_low (1.4 MHz, ``wide`` low for 192 cycles) never lock, and the planted 128-cycle bug is caught by them
    * - N2
      - a window end between q1 q0 wrapping and the div count stepping reads 4 counts low

@@ -241,7 +241,7 @@ void Loop::ref_edge(bool rising) {
             pulses_[open_pulse() - pulse_base_].up_set = now_;
             schedule(now_ + params_.pfd_ref_delay_s, Kind::UpRise, pfd_gen_);
         }
-        schedule(now_ + params_.wide_delay_s, Kind::WideUp, 0, up_ff_ ? open_ : -1);
+        schedule(now_ + params_.wide_ref_delay_s, Kind::WideUp, 0, up_ff_ ? open_ : -1);
         if (on_ref_rise) on_ref_rise(now_);
     } else {
         // the detector's enable is released on the reference's falling edge only
@@ -268,7 +268,7 @@ void Loop::div_edge() {
         pulses_[open_pulse() - pulse_base_].dn_set = now_;
         schedule(now_ + params_.pfd_div_delay_s, Kind::DnRise, pfd_gen_);
     }
-    schedule(now_ + params_.wide_delay_s, Kind::WideDn, 0, dn_ff_ ? open_ : -1);
+    schedule(now_ + params_.wide_div_delay_s, Kind::WideDn, 0, dn_ff_ ? open_ : -1);
     if (on_div_rise) on_div_rise(now_);
 }
 
@@ -286,7 +286,8 @@ void Loop::kill_detector() {
 
 // The flag stands for the pulse still being high at the sampling instant: the model raises it
 // when the other input's edge came at least wide_lag_s (div behind) or wide_lead_s (div ahead)
-// after this one, or has not come yet. The pfd's samplers hold the result until their next edge.
+// after this one, or has not come yet. The up side is sampled wide_ref_delay_s after ref and the
+// dn side wide_div_delay_s after div, and each sampler holds its result until its next edge.
 bool Loop::wide_sample(int id, bool up_side) const {
     if (id < pulse_base_) return false;
     const Pulse& pulse = pulses_[id - pulse_base_];

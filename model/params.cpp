@@ -159,7 +159,8 @@ Params read_params(const std::string& path, int only_band) {
     if (lean) return checked(p, path);
     p.wide_lead_s = in.positive("wide_lead_s");
     p.wide_lag_s = in.positive("wide_lag_s");
-    p.wide_delay_s = in.positive("wide_delay_s");
+    p.wide_ref_delay_s = in.positive("wide_ref_delay_s");
+    p.wide_div_delay_s = in.positive("wide_div_delay_s");
     p.vmid_v = in.positive("vmid_v");
     p.preset_tau_s = in.positive("preset_tau_s");
     p.q_delay_s = in.non_negative("q_delay_s");

@@ -24,7 +24,8 @@ struct Params {
     Table pump_up, pump_dn, pump_leak;
 
     double pfd_lock_pulse_s = 0, pfd_ref_delay_s = 0, pfd_div_delay_s = 0;
-    double wide_lead_s = 0, wide_lag_s = 0, wide_delay_s = 0;
+    double wide_lead_s = 0, wide_lag_s = 0;
+    double wide_ref_delay_s = 0, wide_div_delay_s = 0;  // flag sampled after ref, after div
     double filter_r_ohm = 0, filter_c1_f = 0, filter_c2_f = 0;
     double vmid_v = 0, preset_tau_s = 0;
     double div_delay_s = 0, q_delay_s = 0;

@@ -351,11 +351,9 @@ def aligned_figures(rows, vdd):
               "pfd_ref_delay_s": sane("pfd_ref_delay_s", t_up - t_ref, 20e-12, 1e-9),
               "pfd_div_delay_s": sane("pfd_div_delay_s", t_dn - t_div, 20e-12, 1e-9)}
     ref_sample, div_sample = t_ref_d - t_ref, t_div_d - t_div
-    sane("wide sampling delay after ref (s)", ref_sample, 0.3e-9, 3e-9)
-    sane("wide sampling delay after div (s)", div_sample, 0.3e-9, 3e-9)
-    if abs(ref_sample - div_sample) > 0.1 * ref_sample:
-        raise FitError(f"wide samples up and dn at different delays: {ref_sample:.3e} and {div_sample:.3e} s")
-    params["wide_delay_s"] = 0.5 * (ref_sample + div_sample)
+    # div comes from an inverter on vddr and ref from refbuf on vdda, so the two delays differ
+    params["wide_ref_delay_s"] = sane("wide sampling delay after ref (s)", ref_sample, 0.3e-9, 3e-9)
+    params["wide_div_delay_s"] = sane("wide sampling delay after div (s)", div_sample, 0.3e-9, 3e-9)
     return params
 
 

@@ -6,6 +6,7 @@
 
 #include "filter.h"
 #include "linear.h"
+#include "loop.h"
 #include "params.h"
 #include "runs.h"
 
@@ -25,6 +26,26 @@ std::vector<double> list(const std::string& text) {
         start = end + 1;
     }
     return values;
+}
+
+// Band 6 held, the reference's first edge at 3 ns and the divider's one edge apart from it;
+// prints both edges at the detector and the time at which wide first rises.
+void wide_timing(const Params& params, double apart_s) {
+    const double first_ref = 3e-9;
+    FixedController hold(6);
+    Loop loop(params, hold);
+    loop.set_reference(first_ref);
+    const double vctrl = params.vmid_v;
+    loop.start_running(vctrl, vctrl, (first_ref + apart_s - params.div_delay_s) * params.frequency(6, vctrl));
+    double ref = kNever, div = kNever, wide = kNever;
+    loop.on_ref_rise = [&ref](double t) { ref = std::min(ref, t); };
+    loop.on_div_rise = [&div](double t) { div = std::min(div, t); };
+    loop.stop_when = [&loop, &wide]() {
+        if (loop.inputs().wide && wide == kNever) wide = loop.now();
+        return wide < kNever;
+    };
+    loop.run_until(first_ref + 0.5 / params.fref_hz);
+    std::printf("ref_s = %.12g\ndiv_s = %.12g\nwide_s = %.12g\n", ref, div, wide);
 }
 
 }  // namespace
@@ -51,6 +72,11 @@ int main(int argc, char** argv) {
             std::printf("corner = %s\nkvco_6 = %.6g\n", params.corner.c_str(), params.kvco(6, params.vmid_v));
             return 0;
         }
+        if (what == "wide" && argc == 4) {
+            // wide PARAMS DIV_MINUS_REF_S
+            wide_timing(read_params(argv[2]), arg(argv, 3));
+            return 0;
+        }
         if (what == "errors" && argc == 5) {
             // errors REF,... DIV,... PERIOD
             for (double error : phase_errors(list(argv[2]), list(argv[3]), arg(argv, 4)))
@@ -61,6 +87,6 @@ int main(int argc, char** argv) {
         std::fprintf(stderr, "model_checks %s: %s\n", what.c_str(), error.what());
         return 1;
     }
-    std::fputs("usage: model_checks filter|loop|params|errors ...\n", stderr);
+    std::fputs("usage: model_checks filter|loop|params|wide|errors ...\n", stderr);
     return 2;
 }

@@ -119,9 +119,10 @@ def test_last_before_takes_the_last_of_several():
     assert fit.last_before(edges[::-1].copy()[::-1], 2.0e-9) == pytest.approx(1.5e-9)
 
 
-def aligned_row(t_ref=10e-9, ref_delay=400e-12, div_delay=420e-12, pulse=500e-12, sample=1.2e-9):
+def aligned_row(t_ref=10e-9, ref_delay=400e-12, div_delay=420e-12, pulse=500e-12, ref_sample=1.2e-9,
+                div_sample=1.25e-9):
     return [1, t_ref, t_ref, t_ref + ref_delay, t_ref + div_delay, t_ref + ref_delay + pulse,
-            t_ref + div_delay + pulse, t_ref + sample, t_ref + sample, 0.0]
+            t_ref + div_delay + pulse, t_ref + ref_sample, t_ref + div_sample, 0.0]
 
 
 def test_aligned_figures_read_the_delays():
@@ -129,7 +130,27 @@ def test_aligned_figures_read_the_delays():
     assert params["pfd_ref_delay_s"] == pytest.approx(400e-12)
     assert params["pfd_div_delay_s"] == pytest.approx(420e-12)
     assert params["pfd_lock_pulse_s"] == pytest.approx(500e-12)
-    assert params["wide_delay_s"] == pytest.approx(1.2e-9)
+    assert params["wide_ref_delay_s"] == pytest.approx(1.2e-9)
+    assert params["wide_div_delay_s"] == pytest.approx(1.25e-9)
+    assert "wide_delay_s" not in params
+
+
+@pytest.mark.parametrize("ref_sample,div_sample", [(1.44e-9, 1.5955e-9), (1.5955e-9, 1.44e-9)])
+def test_aligned_figures_keep_sampling_delays_11_percent_apart(ref_sample, div_sample):
+    # the detector fit at slow on the lower vddr read 1.44 and 1.60 ns
+    row = aligned_row(ref_sample=ref_sample, div_sample=div_sample)
+    params = fit.aligned_figures([row, row], 1.2)
+    assert params["wide_ref_delay_s"] == pytest.approx(ref_sample)
+    assert params["wide_div_delay_s"] == pytest.approx(div_sample)
+    assert abs(div_sample - ref_sample) / min(ref_sample, div_sample) == pytest.approx(0.108, abs=1e-3)
+
+
+@pytest.mark.parametrize("ref_sample,div_sample", [(0.1e-9, 1.2e-9), (1.2e-9, 0.1e-9), (1.2e-9, 3.5e-9),
+                                                   (1.2e-9, -1.2e-9)])
+def test_aligned_figures_catch_a_sampling_delay_out_of_range(ref_sample, div_sample):
+    row = aligned_row(ref_sample=ref_sample, div_sample=div_sample)
+    with pytest.raises(FitError, match="wide sampling delay after " + ("ref" if ref_sample != 1.2e-9 else "div")):
+        fit.aligned_figures([row, row], 1.2)
 
 
 def test_aligned_figures_catch_a_swapped_edge():

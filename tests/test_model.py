@@ -35,7 +35,8 @@ def params_text(**changes):
         "pump_up_a": " ".join(["148e-6"] * 12), "pump_dn_a": " ".join(["148e-6"] * 12),
         "pump_leak_a": " ".join(["0"] * 12),
         "pfd_lock_pulse_s": "0.49e-9", "pfd_ref_delay_s": "0.4e-9", "pfd_div_delay_s": "0.4e-9",
-        "wide_lead_s": "0.3e-9", "wide_lag_s": "0.3e-9", "wide_delay_s": "1.2e-9",
+        "wide_lead_s": "0.3e-9", "wide_lag_s": "0.3e-9", "wide_ref_delay_s": "1.2e-9",
+        "wide_div_delay_s": "1.2e-9",
         "filter_r_ohm": str(R), "filter_c1_f": str(C1), "filter_c2_f": str(C2),
         "vmid_v": "0.575", "preset_tau_s": "20e-9", "div_delay_s": "0.5e-9", "q_delay_s": "0.3e-9",
         "creg_startup_s": "97e-9", "osc_startup_s": "40e-9", "pw_settle_s": "173e-9",
@@ -281,8 +282,8 @@ def test_step_starts_at_the_asked_error_off_lock(params, tmp_path, error_ps):
 
 
 def lean_text(band):
-    skipped = ("wide_lead_s", "wide_lag_s", "wide_delay_s", "q_delay_s", "creg_startup_s",
-               "osc_startup_s", "pw_settle_s", "preset_tau_s")
+    skipped = ("wide_lead_s", "wide_lag_s", "wide_ref_delay_s", "wide_div_delay_s", "q_delay_s",
+               "creg_startup_s", "osc_startup_s", "pw_settle_s", "preset_tau_s")
     lines = [line for line in params_text().splitlines()
              if line.split(" = ")[0] not in skipped
              and not (line.startswith("tune_hz_") and not line.startswith(f"tune_hz_{band} "))]
@@ -352,6 +353,50 @@ def test_params_reader_fails_on_repeated_key(tmp_path):
 
 def test_params_reader_fails_on_missing_file(tmp_path):
     assert run(CHECKS, "params", tmp_path / "none.txt", ok=False).returncode != 0
+
+
+# WIDE FLAG SAMPLING
+
+def wide_timing(tmp_path, apart_s, ref_delay, div_delay):
+    path = tmp_path / "wide.txt"
+    path.write_text(params_text(wide_ref_delay_s=f"{ref_delay:.4e}", wide_div_delay_s=f"{div_delay:.4e}"))
+    return figures(run(CHECKS, "wide", path, apart_s).stdout)
+
+
+@pytest.mark.parametrize("ref_delay,div_delay", [(1.2e-9, 1.6e-9), (1.6e-9, 1.2e-9)])
+def test_wide_is_sampled_after_its_own_edge(tmp_path, ref_delay, div_delay):
+    # div late: the up side is wide, sampled after ref; div early: the dn side, sampled after div
+    late = wide_timing(tmp_path, 1e-9, ref_delay, div_delay)
+    assert late["div_s"] - late["ref_s"] == pytest.approx(1e-9, abs=20e-12)
+    assert late["wide_s"] - late["ref_s"] == pytest.approx(ref_delay, abs=1e-12)
+    early = wide_timing(tmp_path, -1e-9, ref_delay, div_delay)
+    assert early["ref_s"] - early["div_s"] == pytest.approx(1e-9, abs=20e-12)
+    assert early["wide_s"] - early["div_s"] == pytest.approx(div_delay, abs=1e-12)
+
+
+@pytest.mark.parametrize("apart_s", [1e-9, -1e-9])
+def test_wide_moves_with_its_own_delay_alone(tmp_path, apart_s):
+    equal = wide_timing(tmp_path, apart_s, 1.4e-9, 1.4e-9)["wide_s"]
+    ref_later = wide_timing(tmp_path, apart_s, 1.6e-9, 1.2e-9)["wide_s"]
+    div_later = wide_timing(tmp_path, apart_s, 1.2e-9, 1.6e-9)["wide_s"]
+    if apart_s > 0:
+        assert ref_later - equal == pytest.approx(0.2e-9, abs=1e-12)
+        assert div_later - equal == pytest.approx(-0.2e-9, abs=1e-12)
+    else:
+        assert ref_later - equal == pytest.approx(-0.2e-9, abs=1e-12)
+        assert div_later - equal == pytest.approx(0.2e-9, abs=1e-12)
+
+
+def test_wide_stays_low_inside_the_window(tmp_path):
+    assert wide_timing(tmp_path, 0.1e-9, 1.2e-9, 1.6e-9)["wide_s"] == math.inf
+
+
+def test_wide_delays_must_both_be_given(tmp_path):
+    for key in ("wide_ref_delay_s", "wide_div_delay_s"):
+        path = tmp_path / "bad.txt"
+        path.write_text(params_text(**{key: None}))
+        result = run(CHECKS, "params", path, ok=False)
+        assert result.returncode != 0 and f"missing key {key}" in result.stderr
 
 
 # COLD START
