@@ -17,10 +17,49 @@ double Table::at(double v) const {
     return y[k - 1] + w * (y[k] - y[k - 1]);
 }
 
+// TUNING CURVE
+// A cubic Hermite curve through the points, with the slope at each point taken from the
+// parabola through it and its two neighbours (the end's own three points at an end). The
+// slope is continuous at the points, and a table of a quadratic gives that quadratic.
+
+double Table::point_slope(size_t k) const {
+    const size_t n = x.size();
+    const auto chord = [this](size_t j) { return (y[j + 1] - y[j]) / (x[j + 1] - x[j]); };
+    if (n == 2) return chord(0);
+
+    const size_t middle = std::clamp<size_t>(k, 1, n - 2);
+    const double h_left = x[middle] - x[middle - 1], h_right = x[middle + 1] - x[middle];
+    const double left = chord(middle - 1), right = chord(middle);
+    const double curvature = 2.0 * (right - left) / (h_left + h_right);
+    const double slope = (h_right * left + h_left * right) / (h_left + h_right) + curvature * (x[k] - x[middle]);
+
+    // Hyman's limit keeps the curve monotone wherever the points are
+    const double before = chord(k > 0 ? k - 1 : 0), after = chord(k < n - 1 ? k : n - 2);
+    if (before * after <= 0 || slope * after <= 0) return 0.0;
+    const double most = 3.0 * std::min(std::fabs(before), std::fabs(after));
+    return std::fabs(slope) > most ? std::copysign(most, slope) : slope;
+}
+
+double Table::smooth(double v) const {
+    if (v <= x.front()) return y.front();
+    if (v >= x.back()) return y.back();
+    const size_t k = std::upper_bound(x.begin(), x.end(), v) - x.begin() - 1;
+    const double h = x[k + 1] - x[k];
+    const double t = (v - x[k]) / h;
+    const double t2 = t * t, t3 = t2 * t;
+    return (2 * t3 - 3 * t2 + 1) * y[k] + (t3 - 2 * t2 + t) * h * point_slope(k) + (3 * t2 - 2 * t3) * y[k + 1]
+           + (t3 - t2) * h * point_slope(k + 1);
+}
+
 double Table::slope(double v) const {
-    size_t k = std::upper_bound(x.begin(), x.end(), v) - x.begin();
-    k = std::clamp<size_t>(k, 1, x.size() - 1);
-    return (y[k] - y[k - 1]) / (x[k] - x[k - 1]);
+    if (v <= x.front()) return point_slope(0);
+    if (v >= x.back()) return point_slope(x.size() - 1);
+    const size_t k = std::upper_bound(x.begin(), x.end(), v) - x.begin() - 1;
+    const double h = x[k + 1] - x[k];
+    const double t = (v - x[k]) / h;
+    const double t2 = t * t;
+    return (6 * t2 - 6 * t) * (y[k] - y[k + 1]) / h + (3 * t2 - 4 * t + 1) * point_slope(k)
+           + (3 * t2 - 2 * t) * point_slope(k + 1);
 }
 
 namespace {

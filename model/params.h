@@ -12,7 +12,11 @@ constexpr int kBands = 16;
 struct Table {
     std::vector<double> x, y;
     double at(double v) const;       // linear, held flat beyond the ends
-    double slope(double v) const;    // of the segment that holds v
+    double smooth(double v) const;   // cubic through the points, held flat beyond the ends
+    double slope(double v) const;    // of the cubic, and its end slope beyond the ends
+
+  private:
+    double point_slope(size_t k) const;
 };
 
 struct Params {
@@ -31,7 +35,7 @@ struct Params {
     double div_delay_s = 0, q_delay_s = 0;
     double creg_startup_s = 0, osc_startup_s = 0, pw_settle_s = 0;
 
-    double frequency(int band, double vctrl) const { return tune[band].at(vctrl); }
+    double frequency(int band, double vctrl) const { return tune[band].smooth(vctrl); }
     double kvco(int band, double vctrl) const { return tune[band].slope(vctrl); }
 };
 

@@ -597,7 +597,7 @@ def full_run(env, folder, fit, stop):
 
 def model_tuning(fit, vctrl=None, freq=None):
     """The lock band's f(vctrl) for the model: the fitted quadratic at 25 mV steps over the
-    fit's own span, so that the model's linear interpolation stays within 0.1 MHz of it.
+    fit's own span. The model's curve through the points of a quadratic is that quadratic.
 
     With a measured point (vctrl, freq), the curve is moved to pass through it.
     """

@@ -72,6 +72,14 @@ int main(int argc, char** argv) {
             std::printf("corner = %s\nkvco_6 = %.6g\n", params.corner.c_str(), params.kvco(6, params.vmid_v));
             return 0;
         }
+        if (what == "tune" && argc == 5) {
+            // tune PARAMS BAND VCTRL,...
+            const int band = std::atoi(argv[3]);
+            const Params params = read_gain_params(argv[2], band);
+            for (double vctrl : list(argv[4]))
+                std::printf("%.9g %.12g %.12g\n", vctrl, params.frequency(band, vctrl), params.kvco(band, vctrl));
+            return 0;
+        }
         if (what == "wide" && argc == 4) {
             // wide PARAMS DIV_MINUS_REF_S
             wide_timing(read_params(argv[2]), arg(argv, 3));
@@ -87,6 +95,6 @@ int main(int argc, char** argv) {
         std::fprintf(stderr, "model_checks %s: %s\n", what.c_str(), error.what());
         return 1;
     }
-    std::fputs("usage: model_checks filter|loop|params|wide|errors ...\n", stderr);
+    std::fputs("usage: model_checks filter|loop|params|tune|wide|errors ...\n", stderr);
     return 2;
 }

@@ -192,16 +192,114 @@ def test_crossover_follows_the_pump_current(tmp_path):
     assert half < 0.7 * mhz
 
 
-def test_crossover_takes_the_slope_of_the_segment_at_vctrl(tmp_path):
+def test_crossover_takes_the_curve_slope_at_vctrl(tmp_path):
+    # a quadratic table: 558 MHz/V at 0.557 V, 400 MHz/V more for each volt above it
+    points = (0.30, 0.4375, 0.575, 0.7125, 0.85)
+    path = tmp_path / "gain.txt"
+    path.write_text(tune_text(points, [quadratic(v, 558e6, 200e6) for v in points]))
+    for vctrl in (0.5, 0.65):
+        mhz, _ = crossover(path, vctrl=vctrl)
+        kvco = 558e6 + 400e6 * (vctrl - 0.557)
+        assert mhz == pytest.approx(hand_crossover(148e-6, kvco, 32, R, C1, C2)[0] / 1e6, rel=1e-5)
+
+
+# TUNING CURVE
+
+def quadratic(v, slope, half_curvature, centre=0.557):
+    return 4.0e9 + slope * (v - centre) + half_curvature * (v - centre) ** 2
+
+
+def tune_text(points, freqs):
+    lines = [line for line in gain_text().splitlines() if not line.startswith(("tune_vctrl_v ", "tune_hz_6 "))]
+    lines.append("tune_vctrl_v = " + " ".join(f"{v:.6g}" for v in points))
+    lines.append("tune_hz_6 = " + " ".join(f"{f:.12e}" for f in freqs))
+    return "\n".join(lines) + "\n"
+
+
+def tuning(path, vctrls, band=6):
+    out = run(CHECKS, "tune", path, band, ",".join(f"{v:.12g}" for v in vctrls)).stdout
+    rows = np.array([[float(word) for word in line.split()] for line in out.splitlines()])
+    assert rows.shape == (len(vctrls), 3)
+    return rows[:, 1], rows[:, 2]
+
+
+def breakpoint_slopes(path, points, band=6, step=1e-7):
+    inside = points[1:-1]
+    _, left = tuning(path, [v - step for v in inside], band)
+    _, right = tuning(path, [v + step for v in inside], band)
+    return left, right
+
+
+def test_tuning_slope_is_continuous_at_every_breakpoint(tmp_path):
+    # the typical fit's table: 530 and 599 MHz/V either side of 0.575 V in band 6
+    path = os.path.join(ROOT, "tests", "cases", "params_typ_1p20V_27C.txt")
+    points = (0.30, 0.4375, 0.575, 0.7125, 0.85)
+    for band in range(16):
+        left, right = breakpoint_slopes(path, points, band)
+        assert np.all(left > 0)
+        assert np.all(np.abs(right / left - 1) < 0.01), (band, left, right)
+    _, kvco = tuning(path, [0.575], 6)
+    assert 530e6 < kvco[0] < 599e6
+
+
+def test_tuning_slope_is_continuous_at_a_kink(tmp_path):
     # 400 MHz/V below 0.575 V and 800 MHz/V above it
     points = (0.30, 0.4375, 0.575, 0.7125, 0.85)
-    freqs = [4.0e9 + (400e6 if v < 0.575 else 800e6) * (v - 0.575) for v in points]
     path = tmp_path / "gain.txt"
-    path.write_text(gain_text(tune=freqs))
-    low, _ = crossover(path, vctrl=0.5)
-    high, _ = crossover(path, vctrl=0.65)
-    assert low == pytest.approx(hand_crossover(148e-6, 400e6, 32, R, C1, C2)[0] / 1e6, rel=1e-5)
-    assert high == pytest.approx(hand_crossover(148e-6, 800e6, 32, R, C1, C2)[0] / 1e6, rel=1e-5)
+    path.write_text(tune_text(points, [4.0e9 + (400e6 if v < 0.575 else 800e6) * (v - 0.575) for v in points]))
+    left, right = breakpoint_slopes(path, points)
+    assert np.all(np.abs(right / left - 1) < 0.01)
+    _, kvco = tuning(path, [0.575])
+    assert kvco[0] == pytest.approx(600e6, rel=1e-6)
+    # monotone between the points
+    freqs, slopes = tuning(path, list(np.linspace(0.30, 0.85, 221)))
+    assert np.all(np.diff(freqs) > 0) and np.all(slopes > 0)
+
+
+@pytest.mark.parametrize("points", [(0.30, 0.4375, 0.575, 0.7125, 0.85), (0.40, 0.425, 0.5, 0.62, 0.65, 0.75)])
+def test_tuning_of_a_quadratic_table_is_that_quadratic(tmp_path, points):
+    path = tmp_path / "gain.txt"
+    path.write_text(tune_text(points, [quadratic(v, 558e6, -250e6) for v in points]))
+    vctrls = list(np.linspace(points[0], points[-1], 37))
+    freqs, slopes = tuning(path, vctrls)
+    for v, f, k in zip(vctrls, freqs, slopes):
+        assert f == pytest.approx(quadratic(v, 558e6, -250e6), abs=1.0)
+        assert k == pytest.approx(558e6 - 500e6 * (v - 0.557), rel=1e-6)
+
+
+def test_tuning_passes_through_the_points(tmp_path):
+    path = os.path.join(ROOT, "tests", "cases", "params_slow_1p14V_125C.txt")
+    points = (0.30, 0.4375, 0.575, 0.7125, 0.85)
+    table = {}
+    with open(path) as handle:
+        for line in handle:
+            if line.startswith("tune_hz_"):
+                key, values = line.split(" = ")
+                table[int(key[len("tune_hz_"):])] = [float(word) for word in values.split()]
+    for band in (0, 6, 15):
+        freqs, _ = tuning(path, points, band)
+        assert freqs == pytest.approx(table[band], abs=1.0)
+
+
+def test_tuning_slope_is_the_frequency_derivative(tmp_path):
+    path = os.path.join(ROOT, "tests", "cases", "params_fast_1p26V_m40C.txt")
+    vctrls = [0.33, 0.45, 0.575, 0.60, 0.80]
+    step = 1e-6
+    above, _ = tuning(path, [v + step for v in vctrls])
+    below, _ = tuning(path, [v - step for v in vctrls])
+    _, slopes = tuning(path, vctrls)
+    assert (above - below) / (2 * step) == pytest.approx(slopes, rel=1e-4)
+
+
+def test_tuning_is_held_beyond_the_ends(tmp_path):
+    points = (0.30, 0.4375, 0.575, 0.7125, 0.85)
+    path = tmp_path / "gain.txt"
+    freqs = [quadratic(v, 558e6, 200e6) for v in points]
+    path.write_text(tune_text(points, freqs))
+    held, slopes = tuning(path, [0.2, 0.3, 0.85, 0.95])
+    assert held == pytest.approx([freqs[0], freqs[0], freqs[-1], freqs[-1]], abs=1.0)
+    assert slopes[0] == pytest.approx(558e6 + 400e6 * (0.30 - 0.557), rel=1e-6)
+    assert slopes[3] == pytest.approx(558e6 + 400e6 * (0.85 - 0.557), rel=1e-6)
 
 
 @pytest.mark.parametrize("changes,message", [

@@ -72,11 +72,14 @@ count. Against the ten-cycle run nothing is removed.
 
 The model (model/, C++17) is event-driven. Reference, divider and detector edges are events, and
 between them vctrl follows the exact solution of the R-C1-C2 filter under the pump's constant
-current, while the oscillator's phase integrates the fitted f(band, vctrl). The Verilated
+current, while the oscillator's phase integrates the fitted f(band, vctrl). Between a band's
+table points f is a cubic whose slope (Kvco) is continuous at the points, taken from the parabola
+through each point and its neighbours, so a quadratic table gives its own derivative. The Verilated
 controller runs inside it. Its parameters come from block runs that the model bench makes at
 the same corner: the 16-band tuning table (one ngspice process a band, each point a fresh 20 ns run
 from the settled levels of one 300 ns start run), the pump's up and down currents
-against vctrl, the detector's delays, lock pulse and wide-flag thresholds, the dividers' delays,
+against vctrl, the detector's delays, lock pulse, wide-flag thresholds and the flag's two sampling
+delays (after ref and after div), the dividers' delays,
 creg's start-up, the corrector's settling and the filter. The bench prints the cold start (power-up
 to locked and settled, band search included) and the crossover and phase margin of the fitted
 linear loop at the cold start's lock point, with the detector's sampling delay, and at both ends of
