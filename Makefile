@@ -6,7 +6,7 @@ CONFIG = signoff/copwcl.toml
 .DEFAULT_GOAL := all
 include model/model.mk
 
-.PHONY: all main setup layout loop test tables signoff slice loop-full ramp mismatch-lock crossings plots supply-sweep datasheet flow clean
+.PHONY: all main setup layout loop test tables signoff slice loop-full ramp mismatch-lock ripple-5mhz crossings plots supply-sweep datasheet flow clean
 
 all: main
 
@@ -60,6 +60,10 @@ loop-full: layout
 mismatch-lock: layout
 	signoff sim benches/long.toml corrector_lock --corner typ_1p20V_27C --at duty_in=25,50,75 \
 	  --samples 20 --out build/mismatch_lock
+
+# supply ripple at 5 MHz on vddc, below the specification's 20 MHz, at the slow corner
+ripple-5mhz: layout
+	signoff sim benches/long.toml ripple_5mhz --corner slow_1p14V_125C --out build/ripple_5mhz
 
 # the band calibrated at -40 C must hold lock from -40 to 125 C and back
 RAMP_RUN = build/ramp/spec/fit

@@ -1,4 +1,4 @@
-creg: start-up, load step, dropout and 20 MHz ripple rejection
+creg: start-up, load step, dropout, regulation and 20 MHz ripple rejection
 
 * SUPPLY
 * 12 mV peak at 20 MHz on vddc from 1.6 us, after the start-up and the load step
@@ -18,6 +18,7 @@ iload vddr 0 pwl(0 0 1.2u 0 1.2001u 2m)
 .option method=trap
 .control
 set num_threads=1
+save all @n.xdut.xmp_pass.nsg13_lv_pmos[vds] @n.xdut.xmp_pass.nsg13_lv_pmos[vdss]
 tran 0.2n 2.4u 0 0.2n
 
 * start-up: last time vddr is outside 2 % of its settled value
@@ -42,6 +43,31 @@ echo "dropout_mv = $&dropout_mv"
 meas tran isupply avg i(vsupply) from=1.45u to=1.6u
 let iq_ua = (-isupply - vddr_avg / 1.08k - 2m) * 1e6
 echo "iq_ua = $&iq_ua"
+
+* regulation: vddr less the level at which vfb would equal vref, with the path light and at 3 mA
+meas tran vfb_light avg v(xdut.vfb) from=1.0u to=1.2u
+meas tran vref_light avg v(xdut.vref) from=1.0u to=1.2u
+meas tran vfb_full avg v(xdut.vfb) from=1.45u to=1.6u
+meas tran vref_full avg v(xdut.vref) from=1.45u to=1.6u
+let error_light_mv = (vfb_light - vref_light) * vsettled / vfb_light * 1e3
+let error_full_mv = (vfb_full - vref_full) * vddr_avg / vfb_full * 1e3
+let regulation_mv = error_full_mv
+if abs(error_light_mv) gt abs(error_full_mv)
+  let regulation_mv = error_light_mv
+end
+echo "regulation_light_mv = $&error_light_mv"
+echo "regulation_full_mv = $&error_full_mv"
+echo "regulation_mv = $&regulation_mv"
+
+* pass device at 3 mA: in triode where Vds is under Vdsat
+meas tran pass_vds avg @n.xdut.xmp_pass.nsg13_lv_pmos[vds] from=1.45u to=1.6u
+meas tran pass_vdsat avg @n.xdut.xmp_pass.nsg13_lv_pmos[vdss] from=1.45u to=1.6u
+let pass_vds_mv = abs(pass_vds) * 1e3
+let pass_vdsat_mv = abs(pass_vdsat) * 1e3
+let pass_margin_mv = pass_vds_mv - pass_vdsat_mv
+echo "pass_vds_mv = $&pass_vds_mv"
+echo "pass_vdsat_mv = $&pass_vdsat_mv"
+echo "pass_margin_mv = $&pass_margin_mv"
 
 * ripple: 20 MHz tone over 10 cycles, well after the ripple starts; a slow drift of vddr stays out
 linearize v(vddr) v(vddc)

@@ -16,12 +16,11 @@ from loop import (FTARGET, REF_START, VMID, band_sources, fit_oscillator, includ
                   level_lines, lock_voltage, oscillator_frequency, placement)
 
 RIPPLE_PEAK = 12e-3
-RIPPLE_FREQ = 20e6
-RIPPLE_PERIOD = 1 / RIPPLE_FREQ
+RIPPLE_MHZ = 20  # the specification's tone
 RELEASE = 30e-9
 RIPPLE_START = RELEASE
 PW_ENABLE = 5e-9
-SETTLE = RIPPLE_PERIOD  # creg's ripple reaches its steady amplitude within one period
+SETTLE = 50e-9  # creg's ripple reaches its steady amplitude within 50 ns
 PERIODS = 2
 CLOCK_PERIOD = 2e-9
 MAX_STEP_PS = 5
@@ -115,7 +114,7 @@ def tone_pp(t, v, freq, start, stop):
     t, v = measure._check(t, v)
     if not np.all(np.isfinite(v)):
         raise measure.MeasureError("non-finite sample")
-    if not t[0] <= start < stop <= t[-1] or (stop - start) * freq < 1:
+    if not t[0] <= start < stop <= t[-1] or (stop - start) * freq < 1 - 1e-9:
         raise measure.MeasureError("window outside the record or shorter than a period")
     # a 5 ps grid, so the clock's harmonics on a supply do not fold onto the tone
     grid = np.linspace(start, stop, int((stop - start) / 5e-12) + 1)
@@ -188,16 +187,16 @@ def corrector_levels(env, folder):
             "rep_net": spice.inner_net(netlist, "pw_core", "xpump.rep")}
 
 
-def ripple_deck(env, fit, vlock, corrector, ripple_peak, stop, max_step, waves):
+def ripple_deck(env, fit, vlock, corrector, ripple_peak, freq, stop, max_step, waves):
     vdd = float(env["SIGNOFF_VDD"])
     with open(TEMPLATE) as handle:
         template = handle.read()
     control = placement("v(xip.xpll.ref)", "v(div)", 0.5 * vdd, RELEASE - 4e-9, RELEASE, 0.0, vdd, stop,
                         step=max_step, max_step=max_step)
     return fill(template, {
-        "ripple_mv": f"{ripple_peak * 1e3:g}", "ripple_mhz": f"{RIPPLE_FREQ / 1e6:g}",
+        "ripple_mv": f"{ripple_peak * 1e3:g}", "ripple_mhz": f"{freq / 1e6:g}",
         "includes": includes(env).rstrip(), "vdd": f"{vdd:g}",
-        "ripple_v": f"{ripple_peak:.6g}", "ripple_hz": f"{RIPPLE_FREQ:.6g}",
+        "ripple_v": f"{ripple_peak:.6g}", "ripple_hz": f"{freq:.6g}",
         "ripple_start": f"{RIPPLE_START:.6e}", "ref_start": f"{REF_START:.6e}",
         "bands": band_sources(fit["code"], vdd).rstrip(),
         "release": f"{RELEASE:.6e}", "release_end": f"{RELEASE + 100e-12:.6e}",
@@ -210,18 +209,18 @@ def ripple_deck(env, fit, vlock, corrector, ripple_peak, stop, max_step, waves):
 
 # RUNS
 
-def window():
+def window(freq, periods):
     start = RIPPLE_START + SETTLE
-    return start, start + PERIODS * RIPPLE_PERIOD
+    return start, start + periods / freq
 
 
-def run_pair(env, folder, fit, vlock, corrector, max_step, label):
+def run_pair(env, folder, fit, vlock, corrector, max_step, label, freq, periods):
     """The rippled and the reference run at once, each in its own folder."""
-    stop = window()[1] + 1.5 * CLOCK_PERIOD
+    stop = window(freq, periods)[1] + 1.5 * CLOCK_PERIOD
     runs = {}
     for name, peak in (("rippled", RIPPLE_PEAK), ("reference", 0.0)):
         where = os.path.join(folder, f"{label}_{name}")
-        runs[name] = (where, ripple_deck(env, fit, vlock, corrector, peak, stop, max_step, "waves.txt"))
+        runs[name] = (where, ripple_deck(env, fit, vlock, corrector, peak, freq, stop, max_step, "waves.txt"))
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {name: pool.submit(spice.run, where, "ip", deck) for name, (where, deck) in runs.items()}
         logs = {name: job.result() for name, job in jobs.items()}
@@ -242,8 +241,9 @@ def placement_time(log):
     return placed
 
 
-def figures(data):
-    start, stop = window()
+def figures(data, freq, periods):
+    start, stop = window(freq, periods)
+    period = 1 / freq
     reference, rippled = data["reference"], data["rippled"]
     t = reference["time"]
     inside = (t >= start) & (t <= stop)
@@ -252,26 +252,35 @@ def figures(data):
                                (rippled["time"], rippled["v(clk_adc)"]),
                                level, "fall", start, stop, CLOCK_PERIOD)
     result = {"dj_pp_ps": peak_to_peak(shifts) * 1e12, "edges_paired": len(edges)}
-    for k in range(PERIODS):
-        part = (edges >= start + k * RIPPLE_PERIOD) & (edges < start + (k + 1) * RIPPLE_PERIOD)
+    for k in range(periods):
+        part = (edges >= start + k * period) & (edges < start + (k + 1) * period)
         result[f"dj_pp_period{k + 1}_ps"] = peak_to_peak(shifts[part]) * 1e12
     for name, node in (("vddr", "v(xip.vddr)"), ("vddc", "v(vddc)")):
-        result[f"{name}_ripple_mv_pp"] = 1e3 * tone_pp(rippled["time"], rippled[node], RIPPLE_FREQ, start, stop)
+        result[f"{name}_ripple_mv_pp"] = 1e3 * tone_pp(rippled["time"], rippled[node], freq, start, stop)
     for node, node_level, edge, period in CHAIN:
         label = node.split("(")[1].split(")")[0].split(".")[-1]
         _, chain_shifts = edge_shift(node_record(reference, node), node_record(rippled, node),
                                      level if node_level is None else node_level, edge, start, stop, period)
         result[f"shift_pp_{label}_ps"] = peak_to_peak(chain_shifts) * 1e12
-    result["dj_tone_pp_ps"] = tone_pp(edges, shifts, RIPPLE_FREQ, edges[0], edges[-1]) * 1e12
+    # the edges of a one-period window span a clock period less than the tone's period, too short
+    # for the fit
+    if periods >= 2:
+        result["dj_tone_pp_ps"] = tone_pp(edges, shifts, freq, edges[0], edges[-1]) * 1e12
     return result, edges, shifts
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--max-step-ps", type=float, default=MAX_STEP_PS)
+    parser.add_argument("--ripple-mhz", type=float, default=RIPPLE_MHZ)
+    parser.add_argument("--periods", type=int, default=PERIODS, help="ripple periods in the window")
+    parser.add_argument("--workers", type=int, default=spice.WORKERS, help="ngspice processes at once")
     parser.add_argument("--step-check", action="store_true",
                         help="run the pair again at half the largest step")
     args = parser.parse_args()
+    if not (args.ripple_mhz > 0 and args.periods >= 1 and args.workers >= 2):
+        parser.error("the ripple frequency must be positive, with at least one period and two workers")
+    freq = args.ripple_mhz * 1e6
 
     env = spice.signoff_env()
     folder = env["SIGNOFF_DIR"]
@@ -280,7 +289,7 @@ def main():
     # fit and corrector run side by side, the fit's runs one fewer at a time
     with ThreadPoolExecutor(max_workers=1) as pool:
         corrector_job = pool.submit(corrector_levels, env, os.path.join(folder, "corrector"))
-        fit = fit_oscillator(env, folder, VMID, workers=spice.WORKERS - 1)
+        fit = fit_oscillator(env, folder, VMID, workers=args.workers - 1)
         vlock = lock_voltage(fit)
         check = oscillator_frequency(env, folder, fit["code"], vlock, fit["levels"])
         vlock -= (check - FTARGET) / fit["k1"]
@@ -292,8 +301,9 @@ def main():
     print(f"fit_minutes = {(time.time() - started) / 60:.2f}")
 
     mark = time.time()
-    data = run_pair(env, folder, fit, vlock, corrector, args.max_step_ps * 1e-12, "ip")
-    result, edges, shifts = figures(data)
+    print(f"ripple_mhz = {args.ripple_mhz:g}")
+    data = run_pair(env, folder, fit, vlock, corrector, args.max_step_ps * 1e-12, "ip", freq, args.periods)
+    result, edges, shifts = figures(data, freq, args.periods)
     np.savetxt(os.path.join(folder, "dj_shifts_ps.txt"), np.column_stack([edges * 1e9, shifts * 1e12]),
                fmt="%.4f", header="edge_ns shift_ps")
     print(f"dj_pp_ps = {result['dj_pp_ps']:.3f}")
@@ -305,8 +315,9 @@ def main():
 
     if args.step_check:
         mark = time.time()
-        half = run_pair(env, folder, fit, vlock, corrector, 0.5 * args.max_step_ps * 1e-12, "half")
-        check_result, _, _ = figures(half)
+        half = run_pair(env, folder, fit, vlock, corrector, 0.5 * args.max_step_ps * 1e-12, "half", freq,
+                        args.periods)
+        check_result, _, _ = figures(half, freq, args.periods)
         print(f"dj_pp_half_step_ps = {check_result['dj_pp_ps']:.3f}")
         print(f"half_step_change_ps = {check_result['dj_pp_ps'] - result['dj_pp_ps']:.3f}")
         print(f"half_step_minutes = {(time.time() - mark) / 60:.2f}")

@@ -219,8 +219,8 @@ FIT = {"code": 4, "levels": dict({"tank": 0.6}, **{name: 0.5 for name in loop.VC
 CORRECTOR = {"vc": 0.6, "idle": 0.601, "rep": 0.599, "idle_net": "xpump_idle", "rep_net": "xpump_rep"}
 
 
-def deck(peak):
-    return ripple.ripple_deck(ENV, FIT, 0.57, CORRECTOR, peak, 185e-9, 2.5e-12, "waves.txt")
+def deck(peak, freq=RIPPLE):
+    return ripple.ripple_deck(ENV, FIT, 0.57, CORRECTOR, peak, freq, 185e-9, 2.5e-12, "waves.txt")
 
 
 def test_deck_is_filled_and_differs_only_in_the_ripple():
@@ -232,6 +232,24 @@ def test_deck_is_filled_and_differs_only_in_the_ripple():
     assert [a.split()[0] for a, _ in differ] == ["copwcl", "vddc"]
     source = [line for line in with_ripple if line.startswith("vddc ")][0]
     assert "sin(1.14 0.012 2e+07 3.000000e-08" in source
+
+
+def test_deck_takes_the_ripple_frequency():
+    text = deck(12e-3, 5e6)
+    assert "at 5 MHz on vddc" in text.splitlines()[0]
+    assert "sin(1.14 0.012 5e+06 3.000000e-08" in text
+
+
+def test_tone_over_exactly_one_period():
+    t = np.linspace(0.0, 300e-9, 30001)
+    v = 2e-3 * np.sin(2 * np.pi * 5e6 * t)
+    start, stop = ripple.window(5e6, 1)
+    assert ripple.tone_pp(t, v, 5e6, start, stop) == pytest.approx(4e-3, rel=1e-3)
+
+
+def test_window_follows_the_frequency():
+    assert ripple.window(20e6, 2) == pytest.approx((80e-9, 180e-9))
+    assert ripple.window(5e6, 1) == pytest.approx((80e-9, 280e-9))
 
 
 def test_deck_starts_in_lock():

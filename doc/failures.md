@@ -202,6 +202,38 @@ kept under "Open rows" with every attempt, as the sign-off rules ask.
   sampling delay for both sides, so the repair needs the model to take the two delays apart, or
   the detector's div input a level shift to vdda, before it goes in.
 
+- creg lost regulation at ff, 1.14 V, 125 C (design review K4). Its drive mirror (4/0.5 um) needed
+  0.39 V of Vdsat there, while the 0.5/0.13 um diode holds the drive node at 0.37-0.45 V, so the
+  mirror's output sank about 8 uA less than its input. The integrator's pmos can only add current
+  into that node, and with vint at the top of its range it still gave 7.5 uA. The pair had to
+  unbalance instead: vfb sat 16-26 mV above vref, vddr 41-65 mV above its target, and the pass kept
+  only 82 mV, where its conductance let the 20 MHz rejection fall to 10.0 dB (op and regulator bench
+  of creg alone at the old sizes). The same offset was 7-11 mV on vfb at typical.
+- The mirror is now 32/1 um (Vdsat 0.12-0.26 V) and a 2/1 um device gives the drive node 1/16 more
+  sink than the pair, so the integrator always has current to source. The integrator's pair went to
+  8/1 um and its mirror to 1/4 um for gain, and its capacitor to 0.5 pF, because with 1 pF the start
+  at ss, -40 C took 300-400 ns. The reference tap was 0.357 vddc, since the divider's enable switch
+  carried 0.7 % of it: the switch is twice as wide and the top resistor 1 um shorter, and vddr's
+  target is 0.90-0.903 vddc. At 1.14 V the pass still has only 110-125 mV against a Vdsat of
+  0.13-0.19 V, so it works in triode (design review P5), but the drop it gets back is enough.
+- Over typical, slow, fast and the four crossings, each at -40 and 125 C and 1.14 and 1.26 V (28
+  points, `signoff sim ... regulator --at temp=-40,125 --at vdd=1.14,1.26`, schematic, commit
+  84d15bb), rejection reads 17.7-24.8 dB (17.70 dB at ff, 1.14 V, 125 C), dropout 110-135 mV,
+  start-up 77-171 ns, droop 17.7-25.5 mV, and vddr sits -14.6 to +9.8 mV from the level at which
+  vfb equals vref (light path or 3 mA). The pass's Vds less its Vdsat is -81 to +0.3 mV.
+- A first try sank the integrator's current through an nmos from vint, with the mirror 1/8 short in
+  place of the surplus. It rejected only 10.8-12.3 dB at 125 C (ff and ss) and ran out of range at
+  ss, -40 C (vddr 31 mV low at 3 mA), in runs of creg alone at eight corners. The pair's tail
+  current carries part of vddc's ripple, and an unequal mirror passes that share to the drive node.
+  It was not kept.
+
+- Ripple at 5 MHz on vddc cost the sampling edge 19.8 ps pp at the slow corner (design review
+  K15), since creg's loop, not its decoupling, must reject it there. At that corner the old
+  integrator sat at the top of its range with vddr about 15 mV high, which left the pass 109 mV
+  (an op of creg alone). With the drive mirror mended the ripple bench reads 11.76 ps pp at 5 MHz (one period,
+  slow corner, `make ripple-5mhz`'s command, doc/long-runs.md), with 1.05 mV pp left on vddr,
+  and 7.87 ps pp at 20 MHz (13.70 before).
+
 ## Pulsewidth loop
 
 - An NMOS in pw_rise fed back onto C1 fought its precharge, so C1 recovered slowly and the delay did
@@ -605,7 +637,7 @@ left at 1.14 V the sink at 0.30 V and the source at 0.85 V lose 2-3 % of their c
 - Kvco varies -39 % to +31 % over the window at typical against +-30 %, and runs 379-527 MHz/V
   rather than about 330 MHz/V; the filter values were checked against the measured extremes (54-61
   degrees of phase margin).
-- creg takes 1.0-1.3 mA of its own against 0.5 mW.
+- creg takes 1.0-1.3 mA of its own against 0.5 mW (0.98-1.39 mA after the drive-mirror repair).
 - The corrector's duty error is 0.60 % at typical and 0.50 % at slow (input duty 25 %) against the
   0.5 % stretch aim, since the second mismatch attempt. Fast went from 0.56 to 0.13 %. The
   replica node sits about 8 mV under vc at typical, which is the likely cause.

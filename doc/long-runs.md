@@ -718,6 +718,26 @@ cml2cmos takes more than the supply sweep's 1.9 ps. Its CML inputs carry 17.5 mV
 ripple in their common mode, which creg does not filter; this was read from the run and not
 tested further. The DC sweep below had estimated about 11 ps.
 
+With creg's drive mirror mended (doc/failures.md) the bench at the specification's 20 MHz reads
+**7.87 ps pp** (7.87 and 7.67 ps in the two periods, 13.70 ps before), with 2.13 mV pp left on vddr.
+The stage shifts are 0.71 ps at the oscillator, 1.48 ps at cml_div2, 4.28 ps after cml2cmos,
+4.99 ps at the tap and 6.51 ps at pw_core's output. This is one `signoff sim` run at the slow
+corner of the bench's own command with `--workers 2` (scripts and cells as in 6a4277b, extracted
+pw_core, schematics elsewhere): fit 6.0 minutes, the pair 5.8 minutes, 18.1 CPU-minutes in all.
+
+### Ripple at 5 MHz (`make ripple-5mhz`)
+
+The ripple frequency and the number of periods in the window are arguments of the bench
+(`scripts/ripple.py --ripple-mhz 5 --periods 1`), which `make ripple-5mhz` runs at the slow corner
+outside CI. With creg's drive mirror mended, one run at 5 MHz with one 200 ns period read
+**11.76 ps pp** on the sampling edge (19.8 ps before the repair), with 1.05 mV pp left on vddr from
+24 mV pp on vddc. The stage shifts were 4.04 ps at the oscillator, 6.88 ps after cml2cmos, 8.72 ps at
+the tap and 10.35 ps at pw_core's output. The run used the bench's command with `--workers 2`, at
+commit 0405378, with the extracted pw_core and schematics elsewhere. Its fit took 6.2 minutes and
+the two 283 ns runs about 10 minutes of wall time each, side by side. The bench then stopped on the
+supply-tone fit, whose length check failed on a window of exactly one period, so the figures above
+were read from that run's waves with the mended measurement of 6a4277b.
+
 ## Supply sweep of the sampling path (`make supply-sweep`)
 
 A DC sweep of vddc from 1.116 to 1.164 V at the slow corner (ss, 125 C), with creg making vddr
@@ -856,6 +876,30 @@ loop --corner fast_1p14V_125C`, schematic, 16.7 minutes, 27.3 CPU-minutes): lock
 0.587 V, lock_error_ps 10.18 with a static offset of +10.2 ps (the model's +11.6 ps), count_error 0,
 model_agreement 13.3 %, 10.09 mW. Before the bias repair the same run's pump fit read 42 uA of up
 current there (bias starved after the supply ramp) and the bench stopped.
+
+### After the regulator repair
+
+creg's drive mirror and integrator were mended (doc/failures.md), and the regulator bench now also
+prints vddr's regulation error and the pass's Vds and Vdsat, with crossing rows at both temperature
+and supply ends. Its `signoff sim` runs at typical, slow and fast and at the four crossings, each at
+-40 and 125 C and 1.14 and 1.26 V (schematic, commit 84d15bb), give the worst of each row:
+
+| row | limit | worst | where |
+|---|---|---|---|
+| rejection | at least 12 dB | 17.70 | ff, bcs, 1.14 V, 125 C |
+| dropout | at most 140 mV | 135.4 | ss, bcs, 1.26 V, 125 C |
+| startup | at most 300 ns | 171.3 | ss, wcs, 1.14 V, -40 C |
+| droop | at most 30 mV | 25.45 | ss, wcs, 1.14 V, 125 C |
+| regulation | -20 to +20 mV | -14.6 | ss, bcs, 1.14 V, 125 C |
+| pass Vds less Vdsat | printed | -81.3 | ff, wcs, 1.14 V, 125 C |
+
+The pass works in triode at 1.14 V at every corner, as the design review expects, and the 10.0 dB
+at ff, 1.14 V, 125 C came from the lost regulation, which had left the pass 82 mV.
+
+vddr now sits at its target, up to 40 mV lower than before at the hot corners, so the rail's users
+were run again at the slow corner (`signoff sim signoff/copwcl.toml enable` and `divider`, creg as
+in 84d15bb). The enable bench reads count_error 0 and a droop of 14.0 mV on a 1.019 V vddr, and the
+divider bench counts right at 125 C (fmax 2.8 GHz, the top of its sweep) and at -40 C (2.2 GHz).
 
 ## Temperature ramp after calibration (`make ramp`)
 
