@@ -187,20 +187,14 @@ kept under "Open rows" with every attempt, as the sign-off rules ask.
   the regulator bench does not yet load creg with it, and the oscillator and jitter runs were not
   made on the new stage, so it is not in this sign-off run, and the case stays under
   ``crossings`` in signoff/pending.
-- creg lost regulation at ff, 1.14 V, 125 C (vddr 39-63 mV high, 10.0 dB at 20 MHz) because its
-  4/0.5 um drive mirror needed about 0.39 V while the diode held the drive node at 0.37-0.45 V,
-  and the integrator's PMOS can only add current. A repair made the mirror 32/1 um with a 2/1 um
-  device sinking 1/16 more than the integrator's pair gives, kept the pass in triode and the
-  600 pF of decoupling. On the regulator bench (schematic, branch creg, commit 84d15bb, 28 points
-  over typical, slow, fast and the crossings at -40 and 125 C and 1.14 and 1.26 V) it read 17.7 dB
-  at worst, a regulation error of -14.6 to +9.8 mV and 135.4 mV of dropout, and the ripple bench
-  at slow read 11.76 ps pp at 5 MHz and 7.87 ps pp at 20 MHz. It was merged and taken out again:
-  with vddr now at its 0.9 vddc target, the loop bench at slow (`signoff sim`, the merged tree)
-  stopped in its block fits, since the detector fit read the wide flag's sampling delays after
-  ref and after div 1.44 and 1.60 ns apart, 10.8 % against the fit's 10 %. div reaches the
-  detector from an inverter on vddr, so its lower swing delays the div side. The model carries one
-  sampling delay for both sides, so the repair needs the model to take the two delays apart, or
-  the detector's div input a level shift to vdda, before it goes in.
+- creg's drive-mirror repair (below) was merged once and taken out again. With vddr at its 0.9
+  vddc target, the loop bench at slow (`signoff sim` of the merged tree) stopped in its block fits,
+  because the detector fit read the wide flag's sampling delays after ref and after div as 1.44 and
+  1.60 ns, 10.8 % apart against the 10 % that the fit allowed. div reaches the detector from an
+  inverter on vddr and ref from refbuf on vdda, so the two delays differ by design, while the model
+  carried one delay for both sides. The model now takes them apart (wide_ref_delay_s and
+  wide_div_delay_s, each side sampled after its own edge), the fit returns both without comparing
+  them, and the repair is merged again.
 
 - creg lost regulation at ff, 1.14 V, 125 C (design review K4). Its drive mirror (4/0.5 um) needed
   0.39 V of Vdsat there, while the 0.5/0.13 um diode holds the drive node at 0.37-0.45 V, so the
