@@ -194,7 +194,10 @@ kept under "Open rows" with every attempt, as the sign-off rules ask.
   inverter on vddr and ref from refbuf on vdda, so the two delays differ by design, while the model
   carried one delay for both sides. The model now takes them apart (wide_ref_delay_s and
   wide_div_delay_s, each side sampled after its own edge), the fit returns both without comparing
-  them, and the repair is merged again.
+  them, and the repair is merged again. The loop bench at slow on ba634e9 (`signoff sim`,
+  schematic, build/mc/loop_slow) passed its block fits with the delays at 1.441 ns after ref and
+  1.597 ns after div. It read lock_error_ps 31.61 (25.26 on 073cfca without the repair, see
+  lock_corners under "Open rows") and model_error_pct 8.93 (settling 5.39, ten-cycle 8.93).
 
 - creg lost regulation at ff, 1.14 V, 125 C (design review K4). Its drive mirror (4/0.5 um) needed
   0.39 V of Vdsat there, while the 0.5/0.13 um diode holds the drive node at 0.37-0.45 V, so the
@@ -462,6 +465,12 @@ rather than by the pump bench, whose held vctrl hid the offset.
    slow reads a static offset of -2.2 ps at 0.575 V with up and dn 3.4 % apart, and the lock pulse
    is about 645 ps wide there, so the rest of the offset comes from the detector and the dump
    node's dynamics in the loop, which the held-vctrl benches do not show.
+
+With the oscillator's filtered tail and taps slow read 25.26 ps (loop bench at slow on 073cfca).
+With creg's drive-mirror repair back in (ba634e9, which also lacks pw_rise's re-arm) it reads
+31.61 ps, with a static offset of -30.4 ps against the model's -15.1 ps and the error still moving
+2.1 ps over the last 64 cycles (`signoff sim` of the loop bench at slow, schematic). This is a
+new figure on the same circuit of the detector and pump, not an attempt at the row.
 
 ### model_agreement (at most 20 % of the step, met on the first attempt)
 
