@@ -187,20 +187,49 @@ kept under "Open rows" with every attempt, as the sign-off rules ask.
   the regulator bench does not yet load creg with it, and the oscillator and jitter runs were not
   made on the new stage, so it is not in this sign-off run, and the case stays under
   ``crossings`` in signoff/pending.
-- creg lost regulation at ff, 1.14 V, 125 C (vddr 39-63 mV high, 10.0 dB at 20 MHz) because its
-  4/0.5 um drive mirror needed about 0.39 V while the diode held the drive node at 0.37-0.45 V,
-  and the integrator's PMOS can only add current. A repair made the mirror 32/1 um with a 2/1 um
-  device sinking 1/16 more than the integrator's pair gives, kept the pass in triode and the
-  600 pF of decoupling. On the regulator bench (schematic, branch creg, commit 84d15bb, 28 points
-  over typical, slow, fast and the crossings at -40 and 125 C and 1.14 and 1.26 V) it read 17.7 dB
-  at worst, a regulation error of -14.6 to +9.8 mV and 135.4 mV of dropout, and the ripple bench
-  at slow read 11.76 ps pp at 5 MHz and 7.87 ps pp at 20 MHz. It was merged and taken out again:
-  with vddr now at its 0.9 vddc target, the loop bench at slow (`signoff sim`, the merged tree)
-  stopped in its block fits, since the detector fit read the wide flag's sampling delays after
-  ref and after div 1.44 and 1.60 ns apart, 10.8 % against the fit's 10 %. div reaches the
-  detector from an inverter on vddr, so its lower swing delays the div side. The model carries one
-  sampling delay for both sides, so the repair needs the model to take the two delays apart, or
-  the detector's div input a level shift to vdda, before it goes in.
+- creg's drive-mirror repair (below) was merged once and taken out again. With vddr at its 0.9
+  vddc target, the loop bench at slow (`signoff sim` of the merged tree) stopped in its block fits,
+  because the detector fit read the wide flag's sampling delays after ref and after div as 1.44 and
+  1.60 ns, 10.8 % apart against the 10 % that the fit allowed. div reaches the detector from an
+  inverter on vddr and ref from refbuf on vdda, so the two delays differ by design, while the model
+  carried one delay for both sides. The model now takes them apart (wide_ref_delay_s and
+  wide_div_delay_s, each side sampled after its own edge), the fit returns both without comparing
+  them, and the repair is merged again. The loop bench at slow on ba634e9 (`signoff sim`,
+  schematic, build/mc/loop_slow) passed its block fits with the delays at 1.441 ns after ref and
+  1.597 ns after div. It read lock_error_ps 31.61 (25.26 on 073cfca without the repair, see
+  lock_corners under "Open rows") and model_error_pct 8.93 (settling 5.39, ten-cycle 8.93).
+
+- creg lost regulation at ff, 1.14 V, 125 C (design review K4). Its drive mirror (4/0.5 um) needed
+  0.39 V of Vdsat there, while the 0.5/0.13 um diode holds the drive node at 0.37-0.45 V, so the
+  mirror's output sank about 8 uA less than its input. The integrator's pmos can only add current
+  into that node, and with vint at the top of its range it still gave 7.5 uA. The pair had to
+  unbalance instead: vfb sat 16-26 mV above vref, vddr 41-65 mV above its target, and the pass kept
+  only 82 mV, where its conductance let the 20 MHz rejection fall to 10.0 dB (op and regulator bench
+  of creg alone at the old sizes). The same offset was 7-11 mV on vfb at typical.
+- The mirror is now 32/1 um (Vdsat 0.12-0.26 V) and a 2/1 um device gives the drive node 1/16 more
+  sink than the pair, so the integrator always has current to source. The integrator's pair went to
+  8/1 um and its mirror to 1/4 um for gain, and its capacitor to 0.5 pF, because with 1 pF the start
+  at ss, -40 C took 300-400 ns. The reference tap was 0.357 vddc, since the divider's enable switch
+  carried 0.7 % of it: the switch is twice as wide and the top resistor 1 um shorter, and vddr's
+  target is 0.90-0.903 vddc. At 1.14 V the pass still has only 110-125 mV against a Vdsat of
+  0.13-0.19 V, so it works in triode (design review P5), but the drop it gets back is enough.
+- Over typical, slow, fast and the four crossings, each at -40 and 125 C and 1.14 and 1.26 V (28
+  points, `signoff sim ... regulator --at temp=-40,125 --at vdd=1.14,1.26`, schematic, commit
+  84d15bb), rejection reads 17.7-24.8 dB (17.70 dB at ff, 1.14 V, 125 C), dropout 110-135 mV,
+  start-up 77-171 ns, droop 17.7-25.5 mV, and vddr sits -14.6 to +9.8 mV from the level at which
+  vfb equals vref (light path or 3 mA). The pass's Vds less its Vdsat is -81 to +0.3 mV.
+- A first try sank the integrator's current through an nmos from vint, with the mirror 1/8 short in
+  place of the surplus. It rejected only 10.8-12.3 dB at 125 C (ff and ss) and ran out of range at
+  ss, -40 C (vddr 31 mV low at 3 mA), in runs of creg alone at eight corners. The pair's tail
+  current carries part of vddc's ripple, and an unequal mirror passes that share to the drive node.
+  It was not kept.
+
+- Ripple at 5 MHz on vddc cost the sampling edge 19.8 ps pp at the slow corner (design review
+  K15), since creg's loop, not its decoupling, must reject it there. At that corner the old
+  integrator sat at the top of its range with vddr about 15 mV high, which left the pass 109 mV
+  (an op of creg alone). With the drive mirror mended the ripple bench reads 11.76 ps pp at 5 MHz (one period,
+  slow corner, `make ripple-5mhz`'s command, doc/long-runs.md), with 1.05 mV pp left on vddr,
+  and 7.87 ps pp at 20 MHz (13.70 before).
 
 ## Pulsewidth loop
 
@@ -437,6 +466,12 @@ rather than by the pump bench, whose held vctrl hid the offset.
    is about 645 ps wide there, so the rest of the offset comes from the detector and the dump
    node's dynamics in the loop, which the held-vctrl benches do not show.
 
+With the oscillator's filtered tail and taps slow read 25.26 ps (loop bench at slow on 073cfca).
+With creg's drive-mirror repair back in (ba634e9, which also lacks pw_rise's re-arm) it reads
+31.61 ps, with a static offset of -30.4 ps against the model's -15.1 ps and the error still moving
+2.1 ps over the last 64 cycles (`signoff sim` of the loop bench at slow, schematic). This is a
+new figure on the same circuit of the detector and pump, not an attempt at the row.
+
 ### model_agreement (at most 20 % of the step, met on the first attempt)
 
 The loop bench's first sign-off run read 10.9 % at typical, 9.7 % at fast and 28 % at slow, the
@@ -605,7 +640,7 @@ left at 1.14 V the sink at 0.30 V and the source at 0.85 V lose 2-3 % of their c
 - Kvco varies -39 % to +31 % over the window at typical against +-30 %, and runs 379-527 MHz/V
   rather than about 330 MHz/V; the filter values were checked against the measured extremes (54-61
   degrees of phase margin).
-- creg takes 1.0-1.3 mA of its own against 0.5 mW.
+- creg takes 1.0-1.3 mA of its own against 0.5 mW (0.98-1.39 mA after the drive-mirror repair).
 - The corrector's duty error is 0.60 % at typical and 0.50 % at slow (input duty 25 %) against the
   0.5 % stretch aim, since the second mismatch attempt. Fast went from 0.56 to 0.13 %. The
   replica node sits about 8 mV under vc at typical, which is the likely cause.
