@@ -152,7 +152,7 @@ while i < 70
   alter vb0 dc = $&vb
   let vb = vc[j]
   alter vctrl dc = $&vb
-  let tstop = 10e-9
+  let tstop = 10.6e-9
   if j = 33
     let tstop = 45.5e-9
   end

@@ -21,7 +21,9 @@ RELEASE = 30e-9
 RIPPLE_START = RELEASE
 PW_ENABLE = 5e-9
 SETTLE = 50e-9  # creg's ripple reaches its steady amplitude within 50 ns
-PERIODS = 2
+# one period after the settling: the sign-off run of 5adaeaa read 13.72 and 13.58 ps pp over its
+# two periods and 13.723 over both
+PERIODS = 1
 CLOCK_PERIOD = 2e-9
 MAX_STEP_PS = 5
 CORRECTOR_DUTY = 50
