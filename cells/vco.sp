@@ -57,16 +57,16 @@ xr_lad2 vtap3 vtap2 vss rppd w=0.5u l=13.8u
 xr_lad1 vtap2 vtap1 vss rppd w=0.5u l=16.9u
 xr_lad0 vtap1 vss vss rppd w=0.5u l=53.8u
 * tap filters
-* The taps stay ratiometric to vdda and are low-passed near 70 kHz, so a supply step reaches
+* The taps stay ratiometric to vdda and are low-passed near 90 kHz, so a supply step reaches
 * the varactors only over microseconds, inside the loop's reach. MIM caps, since a MOS cap's
-* gate current dropped 69 mV across these resistors; 250 kOhm, since the varactor gates' own
-* leakage dropped 15 mV across 1 MOhm at ff, 1.26 V, 125 C.
-xr_flt3 vtap3 vbias3 vss rhigh w=0.5u l=78u
-xr_flt2 vtap2 vbias2 vss rhigh w=0.5u l=78u
-xr_flt1 vtap1 vbias1 vss rhigh w=0.5u l=78u
-xc_bias3 vbias3 vss cap_cmim w=77.5u l=77.5u
-xc_bias2 vbias2 vss cap_cmim w=77.5u l=77.5u
-xc_bias1 vbias1 vss cap_cmim w=77.5u l=77.5u
+* gate current dropped 69 mV across these resistors. 160 kOhm, since the varactor gates' own
+* leakage drops 4.4 mV across it at ff MOS, slow passives, 1.26 V, 125 C.
+xr_flt3 vtap3 vbias3 vss rhigh w=0.5u l=50u
+xr_flt2 vtap2 vbias2 vss rhigh w=0.5u l=50u
+xr_flt1 vtap1 vbias1 vss rhigh w=0.5u l=50u
+xc_bias3 vbias3 vss cap_cmim w=85.7u l=85.7u
+xc_bias2 vbias2 vss cap_cmim w=85.7u l=85.7u
+xc_bias1 vbias1 vss cap_cmim w=85.7u l=85.7u
 * tap bypass switches, both types since the taps span 0.67-1.15 V
 xmn_sw3 vtap3 short vbias3 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmp_sw3 vtap3 shortb vbias3 vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
