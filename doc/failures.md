@@ -139,8 +139,23 @@ kept under "Open rows" with every attempt, as the sign-off rules ask.
   oscillator` at its four corners, ca77549, schematic): the range, stress and pushing rows hold
   (fmin 3.788 GHz at worst, fmax 4.267 GHz, overlap 155.0 MHz, stress 1.361 V, pushing -5.5 to
   +7.5 MHz/V), but at ff MOS with slow passives, 1.26 V, 125 C the varactor gates' leakage drops
-  6.79 mV across the 250 kOhm tap filters against osc_taps' 5 mV. The case stands under
-  `crossings`; no attempt yet.
+  6.79 mV across the 250 kOhm tap filters against osc_taps' 5 mV. The filters are now 160 kOhm
+  and 11 pF (corner near 90 kHz, 22 % more MIM area): TAPS_FIGURE.
+- The varactor gates' 30 kOhm bias resistors gave them a 61 ns time constant, so the oscillator
+  drifted 26 MHz over the first 150 ns after a start (loop bench, typical), about a fifth of Kvco
+  came through the gates only after that time, and every fit needed 300 and 200 ns runs to reach
+  the settled levels. The resistors are now 7.5 kOhm and the gates settle in about 15 ns. On the
+  loop bench at typical (`signoff sim`, schematic, 3a23419 against e849bf2) the start drift reads
+  -11.4 MHz against -25.9, the ten-cycle run's oscillator drift -0.05 MHz against -1.57,
+  model_error_pct 16.5 % against 18.3 % and lock_error_ps 12.20 against 12.21, with the fit's runs
+  at 120 and 80 ns. The lower resistance loads the tank: the swing at typical, band 8, reads
+  0.551 V against 0.569 V, and the model bench at typical (fcba587) estimates the oscillator at
+  -113.75 dBc/Hz at 1 MHz against -115.06 (the tail's part, through the gates' faster response to
+  the tank's common mode, -118.8 against -122.8 dBc/Hz) and the jitter at 493 fs against 484 fs
+  (estimates from simulated sensitivities and device noise). Both stay within their budgets.
+- With the lower resistance the oscillator at ff MOS, slow passives, 1.26 V, 125 C runs at
+  3.44 GHz at band 15 and 0.30 V, where 20 cycles from 4 ns no longer fit in the oscillator
+  bench's 10 ns runs, so the bench stopped on a division by zero. Its runs are now 10.6 ns.
 
 ## Divider chain and regulator
 
@@ -363,7 +378,8 @@ corrector and core benches on the extracted netlist.
   the varactors rectify part of the swing (gp1 rises by 70 mV, vbias1 by 25 mV). The fit now reads
   the frequency from 12.5 to 19.5 ns, which halves the error; the ten-cycle run still starts a few
   MHz off and its phase error grows before the pump catches it. The band search counts from 0.33 us,
-  by which time the drift is below 1 MHz. Faster varactor biasing would cost tank Q and is not done.
+  by which time the drift is below 1 MHz. The gates' bias was later made four times faster
+  (section "Oscillator and CML divider").
 
 - The settling run's start came out 167 ps at slow and 446 ps at fast for 300. The placement
   assumed a divider period of 32 / f0, but the preset holds vctrl at the bias's vmid (0.521 V at

@@ -628,10 +628,20 @@ taken. Also measured and left:
 
 ## Oscillator's slow nodes and the band table
 
-The varactor gates and their bias ladder settle for about 150 ns after the oscillator starts.
-Every fit therefore starts with a long run (300 ns) whose settled levels start the short runs,
-and the loop bench's fit adds a 200 ns run at the lock band. Two ways to simulate less were
-measured at typical and not taken:
+The varactor gates' bias resistors are now 7.5 kOhm (30 kOhm before), so the gates settle in
+about 15 ns rather than 61 ns. A 300 ns run at band 8, 0.575 V, typical (the loop bench's start
+run, ngspice alone) read 3942.2 / 3939.7 / 3939.6 MHz over 20-40 / 60-80 / 80-100 ns with the new
+resistors against 3955.5 / 3945.5 / 3943.4 MHz with the old, and both drift by about 0.3 MHz every
+100 ns after that as the tap filters recover the charge the gates drew. The loop and pump benches'
+start run is therefore 120 ns and their lock-band run 80 ns, which took 68 and 46 s of CPU
+against 164 and 111 s at typical, and the loop bench at typical took 22.1 CPU-minutes against
+25.5 (each bench alone, `signoff sim`). The model bench's start run enables the oscillator, which
+starts 86-139 ns after its enable (fast to slow), so it runs 240 ns. The paragraphs below were
+measured with the 30 kOhm resistors.
+
+Every fit starts with a long run whose settled levels start the short runs, and the loop
+bench's fit adds a run at the lock band. Two ways to simulate less were measured at typical and
+not taken:
 
 - A vctrl step inside one run, from settled levels at 0.30 V to 0.4375 V: 0.81-0.83 of the
   frequency step comes at once, and the rest with a time constant of 61-63 ns (bands 0, 8 and
