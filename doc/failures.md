@@ -140,7 +140,10 @@ kept under "Open rows" with every attempt, as the sign-off rules ask.
   (fmin 3.788 GHz at worst, fmax 4.267 GHz, overlap 155.0 MHz, stress 1.361 V, pushing -5.5 to
   +7.5 MHz/V), but at ff MOS with slow passives, 1.26 V, 125 C the varactor gates' leakage drops
   6.79 mV across the 250 kOhm tap filters against osc_taps' 5 mV. The filters are now 160 kOhm
-  and 11 pF (corner near 90 kHz, 22 % more MIM area): TAPS_FIGURE.
+  and 11 pF (corner near 90 kHz, 22 % more MIM area): the drop there reads
+  4.44 mV (`signoff sim benches/crossings.toml oscillator` at that corner, 125 C, on 8134e8b with the
+  change, schematic), and the range, stress and pushing rows hold there (fmin 3.448 GHz, fmax
+  4.218 GHz, overlap 165.7 MHz, stress 1.370 V, pushing -1.56 MHz/V).
 - The varactor gates' 30 kOhm bias resistors gave them a 61 ns time constant, so the oscillator
   drifted 26 MHz over the first 150 ns after a start (loop bench, typical), about a fifth of Kvco
   came through the gates only after that time, and every fit needed 300 and 200 ns runs to reach
