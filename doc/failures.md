@@ -489,7 +489,14 @@ With the oscillator's filtered tail and taps slow read 25.26 ps (loop bench at s
 With creg's drive-mirror repair back in (ba634e9, which also lacks pw_rise's re-arm) it reads
 31.61 ps, with a static offset of -30.4 ps against the model's -15.1 ps and the error still moving
 2.1 ps over the last 64 cycles (`signoff sim` of the loop bench at slow, schematic). This is a
-new figure on the same circuit of the detector and pump, not an attempt at the row.
+new figure on the same circuit of the detector and pump, not an attempt at the row. With the
+oscillator's faster varactor gates as well (71fbc44) it reads 31.84 ps at slow, 12.20 ps at
+typical and 7.07 ps at fast (`signoff sim`, schematic). The repair holds vddr at its 0.9 vddc
+target, lower than before at slow, and div reaches the detector from div4's inv_4 on vddr, so
+its edge is slower than the reference's from refbuf on vdda: the wide flag's sampling delays read
+1.44 ns after ref and 1.60 ns after div. Driving the detector's div input from vdda, as the
+reference is driven, is the next attempt; it changes the divider stand-ins of the pump,
+pump_offset, detector and loop benches too.
 
 ### model_agreement (at most 20 % of the step, met on the first attempt)
 
