@@ -227,8 +227,8 @@ its failing case stands today, and its repair goes in with the part that it chan
    * - K8
      - the oscillator's varactor taps follow vdda up to about 90 MHz (pushing of -463 MHz/V)
      - medium
-     - taps kept ratiometric to vdda (P4), each through 250 kOhm and 9 pF (near 70 kHz) with the tail's start-up bypass; pushing, taps and Kvco at the window's ends printed by the oscillator bench
-     - oscillator bench at typical, slow and fast, each at -40 and 125 C (rows osc_pushing, osc_taps, osc_kvco_window): pushing -4.3 to +6.4 MHz/V for a 20 mV step of vdda (-463 before), taps within 4.15 mV of the ladder; the window's Kvco departs 38-94 % from each band's mean and stands pending (the varactor's slices bunch the gain mid-window, 63 % at typical on the cell before)
+     - taps kept ratiometric to vdda (P4), each through 160 kOhm and 11 pF (near 90 kHz) with the tail's start-up bypass; pushing, taps and Kvco at the window's ends printed by the oscillator bench
+     - oscillator bench at typical, slow and fast, each at -40 and 125 C (rows osc_pushing, osc_taps, osc_kvco_window): pushing -4.3 to +6.4 MHz/V for a 20 mV step of vdda (-463 before), taps within 4.15 mV of the ladder on the 250 kOhm filters, and 4.44 mV on the 160 kOhm filters at ff MOS, slow passives, 1.26 V, 125 C (6.79 mV before, ``signoff sim benches/crossings.toml oscillator``); the window's Kvco departs 38-94 % from each band's mean and stands pending (the varactor's slices bunch the gain mid-window, 63 % at typical on the cell before)
    * - K9
      - cell comments that the devices contradict (pump switch drop, creg's saturation, the follower's current)
      - low
@@ -268,7 +268,7 @@ its failing case stands today, and its repair goes in with the part that it chan
      - the model's tuning misses the oscillator's slow settling, so the gap grows about 1.2 points a cycle
      - medium
      - f(band, vctrl) fitted from settled runs, comparison over at least 20 cycles, a one-band-off start kept as a case
-     - not mended: model_agreement reads 8.7 / 12.7 / 5.8 % over the ten-cycle run
+     - varactor gate resistors 7.5 kOhm (30 kOhm before), so the gates settle in about 15 ns: the ten-cycle run's oscillator drift reads -0.05 / +0.22 / -0.12 MHz at typical / slow / fast (-1.57 MHz at typical before) and model_agreement 16.5 / 10.7 / 7.96 % (loop bench, ``signoff sim`` on 3a23419 and 71fbc44, schematic); the 20-cycle and one-band-off comparisons are a make target (doc/long-runs.md)
 
 Review of the planned repairs
 -----------------------------
