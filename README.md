@@ -76,9 +76,9 @@ make test     # the project's own tests: measurements, scripts, the model and th
 
 `make` shows each stage of the loop bench as it starts and ends (the oscillator fit, then the
 settling run, the ten-cycle run and the model's block fits side by side, then the model
-comparison), and the bench's minutes at the end. On 8 cores the bench took 17.4 minutes at typical,
-5.1 for the fit and 12.3 for the settling run after it, with other simulations sharing the machine
-(a `signoff sim` run of the loop bench at typical). It then shows the bench's rows as signoff
+comparison), and the bench's minutes at the end. On 8 cores the bench took 12.8 minutes at typical,
+2.5 for the fit and 10.3 for the settling run after it, with the pump and oscillator benches sharing
+the machine (a `signoff sim` run of the loop bench at typical on 3a23419, 22.1 CPU-minutes). It then shows the bench's rows as signoff
 judged them and, for a row not met, its reason from `signoff/pending`. It exits 0 when every run
 completed and every figure was printed, and non-zero when a simulation failed or a figure is
 missing. Both commands need `signoff`, ngspice 45, Verilator, Icarus Verilog, gcc, g++ and the IHP
@@ -121,7 +121,7 @@ block runs). We found no single plausible circuit slip that takes the jitter est
 1500 fs row, since the best tried (creg's reference capacitor on the wrong node) reached about
 1150 fs in the model. The model-row fault therefore aims at loop_crossover, the fitted linear
 loop's crossover that the pump bench computes at its lock point from its own pump and filter fits.
-It costs about 10 CPU-minutes a corner, where the model bench behind loop_bandwidth costs 20-25.
+It costs about 7.5 CPU-minutes a corner alone, where the model bench behind loop_bandwidth costs 15-29.
 
 ## Repository
 
