@@ -735,6 +735,12 @@ The stage shifts are 0.71 ps at the oscillator, 1.48 ps at cml_div2, 4.28 ps aft
 corner of the bench's own command with `--workers 2` (scripts and cells as in 6a4277b, extracted
 pw_core, schematics elsewhere): fit 6.0 minutes, the pair 5.8 minutes, 18.1 CPU-minutes in all.
 
+The bench's window is now one ripple period after the 50 ns of settling, since the periods read
+alike (13.72 and 13.58 ps, 13.723 over both, in the sign-off run of 5adaeaa; 7.87 and 7.67 ps
+above). With the oscillator's faster varactor gates as well, the bench at slow reads **7.902 ps
+pp** with 2.19 mV pp on vddr, in 6.8 minutes and 12.7 CPU-minutes (fit 2.6 minutes, the pair 4.2;
+`signoff sim` of the bench alone on 76bab3f).
+
 ### Ripple at 5 MHz (`make ripple-5mhz`)
 
 The ripple frequency and the number of periods in the window are arguments of the bench
