@@ -12,7 +12,7 @@ import time
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import loop  # noqa: E402
+import decks  # noqa: E402
 import measure  # noqa: E402
 import pw_measure  # noqa: E402
 import spice  # noqa: E402
@@ -101,7 +101,7 @@ def echoed(log, tag, width):
 
 
 def band_sources(code, vdd):
-    return loop.band_sources(code, vdd).rstrip()
+    return decks.band_sources(code, vdd).rstrip()
 
 
 def sane(name, value, low, high):
@@ -141,7 +141,7 @@ def settle_time(starts, values, final, band):
 def oscillator_start(env, folder):
     """The long run at band 8, vctrl 0.575: settled levels and the start-up time."""
     vdd = vdd_of(env)
-    vectors = ["v(outp)", "v(outn)", "v(ct)", "v(vddr)"] + [f"v(xvco.{name})" for name in loop.VCO_SLOW_NODES]
+    vectors = ["v(outp)", "v(outn)", "v(ct)", "v(vddr)"] + [f"v(xvco.{name})" for name in decks.VCO_SLOW_NODES]
     kick = ENABLE + 0.2e-9
     deck = fill("osc_start", **common(env), bands=band_sources(8, vdd), vctrl=f"{VMID:.4f}",
                 enable=f"{ENABLE:.4e}", enable_end=f"{ENABLE + 0.1e-9:.4e}",
@@ -152,18 +152,18 @@ def oscillator_start(env, folder):
     data = spice.waves(folder, "osc_start_waves.txt")
     t = data["time"]
     vd = data["v(outp)"] - data["v(outn)"]
-    levels = loop.read_levels(data, START_STOP - START_WINDOW, START_STOP)
+    levels = decks.read_levels(data, START_STOP - START_WINDOW, START_STOP)
     starts, amplitude = envelope(t, vd)
     final = float(np.mean(amplitude[starts > START_STOP - START_WINDOW - 1e-9]))
     sane("oscillator amplitude (V)", final, 0.05, 1.0)
     startup = settle_time(starts, amplitude, final, 0.10) - (ENABLE + 0.05e-9)
     rises = measure.crossings(t, vd, 0.0, "rise")
     tail = rises[rises > START_STOP - START_WINDOW]
-    vddr = loop.time_mean(t, data["v(vddr)"], START_STOP - START_WINDOW, START_STOP)
+    vddr = decks.time_mean(t, data["v(vddr)"], START_STOP - START_WINDOW, START_STOP)
     sane("vddr in the long run (V)", vddr, 0.8 * vdd, vdd)
     return {"levels": levels, "startup": startup, "amplitude": final, "vddr": vddr,
-            "freq": loop.window_frequency(tail, 1, len(tail)),
-            "early": loop.window_frequency(rises, EDGE_FIRST, EDGE_LAST)}
+            "freq": decks.window_frequency(tail, 1, len(tail)),
+            "early": decks.window_frequency(rises, EDGE_FIRST, EDGE_LAST)}
 
 
 def tuning_table(env, folder):
@@ -176,7 +176,7 @@ def tuning_table(env, folder):
     def band_run(band):
         deck = fill("tuning", **common(env), band=band, bands=band_sources(band, vdd),
                     vctrl_first=f"{TUNE_POINTS[0]:.4f}", vddr=f"{start['vddr']:.5f}",
-                    levels="\n".join(loop.level_lines(start["levels"])),
+                    levels="\n".join(decks.level_lines(start["levels"])),
                     vctrl_points=" ".join(f"{v:g}" for v in TUNE_POINTS), stop=f"{TUNE_STOP:.4e}",
                     stop_margin=f"{TUNE_MARGIN:.4e}", edge_first=EDGE_FIRST, edge_last=EDGE_LAST)
         return echoed(simulate(folder, f"fit_tuning_{band}", deck, prepared=True), "fit_tune", 4)
@@ -428,7 +428,7 @@ def trace_back(when, stages, osc_any, osc_rise):
 
 def chain_delays(data, vdd):
     t = data["time"]
-    vddr = loop.time_mean(t, data["v(vddr)"], DIVIDER_FROM, t[-1])
+    vddr = decks.time_mean(t, data["v(vddr)"], DIVIDER_FROM, t[-1])
     sane("vddr in the divider run (V)", vddr, 0.8 * vdd, vdd)
     half = 0.5 * vddr
     osc = data["v(outp)"] - data["v(outn)"]
@@ -492,8 +492,8 @@ def startup_after(t, enable, v, threshold, band, window):
     edges = measure.crossings(t, enable, threshold, "rise")
     if len(edges) != 1:
         raise MeasureError(f"{len(edges)} enable edges, 1 expected")
-    final = loop.time_mean(t, v, t[-1] - window, t[-1])
-    before = loop.time_mean(t, v, t[-1] - 2 * window, t[-1] - window)
+    final = decks.time_mean(t, v, t[-1] - window, t[-1])
+    before = decks.time_mean(t, v, t[-1] - 2 * window, t[-1] - window)
     if abs(before - final) > 0.1 * band * abs(final):
         raise MeasureError(f"not settled: {before:.5g} then {final:.5g}")
     outside = np.nonzero(np.abs(v - final) > band * abs(final))[0]
@@ -636,11 +636,11 @@ def preset(env, folder):
     simulate(folder, "fit_preset", deck)
     data = spice.waves(folder, "preset_waves.txt")
     t = data["time"]
-    vmid = loop.time_mean(t, data["v(vmid)"], 0.5 * PRESET_SWITCH, PRESET_SWITCH)
+    vmid = decks.time_mean(t, data["v(vmid)"], 0.5 * PRESET_SWITCH, PRESET_SWITCH)
     sane("vmid_v", vmid, 0.45, 0.70)
     tau = decay_time(t, data["v(preset)"], data["v(vctrl)"], 0.5 * vdd, vmid)
     for node in ("v(vmid)", "v(vctrl)"):
-        end = loop.time_mean(t, data[node], t[-1] - 20e-9, t[-1])
+        end = decks.time_mean(t, data[node], t[-1] - 20e-9, t[-1])
         if abs(end - vmid) > 2e-3:
             raise FitError(f"{node} ends {1e3 * (end - vmid):.1f} mV from vmid")
     return {"vmid_v": vmid, "preset_tau_s": sane("preset_tau_s", tau, 1e-9, 400e-9)}

@@ -13,6 +13,7 @@ import time
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import decks  # noqa: E402
 import loop  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
@@ -72,7 +73,7 @@ def fill(name, fields):
 
 
 def common_fields(env):
-    return {"INCLUDES": loop.includes(env).rstrip(), "VDD": env["SIGNOFF_VDD"],
+    return {"INCLUDES": decks.includes(env).rstrip(), "VDD": env["SIGNOFF_VDD"],
             "CORNER": env["SIGNOFF_CORNER"]}
 
 
@@ -359,7 +360,7 @@ def simulate_many(folder, jobs):
 def levels_run(env, folder, band, vctrl):
     """Settled levels of the oscillator's slow nodes from one long run at the lock point."""
     with SLOTS:
-        run = loop.oscillator_run(env, folder, band, vctrl, stop=loop.READ_STOP)
+        run = decks.oscillator_run(env, folder, band, vctrl, stop=decks.READ_STOP)
     return run["levels"], run["freq"]
 
 
@@ -380,14 +381,14 @@ def isf_decks(env, band, vctrl, levels, period):
     centres, charges = kick_centres(period)
     stop = centres[-1] + KICK_SPACING
     fields = dict(common_fields(env), BAND=band, VCTRL=f"{vctrl:.6f}",
-                  BANDS=loop.band_sources(band, float(env["SIGNOFF_VDD"])).rstrip(),
-                  LEVELS="\n".join(loop.level_lines(levels)), WIDTH=f"{KICK_WIDTH:.3g}",
+                  BANDS=decks.band_sources(band, float(env["SIGNOFF_VDD"])).rstrip(),
+                  LEVELS="\n".join(decks.level_lines(levels)), WIDTH=f"{KICK_WIDTH:.3g}",
                   STEP=f"{ISF_STEP:.3e}", STOP=f"{stop:.6e}")
-    decks = []
+    built = []
     for name, scale in (("isf_ref", 0.0), ("isf_kick", 1.0)):
-        decks.append((name, fill("jitter_isf.sp", dict(fields, RUN=name, WAVES=name + "_waves.txt",
+        built.append((name, fill("jitter_isf.sp", dict(fields, RUN=name, WAVES=name + "_waves.txt",
                                                        KICKS=kick_pwl(centres, charges, scale)))))
-    return decks, centres, charges, stop
+    return built, centres, charges, stop
 
 
 def isf_result(folder, centres, charges, stop, period):
@@ -429,7 +430,7 @@ def osc_noise_deck(env, band, vctrl, points, indices):
                         f"wrdata osc_noise_{k}_{node}.txt onoise_spectrum"]
     first = indices[0]
     fields = dict(common_fields(env), BAND=band, VCTRL=f"{vctrl:.6f}",
-                  BANDS=loop.band_sources(band, float(env["SIGNOFF_VDD"])).rstrip(),
+                  BANDS=decks.band_sources(band, float(env["SIGNOFF_VDD"])).rstrip(),
                   VP=f"{points['outp'][first]:.6f}", VN=f"{points['outn'][first]:.6f}",
                   VC=f"{points['ct'][first]:.6f}", POINTS="\n".join(control))
     return fill("jitter_noise_osc.sp", fields)
@@ -814,15 +815,15 @@ def stage_sources(env, folder, vddr, vctrl):
     with open(env["SIGNOFF_NETLIST"]) as handle:
         netlist = handle.read()
     path = [core_probe(netlist, stage) for _, stage in PATH_STAGES]
-    decks = [("switch_pfd", fill("jitter_switch_pfd.sp", dict(
-                 fields, VCTRL=f"{vctrl:.4f}", WAVES="switch_pfd_waves.txt",
-                 VECTORS=" ".join(switching_vectors(detector) + ["v(ref)", "v(div)"])))),
-             ("switch_path", fill("jitter_switch_path.sp", dict(
-                 fields, TANK=f"{PATH_TANK_V:.3f}", SWING=f"{PATH_SWING_V:.3f}", STOP=f"{PATH_STOP:.3e}",
-                 WAVES="switch_path_waves.txt",
-                 VECTORS=" ".join(["v(c2p)", "v(c2n)"] + switching_vectors(path)))))]
+    switch_decks = [("switch_pfd", fill("jitter_switch_pfd.sp", dict(
+                        fields, VCTRL=f"{vctrl:.4f}", WAVES="switch_pfd_waves.txt",
+                        VECTORS=" ".join(switching_vectors(detector) + ["v(ref)", "v(div)"])))),
+                    ("switch_path", fill("jitter_switch_path.sp", dict(
+                        fields, TANK=f"{PATH_TANK_V:.3f}", SWING=f"{PATH_SWING_V:.3f}", STOP=f"{PATH_STOP:.3e}",
+                        WAVES="switch_path_waves.txt",
+                        VECTORS=" ".join(["v(c2p)", "v(c2n)"] + switching_vectors(path)))))]
     started = time.time()
-    simulate_many(folder, decks)
+    simulate_many(folder, switch_decks)
     minutes = {"switch_minutes": (time.time() - started) / 60}
 
     # edge times
@@ -928,10 +929,10 @@ def main():
     print(f"levels_minutes = {(time.time() - started) / 60:.2f}")
 
     # kicked and quiet transients
-    decks, centres, charges, stop = isf_decks(env, args.band, args.vctrl, levels, period)
-    simulate_many(folder, decks)
+    isf_runs, centres, charges, stop = isf_decks(env, args.band, args.vctrl, levels, period)
+    simulate_many(folder, isf_runs)
     # a kicked run that met a singular matrix reads a wrong phase, so it fails here
-    for name, _ in decks:
+    for name, _ in isf_runs:
         check_log(folder, name, 0)
     ref, rises, x, h, baseline = isf_result(folder, centres, charges, stop, period)
     print(f"isf_minutes = {(time.time() - started) / 60:.2f}")

@@ -14,6 +14,8 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import decks  # noqa: E402
+import fit as blocks  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 
@@ -32,19 +34,8 @@ VMID = 0.575
 REF_START = 2e-9
 ENABLE_MARGIN = 1e-9
 SETTLE_STEP_PS = 20
-SHORT_STOP = 20e-9
-READ_STOP = 120e-9
-LOCK_READ_STOP = 80e-9
-READ_WINDOW = 10e-9
-VCO_SLOW_NODES = ("vbias1", "vbias2", "vbias3", "gp1", "gn1", "gp2", "gn2", "gp3", "gn3", "pgate")
 
-ROOT = os.getcwd()
-STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.ref",
-                        "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
-TOP = ["top/coil.sp", "top/pll.sp", "top/pwcl.sp", "top/copwcl.sp"]
-SCRIPTS = os.path.dirname(os.path.abspath(__file__))
-BENCHES = os.path.join(os.path.dirname(SCRIPTS), "benches")
-MODEL = os.path.join(ROOT, "build", "model", "copwcl_model")
+MODEL = os.path.join(decks.ROOT, "build", "model", "copwcl_model")
 MODEL_KEYS = ("pump_vctrl_v", "pump_up_a", "pump_dn_a", "pump_leak_a", "pfd_lock_pulse_s", "pfd_ref_delay_s",
               "pfd_div_delay_s", "filter_r_ohm", "filter_c1_f", "filter_c2_f", "vmid_v", "div_delay_s")
 COLDSTART_FIGURES = ("coldstart_us", "lock_band", "vctrl_lock_v", "bandwidth_mhz", "phase_margin_deg",
@@ -52,54 +43,6 @@ COLDSTART_FIGURES = ("coldstart_us", "lock_band", "vctrl_lock_v", "bandwidth_mhz
 
 
 # DECKS
-
-def includes(env):
-    text = spice.header(env)
-    for name in TOP:
-        text += f".include {os.path.join(ROOT, name)}\n"
-    return text
-
-
-def band_sources(code, vdd):
-    bits = [(code >> k) & 1 for k in (3, 2, 1, 0)]
-    return "".join(f"vb{3 - k} b{3 - k} 0 {bit * vdd}\n" for k, bit in enumerate(bits))
-
-
-def band_bits(code, vdd):
-    return {f"b{k}": f"{((code >> k) & 1) * vdd}" for k in range(4)}
-
-
-def fill(name, values):
-    """The deck benches/NAME.sp with each {placeholder} replaced by its value.
-
-    A placeholder with no value, or a value with no placeholder, is an error: either one means
-    the template and this script have drifted apart.
-    """
-    path = os.path.join(BENCHES, name + ".sp")
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise spice.SimulationError(f"cannot read {path}: {error}") from error
-    used = set()
-    missing = set()
-
-    def replace(match):
-        key = match.group(1)
-        if key not in values:
-            missing.add(key)
-            return match.group(0)
-        used.add(key)
-        return str(values[key])
-
-    text = re.sub(r"\{([a-z][a-z0-9_]*)\}", replace, text)
-    if missing:
-        raise spice.SimulationError(f"{path}: no value for {', '.join(sorted(missing))}")
-    unused = set(values) - used
-    if unused:
-        raise spice.SimulationError(f"{path}: no placeholder for {', '.join(sorted(unused))}")
-    return text
-
 
 def placement(ref_node, div_node, threshold, measure_at, release, lead, vdd, stop, step=5e-12,
               max_step=5e-12):
@@ -164,22 +107,22 @@ def ip_deck(env, title, code, stop, release, lead, pw_enable=None, vctrl_start=N
                   f".ic v(vctrl)={vctrl_start:.6f} v(xip.xpll.xlf.nz)={vctrl_start:.6f}"]
     if levels is not None:
         start += ["* the oscillator's slow nodes start at their settled levels"]
-        start += level_lines(levels, "xip.xpll.")
-    values = {"title": title, "includes": includes(env),
-              "vdd": f"{vdd}", "ref_start": f"{REF_START:.6e}", **band_bits(code, vdd),
+        start += decks.level_lines(levels, "xip.xpll.")
+    values = {"title": title, "includes": decks.includes(env),
+              "vdd": f"{vdd}", "ref_start": f"{REF_START:.6e}", **decks.band_bits(code, vdd),
               "release": f"{release:.6e}", "release_end": f"{release + 100e-12:.6e}",
               "preset": preset, "pw_enable": "0" if pw_enable is None else ramp(pw_enable, vdd),
               "start": "\n".join(start), "waves": waves,
               "placement": placement("v(xip.xpll.ref)", "v(div)", 0.5 * vdd, release - 4e-9, release,
                                      lead, vdd, stop)}
-    return fill("loop_ip", values)
+    return decks.fill("loop_ip", values)
 
 
 def settle_deck(env, fit, stop, release, lead, max_step=SETTLE_STEP_PS * 1e-12, waves="settle_waves.txt"):
     """Transistor reference buffer, detector, pump, filter and bias around the fitted
     behavioural oscillator and dividers, from the preset with a phase error."""
     vdd = float(env["SIGNOFF_VDD"])
-    values = {"header": spice.header(env).rstrip(), "stdcells": STDCELLS, "root": ROOT,
+    values = {"header": spice.header(env).rstrip(), "stdcells": decks.STDCELLS, "root": decks.ROOT,
               "vdd": f"{vdd}", "ref_start": f"{REF_START:.6e}",
               "release": f"{release:.6e}", "release_end": f"{release + 100e-12:.6e}",
               "preset_open": f"{release - 1e-9:.6e}", "preset_end": f"{release - 0.9e-9:.6e}",
@@ -188,123 +131,10 @@ def settle_deck(env, fit, stop, release, lead, max_step=SETTLE_STEP_PS * 1e-12, 
               "waves": waves,
               "placement": placement("v(ref)", "v(div)", 0.5 * vdd, release - 4e-9, release, lead, vdd,
                                      stop, step=min(20e-12, max_step), max_step=max_step)}
-    return fill("loop_settle", values)
+    return decks.fill("loop_settle", values)
 
 
 # OSCILLATOR FIT
-
-def level_lines(levels, prefix=""):
-    """Initial conditions of the oscillator's slow nodes, tank and bias, under the instance prefix.
-
-    The tank's three nodes start at its mean while oscillating, so that the varactor gates'
-    coupling capacitors hold their settled charge once it oscillates. With the tank at its
-    quiet operating point instead, the oscillator ran 38 MHz above its settled frequency at
-    typical from 10 to 16 ns, and 4 MHz above it with the tank's level.
-    """
-    tank = levels["tank"]
-    lines = [f".ic v({prefix}outp)={tank:.6f} v({prefix}outn)={tank:.6f} v({prefix}ct)={tank:.6f}"]
-    lines.append(".ic " + " ".join(f"v({prefix}xvco.{name})={levels[name]:.6f}" for name in VCO_SLOW_NODES))
-    return lines
-
-
-def frequency_deck(env, code, vctrl, levels=None, stop=SHORT_STOP, waves="osc_waves.txt"):
-    """Bias, oscillator, coil and CML divider with its next stage, the control voltage forced."""
-    vdd = float(env["SIGNOFF_VDD"])
-    vectors = ["v(outp)", "v(outn)"]
-    if stop > SHORT_STOP:
-        vectors += ["v(ct)"] + [f"v(xvco.{name})" for name in VCO_SLOW_NODES]
-    values = {"includes": includes(env), "vdd": f"{vdd}",
-              **band_bits(code, vdd), "vctrl": f"{vctrl:.6f}",
-              "levels": "\n".join(level_lines(levels)) if levels is not None else "",
-              "stop": f"{stop:.6e}", "waves": waves, "vectors": " ".join(vectors)}
-    return fill("loop_osc", values)
-
-
-def window_frequency(edges, first, last):
-    """Frequency over the rising edges numbered first to last (counted from 1)."""
-    edges = np.asarray(edges, dtype=float)
-    if first < 1 or last <= first:
-        raise measure.MeasureError(f"edges {first} to {last} make no window")
-    if len(edges) < last:
-        raise measure.MeasureError(f"{len(edges)} oscillator edges, {last} needed")
-    return (last - first) / (edges[last - 1] - edges[first - 1])
-
-
-def time_mean(t, v, start, stop):
-    t, v = measure._check(t, v)
-    if not t[0] <= start < stop <= t[-1]:
-        raise measure.MeasureError("window outside the record")
-    grid = np.linspace(start, stop, 20001)
-    return float(np.mean(np.interp(grid, t, v)))
-
-
-def read_levels(data, start, stop):
-    """Mean of the tank and of each of the oscillator's slow nodes over [start, stop]."""
-    t = data["time"]
-    try:
-        levels = {"tank": time_mean(t, 0.5 * (data["v(outp)"] + data["v(outn)"]), start, stop)}
-        for name in VCO_SLOW_NODES:
-            levels[name] = time_mean(t, data[f"v(xvco.{name})"], start, stop)
-    except KeyError as error:
-        raise measure.MeasureError(f"no wave {error} to read a level from") from error
-    return levels
-
-
-def oscillator_name(code, vctrl, stop=SHORT_STOP):
-    return f"osc_{code}_{int(round(vctrl * 1000))}" + ("_long" if stop > SHORT_STOP else "")
-
-
-def oscillator_reading(folder, name, stop):
-    """Frequency of one run, and with a long run the settled levels.
-
-    A short run gives the frequency over edges 40 to 64 (10 to 16 ns at 4 GHz), after the
-    start-up at every corner. A long run gives the frequency and the levels over its last
-    READ_WINDOW, and as `early` the frequency over edges 40 to 64.
-    """
-    data = spice.waves(folder, name + "_waves.txt")
-    osc = measure.crossings(data["time"], data["v(outp)"] - data["v(outn)"], 0.0, "rise")
-    early = window_frequency(osc, 40, 64)
-    if stop <= SHORT_STOP:
-        return {"freq": early}
-    tail = osc[osc > stop - READ_WINDOW]
-    return {"freq": window_frequency(tail, 1, len(tail)), "early": early,
-            "levels": read_levels(data, stop - READ_WINDOW, stop)}
-
-
-def oscillator_runs(env, folder, points, workers=spice.WORKERS):
-    """Oscillator runs, one (code, vctrl, levels, stop) each, as parallel processes; readings in order."""
-    names = [oscillator_name(code, vctrl, stop) for code, vctrl, _, stop in points]
-    if len(set(names)) != len(names):
-        raise spice.SimulationError("two oscillator runs of one name: " + " ".join(names))
-    jobs = [(folder, name, frequency_deck(env, code, vctrl, levels, stop, waves=name + "_waves.txt"))
-            for name, (code, vctrl, levels, stop) in zip(names, points)]
-    spice.run_many(jobs, workers)
-    return [oscillator_reading(folder, name, stop) for name, (_, _, _, stop) in zip(names, points)]
-
-
-def oscillator_run(env, folder, code, vctrl, levels=None, stop=SHORT_STOP):
-    """One oscillator run: its frequency, and with a long run the settled levels."""
-    return oscillator_runs(env, folder, [(code, vctrl, levels, stop)])[0]
-
-
-SETTLED = {}  # levels of the last fit, by run folder and band
-
-
-def oscillator_frequencies(env, folder, code, vctrls, levels=None, workers=spice.WORKERS):
-    """Frequencies of short runs at once; without levels, from those the last fit read at that band.
-
-    The pump bench reads f(vctrl) at the lock band after its own fit, and its points must
-    start from the same settled levels as the fit's own.
-    """
-    if levels is None:
-        levels = SETTLED.get((folder, code))
-    runs = oscillator_runs(env, folder, [(code, vctrl, levels, SHORT_STOP) for vctrl in vctrls], workers)
-    return [run["freq"] for run in runs]
-
-
-def oscillator_frequency(env, folder, code, vctrl, levels=None):
-    return oscillator_frequencies(env, folder, code, [vctrl], levels)[0]
-
 
 def search_probes(code, bits, last):
     """Every band the binary search can try in these bits from code, in the order it would.
@@ -357,19 +187,20 @@ def fit_oscillator(env, folder, vmid, workers=spice.WORKERS):
     A second long run at the lock band refines them for the fit's points and the loop runs;
     its frequency less the short run's at the same point is the residual left by the start.
     """
-    start = oscillator_runs(env, folder, [(8, vmid, None, READ_STOP)], workers)[0]
+    start = decks.oscillator_runs(env, folder, [(8, vmid, None, decks.READ_STOP)], workers)[0]
 
     def probe(codes):
-        runs = oscillator_runs(env, folder, [(code, vmid, start["levels"], SHORT_STOP) for code in codes], workers)
+        points = [(code, vmid, start["levels"], decks.SHORT_STOP) for code in codes]
+        runs = decks.oscillator_runs(env, folder, points, workers)
         return [run["freq"] for run in runs]
 
     code, _ = band_search(probe)
 
-    lock = oscillator_runs(env, folder, [(code, vmid, start["levels"], LOCK_READ_STOP)], workers)[0]
+    lock = decks.oscillator_runs(env, folder, [(code, vmid, start["levels"], decks.LOCK_READ_STOP)], workers)[0]
     points = [vmid - 0.15, vmid, vmid + 0.15]
-    freqs = oscillator_frequencies(env, folder, code, points, lock["levels"], workers)
+    freqs = decks.oscillator_frequencies(env, folder, code, points, lock["levels"], workers)
     k2, k1, f0 = np.polyfit(np.array(points) - vmid, freqs, 2)
-    SETTLED[(folder, code)] = lock["levels"]
+    decks.SETTLED[(folder, code)] = lock["levels"]
     return {"code": code, "v0": vmid, "f0": f0, "k1": k1, "k2": k2, "points": points, "freqs": freqs,
             "levels": lock["levels"], "start_drift": start["freq"] - start["early"],
             "residual": lock["freq"] - freqs[1]}
@@ -494,7 +325,7 @@ def oscillator_drift(t, vctrl, osc, bounds, fit):
         if len(inside) < 3:
             raise measure.MeasureError(f"fewer than three oscillator edges from {a:.4g} s")
         freq = (len(inside) - 1) / (inside[-1] - inside[0])
-        offsets.append(freq - fitted_frequency(fit, time_mean(t, vctrl, inside[0], inside[-1])))
+        offsets.append(freq - fitted_frequency(fit, decks.time_mean(t, vctrl, inside[0], inside[-1])))
     if not offsets:
         raise measure.MeasureError("no interval")
     return np.array(offsets)
@@ -610,7 +441,6 @@ def model_tuning(fit, vctrl=None, freq=None):
 
 def block_params(env, folder):
     """Pump, detector, divider and filter of this corner, from the fit script's block runs."""
-    import fit as blocks
     names = ("pump_table", "detector_timing", "divider_delays", "filter_values")
     absent = [name for name in names if not hasattr(blocks, name)]
     if absent:
@@ -627,7 +457,6 @@ def block_params(env, folder):
 
 
 def write_model_params(path, params, tuning, comment):
-    import fit as blocks
     blocks.write_params(path, {**params, **tuning}, [comment])
 
 
@@ -848,7 +677,7 @@ def fit_part(env, folder):
 def check_point(env, folder, fit):
     """One more point at the predicted lock voltage, for a start close to lock."""
     vlock = lock_voltage(fit)
-    check = (vlock, oscillator_frequency(env, os.path.join(folder, "check"), fit["code"], vlock, fit["levels"]))
+    check = (vlock, decks.oscillator_frequency(env, os.path.join(folder, "check"), fit["code"], vlock, fit["levels"]))
     say(f"fit_error_mhz = {(check[1] - FTARGET) / 1e6:.2f}")
     vlock -= (check[1] - FTARGET) / fit["k1"]
     say(f"vlock_v = {vlock:.4f}")
@@ -940,7 +769,6 @@ def model_part(env, folder, params, fit, check, settle, ten):
 
 def model_bench(env, folder, progress):
     """Every block fit of this corner, then the model's cold start, and its jitter at typical."""
-    import fit as blocks
     params_path = os.path.join(folder, "model.params")
     with progress.stage("block fits"):
         params = blocks.measure_all(env, folder)
@@ -954,7 +782,7 @@ def model_bench(env, folder, progress):
     noise = os.path.join(folder, "noise.txt")
     with progress.stage("jitter sensitivities"):
         band = int(round(found["lock_band"]))
-        result = subprocess.run([sys.executable, os.path.join(SCRIPTS, "jitter.py"), "--out", noise,
+        result = subprocess.run([sys.executable, os.path.join(decks.SCRIPTS, "jitter.py"), "--out", noise,
                                  "--band", str(band), "--vctrl", f"{found['vctrl_lock_v']:.6f}"])
         if result.returncode != 0:
             raise spice.SimulationError(f"scripts/jitter.py exited with {result.returncode}")

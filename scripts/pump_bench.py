@@ -5,6 +5,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import decks  # noqa: E402
 import fit as blocks  # noqa: E402
 import loop  # noqa: E402
 import measure  # noqa: E402
@@ -14,7 +15,7 @@ import spice  # noqa: E402
 FREF = 125e6
 VMID = 0.575
 WINDOW = [0.30, 0.4375, 0.575, 0.7125, 0.85]
-DECK = os.path.join(loop.ROOT, "benches", "pump.sp")
+DECK = os.path.join(decks.ROOT, "benches", "pump.sp")
 
 # 24 reference periods of the lock run, after the filter has settled from its preset
 SPUR_START = 162e-9
@@ -30,7 +31,7 @@ def gain_at_lock_band(env, folder, workers=spice.WORKERS):
     """Band as the controller finds it, then f(vctrl) over the window at that band."""
     fit = loop.fit_oscillator(env, folder, VMID, workers)
     others = [v for v in WINDOW if abs(v - fit["v0"]) >= 1e-9]
-    found = dict(zip(others, loop.oscillator_frequencies(env, folder, fit["code"], others, workers=workers)))
+    found = dict(zip(others, decks.oscillator_frequencies(env, folder, fit["code"], others, workers=workers)))
     freqs = [found.get(v, fit["freqs"][1]) for v in WINDOW]
     return fit["code"], freqs, pump_measure.largest_gain(WINDOW, freqs)
 
@@ -41,7 +42,7 @@ def pump_deck(env):
     with open(DECK) as handle:
         lines = handle.read().splitlines()
     title, body = lines[0], lines[1:]
-    return "\n".join([title, spice.header(env).rstrip(), f".include {loop.STDCELLS}"] + body) + "\n"
+    return "\n".join([title, spice.header(env).rstrip(), f".include {decks.STDCELLS}"] + body) + "\n"
 
 
 def lock_and_fits(env, folder):

@@ -12,8 +12,8 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 import spice  # noqa: E402
-from loop import (FTARGET, REF_START, VMID, band_sources, fit_oscillator, includes,  # noqa: E402
-                  level_lines, lock_voltage, oscillator_frequency, placement)
+from decks import band_sources, includes, level_lines, oscillator_frequency  # noqa: E402
+from loop import FTARGET, REF_START, VMID, fit_oscillator, lock_voltage, placement  # noqa: E402
 
 RIPPLE_PEAK = 12e-3
 RIPPLE_MHZ = 20  # the specification's tone

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import decks  # noqa: E402
 import loop  # noqa: E402
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -37,7 +38,7 @@ def test_lock_voltage_unreachable():
 # DECKS
 
 def test_band_sources():
-    text = loop.band_sources(5, 1.2)
+    text = decks.band_sources(5, 1.2)
     assert "vb3 b3 0 0" in text and "vb2 b2 0 1.2" in text
     assert "vb1 b1 0 0" in text and "vb0 b0 0 1.2" in text
 
@@ -102,10 +103,10 @@ def test_compared_edges_after_a_silent_source():
 
 def test_window_frequency():
     edges = 1e-9 + np.arange(100) / 4e9
-    assert loop.window_frequency(edges, 40, 64) == pytest.approx(4e9)
-    assert loop.window_frequency(edges[::2], 1, 20) == pytest.approx(2e9)
+    assert decks.window_frequency(edges, 40, 64) == pytest.approx(4e9)
+    assert decks.window_frequency(edges[::2], 1, 20) == pytest.approx(2e9)
     with pytest.raises(MeasureError):
-        loop.window_frequency(edges[:50], 40, 64)
+        decks.window_frequency(edges[:50], 40, 64)
 
 
 def edges_at(freq, stop, start=0.1e-9):
@@ -214,7 +215,7 @@ def level_waves(prefix=""):
     t = np.linspace(0, 20e-9, 4001)
     swing = 0.3 * np.sin(2 * np.pi * 4e9 * t)
     data = {"time": t, f"v({prefix}outp)": 0.44 + swing, f"v({prefix}outn)": 0.44 - swing}
-    for k, name in enumerate(loop.VCO_SLOW_NODES):
+    for k, name in enumerate(decks.VCO_SLOW_NODES):
         data[f"v({prefix}xvco.{name})"] = 0.6 + 0.01 * k + 0.2 * swing
     return data
 
@@ -222,13 +223,13 @@ def level_waves(prefix=""):
 def test_time_mean():
     t = np.linspace(0, 10e-9, 10001)
     v = 0.5 + np.sin(2 * np.pi * 1e9 * t)
-    assert loop.time_mean(t, v, 2e-9, 7e-9) == pytest.approx(0.5, abs=1e-4)
+    assert decks.time_mean(t, v, 2e-9, 7e-9) == pytest.approx(0.5, abs=1e-4)
     with pytest.raises(MeasureError):
-        loop.time_mean(t, v, 2e-9, 12e-9)
+        decks.time_mean(t, v, 2e-9, 12e-9)
 
 
 def test_read_levels():
-    levels = loop.read_levels(level_waves(), 10e-9, 20e-9)
+    levels = decks.read_levels(level_waves(), 10e-9, 20e-9)
     assert levels["tank"] == pytest.approx(0.44, abs=1e-4)
     assert levels["vbias1"] == pytest.approx(0.60, abs=1e-4)
     assert levels["pgate"] == pytest.approx(0.69, abs=1e-4)
@@ -238,20 +239,20 @@ def test_read_levels_missing_node():
     data = level_waves()
     del data["v(xvco.gn2)"]
     with pytest.raises(MeasureError):
-        loop.read_levels(data, 10e-9, 20e-9)
+        decks.read_levels(data, 10e-9, 20e-9)
 
 
 def test_level_lines_under_each_prefix():
-    levels = loop.read_levels(level_waves(), 10e-9, 20e-9)
-    text = "\n".join(loop.level_lines(levels))
+    levels = decks.read_levels(level_waves(), 10e-9, 20e-9)
+    text = "\n".join(decks.level_lines(levels))
     assert ".ic v(outp)=0.440000 v(outn)=0.440000 v(ct)=0.440000" in text
     assert "v(xvco.gp1)=0.630000" in text
-    text = "\n".join(loop.level_lines(levels, "xip.xpll."))
+    text = "\n".join(decks.level_lines(levels, "xip.xpll."))
     assert "v(xip.xpll.outn)=0.440000" in text and "v(xip.xpll.xvco.vbias3)=0.620000" in text
 
 
 def test_ip_deck_starts_from_lock_when_asked():
-    levels = loop.read_levels(level_waves(), 10e-9, 20e-9)
+    levels = decks.read_levels(level_waves(), 10e-9, 20e-9)
     text = loop.ip_deck(ENV, "t", 7, 100e-9, 30e-9, 30e-12, vctrl_start=0.56, levels=levels)
     assert ".ic v(vctrl)=0.560000 v(xip.xpll.xlf.nz)=0.560000" in text
     assert "v(xip.xpll.xvco.gn3)=0.680000" in text
@@ -263,11 +264,11 @@ def test_ip_deck_starts_from_lock_when_asked():
 
 
 def test_frequency_deck_starts_from_levels_and_saves_them_when_long():
-    levels = loop.read_levels(level_waves(), 10e-9, 20e-9)
-    short = loop.frequency_deck(ENV, 7, 0.575, levels)
+    levels = decks.read_levels(level_waves(), 10e-9, 20e-9)
+    short = decks.frequency_deck(ENV, 7, 0.575, levels)
     assert "v(xvco.pgate)=0.690000" in short and "tran 5p 2.000000e-08 0 5p" in short
     assert ".save v(outp) v(outn)\n" in short
-    long = loop.frequency_deck(ENV, 7, 0.575, stop=300e-9)
+    long = decks.frequency_deck(ENV, 7, 0.575, stop=300e-9)
     assert ".ic" not in long and "v(xvco.vbias2)" in long.split(".save")[1]
 
 
@@ -300,7 +301,7 @@ def test_fit_searches_the_band_on_settled_frequencies(monkeypatch):
         batches.append(len(points))
         found = []
         for code, vctrl, levels, stop in points:
-            if stop > loop.SHORT_STOP:
+            if stop > decks.SHORT_STOP:
                 assert (levels is None) == (code == 8)
                 found.append({"freq": early(code, vctrl) - 38e6, "early": early(code, vctrl),
                               "levels": {"band": code}})
@@ -309,7 +310,7 @@ def test_fit_searches_the_band_on_settled_frequencies(monkeypatch):
                 found.append({"freq": early(code, vctrl) - 34e6})
         return found
 
-    monkeypatch.setattr(loop, "oscillator_runs", runs)
+    monkeypatch.setattr(decks, "oscillator_runs", runs)
     result = loop.fit_oscillator(ENV, "/nowhere", 0.575)
     assert result["code"] == 6
     assert result["levels"] == {"band": 6}
@@ -328,11 +329,11 @@ def test_oscillator_frequency_starts_from_the_fit_levels(monkeypatch):
         seen.extend(levels for _, _, levels, _ in points)
         return [{"freq": 4e9} for _ in points]
 
-    monkeypatch.setattr(loop, "oscillator_runs", runs)
-    monkeypatch.setitem(loop.SETTLED, ("/run", 6), {"band": 6})
-    loop.oscillator_frequency(ENV, "/run", 6, 0.4375)
-    loop.oscillator_frequency(ENV, "/run", 7, 0.4375)
-    assert loop.oscillator_frequencies(ENV, "/run", 6, [0.3, 0.85]) == [4e9, 4e9]
+    monkeypatch.setattr(decks, "oscillator_runs", runs)
+    monkeypatch.setitem(decks.SETTLED, ("/run", 6), {"band": 6})
+    decks.oscillator_frequency(ENV, "/run", 6, 0.4375)
+    decks.oscillator_frequency(ENV, "/run", 7, 0.4375)
+    assert decks.oscillator_frequencies(ENV, "/run", 6, [0.3, 0.85]) == [4e9, 4e9]
     assert seen == [{"band": 6}, None, {"band": 6}, {"band": 6}]
 
 
@@ -394,7 +395,7 @@ def test_search_probes_cover_every_path():
 
 def test_oscillator_runs_refuse_two_runs_of_one_name():
     with pytest.raises(loop.spice.SimulationError):
-        loop.oscillator_runs(ENV, "/nowhere", [(6, 0.575, None, loop.SHORT_STOP)] * 2)
+        decks.oscillator_runs(ENV, "/nowhere", [(6, 0.575, None, decks.SHORT_STOP)] * 2)
 
 
 # SETTLING
@@ -427,7 +428,7 @@ def test_ten_cycle_deck_starts_in_lock_with_the_step(monkeypatch, tmp_path):
         raise loop.spice.SimulationError("stop here")
 
     monkeypatch.setattr(loop.spice, "run", run)
-    levels = loop.read_levels(level_waves(), 10e-9, 20e-9)
+    levels = decks.read_levels(level_waves(), 10e-9, 20e-9)
     with pytest.raises(loop.spice.SimulationError):
         loop.ten_cycle_run(ENV, str(tmp_path), dict(fit(4.0e9, 5.6e8), levels=levels), 0.6123)
     deck = seen["deck"]
@@ -440,27 +441,27 @@ def test_ten_cycle_deck_starts_in_lock_with_the_step(monkeypatch, tmp_path):
 
 def test_fill_replaces_every_placeholder(tmp_path, monkeypatch):
     (tmp_path / "t.sp").write_text("title\nv1 a 0 {vdd}\n{start}\n.end\n")
-    monkeypatch.setattr(loop, "BENCHES", str(tmp_path))
-    assert loop.fill("t", {"vdd": "1.2", "start": ""}) == "title\nv1 a 0 1.2\n\n.end\n"
+    monkeypatch.setattr(decks, "BENCHES", str(tmp_path))
+    assert decks.fill("t", {"vdd": "1.2", "start": ""}) == "title\nv1 a 0 1.2\n\n.end\n"
 
 
 @pytest.mark.parametrize("values", [{"vdd": "1.2"}, {"vdd": "1.2", "start": "", "stray": "1"}])
 def test_fill_fails_on_a_missing_or_unused_value(tmp_path, monkeypatch, values):
     (tmp_path / "t.sp").write_text("title\nv1 a 0 {vdd}\n{start}\n.end\n")
-    monkeypatch.setattr(loop, "BENCHES", str(tmp_path))
+    monkeypatch.setattr(decks, "BENCHES", str(tmp_path))
     with pytest.raises(loop.spice.SimulationError):
-        loop.fill("t", values)
+        decks.fill("t", values)
 
 
 def test_fill_fails_without_the_template(tmp_path, monkeypatch):
-    monkeypatch.setattr(loop, "BENCHES", str(tmp_path))
+    monkeypatch.setattr(decks, "BENCHES", str(tmp_path))
     with pytest.raises(loop.spice.SimulationError):
-        loop.fill("none", {})
+        decks.fill("none", {})
 
 
 @pytest.mark.parametrize("name", ["loop_ip", "loop_settle", "loop_osc"])
 def test_templates_begin_with_a_title_and_end_the_deck(name):
-    with open(os.path.join(loop.BENCHES, name + ".sp")) as handle:
+    with open(os.path.join(decks.BENCHES, name + ".sp")) as handle:
         lines = handle.read().splitlines()
     assert lines[0].startswith("copwcl ") and lines[-1] == ".end"
 

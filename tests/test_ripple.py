@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import measure  # noqa: E402
-import loop  # noqa: E402
+import decks  # noqa: E402
 import ripple  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -215,7 +215,7 @@ def test_tone_garbled_or_short_fails():
 
 ENV = {"SIGNOFF_HEADER": "/nowhere/header.spice", "SIGNOFF_NETLIST": "/nowhere/cells.spice",
        "SIGNOFF_VDD": "1.14"}
-FIT = {"code": 4, "levels": dict({"tank": 0.6}, **{name: 0.5 for name in loop.VCO_SLOW_NODES})}
+FIT = {"code": 4, "levels": dict({"tank": 0.6}, **{name: 0.5 for name in decks.VCO_SLOW_NODES})}
 CORRECTOR = {"vc": 0.6, "idle": 0.601, "rep": 0.599, "idle_net": "xpump_idle", "rep_net": "xpump_rep"}
 
 
