@@ -6,7 +6,7 @@ CONFIG = signoff/copwcl.toml
 .DEFAULT_GOAL := all
 include model/model.mk
 
-.PHONY: all main setup layout loop test tables signoff slice loop-full ramp mismatch-lock ripple-5mhz crossings plots supply-sweep datasheet flow clean
+.PHONY: all main setup layout loop test tables signoff slice loop-full loop-long ramp mismatch-lock ripple-5mhz crossings plots supply-sweep datasheet flow clean
 
 all: main
 
@@ -55,6 +55,12 @@ slice: layout
 
 loop-full: layout
 	signoff sim benches/long.toml full --corner $(CORNER)
+
+# the model against the run from lock over 20 cycles, at the band found and one band up, side by side
+loop-long: model layout
+	signoff sim benches/long.toml loop_long --corner typ_1p20V_27C --out build/loop_long & found=$$!; \
+	signoff sim benches/long.toml loop_long_band --corner typ_1p20V_27C --out build/loop_long_band & offset=$$!; \
+	wait $$found; first=$$?; wait $$offset; second=$$?; test $$first -eq 0 && test $$second -eq 0
 
 # duty_mismatch's 60 samples started at the typical lock voltage, beside the corrector bench's own
 mismatch-lock: layout

@@ -178,7 +178,7 @@ def band_search(probe, rounds=((3, 2), (1, 0))):
     return code, band
 
 
-def fit_oscillator(env, folder, vmid, workers=spice.WORKERS):
+def fit_oscillator(env, folder, vmid, workers=spice.WORKERS, offset=0):
     """Band search as the controller makes it, then f(vctrl) at that band by three points.
 
     The varactor gates settle for about 60 ns after the oscillator starts and pull the
@@ -186,6 +186,7 @@ def fit_oscillator(env, folder, vmid, workers=spice.WORKERS):
     band reads their settled levels, and the other bands start from those.
     A second long run at the lock band refines them for the fit's points and the loop runs;
     its frequency less the short run's at the same point is the residual left by the start.
+    With an offset, the lock-band run and the points are made that many bands from the one found.
     """
     start = decks.oscillator_runs(env, folder, [(8, vmid, None, decks.READ_STOP)], workers)[0]
 
@@ -194,14 +195,17 @@ def fit_oscillator(env, folder, vmid, workers=spice.WORKERS):
         runs = decks.oscillator_runs(env, folder, points, workers)
         return [run["freq"] for run in runs]
 
-    code, _ = band_search(probe)
+    found, _ = band_search(probe)
+    code = found + offset
+    if not 0 <= code <= 15:
+        raise measure.MeasureError(f"band {found} offset by {offset} is outside 0 to 15")
 
     lock = decks.oscillator_runs(env, folder, [(code, vmid, start["levels"], decks.LOCK_READ_STOP)], workers)[0]
     points = [vmid - 0.15, vmid, vmid + 0.15]
     freqs = decks.oscillator_frequencies(env, folder, code, points, lock["levels"], workers)
     k2, k1, f0 = np.polyfit(np.array(points) - vmid, freqs, 2)
     decks.SETTLED[(folder, code)] = lock["levels"]
-    return {"code": code, "v0": vmid, "f0": f0, "k1": k1, "k2": k2, "points": points, "freqs": freqs,
+    return {"code": code, "found": found, "v0": vmid, "f0": f0, "k1": k1, "k2": k2, "points": points, "freqs": freqs,
             "levels": lock["levels"], "start_drift": start["freq"] - start["early"],
             "residual": lock["freq"] - freqs[1]}
 
@@ -363,26 +367,27 @@ def tail_drift(errors, last):
     return float(errors[-1] - errors[-last - 1])
 
 
-def ten_cycle_run(env, folder, fit, vlock):
-    """Ten reference cycles of the whole transistor IP, started in lock with the 300 ps step.
+def ten_cycle_run(env, folder, fit, vlock, cycles=TEN_CYCLES, name="ten"):
+    """Ten (or `cycles`) reference cycles of the whole transistor IP, started in lock with the 300 ps step.
 
     The filter starts at the lock voltage and the oscillator's slow nodes at their settled
     levels, so that the step is all that moves the loop.
     """
     release = 30e-9
-    stop = release + (TEN_CYCLES + 2.75) * TREF
-    deck = ip_deck(env, "ten reference cycles from lock with a 300 ps phase step", fit["code"], stop,
+    stop = release + (cycles + 2.75) * TREF
+    count = "ten" if cycles == 10 else str(cycles)
+    deck = ip_deck(env, f"{count} reference cycles from lock with a 300 ps phase step", fit["code"], stop,
                    release, START_ERROR, pw_enable=5e-9, vctrl_start=vlock, levels=fit["levels"],
-                   waves="ten_waves.txt")
-    log = spice.run(folder, "ten", deck, prepared=True)
+                   waves=f"{name}_waves.txt")
+    log = spice.run(folder, name, deck, prepared=True)
     placement_figures(log, release - 4e-9)
-    data = spice.waves(folder, "ten_waves.txt")
+    data = spice.waves(folder, f"{name}_waves.txt")
     vdd = float(env["SIGNOFF_VDD"])
     ref, div, osc = ip_edges(data, vdd)
     active = compared_edges(ref, edges(data, "v(xip.xpll.ref)", 0.5 * vdd, "fall"), release)
-    if len(active) < TEN_CYCLES + 1:
-        raise measure.MeasureError(f"{len(active) - 1} reference cycles compared, {TEN_CYCLES} needed")
-    active = active[:TEN_CYCLES + 1]
+    if len(active) < cycles + 1:
+        raise measure.MeasureError(f"{len(active) - 1} reference cycles compared, {cycles} needed")
+    active = active[:cycles + 1]
     figures, errors = start_figures(data, active, div, release, "v(xip.xpll.xlf.nz)", fit["k1"])
     figures["count_error_div"], figures["count_error_ref"], figures["count_error"] = \
         cycle_counts(osc, active, div)
@@ -391,6 +396,8 @@ def ten_cycle_run(env, folder, fit, vlock):
     figures["ten_largest_move_ps"] = measure.worst(np.diff(errors)) * 1e12
     offsets = oscillator_drift(data["time"], data["v(vctrl)"], osc, active, fit)
     figures["ten_drift_mhz"] = (offsets[-1] - offsets[0]) / 1e6
+    figures["first_offset_mhz"] = offsets[0] / 1e6
+    figures["last_offset_mhz"] = offsets[-1] / 1e6
     current = data["i(vdda)"] + data["i(vddc)"]
     figures["power_mw"] = -measure.average_power(data["time"], np.full_like(current, vdd), current,
                                                  active[0], active[-1]) * 1e3
@@ -606,13 +613,27 @@ def main():
                         help="while designing: one of the two runs only, with no model comparison")
     parser.add_argument("--step-check", action="store_true",
                         help="run the settling run again at half the largest step")
+    parser.add_argument("--cycles", type=int, default=TEN_CYCLES,
+                        help="outside the sign-off run: the run from lock over this many reference cycles, "
+                             "against the model, alone")
+    parser.add_argument("--band-offset", type=int, default=0,
+                        help="outside the sign-off run: that run this many bands from the one found")
     args = parser.parse_args()
+    long = args.cycles != TEN_CYCLES or args.band_offset != 0
+    if long and (args.bench != "loop" or args.full or args.part != "both" or args.step_check):
+        parser.error("--cycles and --band-offset make a bench of their own")
+    if args.cycles < 2:
+        parser.error("--cycles must be 2 or more")
 
     env = spice.signoff_env()
     folder = env["SIGNOFF_DIR"]
     progress = Progress()
     if args.bench == "model":
         model_bench(env, folder, progress)
+        say(f"cpu_minutes = {spice.cpu_minutes():.1f}")
+        return
+    if long:
+        long_bench(env, folder, progress, args.cycles, args.band_offset)
         say(f"cpu_minutes = {spice.cpu_minutes():.1f}")
         return
 
@@ -663,9 +684,11 @@ def main():
     say(f"cpu_minutes = {spice.cpu_minutes():.1f}")
 
 
-def fit_part(env, folder):
+def fit_part(env, folder, workers=spice.WORKERS, offset=0):
     mark = time.time()
-    fit = fit_oscillator(env, folder, VMID)
+    fit = fit_oscillator(env, folder, VMID, workers, offset)
+    if offset:
+        say(f"found_band = {fit['found']}")
     say(f"lock_band = {fit['code']}")
     say(f"kvco_mhz_per_v = {fit['k1'] / 1e6:.1f}")
     say(f"osc_start_drift_mhz = {fit['start_drift'] / 1e6:.2f}")
@@ -703,23 +726,27 @@ def settle_part(env, folder, fit, step_check):
     return errors, start
 
 
-def ten_part(env, folder, fit):
-    """The check point, then ten reference cycles of the whole transistor IP from its lock voltage."""
+def ten_part(env, folder, fit, cycles=TEN_CYCLES, name="ten"):
+    """The check point, then ten (or `cycles`) reference cycles of the whole transistor IP from
+    its lock voltage; the figures are named after the run."""
     mark = time.time()
     vlock, check = check_point(env, folder, fit)
-    ten, errors, start = ten_cycle_run(env, folder, fit, vlock)
-    np.savetxt(os.path.join(folder, "ten_phase_errors_ps.txt"), errors * 1e12, fmt="%.3f")
+    ten, errors, start = ten_cycle_run(env, folder, fit, vlock, cycles, name)
+    np.savetxt(os.path.join(folder, f"{name}_phase_errors_ps.txt"), errors * 1e12, fmt="%.3f")
     say(f"count_error = {ten['count_error']}")
     say(f"count_error_div = {ten['count_error_div']}")
     say(f"count_error_ref = {ten['count_error_ref']}")
     say(f"correction_sign = {ten['correction_sign']}")
     say(f"power_mw = {ten['power_mw']:.4g}")
-    say(f"ten_start_error_ps = {ten['start_error_ps']:.4g}")
-    say(f"ten_end_error_ps = {ten['ten_end_error_ps']:.4g}")
-    say(f"ten_worst_error_ps = {ten['ten_cycle_error_ps']:.4g}")
-    say(f"ten_largest_move_ps = {ten['ten_largest_move_ps']:.4g}")
-    say(f"ten_drift_mhz = {ten['ten_drift_mhz']:.2f}")
-    say(f"ten_minutes = {(time.time() - mark) / 60:.2f}")
+    say(f"{name}_start_error_ps = {ten['start_error_ps']:.4g}")
+    say(f"{name}_end_error_ps = {ten['ten_end_error_ps']:.4g}")
+    say(f"{name}_worst_error_ps = {ten['ten_cycle_error_ps']:.4g}")
+    say(f"{name}_largest_move_ps = {ten['ten_largest_move_ps']:.4g}")
+    say(f"{name}_drift_mhz = {ten['ten_drift_mhz']:.2f}")
+    if name != "ten":
+        say(f"{name}_first_offset_mhz = {ten['first_offset_mhz']:.2f}")
+        say(f"{name}_last_offset_mhz = {ten['last_offset_mhz']:.2f}")
+    say(f"{name}_minutes = {(time.time() - mark) / 60:.2f}")
     return check, (errors, start)
 
 
@@ -756,15 +783,48 @@ def model_part(env, folder, params, fit, check, settle, ten):
     say(f"model_offset_gap_pct = {abs(settle_offset - model_offset) / START_ERROR * 100:.3g}")
     say(f"model_error_settle_pct = {gap_settle:.3g}")
 
-    # ten-cycle run: the transistor oscillator, the fit moved onto its point at the lock voltage
-    ten_params = os.path.join(folder, "model_ten.params")
-    write_model_params(ten_params, params, model_tuning(fit, *check),
-                       f"loop bench at {corner}: the fit moved onto f({check[0]:.4f} V), block fits of this run")
-    model = model_step(folder, ten_params, "ten", fit["code"], ten_start, ten_errors)
+    model = lock_step(env, folder, params, fit, check, ten_start, ten_errors, "ten")
     gap_ten = response_gap(model, ten_errors)
     say(f"model_ten_end_error_ps = {model[-1] * 1e12:.4g}")
     say(f"model_error_ten_pct = {gap_ten:.3g}")
     say(f"model_error_pct = {worse(gap_settle, gap_ten):.3g}")
+
+
+def lock_step(env, folder, params, fit, check, start, errors, name):
+    """The model's step against a run from lock: the transistor oscillator, the fit moved onto
+    its point at the lock voltage."""
+    path = os.path.join(folder, f"model_{name}.params")
+    write_model_params(path, params, model_tuning(fit, *check),
+                       f"loop bench at {env['SIGNOFF_CORNER']}: the fit moved onto f({check[0]:.4f} V), "
+                       "block fits of this run")
+    return model_step(folder, path, name, fit["code"], start, errors)
+
+
+def long_bench(env, folder, progress, cycles, offset):
+    """The run from lock over `cycles` reference cycles, at the found band or `offset` bands
+    from it, against the model's step (a make target, not a sign-off row).
+
+    Every stage runs one ngspice process at a time, so that two of these benches can run side
+    by side within the machine's share.
+    """
+    if not os.access(MODEL, os.X_OK):
+        raise NotBuilt(f"{MODEL} is not built (make model)")
+    with progress.stage("fit"):
+        fit = fit_part(env, folder, workers=1, offset=offset)
+    spice.prepare(folder)
+    name = f"long_{cycles}"
+    with progress.stage(f"{cycles}-cycle run"):
+        check, (errors, start) = ten_part(env, folder, fit, cycles, name)
+    with progress.stage("block fits"):
+        params = block_params(env, os.path.join(folder, "blocks"))
+    with progress.stage("model"):
+        model = lock_step(env, folder, params, fit, check, start, errors, name)
+        gaps = np.abs(model - errors) / START_ERROR * 100
+        np.savetxt(os.path.join(folder, f"{name}_gap_pct.txt"), gaps, fmt="%.3f")
+        for cycle in range(1, len(gaps)):
+            say(f"model_gap_cycle_{cycle}_pct = {gaps[cycle]:.3g}")
+        say(f"model_{name}_end_error_ps = {model[-1] * 1e12:.4g}")
+        say(f"model_error_{name}_pct = {response_gap(model, errors):.3g}")
 
 
 def model_bench(env, folder, progress):

@@ -322,6 +322,24 @@ def test_fit_searches_the_band_on_settled_frequencies(monkeypatch):
     assert batches == [1, 3, 3, 1, 3]
 
 
+def test_fit_moves_the_lock_band_by_the_offset(monkeypatch):
+    def runs(env, folder, points, workers=4):
+        found = []
+        for code, vctrl, levels, stop in points:
+            freq = 4.289e9 - 40e6 * code + 5e8 * (vctrl - 0.575) - 34e6
+            found.append({"freq": freq, "early": freq, "levels": {"band": code}})
+        return found
+
+    monkeypatch.setattr(decks, "oscillator_runs", runs)
+    result = loop.fit_oscillator(ENV, "/nowhere", 0.575, offset=1)
+    assert (result["found"], result["code"]) == (6, 7)
+    assert result["levels"] == {"band": 7}
+    assert result["f0"] == pytest.approx(3.975e9)
+    assert loop.fit_oscillator(ENV, "/nowhere", 0.575, offset=-2)["code"] == 4
+    with pytest.raises(MeasureError):
+        loop.fit_oscillator(ENV, "/nowhere", 0.575, offset=10)
+
+
 def test_oscillator_frequency_starts_from_the_fit_levels(monkeypatch):
     seen = []
 
@@ -435,6 +453,22 @@ def test_ten_cycle_deck_starts_in_lock_with_the_step(monkeypatch, tmp_path):
     assert ".ic v(vctrl)=0.612300 v(xip.xpll.xlf.nz)=0.612300" in deck
     assert "v(xip.xpll.xvco.pgate)=0.690000" in deck
     assert "let want = tnext - 3.000000e-10" in deck
+
+
+def test_long_run_deck_covers_its_cycles(monkeypatch, tmp_path):
+    seen = {}
+
+    def run(folder, name, text, timeout_s=None, prepared=False):
+        seen[name] = text
+        raise loop.spice.SimulationError("stop here")
+
+    monkeypatch.setattr(loop.spice, "run", run)
+    levels = decks.read_levels(level_waves(), 10e-9, 20e-9)
+    with pytest.raises(loop.spice.SimulationError):
+        loop.ten_cycle_run(ENV, str(tmp_path), dict(fit(4.0e9, 5.6e8), levels=levels), 0.6123, 20, "long_20")
+    deck = seen["long_20"]
+    assert deck.startswith("copwcl whole transistor IP: 20 reference cycles from lock")
+    assert "tran 5.000e-12 2.120000e-07 0" in deck and "long_20_waves.txt" in deck
 
 
 # DECK TEMPLATES
