@@ -1,4 +1,3 @@
-* bias
 .subckt bias en ib_cp ib_cml ib_vco vmid vdda vss
 * ENABLE
 xinv enb en vdda vss sg13g2_inv_1

@@ -1,4 +1,3 @@
-* clkbuf: tapered buffer to the sampling switches
 .subckt clkbuf in out vddr vss
 * TAPER
 * four stages, 3 to 4 each, from 9 um to the 0.5 pF load

@@ -1,4 +1,3 @@
-* cml2cmos
 .subckt cml2cmos inp inn out vddr vss
 
 * INPUT COUPLING

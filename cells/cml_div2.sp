@@ -1,4 +1,3 @@
-* cml_div2
 .subckt cml_div2 inp inn outp outn ibias vddc vss
 
 * TAIL MIRROR

@@ -1,4 +1,3 @@
-* cp
 .subckt cp up upb dn dnb ibias out vdda vss
 * UP MIRROR REFERENCE
 * The bias block sinks 15 uA from ibias. Wide-swing cascodes need about 0.29 V, and at 1.14 V and 125 C

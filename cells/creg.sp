@@ -1,4 +1,3 @@
-* creg
 .subckt creg en vddr vddc vss
 
 * ENABLE

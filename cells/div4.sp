@@ -1,4 +1,3 @@
-* div4
 .subckt div4 clk rst_n out q1 q0 vddr vss
 
 * JOHNSON COUNTER

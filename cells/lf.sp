@@ -1,4 +1,3 @@
-* lf
 .subckt lf vctrl preset vmid vdda vss
 * SERIES RESISTOR AND CAPACITORS
 xr vctrl nz vss rppd w=1u l=15u b=0 $ 3.9 kOhm: crossover about 1.5 MHz at the measured 510-570 MHz/V and 136-160 uA

@@ -1,4 +1,3 @@
-* pfd
 .subckt pfd ref div en up upb dn dnb wide vdda vss
 * ENABLE RE-TIMED ON REF'S FALLING EDGE
 * en low clears at once. Release mid-cycle, so the first rising edges of ref and div after it are

@@ -1,4 +1,3 @@
-* pw_core: single-edge pulsewidth control loop
 .subckt pw_core in clk en vc out vddr vss
 xfall in pulse vddr vss pw_fall
 xdelay out vc dly vddr vss pw_delay

@@ -1,5 +1,5 @@
-* pw_ctrl: control stage (M1, M2a, M2b) after the paper's section II.C
 .subckt pw_ctrl pulse up2 en out vddr vss
+* control stage (M1, M2a, M2b) after section II.C of "A Fast-Locking, Low-Jitter Pulsewidth Control Loop for High-Speed ADC"
 * SET LOW: M1
 xmn_m1 state pulse nset vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u $ overpowers the keeper within the pulse
 xmn_en nset en vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u $ en gates the set path

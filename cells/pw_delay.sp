@@ -1,5 +1,5 @@
-* pw_delay: single-stage amplifier and current-starved delay stage, the paper's Fig. 5
 .subckt pw_delay trig vc out vddr vss
+* amplifier and current-starved delay stage after Fig. 5 of "A Fast-Locking, Low-Jitter Pulsewidth Control Loop for High-Speed ADC"
 * AMPLIFIER
 * common source with degeneration: the discharge current follows vc nearly linearly
 xmn_amp vp vc src vss sg13_lv_nmos w=8u l=0.5u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u $ wide: the current follows (vc - VT) / R

@@ -1,5 +1,6 @@
-* pw_fall: falling-edge differentiator, the paper's Fig. 6 (NOR of the inverted input and the delayed input)
 .subckt pw_fall in pulse vddr vss
+* falling-edge differentiator after Fig. 6 of "A Fast-Locking, Low-Jitter Pulsewidth Control Loop for High-Speed ADC":
+* NOR of the inverted input and the delayed input
 * INVERTED INPUT
 xmn_inv inb in vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ one gate ahead of the NOR: pulse starts on in's rising edge
 xmp_inv inb in vddr vddr sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ twice the NMOS for equal edges

@@ -1,4 +1,3 @@
-* pw_pump: combined charge pump, replica-biased source, idle node buffered to vc, filter cap
 .subckt pw_pump clk en vc vddr vss
 * ENABLE
 xmn_enb enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u

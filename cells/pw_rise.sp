@@ -1,5 +1,5 @@
-* pw_rise: positive-feedback buffer and low-pulse generator, the paper's Figs. 5 and 7
 .subckt pw_rise in up2 vddr vss
+* positive-feedback buffer and low-pulse generator after Figs. 5 and 7 of "A Fast-Locking, Low-Jitter Pulsewidth Control Loop for High-Speed ADC"
 * POSITIVE-FEEDBACK BUFFER
 xmn_b1 rise in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ small: the PMOS sets the threshold
 xmp_b1 rise in vddr vddr sg13_lv_pmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ high threshold, so rise leaves early on C1's ramp; its drawn wire is about 11 fF

@@ -1,5 +1,5 @@
-* pw_start: startup circuit, the paper's section II.A
 .subckt pw_start en vc vddr vss
+* start-up circuit after section II.A of "A Fast-Locking, Low-Jitter Pulsewidth Control Loop for High-Speed ADC"
 * ENABLE
 xmn_enb enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 xmp_enb enb en vddr vddr sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u

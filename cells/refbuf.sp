@@ -1,4 +1,3 @@
-* refbuf
 .subckt refbuf in out vdda vss
 * FIRST STAGE
 xmn1 mid in vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ 2x input load of a kit inv_1, 15 ps fall into stage 2

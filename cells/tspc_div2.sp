@@ -1,4 +1,3 @@
-* tspc_div2
 .subckt tspc_div2 clk out outb vddr vss
 
 * INPUT STAGE

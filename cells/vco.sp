@@ -1,4 +1,3 @@
-* vco
 .subckt vco outp outn ct vctrl b3 b2 b1 b0 en ibias vdda vss
 
 * CORE CURRENT SOURCE

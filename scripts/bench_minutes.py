@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Minutes and CPU-minutes of each bench from the run folders of one sign-off run."""
-
 import argparse
 import os
 import re

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Plant parameter files of the logic bench's corner cases, copied from a model bench run's fits."""
-
 import argparse
 import os
 import subprocess
@@ -40,7 +38,7 @@ def generated(source, run, corner):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser()
     parser.add_argument("--run", required=True, help="folder of the model bench's fits")
     parser.add_argument("--out", default=os.path.join(ROOT, "tests", "cases"))
     parser.add_argument("--checker", default=os.path.join(ROOT, "build", "model", "model_checks"))

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""The datasheet (doc/datasheet.md) and the README's results table from one sign-off run."""
-
 import argparse
 import csv
 import fnmatch
@@ -516,7 +514,7 @@ def write(path, text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser()
     parser.add_argument("--run", required=True, help="folder holding one run folder per configuration (build/signoff)")
     parser.add_argument("--run-name", required=True, help='for example "sign-off run of d17f674"')
     parser.add_argument("--config", action="append", help="signoff configuration; paths are taken from the project root, the working folder")

@@ -1,5 +1,3 @@
-"""Slopes for the supply sweep of the divider and sampling path."""
-
 import math
 
 import numpy as np

@@ -1,9 +1,3 @@
-"""Division count and vddr droop through the corrector's enable, from the enable bench's waveforms.
-
-Reads enable_wave.txt, written by benches/enable.sp in $SIGNOFF_DIR, and prints count_error,
-droop_mv and recovery_ns. A missing or unreadable waveform, or one without the edges the figures
-need, exits 1.
-"""
 import os
 import sys
 

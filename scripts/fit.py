@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Block runs that give the loop model its parameters at one corner."""
-
 import argparse
 import math
 import os

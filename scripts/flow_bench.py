@@ -1,7 +1,4 @@
 #!/usr/bin/env python3
-"""Flow bench: the controller through the kit's stock OpenROAD flow, then its router violations and
-its slack at the slow and fast corners, each timed with only that corner's Liberty loaded."""
-
 import argparse
 import os
 import re
@@ -153,7 +150,7 @@ def corner_slack(flow_home, results, work, corner):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser()
     parser.add_argument("--work", default=os.path.join(ROOT, "build", "flow"))
     parser.add_argument("--cores", type=int, default=2)
     args = parser.parse_args()

@@ -1,7 +1,4 @@
 #!/usr/bin/env python3
-"""Phase-noise sources of copwcl at one corner, estimated from .noise and the oscillator's impulse
-sensitivity function, written as a noise file for the loop model."""
-
 import argparse
 import collections
 import math

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Logic bench: the controller's self-checking cases around the loop model, and the Icarus reset test."""
-
 import argparse
 import glob
 import os
@@ -62,7 +60,7 @@ def run_cases(binary, cases):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser()
     parser.add_argument("--binary", default=os.path.join(ROOT, "build/model/logic_bench"))
     parser.add_argument("--cases", default=os.path.join(ROOT, "tests/cases"))
     parser.add_argument("--reset", default=os.path.join(ROOT, "tb/run_reset.sh"))

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Closed-loop bench of copwcl at one corner, as signoff's command bench `loop`."""
-
 import argparse
 import contextlib
 import os

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""The closed-loop bench at the typical corner, followed as it runs, then its rows as signoff wrote them."""
-
 import argparse
 import fnmatch
 import os

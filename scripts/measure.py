@@ -1,5 +1,3 @@
-"""Waveform measurements shared by the benches and the loop script."""
-
 import math
 
 import numpy as np

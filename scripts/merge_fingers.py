@@ -1,23 +1,3 @@
-"""Merge the parallel gate fingers of an extracted netlist into one instance each.
-
-Magic writes one MOS device per gate finger, while each finger of a group is the same device
-between the same nets. ngspice evaluates PSP once per instance, and model evaluation is most of a
-run's time (doc/long-runs.md), so the simulated netlist carries one instance per group with m set
-to the number of fingers:
-
-    fingers with the same model, gate, bulk, w, l and the same pair of source/drain nets
-    (in either order) -> one instance, m = count,
-    ad, as, pd, ps = the group's means (a finger written with drain and source the other way
-    round gives its as/ps as the merged drain's), so that m times each equals the group's total.
-
-The junction model is linear in area and perimeter, so the merged instance has the fingers' own
-total junction capacitance and leakage. The kit's mismatch model scales a threshold step by
-1/sqrt(m l w), the same spread as the fingers' mean; its length and width steps are drawn once
-for the group rather than once a finger, so the merged netlist carries slightly more mismatch.
-Every other line (capacitors, resistors, the subcircuit header) is written unchanged.
-
-Usage: python3 scripts/merge_fingers.py IN.spice OUT.spice
-"""
 import argparse
 import re
 import sys
@@ -68,6 +48,10 @@ def merge(lines):
             order.append(("line", line))
             continue
         name, (d, g, s, b), model, params = mos
+
+        # Junctions are linear in area and perimeter, so m times the group's mean areas keeps the
+        # fingers' capacitance and leakage. The kit's mismatch draws its length and width steps
+        # once a group rather than once a finger, so the merged netlist has slightly more mismatch.
         extra = {k: v for k, v in params.items() if k not in ("w", "l", "m") + AREAS}
         key = (model, g, b, frozenset((d, s)), value(params["w"]), value(params["l"]),
                tuple(sorted(extra.items())))
@@ -103,7 +87,7 @@ def merge(lines):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser()
     parser.add_argument("source")
     parser.add_argument("target")
     args = parser.parse_args()

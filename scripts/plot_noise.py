@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Phase noise at the 4 GHz oscillator by source, closed loop, from a noise file and loop gains (an estimate)."""
-
 import argparse
 import math
 import os

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Plots for the datasheet and README, drawn from the run folders that signoff sim leaves."""
-
 import argparse
 import os
 import re

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Pump bench at one corner: the oscillator's largest gain at the lock band, refbuf, pfd, cp and lf in lock, and the model's crossover there."""
-
 import os
 import sys
 

@@ -1,5 +1,3 @@
-"""Reference spur from the ripple of vctrl, for the pump bench."""
-
 import math
 
 import numpy as np

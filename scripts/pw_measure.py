@@ -1,10 +1,3 @@
-"""Duty, settling and sampling-edge delay of the corrector bench's waveforms.
-
-Reads the wrdata file that benches/corrector.sp writes in $SIGNOFF_DIR (one time column, then
-v(in), v(clk_adc), v(en), v(vddr), v(vddr_buf)) and prints duty_error_pct, duty_pct,
-edge_delay_ps and, when the duty settled, settle_ns. A run that never settles omits settle_ns and
-still exits 0; a missing or unreadable waveform exits 1.
-"""
 import math
 import os
 import sys

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Supply-ripple jitter of the sampling edge, as signoff's command bench `ripple`."""
-
 import argparse
 import os
 import sys

@@ -1,5 +1,3 @@
-"""Running ngspice decks for the command benches."""
-
 import os
 import re
 import resource

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""DC supply sweep of the sampling path at one corner: each stage's delay against vddr and against vddc through creg."""
-
 import argparse
 import os
 import subprocess
@@ -80,7 +78,7 @@ def deck(vddc_points):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser()
     parser.add_argument("--corner", required=True)
     parser.add_argument("--out", required=True)
     args = parser.parse_args()

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Device and inverter-delay tables of the SG13G2 low-voltage devices, simulated with ngspice."""
 import argparse
 import math
 import os
@@ -249,7 +248,7 @@ def inverter_tables(corner, work, out):
 
 # MAIN
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser()
     parser.add_argument("--out", default=str(ROOT / "build" / "tables"))
     parser.add_argument("--only", choices=["mos", "inverter"])
     args = parser.parse_args()
