@@ -93,7 +93,8 @@ and the results table above from the run folders of a whole sign-off run (script
 with the hand-written part in doc/datasheet.in.md). The plots are not redrawn by it.
 
 Longer runs are make targets whose results are recorded in doc/long-runs.md: `make loop-full`
-(the whole transistor loop at typical), `make ramp` (the temperature ramp after calibration),
+(the whole transistor loop at typical), `make loop-long` (the model against the run from lock over
+20 cycles, at the found band and one band up), `make ramp` (the temperature ramp after calibration),
 `make crossings` (each block's shortest bench at the crossing corners), `make slice`,
 `make supply-sweep`, `make cases` (the logic bench's plant files from a fit run) and `make plots`.
 

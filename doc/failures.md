@@ -488,7 +488,7 @@ With creg's drive-mirror repair back in (ba634e9, which also lacks pw_rise's re-
 2.1 ps over the last 64 cycles (`signoff sim` of the loop bench at slow, schematic). This is a
 new figure on the same circuit of the detector and pump, not an attempt at the row.
 
-### model_agreement (at most 20 % of the step, met on the first attempt)
+### model_agreement (at most 20 % of the step, met over ten cycles on the first attempt, missed over 20)
 
 The loop bench's first sign-off run read 10.9 % at typical, 9.7 % at fast and 28 % at slow, the
 slow figure from the comparison with the settling run. There the preset leaves the oscillator
@@ -508,6 +508,15 @@ at cycle 45 (84 ps). The model's loop pulls in faster on that swing.
    the row is met. The two settled offsets now agree within 1.3 ps at slow (-14.8 ps model,
    -13.5 ps transistors). The pump itself still loses that 6-7 % a pulse; the loop's bandwidth
    and margin rows are fitted with it.
+2. The run from lock made 20 cycles long at typical, at the found band 7 and with the band preset
+   one up (`make loop-long` on commit 7f99517, schematic, pw_core extracted). Nothing in the model
+   changed. The gap reads 20.1 % at the found band (16.6 % at cycle 10, largest at cycle 19) and
+   28.9 % one band up (22.1 % at cycle 10, past 20 % from cycle 9). It grows by about 2 points a
+   cycle at first because the model's f(vctrl), moved onto the 20 ns check point, runs about 3 MHz
+   (4 MHz one band up) above the transistor oscillator in the run. The fit's osc_residual_mhz
+   (-4.06 and -3.90 MHz) is of that size. Long runs, "Model against the run from lock over 20
+   cycles", gives the gap cycle by cycle.
+
 ### search_hold (vctrl within 10 mV of vmid with the detector disabled, met on the second attempt)
 
 The resized loop filter (C1 63 to 105 pF) took the slow corner from 3.74 mV to 11.53 mV (sign-off

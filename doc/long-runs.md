@@ -692,6 +692,43 @@ runs start from the settled levels. After cycle 100 the gap is below 10 %. The c
 sign-off holds (model_agreement) is made against the loop bench's runs, which start settled.
 plots/lock_full.png shows the run.
 
+## Model against the run from lock over 20 cycles (`make loop-long`)
+
+The loop bench compares the model's step with the whole transistor IP over ten reference cycles
+from lock. `make loop-long` makes the same run over 20 cycles at typical, once at the band the
+search finds and once with the band preset one code up, each started at its own band's lock
+voltage with the 300 ps step, and compares the model's step with each. Both ran side by side on
+commit 7f99517 (schematic, pw_core from its extraction, one ngspice process each), each in about
+16 CPU-minutes: a 4.4 minute fit, a 7.2-7.4 minute 20-cycle run and the block fits.
+
+The search found band 7, so the second run is at band 8. The model's gap in % of the step:
+
+| cycle | band 7 (found), lock at 0.601 V | band 8 (one up), lock at 0.670 V |
+|---|---|---|
+| 5 | 9.7 | 11.7 |
+| 10 | 16.6 | 22.1 |
+| 15 | 19.5 | 27.5 |
+| 18 | 20.0 | 28.7 |
+| 20 | 20.1 | 28.9 |
+| phase error at cycle 20, transistors / model | 68.7 / 8.4 ps | 98.4 / 11.6 ps |
+
+The earlier record (design review row K16, with the 30 kOhm varactor gate resistors) found band 6
+at typical. Its gap grew by about 1.2 points a cycle to 10.8-11.2 % at cycle 20, and with the band
+one code up (band 7, lock at 0.615 V) it passed 20 % at cycle 12 and reached 26.2 % at cycle 20.
+Now the gap grows by about 2 points a cycle at first and then levels off. At the found band it
+passes 20 % at cycle 18 and is largest at cycle 19 (20.09 %, 20.08 % at cycle 20). One band up it
+passes 20 % at cycle 9 and still grows by 0.04 points in the last cycle (28.92 % at cycle 20).
+
+The transistors' phase falls more slowly than the model's. We read the cause from the runs'
+printed figures, not from a model run. Against the fit's f(vctrl), the transistor oscillator runs
+1.00 MHz low at the first compared cycle and 1.42 MHz low at cycle 20 (band 8: 0.58 MHz high, then
+0.52 MHz low). The model's curve is moved onto the check point, which read 1.91 MHz above the fit
+(3.76 MHz at band 8). The model's oscillator therefore runs about 3 MHz (band 8: about 4 MHz) above
+the transistors', which is 6-8 ps of phase a reference cycle, or 2-2.7 points of the step. The
+check point is a 20 ns run from the lock-band run's levels, and the fit's own osc_residual_mhz
+(-4.06 and -3.90 MHz, the 80 ns lock-band run less the short run at the same point) is of that
+size. Carrying that residual in the model's tuning was not tried here.
+
 ## Supply ripple on the sampling edge (bench `ripple`)
 
 The ripple bench runs the whole transistor IP at the slow corner, started in lock with the
