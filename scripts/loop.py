@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Closed-loop bench of copwcl at one corner, as signoff's command bench `loop`."""
-
 import argparse
 import contextlib
 import os
@@ -14,6 +12,8 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import decks  # noqa: E402
+import fit as blocks  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 
@@ -32,19 +32,8 @@ VMID = 0.575
 REF_START = 2e-9
 ENABLE_MARGIN = 1e-9
 SETTLE_STEP_PS = 20
-SHORT_STOP = 20e-9
-READ_STOP = 120e-9
-LOCK_READ_STOP = 80e-9
-READ_WINDOW = 10e-9
-VCO_SLOW_NODES = ("vbias1", "vbias2", "vbias3", "gp1", "gn1", "gp2", "gn2", "gp3", "gn3", "pgate")
 
-ROOT = os.getcwd()
-STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.ref",
-                        "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
-TOP = ["top/coil.sp", "top/pll.sp", "top/pwcl.sp", "top/copwcl.sp"]
-SCRIPTS = os.path.dirname(os.path.abspath(__file__))
-BENCHES = os.path.join(os.path.dirname(SCRIPTS), "benches")
-MODEL = os.path.join(ROOT, "build", "model", "copwcl_model")
+MODEL = os.path.join(decks.ROOT, "build", "model", "copwcl_model")
 MODEL_KEYS = ("pump_vctrl_v", "pump_up_a", "pump_dn_a", "pump_leak_a", "pfd_lock_pulse_s", "pfd_ref_delay_s",
               "pfd_div_delay_s", "filter_r_ohm", "filter_c1_f", "filter_c2_f", "vmid_v", "div_delay_s")
 COLDSTART_FIGURES = ("coldstart_us", "lock_band", "vctrl_lock_v", "bandwidth_mhz", "phase_margin_deg",
@@ -52,54 +41,6 @@ COLDSTART_FIGURES = ("coldstart_us", "lock_band", "vctrl_lock_v", "bandwidth_mhz
 
 
 # DECKS
-
-def includes(env):
-    text = spice.header(env)
-    for name in TOP:
-        text += f".include {os.path.join(ROOT, name)}\n"
-    return text
-
-
-def band_sources(code, vdd):
-    bits = [(code >> k) & 1 for k in (3, 2, 1, 0)]
-    return "".join(f"vb{3 - k} b{3 - k} 0 {bit * vdd}\n" for k, bit in enumerate(bits))
-
-
-def band_bits(code, vdd):
-    return {f"b{k}": f"{((code >> k) & 1) * vdd}" for k in range(4)}
-
-
-def fill(name, values):
-    """The deck benches/NAME.sp with each {placeholder} replaced by its value.
-
-    A placeholder with no value, or a value with no placeholder, is an error: either one means
-    the template and this script have drifted apart.
-    """
-    path = os.path.join(BENCHES, name + ".sp")
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise spice.SimulationError(f"cannot read {path}: {error}") from error
-    used = set()
-    missing = set()
-
-    def replace(match):
-        key = match.group(1)
-        if key not in values:
-            missing.add(key)
-            return match.group(0)
-        used.add(key)
-        return str(values[key])
-
-    text = re.sub(r"\{([a-z][a-z0-9_]*)\}", replace, text)
-    if missing:
-        raise spice.SimulationError(f"{path}: no value for {', '.join(sorted(missing))}")
-    unused = set(values) - used
-    if unused:
-        raise spice.SimulationError(f"{path}: no placeholder for {', '.join(sorted(unused))}")
-    return text
-
 
 def placement(ref_node, div_node, threshold, measure_at, release, lead, vdd, stop, step=5e-12,
               max_step=5e-12):
@@ -164,22 +105,22 @@ def ip_deck(env, title, code, stop, release, lead, pw_enable=None, vctrl_start=N
                   f".ic v(vctrl)={vctrl_start:.6f} v(xip.xpll.xlf.nz)={vctrl_start:.6f}"]
     if levels is not None:
         start += ["* the oscillator's slow nodes start at their settled levels"]
-        start += level_lines(levels, "xip.xpll.")
-    values = {"title": title, "includes": includes(env),
-              "vdd": f"{vdd}", "ref_start": f"{REF_START:.6e}", **band_bits(code, vdd),
+        start += decks.level_lines(levels, "xip.xpll.")
+    values = {"title": title, "includes": decks.includes(env),
+              "vdd": f"{vdd}", "ref_start": f"{REF_START:.6e}", **decks.band_bits(code, vdd),
               "release": f"{release:.6e}", "release_end": f"{release + 100e-12:.6e}",
               "preset": preset, "pw_enable": "0" if pw_enable is None else ramp(pw_enable, vdd),
               "start": "\n".join(start), "waves": waves,
               "placement": placement("v(xip.xpll.ref)", "v(div)", 0.5 * vdd, release - 4e-9, release,
                                      lead, vdd, stop)}
-    return fill("loop_ip", values)
+    return decks.fill("loop_ip", values)
 
 
 def settle_deck(env, fit, stop, release, lead, max_step=SETTLE_STEP_PS * 1e-12, waves="settle_waves.txt"):
     """Transistor reference buffer, detector, pump, filter and bias around the fitted
     behavioural oscillator and dividers, from the preset with a phase error."""
     vdd = float(env["SIGNOFF_VDD"])
-    values = {"header": spice.header(env).rstrip(), "stdcells": STDCELLS, "root": ROOT,
+    values = {"header": spice.header(env).rstrip(), "stdcells": decks.STDCELLS, "root": decks.ROOT,
               "vdd": f"{vdd}", "ref_start": f"{REF_START:.6e}",
               "release": f"{release:.6e}", "release_end": f"{release + 100e-12:.6e}",
               "preset_open": f"{release - 1e-9:.6e}", "preset_end": f"{release - 0.9e-9:.6e}",
@@ -188,123 +129,10 @@ def settle_deck(env, fit, stop, release, lead, max_step=SETTLE_STEP_PS * 1e-12, 
               "waves": waves,
               "placement": placement("v(ref)", "v(div)", 0.5 * vdd, release - 4e-9, release, lead, vdd,
                                      stop, step=min(20e-12, max_step), max_step=max_step)}
-    return fill("loop_settle", values)
+    return decks.fill("loop_settle", values)
 
 
 # OSCILLATOR FIT
-
-def level_lines(levels, prefix=""):
-    """Initial conditions of the oscillator's slow nodes, tank and bias, under the instance prefix.
-
-    The tank's three nodes start at its mean while oscillating, so that the varactor gates'
-    coupling capacitors hold their settled charge once it oscillates. With the tank at its
-    quiet operating point instead, the oscillator ran 38 MHz above its settled frequency at
-    typical from 10 to 16 ns, and 4 MHz above it with the tank's level.
-    """
-    tank = levels["tank"]
-    lines = [f".ic v({prefix}outp)={tank:.6f} v({prefix}outn)={tank:.6f} v({prefix}ct)={tank:.6f}"]
-    lines.append(".ic " + " ".join(f"v({prefix}xvco.{name})={levels[name]:.6f}" for name in VCO_SLOW_NODES))
-    return lines
-
-
-def frequency_deck(env, code, vctrl, levels=None, stop=SHORT_STOP, waves="osc_waves.txt"):
-    """Bias, oscillator, coil and CML divider with its next stage, the control voltage forced."""
-    vdd = float(env["SIGNOFF_VDD"])
-    vectors = ["v(outp)", "v(outn)"]
-    if stop > SHORT_STOP:
-        vectors += ["v(ct)"] + [f"v(xvco.{name})" for name in VCO_SLOW_NODES]
-    values = {"includes": includes(env), "vdd": f"{vdd}",
-              **band_bits(code, vdd), "vctrl": f"{vctrl:.6f}",
-              "levels": "\n".join(level_lines(levels)) if levels is not None else "",
-              "stop": f"{stop:.6e}", "waves": waves, "vectors": " ".join(vectors)}
-    return fill("loop_osc", values)
-
-
-def window_frequency(edges, first, last):
-    """Frequency over the rising edges numbered first to last (counted from 1)."""
-    edges = np.asarray(edges, dtype=float)
-    if first < 1 or last <= first:
-        raise measure.MeasureError(f"edges {first} to {last} make no window")
-    if len(edges) < last:
-        raise measure.MeasureError(f"{len(edges)} oscillator edges, {last} needed")
-    return (last - first) / (edges[last - 1] - edges[first - 1])
-
-
-def time_mean(t, v, start, stop):
-    t, v = measure._check(t, v)
-    if not t[0] <= start < stop <= t[-1]:
-        raise measure.MeasureError("window outside the record")
-    grid = np.linspace(start, stop, 20001)
-    return float(np.mean(np.interp(grid, t, v)))
-
-
-def read_levels(data, start, stop):
-    """Mean of the tank and of each of the oscillator's slow nodes over [start, stop]."""
-    t = data["time"]
-    try:
-        levels = {"tank": time_mean(t, 0.5 * (data["v(outp)"] + data["v(outn)"]), start, stop)}
-        for name in VCO_SLOW_NODES:
-            levels[name] = time_mean(t, data[f"v(xvco.{name})"], start, stop)
-    except KeyError as error:
-        raise measure.MeasureError(f"no wave {error} to read a level from") from error
-    return levels
-
-
-def oscillator_name(code, vctrl, stop=SHORT_STOP):
-    return f"osc_{code}_{int(round(vctrl * 1000))}" + ("_long" if stop > SHORT_STOP else "")
-
-
-def oscillator_reading(folder, name, stop):
-    """Frequency of one run, and with a long run the settled levels.
-
-    A short run gives the frequency over edges 40 to 64 (10 to 16 ns at 4 GHz), after the
-    start-up at every corner. A long run gives the frequency and the levels over its last
-    READ_WINDOW, and as `early` the frequency over edges 40 to 64.
-    """
-    data = spice.waves(folder, name + "_waves.txt")
-    osc = measure.crossings(data["time"], data["v(outp)"] - data["v(outn)"], 0.0, "rise")
-    early = window_frequency(osc, 40, 64)
-    if stop <= SHORT_STOP:
-        return {"freq": early}
-    tail = osc[osc > stop - READ_WINDOW]
-    return {"freq": window_frequency(tail, 1, len(tail)), "early": early,
-            "levels": read_levels(data, stop - READ_WINDOW, stop)}
-
-
-def oscillator_runs(env, folder, points, workers=spice.WORKERS):
-    """Oscillator runs, one (code, vctrl, levels, stop) each, as parallel processes; readings in order."""
-    names = [oscillator_name(code, vctrl, stop) for code, vctrl, _, stop in points]
-    if len(set(names)) != len(names):
-        raise spice.SimulationError("two oscillator runs of one name: " + " ".join(names))
-    jobs = [(folder, name, frequency_deck(env, code, vctrl, levels, stop, waves=name + "_waves.txt"))
-            for name, (code, vctrl, levels, stop) in zip(names, points)]
-    spice.run_many(jobs, workers)
-    return [oscillator_reading(folder, name, stop) for name, (_, _, _, stop) in zip(names, points)]
-
-
-def oscillator_run(env, folder, code, vctrl, levels=None, stop=SHORT_STOP):
-    """One oscillator run: its frequency, and with a long run the settled levels."""
-    return oscillator_runs(env, folder, [(code, vctrl, levels, stop)])[0]
-
-
-SETTLED = {}  # levels of the last fit, by run folder and band
-
-
-def oscillator_frequencies(env, folder, code, vctrls, levels=None, workers=spice.WORKERS):
-    """Frequencies of short runs at once; without levels, from those the last fit read at that band.
-
-    The pump bench reads f(vctrl) at the lock band after its own fit, and its points must
-    start from the same settled levels as the fit's own.
-    """
-    if levels is None:
-        levels = SETTLED.get((folder, code))
-    runs = oscillator_runs(env, folder, [(code, vctrl, levels, SHORT_STOP) for vctrl in vctrls], workers)
-    return [run["freq"] for run in runs]
-
-
-def oscillator_frequency(env, folder, code, vctrl, levels=None):
-    return oscillator_frequencies(env, folder, code, [vctrl], levels)[0]
-
 
 def search_probes(code, bits, last):
     """Every band the binary search can try in these bits from code, in the order it would.
@@ -348,7 +176,7 @@ def band_search(probe, rounds=((3, 2), (1, 0))):
     return code, band
 
 
-def fit_oscillator(env, folder, vmid, workers=spice.WORKERS):
+def fit_oscillator(env, folder, vmid, workers=spice.WORKERS, offset=0):
     """Band search as the controller makes it, then f(vctrl) at that band by three points.
 
     The varactor gates settle for about 60 ns after the oscillator starts and pull the
@@ -356,21 +184,26 @@ def fit_oscillator(env, folder, vmid, workers=spice.WORKERS):
     band reads their settled levels, and the other bands start from those.
     A second long run at the lock band refines them for the fit's points and the loop runs;
     its frequency less the short run's at the same point is the residual left by the start.
+    With an offset, the lock-band run and the points are made that many bands from the one found.
     """
-    start = oscillator_runs(env, folder, [(8, vmid, None, READ_STOP)], workers)[0]
+    start = decks.oscillator_runs(env, folder, [(8, vmid, None, decks.READ_STOP)], workers)[0]
 
     def probe(codes):
-        runs = oscillator_runs(env, folder, [(code, vmid, start["levels"], SHORT_STOP) for code in codes], workers)
+        points = [(code, vmid, start["levels"], decks.SHORT_STOP) for code in codes]
+        runs = decks.oscillator_runs(env, folder, points, workers)
         return [run["freq"] for run in runs]
 
-    code, _ = band_search(probe)
+    found, _ = band_search(probe)
+    code = found + offset
+    if not 0 <= code <= 15:
+        raise measure.MeasureError(f"band {found} offset by {offset} is outside 0 to 15")
 
-    lock = oscillator_runs(env, folder, [(code, vmid, start["levels"], LOCK_READ_STOP)], workers)[0]
+    lock = decks.oscillator_runs(env, folder, [(code, vmid, start["levels"], decks.LOCK_READ_STOP)], workers)[0]
     points = [vmid - 0.15, vmid, vmid + 0.15]
-    freqs = oscillator_frequencies(env, folder, code, points, lock["levels"], workers)
+    freqs = decks.oscillator_frequencies(env, folder, code, points, lock["levels"], workers)
     k2, k1, f0 = np.polyfit(np.array(points) - vmid, freqs, 2)
-    SETTLED[(folder, code)] = lock["levels"]
-    return {"code": code, "v0": vmid, "f0": f0, "k1": k1, "k2": k2, "points": points, "freqs": freqs,
+    decks.SETTLED[(folder, code)] = lock["levels"]
+    return {"code": code, "found": found, "v0": vmid, "f0": f0, "k1": k1, "k2": k2, "points": points, "freqs": freqs,
             "levels": lock["levels"], "start_drift": start["freq"] - start["early"],
             "residual": lock["freq"] - freqs[1]}
 
@@ -494,7 +327,7 @@ def oscillator_drift(t, vctrl, osc, bounds, fit):
         if len(inside) < 3:
             raise measure.MeasureError(f"fewer than three oscillator edges from {a:.4g} s")
         freq = (len(inside) - 1) / (inside[-1] - inside[0])
-        offsets.append(freq - fitted_frequency(fit, time_mean(t, vctrl, inside[0], inside[-1])))
+        offsets.append(freq - fitted_frequency(fit, decks.time_mean(t, vctrl, inside[0], inside[-1])))
     if not offsets:
         raise measure.MeasureError("no interval")
     return np.array(offsets)
@@ -532,26 +365,27 @@ def tail_drift(errors, last):
     return float(errors[-1] - errors[-last - 1])
 
 
-def ten_cycle_run(env, folder, fit, vlock):
-    """Ten reference cycles of the whole transistor IP, started in lock with the 300 ps step.
+def ten_cycle_run(env, folder, fit, vlock, cycles=TEN_CYCLES, name="ten"):
+    """Ten (or `cycles`) reference cycles of the whole transistor IP, started in lock with the 300 ps step.
 
     The filter starts at the lock voltage and the oscillator's slow nodes at their settled
     levels, so that the step is all that moves the loop.
     """
     release = 30e-9
-    stop = release + (TEN_CYCLES + 2.75) * TREF
-    deck = ip_deck(env, "ten reference cycles from lock with a 300 ps phase step", fit["code"], stop,
+    stop = release + (cycles + 2.75) * TREF
+    count = "ten" if cycles == 10 else str(cycles)
+    deck = ip_deck(env, f"{count} reference cycles from lock with a 300 ps phase step", fit["code"], stop,
                    release, START_ERROR, pw_enable=5e-9, vctrl_start=vlock, levels=fit["levels"],
-                   waves="ten_waves.txt")
-    log = spice.run(folder, "ten", deck, prepared=True)
+                   waves=f"{name}_waves.txt")
+    log = spice.run(folder, name, deck, prepared=True)
     placement_figures(log, release - 4e-9)
-    data = spice.waves(folder, "ten_waves.txt")
+    data = spice.waves(folder, f"{name}_waves.txt")
     vdd = float(env["SIGNOFF_VDD"])
     ref, div, osc = ip_edges(data, vdd)
     active = compared_edges(ref, edges(data, "v(xip.xpll.ref)", 0.5 * vdd, "fall"), release)
-    if len(active) < TEN_CYCLES + 1:
-        raise measure.MeasureError(f"{len(active) - 1} reference cycles compared, {TEN_CYCLES} needed")
-    active = active[:TEN_CYCLES + 1]
+    if len(active) < cycles + 1:
+        raise measure.MeasureError(f"{len(active) - 1} reference cycles compared, {cycles} needed")
+    active = active[:cycles + 1]
     figures, errors = start_figures(data, active, div, release, "v(xip.xpll.xlf.nz)", fit["k1"])
     figures["count_error_div"], figures["count_error_ref"], figures["count_error"] = \
         cycle_counts(osc, active, div)
@@ -560,6 +394,8 @@ def ten_cycle_run(env, folder, fit, vlock):
     figures["ten_largest_move_ps"] = measure.worst(np.diff(errors)) * 1e12
     offsets = oscillator_drift(data["time"], data["v(vctrl)"], osc, active, fit)
     figures["ten_drift_mhz"] = (offsets[-1] - offsets[0]) / 1e6
+    figures["first_offset_mhz"] = offsets[0] / 1e6
+    figures["last_offset_mhz"] = offsets[-1] / 1e6
     current = data["i(vdda)"] + data["i(vddc)"]
     figures["power_mw"] = -measure.average_power(data["time"], np.full_like(current, vdd), current,
                                                  active[0], active[-1]) * 1e3
@@ -610,7 +446,6 @@ def model_tuning(fit, vctrl=None, freq=None):
 
 def block_params(env, folder):
     """Pump, detector, divider and filter of this corner, from the fit script's block runs."""
-    import fit as blocks
     names = ("pump_table", "detector_timing", "divider_delays", "filter_values")
     absent = [name for name in names if not hasattr(blocks, name)]
     if absent:
@@ -627,7 +462,6 @@ def block_params(env, folder):
 
 
 def write_model_params(path, params, tuning, comment):
-    import fit as blocks
     blocks.write_params(path, {**params, **tuning}, [comment])
 
 
@@ -777,13 +611,27 @@ def main():
                         help="while designing: one of the two runs only, with no model comparison")
     parser.add_argument("--step-check", action="store_true",
                         help="run the settling run again at half the largest step")
+    parser.add_argument("--cycles", type=int, default=TEN_CYCLES,
+                        help="outside the sign-off run: the run from lock over this many reference cycles, "
+                             "against the model, alone")
+    parser.add_argument("--band-offset", type=int, default=0,
+                        help="outside the sign-off run: that run this many bands from the one found")
     args = parser.parse_args()
+    long = args.cycles != TEN_CYCLES or args.band_offset != 0
+    if long and (args.bench != "loop" or args.full or args.part != "both" or args.step_check):
+        parser.error("--cycles and --band-offset make a bench of their own")
+    if args.cycles < 2:
+        parser.error("--cycles must be 2 or more")
 
     env = spice.signoff_env()
     folder = env["SIGNOFF_DIR"]
     progress = Progress()
     if args.bench == "model":
         model_bench(env, folder, progress)
+        say(f"cpu_minutes = {spice.cpu_minutes():.1f}")
+        return
+    if long:
+        long_bench(env, folder, progress, args.cycles, args.band_offset)
         say(f"cpu_minutes = {spice.cpu_minutes():.1f}")
         return
 
@@ -834,9 +682,11 @@ def main():
     say(f"cpu_minutes = {spice.cpu_minutes():.1f}")
 
 
-def fit_part(env, folder):
+def fit_part(env, folder, workers=spice.WORKERS, offset=0):
     mark = time.time()
-    fit = fit_oscillator(env, folder, VMID)
+    fit = fit_oscillator(env, folder, VMID, workers, offset)
+    if offset:
+        say(f"found_band = {fit['found']}")
     say(f"lock_band = {fit['code']}")
     say(f"kvco_mhz_per_v = {fit['k1'] / 1e6:.1f}")
     say(f"osc_start_drift_mhz = {fit['start_drift'] / 1e6:.2f}")
@@ -848,7 +698,7 @@ def fit_part(env, folder):
 def check_point(env, folder, fit):
     """One more point at the predicted lock voltage, for a start close to lock."""
     vlock = lock_voltage(fit)
-    check = (vlock, oscillator_frequency(env, os.path.join(folder, "check"), fit["code"], vlock, fit["levels"]))
+    check = (vlock, decks.oscillator_frequency(env, os.path.join(folder, "check"), fit["code"], vlock, fit["levels"]))
     say(f"fit_error_mhz = {(check[1] - FTARGET) / 1e6:.2f}")
     vlock -= (check[1] - FTARGET) / fit["k1"]
     say(f"vlock_v = {vlock:.4f}")
@@ -874,23 +724,27 @@ def settle_part(env, folder, fit, step_check):
     return errors, start
 
 
-def ten_part(env, folder, fit):
-    """The check point, then ten reference cycles of the whole transistor IP from its lock voltage."""
+def ten_part(env, folder, fit, cycles=TEN_CYCLES, name="ten"):
+    """The check point, then ten (or `cycles`) reference cycles of the whole transistor IP from
+    its lock voltage; the figures are named after the run."""
     mark = time.time()
     vlock, check = check_point(env, folder, fit)
-    ten, errors, start = ten_cycle_run(env, folder, fit, vlock)
-    np.savetxt(os.path.join(folder, "ten_phase_errors_ps.txt"), errors * 1e12, fmt="%.3f")
+    ten, errors, start = ten_cycle_run(env, folder, fit, vlock, cycles, name)
+    np.savetxt(os.path.join(folder, f"{name}_phase_errors_ps.txt"), errors * 1e12, fmt="%.3f")
     say(f"count_error = {ten['count_error']}")
     say(f"count_error_div = {ten['count_error_div']}")
     say(f"count_error_ref = {ten['count_error_ref']}")
     say(f"correction_sign = {ten['correction_sign']}")
     say(f"power_mw = {ten['power_mw']:.4g}")
-    say(f"ten_start_error_ps = {ten['start_error_ps']:.4g}")
-    say(f"ten_end_error_ps = {ten['ten_end_error_ps']:.4g}")
-    say(f"ten_worst_error_ps = {ten['ten_cycle_error_ps']:.4g}")
-    say(f"ten_largest_move_ps = {ten['ten_largest_move_ps']:.4g}")
-    say(f"ten_drift_mhz = {ten['ten_drift_mhz']:.2f}")
-    say(f"ten_minutes = {(time.time() - mark) / 60:.2f}")
+    say(f"{name}_start_error_ps = {ten['start_error_ps']:.4g}")
+    say(f"{name}_end_error_ps = {ten['ten_end_error_ps']:.4g}")
+    say(f"{name}_worst_error_ps = {ten['ten_cycle_error_ps']:.4g}")
+    say(f"{name}_largest_move_ps = {ten['ten_largest_move_ps']:.4g}")
+    say(f"{name}_drift_mhz = {ten['ten_drift_mhz']:.2f}")
+    if name != "ten":
+        say(f"{name}_first_offset_mhz = {ten['first_offset_mhz']:.2f}")
+        say(f"{name}_last_offset_mhz = {ten['last_offset_mhz']:.2f}")
+    say(f"{name}_minutes = {(time.time() - mark) / 60:.2f}")
     return check, (errors, start)
 
 
@@ -927,20 +781,52 @@ def model_part(env, folder, params, fit, check, settle, ten):
     say(f"model_offset_gap_pct = {abs(settle_offset - model_offset) / START_ERROR * 100:.3g}")
     say(f"model_error_settle_pct = {gap_settle:.3g}")
 
-    # ten-cycle run: the transistor oscillator, the fit moved onto its point at the lock voltage
-    ten_params = os.path.join(folder, "model_ten.params")
-    write_model_params(ten_params, params, model_tuning(fit, *check),
-                       f"loop bench at {corner}: the fit moved onto f({check[0]:.4f} V), block fits of this run")
-    model = model_step(folder, ten_params, "ten", fit["code"], ten_start, ten_errors)
+    model = lock_step(env, folder, params, fit, check, ten_start, ten_errors, "ten")
     gap_ten = response_gap(model, ten_errors)
     say(f"model_ten_end_error_ps = {model[-1] * 1e12:.4g}")
     say(f"model_error_ten_pct = {gap_ten:.3g}")
     say(f"model_error_pct = {worse(gap_settle, gap_ten):.3g}")
 
 
+def lock_step(env, folder, params, fit, check, start, errors, name):
+    """The model's step against a run from lock: the transistor oscillator, the fit moved onto
+    its point at the lock voltage."""
+    path = os.path.join(folder, f"model_{name}.params")
+    write_model_params(path, params, model_tuning(fit, *check),
+                       f"loop bench at {env['SIGNOFF_CORNER']}: the fit moved onto f({check[0]:.4f} V), "
+                       "block fits of this run")
+    return model_step(folder, path, name, fit["code"], start, errors)
+
+
+def long_bench(env, folder, progress, cycles, offset):
+    """The run from lock over `cycles` reference cycles, at the found band or `offset` bands
+    from it, against the model's step (a make target, not a sign-off row).
+
+    Every stage runs one ngspice process at a time, so that two of these benches can run side
+    by side within the machine's share.
+    """
+    if not os.access(MODEL, os.X_OK):
+        raise NotBuilt(f"{MODEL} is not built (make model)")
+    with progress.stage("fit"):
+        fit = fit_part(env, folder, workers=1, offset=offset)
+    spice.prepare(folder)
+    name = f"long_{cycles}"
+    with progress.stage(f"{cycles}-cycle run"):
+        check, (errors, start) = ten_part(env, folder, fit, cycles, name)
+    with progress.stage("block fits"):
+        params = block_params(env, os.path.join(folder, "blocks"))
+    with progress.stage("model"):
+        model = lock_step(env, folder, params, fit, check, start, errors, name)
+        gaps = np.abs(model - errors) / START_ERROR * 100
+        np.savetxt(os.path.join(folder, f"{name}_gap_pct.txt"), gaps, fmt="%.3f")
+        for cycle in range(1, len(gaps)):
+            say(f"model_gap_cycle_{cycle}_pct = {gaps[cycle]:.3g}")
+        say(f"model_{name}_end_error_ps = {model[-1] * 1e12:.4g}")
+        say(f"model_error_{name}_pct = {response_gap(model, errors):.3g}")
+
+
 def model_bench(env, folder, progress):
     """Every block fit of this corner, then the model's cold start, and its jitter at typical."""
-    import fit as blocks
     params_path = os.path.join(folder, "model.params")
     with progress.stage("block fits"):
         params = blocks.measure_all(env, folder)
@@ -954,7 +840,7 @@ def model_bench(env, folder, progress):
     noise = os.path.join(folder, "noise.txt")
     with progress.stage("jitter sensitivities"):
         band = int(round(found["lock_band"]))
-        result = subprocess.run([sys.executable, os.path.join(SCRIPTS, "jitter.py"), "--out", noise,
+        result = subprocess.run([sys.executable, os.path.join(decks.SCRIPTS, "jitter.py"), "--out", noise,
                                  "--band", str(band), "--vctrl", f"{found['vctrl_lock_v']:.6f}"])
         if result.returncode != 0:
             raise spice.SimulationError(f"scripts/jitter.py exited with {result.returncode}")
