@@ -268,7 +268,7 @@ its failing case stands today, and its repair goes in with the part that it chan
      - the model's tuning misses the oscillator's slow settling, so the gap grows about 1.2 points a cycle
      - medium
      - f(band, vctrl) fitted from settled runs, comparison over at least 20 cycles, a one-band-off start kept as a case
-     - varactor gate resistors 7.5 kOhm (30 kOhm before), so the gates settle in about 15 ns: the ten-cycle run's oscillator drift reads -0.05 / +0.22 / -0.12 MHz at typical / slow / fast (-1.57 MHz at typical before) and model_agreement 16.5 / 10.7 / 7.96 % (loop bench, ``signoff sim`` on 3a23419 and 71fbc44, schematic); the 20-cycle and one-band-off comparisons are a make target (doc/long-runs.md)
+     - varactor gate resistors 7.5 kOhm (30 kOhm before), so the gates settle in about 15 ns: the ten-cycle run's oscillator drift reads -0.05 / +0.22 / -0.12 MHz at typical / slow / fast (-1.57 MHz at typical before) and model_agreement 16.5 / 10.7 / 7.96 % (loop bench, ``signoff sim`` on 3a23419 and 71fbc44, schematic); the 20-cycle and one-band-off comparisons (``make loop-long`` at typical) read 20.1 % and 28.9 %, and the model's curve moved by the fit's residual did not close them (doc/failures.md, model_agreement)
 
 Review of the planned repairs
 -----------------------------

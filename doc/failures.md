@@ -526,6 +526,11 @@ at cycle 45 (84 ps). The model's loop pulls in faster on that swing.
    (4 MHz one band up) above the transistor oscillator in the run. The fit's osc_residual_mhz
    (-4.06 and -3.90 MHz) is of that size. Long runs, "Model against the run from lock over 20
    cycles", gives the gap cycle by cycle.
+3. The model's curve moved by the fit's residual as well, so that it follows the settled
+   oscillator rather than the 20 ns check point. Replayed with the model on the ten-cycle records
+   of the loop bench's runs at slow and fast on 71fbc44 (`signoff sim`, schematic), the gap reads
+   14.06 % at slow (10.73 % as run, residual -4.48 MHz) and 4.56 % at fast (7.87 %, residual
+   -2.36 MHz). The residual does not explain the gap at every corner, so the change was not kept.
 
 ### search_hold (vctrl within 10 mV of vmid with the detector disabled, met on the second attempt)
 
