@@ -399,8 +399,8 @@ Review of the repairs landing
    * - S2
      - bias_en low leaves the bias outputs running
      - medium
-     - the amplifier's output node pulled to vdda while disabled, with a bias_start case of ``en`` falling and rising with the supply up
-     - not built yet
+     - every mirror's sources through a thick-oxide switch and its gates to the far rail, ia_o pulled to vdda, the follower's diode held at zero current while disabled; an lv mirror with its gate on its source leaks up to 486 nA at ff, 125 C
+     - bias_start bench, en falling at 2 us and rising at 6 us with the supply up: every output current at most 0.81 (ib_cp), 2.59 (ib_cml), 2.06 (ib_vco) and 9.02 nA (vmid) from 0.5 us after the fall, and the core at 9.13 uA or more 1 us after the rise, at every corner and crossing at -40 and 125 C, 1.14 and 1.26 V (rows bias_off_cp, bias_off_cml, bias_off_vco, bias_off_vmid, bias_cycle_running, bias_restart; 14.7 / 100.6 / 94.7 uA on the old cell at typical). A planted bug with no pull-up and the PMOS head switch always on leaves ib_cml at 100.9 uA and fails bias_off_cml (tests/test_bias_faults.py)
    * - S3
      - the detector's lock pulse multiplies every pump mismatch
      - high

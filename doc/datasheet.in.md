@@ -241,7 +241,7 @@ that are not mended yet:
 | detector | | schematic | the pfd's wide flag on a leading and a lagging divider, and vctrl held while disabled |
 | divider | | schematic | cml2cmos, both tspc_div2 and div4 on creg's rail: division, speed, delays |
 | regulator | | schematic | creg: ripple rejection at 20 MHz, dropout, start-up, load-step droop |
-| bias_start | | schematic | bias with the pump, filter, divider and oscillator loads: core and start-up device currents after 10 ns and 10 us supply ramps and from its starved state |
+| bias_start | | schematic | bias with the pump, filter, divider and oscillator loads: core and start-up device currents after 10 ns and 10 us supply ramps and from its starved state, and every output current with en low and the core current after en rises again |
 | pump_offset | | schematic | refbuf, pfd, cp, lf and bias with vctrl held at 0.30, 0.60 and 0.85 V: net charge of aligned edges over the pump current |
 | enable | | extracted pw_core, rest schematic | the divider chain and the corrector on one creg rail while the corrector is enabled |
 

@@ -68,6 +68,48 @@ kept under "Open rows" with every attempt, as the sign-off rules ask.
   reproduced: the ten-cycle deck taken to 40 ns passed with that mend and with the old cell alike,
   their bias nodes static at the same point. With the mended cell the ten-cycle run converges
   (count_error 0, 9.482 mW; bench ten of benches/long.toml, schematic with the extracted pw_core).
+- With en low, bias kept its outputs running (design review S2). xms4 and xms5 stop the core and
+  the amplifier's tail, but nothing drove ia_o, which xcc holds, so the PMOS mirrors and through
+  nb the NMOS ones ran on until leakage moved the gates. The bias_start bench now has a copy with
+  the supply up and en falling at 2 us and rising at 6 us from a kit buffer. On the old cell it
+  read 14.7 / 100.6 / 94.7 uA on ib_cp / ib_cml / ib_vco from 2.5 to 6 us and 0.81 mA from the
+  copy's supply (typical, 27 C, 1.2 V).
+- Pulling the mirror gates to the rails is not enough at the hot fast corner. An lv NMOS of
+  14 um / 1 um with its gate on its source carries 486 nA at ff, 125 C and 0.9 V (xmnv's size; a
+  DC deck of the device alone), since the long lv devices have the lower threshold, and xmpm
+  leaks 12.7 nA the same way. Each mirror's sources now go through a thick-oxide switch
+  (sg13_hv_nmos or sg13_hv_pmos, about 0.1 nA/um off there), and the gates go to the far rail:
+  ia_o to vdda, vm_l to vdda, nb to vss. A diode keeps a foot or head switch of its own at its
+  outputs' current density, because its gate on the rail would otherwise leak the outputs'
+  sources past their switch. The switches shift the enabled outputs by -1.1 to +0.8 % and vmid
+  by -0.2 to -1.0 % against the old cell (ib_cml -1.13 % and vmid -6 mV at ss, 125 C, 1.14 V,
+  where the amplifier's output and the follower's loads lose 12 and 38 mV of headroom).
+- A first version left the gates floating behind the switches. The gates then followed their
+  sources and the currents decayed only as the switched nodes charged: ib_vco read 51 nA and vmid
+  65 nA at typical, 27 C. The vmid follower also needs its diode held at zero current, so vm_t is
+  tied to vmid while off, and ltop goes to vss so that xmld stays shut with the filter on its
+  drain. At ss, -40 C that tie has only 0.55-0.6 V of drive, so it is a transmission gate.
+- trap rings by about 0.1 uA from step to step in the currents of the large gates and the filter
+  while the bias is off. The bench prints each off current as its largest 0.25 us average from
+  2.5 to 6 us, which is under 1 nA where the instantaneous current swings by 0.16 uA.
+- Result on fed8bd4 (signoff sim of bias_start at typical, slow and fast and at the four corners
+  of benches/crossings.toml, each at -40 and 125 C and 1.14 and 1.26 V, schematic): off currents at
+  most 0.81 nA (ib_cp), 2.59 nA (ib_cml), 2.06 nA (ib_vco), all at ss, 125 C, 1.14 V, and 9.02 nA
+  (vmid, ff MOS, wcs passives, 125 C, 1.26 V). The vmid figure is the drain junction of xmld, 8.2
+  nA at ff, 125 C with vmid held by the filter, which no switch removes. The core runs at 9.52 uA
+  or more before en falls and at 9.13 uA or more 1 us after it rises (ss, -40 C, 1.14 V). bias
+  itself draws 0.2-2.1 nA while off at -40 C, 147-156 nA at ss, 125 C and 814-857 nA at ff, 125 C,
+  not traced further. The pump behind ib_cp still draws 7-20 uA 3 us after en falls (the copy's
+  supply less bias's own), since its ibias node has no pull-up of its own.
+- The pump_offset bench at typical (-40 and 125 C, 1.14 and 1.26 V, schematic) on fed8bd4 reads
+  static_offset 25.59 / 26.97 / 45.08 / 45.19 ps against 25.62 / 26.96 / 44.99 / 45.04 ps on the
+  old cell, and Icp within +1.1 %. The largest move is the 0.85 V point at -40 C, 1.14 V, from
+  -21.42 to -17.73 ps.
+- A planted bug (tests/faults/bias_no_pullup.patch: no pull-up on ia_o and the PMOS head switch
+  always on) leaves ib_cml at 100.9 uA with en low (typical, 27 C, 1.2 V), and
+  tests/test_bias_faults.py shows bias_off_cml missed on it. Without the pull-up alone, ib_cml
+  reads 18.9 nA at ff, 125 C, 1.26 V, since ia_o then stays low and the head's leakage reaches
+  the output.
 
 ## Oscillator and CML divider
 
