@@ -101,6 +101,11 @@ kept under "Open rows" with every attempt, as the sign-off rules ask.
   itself draws 0.2-2.1 nA while off at -40 C, 147-156 nA at ss, 125 C and 814-857 nA at ff, 125 C,
   not traced further. The pump behind ib_cp still draws 7-20 uA 3 us after en falls (the copy's
   supply less bias's own), since its ibias node has no pull-up of its own.
+- Wider heads (480 um for the PMOS mirrors, 160 um for each follower load) were tried to take the
+  last 1 % off the enabled outputs and were not kept. Off, the PMOS head's leakage then reached
+  ib_cml at 10.13 nA (ff, 125 C, 1.26 V), vmid settled to 13.14 nA at ss, -40 C, 1.26 V, and the
+  run at ff MOS, wcs passives, -40 C, 1.26 V stopped on a too-small time step in the bench's en
+  buffer at 2.014 us (signoff sim of bias_start at the same seven corners).
 - The pump_offset bench at typical (-40 and 125 C, 1.14 and 1.26 V, schematic) on fed8bd4 reads
   static_offset 25.59 / 26.97 / 45.08 / 45.19 ps against 25.62 / 26.96 / 44.99 / 45.04 ps on the
   old cell, and Icp within +1.1 %. The largest move is the 0.85 V point at -40 C, 1.14 V, from
