@@ -19,8 +19,11 @@ xrefbuf ref_in ref vdda 0 refbuf
 vdiv div_src 0 pulse({vdd} 0 {div_delay} 100p 100p 3.9n 8n)
 rdiv div_src q1b 50
 xw_q1b q1b 0 cparasitic c=4f
-xdout div q1b vddr 0 sg13g2_inv_4
-xw_div_out div 0 cparasitic c=6f
+xdout div_r q1b vddr 0 sg13g2_inv_4
+xw_div_out div_r 0 cparasitic c=6f
+* and the IP's two inverters on vdda to the detector
+xdiv_lvl div_l div_r vdda 0 sg13g2_inv_2
+xdiv_drv div div_l vdda 0 sg13g2_inv_4
 
 * DETECTOR, PUMP AND BIAS
 xpfd ref div en up upb dn dnb wide vdda 0 pfd

@@ -28,7 +28,10 @@ xcml outp outn c2p c2n ib_cml vddc 0 cml_div2
 xc2c c2p c2n clk2g vddr 0 cml2cmos
 xtspc1 clk2g clk1g clk1gb vddr 0 tspc_div2
 xtspc2 clk1g tap tapb vddr 0 tspc_div2
-xdiv4 tap div_rst_n div q1 q0 vddr 0 div4
+xdiv4 tap div_rst_n div_r q1 q0 vddr 0 div4
+xdiv_lvl div_l div_r vdda 0 sg13g2_inv_2
+xdiv_drv div div_l vdda 0 sg13g2_inv_4
+xw_div_r div_r 0 cparasitic c=6f
 
 * LOADS
 * the detector on div (held disabled), pw_core's input inverter on tap, the logic on q1 q0

@@ -34,7 +34,11 @@ xosc vctrl excess 0 osc_phase fnom={fnom} f0={f0} v0={v0} k1={k1} k2={k2}
 xdivb excess divraw vddr 0 div_phase fnom={fnom} n={ratio} offset=0.3
 * div4's output stage drives the detector: its flip-flop's Q_N into an inv_4
 xdbuf divb divraw vddr 0 sg13g2_inv_1
-xdout div divb vddr 0 sg13g2_inv_4
+xdout div_r divb vddr 0 sg13g2_inv_4
+* and the IP's two inverters on vdda to the detector
+xdiv_lvl div_l div_r vdda 0 sg13g2_inv_2
+xdiv_drv div div_l vdda 0 sg13g2_inv_4
+xw_div_r div_r 0 cparasitic c=6f
 xw_div div 0 cparasitic c=20f
 
 .ic v(excess)=0

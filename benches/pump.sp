@@ -18,10 +18,14 @@ rref ref_src ref_in 50
 xrefbuf ref_in ref vdda 0 refbuf
 
 * DIVIDER OUTPUT
-* a kit buffer stands for div4's output stage; tdiv sets the phase
+* div4's output stage (an inverter pair on vddr) and the IP's two inverters on vdda; tdiv sets the phase
 vdiv div_src 0 pulse(0 {vdd} {2n+tdiv} 50p 50p {tref/2-50p} {tref})
 rdiv div_src div_in 50
-xdivbuf div div_in vddr 0 sg13g2_buf_1
+xdiv_q div_q div_in vddr 0 sg13g2_inv_1
+xdiv_out div_r div_q vddr 0 sg13g2_inv_4
+xw_div_r div_r 0 cparasitic c=6f
+xdiv_lvl div_l div_r vdda 0 sg13g2_inv_2
+xdiv_drv div div_l vdda 0 sg13g2_inv_4
 
 * CHAIN UNDER TEST
 xpfd ref div en up upb dn dnb wide vdda 0 pfd

@@ -16,8 +16,8 @@ rref ref_src ref_in 50
 xrefbuf ref_in ref vdda 0 refbuf
 
 * DIVIDER OUTPUT
-* A kit buffer stands for div4's output stage. Its edges meet the reference's at the detector for
-* cycles 0-4 (tdiv makes up the buffer's 33 ps lead at typical), lag by 1 ns for cycles 5-6 and
+* div4's output stage (an inverter pair on vddr) and the IP's two inverters on vdda. Its edges meet
+* the reference's at the detector for cycles 0-4 (tdiv trims the two paths' difference at typical), lag by 1 ns for cycles 5-6 and
 * lead by 1 ns for 7-8, where the charge steps read the up and down currents.
 vdiv div_src 0 pwl(0 0
 + {2n+tdiv} 0 {2.05n+tdiv} {vdd} {6n+tdiv} {vdd} {6.05n+tdiv} 0
@@ -30,7 +30,11 @@ vdiv div_src 0 pwl(0 0
 + {57n+tdiv} 0 {57.05n+tdiv} {vdd} {61n+tdiv} {vdd} {61.05n+tdiv} 0
 + {65n+tdiv} 0 {65.05n+tdiv} {vdd} {69n+tdiv} {vdd} {69.05n+tdiv} 0)
 rdiv div_src div_in 50
-xdivbuf div div_in vddr 0 sg13g2_buf_1
+xdiv_q div_q div_in vddr 0 sg13g2_inv_1
+xdiv_out div_r div_q vddr 0 sg13g2_inv_4
+xw_div_r div_r 0 cparasitic c=6f
+xdiv_lvl div_l div_r vdda 0 sg13g2_inv_2
+xdiv_drv div div_l vdda 0 sg13g2_inv_4
 
 * CHAIN UNDER TEST
 xpfd ref div en up upb dn dnb wide vdda 0 pfd

@@ -17,12 +17,18 @@ xcml outp outn c2p c2n ib_cml vddc vss cml_div2
 xc2c c2p c2n clk2g vddr vss cml2cmos
 xtspc1 clk2g clk1g clk1gb vddr vss tspc_div2
 xtspc2 clk1g tap tapb vddr vss tspc_div2
-xdiv4 tap div_rst_n div q1 q0 vddr vss div4
+xdiv4 tap div_rst_n div_r q1 q0 vddr vss div4
+* div to the detector from vdda, as the reference comes from refbuf: from div4's inv_4 on vddr
+* alone its slower edge left the loop 30 ps off at slow, where creg holds vddr at 0.9 vdda
+xdiv_lvl div_l div_r vdda vss sg13g2_inv_2
+xdiv_drv div div_l vdda vss sg13g2_inv_4
 
 * WIRE LOAD
 * routes between blocks, 0.2 fF/um of estimated length
 xw_ref ref vss cparasitic c=10f
 xw_div div vss cparasitic c=20f
+xw_div_r div_r vss cparasitic c=6f
+xw_div_l div_l vss cparasitic c=2f
 xw_up up vss cparasitic c=4f
 xw_dn dn vss cparasitic c=4f
 xw_upb upb vss cparasitic c=4f
