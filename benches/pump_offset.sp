@@ -1,6 +1,6 @@
 pump_offset: static offset of pfd, cp, bias and lf at a held vctrl of 0.30, 0.60 and 0.85 V
 
-.param fref=125meg tref={1/fref} tdiv=33p vhold=0.60
+.param fref=125meg tref={1/fref} tdiv=-37p vhold=0.60
 
 * SUPPLIES
 vdda vdda 0 dc {vdd}
