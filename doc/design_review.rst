@@ -193,7 +193,7 @@ its failing case stands today, and its repair goes in with the part that it chan
      - the pump's dump follower sets the static phase offset (-24.5 ps at typical, -84 to -120 ps at ff, 1.14 V, 125 C)
      - high
      - two complementary followers share the dump node (PMOS and NMOS input pairs, 260-670 Ohm out), and the source and sink cascodes are half as wide with shared drains
-     - loop bench: lock_typical reads 15.59 ps at typical with a static offset of -15.3 ps (20.24 and -20.0 ps before; fourth attempt, sign-off run of b6be585), and lock_corners stays pending at 23.23 ps at slow (14.59 before) with fast at 9.38 ps. The new pump_offset bench holds vctrl at 0.30, 0.60 and 0.85 V at every corner, -40 and 125 C, 1.14 and 1.26 V (row static_offset, at most 10 ps): ff, 1.14 V, 125 C reads 29.9 / -16.2 / -41.0 ps against -24.8 / -83.6 / -149.4 ps before, and the row stays pending at 57.87 ps (ss, 1.14 V, 125 C, 0.30 V, sign-off run of b6be585) with three attempts in doc/failures.md, since the followers' own error runs from +7 to -17 mV over the window
+     - loop bench: lock_typical reads 15.59 ps at typical with a static offset of -15.3 ps (20.24 and -20.0 ps before; fourth attempt, sign-off run of b6be585), and lock_corners stayed pending at 23.23 ps at slow (14.59 before) with fast at 9.38 ps. With div driven to the detector from vdda as well (fifth attempt, ``signoff sim`` of the loop bench on c28e0a6) the loop reads 1.31 / 10.48 / 2.28 ps at typical / slow / fast, static offsets -0.8 / -8.9 / +2.3 ps, and both rows are met. The new pump_offset bench holds vctrl at 0.30, 0.60 and 0.85 V at every corner, -40 and 125 C, 1.14 and 1.26 V (row static_offset, at most 10 ps): ff, 1.14 V, 125 C reads 29.9 / -16.2 / -41.0 ps against -24.8 / -83.6 / -149.4 ps before, and the row stays pending at 57.87 ps (ss, 1.14 V, 125 C, 0.30 V, sign-off run of b6be585) with three attempts in doc/failures.md, since the followers' own error runs from +7 to -17 mV over the window
    * - K2
      - the pump's sink reference cascode is in triode at ff, 1.14 V, 125 C (dn 159 uA against up 150 uA)
      - medium

@@ -487,7 +487,7 @@ corrector and core benches on the extracted netlist.
 
 ## Open rows
 
-### lock_typical and lock_corners (largest phase error over the last 64 cycles, at most 20 ps)
+### lock_typical and lock_corners (largest phase error over the last 64 cycles, at most 20 ps, met at the fifth attempt)
 
 Each attempt is a settling run of the loop bench (transistor detector, pump, filter, bias and
 regulator around the fitted behavioural oscillator and dividers), 2 us from the preset with a phase
@@ -544,6 +544,19 @@ its edge is slower than the reference's from refbuf on vdda: the wide flag's sam
 1.44 ns after ref and 1.60 ns after div. Driving the detector's div input from vdda, as the
 reference is driven, is the next attempt; it changes the divider stand-ins of the pump,
 pump_offset, detector and loop benches too.
+
+5. div now reaches the detector through an inv_2 and an inv_4 on vdda after div4's inv_4 on vddr
+   (top/pll.sp), so both detector inputs switch from vdda with sharp edges, and the stand-ins of
+   the loop's settling run, the detector, pump and pump_offset benches and the model's detector,
+   charge and divider fits carry the same two inverters. The settling run alone at slow with the
+   change read 10.56 ps. The loop bench (`signoff sim` on c28e0a6, schematic, pw_core extracted)
+   reads lock_error_ps 1.31 / 10.48 / 2.28 ps at typical / slow / fast, with static offsets of
+   -0.8 / -8.9 / +2.3 ps (-12.0 / -30.4 / -7.1 ps before), and model_error_pct 16.5 / 12.6 /
+   8.78 %. lock_typical and lock_corners are met. The pump_offset bench did not follow: with the
+   two paths' delay trimmed out (tdiv -37 ps) it reads 50.2 ps at typical, 125 C, 1.14 V and
+   0.85 V (45.0 ps before), since its figure is the pump's own charge at held vctrl at the
+   window's ends. The jitter's edge source for div is still div4's own output stage, and the
+   divider and enable benches still load div4 with a flip-flop's clock pin rather than the inv_2.
 
 ### model_agreement (at most 20 % of the step, met over ten cycles on the first attempt, missed over 20)
 
