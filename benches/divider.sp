@@ -1,4 +1,4 @@
-divider chain: cml2cmos, two tspc_div2 and div4 on vddr from creg, 2 GHz CML input
+divider chain: cml2cmos, two tspc_div2 and div4 on creg's vddr at 2 GHz, and the chain's range from the tank
 
 .param fin=2.0e9
 .param tin={1/fin}
@@ -19,8 +19,7 @@ xreg en vddr vddc 0 creg
 
 * CML SOURCE
 * cml_div2's output at its smallest, 0.24 V a side from the tank's 0.2 V peak at ss, bcs passives
-* and 125 C, through its 800 Ohm loads. Note that cml2cmos stops toggling below about 0.22 V a
-* side at ss, 1.14 V, -40 C, so a lower level here fails the count there.
+* and 125 C, through its 800 Ohm loads
 vinp sp 0 pulse({cm - amp} {cm + amp} 0 30p 30p {tin/2 - 30p} {tin})
 vinn sn 0 pulse({cm + amp} {cm - amp} 0 30p 30p {tin/2 - 30p} {tin})
 rinp sp inp 800
@@ -50,28 +49,28 @@ xw_clk500 clk500 0 cparasitic c=8f
 xw_q1 q1 0 cparasitic c=20f
 xw_q0 q0 0 cparasitic c=20f
 
-* FIRST-STAGE SWEEP
-* a copy of cml2cmos and the first tspc_div2, loaded by a third, on the same vddr. The input runs
-* from the start with no pause, since a pause moves the AC-coupled inputs off their trip points
-* and can latch cml2cmos: 2.0 GHz to 20 ns, then 10 ns each at 2.2, 2.4, 2.6 and 2.8 GHz
-vsweep_p0 swp0 0 dc {cm - amp}
-vsweep_p1 swp1 swp0 pulse(0 {2 * amp} 0 30p 30p {0.5/2.0g - 30p} {1/2.0g} 40)
-vsweep_p2 swp2 swp1 pulse(0 {2 * amp} 20n 30p 30p {0.5/2.2g - 30p} {1/2.2g} 22)
-vsweep_p3 swp3 swp2 pulse(0 {2 * amp} 30n 30p 30p {0.5/2.4g - 30p} {1/2.4g} 24)
-vsweep_p4 swp4 swp3 pulse(0 {2 * amp} 40n 30p 30p {0.5/2.6g - 30p} {1/2.6g} 26)
-vsweep_p5 swp5 swp4 pulse(0 {2 * amp} 50n 30p 30p {0.5/2.8g - 30p} {1/2.8g} 28)
-vsweep_n0 swn0 0 dc {cm + amp}
-vsweep_n1 swn1 swn0 pulse(0 {-2 * amp} 0 30p 30p {0.5/2.0g - 30p} {1/2.0g} 40)
-vsweep_n2 swn2 swn1 pulse(0 {-2 * amp} 20n 30p 30p {0.5/2.2g - 30p} {1/2.2g} 22)
-vsweep_n3 swn3 swn2 pulse(0 {-2 * amp} 30n 30p 30p {0.5/2.4g - 30p} {1/2.4g} 24)
-vsweep_n4 swn4 swn3 pulse(0 {-2 * amp} 40n 30p 30p {0.5/2.6g - 30p} {1/2.6g} 26)
-vsweep_n5 swn5 swn4 pulse(0 {-2 * amp} 50n 30p 30p {0.5/2.8g - 30p} {1/2.8g} 28)
-rsweep_p swp5 sinp 800
-rsweep_n swn5 sinn 800
+* RANGE SWEEP
+* a copy of cml_div2, cml2cmos and the first tspc_div2, loaded by a third, driven at the tank's
+* smallest swing (0.2 V peak a side at ss, bcs passives, 125 C) through 50 Ohm. The tank's frequency
+* steps with its phase continuous: 4.0 GHz to 12 ns, then 5 ns each at 4.25, 4.5, 4.75 and 5.0 GHz,
+* then the phase holds and the copy idles. cml2cmos starts with its output stuck and must recover
+* in the first step
+.param tank=0.2
+vsweep_supply vsw 0 dc {vdd}
+isweep_bias vsw sib 100u
+bsweep_phase sph 0 v=pwl(time, 0, 0, 12n, 48, 17n, 69.25, 22n, 91.75, 27n, 115.5, 32n, 140.5)
+bsweep_p stp 0 v=0.6 + tank * sin(2 * pi * v(sph))
+bsweep_n stn 0 v=0.6 - tank * sin(2 * pi * v(sph))
+rsweep_p stp stankp 50
+rsweep_n stn stankn 50
+xs_div stankp stankn sdivp sdivn sib vsw 0 cml_div2
+xw_sdivp sdivp 0 cparasitic c=10f
+xw_sdivn sdivn 0 cparasitic c=10f
 vm_sweep vddr vr_sweep dc 0
-xs_c2c sinp sinn sclk vr_sweep 0 cml2cmos
+xs_c2c sdivp sdivn sclk vr_sweep 0 cml2cmos
 xs_t1 sclk sout soutb vr_sweep 0 tspc_div2
 xs_t2 sout sload sloadb vr_sweep 0 tspc_div2
+.ic v(xs_c2c.ap)=0 v(xs_c2c.an)={0.9 * vdd} v(xs_c2c.zn)=0 v(xs_c2c.zp)={0.9 * vdd} v(xs_div.qm)={vdd} v(xs_div.qmb)={vdd - 0.4}
 
 .option method=trap
 .control
@@ -105,25 +104,32 @@ end
 let count_ok = bad eq 0
 echo "count_ok = $&count_ok"
 
-* FIRST-STAGE SWEEP: output period 2 / fin within a quarter of an input period
+* RANGE: the highest tank step up to which every step divides by 4 at sout, the period within a
+* quarter of an input period, judged over each step's last 4 ns
 let above = v(sout) gt mid
 let rise = (above[1,n-1] - above[0,n-2]) gt 0.5
 let fmax_ghz = 0
+let passing = 1
 let j = 0
 while j < 5
-  let f_ghz = 2.0 + 0.2 * j
+  let f_ghz = 4.0 + 0.25 * j
   let f = f_ghz * 1e9
-  let t1 = 10e-9 + j * 10e-9 + 3 / f
-  let t2 = 20e-9 + j * 10e-9
+  let t2 = 12e-9 + j * 5e-9
+  let t1 = t2 - 4e-9
   let r = rise * (tt gt t1) * (tt lt t2)
   let count = mean(r) * length(r)
   let tfirst = vecmin(r * tt + (1 - r))
   let tlast = vecmax(r * tt)
+  let good = 0
   if count > 2
     let period = (tlast - tfirst) / (count - 1)
-    if abs(period * f - 2) < 0.25
-      let fmax_ghz = f_ghz
+    if abs(period * f - 4) < 0.25
+      let good = 1
     end
+  end
+  let passing = passing * good
+  if passing > 0.5
+    let fmax_ghz = f_ghz
   end
   let j = j + 1
 end

@@ -598,10 +598,10 @@ DETECTOR_DN = flip_flop_stages("pfd_dn", "xffd", "v(xpfd.qd)") + [
 PATH_CML = "cml_div2"
 PATH_CML_PROBE = "cml_diff"
 PATH_STAGES = [
-    ("cml2cmos", Stage("cml2cmos_yn", "v(xc2c.yn)", "cml2cmos", ("xmn_sbn", "xmp_sbn"), "yn", "rise",
+    ("cml2cmos", Stage("cml2cmos_yn", "v(xc2c.yn)", "cml2cmos", ("xmn_an", "xmp_an"), "yn", "rise",
                        {"an": ("min", "v(xc2c.an)")})),
-    ("cml2cmos", Stage("cml2cmos_zn", "v(xc2c.zn)", "cml2cmos", ("xmn_gn", "xmp_gn", "xmn_ln", "xmp_ln"), "zn",
-                       "fall", {"yn": ("max", "v(xc2c.yn)"), "zp": ("max", "v(xc2c.zp)")})),
+    ("cml2cmos", Stage("cml2cmos_zn", "v(xc2c.zn)", "cml2cmos", ("xmn_bn", "xmp_bn"), "zn", "fall",
+                       {"yn": ("max", "v(xc2c.yn)")})),
     ("cml2cmos", Stage("cml2cmos_out", "v(clk2g)", "cml2cmos", ("xmn_out", "xmp_out"), "out", "rise",
                        {"zn": ("min", "v(xc2c.zn)")})),
     ("tspc_div2", Stage("tspc1_qb", "v(xtspc1.qb)", "tspc_div2", ("xmn_clk3", "xmn_out", "xmp_out"), "qb", "fall",
