@@ -104,6 +104,11 @@ double Loop::frequency(double vctrl) const {
     return params_.frequency(out_.band, vctrl) + offset_hz_;
 }
 
+// what the divider chain counts of the oscillator's frequency
+double Loop::counted(double hz) const {
+    return divider_limit_hz_ > 0 && hz > divider_limit_hz_ ? divider_counted_hz_ : hz;
+}
+
 // vctrl dt into the present interval: the preset's exponential, or the filter's exact step
 double Loop::trajectory(double dt, double i) const {
     if (out_.lf_preset)
@@ -120,7 +125,7 @@ double Loop::phase_gain(double dt, double i) const {
     const double h = dt / steps;
     double cycles = 0;
     for (int s = 0; s < steps; ++s)
-        for (int n = 0; n < 3; ++n) cycles += kWeights[n] * frequency(trajectory((s + kNodes[n]) * h, i));
+        for (int n = 0; n < 3; ++n) cycles += kWeights[n] * counted(frequency(trajectory((s + kNodes[n]) * h, i)));
     return cycles * h;
 }
 
@@ -131,10 +136,10 @@ double Loop::next_crossing(double horizon, double i) const {
     if (remaining <= 0) return now_;
     if (std::isfinite(horizon) && phase_gain(horizon, i) < remaining) return kNever;
 
-    double dt = remaining / frequency(filter_.vctrl);
+    double dt = remaining / counted(frequency(filter_.vctrl));
     for (int k = 0; k < 40; ++k) {
         const double error = phase_gain(dt, i) - remaining;
-        dt -= error / frequency(trajectory(dt, i));
+        dt -= error / counted(frequency(trajectory(dt, i)));
         if (std::fabs(error) < 1e-10) break;
     }
     return now_ + std::max(dt, 0.0);

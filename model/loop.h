@@ -66,6 +66,11 @@ class Loop {
     void step_reference(double seconds);       // later edges move by seconds
     void set_frequency_offset(double hz) { offset_hz_ = hz; }
     void set_stuck_frequency(double hz) { stuck_hz_ = hz; }  // 0 releases it
+    // A divider chain past its range: above limit_hz it counts counted_hz (0 releases it)
+    void set_divider_limit(double limit_hz, double counted_hz) {
+        divider_limit_hz_ = limit_hz;
+        divider_counted_hz_ = counted_hz;
+    }
     void set_tuning(const std::array<Table, kBands>& tune) { params_.tune = tune; }
     void set_host_bus(bool sel, bool we, int addr, int wdata);
     void wait_host_edges(int rising_edges);
@@ -107,6 +112,7 @@ class Loop {
     void advance(double t, double current);
     double current() const;
     double frequency(double vctrl) const;
+    double counted(double hz) const;
     double trajectory(double dt, double current) const;
     double phase_gain(double dt, double current) const;
     double next_crossing(double horizon, double current) const;
@@ -145,6 +151,7 @@ class Loop {
     double phase_ = 0;              // oscillator cycles since it started
     double target_ = 8.0;           // phase of the prescaler's next rising edge
     double offset_hz_ = 0, stuck_hz_ = 0;
+    double divider_limit_hz_ = 0, divider_counted_hz_ = 0;
     bool osc_running_ = false, vddr_ok_ = false;
     int johnson_ = 0;               // index into 00 01 11 10
     long osc_gen_ = 0, vddr_gen_ = 0, div_gen_ = 0;

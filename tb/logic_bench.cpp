@@ -250,6 +250,36 @@ Outcome cal_fail(Case& c) {
     return outcome;
 }
 
+// A divider chain that counts low above a frequency: the search may lock on the band that a
+// full-range chain gives, or raise cal_fail, and never locks on another band.
+Outcome divider_limit(Case& c) {
+    const double run = c.number("run_us") * 1e-6;
+    const double limit = c.number("divider_limit_hz");
+    const double counted = c.number("divider_counted_hz");
+    const Params params = c.params();
+    c.finish();
+    Bench reference(params);
+    const ColdStart good = reference.start(run);
+    Outcome outcome;
+    outcome.check(good.done, "the full-range chain did not lock within " + us(run));
+    Bench bench(params);
+    bench.loop.set_divider_limit(limit, counted);
+    bench.start(run);
+    const double end = bench.loop.now();
+    const bool locked = bench.ever(&ControllerOutputs::locked, true, 0, end);
+    const bool failed = bench.level_at(&ControllerOutputs::cal_fail, end);
+    const int band = bench.loop.outputs().band;
+    outcome.check(locked || failed, "neither locked nor cal_fail by " + us(run));
+    outcome.check(!locked || band == good.band,
+                  "locked on band " + std::to_string(band) + ", the full-range chain locks on " + std::to_string(good.band));
+    outcome.check(!(locked && failed), "locked with cal_fail raised");
+    outcome.note = std::string(locked ? "locked" : failed ? "cal_fail" : "neither") + ", band " + std::to_string(band) +
+                   " (full range: band " + std::to_string(good.band) + "), vctrl " +
+                   std::to_string(bench.loop.vctrl()) + " V, " + std::to_string(bench.loop.oscillator_hz() * 1e-9) +
+                   " GHz, lol " + std::to_string(bench.loop.outputs().lol);
+    return outcome;
+}
+
 // The offset is given in Hz, or as the number of cycles that wide stays low while the
 // divider edge drifts through the detector's window (wide_lead_s + wide_lag_s).
 Outcome stuck(Case& c) {
@@ -567,7 +597,7 @@ Outcome bringup(Case& c) {
 
 const std::map<std::string, std::function<Outcome(Case&)>> kScenarios = {
     {"bringup", bringup},
-    {"coldstart", coldstart}, {"cal_fail", cal_fail}, {"stuck", stuck}, {"ref_stop", ref_stop},
+    {"coldstart", coldstart}, {"cal_fail", cal_fail}, {"divider_limit", divider_limit}, {"stuck", stuck}, {"ref_stop", ref_stop},
     {"slip", slip}, {"band_step", band_step}, {"window_sweep", window_sweep},
     {"corrector_settle", corrector_settle}, {"register_guard", register_guard},
     {"q_misread", q_misread}, {"q_random", q_random}};

@@ -202,6 +202,28 @@ kept under "Open rows" with every attempt, as the sign-off rules ask.
   the regulator bench does not yet load creg with it, and the oscillator and jitter runs were not
   made on the new stage, so it is not in this sign-off run, and the case stays under
   ``crossings`` in signoff/pending.
+- The NMOS stages were rebuilt and kept. Each half of cml2cmos is now an NMOS common-source input
+  stage (2 um) self-biased through its 40 kOhm feedback resistor, with a 3 um PMOS load whose gate
+  is at vss, then a DC-coupled NMOS gain stage (2 um) with a 1.8 um always-on load, then the output
+  inverter. The keeper is gone. At ss, 1.14 V, -40 C the input stage rests at 0.82 V, and 0.24 V a
+  side at 2.4 GHz gives 0.29 V at its drain and 0.82 V pp at the gain stage. In a deck of cml_div2,
+  cml2cmos and two tspc_div2 on an ideal 0.87 vdd rail, driven by the tank at 0.2 V peak, the cell
+  divided 4.0-5.25 GHz at eight corners and crossings, and at ss, bcs, -40 C also at 0.12 V peak.
+  A gain-stage load of 1.5 um lost 4.75 GHz at ss, wcs, -40 C, and 2.2 um moved the duty to 36 %
+  at ff, wcs, 1.26 V, -40 C. Started with both stages' nodes at the rails (the output stuck), the
+  chain counted right again within 10 ns at the four corners tried (ss with bcs and wcs passives
+  at -40 C, ff, wcs, 1.26 V, -40 C, and typical). cml2cmos now draws 0.58-1.31 mA
+  from vddr (0.29 mA at typical before).
+- The divider bench now also drives a copy of cml_div2, cml2cmos and tspc_div2 from the tank's
+  smallest swing (0.2 V peak a side through 50 Ohm), stepping the tank from 4.0 to 5.0 GHz with its
+  phase continuous, and prints the highest step up to which every step divides (fmax_ghz, in GHz
+  of tank). The copy starts with cml2cmos's output stuck, and the first step's last 4 ns must
+  count right. Its runs (`signoff sim`, schematic, at
+  typ_1p20V_27C, slow_1p14V_125C and fast_1p26V_m40C, and at benches/crossings.toml's four corners,
+  each also at -40 and 125 C) read count_ok 1 and fmax_ghz 5.0, the top of the sweep, at all 21
+  points, against the divider_range rows' 4.75 GHz. The duty of the 2 GHz clock reads 49.8-51.7 %,
+  the stage delay 71-145 ps (96 ps at typical, 182 ps before), and a run takes 1.1-1.3 minutes as
+  before.
 - creg's drive-mirror repair (below) was merged once and taken out again. With vddr at its 0.9
   vddc target, the loop bench at slow (`signoff sim` of the merged tree) stopped in its block fits,
   because the detector fit read the wide flag's sampling delays after ref and after div as 1.44 and
