@@ -14,8 +14,9 @@ ven en 0 dc {vdd}
 * a start for the operating point, which fails at the fast corner without it and at the slow corner
 * from 0.9 or 0.95 vdd; the 60 ns before enable settle what the operating point leaves
 .nodeset v(vddr)={0.92 * vdd}
-* the dividers' state as well: at -40 C the operating point fails without it
-.ic v(tap)=0 v(clk1g)=0 v(div)=0 v(q1)=0 v(q0)=0
+* the dividers' state as well: at -40 C the operating point fails without it, and at typical
+* without cml2cmos's output, which rests near the first tspc_div2's trip point
+.ic v(tap)=0 v(clk1g)=0 v(div)=0 v(q1)=0 v(q0)=0 v(clk2g)=0
 * rst_n and pw_en from the logic on vddr
 vrst rst_n 0 pwl(0 0 5n 0 5.1n {0.9 * vdd})
 vpw_en pw_en 0 pwl(0 0 {ten} 0 {ten + 100p} {0.9 * vdd})

@@ -52,10 +52,13 @@ def enable_time(t, pw_en):
 def count_error(t, vin, vdiv, vddr, start=COUNT_START, ratio=RATIO, slack=END_SLACK):
     """Largest |N - ratio| over the div rising edges from start to the end of the record.
 
-    N counts the input's rising zero crossings from one div rising edge (at half the local
-    vddr) to the next. The open intervals from start to the first div edge and from the last
-    one to the end count only their excess over ratio + slack, so a divider that stops still
-    shows as a large error.
+    N is the length of the interval from one div rising edge (at half the local vddr) to the
+    next, in input periods (the median spacing of the input's rising zero crossings), rounded.
+    Counting the crossings inside the interval instead reads 15 and 17 whenever the chain's delay
+    is a whole number of input periods, since a picosecond of droop moves an input edge across
+    the div edge. The open intervals from start to the first div edge and from the last one to
+    the end count only their excess over ratio + slack, so a divider that stops still shows as a
+    large error.
     """
     t = np.asarray(t, dtype=float)
     if not t[0] <= start < t[-1]:
@@ -66,9 +69,10 @@ def count_error(t, vin, vdiv, vddr, start=COUNT_START, ratio=RATIO, slack=END_SL
         raise MeasureError(f"{len(inputs)} input edges after the start, fewer than one division")
     divs = crossings(t, np.asarray(vdiv, dtype=float) - np.asarray(vddr, dtype=float) / 2, 0.0, "rise")
     divs = divs[divs >= start]
+    period = float(np.median(np.diff(inputs)))
     errors = []
     for a, b in zip(divs[:-1], divs[1:]):
-        errors.append(abs(np.count_nonzero((inputs >= a) & (inputs < b)) - ratio))
+        errors.append(abs(int(round((b - a) / period)) - ratio))
     head_end = divs[0] if len(divs) else t[-1]
     tail_start = divs[-1] if len(divs) else t[-1]
     head = np.count_nonzero(inputs < head_end)

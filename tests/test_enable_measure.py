@@ -112,6 +112,23 @@ def test_worst_count_in_both_orders():
         assert em.count_error(t, vin, clock(t, rises), vddr) == 3
 
 
+def test_div_edges_on_the_input_edges():
+    # the chain's delay a whole number of input periods, with the div edges wandering 2 ps either
+    # side of an input edge: every division is still 16
+    t = time_axis()
+    vin = input_diff(t)
+    vddr = np.full_like(t, VDDR)
+    inputs = em.crossings(t, vin, 0.0, "rise")
+    rises = div_rises()
+    on_edge = np.array([inputs[np.argmin(np.abs(inputs - r))] for r in rises])
+    wander = np.where(np.arange(len(on_edge)) % 2 == 0, 2e-12, -2e-12)
+    assert em.count_error(t, vin, clock(t, on_edge + wander), vddr) == 0
+    # and a missing cycle there still counts
+    late = on_edge + wander
+    late[len(late) // 2:] += T_IN
+    assert em.count_error(t, vin, clock(t, late), vddr) == 1
+
+
 def test_stopped_divider(tmp_path):
     t = time_axis()
     rises = div_rises()
