@@ -56,6 +56,7 @@ xw_q0 q0 0 cparasitic c=20f
 * then the phase holds and the copy idles. cml2cmos starts with its output stuck and must recover
 * in the first step
 .param tank=0.2
+* cml_div2 on a supply of its own, so idd_ma stays the chain's; 100 uA into its diode as from bias
 vsweep_supply vsw 0 dc {vdd}
 isweep_bias vsw sib 100u
 bsweep_phase sph 0 v=pwl(time, 0, 0, 12n, 48, 17n, 69.25, 22n, 91.75, 27n, 115.5, 32n, 140.5)

@@ -47,7 +47,7 @@ xw_q1 q1 0 cparasitic c=20f
 xw_q0 q0 0 cparasitic c=20f
 
 * the dividers' feedback loops have no easy operating point: start them at zero
-.ic v(tap)=0 v(clk1g)=0 v(div)=0 v(q1)=0 v(q0)=0
+.ic v(tap)=0 v(clk1g)=0 v(div)=0 v(q1)=0 v(q0)=0 v(clk2g)=0
 .option method=trap
 .save {vectors}
 .control

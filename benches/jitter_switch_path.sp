@@ -50,7 +50,7 @@ xsw cm clk_adc cm 0 sg13_lv_nmos w=10u l=0.13u ng=1 m=16 as=2.9p ad=2.9p ps=20.5
 xc_load clk_adc 0 cparasitic c=150f
 
 * the dividers' feedback loops have no easy operating point: start them at zero
-.ic v(tap)=0 v(clk1g)=0 v(div)=0 v(q1)=0 v(q0)=0
+.ic v(tap)=0 v(clk1g)=0 v(div)=0 v(q1)=0 v(q0)=0 v(clk2g)=0
 .option method=trap
 .control
 set num_threads=1

@@ -37,7 +37,7 @@ xw_load clk_adc 0 cparasitic c=150f
 * are silent; an initial condition across the tank would fight the coil's DC short
 ikick 0 xip.xpll.outp pwl(0 0 20p 0 30p 1m 80p 1m 90p 0)
 * the dividers' feedback loops have no easy operating point: start them at zero
-.ic v(xip.tap)=0 v(xip.xpll.clk1g)=0 v(div)=0 v(q1)=0 v(q0)=0
+.ic v(xip.tap)=0 v(xip.xpll.clk1g)=0 v(div)=0 v(q1)=0 v(q0)=0 v(xip.xpll.clk2g)=0
 {start}
 .option method=trap
 
