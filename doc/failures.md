@@ -208,22 +208,49 @@ kept under "Open rows" with every attempt, as the sign-off rules ask.
   inverter. The keeper is gone. At ss, 1.14 V, -40 C the input stage rests at 0.82 V, and 0.24 V a
   side at 2.4 GHz gives 0.29 V at its drain and 0.82 V pp at the gain stage. In a deck of cml_div2,
   cml2cmos and two tspc_div2 on an ideal 0.87 vdd rail, driven by the tank at 0.2 V peak, the cell
-  divided 4.0-5.25 GHz at eight corners and crossings, and at ss, bcs, -40 C also at 0.12 V peak.
-  A gain-stage load of 1.5 um lost 4.75 GHz at ss, wcs, -40 C, and 2.2 um moved the duty to 36 %
-  at ff, wcs, 1.26 V, -40 C. Started with both stages' nodes at the rails (the output stuck), the
-  chain counted right again within 10 ns at the four corners tried (ss with bcs and wcs passives
-  at -40 C, ff, wcs, 1.26 V, -40 C, and typical). cml2cmos now draws 0.58-1.31 mA
-  from vddr (0.29 mA at typical before).
+  divided 4.0-5.25 GHz at eight corners and crossings, and at ss, bcs, -40 C also at 0.12 V peak. A
+  gain-stage load of 1.5 um lost 4.75 GHz at ss, wcs, -40 C, and 2.2 um moved the duty to 36 % at
+  ff, wcs, 1.26 V, -40 C. Started with both stages' nodes at the rails (the output stuck), the
+  chain counted right again within 10 ns at the four corners tried (ss with bcs and wcs passives at
+  -40 C, ff, wcs, 1.26 V, -40 C, and typical). cml2cmos now draws 0.58-1.32 mA from vddr (0.29 mA
+  at typical before).
 - The divider bench now also drives a copy of cml_div2, cml2cmos and tspc_div2 from the tank's
   smallest swing (0.2 V peak a side through 50 Ohm), stepping the tank from 4.0 to 5.0 GHz with its
-  phase continuous, and prints the highest step up to which every step divides (fmax_ghz, in GHz
-  of tank). The copy starts with cml2cmos's output stuck, and the first step's last 4 ns must
-  count right. Its runs (`signoff sim`, schematic, at
-  typ_1p20V_27C, slow_1p14V_125C and fast_1p26V_m40C, and at benches/crossings.toml's four corners,
-  each also at -40 and 125 C) read count_ok 1 and fmax_ghz 5.0, the top of the sweep, at all 21
-  points, against the divider_range rows' 4.75 GHz. The duty of the 2 GHz clock reads 49.8-51.7 %,
-  the stage delay 71-145 ps (96 ps at typical, 182 ps before), and a run takes 1.1-1.3 minutes as
-  before.
+  phase continuous, and prints the highest step up to which every step divides (fmax_ghz, in GHz of
+  tank). The copy starts with cml2cmos's output stuck, and the first step's last 4 ns must count
+  right. Its runs (`signoff sim`, schematic, f0d1430, at typ_1p20V_27C, slow_1p14V_125C and fast_1p26V_m40C,
+  and at benches/crossings.toml's four corners, each also at -40 and 125 C) read count_ok 1 and
+  fmax_ghz 5.0, the top of the sweep, at all 21 points, against the divider_range rows' 4.75 GHz.
+  The duty of the 2 GHz clock reads 49.8-51.7 %, the stage delay 71-145 ps (96 ps at typical, 182
+  ps before), and a run takes 1.1-1.3 minutes as before.
+- On the new cml2cmos the enable bench found no transient operating point at typical, since the
+  stage's output rests near the first tspc_div2's trip point while the bench holds that stage's
+  output at 0. It now also starts cml2cmos's output at 0, as do the divider fit, the path's
+  switching deck for the jitter estimate and the ripple and loop_ip decks, since the divider fit's
+  operating point stalled in the model bench the same way (the ripple and loop benches were not run
+  on the new stage). At fast the enable bench then read count_error 1, with every div period 8.000
+  ns within 5 ps: the chain's delay there is a whole number of input periods, so each div edge fell
+  within 8 ps of an input edge, and the enable's droop moved one input edge across a div edge (17
+  input edges in one division, 15 in a later one). count_error now takes each division's length in
+  input periods, which a missing or extra cycle moves by a whole period, and a test holds the case.
+  The same waveform reads 0.
+- With both mends the enable bench reads count_error 0 at ss, 1.14 V, -40 C (droop 6.28 mV, vddr
+  1.023 V) and at typical, slow and fast (droop 10.65, 12.72 and 8.93 mV; `signoff sim`, extracted
+  pw_core, b567ea6). The regulator bench at slow reads dropout 122.0 mV at its 3 mA (129.0 mV at
+  1.26 V, 125 C). It has no load parameter, so a copy of its deck drawing 0.6 mA more throughout,
+  the whole of cml2cmos's current at slow, read 123.1 and 129.8 mV against 140 mV, rejection 17.4
+  dB and regulation -11.1 mV. Note that the crossing ss, bcs, 1.26 V, 125 C read 135.4 mV in the
+  regulator's own crossing runs and was not run with the added load. The oscillator bench at
+  typical reads fmin 3.6132 GHz, fmax 4.4248 GHz, overlap 186.91 MHz and stress 1.3508 V, against
+  3.6132, 4.4245, 186.80 and 1.3510 with the old cml2cmos in the same deck.
+- The model bench at typical on the new stage (`signoff sim` of bench model, schematic but for the
+  extracted pw_core, 6006fc3, 10.4 minutes, 28.6 CPU-minutes) estimates the jitter at 521.98 fs
+  against 493 fs before and cml2cmos's edge at 165.7 fs against 162 fs (estimates from simulated
+  sensitivities and device noise). cml2cmos's share is 74.1 fs. The largest shares are the pump
+  (280.2 fs), creg on the dividers (249.7 fs) and on the sampling path (232.2 fs) and the filter
+  resistor (184.3 fs). The 493 fs came from an earlier tree's model run, and no model run of this
+  tree with the old stage was made, so the 29 fs rise is not apportioned. coldstart reads 8.06 us,
+  bandwidth 1.55 MHz and phase margin 58.5 deg.
 - creg's drive-mirror repair (below) was merged once and taken out again. With vddr at its 0.9
   vddc target, the loop bench at slow (`signoff sim` of the merged tree) stopped in its block fits,
   because the detector fit read the wide flag's sampling delays after ref and after div as 1.44 and

@@ -911,6 +911,45 @@ were run again at the slow corner (`signoff sim signoff/copwcl.toml enable` and 
 in 84d15bb). The enable bench reads count_error 0 and a droop of 14.0 mV on a 1.019 V vddr, and the
 divider bench counts right at 125 C (fmax 2.8 GHz, the top of its sweep) and at -40 C (2.2 GHz).
 
+### After the cml2cmos repair
+
+cml2cmos now has NMOS common-source stages with always-on PMOS loads and no keeper
+(doc/failures.md), and the divider bench also sweeps a copy of cml_div2, cml2cmos and tspc_div2
+from the tank's smallest swing, 4.0 to 5.0 GHz in 0.25 GHz steps (fmax_ghz, rows divider_range and
+divider_range_temp_ends at 4.75 GHz). The figures below are schematic `signoff sim` runs of the
+divider bench at each corner's own temperature and at -40 and 125 C (commit f0d1430), and of the
+enable bench at its corner (extracted pw_core, commit b567ea6).
+
+| corner | count_ok | fmax_ghz | duty_cml2cmos_pct | cml2cmos current (mA) | enable_count |
+|---|---|---|---|---|---|
+| typ_1p20V_27C | 1 | 5.0 | 50.9-51.7 | 0.86-0.88 | 0 |
+| slow_1p14V_125C | 1 | 5.0 | 50.5-51.1 | 0.59-0.60 | 0 |
+| fast_1p26V_m40C | 1 | 5.0 | 50.8-51.0 | 1.30-1.31 | 0 |
+| slow_1p14V_m40C | 1 | 5.0 | 50.5-51.1 | 0.59-0.60 | 0 |
+| fast_1p14V_125C | 1 | 5.0 | 49.8-50.5 | 0.95-0.99 | not run |
+| slowmos_fastrc_1p14V_125C | 1 | 5.0 | 49.9-50.4 | 0.58-0.60 | not run |
+| fastmos_slowrc_1p26V_m40C | 1 | 5.0 | 50.7-51.0 | 1.31-1.32 | not run |
+
+- fmax_ghz reads 5.0, the top of the sweep, at every point, so the chain divides past the
+  oscillator's highest band at vmid plus 5 % with at least 0.25 GHz to spare. At ss, bcs passives,
+  1.14 V, -40 C it divided 4.0 but not 4.1 GHz before.
+- The enable bench at ss, 1.14 V, -40 C counts right (count_error 0, droop 6.28 mV, vddr
+  1.023 V), where it miscounted 117 cycles before. Its droop reads 10.65, 12.72 and 8.93 mV at
+  typical, slow and fast. These runs start cml2cmos's output at 0 and count each division in
+  input periods (doc/failures.md).
+- The regulator bench at slow reads dropout 122.0 mV at 3 mA (129.0 mV at 1.26 V, 125 C) against
+  140 mV. The bench has no load parameter, so a copy of its deck with 0.6 mA more drawn from vddr
+  throughout (the whole of cml2cmos's current at slow, more than it added) read 123.1 mV and
+  129.8 mV, rejection 17.4 dB (18.6 dB before) and regulation -11.1 mV.
+- The oscillator bench at typical, where cml2cmos loads cml_div2, reads fmin 3.6132 GHz, fmax
+  4.4248 GHz, overlap 186.91 MHz and stress 1.3508 V at 27 C. The same deck with the old
+  cml2cmos read 3.6132 GHz, 4.4245 GHz, 186.80 MHz and 1.3510 V, so the rows do not move. At
+  -40 and 125 C osc_taps, osc_pushing and osc_kvco_window read 0.33-0.61 mV, -1.6 to +6.0 MHz/V
+  and 33.9-72.5 % (osc_kvco_window stays pending).
+- The model bench at typical (6006fc3, 10.4 minutes, 28.6 CPU-minutes on 4 processes) estimates
+  the jitter at 521.98 fs (493 fs before) and cml2cmos's edge at 165.7 fs (162 fs before), from
+  simulated sensitivities and device noise (doc/failures.md).
+
 ## Temperature ramp after calibration (`make ramp`)
 
 The band found at -40 C must hold lock up to 125 C and back without a new search (design review
