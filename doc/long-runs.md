@@ -940,7 +940,9 @@ enable bench at its corner (extracted pw_core, commit b567ea6).
 - The regulator bench at slow reads dropout 122.0 mV at 3 mA (129.0 mV at 1.26 V, 125 C) against
   140 mV. The bench has no load parameter, so a copy of its deck with 0.6 mA more drawn from vddr
   throughout (the whole of cml2cmos's current at slow, more than it added) read 123.1 mV and
-  129.8 mV, rejection 17.4 dB (18.6 dB before) and regulation -11.1 mV.
+  129.8 mV, rejection 17.4 dB (18.6 dB before) and regulation -11.1 mV. At ss, bcs passives,
+  1.26 V, 125 C, the worst point of the dropout rows, it read 136.6 mV (135.4 mV without the added
+  load), so creg keeps 3.4 mV of headroom there.
 - The oscillator bench at typical, where cml2cmos loads cml_div2, reads fmin 3.6132 GHz, fmax
   4.4248 GHz, overlap 186.91 MHz and stress 1.3508 V at 27 C. The same deck with the old
   cml2cmos read 3.6132 GHz, 4.4245 GHz, 186.80 MHz and 1.3510 V, so the rows do not move. At
