@@ -27,39 +27,39 @@ controller (rtl/): ref_in, div, q1 q0, wide in; band, enables, cp_en, lf_preset,
 ## Results
 
 <!-- BEGIN results: written by make datasheet (scripts/datasheet.py), edit doc/datasheet.in.md instead -->
-Worst figure of each row of the specification over every corner, from the sign-off run of 3052358.
+Worst figure of each row of the specification over every corner, from the sign-off run of 86d764e.
 Every corner, the project's own rows and the stretch rows are in doc/datasheet.md.
 
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
-| osc_low | <= 3.9 GHz | 3.73 | fast_1p26V_m40C | schematic | met |
-| osc_high | >= 4.1 GHz | 4.313 | slow_1p14V_125C | schematic | met |
-| osc_overlap | >= 1 MHz | 156.4 | slow_1p14V_125C | schematic | met |
-| osc_stress | <= 1.6 V | 1.376 | fast_1p26V_m40C | schematic | met |
-| spur | <= -42 dBc | -69.3 | slow_1p14V_125C | schematic | met |
-| coldstart | <= 20 us | 8.55 | fast_1p26V_m40C | model | met |
-| loop_bandwidth | 1 to 2.2 MHz | 1.169 | fast_1p26V_m40C | model | met |
-| phase_margin | >= 50 deg | 56.63 | fast_1p26V_m40C | model | met |
-| jitter | <= 1500 fs rms | 562.7 | typ_1p20V_27C | model, estimate (extracted pw_core on the sampling path) | met |
-| duty | <= 1.5 % | 0.5097 | typ_1p20V_27C, duty_in=25 | extracted pw_core, rest schematic | met |
-| duty_mismatch | <= 1.5 % | 1.437 | typ_1p20V_27C, duty_in=25, sample 13 | extracted pw_core, rest schematic | met |
-| settle | <= 400 ns | 165.7 | slow_1p14V_125C, duty_in=50 | extracted pw_core, rest schematic | met |
-| ripple_dj | <= 15 ps pp | 13.14 | slow_1p14V_125C | extracted pw_core, rest schematic | met |
-| lock_typical | <= 20 ps | 15.59 | typ_1p20V_27C | schematic, settling run | met |
-| lock_corners | <= 20 ps | 23.23 | slow_1p14V_125C | schematic, settling run | open, missed |
+| osc_low | <= 3.9 GHz | 3.719 | fast_1p26V_m40C | schematic | met |
+| osc_high | >= 4.1 GHz | 4.31 | slow_1p14V_125C | schematic | met |
+| osc_overlap | >= 1 MHz | 159.3 | slow_1p14V_125C | schematic | met |
+| osc_stress | <= 1.6 V | 1.375 | fast_1p26V_m40C | schematic | met |
+| spur | <= -42 dBc | -69.5 | slow_1p14V_125C | schematic | met |
+| coldstart | <= 20 us | 8.726 | fast_1p26V_m40C | model | met |
+| loop_bandwidth | 1 to 2.2 MHz | 1.076 | fast_1p26V_m40C | model | met |
+| phase_margin | >= 50 deg | 55.78 | fast_1p26V_m40C | model | met |
+| jitter | <= 1500 fs rms | 520.6 | typ_1p20V_27C | model, estimate (extracted pw_core on the sampling path) | met |
+| duty | <= 1.5 % | 0.5272 | slow_1p14V_125C, duty_in=25 | extracted pw_core, rest schematic | met |
+| duty_mismatch | <= 1.5 % | 1.491 | typ_1p20V_27C, duty_in=50, sample 5 | extracted pw_core, rest schematic | met |
+| settle | <= 400 ns | 177.7 | slow_1p14V_125C, duty_in=50 | extracted pw_core, rest schematic | met |
+| ripple_dj | <= 15 ps pp | 6.618 | slow_1p14V_125C | extracted pw_core, rest schematic | met |
+| lock_typical | <= 20 ps | 1.284 | typ_1p20V_27C | schematic, settling run | met |
+| lock_corners | <= 20 ps | 9.808 | slow_1p14V_125C | schematic, settling run | met |
 | lock_count | <= 0 cycles | 0 | typ_1p20V_27C | extracted pw_core, rest schematic | met |
 | lock_sign | >= 1 | 1 | typ_1p20V_27C | extracted pw_core, rest schematic | met |
-| power | <= 36 mW | 9.989 | typ_1p20V_27C | extracted pw_core, rest schematic | met |
-| model_agreement | <= 20 % of step | 10.2 | slow_1p14V_125C | model against transistors | met |
-| logic_bench | <= 0 | 0 | typ_1p20V_27C | RTL | met |
-| logic_cases | >= 6 | 29 | typ_1p20V_27C | RTL | met |
+| power | <= 36 mW | 10.75 | typ_1p20V_27C | extracted pw_core, rest schematic | met |
+| model_agreement | <= 20 % of step | 16.1 | typ_1p20V_27C | model against transistors | met |
+| logic_bench | <= 0 | 1 | typ_1p20V_27C | RTL | open, missed |
+| logic_cases | >= 6 | 34 | typ_1p20V_27C | RTL | met |
 | logic_reset | <= 0 | 0 | typ_1p20V_27C | RTL | met |
 | flow_route | <= 0 | 0 | typ_1p20V_27C | layout of the controller (OpenROAD) | met |
-| flow_setup_slow | >= 0 ns | 0.9414 | typ_1p20V_27C | layout of the controller (OpenROAD) | met |
-| flow_hold_slow | >= 0 ns | 0.3044 | typ_1p20V_27C | layout of the controller (OpenROAD) | met |
-| flow_setup_fast | >= 0 ns | 1.173 | typ_1p20V_27C | layout of the controller (OpenROAD) | met |
-| flow_hold_fast | >= 0 ns | 0.0891 | typ_1p20V_27C | layout of the controller (OpenROAD) | met |
-| core_duty | <= 1.5 % | 0.5103 | sf_1p14V_m40C, duty_in=50 | extracted pw_core | met |
+| flow_setup_slow | >= 0 ns | 0.9402 | typ_1p20V_27C | layout of the controller (OpenROAD) | met |
+| flow_hold_slow | >= 0 ns | 0.3011 | typ_1p20V_27C | layout of the controller (OpenROAD) | met |
+| flow_setup_fast | >= 0 ns | 1.177 | typ_1p20V_27C | layout of the controller (OpenROAD) | met |
+| flow_hold_fast | >= 0 ns | 0.0962 | typ_1p20V_27C | layout of the controller (OpenROAD) | met |
+| core_duty | <= 1.5 % | 0.5102 | sf_1p14V_m40C, duty_in=50 | extracted pw_core | met |
 <!-- END results -->
 
 Rows that are not met stand in `signoff/pending` with their best figures and reasons, with the

@@ -290,6 +290,75 @@ samples started at the lock voltage (`make mismatch-lock`) would save about 17 C
 locked duty_mismatch row names the corrector bench. The README's table is still that of the run
 of 3052358, since the run of 5adaeaa carried a design since changed.
 
+### The run of 86d764e, with the faster oscillator fits
+
+One `bash .ci/run` of 86d764e on a clean clone with an empty HOME and nothing beside it, on 8
+cores with nothing else running, took 53.6 minutes and 402 CPU-minutes (`/usr/bin/time`): 46.4
+minutes for copwcl's rows, 5.5 for its faults, and pw_core's run beside them (15.3 minutes for its
+15 core runs). Every row passed or stood in signoff/pending except the fault
+count_sync_no_falling, whose logic_bench row already failed on the listed case divider_limit_typ;
+the fault now stands in signoff/pending as signoff asks, and no circuit changed for it. Read by
+`scripts/bench_minutes.py`:
+
+| bench | runs | minutes a run | CPU-minutes in all | time-out (minutes) |
+|---|---|---|---|---|
+| loop | 3 | 31.9-34.0 | 86.9 | 90 |
+| model | 3 | 17.2-27.1 | 73.6 | 90 |
+| ripple | 1 | 23.0 | 15.7 | 90 |
+| pump | 3 | 6.3-7.0 | 29.3 | 40 |
+| corrector | 69 | 0.9-2.9 | 89.4 (wall) | 15 |
+| oscillator | 9 | 4.0-7.1 | 46.1 (wall) | 15 |
+| enable | 3 | 3.6-4.7 | 12.7 (wall) | 25 |
+| detector | 9 | 2.0-2.6 | 19.2 (wall) | 15 |
+| divider | 9 | 1.4-1.6 | 13.5 (wall) | 15 |
+| pump_offset | 12 | 0.4-0.6 | 6.1 (wall) | 5 |
+| bias_start | 12 | 0.1 | 1.3 (wall) | 1 |
+| regulator | 15 | 0.1 | 1.6 (wall) | 3 |
+| flow | 1 | 16.9 | 9.8 | 20 |
+| logic | 1 | 0.1 | 0.1 | 3 |
+| fault pump_half_current (pump) | 3 | 5.2-5.4 | 32.5 | 40 |
+| fault div4_feedback (divider) | 3 | 1.7-1.8 | 5.2 (wall) | 15 |
+| fault count_sync_no_falling (logic) | 1 | 0.1 | 0.1 | 3 |
+| pw_core: core | 15 | 1.4-2.4 | 28.3 (wall) | 15 |
+
+Against the run of 5adaeaa the CPU fell by 69 minutes (471 to 402) and the wall time by 11
+(64.7 to 53.6), although the run gained the divider's range sweep, the bias power-down copy and
+the regulator's temperature and supply ends. The cuts come from the design:
+
+- The varactor gates' bias resistors went from 30 to 7.5 kOhm, so the gates settle in about 15 ns
+  and every oscillator fit's long runs are 120 and 80 ns (300 and 200 before) and the model's start
+  run 240 ns. Alone at typical the loop bench took 22.1 CPU-minutes against 25.5 and the pump
+  bench 7.5 against about 10; in this run the loop bench took 86.9 CPU-minutes against 103.3, the
+  pump bench 29.3 against 37.3 and the model-row fault 32.5 against 36.7.
+- The ripple bench's window is one ripple period (two before), and its fit is shorter: 15.7
+  CPU-minutes and 23.0 minutes against 26.0 and 33.8.
+- The corrector's 69 runs took 89.4 wall-minutes against 119.7 for 75, since the re-arm's
+  temperature-end rows are no longer in the run and its runs shared the machine with fewer
+  processes.
+
+The targets are still missed: 402 CPU-minutes against 300 (102 over), 53.6 minutes against 40
+(13.6 over, 8.6 over the 45 that the crossing rows allow), and the loop (32-34 minutes), model
+(27 at typical) and ripple (23) benches over 20 minutes a corner under the run's load. Alone they
+take 13-15, 12 and 7 minutes. The run is bound by its CPU: sharing 8 cores among 20-30 ngspice
+processes also raised each bench's CPU by about a quarter over its figure alone (the model bench
+at slow 19.8 against 15.7 CPU-minutes). The largest items left are the loop bench's 3 us
+settling runs (about 10 CPU-minutes a corner alone), the model bench's band table (16 bands of
+five 20 ns points, about 9.5 a corner) and the 60 mismatch samples of duty_mismatch (about 45).
+
+Figures that moved against the README's earlier table, and why (each from this run, schematic
+blocks with the extracted pw_core, jitter and phase noise as estimates):
+
+- lock_typical and lock_corners: div now reaches the detector through two inverters on vdda, and
+  the loop settles within a few ps of zero offset (doc/failures.md, fifth attempt).
+- jitter 520.6 fs (484.4 in the run of 5adaeaa). By source (scripts/plot_noise.py on both runs'
+  noise files) the oscillator's share rose from 125 to 145 fs, since the faster varactor gates
+  pass more of the tail's noise (-113.84 dBc/Hz at 1 MHz against -115.06), and creg's noise shared
+  by the oscillator and the dividers from 208 to 250 fs on the regulator's drive-mirror repair;
+  creg's output noise on the sampling edge went from 225 to 232 fs and the pump's from 269 to
+  272 fs.
+- ripple_dj 6.6 ps on the regulator's drive-mirror repair and the new cml2cmos (13.7 before).
+- power 10.75 mW at typical: cml2cmos's NMOS gain stages draw 0.6-1.3 mA more from vddr.
+
 ### Where a run's CPU goes
 
 One extracted core run at typical (the core bench's deck from a sign-off run folder, alone, 140 s)
