@@ -544,13 +544,15 @@ def edge_sources(env, folder, vddr):
     """
     vdd = float(env["SIGNOFF_VDD"])
     fields = dict(common_fields(env), VDDR=f"{vddr:.4f}", REF10=f"{0.1 * vdd:.4f}", REF50=f"{0.5 * vdd:.4f}",
-                  DIV10=f"{0.1 * vddr:.4f}", DIV50=f"{0.5 * vddr:.4f}", SWEEP=NOISE_SWEEP)
+                  REF90=f"{0.9 * vdd:.4f}", DIV10=f"{0.1 * vddr:.4f}", DIV50=f"{0.5 * vddr:.4f}",
+                  SWEEP=NOISE_SWEEP)
     log = simulate(folder, "noise_edges", fill("jitter_noise_edges.sp", fields))
-    figures = log_figures(log, ["refbuf_rise_s", "div_rise_s", "refbuf_current_a", "div_current_a"])
+    stages = (("refbuf", "refbuf"), ("div4_out", "div"), ("div_level", "lvl"), ("div_drive", "drv"))
+    figures = log_figures(log, [f"{stage}_{what}" for _, stage in stages for what in ("edge_s", "current_a")])
     result = {}
-    for name, stage in (("refbuf", "refbuf"), ("div4_out", "div")):
+    for name, stage in stages:
         freq, psd = read_spectrum(folder, f"{stage}_noise.txt")
-        variance = edge_variance(log_interp(1e9, freq, psd), figures[f"{stage}_rise_s"],
+        variance = edge_variance(log_interp(1e9, freq, psd), figures[f"{stage}_edge_s"],
                                  figures[f"{stage}_current_a"])
         result[name] = (variance, (2 * math.pi * FREF) ** 2 * 2 * variance / FREF)
     return result
