@@ -16,7 +16,8 @@ export CORNERS = slow fast
 
 # FLOORPLAN
 export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.60
+# below 0.6 the router clears its last spacing violation in a few passes, not fifteen
+export PLACE_DENSITY = 0.50
 export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl
 
 # CLOCK TREE

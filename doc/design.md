@@ -196,7 +196,11 @@ openroad session, with a 5 % derate. In a `signoff sim` run of the bench at its 
 (build/signoff/flowtry, the routed layout with the flow's RCX) the router left no violation, setup
 and hold slack read 0.941 and 0.304 ns at slow (1.08 V, 125 C) and 1.173 and 0.089 ns at fast
 (1.32 V, -40 C), and the run took 3.5 minutes on 2 cores. Both corners read the flow's one RCX
-extraction. The flow's own `make lvs` fails as installed and is not used.
+extraction. At a placement density of 0.6 the router later spent fifteen passes on one Metal3
+spacing violation (9.9 CPU-minutes for the flow, 16.9 minutes in the sign-off run of 86d764e).
+At 0.5 it finished in five passes with no violation, 6.3 CPU-minutes and 5.5 minutes alone on
+2 cores, with setup and hold slack of 0.946 and 0.292 ns at slow and 1.176 and 0.089 ns at fast
+(`python3 scripts/flow_bench.py` on a copy of 09707b1 with the density set to 0.5). The flow's own `make lvs` fails as installed and is not used.
 
 ## Bring-up code
 
