@@ -99,7 +99,8 @@ CPU-minutes a corner instead of the model bench's 20-25.
 
 The jitter estimate is made at typical. The oscillator's impulse sensitivity function comes from
 25 small charge kicks in one transient, and its device noise from .noise at 16 points of the cycle.
-The pump, the filter resistor, the reference buffer, div4 and creg's noise on the dividers and the
+The pump, the filter resistor, the reference buffer, div's edge to the detector (div4's output
+stage and the inv_2 and inv_4 that carry it onto vdda) and creg's noise on the dividers and the
 sampling path come from .noise. The model shapes each by the fitted loop and integrates 10 kHz to
 50 MHz on the sampling edge.
 
