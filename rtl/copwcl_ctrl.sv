@@ -108,17 +108,21 @@ module copwcl_ctrl (
 
   // SEQUENCER
   logic search_start, search_finish, searching, tracking, lol_flag, loss;
+  logic search_fail, acquire_fail;
 
   seq sequencer (
     .clk(clk_ref), .rst_n(ref_rst_n), .hold_n(hold_n),
     .auto_mode(auto_mode), .bias_req(bias_req), .vco_req(vco_req), .creg_req(creg_req),
     .search_req(search_req), .vddr_wait(vddr_wait),
-    .search_finish(search_finish), .search_fail(cal_fail), .locked(locked), .loss(loss),
+    .search_finish(search_finish), .search_fail(search_fail), .band_given(band_ovr), .locked(locked), .loss(loss),
     .bias_en(bias_en), .vco_en(vco_en), .creg_en(creg_en), .div_rst_n(div_rst_n),
     .lf_preset(lf_preset), .cp_en(cp_en), .vddr_ok(vddr_ok),
     .search_start(search_start), .searching(searching), .tracking(tracking),
-    .lol_flag(lol_flag)
+    .lol_flag(lol_flag), .acquire_fail(acquire_fail)
   );
+
+  // a search off target, or a loop that does not lock on the band found
+  assign cal_fail = search_fail || acquire_fail;
 
   // lol is set at once by the watchdog, then held by the sequencer until the next lock
   assign lol = lol_flag || ref_lost;
@@ -132,7 +136,7 @@ module copwcl_ctrl (
     .start(search_start), .enable(searching), .override(band_ovr), .override_band(band_set),
     .edges(edges),
     .band(band), .busy(search_busy), .done(search_done), .finish(search_finish),
-    .fail(cal_fail), .count(search_count), .count_valid(search_count_valid)
+    .fail(search_fail), .count(search_count), .count_valid(search_count_valid)
   );
 
   // LOCK DETECTION

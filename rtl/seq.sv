@@ -1,6 +1,10 @@
 // Start-up sequencer: supplies, band search, tracking.
 module seq #(
-  parameter int BIAS_WAIT = 32   // clk_ref cycles from bias_en to vco_en and creg_en
+  parameter int BIAS_WAIT     = 32,    // clk_ref cycles from bias_en to vco_en and creg_en
+  // clk_ref cycles from the end of the search to lock. The logic bench's slowest acquisition is
+  // 351 cycles (2.81 us, typical fit), mostly the 256 quiet cycles that lock needs, so 1024 gives
+  // about three times that.
+  parameter int ACQUIRE_LIMIT = 1024
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -13,6 +17,7 @@ module seq #(
   input  logic [7:0] vddr_wait,      // units of 8 clk_ref cycles
   input  logic       search_finish,  // one cycle
   input  logic       search_fail,
+  input  logic       band_given,     // band_ovr: the host's band, no time-out
   input  logic       locked,
   input  logic       loss,           // one cycle
   output logic       bias_en,
@@ -25,19 +30,23 @@ module seq #(
   output logic       search_start,   // one cycle
   output logic       searching,
   output logic       tracking,
-  output logic       lol_flag
+  output logic       lol_flag,
+  output logic       acquire_fail    // no lock within ACQUIRE_LIMIT, until the next search
 );
 
   typedef enum logic [2:0] {OFF, BIAS, SUPPLY, SEARCH, TRACK, FAIL} state_t;
+  localparam int ACQUIRE_BITS = $clog2(ACQUIRE_LIMIT);
 
   state_t      state, next;
   logic [10:0] vddr_timer;
   logic [5:0]  bias_timer;
-  logic        supply_ok, running, restart, start_next;
+  logic [ACQUIRE_BITS-1:0] acquire_timer;
+  logic        supply_ok, running, restart, start_next, acquire_over;
 
-  assign supply_ok = auto_mode || (bias_req && vco_req && creg_req);
-  assign running   = state == SEARCH || state == TRACK || state == FAIL;
-  assign vddr_ok   = creg_en && vddr_timer >= {vddr_wait, 3'b000};
+  assign supply_ok    = auto_mode || (bias_req && vco_req && creg_req);
+  assign running      = state == SEARCH || state == TRACK || state == FAIL;
+  assign vddr_ok      = creg_en && vddr_timer >= {vddr_wait, 3'b000};
+  assign acquire_over = acquire_timer == ACQUIRE_BITS'(ACQUIRE_LIMIT - 1);
 
   // REFERENCE RETURN
   // One cycle after the watchdog's hold releases. Power-on reset makes one too, in OFF, where it
@@ -76,6 +85,8 @@ module seq #(
       TRACK:
         if (loss)
           next = SEARCH;
+        else if (acquire_over && !locked)
+          next = FAIL;
       default: ;
     endcase
     if (running) begin
@@ -101,6 +112,8 @@ module seq #(
       searching    <= 1'b0;
       tracking     <= 1'b0;
       lol_flag     <= 1'b0;
+      acquire_fail <= 1'b0;
+      acquire_timer <= '0;
     end else begin
       state        <= next;
       search_start <= start_next;
@@ -113,6 +126,17 @@ module seq #(
         bias_timer <= bias_timer + 6'd1;
       else
         bias_timer <= '0;
+
+      // ACQUISITION TIME-OUT
+      if (state != TRACK || locked || band_given)
+        acquire_timer <= '0;
+      else if (!acquire_over)
+        acquire_timer <= acquire_timer + 1'b1;
+
+      if (start_next)
+        acquire_fail <= 1'b0;
+      else if (state == TRACK && next == FAIL)
+        acquire_fail <= 1'b1;
 
       // SUPPLIES
       if (auto_mode) begin

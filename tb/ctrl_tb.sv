@@ -409,7 +409,7 @@ module ctrl_tb;
     restart_dut(4.42);
     `WAIT_FOR(cp_en, 3000, "tracking starts")
     cycles = 0;
-    repeat (1200) begin
+    repeat (600) begin
       @(posedge clk_ref);
       cycles = cycles + 1;
       wide = cycles % 200 == 0;
@@ -419,6 +419,26 @@ module ctrl_tb;
     wide = 1'b0;
     check(!locked, "no lock while wide pulses every 200 cycles");
     `WAIT_FOR(locked, 300, "lock after 256 cycles of wide low")
+
+    // ACQUISITION TIME-OUT
+    // wide pulses hold lock off past the 1024 cycles from cp_en
+    restart_dut(4.42);
+    `WAIT_FOR(cp_en, 3000, "tracking starts before the time-out")
+    cycles = 0;
+    while (!cal_fail && cycles < 1100) begin
+      @(posedge clk_ref);
+      cycles = cycles + 1;
+      wide = cycles % 200 == 0;
+    end
+    wide = 1'b0;
+    check(cycles == 1024, $sformatf("acquisition time-out: cal_fail %0d cycles after cp_en", cycles));
+    check(!locked && !lol && !cp_en && lf_preset, "acquisition time-out: pump off, preset on, lol low");
+    repeat (4) @(posedge clk_host);
+    read_reg(4'h2, value);
+    check(value[3] && !value[0], $sformatf("acquisition time-out: STATUS %02h", value));
+    write_reg(4'h0, 8'h11);
+    `WAIT_FOR(!cal_fail, 20, "acquisition time-out: a search clears cal_fail")
+    `WAIT_FOR(locked, 3000, "acquisition time-out: lock after the new search")
 
     // HOST-DRIVEN START
     restart_dut(4.42);

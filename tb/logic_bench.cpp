@@ -182,6 +182,15 @@ class Bench {
 
     ColdStart start(double limit_s) { return cold_start(loop, limit_s, nullptr); }
 
+    // the pump's enable to the first lock after it: the acquisition that the controller times
+    double acquisition() const {
+        const double locked = first(&ControllerOutputs::locked, true, 0);
+        double enabled = kNever;
+        for (const auto& change : changes_)
+            if (change.flag == &ControllerOutputs::cp_en && change.level && change.t <= locked) enabled = change.t;
+        return locked < kNever && enabled < kNever ? locked - enabled : kNever;
+    }
+
     Params params;
     VerilatedController controller;
     Loop loop;
@@ -229,7 +238,9 @@ Outcome coldstart(Case& c) {
     outcome.check(start.done, "not locked and settled within " + us(limit));
     outcome.check(!bench.ever(&ControllerOutputs::cal_fail, true, 0, bench.loop.now()), "cal_fail raised");
     outcome.check(!bench.ever(&ControllerOutputs::lol, true, 0, bench.loop.now()), "lol raised");
-    if (start.done) outcome.note = "coldstart " + us(start.seconds) + ", band " + std::to_string(start.band);
+    if (start.done)
+        outcome.note = "coldstart " + us(start.seconds) + ", band " + std::to_string(start.band) + ", acquired in " +
+                       us(bench.acquisition());
     return outcome;
 }
 
@@ -277,6 +288,52 @@ Outcome divider_limit(Case& c) {
                    " (full range: band " + std::to_string(good.band) + "), vctrl " +
                    std::to_string(bench.loop.vctrl()) + " V, " + std::to_string(bench.loop.oscillator_hz() * 1e-9) +
                    " GHz, lol " + std::to_string(bench.loop.outputs().lol);
+    return outcome;
+}
+
+// As divider_limit: the loop never locks on the band found, so cal_fail must rise expect_cycles
+// after cp_en with the pump stopped and the filter preset, and a search written by the host must
+// clear it.
+Outcome acquire_timeout(Case& c) {
+    const double run = c.number("run_us") * 1e-6;
+    const double limit = c.number("divider_limit_hz");
+    const double counted = c.number("divider_counted_hz");
+    const int expect = c.integer("expect_cycles");
+    Bench bench(c.params());
+    c.finish();
+    bench.loop.set_divider_limit(limit, counted);
+    bench.start(run);
+    Outcome outcome;
+    const double enabled = bench.first(&ControllerOutputs::cp_en, true, 0);
+    const double failed = bench.first(&ControllerOutputs::cal_fail, true, 0);
+    if (enabled == kNever || failed == kNever) {
+        outcome.check(false, enabled == kNever ? "cp_en never raised" : "cal_fail not raised by " + us(run));
+        return outcome;
+    }
+    const double cycles = (failed - enabled) / bench.period();
+    outcome.check(cycles >= expect - 0.5 && cycles <= expect + 3.5,
+                  "cal_fail " + std::to_string(cycles) + " cycles after cp_en");
+    outcome.check(!bench.ever(&ControllerOutputs::locked, true, 0, bench.loop.now()), "locked raised");
+    const auto& out = bench.loop.outputs();
+    outcome.check(!out.cp_en && out.lf_preset, "pump enabled or preset open after the time-out");
+    outcome.check((bench.read(kStatus) & 0x08) != 0, "STATUS.cal_fail not set");
+
+    // the retry starts at another phase of the reference and may lock, on the same band only
+    const int band = out.band;
+    const double retried = bench.loop.now();
+    bench.write(kCtrl, 0x11);
+    bench.loop.run_until(retried + run);
+    const double cleared = bench.first(&ControllerOutputs::cal_fail, false, retried);
+    const double relocked = bench.first(&ControllerOutputs::locked, true, retried);
+    const bool again = cleared < kNever && bench.first(&ControllerOutputs::cal_fail, true, cleared) < kNever;
+    outcome.check(cleared < kNever, "cal_fail not cleared by a new search");
+    outcome.check(again || relocked < kNever, "neither locked nor cal_fail after the new search");
+    outcome.check(relocked == kNever || out.band == band,
+                  "locked on band " + std::to_string(out.band) + " after the new search, band " + std::to_string(band) +
+                      " before");
+    outcome.note = "cal_fail " + std::to_string(static_cast<int>(std::lround(cycles))) + " cycles after cp_en, then " +
+                   (relocked < kNever ? "locked" : again ? "cal_fail" : "neither") + " on band " +
+                   std::to_string(out.band) + " after a new search";
     return outcome;
 }
 
@@ -597,7 +654,8 @@ Outcome bringup(Case& c) {
 
 const std::map<std::string, std::function<Outcome(Case&)>> kScenarios = {
     {"bringup", bringup},
-    {"coldstart", coldstart}, {"cal_fail", cal_fail}, {"divider_limit", divider_limit}, {"stuck", stuck}, {"ref_stop", ref_stop},
+    {"coldstart", coldstart}, {"cal_fail", cal_fail}, {"divider_limit", divider_limit},
+    {"acquire_timeout", acquire_timeout}, {"stuck", stuck}, {"ref_stop", ref_stop},
     {"slip", slip}, {"band_step", band_step}, {"window_sweep", window_sweep},
     {"corrector_settle", corrector_settle}, {"register_guard", register_guard},
     {"q_misread", q_misread}, {"q_random", q_random}};

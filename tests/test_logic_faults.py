@@ -12,6 +12,7 @@ FAULTS = os.path.join(ROOT, "tests", "faults")
 # each planted bug and the logic-bench cases that must miss on it
 PLANTED = [
     ("lock_q_count.patch", ["q_misread_first_window", "q_misread_pairs", "q_random"]),
+    ("acquire_no_timeout.patch", ["divider_limit_typ", "acquire_timeout"]),
 ]
 
 
@@ -59,6 +60,7 @@ PLANTED_DIRECTED = [
     ("ctrl_bit_sync.patch", "CTRL staggered"),
     ("count_high_live.patch", "COUNT_L then COUNT_H"),
     ("watchdog_held.patch", "switched off after a reference loss"),
+    ("acquire_no_timeout.patch", "acquisition time-out"),
 ]
 
 
