@@ -23,6 +23,10 @@ Loop::Loop(const Params& params, Controller& controller) : params_(params), cont
     filter_.c1 = params.filter_c1_f;
     filter_.c2 = params.filter_c2_f;
     filter_.vctrl = filter_.nz = 0;
+    // The pump held on into the filter reaches ground and vdda at every corner (checked by the
+    // fit), so vctrl stops there in a loop that runs away.
+    filter_.low = 0;
+    filter_.high = params.vdd_v;
     out_ = controller_.eval(in_);
     ControllerOutputs idle;
     apply(idle);

@@ -33,6 +33,7 @@ START_STOP = 240e-9
 START_WINDOW = 10e-9
 ENABLE = 1e-9
 OSC_RESIDUAL = 15e6
+RAIL_MARGIN = 0.01
 
 
 class FitError(RuntimeError):
@@ -252,7 +253,27 @@ def pump_table(env, folder):
     params["pump_dn_a"] = [dn_ratio * i for i in params["pump_dn_a"]]
     params["pump_up_pulse_ratio"] = up_ratio
     params["pump_dn_pulse_ratio"] = dn_ratio
+    pump_rails(env, folder)
     return params
+
+
+def pump_rails(env, folder):
+    """The pump held up, then down, into the filter alone must reach vdda and ground, where the
+    model clamps vctrl."""
+    deck = fill("rails", **common(env))
+    high, low = rail_levels(echoed(simulate(folder, "fit_rails", deck), "fit_rail", 2), vdd_of(env))
+    CHECKS["vctrl_high_v"] = high
+    CHECKS["vctrl_low_v"] = low
+
+
+def rail_levels(rows, vdd):
+    """vctrl with the pump held up and held down, from rows of (state, level); each within
+    RAIL_MARGIN of its rail."""
+    levels = {int(state): level for state, level in rows}
+    if len(rows) != 2 or sorted(levels) != [0, 1]:
+        raise FitError(f"{len(rows)} rail rows read, one up and one down expected")
+    return (sane("vctrl_high_v", levels[0], vdd - RAIL_MARGIN, vdd + RAIL_MARGIN),
+            sane("vctrl_low_v", levels[1], -RAIL_MARGIN, RAIL_MARGIN))
 
 
 def pump_rows(rows):

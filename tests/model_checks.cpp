@@ -53,9 +53,13 @@ void wide_timing(const Params& params, double apart_s) {
 int main(int argc, char** argv) {
     const std::string what = argc > 1 ? argv[1] : "";
     try {
-        if (what == "filter" && argc == 9) {
-            // filter R C1 C2 VCTRL NZ CURRENT DT
+        if (what == "filter" && (argc == 9 || argc == 11)) {
+            // filter R C1 C2 VCTRL NZ CURRENT DT [LOW HIGH]
             Filter filter{arg(argv, 2), arg(argv, 3), arg(argv, 4), arg(argv, 5), arg(argv, 6)};
+            if (argc == 11) {
+                filter.low = arg(argv, 9);
+                filter.high = arg(argv, 10);
+            }
             filter.advance(arg(argv, 8), arg(argv, 7));
             std::printf("vctrl = %.12g\nnz = %.12g\n", filter.vctrl, filter.nz);
             return 0;

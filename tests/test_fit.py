@@ -295,6 +295,23 @@ def test_pump_rows_and_checks():
         fit.check_pump(dict(params, pump_dn_a=list(-0.5 * table[1])))
 
 
+def test_rail_levels_read_both_rails():
+    assert fit.rail_levels([[0, 1.1998], [1, 2.5e-6]], 1.2) == (pytest.approx(1.1998), pytest.approx(2.5e-6))
+    assert fit.rail_levels([[1, 0.0], [0, 1.14]], 1.14) == (pytest.approx(1.14), pytest.approx(0.0))
+
+
+@pytest.mark.parametrize("rows", [
+    [[0, 1.2]],                      # one row missing
+    [[0, 1.2], [0, 0.0]],            # the same state twice
+    [[0, 0.0], [1, 1.2]],            # swapped
+    [[0, 0.6], [1, 0.0]],            # the pump stops half way
+    [[0, 1.2], [1, 0.05]],           # the sink stops 50 mV short
+])
+def test_rail_levels_refuse_bad_runs(rows):
+    with pytest.raises(FitError):
+        fit.rail_levels(rows, 1.2)
+
+
 
 def charge_rows(up, dn, offset=-1.5e-15, skew=-17e-12):
     """Rows as fit_charge.sp echoes them (source offset, div minus ref, charge a period), the

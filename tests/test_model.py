@@ -116,6 +116,40 @@ def test_filter_settles_to_the_resistor_drop():
     assert out["vctrl"] - out["nz"] == pytest.approx(100e-6 * R * C1 / (C1 + C2), rel=1e-6)
 
 
+def filter_by_steps_clamped(vctrl, nz, current, dt, low, high, steps=20000):
+    """Euler steps of the pinned model: vctrl held at a rail once reached, C1 charging toward it."""
+    h = dt / steps
+    for _ in range(steps):
+        through_r = (vctrl - nz) / R
+        vctrl = min(max(vctrl + h * (current - through_r) / C2, low), high)
+        nz = nz + h * through_r / C1
+    return vctrl, nz
+
+
+@pytest.mark.parametrize("vctrl,nz,current,dt", [(1.1, 0.9, 148e-6, 300e-9), (0.1, 0.3, -148e-6, 300e-9),
+                                                 (1.15, 0.7, 148e-6, 60e-9)])
+def test_filter_stops_at_the_rails(vctrl, nz, current, dt):
+    out = figures(run(CHECKS, "filter", R, C1, C2, vctrl, nz, current, dt, 0.0, 1.2).stdout)
+    expected_vctrl, expected_nz = filter_by_steps_clamped(vctrl, nz, current, dt, 0.0, 1.2)
+    assert out["vctrl"] == (1.2 if current > 0 else 0.0)
+    assert out["nz"] == pytest.approx(expected_nz, abs=2e-4)
+    free = figures(run(CHECKS, "filter", R, C1, C2, vctrl, nz, current, dt).stdout)
+    assert abs(free["vctrl"] - out["vctrl"]) > 0.05
+
+
+def test_filter_inside_the_rails_is_the_free_step():
+    free = figures(run(CHECKS, "filter", R, C1, C2, 0.55, 0.57, 148e-6, 5e-9).stdout)
+    clamped = figures(run(CHECKS, "filter", R, C1, C2, 0.55, 0.57, 148e-6, 5e-9, 0.0, 1.2).stdout)
+    assert clamped == free
+
+
+def test_filter_at_a_rail_charges_c1_toward_it():
+    # after many R C1 both nodes sit on the rail
+    out = figures(run(CHECKS, "filter", R, C1, C2, 1.0, 0.5, 148e-6, 20e-6, 0.0, 1.2).stdout)
+    assert out["vctrl"] == 1.2
+    assert out["nz"] == pytest.approx(1.2, abs=1e-6)
+
+
 # LINEAR LOOP
 
 def hand_crossover(icp, kvco, ratio, r, c1, c2):
