@@ -410,7 +410,7 @@ Review of the repairs landing
      - the band search probes frequencies the divider chain cannot count
      - high
      - cml2cmos mended and the chain's highest input frequency held against the highest band at vmid plus 5 %; a count that reads low must end in cal_fail
-     - cml2cmos rebuilt with NMOS common-source stages and no keeper; divider_range and divider_range_temp_ends (4.75 GHz of tank) read 5.0 GHz, the top of the divider bench's sweep, at the three corners and the four crossings at their own temperature and at -40 and 125 C, and enable_count reads 0 at ss, 1.14 V, -40 C (``signoff sim``, schematic, doc/long-runs.md). The logic-bench case divider_limit_typ, with the chain counting low above 4.1 GHz, misses: the loop overshoots past the limit while it acquires and waits without cal_fail or lol, so the logic's part stays pending
+     - cml2cmos rebuilt with NMOS common-source stages and no keeper; divider_range and divider_range_temp_ends (4.75 GHz of tank) read 5.0 GHz, the top of the divider bench's sweep, at the three corners and the four crossings at their own temperature and at -40 and 125 C, and enable_count reads 0 at ss, 1.14 V, -40 C (``signoff sim``, schematic, doc/long-runs.md). The logic-bench case divider_limit_typ, with the chain counting low above 4.1 GHz, missed: the loop overshot past the limit while it acquired and waited without cal_fail or lol. The sequencer now sets cal_fail and stops the pump when no lock follows a search within 1024 reference cycles (351 at the slowest logic case), and the model holds vctrl at the rails the pump reaches. divider_limit_typ ends in cal_fail on band 6 and acquire_timeout reads cal_fail 1024 cycles after cp_en (logic bench, 35 cases met); a planted bug without the time-out misses both
    * - S5
      - the sign-off run's margin to CI's 120 minutes
      - medium

@@ -74,7 +74,9 @@ static int wait_vddr(const struct copwcl_bus *bus, const struct copwcl_config *c
     return COPWCL_TIMEOUT;
 }
 
-/* cal_fail and locked are both fresh here: the search write cleared the last search's result. */
+/* cal_fail and locked are both fresh here: the search write cleared the last search's result.
+   cal_fail also comes 1024 reference cycles (8.2 us) after the search when the loop does not lock,
+   well inside the default 256 polls. */
 static int wait_lock(const struct copwcl_bus *bus, const struct copwcl_config *config)
 {
     for (uint32_t polls = 0; polls < config->lock_polls; polls++) {

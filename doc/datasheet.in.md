@@ -133,6 +133,11 @@ needs pw_req. Clearing any of the three enables returns the sequencer to its off
   lock window.
 - A search picks the band nearest 512 counts. If that band is more than 8 counts away, cal_fail is
   set, the band is kept and the loop is never closed. A new CTRL.search write tries again.
+- After a search the loop must lock within 1024 reference cycles (8.2 us) of cp_en. Otherwise
+  cal_fail is set, cp_en falls, the filter is preset again and the band is kept, as after a search
+  off target, and lol stays clear. This catches a loop that can't lock on the band found, for
+  example a divider chain that counts low above its range. The logic bench's slowest lock takes
+  351 cycles. With band_ovr set there is no time-out, and the host's own wait bounds the lock.
 - Lock and lol count div edges in 32-cycle windows. lol is set by two lock windows in a row off on
   the same side, by `wide` high for 8 cycles running, or at once by the reference watchdog. Each of
   these starts a new search. lol stays set until the next lock, or until the block is switched off.
@@ -161,7 +166,7 @@ call writes nothing.
 |---|---|---|
 | 0 | ok | locked and settled (CTRL reads 0x2E, or 0x6E with a band given) |
 | 1 | timeout | vddr_ok, lock or settled not seen within its poll count |
-| 2 | cal_fail | STATUS.cal_fail after the search |
+| 2 | cal_fail | STATUS.cal_fail after the search, or no lock within the controller's 1024 cycles |
 | 3 | loss_of_lock | lol or ref_lost set, or locked low, once locked has been read |
 | 4 | bad_argument | a band beyond 15, a zero poll count, or a write of CTRL bit 7 or of BAND above 15 |
 | 5 | read_only | a write to STATUS, RESULT or 0x6-0xF |
