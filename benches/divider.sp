@@ -37,14 +37,20 @@ xt2 clk1g clk500 clk500b vr_t2 0 tspc_div2
 xd4 clk500 rst_n div q1 q0 vr_d4 0 div4
 
 * LOADS
-* pfd div input: a kit flip-flop's clock pin
-xpfd_load pfd_q pfd_qn div vddr rst_n vddr 0 sg13g2_dfrbp_1
+* div to the detector through the IP's two inverters on vdda, as top/pll.sp connects it, and the
+* detector's flip-flop clock pin
+vsupply_a vdda 0 dc {vdd}
+xdiv_lvl div_l div vdda 0 sg13g2_inv_2
+xdiv_drv det div_l vdda 0 sg13g2_inv_4
+xpfd_load pfd_q pfd_qn det vdda vdda vdda 0 sg13g2_dfrbp_1
 * pw_core input: a kit inverter; the logic's q1 q0 inputs: one kit inverter each
 xpw_load pw_in clk500 vddr 0 sg13g2_inv_1
 xq1_load q1_in q1 vddr 0 sg13g2_inv_1
 xq0_load q0_in q0 vddr 0 sg13g2_inv_1
-* routes: 60 um to the pfd, 40 um to pw_core, 100 um to the logic
-xw_div div 0 cparasitic c=12f
+* routes: div4 to the inverters and on to the pfd as in top/pll.sp, 40 um to pw_core, 100 um to the logic
+xw_div div 0 cparasitic c=6f
+xw_div_l div_l 0 cparasitic c=2f
+xw_det det 0 cparasitic c=20f
 xw_clk500 clk500 0 cparasitic c=8f
 xw_q1 q1 0 cparasitic c=20f
 xw_q0 q0 0 cparasitic c=20f

@@ -1064,6 +1064,27 @@ enable bench at its corner (extracted pw_core, commit b567ea6).
   the jitter at 521.98 fs (493 fs before) and cml2cmos's edge at 165.7 fs (162 fs before), from
   simulated sensitivities and device noise (doc/failures.md).
 
+### div4 loaded as the detector's path
+
+top/pll.sp drives the detector from div4 through an inv_2 and an inv_4 on vdda (div4's output
+div_r, 6 fF, then div_l, 2 fF, then div, 20 fF). The divider and enable benches loaded div4 with a
+kit flip-flop's clock pin on vddr and 12 fF, and now load it with the same two inverters, wires and
+the detector's flip-flop clock pin on vdda. The figures are schematic `signoff sim` runs of both
+benches with the new loads (pw_core extracted in the enable bench), at each corner's own temperature
+and, for the divider bench, at -40 and 125 C.
+
+| corner | count_ok | fmax_ghz | delay_div4_ps | duty_cml2cmos_pct | enable_count | droop_mv | recovery_ns |
+|---|---|---|---|---|---|---|---|
+| typ_1p20V_27C | 1 | 5.0 | 340.0-353.9 | 50.9-51.7 | 0 | 10.65 | 51.5 |
+| slow_1p14V_125C | 1 | 5.0 | 500.4-541.3 | 50.5-51.1 | 0 | 12.72 | 70.1 |
+| fast_1p26V_m40C | 1 | 5.0 | 239.9-240.5 | 50.8-51.0 | 0 | 8.93 | 30.1 |
+
+- Every row of both benches holds (divider_count, divider_count_temp_ends, divider_range,
+  divider_range_temp_ends, enable_count, enable_droop).
+- At typical and 27 C div4's delay reads 348.8 ps against 353.6 ps with the old load (the old deck
+  run the same way), since the inv_2 and 6 fF load div4 less than the flip-flop and 12 fF did. The
+  enable bench's droop is that of the runs before to 0.01 mV.
+
 ## Temperature ramp after calibration (`make ramp`)
 
 The band found at -40 C must hold lock up to 125 C and back without a new search (design review
