@@ -192,10 +192,10 @@ pump's clock-phase inverters to new sizes (doc/failures.md).
 The controller goes through the kit's stock OpenROAD flow (`make flow`, bench `flow`), configured
 and constrained in flow/, whose notes give the clocks, port budgets, crossing bounds and flow
 settings. The bench times the routed block at the slow and fast Liberty corners, one corner an
-openroad session, with a 5 % derate. In a `signoff sim` run of the bench at its one corner
-(build/signoff/flowtry, the routed layout with the flow's RCX) the router left no violation, setup
-and hold slack read 0.941 and 0.304 ns at slow (1.08 V, 125 C) and 1.173 and 0.089 ns at fast
-(1.32 V, -40 C), and the run took 3.5 minutes on 2 cores. Both corners read the flow's one RCX
+openroad session, with a 5 % derate. In a `make flow` run of 91a6d90, with the sequencer's
+acquisition time-out in (the routed layout with the flow's RCX), the router left no violation, setup
+and hold slack read 0.949 and 0.299 ns at slow (1.08 V, 125 C) and 1.176 and 0.094 ns at fast
+(1.32 V, -40 C), and the run took 3.6 minutes on 2 cores. Both corners read the flow's one RCX
 extraction. The flow's own `make lvs` fails as installed and is not used.
 
 ## Bring-up code
