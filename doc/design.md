@@ -201,7 +201,10 @@ extraction. At a placement density of 0.6 the router had spent fifteen passes on
 spacing violation on the controller before the time-out (9.9 CPU-minutes for the flow, 16.9
 minutes in the sign-off run of 86d764e); at 0.5 the same controller finished in five passes with
 no violation, 6.3 CPU-minutes and 5.5 minutes alone on 2 cores (`python3 scripts/flow_bench.py` on
-a copy of 09707b1 with the density set to 0.5), so the flow places at 0.5. The flow's own
+a copy of 09707b1 with the density set to 0.5), so the flow places at 0.5. On 7b5014f (time-out
+in, density 0.5) the flow bench routed in four passes with no violation, with slack of 0.935 /
+0.298 ns (setup / hold) at slow and 1.174 / 0.095 ns at fast, in 4.8 CPU-minutes and 3.3 minutes
+on 2 cores alone. The flow's own
 `make lvs` fails as installed and is not used.
 
 ## Bring-up code
