@@ -37,7 +37,7 @@ vgnd vss 0 0
 * LATCHED STATE
 * what a set pulse inside up2's low pulse leaves behind: out and the ramp low, rise high, up2
 * released, vc at the rail where the pump has driven it
-.ic v(out)=0 v(clk)=0 v(xcore.xctrl.state)=0 v(xcore.stateb)={vddr} v(xcore.dly)=0
+.ic v(out)=0 v(clk)=0 v(xcore.xctrl.state)=0 v(xcore.xctrl.stateb)={vddr} v(xcore.dly)=0
 + v(xcore.xrise.rise)={vddr} v(xcore.xrise.riseb)=0 v(xcore.xrise.d1)={vddr} v(xcore.xrise.d2)=0
 + v(xcore.up2)={vddr} v(vc)={vddr}
 
@@ -47,12 +47,12 @@ vgnd vss 0 0
 vmark mark 0 pwl(0 0 1n 0 1.05n {vddr})
 
 .control
-tran 5p 340n 0 30p
+tran 5p 500n 0 30p
 * first rising edge of clk, in input cycles after the first input edge at 4 ns
 meas tran t_first when v(clk)={vddr/2} rise=1 td=4n
 let first_edge_cycles = (t_first-4n)/2n
 echo "first_edge_cycles = $&first_edge_cycles"
-meas tran vc_end avg v(vc) from=300n to=340n
+meas tran vc_end avg v(vc) from=460n to=500n
 echo "vc_end_v = $&vc_end"
 set wr_singlescale
 wrdata corrector_wave.txt v(in) v(clk) v(mark) v(vddr) v(vddr)

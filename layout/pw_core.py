@@ -254,13 +254,13 @@ PAIRS = [
     # sampling-edge path in signal order: pulse, control stage, rising-edge generator, C1, delay stage
     (("vss", ["xfall.xmn_inv", "xfall.xmn_d1", "xfall.xmn_d2", "xfall.xmn_d3", "xfall.xmn_d4",
               "xfall.xmn_a", "xfall.xmn_b", "xctrl.xmn_en", "xctrl.xmn_m1", "xctrl.xmn_k2",
-              "xctrl.xmn_k1", "xctrl.xmn_o1", "xrise.xmn_na", "xrise.xmn_nb", "xrise.xmn_d2",
-              "xrise.xmn_d1", "xrise.xmn_b2", "xrise.xmn_b1", "xdelay.xc1", "xdelay.xmn_sw",
+              "xctrl.xmn_k1", "xctrl.xmn_o1", "xrise.xmn_na", "xrise.xmn_nb", "xrise.xmn_d2o",
+              "xrise.xmn_d2", "xrise.xmn_d1", "xrise.xmn_b2", "xrise.xmn_b1", "xdelay.xc1", "xdelay.xmn_sw",
               "xdelay.xmn_starve", "xdelay.xmn_tinv"]),
      ("vddr", ["xfall.xmp_inv", "xfall.xmp_d1", "xfall.xmp_d2", "xfall.xmp_d3", "xfall.xmp_d4",
                "xfall.xmp_b", "xfall.xmp_a", "xctrl.xmp_m2a", "xctrl.xmp_m2b", "xctrl.xmp_k2",
-               "xctrl.xmp_k1", "xctrl.xmp_o1", "xrise.xmp_nb", "xrise.xmp_na", "xrise.xmp_d2",
-               "xrise.xmp_d1", "xrise.xmp_b2", "xrise.xmp_fb", "xrise.xmp_b1", "xdelay.xmp_pre",
+               "xctrl.xmp_k1", "xctrl.xmp_o1", "xrise.xmp_nb", "xrise.xmp_na", "xrise.xmp_d2o",
+               "xrise.xmp_d2", "xrise.xmp_d1", "xrise.xmp_b2", "xrise.xmp_fb", "xrise.xmp_b1", "xdelay.xmp_pre",
                "xdelay.xmp_tinv"])),
     # delay-stage amplifier and pump bias
     (("vddr", ["xdelay.xmp_dio#0", "xdelay.xmp_mir#0", "xdelay.xmp_mir#1", "xdelay.xmp_dio#1",
