@@ -6,7 +6,7 @@ CONFIG = signoff/copwcl.toml
 .DEFAULT_GOAL := all
 include model/model.mk
 
-.PHONY: all main setup layout loop test tables signoff slice loop-full loop-long ramp mismatch-lock ripple-5mhz crossings plots supply-sweep datasheet flow clean
+.PHONY: all main setup layout loop test tables signoff slice loop-full loop-long ramp mismatch-lock ripple-5mhz crossings enable-phases plots supply-sweep datasheet flow clean
 
 all: main
 
@@ -66,6 +66,12 @@ loop-long: model layout
 mismatch-lock: layout
 	signoff sim benches/long.toml corrector_lock --corner typ_1p20V_27C --at duty_in=25,50,75 \
 	  --samples 20 --out build/mismatch_lock
+
+# the corrector enabled at eight phases of the input at ss, 1.14 V, -40 C: every run must give
+# clk_adc's duty, which a clock stuck low cannot
+enable-phases: layout
+	signoff sim benches/crossings.toml corrector_phase --corner slow_1p14V_m40C -j 2 --samples 0 \
+	  --at duty_in=50 --at en_phase=0,1,2,3,4,5,6,7 --out build/enable_phases
 
 # supply ripple at 5 MHz on vddc, below the specification's 20 MHz, at the slow corner
 ripple-5mhz: layout
