@@ -7,7 +7,8 @@ xmp_enb enb en vddr vddr sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.5
 * the divider's 0.75 vddr, pulled to about 0.66 vddr by the pump's standing sink while disabled,
 * holds vc above the lock at the five sign-off corners (0.35 to 0.56 V), so the first cycle has
 * the largest duty and the pump only walks vc down; both switches open the divider when enabled.
-* At ss, 1.14 V, -40 C the loop never locks: vc climbs to 1.03 V and clk_adc stays low (not mended)
+* At ss, 1.14 V, -40 C the drawn block's delay never comes down to half a period, and the loop
+* settles with clk_adc at half the input rate, 50 % duty, vc 0.49 V (not mended)
 xmp_pre top en vddr vddr sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ small drop against 10 kOhm
 xr_top top vc vss rhigh w=0.5u l=3.5u b=0 $ 10.6 kOhm
 xr_bot vc bot vss rhigh w=0.5u l=10.5u b=0 $ 31 kOhm: 26 uA while disabled, 31 ns on the filter

@@ -105,9 +105,11 @@ project's machines, not in this repository. Only a run whose last line is `SIGNO
 off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 `signoff/copwcl.toml` includes the locked rows (`signoff/copwcl.limits.toml`), lists the leaf cells
 and defines the benches. `signoff/pw_core.toml` (kind analog, with `signoff/pw_core.limits.toml`)
-signs off the drawn pw_core alone: DRC, LVS, extraction and its core_duty row at five corners.
+signs off the drawn pw_core alone: DRC, LVS, extraction, its core_duty row at five corners, and
+the latched-start rows of the core_latch bench, which starts the block with out and C1 low, rise
+high and vc at vddr.
 
-Four slips a designer could make are planted as faults, each a patch under tests/faults/ that the
+Five slips a designer could make are planted as faults, each a patch under tests/faults/ that the
 sign-off run applies to a copy of the project. Each must turn its item from pass to fail:
 
 | fault | slip | item it fails |
@@ -116,6 +118,7 @@ sign-off run applies to a copy of the project. Each must turn its item from pass
 | count_sync_no_falling | count_sync's second synchroniser clocked on clk_ref's rising edge, the one coincident with div's | logic_bench: the window_sweep case misses |
 | div4_feedback | div4's second flip-flop fed from q0b, so the chain divides by 8 | divider_count at every corner |
 | layout_shared_track | layout/pw_core.py reuses a Metal3 track without moving its end, so two nets share it | LVS of pw_core (signoff/pw_core.toml) |
+| pw_rise_no_hold | pw_rise's d2 drawn as a plain inverter of d1, so up2's low pulse ends whatever out does | latch_first_edge of pw_core: clk never rises after the latched start |
 
 The figures are from `signoff sim` runs on patched copies (schematic, and the model from schematic
 block runs). We found no single plausible circuit slip that takes the jitter estimate over its

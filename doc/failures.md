@@ -438,19 +438,86 @@ corrector and core benches on the extracted netlist.
 
 ## Corrector's stuck-low latch
 
-- pw_core can latch with clk_adc low: once `out` is low, C1 stays discharged and only a disable
-  clears it. A re-arm in pw_rise (a set pulse that finds `rise` high pulls a hold node low, which
-  recharges C1 through a PMOS pair of 8 um each until `rise` falls) was drawn, DRC and LVS clean,
-  and a core_latch bench started in the latched state toggled within 0.64-1.34 input cycles at
-  every pw_core corner (extracted, branch pwdelay). In the sign-off run of 5adaeaa it raised
-  duty_mismatch to 1.8905 % (input duty 75 %, sample 16, three samples over 1.5 %) against
-  1.4495 % on the block before it, so it was taken out again and the case stays open. The same
-  run read the corrector at ss, 1.14 V, -40 C on the redrawn block at half the input rate (vc
-  0.550 V) and at fast, 1.26 V, 125 C at 1.877 %. One attempt at a temperature-flat starving
-  current for pw_delay (a tail steered between vc and a divider of vddr from a local VGS/R
-  reference, flat within 10 %) read 1.06 % at ff, 1.14 V, 125 C on the schematic, but its
-  reference took about 200 ns to start at ss, -40 C, and a faster start-up oscillated; it was not
-  kept.
+pw_core could latch with clk_adc low. When pw_rise's fixed low pulse on up2 fell inside a pw_fall
+set pulse, M1 held state low against M2b, the pulse ended, and out stayed low. C1 then discharged
+fully, rise stayed high on its feedback device, d2 low and up2 high, so nothing set out again and
+nothing recharged C1. The pump ran vc to the rail, and only a disable cleared the state. The core
+bench started in that state by `.ic` (benches/core_latch.sp: out, clk and C1 at 0, rise and vc at
+vddr, up2 released, the enable high from the start) keeps clk below 1 uV through 340 ns at typical
+with vc at 1.08 V, on the schematic and on the extraction of 09707b1 (`signoff sim
+signoff/pw_core.toml core_latch`).
+
+First attempt, taken out in 50b4de0: a set pulse that found rise high pulled a hold node low,
+which recharged C1 through an 8 um PMOS pair until rise fell. It recovered within 0.64-1.34 input
+cycles at every pw_core corner, but the sign-off run of 5adaeaa read duty_mismatch at 1.8905 %
+against 1.4495 % before, and it was taken out on that figure.
+
+Second attempt, kept: up2 is now released only once out is high. d2 became a NAND of d1 and out
+(xmn_d2o in series, xmp_d2o in parallel), so a set pulse that overlaps up2 delays out's rising
+edge instead of swallowing it, and the latched state cannot persist. Normal timing is unchanged,
+since d2 is already high when rise fires. Three ways of feeding out's state back were drawn and
+run on the core bench at typical, input duty 50 % (extracted):
+
+| feedback | vc (V) | edge delay (ps) | duty error |
+|---|---|---|---|
+| none (09707b1) | 0.447 | 455.8 | 0.337 % |
+| d1 from pw_ctrl's stateb in place of riseb | 0.423 | 470.5 | 0.410 % |
+| d1 as a NOR of riseb and stateb | 0.428 | 471.4 | 0.385 % |
+| d2 as a NAND of d1 and out (kept) | 0.449 | 460.1 | 0.452 % |
+
+The stateb taps added about 5.7 fF to stateb and slowed both edges of out by 15 ps. The NAND on
+out leaves riseb and stateb as they were, and out already runs past d2 on its track. On the
+schematic the NAND moves the duty by 0.02 % (50.123 to 50.103 %). The size came from a sweep of
+the pair on the schematic at ss, 1.14 V, started latched (a standalone deck, not kept):
+
+| xmn_d2o / xmp_d2o width | first out edge | up2 released after out's edge, -40 / 125 C | rise to out, -40 C |
+|---|---|---|---|
+| 0.3 / 0.6 um | 0.41 ns | 395 / 425 ps | 247.6 ps |
+| 0.5 / 1 um (kept) | 0.34 ns | 336 / 370 ps | 248.6 ps |
+| 1 / 2 um | 0.28 ns | 301 / 329 ps | 250.9 ps |
+
+At 0.5 um up2 is released well over half a period before the next set pulse, and out's edge
+loses 1 ps against the narrowest pair.
+
+Result on the extraction (core_latch, input duty 50 %, 500 ns, `signoff sim signoff/pw_core.toml
+core_latch`):
+
+| corner | first clk edge | duty error | settled |
+|---|---|---|---|
+| typ, 1.2 V, 27 C | 0.54 cycles | 0.457 % | 170.5 ns |
+| ss, 1.14 V, 125 C | 0.74 cycles | 0.385 % | 314.7 ns |
+| ff, 1.26 V, -40 C | 0.39 cycles | 0.210 % | 108.4 ns |
+| sf, 1.14 V, -40 C | 0.62 cycles | 0.415 % | 198.6 ns |
+| fs, 1.14 V, 125 C | 0.59 cycles | 0.016 % | 194.6 ns |
+
+The cycles count from the first input edge at 4 ns, and settling from 1 ns. From vc at the rail
+the slow corner needs about 310 ns to walk vc down to 0.55 V, which set the bench's 500 ns.
+
+The corrector bench without mismatch (`signoff sim signoff/copwcl.toml corrector`, extracted)
+against the sign-off run of 86d764e, input duty 25 / 50 / 75 %:
+
+| corner | duty error | settled | before |
+|---|---|---|---|
+| typical | 0.292 / 0.356 / 0.307 % | 103.5-105.5 ns | 0.384 / 0.294 / 0.229 %, 101.5-105.5 ns |
+| slow | 0.639 / 0.571 / 0.609 % | 181.7-189.7 ns | 0.527 / 0.518 / 0.517 %, 173.7-177.7 ns |
+| fast (duty 50 % only) | 0.239 % | 73.4 ns | 0.266 %, 73.4 ns |
+
+Every figure moved by 0.12 % or less, about the bench's numerical spread, and duty_stretch at slow
+stays missed as before.
+
+duty_mismatch (`signoff sim signoff/copwcl.toml corrector --corner typ_1p20V_27C --at
+duty_in=25,50,75 --samples 20`, extracted) reads 2.240 % at worst (input duty 25 %, sample 12),
+with 9 of 60 values over 1.5 % and a sigma of 0.89-0.90 % at each input duty. To tell the hold
+from the draw, samples 12 (duty 25 %) and 3 (duty 50 %) were run again from their own run folders
+with xmn_d2o's and xmp_d2o's gates moved from out to vddr, which makes d2 a plain inverter again
+with the same instances in the same order, so the same mismatch. They read 47.69 and 48.09 %
+against 47.76 and 48.08 % with the hold, so the hold is not the cause. The kit draws its numbers
+in instance order, and the two new devices reorder the extraction, so every sample is a new draw.
+The block of 09707b1 at duty 25 % gave a sigma of 0.73 % and a worst of 1.490 % (sample 5) in
+the same run of 20 samples. With a typical offset of about -0.35 % and a sigma of 0.7-0.9 %, a
+worst of 60 samples within 1.5 % is a matter of the draw on either block, so the row is listed in
+signoff/pending. The same reasoning may apply to the first attempt's 1.8905 %, whose same-draw
+run was not made.
 
 ## Corrector enable
 
@@ -740,6 +807,11 @@ found and removed.
    (sample 13 each time, next 1.138 % at sample 3), none over 1.5 %, and the row is met. The
    kit's draws follow the extracted device list, which changed, so sample numbers do not map to
    the earlier runs. The typical offset fell to 0.10-0.51 % over the three input duties.
+
+The block redrawn with up2's hold (see "Corrector's stuck-low latch") reads 2.240 % (input duty
+25 %, sample 12), 9 of 60 values over 1.5 %, sigma 0.89-0.90 %. Same-draw runs with the hold
+disabled read the same, so this is a new draw of the kit's mismatch, not the change. No attempt
+at the row was made, and it stands in signoff/pending again.
 
 ### static_offset (net pump charge over the pump current with aligned edges, at most 10 ps)
 

@@ -1064,6 +1064,25 @@ enable bench at its corner (extracted pw_core, commit b567ea6).
   the jitter at 521.98 fs (493 fs before) and cml2cmos's edge at 165.7 fs (162 fs before), from
   simulated sensitivities and device noise (doc/failures.md).
 
+## Corrector enable phases (`make enable-phases`)
+
+The corrector bench at ss, wcs passives, 1.14 V, -40 C (benches/crossings.toml's
+slow_1p14V_m40C), input duty 50 %, with its enable moved from 20 ns in steps of an eighth of the
+input period (bench corrector_phase, the corrector deck with only the enable's time changed), on
+the extracted pw_core with up2's hold (349b1f5). Eight runs, two at a time, took about 10 minutes.
+
+| enable phase (eighths) | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| clk_adc period at the end (ns) | 4.015 | 4.014 | 3.987 | 4.009 | 3.983 | 3.984 | 3.984 | 4.020 |
+| duty over the last cycles (%) | 49.68 | 49.67 | 49.59 | 49.66 | 49.69 | 49.69 | 49.65 | 49.74 |
+
+vc ends at 0.4889 V in every run, rep 53 mV below it. clk_adc toggles after every phase, so the
+stuck-low state is gone, but at half the input rate. The target fails, since pw_measure finds no
+sampling edge within a period of each input edge. Before the hold the corrector bench at that corner
+left clk_adc low with vc at 1.03 V. The half-rate lock is the delay's range at ss and cold (the
+drawn block's delay stays over half a period at any vc there) and stays under `crossings` in
+signoff/pending.
+
 ## Temperature ramp after calibration (`make ramp`)
 
 The band found at -40 C must hold lock up to 125 C and back without a new search (design review
