@@ -232,6 +232,7 @@ that are not mended yet:
 | model | | model | every block at that corner for the model's parameters, then the model with the Verilated controller: cold start, loop bandwidth and phase margin |
 | corrector | | extracted pw_core, rest schematic | creg, pw_core, pw_start, clkbuf and the sampling-switch load at input duty 25, 50, 75 %, and 20 mismatch samples at typical |
 | core | | extracted pw_core | pw_core alone on vddr, its output closed back as clk through clkbuf into the sampling-switch load, at five corners (signoff/pw_core.toml) |
+| core_latch | latch_first_edge, latch_duty, latch_settle | extracted pw_core | the core bench started latched (out and C1 at 0, rise and vc at vddr, enable high from the start), 500 ns, at five corners (signoff/pw_core.toml) |
 | ripple | | extracted pw_core, rest schematic | the whole transistor IP in lock at slow, with and without 12 mV at 20 MHz on vddc |
 | loop | lock_typical, lock_corners | schematic, settling run | 3 us from the preset band and vctrl with a 300 ps phase error, behavioural oscillator and dividers fitted at that corner |
 | loop | lock_count, lock_sign, power | extracted pw_core, rest schematic | the whole transistor IP for ten reference cycles, started in lock with the same phase step |
