@@ -490,7 +490,11 @@ core_latch`):
 | sf, 1.14 V, -40 C | 0.62 cycles | 0.415 % | 198.6 ns |
 | fs, 1.14 V, 125 C | 0.59 cycles | 0.016 % | 194.6 ns |
 
-The cycles count from the first input edge at 4 ns, and settling from 1 ns. From vc at the rail
+`signoff run signoff/pw_core.toml -j 2` on 349b1f5 (without ../shared/lock beside the tree, so
+the lock check was not applied) ends SIGNOFF PASS: DRC, LVS and extraction clean, core_duty at
+most 0.452 % over its 15 runs (0.510 % in the sign-off run of 86d764e), the three latched-start
+rows as in the table, and the fault pw_rise_no_hold caught by latch_first_edge at all five
+corners, where t_first finds no clk edge. The cycles count from the first input edge at 4 ns, and settling from 1 ns. From vc at the rail
 the slow corner needs about 310 ns to walk vc down to 0.55 V, which set the bench's 500 ns.
 
 The corrector bench without mismatch (`signoff sim signoff/copwcl.toml corrector`, extracted)
