@@ -508,6 +508,10 @@ against the sign-off run of 86d764e, input duty 25 / 50 / 75 %:
 
 Every figure moved by 0.12 % or less, about the bench's numerical spread, and duty_stretch at slow
 stays missed as before.
+At ff, 1.14 V, 125 C (benches/crossings.toml) the corrector on this block reads 1.726 % and never
+settles, with vc at 0.243 V, rep 60 mV and idle 22 mV above it, against 2.16 % before. The hold
+does not touch that miss, the replica amplifier's range at a low lock voltage, which stays under
+`crossings`.
 
 duty_mismatch (`signoff sim signoff/copwcl.toml corrector --corner typ_1p20V_27C --at
 duty_in=25,50,75 --samples 20`, extracted) reads 2.240 % at worst (input duty 25 %, sample 12),
