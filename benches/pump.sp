@@ -1,11 +1,10 @@
-pump: refbuf, pfd, cp and lf in lock at 125 MHz; pump current match over the window; run by scripts/pump_bench.py
+pump: refbuf, pfd, cp and lf in lock at 125 MHz; run by scripts/pump_bench.py
 
 .param fref=125meg tref={1/fref} tdiv=0
 
 * SUPPLIES
-* the chain under test has its own source, so its current reads alone; vddh feeds the held copies
+* the chain under test has its own source, so its current reads alone
 vdda vdda 0 dc {vdd}
-vddh vddh 0 dc {vdd}
 vddr vddr 0 dc {vdd}
 vddo vddo 0 dc {vdd}
 ven en 0 dc {vdd}
@@ -38,20 +37,6 @@ xbias en ib_cp ib_cml ib_vco vmid vdda 0 bias
 xcml ib_cml ib_cml 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xvco ib_vco ib_vco vddo vddo sg13_lv_pmos w=8u l=0.5u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
 
-* PUMP HELD AT VCTRL
-* two more copies of cp and bias, one sourcing and one sinking into a swept source
-xbup en ib_up ib_cml_up ib_vco_up vmid_up vddh 0 bias
-xcpup vddh 0 0 vddh ib_up out_up vddh 0 cp
-vmup out_up held 0
-xbdn en ib_dn ib_cml_dn ib_vco_dn vmid_dn vddh 0 bias
-xcpdn 0 vddh vddh 0 ib_dn out_dn vddh 0 cp
-vmdn out_dn held 0
-vheld held 0 dc 0.575
-xcmlup ib_cml_up ib_cml_up 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xvcoup ib_vco_up ib_vco_up vddo vddo sg13_lv_pmos w=8u l=0.5u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-xcmldn ib_cml_dn ib_cml_dn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xvcodn ib_vco_dn ib_vco_dn vddo vddo sg13_lv_pmos w=8u l=0.5u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u
-
 * FILTER START
 .ic v(vctrl)=0.575 v(xlf.nz)=0.575
 
@@ -59,20 +44,8 @@ xvcodn ib_vco_dn ib_vco_dn vddo vddo sg13_lv_pmos w=8u l=0.5u ng=1 as=2.32p ad=2
 .control
 set num_threads=1
 
-* PUMP CURRENTS OVER THE WINDOW
-dc vheld 0.30 0.85 0.005
-let iup = i(vmup)
-let idn = -i(vmdn)
-let mismatch = 200 * abs(iup - idn) / (iup + idn)
-let match_pct = vecmax(mismatch)
-meas dc iup_mid find i(vmup) at=0.575
-meas dc idn_mid find i(vmdn) at=0.575
-let icp_up_ua = iup_mid * 1e6
-let icp_dn_ua = -idn_mid * 1e6
-echo "icp_up_ua = $&icp_up_ua"
-echo "icp_dn_ua = $&icp_dn_ua"
-echo "match_pct = $&match_pct"
-set icp_amps = "$&icp_up_ua"
+* the up current at 0.575 V, from benches/pump_dc.sp
+set icp_amps = "{icp_up_ua}"
 
 * PHASE OF ZERO NET CHARGE
 * A first run reads the net charge per cycle from the drift of vctrl and the filter node; the

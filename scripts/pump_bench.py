@@ -14,6 +14,8 @@ FREF = 125e6
 VMID = 0.575
 WINDOW = [0.30, 0.4375, 0.575, 0.7125, 0.85]
 DECK = os.path.join(decks.ROOT, "benches", "pump.sp")
+DC_DECK = os.path.join(decks.ROOT, "benches", "pump_dc.sp")
+ICP_MARK = "{icp_up_ua}"
 
 # 24 reference periods of the lock run, after the filter has settled from its preset
 SPUR_START = 162e-9
@@ -26,30 +28,44 @@ REPORTED = ["icp_up_ua", "icp_dn_ua", "match_pct", "vmid_v", "vctrl_v", "drift_m
 
 
 def gain_at_lock_band(env, folder, workers=spice.WORKERS):
-    """Band as the controller finds it, then f(vctrl) over the window at that band."""
-    fit = loop.fit_oscillator(env, folder, VMID, workers)
-    others = [v for v in WINDOW if abs(v - fit["v0"]) >= 1e-9]
-    found = dict(zip(others, decks.oscillator_frequencies(env, folder, fit["code"], others, workers=workers)))
-    freqs = [found.get(v, fit["freqs"][1]) for v in WINDOW]
+    """Band as the controller finds it, then f(vctrl) over the window at that band, the window's
+    points serving as the fit's own."""
+    fit = loop.fit_oscillator(env, folder, VMID, workers, points=WINDOW)
+    freqs = list(fit["freqs"])
     return fit["code"], freqs, pump_measure.largest_gain(WINDOW, freqs)
 
 
-def pump_deck(env):
-    """benches/pump.sp with the corner's models, the cells and the kit's standard cells in front
+def pump_deck(env, path=None):
+    """A bench deck with the corner's models, the cells and the kit's standard cells in front
     (the bench's divider stand-in is a kit buffer); signoff's header sets vdd."""
-    with open(DECK) as handle:
+    with open(path or DECK) as handle:
         lines = handle.read().splitlines()
     title, body = lines[0], lines[1:]
     return "\n".join([title, spice.header(env).rstrip(), f".include {decks.STDCELLS}"] + body) + "\n"
 
 
+def lock_deck(env, icp_up_ua):
+    """benches/pump.sp with the held copies' up current at 0.575 V, which sets its phase trim."""
+    text = pump_deck(env)
+    if text.count(ICP_MARK) != 1:
+        raise spice.SimulationError(f"{DECK}: {ICP_MARK} must appear exactly once")
+    return text.replace(ICP_MARK, f"{icp_up_ua:.6g}")
+
+
 def lock_and_fits(env, folder):
-    """The pump deck in lock, then the model's pump and filter fits, one process at a time."""
-    log = spice.run(os.path.join(folder, "pump"), "pump", pump_deck(env))
+    """The held copies' currents, the pump deck in lock, then the model's pump and filter fits,
+    one process at a time. The copies run on their own since they only take a DC sweep and
+    nearly doubled the lock runs' time."""
+    pump_folder = os.path.join(folder, "pump")
+    dc_log = spice.run(pump_folder, "pump_dc", pump_deck(env, DC_DECK))
+    held = pump_measure.figures_from_log(dc_log)
+    if "icp_up_ua" not in held:
+        raise spice.SimulationError("pump_dc deck printed no icp_up_ua")
+    log = spice.run(pump_folder, "pump", lock_deck(env, held["icp_up_ua"]), prepared=True)
     params = blocks.corner_params(env)
     params.update(blocks.pump_table(env, os.path.join(folder, "fit_pump")))
     params.update(blocks.filter_values(env, os.path.join(folder, "fit_filter")))
-    return log, params
+    return (dc_log, log), params
 
 
 def model_crossover(path, code, vctrl):
@@ -71,13 +87,17 @@ def main():
               "pump in lock, pump and filter fits": lambda: lock_and_fits(env, folder)}
     results = loop.Progress().side_by_side(stages)
     code, freqs, kvco = results["oscillator fit and gain"]
-    lock_log, params = results["pump in lock, pump and filter fits"]
+    (dc_log, lock_log), params = results["pump in lock, pump and filter fits"]
     print(f"lock_band = {code}")
     for v, f in zip(WINDOW, freqs):
         print(f"f_{int(round(v * 1e4))}_mhz = {f / 1e6:.2f}")
     print(f"kvco_max_mhz_per_v = {kvco / 1e6:.1f}")
 
     figures = pump_measure.figures_from_log(lock_log)
+    for name, value in pump_measure.figures_from_log(dc_log).items():
+        if name in figures:
+            raise spice.SimulationError(f"{name} printed by both pump decks")
+        figures[name] = value
     missing = [name for name in REPORTED + ["charge_first_fc", "align_first_ps"] if name not in figures]
     if missing:
         raise spice.SimulationError("pump deck printed no " + " ".join(missing))

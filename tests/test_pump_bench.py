@@ -93,3 +93,26 @@ def test_bench_fails_without_the_model(tmp_path):
                             env=env, capture_output=True, text=True)
     assert result.returncode != 0 and "not built" in result.stderr
     assert "crossover_mhz" not in result.stdout
+
+
+# LOCK DECK
+
+ENV = {"SIGNOFF_HEADER": "/corner/header.spice", "SIGNOFF_NETLIST": "/corner/cells.spice"}
+
+
+def test_lock_deck_takes_the_held_copies_current():
+    text = pump_bench.lock_deck(ENV, 134.073)
+    assert 'set icp_amps = "134.073"' in text
+    assert pump_bench.ICP_MARK not in text
+    # the held copies run only in their own DC deck
+    assert "xcpup" not in text and "dc vheld" not in text
+    held = pump_bench.pump_deck(ENV, pump_bench.DC_DECK)
+    assert "xcpup" in held and "dc vheld" in held and 'echo "icp_up_ua' in held
+
+
+def test_lock_deck_without_its_mark_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "pump.sp"
+    deck.write_text("pump\n.control\nset icp_amps = \"150\"\n.endc\n.end\n")
+    monkeypatch.setattr(pump_bench, "DECK", str(deck))
+    with pytest.raises(pump_bench.spice.SimulationError):
+        pump_bench.lock_deck(ENV, 134.073)
