@@ -340,6 +340,30 @@ def test_fit_moves_the_lock_band_by_the_offset(monkeypatch):
         loop.fit_oscillator(ENV, "/nowhere", 0.575, offset=10)
 
 
+def test_fit_takes_given_points_that_hold_vmid(monkeypatch):
+    batches = []
+
+    def runs(env, folder, points, workers=4):
+        batches.append([vctrl for _, vctrl, _, stop in points if stop <= decks.SHORT_STOP])
+        found = []
+        for code, vctrl, levels, stop in points:
+            freq = 4.289e9 - 40e6 * code + 5e8 * (vctrl - 0.575) - 34e6
+            found.append({"freq": freq + (3e6 if stop > decks.SHORT_STOP else 0), "early": freq,
+                          "levels": {"band": code}})
+        return found
+
+    monkeypatch.setattr(decks, "oscillator_runs", runs)
+    window = [0.30, 0.4375, 0.575, 0.7125, 0.85]
+    result = loop.fit_oscillator(ENV, "/nowhere", 0.575, points=window)
+    assert batches[-1] == window
+    assert result["freqs"][2] == pytest.approx(4.015e9)
+    assert result["freqs"][0] == pytest.approx(4.015e9 - 137.5e6)
+    # the residual is read at vmid, wherever it stands among the points
+    assert result["residual"] == pytest.approx(3e6)
+    with pytest.raises(MeasureError):
+        loop.fit_oscillator(ENV, "/nowhere", 0.575, points=[0.30, 0.85])
+
+
 def test_oscillator_frequency_starts_from_the_fit_levels(monkeypatch):
     seen = []
 
