@@ -1,4 +1,4 @@
-copwcl fit: detector delays, lock pulse and the wide flag's thresholds by bisection
+copwcl fit: detector delays, lock pulse and the wide flag's thresholds by a bracketing search
 {header}
 
 * SUPPLIES
@@ -89,18 +89,20 @@ while pass < 2
 end
 
 * WIDE THRESHOLDS
-* side 0: div leads; side 1: div lags. Bisection on the source's offset, the wide end first
+* side 0: div leads; side 1: div lags. Offsets are whole steps of {offset_step} up to {steps}
+* steps. The search starts at {guess} steps and widens by doubling strides until the flag
+* changes, then halves the bracket to one step: a threshold near the guess takes two runs, and
+* every run lands on the grid a plain bisection from the wide end would use.
 let side = 0
 while side < 2
   let low = 0
-  let high = {offset_max}
-  let first = 1
-  while high - low > {resolution}
-    if first = 1
-      let offset = high
-    else
-      let offset = (low + high)/2
-    end
+  let high = {steps}
+  let index = {guess}
+  let first = -1
+  let stride = 1
+  let bracketed = 0
+  while high - low > 1
+    let offset = index * {offset_step}
     let tdiv = {div_delay} - skew + (2*side - 1)*offset
     alter @vdiv[pulse] = [ {vdd} 0 $&tdiv 100p 100p 3.9n 8n ]
     tran {step} {stop} 0 {step}
@@ -114,16 +116,32 @@ while side < 2
     let raised = {$run}.wide_mean gt half
     echo "fit_wide $&side $&offset $&apart $&raised"
     destroy $run
-    if first = 1
-      let first = 0
-      if raised = 0
-        let low = high
-      end
+    if raised = 1
+      let high = index
     else
-      if raised = 1
-        let high = offset
+      let low = index
+    end
+    if first < 0
+      let first = raised
+    end
+    if raised ne first
+      let bracketed = 1
+    end
+    if bracketed = 1
+      let index = floor((low + high)/2)
+    else
+      if first = 1
+        let index = index - stride
       else
-        let low = offset
+        let index = index + stride
+      end
+      let stride = 2*stride
+      if index le low
+        let index = floor((low + high)/2)
+        let bracketed = 1
+      end
+      if index ge high
+        let index = high
       end
     end
   end

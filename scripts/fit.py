@@ -312,6 +312,8 @@ DETECTOR_EDGE = 3  # the second compared edge: en is retimed on the first fallin
 DETECTOR_STOP = DETECTOR_REF_DELAY + DETECTOR_EDGE / FREF
 WIDE_OFFSET_MAX = 1.28e-9
 WIDE_RESOLUTION = 20e-12
+# first offset tried, in resolution steps: the thresholds read 180-320 ps at slow and typical
+WIDE_GUESS = 12
 
 
 def detector_timing(env, folder):
@@ -320,7 +322,8 @@ def detector_timing(env, folder):
                 div_delay=f"{DETECTOR_REF_DELAY + 1 / FREF:.4e}", step="10p", stop=f"{DETECTOR_STOP:.4e}",
                 edge=DETECTOR_EDGE, before="2e-9",
                 flag_from=f"{DETECTOR_REF_DELAY + (DETECTOR_EDGE - 1) / FREF + 2e-9:.4e}",
-                offset_max=f"{WIDE_OFFSET_MAX:.4e}", resolution=f"{1.05 * WIDE_RESOLUTION:.4e}")
+                offset_step=f"{WIDE_RESOLUTION:.4e}", steps=round(WIDE_OFFSET_MAX / WIDE_RESOLUTION),
+                guess=WIDE_GUESS)
     log = simulate(folder, "fit_detector", deck)
     params = aligned_figures(echoed(log, "fit_aligned", 10), vdd_of(env))
     wide = echoed(log, "fit_wide", 4)

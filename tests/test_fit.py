@@ -397,7 +397,7 @@ def test_tuning_deck_holds_one_band_and_its_code():
     values = dict(header="* header", root="/root", vdd="1.2000", vctrl_first="0.3000", vddr="1.10000",
                   levels=".ic v(outp)=0.44", vctrl_points="0.3 0.575", stop="2.0000e-08",
                   stop_margin="1.0000e-09", edge_first=40,
-                  edge_last=64)
+                  edge_last=64, kick="8.0000e-03")
     five = fit.fill("tuning", **values, band=5, bands=fit.band_sources(5, 1.2))
     ten = fit.fill("tuning", **values, band=10, bands=fit.band_sources(10, 1.2))
     assert 'echo "fit_tune 5 $&vc' in five and 'echo "fit_tune 10 $&vc' in ten
@@ -433,3 +433,27 @@ def test_run_parts_gives_each_part_its_own_folder_and_keeps_failures(tmp_path, m
         fit.measure_all(env, str(tmp_path))
     params = fit.measure_all(env, str(tmp_path), only=["filter", "tuning"])
     assert params["tuning_v"] == 1.0 and params["filter_v"] == 1.0 and "pump_v" not in params
+
+
+def test_detector_deck_searches_on_the_bisection_grid(tmp_path, monkeypatch):
+    decks = []
+
+    def fake(folder, name, text, prepared=False):
+        decks.append(text)
+        log = tmp_path / "fit_detector.log"
+        skewed = "fit_aligned 1 1.7e-08 1.7e-08 1.75e-08 1.75e-08 1.8e-08 1.8e-08 1.84e-08 1.84e-08 0.0\n"
+        wide = "".join(f"fit_wide {side} {k * 20e-12:.4e} {(2 * side - 1) * k * 20e-12:.4e} {int(k >= 10)}\n"
+                       for side in (0, 1) for k in (12, 11, 9, 10))
+        log.write_text(skewed.replace(" 1 ", " 0 ", 1) + skewed + wide)
+        return str(log)
+
+    monkeypatch.setattr(fit, "simulate", fake)
+    env = {"SIGNOFF_HEADER": "/h.spice", "SIGNOFF_NETLIST": "/n.spice", "SIGNOFF_VDD": "1.2"}
+    params = fit.detector_timing(env, str(tmp_path))
+    text = decks[0]
+    assert "{" not in text.split(".control")[1].replace("{$run}", "")
+    # whole 20 ps steps up to 1.28 ns, the search starting at 240 ps
+    assert "let offset = index * 2.0000e-11" in text
+    assert "let high = 64" in text and "let index = 12" in text
+    assert params["wide_lead_s"] == pytest.approx(200e-12)
+    assert params["wide_lag_s"] == pytest.approx(200e-12)
