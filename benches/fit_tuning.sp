@@ -25,11 +25,9 @@ xlp clkload clk2g vddr vddr sg13_lv_pmos w=5.3u l=0.13u ng=1 as=1.54p ad=1.54p p
 xw_clkload clkload 0 cparasitic c=2f
 
 * START
-* The slow nodes start at the long run's settled levels and a 50 ps differential kick puts the
-* tank near its settled swing at once. The gates' coupling caps keep their charge through the
-* kick, so the gates start at their settled mean and the frequency is read from edge 12 on.
-ikickp 0 outp pwl(0 0 20p 0 30p {kick} 80p {kick} 90p 0)
-ikickn outn 0 pwl(0 0 20p 0 30p {kick} 80p {kick} 90p 0)
+* a 50 ps current kick into one side of the tank, and the slow nodes at their settled levels:
+* the tank at its mean while oscillating, the varactor gates and bias ladder as the long run left them
+ikick 0 outp pwl(0 0 20p 0 30p 1m 80p 1m 90p 0)
 {levels}
 
 .option method=trap

@@ -23,8 +23,8 @@ xtspc1 clk2g clk1g clk1gb vddr 0 tspc_div2
 * START
 * a 50 ps current kick into one side of the tank starts the oscillator; the slow nodes start at
 * the levels below when a long run has read them
-ikick 0 outp pwl(0 0 20p 0 30p {kick} 80p {kick} 90p 0)
-{kick_back}{levels}
+ikick 0 outp pwl(0 0 20p 0 30p 1m 80p 1m 90p 0)
+{levels}
 
 .option method=trap
 .save {vectors}

@@ -9,12 +9,6 @@ import measure  # noqa: E402
 import spice  # noqa: E402
 
 SHORT_STOP = 20e-9
-# A short run from settled levels with a differential kick to the settled swing reads edges
-# 12 to 36 (the tuning fit's form); 19 mA a volt of swing over 50 ps puts the tank within a
-# tenth of its swing at the slow corner.
-SETTLED_STOP = 12e-9
-SETTLED_EDGES = (12, 36)
-KICK_PER_VOLT = 19e-3
 READ_STOP = 120e-9
 LOCK_READ_STOP = 80e-9
 READ_WINDOW = 10e-9
@@ -95,20 +89,14 @@ def level_lines(levels, prefix=""):
     return lines
 
 
-def frequency_deck(env, code, vctrl, levels=None, stop=SHORT_STOP, waves="osc_waves.txt", kick=None):
-    """Bias, oscillator, coil and CML divider with its next stage, the control voltage forced.
-
-    Without kick the tank starts from a 1 mA kick into one side; with kick (A) it is kicked
-    from both sides at once.
-    """
+def frequency_deck(env, code, vctrl, levels=None, stop=SHORT_STOP, waves="osc_waves.txt"):
+    """Bias, oscillator, coil and CML divider with its next stage, the control voltage forced."""
     vdd = float(env["SIGNOFF_VDD"])
     vectors = ["v(outp)", "v(outn)"]
     if stop > SHORT_STOP:
         vectors += ["v(ct)"] + [f"v(xvco.{name})" for name in VCO_SLOW_NODES]
-    back = "" if kick is None else f"ikick_back outn 0 pwl(0 0 20p 0 30p {kick:.4e} 80p {kick:.4e} 90p 0)\n"
     values = {"includes": includes(env), "vdd": f"{vdd}",
               **band_bits(code, vdd), "vctrl": f"{vctrl:.6f}",
-              "kick": "1m" if kick is None else f"{kick:.4e}", "kick_back": back,
               "levels": "\n".join(level_lines(levels)) if levels is not None else "",
               "stop": f"{stop:.6e}", "waves": waves, "vectors": " ".join(vectors)}
     return fill("loop_osc", values)
@@ -148,42 +136,32 @@ def oscillator_name(code, vctrl, stop=SHORT_STOP):
     return f"osc_{code}_{int(round(vctrl * 1000))}" + ("_long" if stop > SHORT_STOP else "")
 
 
-def oscillator_reading(folder, name, stop, kicked=False):
-    """Frequency of one run, and with a long run the settled levels and swing.
+def oscillator_reading(folder, name, stop):
+    """Frequency of one run, and with a long run the settled levels.
 
     A short run gives the frequency over edges 40 to 64 (10 to 16 ns at 4 GHz), after the
-    start-up at every corner, or over SETTLED_EDGES when kicked to its swing. A long run gives
-    the frequency, the levels and the swing (half the differential peak to peak) over its last
+    start-up at every corner. A long run gives the frequency and the levels over its last
     READ_WINDOW, and as `early` the frequency over edges 40 to 64.
     """
     data = spice.waves(folder, name + "_waves.txt")
-    vd = data["v(outp)"] - data["v(outn)"]
-    osc = measure.crossings(data["time"], vd, 0.0, "rise")
-    if kicked:
-        return {"freq": window_frequency(osc, *SETTLED_EDGES)}
+    osc = measure.crossings(data["time"], data["v(outp)"] - data["v(outn)"], 0.0, "rise")
     early = window_frequency(osc, 40, 64)
     if stop <= SHORT_STOP:
         return {"freq": early}
     tail = osc[osc > stop - READ_WINDOW]
-    last = (data["time"] >= tail[0]) & (data["time"] <= tail[-1])
     return {"freq": window_frequency(tail, 1, len(tail)), "early": early,
-            "levels": read_levels(data, stop - READ_WINDOW, stop), "swing": float(np.ptp(vd[last]) / 2)}
+            "levels": read_levels(data, stop - READ_WINDOW, stop)}
 
 
-def oscillator_runs(env, folder, points, workers=spice.WORKERS, kick=None):
-    """Oscillator runs, one (code, vctrl, levels, stop) each, as parallel processes; readings in order.
-
-    With kick (A), every run is a short one from settled levels, kicked to its swing.
-    """
-    if kick is not None and any(levels is None or stop != SETTLED_STOP for _, _, levels, stop in points):
-        raise spice.SimulationError("a kicked oscillator run needs settled levels and SETTLED_STOP")
+def oscillator_runs(env, folder, points, workers=spice.WORKERS):
+    """Oscillator runs, one (code, vctrl, levels, stop) each, as parallel processes; readings in order."""
     names = [oscillator_name(code, vctrl, stop) for code, vctrl, _, stop in points]
     if len(set(names)) != len(names):
         raise spice.SimulationError("two oscillator runs of one name: " + " ".join(names))
-    jobs = [(folder, name, frequency_deck(env, code, vctrl, levels, stop, waves=name + "_waves.txt", kick=kick))
+    jobs = [(folder, name, frequency_deck(env, code, vctrl, levels, stop, waves=name + "_waves.txt"))
             for name, (code, vctrl, levels, stop) in zip(names, points)]
     spice.run_many(jobs, workers)
-    return [oscillator_reading(folder, name, stop, kick is not None) for name, (_, _, _, stop) in zip(names, points)]
+    return [oscillator_reading(folder, name, stop) for name, (_, _, _, stop) in zip(names, points)]
 
 
 def oscillator_run(env, folder, code, vctrl, levels=None, stop=SHORT_STOP):
@@ -194,12 +172,15 @@ def oscillator_run(env, folder, code, vctrl, levels=None, stop=SHORT_STOP):
 SETTLED = {}  # levels of the last fit, by run folder and band
 
 
-def oscillator_frequencies(env, folder, code, vctrls, levels=None, workers=spice.WORKERS, kick=None):
-    """Frequencies of short runs at once; without levels, from those the last fit read at that band."""
+def oscillator_frequencies(env, folder, code, vctrls, levels=None, workers=spice.WORKERS):
+    """Frequencies of short runs at once; without levels, from those the last fit read at that band.
+
+    The pump bench reads f(vctrl) at the lock band after its own fit, and its points must
+    start from the same settled levels as the fit's own.
+    """
     if levels is None:
         levels = SETTLED.get((folder, code))
-    stop = SHORT_STOP if kick is None else SETTLED_STOP
-    runs = oscillator_runs(env, folder, [(code, vctrl, levels, stop) for vctrl in vctrls], workers, kick)
+    runs = oscillator_runs(env, folder, [(code, vctrl, levels, SHORT_STOP) for vctrl in vctrls], workers)
     return [run["freq"] for run in runs]
 
 

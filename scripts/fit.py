@@ -25,12 +25,9 @@ BANDS = 16
 TUNE_POINTS = (0.30, 0.4375, 0.575, 0.7125, 0.85)
 PUMP_POINTS = tuple(round(0.25 + 0.05 * k, 3) for k in range(14))
 VMID = 0.575
-EDGE_FIRST = 12
-EDGE_LAST = 36
-TUNE_STOP = 12e-9
-# kick current a volt of the long run's differential swing: 8 mA for 50 ps put band 8 at
-# 0.38-0.44 V against its settled 0.41-0.49 V (slow corner)
-TUNE_KICK = 19e-3
+EDGE_FIRST = 40
+EDGE_LAST = 64
+TUNE_STOP = 20e-9
 TUNE_MARGIN = 1e-9
 START_STOP = 240e-9
 START_WINDOW = 10e-9
@@ -163,7 +160,8 @@ def oscillator_start(env, folder):
     vddr = decks.time_mean(t, data["v(vddr)"], START_STOP - START_WINDOW, START_STOP)
     sane("vddr in the long run (V)", vddr, 0.8 * vdd, vdd)
     return {"levels": levels, "startup": startup, "amplitude": final, "vddr": vddr,
-            "freq": decks.window_frequency(tail, 1, len(tail))}
+            "freq": decks.window_frequency(tail, 1, len(tail)),
+            "early": decks.window_frequency(rises, EDGE_FIRST, EDGE_LAST)}
 
 
 def tuning_table(env, folder):
@@ -178,8 +176,7 @@ def tuning_table(env, folder):
                     vctrl_first=f"{TUNE_POINTS[0]:.4f}", vddr=f"{start['vddr']:.5f}",
                     levels="\n".join(decks.level_lines(start["levels"])),
                     vctrl_points=" ".join(f"{v:g}" for v in TUNE_POINTS), stop=f"{TUNE_STOP:.4e}",
-                    stop_margin=f"{TUNE_MARGIN:.4e}", edge_first=EDGE_FIRST, edge_last=EDGE_LAST,
-                    kick=f"{TUNE_KICK * start['amplitude']:.4e}")
+                    stop_margin=f"{TUNE_MARGIN:.4e}", edge_first=EDGE_FIRST, edge_last=EDGE_LAST)
         return echoed(simulate(folder, f"fit_tuning_{band}", deck, prepared=True), "fit_tune", 4)
 
     rows = [row for band_rows in spice.in_parallel([(band_run, (band,)) for band in range(BANDS)])

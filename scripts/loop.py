@@ -176,7 +176,7 @@ def band_search(probe, rounds=((3, 2), (1, 0))):
     return code, band
 
 
-def fit_oscillator(env, folder, vmid, workers=spice.WORKERS, offset=0, points=None, kicked=False):
+def fit_oscillator(env, folder, vmid, workers=spice.WORKERS, offset=0, points=None):
     """Band search as the controller makes it, then f(vctrl) at that band by three points.
 
     The varactor gates settle for about 60 ns after the oscillator starts and pull the
@@ -185,16 +185,13 @@ def fit_oscillator(env, folder, vmid, workers=spice.WORKERS, offset=0, points=No
     A second long run at the lock band refines them for the fit's points and the loop runs;
     its frequency less the short run's at the same point is the residual left by the start.
     With an offset, the lock-band run and the points are made that many bands from the one found.
-    points, when given, replace the three about vmid and must hold vmid. kicked makes the
-    search's and the points' short runs in the tuning fit's form, kicked to the start run's swing.
+    points, when given, replace the three about vmid and must hold vmid.
     """
     start = decks.oscillator_runs(env, folder, [(8, vmid, None, decks.READ_STOP)], workers)[0]
-    kick = decks.KICK_PER_VOLT * start["swing"] if kicked else None
-    short = decks.SETTLED_STOP if kicked else decks.SHORT_STOP
 
     def probe(codes):
-        points = [(code, vmid, start["levels"], short) for code in codes]
-        runs = decks.oscillator_runs(env, folder, points, workers, kick)
+        points = [(code, vmid, start["levels"], decks.SHORT_STOP) for code in codes]
+        runs = decks.oscillator_runs(env, folder, points, workers)
         return [run["freq"] for run in runs]
 
     found, _ = band_search(probe)
@@ -207,7 +204,7 @@ def fit_oscillator(env, folder, vmid, workers=spice.WORKERS, offset=0, points=No
     middle = [k for k, v in enumerate(points) if abs(v - vmid) < 1e-9]
     if len(middle) != 1:
         raise measure.MeasureError(f"oscillator fit points {points} do not hold {vmid} once")
-    freqs = decks.oscillator_frequencies(env, folder, code, points, lock["levels"], workers, kick)
+    freqs = decks.oscillator_frequencies(env, folder, code, points, lock["levels"], workers)
     k2, k1, f0 = np.polyfit(np.array(points) - vmid, freqs, 2)
     decks.SETTLED[(folder, code)] = lock["levels"]
     return {"code": code, "found": found, "v0": vmid, "f0": f0, "k1": k1, "k2": k2, "points": points, "freqs": freqs,

@@ -29,8 +29,8 @@ REPORTED = ["icp_up_ua", "icp_dn_ua", "match_pct", "vmid_v", "vctrl_v", "drift_m
 
 def gain_at_lock_band(env, folder, workers=spice.WORKERS):
     """Band as the controller finds it, then f(vctrl) over the window at that band, the window's
-    points serving as the fit's own, every short run in the tuning fit's form."""
-    fit = loop.fit_oscillator(env, folder, VMID, workers, points=WINDOW, kicked=True)
+    points serving as the fit's own."""
+    fit = loop.fit_oscillator(env, folder, VMID, workers, points=WINDOW)
     freqs = list(fit["freqs"])
     return fit["code"], freqs, pump_measure.largest_gain(WINDOW, freqs)
 

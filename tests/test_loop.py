@@ -8,7 +8,6 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import decks  # noqa: E402
 import loop  # noqa: E402
 import measure  # noqa: E402
-import spice  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 ENV = {"SIGNOFF_HEADER": "/nowhere/header.spice", "SIGNOFF_NETLIST": "/nowhere/cells.spice",
@@ -273,64 +272,6 @@ def test_frequency_deck_starts_from_levels_and_saves_them_when_long():
     assert ".ic" not in long and "v(xvco.vbias2)" in long.split(".save")[1]
 
 
-def test_frequency_deck_kicks_both_sides_only_when_asked():
-    levels = decks.read_levels(level_waves(), 10e-9, 20e-9)
-    plain = decks.frequency_deck(ENV, 7, 0.575, levels)
-    assert "ikick 0 outp pwl(0 0 20p 0 30p 1m 80p 1m 90p 0)\n.ic" in plain and "ikick_back" not in plain
-    kicked = decks.frequency_deck(ENV, 7, 0.575, levels, stop=decks.SETTLED_STOP, kick=8.2e-3)
-    assert "ikick 0 outp pwl(0 0 20p 0 30p 8.2000e-03 80p 8.2000e-03 90p 0)" in kicked
-    assert "ikick_back outn 0 pwl(0 0 20p 0 30p 8.2000e-03 80p 8.2000e-03 90p 0)" in kicked
-    assert "tran 5p 1.200000e-08 0 5p" in kicked
-
-
-def test_readings_of_kicked_and_long_runs(tmp_path):
-    t = np.linspace(0, 40e-9, 80001)
-    # 3.9 GHz up to 6 ns, 4.0 GHz after: a kicked run reads edges 12 to 36
-    phase = 2 * np.pi * np.where(t < 6e-9, 3.9e9 * t, 3.9e9 * 6e-9 + 4.0e9 * (t - 6e-9))
-    swing = 0.2 * np.sin(phase)
-    columns = {"v(outp)": 0.44 + swing, "v(outn)": 0.44 - swing}
-    for name in decks.VCO_SLOW_NODES:
-        columns[f"v(xvco.{name})"] = 0.6 + 0 * t
-    lines = ["time " + " ".join(columns)]
-    lines += [" ".join(f"{v:.9e}" for v in [t[k]] + [c[k] for c in columns.values()]) for k in range(len(t))]
-    (tmp_path / "run_waves.txt").write_text("\n".join(lines) + "\n")
-    kicked = decks.oscillator_reading(str(tmp_path), "run", decks.SETTLED_STOP, kicked=True)
-    first, last = decks.SETTLED_EDGES
-    edges = measure.crossings(t, 2 * swing, 0.0, "rise")
-    assert kicked["freq"] == pytest.approx((last - first) / (edges[last - 1] - edges[first - 1]))
-    assert 3.9e9 < kicked["freq"] < 4.0e9
-    long = decks.oscillator_reading(str(tmp_path), "run", 40e-9)
-    assert long["freq"] == pytest.approx(4.0e9, rel=1e-4)
-    assert long["swing"] == pytest.approx(0.4, rel=1e-3)
-
-
-def test_kicked_runs_need_levels_and_the_short_stop():
-    levels = {"tank": 0.44}
-    with pytest.raises(spice.SimulationError):
-        decks.oscillator_runs(ENV, "/nowhere", [(6, 0.575, None, decks.SETTLED_STOP)], kick=8e-3)
-    with pytest.raises(spice.SimulationError):
-        decks.oscillator_runs(ENV, "/nowhere", [(6, 0.575, levels, decks.SHORT_STOP)], kick=8e-3)
-
-
-def test_kicked_fit_kicks_the_search_and_the_points(monkeypatch):
-    seen = []
-
-    def runs(env, folder, points, workers=4, kick=None):
-        found = []
-        for code, vctrl, levels, stop in points:
-            if stop > decks.SHORT_STOP:
-                assert kick is None
-                found.append({"freq": 4.0e9, "early": 4.0e9, "levels": {"band": code}, "swing": 0.4})
-            else:
-                seen.append((stop, kick))
-                found.append({"freq": 4.289e9 - 40e6 * code + 5e8 * (vctrl - 0.575)})
-        return found
-
-    monkeypatch.setattr(decks, "oscillator_runs", runs)
-    loop.fit_oscillator(ENV, "/nowhere", 0.575, kicked=True)
-    assert seen and all(entry == (decks.SETTLED_STOP, pytest.approx(0.4 * decks.KICK_PER_VOLT)) for entry in seen)
-
-
 def test_settle_deck_uses_the_fit_and_the_step():
     text = loop.settle_deck(ENV, fit(4.01e9, 5.6e8, -2e8), 2e-6, 40e-9, 300e-12)
     assert "f0=4.010000e+09" in text and "k1=5.600000e+08" in text
@@ -356,7 +297,7 @@ def test_fit_searches_the_band_on_settled_frequencies(monkeypatch):
 
     batches = []
 
-    def runs(env, folder, points, workers=4, kick=None):
+    def runs(env, folder, points, workers=4):
         batches.append(len(points))
         found = []
         for code, vctrl, levels, stop in points:
@@ -382,7 +323,7 @@ def test_fit_searches_the_band_on_settled_frequencies(monkeypatch):
 
 
 def test_fit_moves_the_lock_band_by_the_offset(monkeypatch):
-    def runs(env, folder, points, workers=4, kick=None):
+    def runs(env, folder, points, workers=4):
         found = []
         for code, vctrl, levels, stop in points:
             freq = 4.289e9 - 40e6 * code + 5e8 * (vctrl - 0.575) - 34e6
@@ -402,7 +343,7 @@ def test_fit_moves_the_lock_band_by_the_offset(monkeypatch):
 def test_fit_takes_given_points_that_hold_vmid(monkeypatch):
     batches = []
 
-    def runs(env, folder, points, workers=4, kick=None):
+    def runs(env, folder, points, workers=4):
         batches.append([vctrl for _, vctrl, _, stop in points if stop <= decks.SHORT_STOP])
         found = []
         for code, vctrl, levels, stop in points:
@@ -426,7 +367,7 @@ def test_fit_takes_given_points_that_hold_vmid(monkeypatch):
 def test_oscillator_frequency_starts_from_the_fit_levels(monkeypatch):
     seen = []
 
-    def runs(env, folder, points, workers=4, kick=None):
+    def runs(env, folder, points, workers=4):
         seen.extend(levels for _, _, levels, _ in points)
         return [{"freq": 4e9} for _ in points]
 
