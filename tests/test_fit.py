@@ -397,7 +397,7 @@ def test_tuning_deck_holds_one_band_and_its_code():
     values = dict(header="* header", root="/root", vdd="1.2000", vctrl_first="0.3000", vddr="1.10000",
                   levels=".ic v(outp)=0.44", vctrl_points="0.3 0.575", stop="2.0000e-08",
                   stop_margin="1.0000e-09", edge_first=40,
-                  edge_last=64, kick="8.0000e-03")
+                  edge_last=64)
     five = fit.fill("tuning", **values, band=5, bands=fit.band_sources(5, 1.2))
     ten = fit.fill("tuning", **values, band=10, bands=fit.band_sources(10, 1.2))
     assert 'echo "fit_tune 5 $&vc' in five and 'echo "fit_tune 10 $&vc' in ten
