@@ -454,6 +454,50 @@ Measured and not taken:
 - The band table's points stop at 20 ns while the last edge read comes by 15.4 to 17.6 ns, and no
   earlier stop holds at every corner.
 
+### The model and pump benches' runs cut
+
+The detector fit now finds each wide-flag threshold by a search that starts at 240 ps and
+brackets the flag's change on the bisection's own 20 ps grid (8-10 runs in place of 14). The pump
+bench runs its two held pump copies in a DC deck of their own (benches/pump_dc.sp), so its two
+lock transients carry only the chain under test, and its oscillator fit's points are the five
+window points, so two short runs at vmid plus and minus 0.15 V are gone. We measured each
+ngspice run's CPU (user and system, `/usr/bin/time` in a wrapper on the path) in `signoff sim`
+runs of both benches before (09707b1) and after (0d43d7a) the change, with at most two of
+these runs at a time and other work at a load of 6-11 on the 8 cores, so a run's CPU carries
+about 10 % of spread:
+
+| bench, part | slow before (s) | slow after (s) | typical before (s) | typical after (s) |
+|---|---|---|---|---|
+| model, detector fit | 180.1 | 109.6 | 142.4 | 58.1 |
+| model, band table and start run | 786.7 | 708.1 | 746.2 | 729.8 |
+| model, other fits | 182.9 | 153.7 | 145.8 | 147.0 |
+| model, jitter runs | | | 650.3 | 641.2 |
+| model, bench's cpu_minutes | 19.4 min | 16.7 min | 28.9 min | 26.9 min |
+| pump, lock deck (DC deck after) | 164.6 | 100.1 | 136.6 | 96.9 |
+| pump, oscillator runs | 282.6 | 233.1 | 274.7 | 255.0 |
+| pump, pump and filter fits | 70.5 | 63.6 | 59.9 | 68.2 |
+| pump, bench's cpu_minutes | 8.7 min | 7.1 min | 8.4 min | 7.4 min |
+
+Only the detector fit and the pump bench's lock deck and oscillator runs changed, so the other
+rows show the load's spread. With the same cuts at the fast corner and in the model-row fault's
+three pump runs, the sign-off run saves about 4 CPU-minutes on the model bench and about 9 on the
+pump bench and its fault, against the 102 it is over. Every figure both benches print, and every
+fitted parameter of the model bench, is that of the run before, except in the pump bench's held
+copies and lock runs: match_pct 3.37565 against 3.37566 % (slow) and 2.72842 against 2.72843 %
+(typical), and at typical charge_lock_fc 0.19249 against 0.19203 fC and static_offset_ps 8.554
+against 8.558, the lock run's numerical spread. The fast corner was not run.
+
+Measured and not taken, since they move figures beyond their spread:
+
+- The band table and the pump bench's short runs kicked from both sides to the start run's swing
+  (8 mA a side for 50 ps at slow) and read over edges 12 to 36 in 12 ns runs (section "Oscillator's
+  slow nodes and the band table"). The 16 band runs then took 347 s of CPU against 641 s at slow (schematic, d852979), and
+  the pump bench 5.7 CPU-minutes against 8.7 with the cuts above (050268d), but the
+  model's cold start at slow locked on band 5 at 0.649 V instead of band 4 at 0.580 V (bandwidth_mhz 1.599 against
+  1.549), and the pump bench's f(vctrl) moved by up to 2.5 MHz and crossover_mhz by -0.7 %.
+- The pump charge fit at a 10 ps step moved its up pulse current by -0.13 %, and read at the third
+  reference edge (21.6 ns runs) by +0.02 %, against 0.01 % between 5 and 2.5 ps.
+
 ## Settling run: start and step size
 
 The loop bench places the settling run's start at the first compared reference edge and reads
@@ -717,6 +761,11 @@ not taken:
   15), since the step couples through the varactors onto the AC-coupled gates. A point within 1 %
   of its step would need about 180 ns against the 20 ns fresh runs, so the band table keeps one
   fresh run a point, now one ngspice process a band.
+- A kick from both sides of the tank to its settled swing, so that a point reads edges 12 to 36
+  of a 12 ns run: the frequency is within 0.5 MHz of its value at 30 ns from edge 8 on, where
+  the 1 mA kick's growth takes about 30 cycles. At slow the table moved by -4.9 to +1.0 MHz and
+  its residual against the start run from +3.90 to +1.24 MHz, and the cold start changed band
+  (section "The model and pump benches' runs cut"), so the 20 ns points stay.
 - A 100 ns lock-band run in place of 200 ns moved f0 by +1.2 MHz, Kvco from 558.3 to 559.7 MHz/V
   and the predicted lock voltage by -2.2 mV, since the slow nodes still drift 0.08 MHz every 10 ns
   at 200 ns.
