@@ -870,6 +870,43 @@ lol rose within 40 us.
    The fault count_sync_no_falling, applied to a copy, misses window_sweep, divider_limit_slow and
    acquire_timeout, so the logic_bench row catches it again.
 
+### osc_kvco_window (Kvco over 50 mV at each window end within 30 % of the band's mean, missed after three attempts)
+
+Before the attempts the oscillator bench read 93.7 % at ss, 1.14 V, -40 C (slope at 0.85 V 21-55
+MHz/V against a mean of 334-486 MHz/V) and 56.4 % at typical. A varactor slice's C falls over
+vctrl = tap - Vth, and with the body on the substrate Vth rises by about 0.1 V at vctrl 0.85 V, so
+at ss, -40 C even a gate at vdda leaves its transition near 0.6 V. A C(V) sweep of the 5u/0.25u
+unit at 4 GHz put the gate drive at half C at 0.48 V at ss, -40 C and 0.30 V at ff, 125 C with the
+body on vctrl. Each attempt was screened with a reduced copy of the oscillator bench (bands 0 and
+15, vctrl 0.30, 0.35, 0.80 and 0.85 V) at ss, 1.14 V, -40 and 125 C, tt, 1.2 V, -40, 27 and 125 C
+and ff, 1.26 V, -40 and 125 C.
+
+1. Slices in isolated p-wells with body and deep n-well on vctrl, and slice 3's gates on vdda, with
+   the old sizes: 30.9 % at ss, -40 C, 33.9 % at ss, 125 C and 39.1 % at typical, but 60.9 % at ff,
+   125 C, where every transition moved up and the low end's slope fell to 0.48 of the mean.
+2. The first attempt with the lower taps at 0.48 and 0.68 of vdda (from 0.58 and 0.77) and 13, 10
+   and 20 units (from 11, 5 and 25), coupling capacitors scaled with them, and slice 3's filter at
+   100 kOhm and 18 pF so its gate leakage stays within osc_taps at ff MOS, slow passives, 1.26 V,
+   125 C (4.22 mV). On the full bench (`signoff sim` of the oscillator bench on 760884a of branch
+   bias, schematic) it reads 31.2 % at ss, -40 C, 22.4 % at ss, 125 C, 13.9-19.7 % at typical over
+   27, -40 and 125 C, 34.5 % at ff, -40 C and 11.2 % at ff, 125 C, and every other oscillator row
+   holds there (overlap at least 88.8 MHz, fmax 4.118 GHz at the crossing corner against 4.1,
+   stress at most 1.457 V, pushing 15.4 MHz/V at ss, -40 C against 2.0 before).
+3. The second attempt with slice 3's coupling capacitors at 1.5 times the area: 30.9 % at ss, -40 C
+   and 35.1 % at ff, -40 C (screen). The larger series capacitance raised slice 3's share at every
+   corner.
+
+The row stays pending, and the cell of the second attempt is not in this design. Its mean Kvco
+falls from 334-548 to 234-384 MHz/V, which moves the loop's bandwidth and its settling at slow,
+where lock_corners reads 9.81 ps against 10, and the loop, model and jitter benches have not been
+run on it. Its fmax margin at the crossing corner is 18 MHz, and the tail-current sensitivity at
+ss, -40 C rose from -0.28 to +5.6 MHz per 10 uA, so the phase noise there is likely worse. The
+deep n-well's leakage also hangs on vctrl and has not been measured. What is left on that cell is
+the top slice's transition moving from vctrl 0.67 V at ss, 1.14 V, -40 C to 0.89 V at ff, 1.26 V,
+-40 C (0.12 V of it from the ratiometric tap, the rest from the threshold), and a ratio that rises
+by about 0.17 from band 0 to band 15 as the swing falls from 0.31 to 0.21 V. A top tap that does
+not rise with vdda above 1.14 V, or a swing equal in every band, would remove most of it.
+
 ### Budgets missed (no row of their own)
 
 - vmid spans 0.521-0.621 V over the corners against about 15 mV that the drift budget allows: a
