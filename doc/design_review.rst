@@ -404,8 +404,8 @@ Review of the repairs landing
    * - S3
      - the detector's lock pulse multiplies every pump mismatch
      - high
-     - a lock pulse of at most 250 ps at every corner and temperature end, with no dead zone
-     - not built yet
+     - not mended in this design. A detector with flip-flops of its own (pfd_ff, reset from one gate on both qb outputs) gave a lock pulse of 163-169 / 224-231 / 121-126 ps at typical / slow / fast, -40 and 125 C, with the charge against phase error linear within 4.65 % over +-20 ps (detector bench, ``signoff sim``, schematic, branch vco), but the loop bench at slow then settled 24.07 ps off (static offset -22.3 ps against -8.9), so lock_corners would miss; the attempt and the imbalance it found are in doc/failures.md (lock_corners, sixth attempt)
+     - detector bench on branch vco; loop bench at slow_1p14V_125C on it
    * - S4
      - the band search probes frequencies the divider chain cannot count
      - high

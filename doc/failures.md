@@ -687,6 +687,28 @@ pump_offset, detector and loop benches too.
    0.85 V (45.0 ps before), since its figure is the pump's own charge at held vctrl at the
    window's ends. The jitter's edge source for div is still div4's own output stage, and the
    divider and enable benches still load div4 with a flip-flop's clock pin rather than the inv_2.
+   Both were mended after it: the jitter estimate takes div's edge as div4's output stage, the
+   inv_2 and the inv_4 (110, 38 and 43 fs at typical, against 123 fs for div4's stage alone before),
+   and the two benches load div4 as top/pll.sp does (doc/long-runs.md).
+
+6. The detector with flip-flops of its own (pfd_ff: a precharged node and a qb stage with a
+   keeper, reset by one gate on both qb outputs, the gate drivers widened so they settle within the
+   shorter pulse), on branch vco and not taken into this design. The detector bench there reads a
+   lock pulse of 163.4-169.3 ps at typical, 223.5-230.5 at slow and 120.8-126.4 at fast, each at -40
+   and 125 C, against 495 / 651 / 372 ps, and the charge against phase error is linear within
+   4.65 % over +-20 ps (`signoff sim`, schematic). The settling run at slow on it reads
+   lock_error_ps 24.07 with lock_drift_ps 1.63, settled to a static offset of -22.3 ps (-8.9 ps
+   before), so lock_corners would miss at slow (loop bench at slow_1p14V_125C, schematic, pw_core
+   extracted); typical and fast were not run. The shorter pulse did not cut the offset, because
+   the new detector is unbalanced: with the edges aligned at its inputs the pump delivers 2.5 fC
+   of net up charge at ss, 1.14 V, 125 C and vctrl 0.575 V (about 17 ps of the pump current),
+   since the up switch's gate (upb) stays low longer than dn stays high. Weakening the last upb
+   pull-down to 0.5 and 0.3 of its width moved that charge to 1.44 and -1.25 fC, and weakening
+   dn's last pull-down moved it to 0.94 and -0.56 fC but widened dn to 249 and 280 ps (design
+   runs of pfd and cp at held vctrl, schematic); neither was taken, since each slows a switch edge
+   that must be complete within the lock pulse. The next step is to balance the two channels'
+   pulse-width distortion at equal edges, judged by the aligned charge at every corner and then by
+   the settling run.
 
 ### model_agreement (at most 20 % of the step, met over ten cycles on the first attempt, missed over 20)
 
