@@ -290,6 +290,61 @@ samples started at the lock voltage (`make mismatch-lock`) would save about 17 C
 locked duty_mismatch row names the corrector bench. The README's table is still that of the run
 of 3052358, since the run of 5adaeaa carried a design since changed.
 
+### The run of 37423c1, with the acquisition time-out and pw_core's latch mended
+
+One `bash .ci/run` of 37423c1 on a clean clone with an empty HOME and /work/shared copied beside it,
+on 8 cores with nothing else running, passed (exit 0) in 53.4 minutes and 404 CPU-minutes
+(`/usr/bin/time`): copwcl signed off OPEN, every failing row on signoff/pending (duty_mismatch,
+osc_kvco_window, static_offset), its three faults caught, and pw_core SIGNOFF PASS with the new
+latched-start rows and their fault. Read by `scripts/bench_minutes.py`:
+
+| bench | runs | minutes a run | CPU-minutes in all | time-out (minutes) |
+|---|---|---|---|---|
+| loop | 3 | 32.6-34.4 | 86.2 | 105 |
+| model | 3 | 14.9-27.5 | 71.0 | 90 |
+| ripple | 1 | 22.8 | 16.4 | 90 |
+| pump | 3 | 5.5-6.3 | 26.3 | 40 |
+| corrector | 69 | 0.9-3.1 | 100.5 (wall) | 15 |
+| oscillator | 9 | 4.6-7.3 | 50.3 (wall) | 25 |
+| enable | 3 | 4.3-4.8 | 13.5 (wall) | 25 |
+| detector | 9 | 2.0-2.3 | 18.9 (wall) | 15 |
+| divider | 9 | 1.4-1.7 | 14.4 (wall) | 15 |
+| pump_offset | 12 | 0.5-0.7 | 7.4 (wall) | 5 |
+| bias_start | 12 | 0.1-0.2 | 1.5 (wall) | 1 |
+| regulator | 15 | 0.1 | 1.8 (wall) | 3 |
+| flow | 1 | 8.7 | 5.3 | 45 |
+| logic | 1 | 0.1 | 0.1 | 3 |
+| fault pump_half_current (pump) | 3 | 3.9-4.1 | 25.5 | 40 |
+| fault div4_feedback (divider) | 3 | 1.7-1.9 | 5.2 (wall) | 15 |
+| fault count_sync_no_falling (logic) | 1 | 0.1 | 0.1 | 3 |
+| pw_core: core | 15 | 1.1-2.2 | 27.2 (wall) | 15 |
+| pw_core: core_latch | 5 | 2.1-3.2 | 12.8 (wall) | 15 |
+| pw_core fault pw_rise_no_hold (core_latch) | 5 | 1.1-2.1 | 9.3 (wall) | 15 |
+
+- The flow bench took 8.7 minutes and 5.3 CPU-minutes against 16.9 and 9.8, since at a placement
+  density of 0.5 the router converges in four passes (doc/design.md). A slower machine had cut
+  the bench at its old 20-minute time-out; it is now 45.
+- The pump bench and its fault took 26.3 and 25.5 CPU-minutes against 29.3 and 32.5 (its held
+  copies in a DC deck of their own, its oscillator fit at the window's five points, the detector
+  fit's shorter search).
+- pw_core gained the latched-start runs and their fault (22 wall-minutes of short runs), the
+  corrector bench now runs on the redrawn block, and the pump fits the rails; the CPU is 2 minutes
+  over the run of 86d764e in all.
+
+The targets are still missed by as much as before: 404 CPU-minutes against 300, 53.4 minutes
+against 40 (and the 45 that the crossing rows allow), and the loop (33-34 minutes), model (27.5 at
+typical) and ripple (22.8) benches over 20 minutes a corner under the run's load. The levers
+measured and not taken are in the section on the model and pump benches' runs.
+
+Every figure of the README's table agrees with the run of 86d764e within its spread except these,
+each explained: logic_bench now misses no case (the acquisition time-out), duty_mismatch reads
+2.240 % against 1.491 % (a new draw of the kit's mismatch on the redrawn pw_core, pending, see
+doc/failures.md), duty 0.639 % and settle 189.7 ns at slow (0.527 % and 177.7 ns) and core_duty
+0.452 % (0.510 %) on the same redraw, and the flow's slack within 6 ps on the new placement.
+The jitter estimate reads 520.6 fs with div's edge as three stages (model bench at typical,
+schematic but for the extracted pw_core, an estimate from simulated sensitivities and device
+noise).
+
 ### The run of 86d764e, with the faster oscillator fits
 
 One `bash .ci/run` of 86d764e on a clean clone with an empty HOME and nothing beside it, on 8
