@@ -154,7 +154,7 @@ def main():
     parser.add_argument("--work", default=os.path.join(ROOT, "build", "flow"))
     parser.add_argument("--cores", type=int, default=2)
     args = parser.parse_args()
-    flow_home = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
+    flow_home = os.environ.get("FLOW_HOME", "")
     work = os.path.abspath(args.work)
 
     try:

@@ -292,7 +292,7 @@ of 3052358, since the run of 5adaeaa carried a design since changed.
 
 ### The run of 37423c1, with the acquisition time-out and pw_core's latch mended
 
-One `bash .ci/run` of 37423c1 on a clean clone with an empty HOME and /work/shared copied beside it,
+One `bash .ci/run` of 37423c1 on a clean clone with an empty HOME and ../shared copied beside it,
 on 8 cores with nothing else running, passed (exit 0) in 53.4 minutes and 404 CPU-minutes
 (`/usr/bin/time`): copwcl signed off OPEN, every failing row on signoff/pending (duty_mismatch,
 osc_kvco_window, static_offset), its three faults caught, and pw_core SIGNOFF PASS with the new
