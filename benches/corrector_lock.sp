@@ -1,9 +1,9 @@
 corrector_lock: the corrector bench started at the typical corner's lock voltage
 * The same instances, in the same order, as benches/corrector.sp, so that a mismatch sample draws
-* the same devices in both; only the start differs. vc starts by .ic at 0.4425 V, the lock voltage
-* of the corrector bench at typical on the merged extraction (input duty 25-75 % ended at
-* 0.4405-0.4431 V, signoff sim of 46fd93a, doc/long-runs.md), and the enable rises at 1 ns,
-* before the first input edge at 4 ns. A mismatch sample's own lock lies a few tens of mV away, which the loop settles from here.
+* the same devices in both; only the start differs. vc, rep and idle start by .ic where the
+* corrector bench ends at typical on the merged extraction (input duty 50 %: vc 0.4463 V, rep 10.5 mV
+* and idle 1.7 mV above it, doc/failures.md), and the enable rises at 1 ns, before the first
+* input edge at 4 ns. A mismatch sample's own lock lies a few tens of mV away, which the loop settles from here.
 .param tper=2n
 .param tedge=40p
 .option method=trap
@@ -27,7 +27,7 @@ xc_in in vss cparasitic c=20f
 
 * ENABLE
 ven en 0 pwl(0 0 1n 0 1.05n {0.9*vdd})
-.ic v(vc)=0.4425 v(xcore.xpump.rep)=0.4439 v(xcore.xpump.idle)=0.4505
+.ic v(vc)=0.4463 v(xcore.xpump.rep)=0.4568 v(xcore.xpump.idle)=0.4480
 
 * CORRECTOR
 xcore in clk_adc en vc out vddr_core vss pw_core

@@ -416,3 +416,8 @@ Review of the repairs landing
      - medium
      - the model-row fault moved to the pump bench (loop_crossover); the mismatch samples on a bench of their own started at the lock voltage, which needs the locked duty_mismatch row moved to it
      - the model-row fault fails loop_crossover at every corner on the pump bench (about 30 CPU-minutes against 58-75); ``make mismatch-lock`` reads the 60 samples within 0.084 % of the corrector bench's, sample by sample, in 31 % less CPU, and stays a make target while the locked row names the corrector bench (doc/long-runs.md)
+   * - S6
+     - fast transistors at 125 C lock the corrector below its pump amplifiers' range: 52.4 % duty
+     - high
+     - NMOS and PMOS input pairs in both amplifiers; fixed bias from the sink's fingers
+     - rows duty_fast_hot and settle_fast_hot

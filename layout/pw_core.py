@@ -1,6 +1,7 @@
 import argparse
 import os
 import re
+import shutil
 import sys
 import tempfile
 from pathlib import Path
@@ -87,7 +88,16 @@ def kit_cells(requests):
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
     sys.path[:0] = [str(kit), str(kit / "pycell4klayout-api/source/python")]
     import pya
-    import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+
+    # The kit writes and deletes fixed names in the temporary folder while it loads, so two builds
+    # at once (the sign-off's fault copies) removed each other's files: each build gets its own.
+    shared_tempdir = tempfile.tempdir
+    tempfile.tempdir = tempfile.mkdtemp(prefix="pw_core_kit_")
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+    finally:
+        shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+        tempfile.tempdir = shared_tempdir
 
     layout = pya.Layout()
     layout.dbu = 0.001
@@ -242,12 +252,15 @@ def mim_element(name, kit_cell, nets, rail_net, stub_metal):
 # to right and an optional shift; a unit name#k is part k of a device split into equal parts,
 # interleaved with its matched partner.
 SPLIT = {
-    "xpump.xmp_up": 4, "xpump.xmp_rup": 4,
+    "xpump.xmp_up": 5, "xpump.xmp_rup": 5,
     "xpump.xmn_dn": 2, "xpump.xmn_rdn": 2,
     "xdelay.xmp_dio": 2, "xdelay.xmp_mir": 2,
     "xpump.xmp_bd": 2, "xpump.xmp_bo": 2,
     "xpump.xmn_ina": 2, "xpump.xmn_inb": 2,
     "xpump.xmn_bp": 2, "xpump.xmn_bn": 2,
+    "xpump.xmp_ia": 2, "xpump.xmp_ib": 2,
+    "xpump.xmp_fa": 2, "xpump.xmp_fb": 2,
+    "xpump.xmn_fd": 2, "xpump.xmn_fo": 2,
 }
 
 PAIRS = [
@@ -269,16 +282,23 @@ PAIRS = [
      ("vss", ["xdelay.xmn_amp", "xdelay.xmn_dio", "xdelay.xr_deg", "xpump.xmn_ref",
               "xpump.xmn_fix", "xpump.xmn_tail", "xpump.xmn_ina#0", "xpump.xmn_inb#0",
               "xpump.xmn_inb#1", "xpump.xmn_ina#1", "xpump.xmn_enb"])),
+    # complementary halves of the replica amplifier and the idle follower, for a low vc
+    (("vss", ["xpump.xmn_pbias", "xpump.xmn_py1", "xpump.xmn_pa", "xpump.xmn_pb", "xpump.xmn_py2",
+              "xpump.xmn_fd#0", "xpump.xmn_fo#0", "xpump.xmn_fo#1", "xpump.xmn_fd#1"]),
+     ("vddr", ["xpump.xmp_pbias", "xpump.xmp_ptail", "xpump.xmp_ia#0", "xpump.xmp_ib#0",
+               "xpump.xmp_ib#1", "xpump.xmp_ia#1", "xpump.xmp_ax", "xpump.xmp_ao", "xpump.xmp_fbt",
+               "xpump.xmp_fa#0", "xpump.xmp_fb#0", "xpump.xmp_fb#1", "xpump.xmp_fa#1"])),
     # switches and their clock phases beside the source and its replica, interleaved
     (("vss", ["xpump.xmn_uv", "xpump.xmn_ui", "xpump.xmn_dv", "xpump.xmn_di", "xpump.xmn_rus",
-              "xpump.xmn_rds", "xpump.xmn_pre", "xpump.xmn_ckb", "xpump.xmn_ckd",
+              "xpump.xmn_rds", "xpump.xmn_pre", "xpump.xmn_ckt", "xpump.xmn_ckb", "xpump.xmn_ckd",
               "xpump.xmn_ck", "xpump.xmn_al1", "xpump.xmn_al2", "xpump.xmn_btail",
               "xpump.xmn_bp#0", "xpump.xmn_bn#0", "xpump.xmn_bn#1", "xpump.xmn_bp#1"]),
-     ("vddr", ["feed:xpump_dn", "feed:xpump_rdn", "xpump.xmp_ckb", "xpump.xmp_ckd", "xpump.xmp_ck",
+     ("vddr", ["feed:xpump_dn", "feed:xpump_rdn", "xpump.xmp_ckt", "xpump.xmp_ckb", "xpump.xmp_ckd", "xpump.xmp_ck",
                "xpump.xmp_al1", "xpump.xmp_al2", "xpump.xmp_uv", "xpump.xmp_ui", "xpump.xmp_dv",
                "xpump.xmp_di", "xpump.xmp_rus", "xpump.xmp_rds", "xpump.xmp_pre",
                "xpump.xmp_up#0", "xpump.xmp_rup#0", "xpump.xmp_rup#1", "xpump.xmp_up#1",
-               "xpump.xmp_up#2", "xpump.xmp_rup#2", "xpump.xmp_rup#3", "xpump.xmp_up#3"])),
+               "xpump.xmp_rup#2", "xpump.xmp_up#2", "xpump.xmp_up#3", "xpump.xmp_rup#3",
+               "xpump.xmp_rup#4", "xpump.xmp_up#4"])),
     # sink and replica sink, common centroid over two rows, fed down to their switches
     (("vss", ["feed:xpump_dn", "feed:xpump_rdn", "xpump.xmn_dn#0", "xpump.xmn_rdn#0", "xpump.xr_ref"]),
      ("vss", ["xpump.xmn_rdn#1", "xpump.xmn_dn#1"], 3.59)),

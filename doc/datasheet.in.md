@@ -235,7 +235,7 @@ that are not mended yet:
 | pump | | schematic | the oscillator's largest gain at the lock band, then refbuf, pfd, cp, lf and bias in lock |
 | model | jitter, jitter_stretch | model, estimate (extracted pw_core on the sampling path) | at typical, the jitter estimate from .noise and the impulse sensitivity function, shaped by the fitted loop |
 | model | | model | every block at that corner for the model's parameters, then the model with the Verilated controller: cold start, loop bandwidth and phase margin |
-| corrector | | extracted pw_core, rest schematic | creg, pw_core, pw_start, clkbuf and the sampling-switch load at input duty 25, 50, 75 %, and 20 mismatch samples at typical |
+| corrector | | extracted pw_core, rest schematic | creg, pw_core, pw_start, clkbuf and the sampling-switch load at input duty 25, 50, 75 %, also at 125 C and 1.14 and 1.26 V with fast transistors, and 20 mismatch samples at typical |
 | core | | extracted pw_core | pw_core alone on vddr, its output closed back as clk through clkbuf into the sampling-switch load, at five corners (signoff/pw_core.toml) |
 | core_latch | latch_first_edge, latch_duty, latch_settle | extracted pw_core | the core bench started latched (out and C1 at 0, rise and vc at vddr, enable high from the start), 500 ns, at five corners (signoff/pw_core.toml) |
 | ripple | | extracted pw_core, rest schematic | the whole transistor IP in lock at slow, with and without 12 mV at 20 MHz on vddc |

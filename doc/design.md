@@ -12,7 +12,10 @@ the top-biased core's PMOS source feeds the off-cell coil. pw_pump and pw_core t
 with no `clkb`: the pump makes both clock phases from it, because a complement from a kit inverter
 lagged by 50-85 ps and offset the duty. The detector releases its reset on the reference's
 falling edge, creg shorts its reference filter for about 250 ns after `en`, and the
-corrector's pump sets its own current and trims its source to its sink through a replica.
+corrector's pump sets its own current and trims its source to its sink through a replica. Its
+replica amplifier and its idle follower each have an NMOS and a PMOS input pair, so both hold
+from the lowest lock voltage (0.22 V at ff, 1.26 V, 125 C) to the highest (0.55 V at ss, 1.14 V,
+125 C), and the fixed part of the source's bias is cut from the sink's own fingers.
 
 ## Results of the sign-off run of d17f674
 
@@ -147,8 +150,8 @@ Still out of the estimate:
 
 ## The pulsewidth core's layout
 
-pw_core is the IP's one drawn block: pw_fall, pw_delay, pw_rise, pw_ctrl and pw_pump, 99 devices and
-five MIM capacitors in 107.5 x 115.5 um (12,417 um2). `make layout` runs layout/pw_core.py, which
+pw_core is the IP's one drawn block: pw_fall, pw_delay, pw_rise, pw_ctrl and pw_pump, 112 devices
+(five of them MIM capacitors) in 103.9 x 149.4 um (15,523 um2). `make layout` runs layout/pw_core.py, which
 takes the kit's own PCells (nmos, pmos, rppd, rhigh, cmim) from KLayout's python and places and
 wires them with gdstk into build/gds/pw_core.gds. The GDS is never committed.
 
@@ -161,9 +164,12 @@ wires them with gdstk into build/gds/pw_core.gds. The GDS is never committed.
   Metal4 between two neighbouring channels.
 - The sampling-edge path (pw_fall, pw_ctrl, pw_rise, C1 and the delay stage) has the bottom pair
   to itself, in signal order, on a 1.0 um track pitch.
+- The PMOS halves of the pump's replica amplifier and idle follower, with their NMOS mirrors,
+  have a pair of rows of their own between the bias rows and the switches.
 - Matched devices are split into equal parts and interleaved: the pump's source with its replica
-  (ABBA twice), the sink with its replica (common centroid over two rows), the delay stage's
-  mirror, the idle follower's pair and load, and the replica amplifier's pair. The kit's rules ask
+  (five parts of two fingers each), the sink with its replica (common centroid over two rows), the
+  delay stage's mirror, both followers' pairs and loads, and both replica
+  amplifier pairs. The kit's rules ask
   for no dummy devices, and none are drawn.
 - The four large capacitors (4, 2 and twice 0.98 pF, 5,373 um2 of MIM) lie over the rows in two
   columns; their plates reach the spines on Metal4 along bands where the rows use neither Metal3
@@ -180,7 +186,7 @@ enable, loop and ripple benches and the model bench's sampling-path jitter all s
 extracted block. The netlist they simulate is Magic's flat extraction (`signoff extract`, in
 `make layout`) with each group of parallel gate fingers written as one instance with m set to
 its finger count and the fingers' mean junction areas (scripts/merge_fingers.py, named by the
-configurations' `extracted` key): 87 instances for Magic's 146 fingers, every wire capacitance as
+configurations' `extracted` key): 105 instances for Magic's 189 fingers, every wire capacitance as
 extracted. One corrector run takes about 40 % less CPU and reads the same figures within its
 numerical spread (doc/long-runs.md). The kit draws a threshold step of spread 1/sqrt(m l w) for a
 merged instance, as for the mean of its fingers, but draws its length and width steps once for

@@ -407,6 +407,10 @@ corrector and core benches on the extracted netlist.
   difference of their rise and fall delays. They are now twice as wide, with the aligning pair
   scaled with them: 0.72 % at slow (corrector bench, extracted), 0.80 % in the core bench.
 
+- The sign-off's two layout faults build pw_core in two copies at once, and one build stopped in
+  the kit's PCell library with a missing file in /tmp: the library writes and deletes files of
+  fixed names in the temporary folder while it loads. layout/pw_core.py now gives the library a
+  temporary folder of its own for each build.
 - Magic's extraction writes one device per gate finger, and a run's CPU is almost all the PSP
   model's evaluation, so the extracted pw_core (208 devices against 100 schematic instances) cost
   twice the schematic's run. The 1 um NMOS mirror went to 5 um fingers, the 2 um sink pair to
@@ -526,6 +530,65 @@ the same run of 20 samples. With a typical offset of about -0.35 % and a sigma o
 worst of 60 samples within 1.5 % is a matter of the draw on either block, so the row is listed in
 signoff/pending. The same reasoning may apply to the first attempt's 1.8905 %, whose same-draw
 run was not made.
+
+## Corrector with fast transistors at 125 C
+
+With fast transistors and the fast corner's passives at 125 C the delay stage needs little
+starving current, so the extracted corrector locked at vc 0.23-0.24 V (1.14 V) and 0.22 V
+(1.26 V). That is below the range of the pump's replica amplifier and idle follower, both NMOS
+pairs on NMOS tails. rep sat 60-69 mV and idle 22-28 mV above vc, and the duty read 51.73 % at
+1.14 V and 52.46 % at 1.26 V for input duty 25, 50 and 75 %, never settling within 1.5 %
+(corrector bench, extracted, `signoff sim` before the repair). The sign-off corners hold fast
+transistors at -40 C only, and the crossing run had taken 1.14 V alone. The rows duty_fast_hot
+and settle_fast_hot of signoff/copwcl.toml now hold both supplies at 125 C.
+
+A DC sweep of the old pump at ff, 1.26 V, 125 C showed a second cause: rep stayed 43-69 mV above
+vc from 0.2 to 0.8 V. The self-biased current doubles there, and the sink (2 um) and the fixed
+current (1 um) drifted apart, so the amplifier's pair sat at a quarter of its tail.
+
+Duty minus 50 % at input duty 50 %, from the corrector bench on the extracted block (`signoff
+sim`, with `--at temp=125 --at vdd=...` for the cases off the sign-off corners) and, for sf and
+fs, from pw_core's core bench:
+
+| pump | tt, 1.2 V, 27 C | ss, 1.14 V, 125 C | ff, 1.26 V, -40 C | tt, 1.14 V, 125 C | tt, 1.26 V, 125 C | ss, 1.26 V, 125 C | ff, 1.14 V, 125 C | ff, 1.26 V, 125 C | sf, 1.14 V, -40 C | fs, 1.14 V, 125 C |
+|---|---|---|---|---|---|---|---|---|---|---|
+| before | +0.36 | +0.57 | +0.24 | +0.32 | +1.09 | +0.02 | +1.73 | +2.46 | not run | not run |
+| 1 | -1.05 | +0.01 | -0.37 | -1.14 | -0.38 | -1.26 | +0.14 | +0.66 | not run | not run |
+| 2 | -0.78 | +0.29 | -0.12 | -0.79 | -0.05 | -0.80 | +0.41 | +0.92 | +0.77 | -1.10 |
+| 3 | -0.27 | +0.12 | +0.48 | +0.06 | +0.74 | -0.32 | +1.09 | +1.48 | +0.36 | -0.19 |
+| 4 | -0.32 | +0.08 | +0.40 | 0.00 | +0.66 | -0.35 | +0.95 | +1.34 | +0.26 | -0.29 |
+| 5, kept | -0.75 | -0.32 | -0.06 | -0.64 | +0.04 | -0.95 | +0.49 | +0.89 | +0.04 | -0.83 |
+
+1. Both amplifiers doubled with PMOS pairs. The replica amplifier became two transconductors
+   into vbp with no output at balance, an NMOS pair with a PMOS mirror and a PMOS pair turned
+   through NMOS mirrors, since vbp lies above a PMOS pair's source at a low vc. The fixed current
+   was cut from two of the sink's own fingers, with the source five times the diode, so the
+   amplifier only corrects for drain voltage. A PMOS follower joined the NMOS follower on idle.
+   rep came within 10-22 mV of vc at every lock and the fast, hot cases passed, but typical moved
+   to -1.05 %. A pump-only bench with vc held and clk_adc at 50 % (not kept) split the move: the
+   follower's change took every corner 0.3-1.1 % negative, since the old follower's own offset
+   (idle about 8 mV above vc at typical) had been centring the lock. The new source, drawn as two
+   parts of five fingers, had 45 % more drain junction; redrawn as five parts of two fingers it
+   read the same within 0.02 %, so the junction was not the cause.
+2. The NMOS follower's idle-side device 8 % narrower, so idle sat about 3 mV higher. On the
+   pump-only bench each follower alone drifts from about +18 to -8 mV (NMOS) and +8 to -21 mV
+   (PMOS) over vc 0.15 to 0.75 V at typical, since each pair's drains sit apart away from its own
+   end. Channels three times as long, or twice the current, did not flatten it (a fifth less at
+   best). A narrower fixed current that brought rep onto vc moved typical further negative
+   (-0.15 % for -8 mV), and the idle capacitor at 1 or 4 pF shifted every corner alike by
+   0.1-0.2 %. The core bench then put sf and fs 1.9 % apart.
+3. ckb made two stages from clk_adc (an always-on gate, then its inverter) like ck. With ckb one
+   inverter from clk_adc it led ck by about 20 ps, and where one half of each transmission gate
+   drops out (the PMOS at ff and fs, the NMOS at ss and sf, cold) only the other half's phase
+   counts, so the lead moved the lock with the process skew. Other transmission-gate sizes (half
+   size, or 3 um on either side) had moved sf and fs by 0.3 % at most on the pump-only bench. sf and
+   fs came to 0.55 % apart, but ff, 1.26 V, 125 C rose to 1.48 %.
+4. The PMOS replica pair at three times the current (19 uA at typical), since at a low vc the
+   sink runs near triode and rep's offset there moves the lock most. rep fell from 21 to 13 mV
+   above vc at ff, 1.26 V, 125 C, and that case to 1.34 %.
+5. Kept: the NMOS follower's idle-side device 5 % wider than its vc side, so idle sits 4-6 mV
+   lower, which centres the ten cases between -0.95 and +0.89 %. At input duty 25 and 75 % the
+   new rows read within 0.03 % of duty 50 % (sign-off run).
 
 ## Corrector enable
 

@@ -1189,6 +1189,27 @@ and, for the divider bench, at -40 and 125 C.
   run the same way), since the inv_2 and 6 fF load div4 less than the flip-flop and 12 fF did. The
   enable bench's droop is that of the runs before to 0.01 mV.
 
+### The corrector after the pump's complementary amplifiers
+
+The corrector bench on the extracted pw_core with the pump's complementary replica amplifier and
+idle follower and both clock phases two stages from clk_adc (doc/failures.md), input duty 50 %,
+`signoff sim benches/crossings.toml corrector --at duty_in=50` at three crossing corners and
+`signoff sim signoff/copwcl.toml corrector --at duty_in=50` at the sign-off corners. Each corner's
+run also took 125 C at 1.14 and 1.26 V (the rows duty_fast_hot and settle_fast_hot add those
+points). Duty minus 50 % and settling time:
+
+| corner | at its own temperature and supply | 125 C, 1.14 V | 125 C, 1.26 V |
+|---|---|---|---|
+| typical (tt) | -0.75 %, 80 ns | -0.64 %, 88 ns | +0.04 %, 85 ns |
+| slow (ss, wcs) | -0.32 %, 48 ns | the same corner | -0.95 %, 98 ns |
+| fast (ff, bcs) | -0.06 %, 57 ns | +0.49 %, 71 ns | +0.89 %, 65 ns |
+| ss, bcs, 1.14 V, 125 C | -0.20 %, 40 ns | the same corner | -0.52 %, 56 ns |
+| ff, wcs, 1.26 V, -40 C | -0.28 %, 101 ns | +0.37 %, 125 ns | +0.78 %, 133 ns |
+| ss, wcs, 1.14 V, -40 C | no figure: clk_adc at half the input rate (below) | -0.32 %, 48 ns | -0.95 %, 98 ns |
+
+ff, bcs, 1.14 V, 125 C, the fast corner at 125 C and 1.14 V, now holds (1.73 % before). At ss,
+1.14 V, -40 C the corrector still locks at half the input rate, the delay's range there.
+
 ## Corrector enable phases (`make enable-phases`)
 
 The corrector bench at ss, wcs passives, 1.14 V, -40 C (benches/crossings.toml's
@@ -1207,6 +1228,11 @@ sampling edge within a period of each input edge. Before the hold the corrector 
 left clk_adc low with vc at 1.03 V. The half-rate lock is the delay's range at ss and cold (the
 drawn block's delay stays over half a period at any vc there) and stays under `crossings` in
 signoff/pending.
+
+With the pump's complementary amplifiers and both clock phases two stages from clk_adc, the
+same eight runs (`make enable-phases`' command, extracted) end alike: clk_adc toggles at half the
+input rate (period 4.000 ns) with 49.88-49.90 % duty, vc at 0.4887 V, rep 4.4 mV above it and idle
+4.3 mV below it. The miss stays under `crossings` in signoff/pending.
 
 ## Temperature ramp after calibration (`make ramp`)
 
