@@ -395,7 +395,7 @@ Review of the repairs landing
      - pw_core latches with clk_adc low, and only a disable clears it
      - high
      - pw_rise releases up2 only once ``out`` is high (d2 a NAND of d1 and ``out``), so a set pulse that overlaps up2 delays ``out``'s rising edge and never swallows it; normal timing is unchanged, since d2 is high whenever ``rise`` fires
-     - core_latch bench of ``signoff/pw_core.toml`` on the extracted block, started by ``.ic`` in the latched state, at its five corners: first clk edge after 0.39-0.74 input cycles (row latch_first_edge, at most 2), duty 0.016-0.457 % and settled by 108-315 ns (rows latch_duty, latch_settle); the fault pw_rise_no_hold (d2 a plain inverter again, applied to a copy) keeps clk low and fails latch_first_edge. ``make enable-phases`` (corrector at ss, 1.14 V, -40 C, enable over eight input phases, extracted): clk_adc toggles after every phase but at half the input rate (vc 0.489 V), the delay's range of K5. duty_mismatch reads 2.240 % on this draw, and same-draw runs with the hold disabled read the same (doc/failures.md)
+     - core_latch bench of ``signoff/pw_core.toml`` on the extracted block, started by ``.ic`` in the latched state, at its five corners: first clk edge after 0.39-0.74 input cycles (row latch_first_edge, at most 2), duty 0.037-0.829 % and settled by 122-235 ns (rows latch_duty, latch_settle; sign-off run of 79dfc91); the fault pw_rise_no_hold (d2 a plain inverter again, applied to a copy) keeps clk low and fails latch_first_edge. ``make enable-phases`` (corrector at ss, 1.14 V, -40 C, enable over eight input phases, extracted): clk_adc toggles after every phase but at half the input rate (vc 0.489 V), the delay's range of K5. On the block of the hold, duty_mismatch read 2.240 %, and same-draw runs with the hold disabled read the same (doc/failures.md)
    * - S2
      - bias_en low leaves the bias outputs running
      - medium

@@ -173,15 +173,19 @@ def parse_where(where, row):
     corner, words, sample = words[0], words[1:], 0
     if len(words) >= 2 and words[-2] == "sample" and words[-1].isdigit() and row.samples:
         sample, words = int(words[-1]), words[:-2]
-    point = []
-    for key, word in zip(row.at, words):
+    # signoff may name the at keys in another order than the row lists them
+    given = {}
+    for word in words:
         name, _, text = word.partition("=")
-        found = [value for value in row.at[key] if same(value, text)]
-        if name != key or not found:
+        if name not in row.at or name in given:
+            raise DatasheetError(f"row {row.name}: unparsed place {where!r}")
+        given[name] = text
+    point = []
+    for key, values in row.at.items():
+        found = [value for value in values if key in given and same(value, given[key])]
+        if not found:
             raise DatasheetError(f"row {row.name}: unparsed place {where!r}")
         point.append(found[0])
-    if len(words) != len(row.at):
-        raise DatasheetError(f"row {row.name}: unparsed place {where!r}")
     return corner, tuple(point), sample
 
 

@@ -109,6 +109,32 @@ def test_cell_takes_the_worst_sample_at_each_point():
     assert result.cell("slow") == ""
 
 
+# PLACES
+
+def hot_row():
+    return datasheet.Row({"name": "h", "figure": "b.h", "max": 1.5, "corners": ["fast"],
+                          "at": {"temp": 125, "vdd": [1.14, 1.26], "duty_in": [25, 50, 75]}},
+                         "demo", {"typ": {}, "fast": {}})
+
+
+@pytest.mark.parametrize("where", ["fast duty_in=75 temp=125 vdd=1.26", "fast temp=125 vdd=1.26 duty_in=75",
+                                   "fast vdd=1.26 duty_in=75 temp=125"])
+def test_place_keys_in_any_order_give_the_row_order(where):
+    assert datasheet.parse_where(where, hot_row()) == ("fast", (125, 1.26, 75), 0)
+
+
+def test_place_keeps_the_two_supplies_apart():
+    assert datasheet.parse_where("fast duty_in=25 temp=125 vdd=1.14", hot_row())[1] == (125, 1.14, 25)
+
+
+@pytest.mark.parametrize("where", ["fast duty_in=75 temp=125", "fast duty_in=75 temp=125 vdd=1.2",
+                                   "fast duty_in=75 temp=125 vdd=1.26 vdd=1.14", "fast duty_in=75 temp=125 vdd=1.26 seed=3",
+                                   "typ duty_in=75 temp=125 vdd=1.26", "fast duty_in=75 temp=-40 vdd=1.26"])
+def test_place_missing_extra_or_unknown_fails(where):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.parse_where(where, hot_row())
+
+
 # INPUTS THAT MUST FAIL
 
 def assert_fails(capsys):

@@ -27,7 +27,7 @@ controller (rtl/): ref_in, div, q1 q0, wide in; band, enables, cp_en, lf_preset,
 ## Results
 
 <!-- BEGIN results: written by make datasheet (scripts/datasheet.py), edit doc/datasheet.in.md instead -->
-Worst figure of each row of the specification over every corner, from the sign-off run of 37423c1.
+Worst figure of each row of the specification over every corner, from the sign-off run of 79dfc91.
 Every corner, the project's own rows and the stretch rows are in doc/datasheet.md.
 
 | row | limit | worst | where | from | status |
@@ -41,16 +41,16 @@ Every corner, the project's own rows and the stretch rows are in doc/datasheet.m
 | loop_bandwidth | 1 to 2.2 MHz | 1.076 | fast_1p26V_m40C | model | met |
 | phase_margin | >= 50 deg | 55.78 | fast_1p26V_m40C | model | met |
 | jitter | <= 1500 fs rms | 520.6 | typ_1p20V_27C | model, estimate (extracted pw_core on the sampling path) | met |
-| duty | <= 1.5 % | 0.6387 | slow_1p14V_125C, duty_in=25 | extracted pw_core, rest schematic | met |
-| duty_mismatch | <= 1.5 % | 2.24 | typ_1p20V_27C, duty_in=25, sample 12 | extracted pw_core, rest schematic | open, missed |
-| settle | <= 400 ns | 189.7 | slow_1p14V_125C, duty_in=25 | extracted pw_core, rest schematic | met |
-| ripple_dj | <= 15 ps pp | 6.642 | slow_1p14V_125C | extracted pw_core, rest schematic | met |
+| duty | <= 1.5 % | 0.7697 | typ_1p20V_27C, duty_in=75 | extracted pw_core, rest schematic | met |
+| duty_mismatch | <= 1.5 % | 3.454 | typ_1p20V_27C, duty_in=25, sample 19 | extracted pw_core, rest schematic | open, missed |
+| settle | <= 400 ns | 79.51 | typ_1p20V_27C, duty_in=75 | extracted pw_core, rest schematic | met |
+| ripple_dj | <= 15 ps pp | 6.671 | slow_1p14V_125C | extracted pw_core, rest schematic | met |
 | lock_typical | <= 20 ps | 1.284 | typ_1p20V_27C | schematic, settling run | met |
 | lock_corners | <= 20 ps | 9.808 | slow_1p14V_125C | schematic, settling run | met |
 | lock_count | <= 0 cycles | 0 | typ_1p20V_27C | extracted pw_core, rest schematic | met |
 | lock_sign | >= 1 | 1 | typ_1p20V_27C | extracted pw_core, rest schematic | met |
-| power | <= 36 mW | 10.75 | typ_1p20V_27C | extracted pw_core, rest schematic | met |
-| model_agreement | <= 20 % of step | 16.1 | typ_1p20V_27C | model against transistors | met |
+| power | <= 36 mW | 10.89 | typ_1p20V_27C | extracted pw_core, rest schematic | met |
+| model_agreement | <= 20 % of step | 16 | typ_1p20V_27C | model against transistors | met |
 | logic_bench | <= 0 | 0 | typ_1p20V_27C | RTL | met |
 | logic_cases | >= 6 | 35 | typ_1p20V_27C | RTL | met |
 | logic_reset | <= 0 | 0 | typ_1p20V_27C | RTL | met |
@@ -59,7 +59,7 @@ Every corner, the project's own rows and the stretch rows are in doc/datasheet.m
 | flow_hold_slow | >= 0 ns | 0.2984 | typ_1p20V_27C | layout of the controller (OpenROAD) | met |
 | flow_setup_fast | >= 0 ns | 1.174 | typ_1p20V_27C | layout of the controller (OpenROAD) | met |
 | flow_hold_fast | >= 0 ns | 0.095 | typ_1p20V_27C | layout of the controller (OpenROAD) | met |
-| core_duty | <= 1.5 % | 0.4523 | typ_1p20V_27C, duty_in=50 | extracted pw_core | met |
+| core_duty | <= 1.5 % | 0.8581 | fs_1p14V_125C, duty_in=75 | extracted pw_core | met |
 <!-- END results -->
 
 Rows that are not met stand in `signoff/pending` with their best figures and reasons, with the

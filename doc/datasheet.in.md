@@ -264,4 +264,4 @@ and the settling from the preset (schematic, settling run at typical) were drawn
 run of d49807e. The whole transistor loop comes from the `make loop-full` run recorded in
 doc/long-runs.md, with the schematic pw_core. The phase noise by source is the model bench's
 typical run in the sign-off run of d993b40 (model, an estimate). The layout is pw_core's GDS at
-commit 55a3f3d.
+commit 79dfc91.

@@ -175,7 +175,7 @@ wires them with gdstk into build/gds/pw_core.gds. The GDS is never committed.
   columns; their plates reach the spines on Metal4 along bands where the rows use neither Metal3
   nor Metal4. C1 (12 fF) stands in the path's row beside the delay stage.
 - vddr and vss reach every row on a 0.5 um Metal1 rail over a tap from 2 um Metal2 spines; the core
-  draws 0.43-0.47 mA (corrector bench, extracted, sign-off run of 3052358).
+  draws 0.50-0.59 mA (corrector bench, extracted, sign-off run of 79dfc91).
 - Ports: en and vc on their Metal2 spines, vddr and vss on theirs, and in, out and clk on their
   Metal3 tracks in the channel that uses them.
 

@@ -514,8 +514,8 @@ Every figure moved by 0.12 % or less, about the bench's numerical spread, and du
 stays missed as before.
 At ff, 1.14 V, 125 C (benches/crossings.toml) the corrector on this block reads 1.726 % and never
 settles, with vc at 0.243 V, rep 60 mV and idle 22 mV above it, against 2.16 % before. The hold
-does not touch that miss, the replica amplifier's range at a low lock voltage, which stays under
-`crossings`.
+does not touch that miss, the replica amplifier's range at a low lock voltage, mended since (the
+section on the corrector with fast transistors at 125 C).
 
 duty_mismatch (`signoff sim signoff/copwcl.toml corrector --corner typ_1p20V_27C --at
 duty_in=25,50,75 --samples 20`, extracted) reads 2.240 % at worst (input duty 25 %, sample 12),
@@ -588,7 +588,7 @@ fs, from pw_core's core bench:
    above vc at ff, 1.26 V, 125 C, and that case to 1.34 %.
 5. Kept: the NMOS follower's idle-side device 5 % wider than its vc side, so idle sits 4-6 mV
    lower, which centres the ten cases between -0.95 and +0.89 %. At input duty 25 and 75 % the
-   new rows read within 0.03 % of duty 50 % (sign-off run).
+   new rows read within 0.03 % of duty 50 % (sign-off run of 79dfc91).
 
 ## Corrector enable
 
@@ -912,6 +912,13 @@ The block redrawn with up2's hold (see "Corrector's stuck-low latch") reads 2.24
 disabled read the same, so this is a new draw of the kit's mismatch, not the change. No attempt
 at the row was made, and it stands in signoff/pending again.
 
+
+With the pump's complementary amplifiers (sign-off run of 79dfc91) the row reads 3.454 % (input
+duty 25 %, sample 19), with 17 of 60 values over 1.5 %, a mean of -0.92 to -0.96 % and a sigma
+of 0.94-0.96 % at each input duty. The nominal lock at typical moved from +0.36 to -0.75 %, since
+the pump now centres its lock between ff, 125 C and the other corners (the section on the
+corrector with fast transistors at 125 C), and the new devices make a new draw. No attempt at
+this row was made with the new pump.
 ### static_offset (net pump charge over the pump current with aligned edges, at most 10 ps)
 
 The pump_offset bench holds vctrl at 0.30, 0.60 and 0.85 V at every corner, -40 and 125 C, 1.14 and

@@ -290,6 +290,39 @@ samples started at the lock voltage (`make mismatch-lock`) would save about 17 C
 locked duty_mismatch row names the corrector bench. The README's table is still that of the run
 of 3052358, since the run of 5adaeaa carried a design since changed.
 
+### The run of 79dfc91, with the pump's complementary amplifiers
+
+One `bash .ci/run` of 79dfc91 on a clean clone with an empty HOME and ../shared copied beside it,
+on 8 cores with nothing else running, passed (exit 0) in 97.9 minutes: copwcl signed off OPEN,
+every failing row on signoff/pending (duty_mismatch, osc_kvco_window, static_offset), its three
+faults caught, and pw_core SIGNOFF PASS. Read by `scripts/bench_minutes.py` (CPU-minutes, or
+wall-minutes where marked):
+
+| bench | runs | minutes a run | minutes in all | the run of 37423c1 |
+|---|---|---|---|---|
+| loop | 3 | 57.2-59.2 | 147.2 | 86.2 |
+| model | 3 | 26.9-48.2 | 125.6 | 71.0 |
+| ripple | 1 | 40.3 | 29.0 | 16.4 |
+| pump | 3 | 11.5-13.0 | 53.5 | 26.3 |
+| corrector | 75 | 1.5-6.8 | 207.5 (wall) | 100.5 (wall), 69 runs |
+| oscillator | 9 | 7.2-14.7 | 88.8 (wall) | 50.3 (wall) |
+| enable | 3 | 7.8-8.8 | 25.3 (wall) | 13.5 (wall) |
+| detector | 9 | 3.7-4.5 | 35.7 (wall) | 18.9 (wall) |
+| divider | 9 | 2.9-3.5 | 28.6 (wall) | 14.4 (wall) |
+| flow | 1 | 14.3 | 9.3 | 5.3 |
+| fault pump_half_current (pump) | 3 | 7.2-8.1 | 48.5 | 25.5 |
+| pw_core: core | 15 | 2.4-4.8 | 55.7 (wall) | 27.2 (wall) |
+| pw_core: core_latch | 5 | 3.8-5.0 | 21.8 (wall) | 12.8 (wall) |
+
+- The pump bench and its fault, which simulate no part of pw_core, took 2.0 and 1.9 times their
+  CPU of the run of 37423c1, and the flow 1.75 times, so this machine ran about half as fast as
+  that one. The benches with pw_core grew by the same factor (loop 1.7, model 1.8, core 2.0), so
+  the larger extraction (107 instances for 212 fingers against 89 for 148) adds little beside it.
+  The six new corrector runs of duty_fast_hot and settle_fast_hot took 2.3-4.1 wall-minutes each.
+- The run misses the targets by more than before on this machine: 97.9 minutes against 45, and
+  the loop, model and ripple benches over 20 minutes a corner. The loop bench's runs took 57-59
+  minutes against its 105-minute time-out.
+
 ### The run of 37423c1, with the acquisition time-out and pw_core's latch mended
 
 One `bash .ci/run` of 37423c1 on a clean clone with an empty HOME and ../shared copied beside it,
@@ -1027,8 +1060,10 @@ The two rows marked drawn pw_core were run again on the extracted block of this 
 corrector bench's 30 ps step, by `make crossings`' command for the corrector alone (four runs). At
 ss, 1.14 V and -40 C vc runs to 1.03 V, the top of its range, and the duty stays at 42.6 %. At
 ff, 1.14 V and 125 C vc settles at 0.26 V, where the replica amplifier has lost its tail: rep sits
-54 mV above vc and idle 23 mV, and the duty reads 51.63 %. Both are the delay stage's range over
-temperature, not the drawing, and stay under `crossings` in signoff/pending.
+54 mV above vc and idle 23 mV, and the duty reads 51.63 %. Both were put down to the delay
+stage's range over temperature, not the drawing. The ff case was the pump amplifiers' input range
+and holds since (the corrector after the pump's complementary amplifiers, below); the ss case
+stays under `crossings` in signoff/pending.
 
 What broke, and what was done:
 
