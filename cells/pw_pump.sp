@@ -4,9 +4,9 @@ xmn_enb enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1
 xmp_enb enb en vddr vddr sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 * CLOCK PHASES
 * both phases are made here from clk_adc, each two stages from it: ck through two inverters, ckb
-* through an always-on gate and an inverter. With ckb one inverter from clk_adc it led ck by about
-* 20 ps. At a lock voltage where one half of each switch drops out (PMOS at ff and fs, NMOS at ss
-* and sf, cold) only the other half's phase counts, and that lead put the lock at fs and sf 1.9 %
+* through an always-on gate and an inverter. With ckb one inverter from clk_adc it switched about
+* 20 ps before ck. At a lock voltage where one half of each switch drops out (PMOS at ff and fs, NMOS at ss
+* and sf, cold) only the other half's phase counts, and that skew put the lock at fs and sf 1.9 %
 * of duty apart, against 0.6 % now. A weak cross-coupled pair pulls the phases into line.
 xmn_ckt ckt vddr clk vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ stands in for ckd's delay
 xmp_ckt ckt vss clk vddr sg13_lv_pmos w=8u l=0.13u ng=2 as=2.32p ad=1.16p ps=17.16u pd=8.58u
@@ -35,7 +35,7 @@ xmn_fix vbp vbn vss vss sg13_lv_nmos w=10.5u l=2u ng=2 as=3.045p ad=1.5225p ps=2
 * REPLICA AMPLIFIER
 * two transconductors in parallel into vbp, each with no output at balance: an NMOS pair for a high
 * vc and a PMOS pair for a low one. At ss, -40 C the NMOS tail starves below about 0.3 V and the
-* PMOS tail above about 0.55 V. rep sits 6-13 mV above vc at the lock of every corner run, and rep
+* PMOS tail above about 0.55 V. rep sits 4-13 mV above vc at the lock of every corner run, and rep
 * above vc lowers the source.
 xmn_tail tail vbn vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u $ 4.9 uA at typical; both pairs add their gain mid-range
 xmn_ina vbp vc tail vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.9p ad=1.45p ps=21.16u pd=10.58u $ weak inversion for the lowest VGS

@@ -343,7 +343,7 @@ that are not mended yet:
 
 | item | reason (signoff/pending) |
 |---|---|
-| crossings | not mended at the crossing corners (make crossings, doc/long-runs.md, schematic runs made before pw_core was drawn and resized, the corrector run again on the drawn block): the corrector's duty stays at 44.6 % at ss, 1.14 V, -40 C on the schematic (duty 5.38 %, never settles), and on the drawn pw_core clk_adc settles there at half the input rate, 49.88-49.90 % duty with vc at 0.4887 V, after every one of eight enable phases (make enable-phases, corrector_phase at slow_1p14V_m40C, input duty 50 %, extracted pw_core with the pump's complementary amplifiers; clk_adc low with vc at 1.03 V before up2's hold), since the delay never comes down to half a period there; the pump_offset bench reads up to 66.3 ps at ss, bcs, 1.14 V, 125 C (static_offset) |
+| crossings | not mended at the crossing corners (make crossings, doc/long-runs.md, schematic runs made before pw_core was drawn and resized, the corrector run again on the drawn block): the corrector's duty stays at 44.6 % at ss, 1.14 V, -40 C on the schematic (duty 5.38 %, never settles), and on the drawn pw_core clk_adc settles there at half the input rate, 49.88-49.90 % duty with vc at 0.4887 V, after every one of eight enable phases (make enable-phases, corrector_phase at slow_1p14V_m40C, input duty 50 %, extracted pw_core with the pump's complementary amplifiers; clk_adc low with vc at 1.03 V before up2's hold), since the delay never comes down to half a period there, and ss with bcs passives at 1.14 V, -40 C locks at half rate too (period 3.98 ns, vc 0.462 V, signoff sim of benches/crossings.toml corrector at slowmos_fastrc_1p14V_125C with --at temp=-40 --at vdd=1.14, extracted); the pump_offset bench reads up to 66.3 ps at ss, bcs, 1.14 V, 125 C (static_offset) |
 | model_agreement_long | the model's gap from the transistor run from lock over 20 cycles at typical reads 20.1 % at the found band 7 and 28.9 % with the band preset one code up, against the 20 % that model_agreement holds over the sign-off run's ten cycles (make loop-long on 7f99517, schematic, pw_core extracted); three attempts in doc/failures.md (model_agreement) |
 
 ### Rows

@@ -578,9 +578,9 @@ fs, from pw_core's core bench:
    (-0.15 % for -8 mV), and the idle capacitor at 1 or 4 pF shifted every corner alike by
    0.1-0.2 %. The core bench then put sf and fs 1.9 % apart.
 3. ckb made two stages from clk_adc (an always-on gate, then its inverter) like ck. With ckb one
-   inverter from clk_adc it led ck by about 20 ps, and where one half of each transmission gate
+   inverter from clk_adc it switched about 20 ps before ck, and where one half of each transmission gate
    drops out (the PMOS at ff and fs, the NMOS at ss and sf, cold) only the other half's phase
-   counts, so the lead moved the lock with the process skew. Other transmission-gate sizes (half
+   counts, so that skew moved the lock with the process corner. Other transmission-gate sizes (half
    size, or 3 um on either side) had moved sf and fs by 0.3 % at most on the pump-only bench. sf and
    fs came to 0.55 % apart, but ff, 1.26 V, 125 C rose to 1.48 %.
 4. The PMOS replica pair at three times the current (19 uA at typical), since at a low vc the
@@ -589,6 +589,14 @@ fs, from pw_core's core bench:
 5. Kept: the NMOS follower's idle-side device 5 % wider than its vc side, so idle sits 4-6 mV
    lower, which centres the ten cases between -0.95 and +0.89 %. At input duty 25 and 75 % the
    new rows read within 0.03 % of duty 50 % (sign-off run of 79dfc91).
+
+Started from its worst states on the pump-only bench (vc held at 0.3 V, clk_adc at 50 %, rep,
+idle and vbp set by `.ic` to 0 or to vddr, schematic, not kept), the replica loop leaves the rail
+at every corner run (tt, 27 C; ff, 1.26 V, 125 C; ss and sf at -40 C): rep comes from 0.5-0.75 V
+off vc to within 60 mV of its settled offset in 60-140 ns, and in about 200 ns at ss, -40 C, since
+the amplifiers slew vbp's 2.5 pF of gates with 3-19 uA of tail current. That is 30-100 clk_adc cycles, not a
+few, but no state holds it. The whole corrector from vc at vddr with out stuck low is the core_latch
+bench (first clk edge within 0.74 cycles, settled by 235 ns at the five pw_core corners).
 
 ## Corrector enable
 

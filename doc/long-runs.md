@@ -1242,6 +1242,10 @@ points). Duty minus 50 % and settling time:
 | ff, wcs, 1.26 V, -40 C | -0.28 %, 101 ns | +0.37 %, 125 ns | +0.78 %, 133 ns |
 | ss, wcs, 1.14 V, -40 C | no figure: clk_adc at half the input rate (below) | -0.32 %, 48 ns | -0.95 %, 98 ns |
 
+At 1.14 V and -40 C (`--at temp=-40 --at vdd=1.14`): ff with bcs passives reads -0.59 % and 61 ns,
+ff with wcs passives -1.03 % and 99 ns, and ss with bcs passives locks at half the input rate like
+ss with wcs passives (period 3.98 ns, 49.99 % duty, vc 0.462 V), so pw_measure gives no figure.
+
 ff, bcs, 1.14 V, 125 C, the fast corner at 125 C and 1.14 V, now holds (1.73 % before). At ss,
 1.14 V, -40 C the corrector still locks at half the input rate, the delay's range there.
 
